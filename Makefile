@@ -1,0 +1,30 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/sikspreadclock.toml
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+XSCHEM_HOME := $(abspath build/xschem_home)
+
+.PHONY: all netlists rtl test lock signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and runs started in the same second can collide
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	cd xschem && HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x \
+	  --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
