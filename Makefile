@@ -2,12 +2,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sikspreadclock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 
-.PHONY: all netlists rtl test lock signoff clean
+.PHONY: all netlists rtl test lock signoff ci clean
 
 all: netlists rtl
 
@@ -25,6 +26,12 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# every configuration whole, then the open items
+ci: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
