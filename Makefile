@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
+RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists rtl test lock signoff ci clean
 
@@ -20,6 +21,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 	cd xschem && HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x \
 	  --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+rtl: build/rtl/loop_logic.vvp
+
+build/rtl/loop_logic.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s loop_logic -o $@ $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests
