@@ -164,7 +164,7 @@ def overshoot(loop, periods=40):
 def natural_frequency(loop):
     """omega_n and zeta of the loop with C2 and C3 taken to zero (rad/s, no unit)."""
     lpf = loop.lpf
-    omega = math.sqrt(loop.icp * 2 * np.pi * loop.kvco / (2 * np.pi * loop.n * lpf.c1))
+    omega = math.sqrt((loop.icp / (2 * np.pi)) * (2 * np.pi * loop.kvco) / (loop.n * lpf.c1))
     return omega, lpf.r1 * lpf.c1 * omega / 2
 
 
@@ -213,7 +213,7 @@ R1_C1_RANGE = (0.74, 1.35)
 N_RANGE = (24.68, 25.8)
 
 
-def evaluate(icp, lpf, kvco=KVCO_RANGE, icp_r1=ICP_R1_RANGE, r1_c1=R1_C1_RANGE, n=N_RANGE, points=3):
+def evaluate(icp, lpf, kvco=KVCO_RANGE, icp_r1=ICP_R1_RANGE, r1_c1=R1_C1_RANGE, n=N_RANGE, points=5):
     """Bandwidth and peaking over a grid of Kvco, Icp R1, R1 C1 and N.
 
     Each argument is a (low, high) pair spread over points values, or any longer sequence used as
@@ -253,3 +253,29 @@ def summary(rows):
 
 FIRST_CUT = Filter(r1=9.2e3, c1=300e-12, c2=7.6e-12, r3=7.4e3, c3=1.5e-12)
 FIRST_CUT_ICP = 200e-6
+
+
+def main():
+    loop = Loop(FIRST_CUT_ICP, 60e6, 25.3, FIRST_CUT)
+    print(f"first cut at Kvco 60 MHz/V, N 25.3: crossover {crossover(loop) / 1e6:.3f} MHz, "
+          f"phase margin {phase_margin(loop):.1f} deg, bandwidth {bandwidth(loop) / 1e6:.3f} MHz, "
+          f"peaking {peaking_db(loop):.2f} dB")
+    grids = {
+        "full grid": {},
+        "Kvco 45-80, N 25, Icp R1 nominal": dict(kvco=(45e6, 80e6), n=[25.0], icp_r1=[1.0]),
+        "Kvco 38 only": dict(kvco=[38e6]),
+        "Kvco 85 only": dict(kvco=[85e6]),
+    }
+    for name, axes in grids.items():
+        result = evaluate(FIRST_CUT_ICP, FIRST_CUT, **axes)
+        print(f"{name}: bandwidth {result['bw_min'] / 1e6:.3f} to {result['bw_max'] / 1e6:.3f} MHz, "
+              f"peaking up to {result['peaking_max']:.2f} dB, phase margin down to {result['phase_margin_min']:.1f} deg")
+    sized = size(FIRST_CUT_ICP, 60e6, 25.3, 1.0e6)
+    result = evaluate(FIRST_CUT_ICP, sized)
+    print(f"sized for 1 MHz: R1 {sized.r1:.4g}, C1 {sized.c1:.4g}, C2 {sized.c2:.4g}, R3 {sized.r3:.4g}, "
+          f"C3 {sized.c3:.4g}; full grid {result['bw_min'] / 1e6:.3f} to {result['bw_max'] / 1e6:.3f} MHz, "
+          f"{result['peaking_max']:.2f} dB")
+
+
+if __name__ == "__main__":
+    main()
