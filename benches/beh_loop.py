@@ -63,11 +63,40 @@ def linear_curve(kvco=KVCO, center=VPRESET, frequency=N * FREF):
 
 
 def header():
-    """The signoff header when one is given (models, .temp, .param vdd), else the typical supply."""
-    name = os.environ.get("SIGNOFF_HEADER")
-    if name:
+    """The signoff header when one is given (models, .temp, .param vdd), else the typical corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
         return f".include {spice.environment_file('SIGNOFF_HEADER')}\n"
-    return ".param vdd=1.8\n.temp 27\n"
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not kit.is_file():
+        raise spice.SimError(f"{kit} is missing: set PDK_ROOT")
+    return f".lib {kit} tt\n.param vdd=1.8\n.temp 27\n"
+
+
+def filter_lines(ideal):
+    """The kit filter of xschem/lpf.sch, or the first cut as ideal parts."""
+    if ideal:
+        lpf = LPF
+        return f"""R1 cpout lpf_zero {lpf.r1}
+C1 lpf_zero 0 {lpf.c1}
+C2 cpout 0 {lpf.c2}
+R3 cpout vtune {lpf.r3}
+C3 vtune 0 {lpf.c3}
+.ic v(cpout)={VPRESET} v(lpf_zero)={VPRESET} v(vtune)={VPRESET}
+"""
+    netlist = ROOT / "build" / "xschem" / "lpf.spice"
+    if not netlist.is_file():
+        raise spice.SimError(f"{netlist} is missing: run make netlists")
+    return f""".include {netlist}
+Xlpf cpout vtune 0 lpf
+.ic v(cpout)={VPRESET} v(xlpf.nz)={VPRESET} v(vtune)={VPRESET}
+"""
+
+
+def spiceinit(folder):
+    """A run folder of our own needs the kit's compatibility mode; signoff's folder has its own."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
 
 def includes():
@@ -82,9 +111,8 @@ def logic_vvp():
 
 
 # LOOP DECK
-def loop_deck(paired, max_step):
+def loop_deck(paired, max_step, ideal):
     """paired is the reference edge that the first divided edge meets; the pfd is held until just before it."""
-    lpf = LPF
     first_reference = paired % 10e-9
     return f"""* behavioural loop, fractional N {N:.6f}
 {header()}{includes()}{vco_function({0: linear_curve()})}
@@ -108,13 +136,7 @@ Vhold hold_source 0 PWL(0 {{vdd}} {paired - 4e-9:.6e} {{vdd}} {paired - 3.95e-9:
 Rhold hold_source hold 50
 Xpfd vdd 0 clk_ref clk_div hold ib_pfd up upb dn dnb upc dnc pfd_beh
 Xcp vdd 0 up upb dn dnb ib_cp zero vmid cpout cp_beh
-R1 cpout lpf_zero {lpf.r1}
-C1 lpf_zero 0 {lpf.c1}
-C2 cpout 0 {lpf.c2}
-R3 cpout vtune {lpf.r3}
-C3 vtune 0 {lpf.c3}
-.ic v(cpout)={VPRESET} v(lpf_zero)={VPRESET} v(vtune)={VPRESET}
-
+{filter_lines(ideal)}
 * OSCILLATOR AND DIVIDER
 Xvco vreg 0 vtune 0 0 0 0 phase vco_beh
 Vrst rst_source 0 PWL(0 0 {RELEASE - 25e-12:.6e} 0 {RELEASE + 25e-12:.6e} {{vdd}})
@@ -165,9 +187,10 @@ def model_error(times, lag, walk_times, walk):
     return np.interp(times, grid, step - followed)
 
 
-def run_loop(folder, max_step):
+def run_loop(folder, max_step, ideal):
     paired = first_divided_edge() - LAG
-    spice.run(loop_deck(paired, max_step), folder, "beh_loop")
+    spiceinit(folder)
+    spice.run(loop_deck(paired, max_step, ideal), folder, "beh_loop")
     columns = wave.read(folder / "beh_loop.txt")
     time = wave.column(columns, "time")
     vdd = float(np.max(wave.column(columns, "v(clk_ref)")))
@@ -281,6 +304,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--divider", action="store_true", help="the divider against an analytic edge sequence")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step, ps")
+    parser.add_argument("--ideal-lpf", action="store_true", help="the first-cut filter as ideal parts")
     options = parser.parse_args()
     max_step = options.max_step * 1e-12
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "beh_loop"))
@@ -288,7 +312,7 @@ def main():
         if options.divider:
             run_divider(folder, max_step)
         else:
-            run_loop(folder, max_step)
+            run_loop(folder, max_step, options.ideal_lpf)
     except (spice.SimError, wave.WaveError, loop_eq.LoopError) as error:
         print(f"beh_loop: {error}", file=sys.stderr)
         return 1
