@@ -3,7 +3,6 @@ import os
 import pathlib
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
@@ -13,7 +12,6 @@ from meas import spice, tuning, wave
 
 BANDS = range(16)
 VTUNE = [round(0.4 + 0.1 * index, 2) for index in range(11)]
-VMID = 0.9  # bench source until the bias block is in the netlist
 VREG = 1.3
 START = 10e-9  # first step also covers start-up
 SETTLE = 3e-9
@@ -35,20 +33,32 @@ def staircase():
     return points, windows, time
 
 
-def deck(header, netlist, wavefolder, vdd):
-    points, windows, stop = staircase()
-    pwl = " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
+def circuit(header, netlist, vdd, bias):
+    """The vco with its coil and loads, ib from the bias block (bias=None) or from a source of bias amperes."""
     lines = [
-        "* vco tuning curves",
         f".include {header}",
         f".include {netlist}",
         "",
         "* SUPPLIES AND BIAS",
+        f"Vdd vdd 0 {vdd}",
         f"Vreg vreg 0 {VREG}",
-        "Iib 0 ib 50u",
+    ]
+    if bias is None:
+        lines += [
+            "Ren vdd en 300",
+            "Xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_bias ib_ldo ib_lockwin vref vmid bias",
+            "Vib ib_bias ib 0",
+            "Cvmid vmid 0 1p",  # the pump's preset input
+            "Cvref vref 0 1p",
+        ]
+        for output in ("ib_cp", "ib_pfd", "ib_mmd", "ib_outbuf", "ib_ldo", "ib_lockwin"):
+            lines.append(f"R{output} {output} 0 20k")  # stands for the consumer's diode
+    else:
+        lines.append(f"Iib 0 ib {bias:.6g}")
+    lines += [
         "",
         "* TUNING VOLTAGE",
-        f"Vtune vtune_src 0 pwl({pwl})",
+        f"Vtune vtune_src 0 pwl({pwl()})",
         "Rtune vtune_src vtune 100",
         "Ctune vtune 0 1.5p",  # the filter's last capacitor
         "",
@@ -65,6 +75,35 @@ def deck(header, netlist, wavefolder, vdd):
         f"Cmmdn outn 0 {LOAD_MMD}",
         f"Cbufp outp 0 {LOAD_OUTBUF}",
         f"Cbufn outn 0 {LOAD_OUTBUF}",
+        "",
+    ]
+    return lines
+
+
+def pwl():
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in staircase()[0])
+
+
+def bias_deck(header, netlist, vdd):
+    lines = ["* vco bias point"] + circuit(header, netlist, vdd, None) + [
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vmid_op = v(vmid)",
+        "let ib_op = i(vib)",
+        "print vmid_op ib_op",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def curves_deck(header, netlist, wavefolder, vdd, bias):
+    """One transient a band. The bias block is left out here and its measured ib put in, because its
+    bandgap doubles the cost of every time point."""
+    stop = staircase()[2]
+    lines = ["* vco tuning curves"] + circuit(header, netlist, vdd, bias) + [
         ".ic v(lp)=1.4 v(ln)=1.2",
         "",
         ".control",
@@ -84,7 +123,7 @@ def deck(header, netlist, wavefolder, vdd):
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), windows
+    return "\n".join(lines)
 
 
 def coil_deck(netlist):
@@ -119,24 +158,30 @@ def header_at(header, folder, temp):
 def curves_at(header, netlist, folder, name, vdd):
     wavefolder = folder / name
     wavefolder.mkdir(parents=True, exist_ok=True)
-    text, windows = deck(header, netlist, wavefolder.name, vdd)
-    spice.run(text, folder, name)
+    log = spice.run(bias_deck(header, netlist, vdd), folder, f"{name}_bias")
+    vmid, bias = spice.require(spice.measures(log), "vmid_op", "ib_op")
+    if not 10e-6 < bias < 200e-6:
+        raise wave.WaveError(f"the bias block gives {bias * 1e6:.3g} uA to the vco")
+    spice.run(curves_deck(header, netlist, wavefolder.name, vdd, bias), folder, name)
+    windows = staircase()[1]
+    if not VTUNE[0] < vmid < VTUNE[-1]:
+        raise wave.WaveError(f"vmid is {vmid:.3f} V, outside the tuning span")
     curves, amplitude, current = {}, {}, {}
-    middle = VTUNE.index(VMID) if VMID in VTUNE else None
+    middle = int(np.argmin(np.abs(np.array(VTUNE) - vmid)))
     for band in BANDS:
         columns = wave.read(wavefolder / f"band{band:02d}.txt")
         time = wave.column(columns, "time")
         vdiff = wave.column(columns, "vdiff")
         freq = tuning.step_frequencies(time, vdiff, windows)
         curves[band] = (np.array(VTUNE), freq)
-        start, stop = windows[middle] if middle is not None else windows[0]
+        start, stop = windows[middle]
         inside = (time >= start) & (time <= stop)
         if not inside.any():
             raise wave.WaveError(f"band {band}: no samples in the vmid window")
         lp = wave.column(columns, "v(lp)")[inside]
         amplitude[band] = (lp.max() - lp.min()) / 2
         current[band] = float(np.mean(wave.column(columns, "ivreg")[inside]))
-    return curves, amplitude, current
+    return curves, amplitude, current, vmid, bias
 
 
 def netlist_text(path):
@@ -153,7 +198,7 @@ def main():
     netlist = spice.environment_file("SIGNOFF_NETLIST")
     folder = spice.workdir().resolve()
     cells = netlist_text(netlist)
-    for cell in ("vco", "coil"):
+    for cell in ("vco", "coil", "bias"):
         if not re.search(rf"(?im)^\.subckt\s+{cell}\s", cells):
             raise spice.SimError(f"{netlist} has no subcircuit {cell}")
     match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text())
@@ -165,15 +210,12 @@ def main():
     other = FAR_END.get(round(temp), 125 if abs(125 - temp) >= abs(temp + 40) else -40)
     other_header = header_at(header, folder, other)
 
-    with ThreadPoolExecutor(2) as pool:
-        here_job = pool.submit(curves_at, header, netlist, folder, "vco_here", vdd)
-        there_job = pool.submit(curves_at, other_header, netlist, folder, "vco_there", vdd)
-        here, amplitude, current = here_job.result()
-        there, _, _ = there_job.result()
+    here, amplitude, current, vmid, bias = curves_at(header, netlist, folder, "vco_here", vdd)
+    there = curves_at(other_header, netlist, folder, "vco_there", vdd)[0]
     coil_log = spice.run(coil_deck(netlist), folder, "coil")
     real, imag = spice.require(spice.measures(coil_log), "zreal", "zimag")
-    figures = tuning.bank_figures(here, VMID)
-    margin = tuning.drift_margin(here, there, VMID)
+    figures = tuning.bank_figures(here, vmid)
+    margin = tuning.drift_margin(here, there, vmid)
 
     with open(folder / "vco_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -183,7 +225,7 @@ def main():
                 for vtune, freq in zip(*curves[band]):
                     writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), label, band, vtune, f"{freq / 1e9:.6f}"])
 
-    centre_gain = [tuning.gain_at(*here[band], VMID) for band in BANDS]
+    centre_gain = [tuning.gain_at(*here[band], vmid) for band in BANDS]
     wave.emit("fmin_ghz", figures["fmin"] / 1e9)
     wave.emit("fmax_ghz", figures["fmax"] / 1e9)
     wave.emit("overlap_min_pct", figures["overlap_min_pct"])
@@ -200,6 +242,8 @@ def main():
     wave.emit("ivreg_ma", max(current.values()) * 1e3)
     wave.emit("amplitude_min_v", min(amplitude.values()))
     wave.emit("amplitude_max_v", max(amplitude.values()))
+    wave.emit("vmid_v", vmid)
+    wave.emit("ib_ua", bias * 1e6)
     wave.emit("coil_q", imag / real)
     wave.emit("coil_l_nh", imag / (2 * np.pi * 2.52e9) * 1e9)
 

@@ -47,22 +47,22 @@ T {with C1, keeps tail-node ripple off the mirror gate} 740 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=l20 lab=gt}
 C {lab_pin.sym} 700 -220 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=M5 L=0.5 W=138 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=M5 L=0.5 W=168 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 0 {name=l22 lab=vtune}
 C {lab_pin.sym} 1180 -700 0 0 {name=l23 lab=lp}
 C {lab_pin.sym} 1220 -670 0 0 {name=l24 lab=vtune}
 C {lab_pin.sym} 1220 -700 0 0 {name=l25 lab=VSS}
 T {inversion-mode varactor, sized for 36 MHz of reach above vmid at ss and -40 C} 1260 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -550 0 0 {name=M6 L=0.5 W=138 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -550 0 0 {name=M6 L=0.5 W=168 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=l26 lab=vtune}
 C {lab_pin.sym} 1180 -550 0 0 {name=l27 lab=ln}
 C {lab_pin.sym} 1220 -520 0 0 {name=l28 lab=vtune}
 C {lab_pin.sym} 1220 -550 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2 W=14.4 L=14.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C2 W=14.1 L=14.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 0 {name=l30 lab=lp}
 C {lab_pin.sym} 1200 -370 0 0 {name=l31 lab=ln}
 T {fixed tank capacitance, split in two for symmetry, sets band 0} 1240 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=C3 W=14.4 L=14.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=C3 W=14.1 L=14.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -280 0 0 {name=l32 lab=ln}
 C {lab_pin.sym} 1200 -220 0 0 {name=l33 lab=lp}
 C {sky130_fd_pr/res_generic_m3.sym} 1700 -700 0 0 {name=R2 W=2 L=20 model=res_generic_m3 mult=1}
