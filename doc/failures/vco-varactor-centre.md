@@ -3,10 +3,10 @@
 The nfet_01v8 varactor has its gate on the tank (1.3 V DC), its source and drain on vtune and its body
 on VSS. Its threshold rises with vtune through the body effect, so the small-signal C-V step sits at
 vtune = 0.65 to 0.7 V at tt and is nearly flat above 1.2 V. Geometry does not move it: L from 0.15 to
-2 um and fingers from 0.5 to 5 um wide all put the step within 0.05 V of the same place.
+2 um and fingers from 0.5 to 10 um wide all put the step within 0.05 V of the same place.
 
 With a 2.5 nH coil and a 90 um varactor, reach above vmid (0.9 V) in band 15 was 18 MHz at tt and
-9 MHz at ss and -40 C, against 36 MHz. Reach below was 55 MHz. Kvco ran from 2 to 114 MHz/V across the
+9 MHz at ss and -40 C, against 36 MHz. Reach below was 55 MHz. Kvco ran from 2 to 124 MHz/V across the
 pump's range.
 
 Fix: the tank swing averages the C-V curve over about twice the amplitude, so we raised the coil to
