@@ -266,6 +266,10 @@ def main():
         "Kvco 38 only": dict(kvco=[38e6]),
         "Kvco 85 only": dict(kvco=[85e6]),
     }
+    # a pump trim of 2 or 4 steps by band leaves Kvco Icp within a fraction of the Kvco spread
+    for steps in (2, 4):
+        ratio = (KVCO_RANGE[1] / KVCO_RANGE[0]) ** (1 / steps)
+        grids[f"pump trim of {steps} steps"] = dict(kvco=(60e6 / math.sqrt(ratio), 60e6 * math.sqrt(ratio)))
     for name, axes in grids.items():
         result = evaluate(FIRST_CUT_ICP, FIRST_CUT, **axes)
         print(f"{name}: bandwidth {result['bw_min'] / 1e6:.3f} to {result['bw_max'] / 1e6:.3f} MHz, "

@@ -1,0 +1,149 @@
+# Loop dynamics
+
+The loop is a third-order type-II charge-pump PLL. The pump drives R1 in series with C1, shunted by
+C2, and R3 with C3 follows, with vtune across C3. The loop gain is
+
+    T(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / N
+    Z(s) = (1 + s R1 C1) / (s [(C1 + C2 + C3) + s (R3 C3 (C1 + C2) + R1 C1 (C2 + C3)) + s^2 R1 C1 C2 R3 C3])
+
+and the closed loop from reference to output phase is N T / (1 + T). model/loop_eq.py holds these
+equations in numpy and scipy. Bandwidth is the -3 dB point of |N T / (1 + T)| relative to N, and
+peaking is the maximum of that magnitude in dB. Both come straight from the closed-loop magnitude,
+never from phase margin.
+
+## Parameters
+
+| parameter | value | source |
+|---|---|---|
+| reference | 100 MHz | specification |
+| N | 24.68 to 25.8, 25.3 for the behavioural bench | specification |
+| Icp | 200 uA (20 uA bias, ratio 10) | architecture, first cut |
+| Kvco | 60 MHz/V nominal, 38 to 85 MHz/V at any lock point | placeholder until the vco bench measures it |
+| R1, C1 | 9.2 kOhm, 300 pF | design review R1 |
+| C2 | 7.6 pF | design review R1 |
+| R3, C3 | 7.4 kOhm, 1.5 pF | design review R1 |
+
+At Kvco 60 MHz/V and N = 25.3 the zero sits at 57.7 kHz, crossover at 0.641 MHz, the C2 pole at
+2.33 MHz and the R3 C3 pole at 14.3 MHz. The phase margin is 64.2 degrees, the closed-loop bandwidth
+1.022 MHz and the peaking 0.66 dB.
+
+## Bandwidth and peaking over the grid
+
+The grid spans Kvco 38 to 85 MHz/V, Icp R1 within +-8 %, R1 C1 from 0.74 to 1.35 of nominal and N
+from 24.68 to 25.8, five points on each axis. Icp R1 scales the pump against every resistor and
+R1 C1 scales every capacitor, because the loop's shape depends on those two products alone. The
+figures below come from `python3 -m model.loop_eq`.
+
+| case | bandwidth (MHz) | peaking (dB) | lowest phase margin |
+|---|---|---|---|
+| full grid | 0.544 to 1.615 | 1.35 | 51.1 |
+| Kvco 38 MHz/V only | 0.544 to 0.713 | 1.20 | 64.9 |
+| Kvco 85 MHz/V only | 1.284 to 1.615 | 1.35 | 51.1 |
+| Kvco 45 to 80 MHz/V, N 25, Icp R1 nominal | 0.732 to 1.390 | 0.98 | 54.2 |
+| full grid, pump trim of 2 steps by band | 0.710 to 1.395 | 1.00 | 54.1 |
+| full grid, pump trim of 4 steps by band | 0.791 to 1.261 | 0.93 | 56.1 |
+| full grid, filter sized for 1 MHz by `size()` | 0.538 to 1.594 | 1.31 | 53.1 |
+
+- The design review's figures (0.73 to 1.39 MHz, 0.6 to 1.0 dB) reproduce on the grid of its own
+  failing case, Kvco 45 to 80 MHz/V at N = 25 with Icp R1 nominal.
+- On the full grid the first cut misses the specification's bandwidth row at both ends. The lowest
+  is 0.544 MHz (Kvco 38 MHz/V, Icp R1 -8 %, R1 C1 0.74, N 25.8) and the highest 1.615 MHz (Kvco
+  85 MHz/V, Icp R1 +8 %, R1 C1 0.74, N 24.68). The plan's budget of 0.64 to 1.41 MHz does not
+  reproduce. Peaking stays within the row at 1.35 dB.
+- No passive filter closes this. At one Kvco the other three axes spread the bandwidth by 1.31, and
+  the Kvco range adds 2.24, against the 2.67 that the row allows. The sizing routine gives nearly
+  the same spread.
+- The 2-bit pump trim that the plan keeps for a wide Kvco spread closes it. With the trim steps
+  ideal, two steps already give 0.71 to 1.40 MHz. Without a trim the Kvco spread at the lock points
+  must stay within about 2.0.
+
+`size(icp, kvco, n, bandwidth)` places the zero ten times below crossover and the C2 pole four
+times above it, with R3 = 0.8 R1 and C3 = 0.2 C2. For 1 MHz at 60 MHz/V and N = 25.3 it gives R1
+9.08 kOhm, C1 275 pF, C2 7.04 pF, R3 7.26 kOhm and C3 1.41 pF, close to the first cut.
+
+## Behavioural loop
+
+The behavioural loop closes the pump, PFD, VCO and divider around the real modulator (rtl/ through
+d_cosim) and the kit filter of xschem/lpf.sch. Its VCO and divider work in the phase domain, so the
+time step is set by the PFD edges and not by the 2.5 GHz oscillator.
+
+| model | ports | use |
+|---|---|---|
+| beh/vco_beh.spice | VREG VSS vtune b3 b2 b1 b0 ph | settling benches, fitted per corner |
+| beh/mmd_beh.spice | VDD VSS ph p3 p2 p1 p0 pext rstn out | settling benches, fitted per corner |
+| beh/pfd_beh.spice | VDD VSS ref div hold ib up upb dn dnb upc dnc | this bench only |
+| beh/cp_beh.spice | VDD VSS up upb dn dnb ib preset vmid out | this bench only |
+
+- vco_beh integrates the frequency `fvco(code, vt)` into ph at 1 V a cycle. The including deck
+  defines that function, one tuning curve for each bank code, and `vco_function()` in
+  benches/beh_loop.py writes it from fitted curves. Pushing by VREG and the VREG load are
+  parameters. The coil and CML outputs have no counterpart, and ib is left out.
+- mmd_beh keeps the start and end of the running cycle as integer marks in two stores. The end store
+  is loaded with start plus ratio while the count passes 5 to 7.5 cycles, so p and pext must settle
+  within 5 VCO cycles of the divided edge. The output is a linear ramp of the phase over 0.25
+  cycle, centred on the end mark (about 100 ps, 80 ps from 10 to 90 %), through rout = 100 Ohm.
+  The first edge comes one ratio after rstn rises, and ib is left out.
+- pfd_beh raises up and dn as its inputs rise, read linearly across the swing, and clears both
+  together after a 0.3 ns reset delay, so the pump charge follows the edge midpoints. cp_beh takes
+  ten times the current into ib and fades over the last 0.2 V to each rail.
+
+### Numerics
+
+ngspice's tolerances are relative, and the phase node reaches about 5000 V in 2 us. This costs no
+accuracy here. The integral is linear, trapezoidal integration of a smooth frequency is exact to far
+below a picosecond, and the divider compares the phase with integer marks in double precision.
+
+ngspice does not shorten its step for a fast edge that begins between time points, because it took
+40 ps steps straight across a 40 ps tanh edge. An edge produced by integrating a state therefore
+carries an error of a fraction of the step. The divider's output is instead an algebraic function
+of the phase, exact at every time point and linear across the crossing, so the crossing
+interpolates exactly as long as the step stays below half the ramp. What remains is the next
+stage's own integration of the edge through rout.
+
+| check (tt, `python3 benches/beh_loop.py --divider --max-step S`) | S = 10 ps | 20 ps | 50 ps |
+|---|---|---|---|
+| divider output before rout, largest edge error over 2.0 us (204 edges) | 0.007 ps | 0.007 ps | 0.007 ps |
+| clk_div through 100 Ohm into 10 fF, same edges | 0.07 ps | 0.31 ps | 0.49 ps |
+
+The check holds vtune constant, drives p from a known sequence of ratios 21 to 29 and compares each
+rising edge with (mark at release + running sum of ratios) / f. The error is the largest change in
+delay from the first edge. Above half the ramp the crossing is no longer exact, with errors of
+17 ps at 100 ps steps and 96 ps at 200 ps, although the count stays right.
+
+In the closed loop, the oscillator's phase node drifts 0.009 ps over 2 us from the trapezoidal
+integral of its own tuning curve along the simulated vtune (figure vco_phase_drift_ps).
+
+### Settling run
+
+`python3 benches/beh_loop.py` runs 2 us at N = 25.3 (25 + 314573 / 2^20), Kvco 60 MHz/V, Icp
+200 uA and the kit filter at tt, with a 20 ps step limit. vtune is preset to the lock voltage with
+.ic, and the reference leads the first divided edge by 2.5 ns. The PFD is held until 4 ns before
+that pair.
+
+The phase error of a cycle is the divided rising edge minus the nearest reference rising edge at the
+PFD inputs (meas/phase.py). The modulator's walk is the running sum of the divider ratios minus N,
+and the oscillator's own phase error is the phase error minus that walk. The linear model drives
+the same loop with the initial error and with the walk (model_error in the bench).
+
+| figure | value | meaning |
+|---|---|---|
+| initial_error_ns | 2.540 | first pair, divided edge lagging |
+| settling_time_ns | 230 | from the first pair until the phase error stays within 1.2 ns |
+| settling_5pct_ns | 470 | until the oscillator's own phase error stays within 5 % of its first value from its final value |
+| residual_ns | 0.618 | largest phase error over the last 32 reference cycles, the modulator's walk |
+| overshoot_pct | 3.78 | oscillator's own phase error past its final value |
+| model_overshoot_pct | 3.89 | the same from the loop equations |
+| model_deviation_ns | 0.030 | largest difference from the loop equations over the run |
+| ratio_errors | 0 | divided periods differing from the modulator's sequence (two reset-code cycles first) |
+| vtune_final_v | 0.9002 | |
+| vco_phase_drift_ps | 0.009 | |
+
+With the first cut as ideal parts (`--ideal-lpf`) the figures agree to within 0.3 ps. With a 50 ps
+step limit they agree to within 0.5 ps, and the run takes about 70 s instead of about 2 minutes.
+
+## Not done
+
+- Kvco is a placeholder. The grid and the bench must be rerun with the vco bench's gain at each
+  lock point, and the bandwidth row needs the pump trim or a narrower Kvco spread.
+- The behavioural loop runs at tt only, with inwin held high, so the lock detector is not exercised.
+- The behavioural VCO and divider are not yet fitted to the transistor blocks.
