@@ -45,7 +45,7 @@ Bcross0 cross0 VSS V = v(run,VSS) * loaded(v(count0,VSS)) * passed(v(count1,VSS)
 Bcross1 cross1 VSS V = v(run,VSS) * loaded(v(count1,VSS)) * passed(v(count0,VSS))
 
 * STATE AND ARMED LATCHES
-* The output edge comes from the crossing itself, so state may take 100 ps; armed is faster so
+* The output edge comes from the crossing itself, so state may take 200 ps. armed is faster, so
 * that the first pulse does not dip while state turns over.
 Bstate VSS state I = 5e-6 * (v(cross0,VSS) * (1 - v(state,VSS)) - (v(cross1,VSS) + 1 - v(run,VSS)) * v(state,VSS))
 Cstate state VSS 1f
@@ -56,7 +56,9 @@ Rarmed armed VSS 1e15
 Bready ready VSS V = sstep((v(armed,VSS) - 0.1) / 0.2)
 
 * OUTPUT
-* rises on an end crossing and stays high for the first half of the next cycle
+* The rise is a linear ramp of the phase over wedge cycles, centred on the end mark, and no state
+* enters it. It is exact at every time point, so the crossing interpolates exactly while the time
+* step stays below half the ramp. The output stays high for the first half of the next cycle.
 Bhigh high VSS V = (1 - v(select,VSS)) * max(v(cross0,VSS),
 +   v(ready,VSS) * v(run,VSS) * sstep((0.5 * v(ratio,VSS) - v(count0,VSS)) / 0.5 + 0.5))
 + + v(select,VSS) * max(v(cross1,VSS),

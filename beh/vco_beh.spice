@@ -2,8 +2,8 @@
 *
 * The including deck defines .func fvco(code, vt) in Hz, one curve per bank code (a fit of the
 * vco bench at the corner being run). ph is driven by a buffer, so any load leaves the phase exact.
-* ph is left unbounded on purpose: the divider compares it with integer marks, and the phase
-* integral itself is linear, so its relative tolerance costs no accuracy (see the loop notes).
+* ph is left unbounded on purpose. The integral is linear and the divider compares it with integer
+* marks, so ngspice's relative tolerance on a node of some thousand volts costs no accuracy.
 
 .subckt vco_beh VREG VSS vtune b3 b2 b1 b0 ph kpush=0 vreg0=1.3 ireg=4.5m vth=0.9
 

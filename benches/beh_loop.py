@@ -203,23 +203,21 @@ def run_loop(folder, max_step, ideal):
         raise wave.WaveError("a divided edge fell outside the reference edges")
 
     # MODULATOR WALK
-    # ratios from the divided periods, the walk is their running excess over N in time
-    ratios = np.rint(np.diff(divided) * N * FREF).astype(int)
+    ratios = phase.divided_ratios(divided, N * FREF)
     expected = np.concatenate((np.full(SYNC_CYCLES, mash.RESET_RATIO), mash.ratios(N_INT, N_FRAC, ratios.size)))
-    walk = np.concatenate(([0.0], np.cumsum(ratios - N) / (N * FREF)))
+    walk = phase.walk(ratios, N, N * FREF)
     own = errors - walk
 
     start = at[0]
     model = model_error(at, errors[0], divided, walk)
     excursion = own - np.mean(own[-CYCLES:])
-    model_excursion = model - np.mean(model[-CYCLES:])
 
     wave.emit("residual_ns", phase.residual(errors, CYCLES) * 1e9)
     wave.emit("settling_time_ns", phase.settling_time(at, errors, WINDOW, start) * 1e9)
     wave.emit("settling_5pct_ns", phase.settling_time(at, excursion, 0.05 * abs(excursion[0]), start) * 1e9)
     wave.emit("initial_error_ns", errors[0] * 1e9)
-    wave.emit("overshoot_pct", overshoot(excursion) * 100)
-    wave.emit("model_overshoot_pct", overshoot(model_excursion) * 100)
+    wave.emit("overshoot_pct", phase.overshoot(own, CYCLES) * 100)
+    wave.emit("model_overshoot_pct", phase.overshoot(model, CYCLES) * 100)
     wave.emit("model_deviation_ns", np.max(np.abs(own - model)) * 1e9)
     wave.emit("ratio_errors", np.count_nonzero(ratios != expected[:ratios.size]))
     wave.emit("vtune_final_v", float(wave.column(columns, "v(vtune)")[-1]))
@@ -237,13 +235,6 @@ def phase_drift(time, columns):
     integral = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
     difference = wave.column(columns, "v(phase)") - integral
     return float(np.max(np.abs(difference[1:] - difference[1])))
-
-
-def overshoot(excursion):
-    """Largest swing past the final value, as a fraction of the first excursion."""
-    if excursion[0] == 0:
-        raise wave.WaveError("no initial phase error to settle")
-    return max(0.0, -float(np.min(excursion * np.sign(excursion[0])))) / abs(excursion[0])
 
 
 # DIVIDER CHECK

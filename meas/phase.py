@@ -94,3 +94,38 @@ def correction_sign(preset_error, charge):
     if preset_error == 0:
         raise WaveError("a preset phase error of zero has no direction to correct")
     return int(np.sign(preset_error) * np.sign(charge))
+
+
+def divided_ratios(divided, frequency, tolerance=0.2):
+    """Oscillator cycles in each divided period, rounded, for an oscillator near frequency (Hz)."""
+    divided = _edges("divided", divided)
+    if divided.size < 2:
+        raise WaveError("fewer than two divided edges, so no divided period")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise WaveError("oscillator frequency must be positive")
+    cycles = np.diff(divided) * frequency
+    ratios = np.rint(cycles)
+    if np.any(np.abs(cycles - ratios) > tolerance):
+        raise WaveError("a divided period is no whole number of oscillator cycles")
+    return ratios.astype(int)
+
+
+def walk(ratios, n, frequency):
+    """Displacement (s) of each divided edge from its ideal place by the ratio sequence, 0 at the first edge."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise WaveError("no ratios to walk")
+    if not (n > 0 and frequency > 0):
+        raise WaveError("N and the oscillator frequency must be positive")
+    return np.concatenate(([0.0], np.cumsum(ratios - n) / frequency))
+
+
+def overshoot(errors, cycles=32):
+    """Largest swing past the final value (mean of the last cycles), as a fraction of the first excursion."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= cycles or not np.all(np.isfinite(errors)):
+        raise WaveError(f"need more than {cycles} finite phase errors")
+    excursion = errors - np.mean(errors[-cycles:])
+    if excursion[0] == 0:
+        raise WaveError("no initial phase error to settle")
+    return max(0.0, -float(np.min(excursion * np.sign(excursion[0])))) / abs(excursion[0])

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from meas.phase import correction_sign, net_charge, phase_errors, residual, settling_time
+from meas.phase import (correction_sign, divided_ratios, net_charge, overshoot, phase_errors, residual, settling_time,
+                        walk)
 from meas.wave import WaveError
 
 PERIOD = 10e-9
@@ -122,3 +123,42 @@ def test_bad_charge_inputs_fail():
         correction_sign(0.0, 1e-13)
     with pytest.raises(WaveError):
         correction_sign(np.nan, 1e-13)
+
+
+# RATIOS, WALK, OVERSHOOT
+def test_ratios_and_walk_of_a_known_sequence():
+    frequency = 2.53e9
+    ratios = np.array([25, 26, 24, 27, 25])
+    divided = 40e-9 + np.concatenate(([0.0], np.cumsum(ratios))) / frequency
+    assert list(divided_ratios(divided, frequency)) == list(ratios)
+    expected = np.array([0, -0.3, 0.4, -0.9, 0.8, 0.5]) / frequency
+    assert walk(ratios, 25.3, frequency) == pytest.approx(expected, abs=1e-18)
+
+
+def test_overshoot_of_a_known_decay():
+    errors = np.concatenate(([2.0, 1.0, 0.0, -0.2, -0.1], np.zeros(40))) * 1e-9
+    assert overshoot(errors, 32) == pytest.approx(0.1)
+    assert overshoot(-errors, 32) == pytest.approx(0.1)
+    assert overshoot(np.concatenate((np.linspace(2, 0, 20), np.zeros(40))) * 1e-9, 32) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overshoot_takes_the_largest_swing_in_either_order(order):
+    swings = np.array([-0.3, -0.5])[::order]
+    errors = np.concatenate(([2.0], swings, np.zeros(40))) * 1e-9
+    assert overshoot(errors, 32) == pytest.approx(0.25)
+
+
+def test_bad_ratio_walk_and_overshoot_inputs_fail():
+    with pytest.raises(WaveError):
+        divided_ratios([0.0, 25.5 / 2.53e9], 2.53e9)
+    with pytest.raises(WaveError):
+        divided_ratios([0.0], 2.53e9)
+    with pytest.raises(WaveError):
+        divided_ratios([0.0, 1e-8], 0.0)
+    with pytest.raises(WaveError):
+        walk([], 25.3, 2.53e9)
+    with pytest.raises(WaveError):
+        overshoot(np.zeros(40), 32)
+    with pytest.raises(WaveError):
+        overshoot(np.ones(20), 32)
