@@ -93,7 +93,7 @@ Xlpf cpout vtune 0 lpf
 
 
 def spiceinit(folder):
-    """A run folder of our own needs the kit's compatibility mode; signoff's folder has its own."""
+    """A run folder of our own needs the kit's compatibility mode, which signoff's folder already has."""
     if not os.environ.get("SIGNOFF_DIR"):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -112,7 +112,7 @@ def logic_vvp():
 
 # LOOP DECK
 def loop_deck(paired, max_step, ideal):
-    """paired is the reference edge that the first divided edge meets; the pfd is held until just before it."""
+    """paired is the reference edge that the first divided edge meets, and the pfd is held until just before it."""
     first_reference = paired % 10e-9
     return f"""* behavioural loop, fractional N {N:.6f}
 {header()}{includes()}{vco_function({0: linear_curve()})}
