@@ -1,0 +1,72 @@
+# Regulator
+
+The regulator supplies the oscillator's centre tap at 1.3 V from VDD through a PMOS pass device.
+The error amplifier has two stages. The first is an LVT PMOS pair (M10, M11) with an NMOS mirror
+load (M19, M20). The second is M15, which sinks 140 uA from the diode M16. The pass device M18 is
+32 times M16, so M15 and the mirror together form a transconductance of about 48 mS from n1 to the
+output. The output divider (R2, R3) halves vreg onto the pair, which compares it with the filtered
+reference vf.
+
+The pass gate pg is the diode's own node, so it sits a fixed Vsg below VDD whatever the supply
+does. Ripple on VDD then reaches the output only through the output conductance of M18 and M15,
+about 1.2 mS in all, rather than through the 40 mS transconductance of the pass device. This is what
+makes 36 dB at 1 MHz reachable with on-chip capacitance.
+
+- The second stage does not invert, so a Miller capacitor from vreg to n1 would give positive
+  feedback. C2 (0.35 pF) goes to the diode side o1 instead, and the load mirror inverts its current
+  into n1. M12 and M13 add 40 uA to each side of the load, so o1 is low enough in impedance for C2
+  to act as a current source up to the crossover.
+- C4 (0.7 pF on n1) and C2 together set the crossover near 25 to 45 MHz. Without C4 the inner loop
+  through C2 crossed over at 350 to 600 MHz and the regulator oscillated (see the failure notes).
+- C3 (99 pF) is the output capacitor. The loop gain at 1 MHz grows with it because the output pole,
+  the conductance of M18 over C3, then falls below 1 MHz.
+- R1 (490 kOhm) and C1 (10 pF) filter vref at 33 kHz. The bias block's vref carries -31 to -35 dB
+  of the supply ripple at 1 MHz, which the divider would double at the output. M3 shorts R1 while
+  en is low, so vf has settled before the regulator starts.
+
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| en | in | CMOS, high enables |
+| vref | in | 0.655 V from the bias block |
+| ib | in | 10 uA from the bias block into the diode M4 |
+| vreg | out | 1.3 V, 4.5 mA into the oscillator's centre tap |
+
+en low pulls pb and pg to VDD and n1 to VSS. The pass device and both amplifier stages are then off,
+and vreg falls through the divider.
+
+## Results
+
+Bench ldo (schematic, `signoff sim signoff/sikspreadclock.toml ldo --corner CORNER`). VDD carries a
+20 mV, 1 MHz sine, the oscillator runs in band 8 with vtune at 0.9 V, and the rejection is taken
+over two ripple cycles after 0.3 us.
+
+| corner | psrr_1mhz_db | vreg_v | iload_ma | ldo_power_mw | vco_ghz | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 38.3 | 1.320 | 4.36 | 0.46 | 2.52 | 6.2 |
+| slow | 35.7 | 1.321 | 3.60 | 0.36 | 2.40 | 5.9 |
+| fast | 40.3 | 1.312 | 5.20 | 0.58 | 2.64 | 5.6 |
+
+The load current follows the bias current of the oscillator, which goes as 1/R of res_high_po.
+ldo_power_mw is the regulator's own supply current (its VDD pin less the load current) times VDD.
+The rejection at slow is 0.3 dB short of the 36 dB in the plan's budget and 5.7 dB above the
+specification's 30 dB.
+
+Loop gain, broken at the gate of M15 (which every loop passes), with an ideal 4.5 mA load and 2 pF.
+Scratch AC and transient decks used the signoff corner headers and the xschem netlists of the
+regulator and the bias block.
+
+| corner | temp (C) | loop gain (dB) | at 1 MHz (dB) | unity gain (MHz) | phase margin (deg) | gain margin (dB) | AC rejection at 1 MHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 46.0 | 43.0 | 36 | 48 | 19.5 | 38.2 |
+| slow | 125 | 41.6 | 37.7 | 25 | 53 | 18.5 | 34.3 |
+| slow | -40 | 47.0 | 43.4 | 36 | 51 | 19.2 | 37.5 |
+| fast | -40 | 48.5 | 46.5 | 45 | 43 | 18.9 | 40.9 |
+| fast | 125 | 43.6 | 41.3 | 36 | 46 | 18.1 | 40.5 |
+
+A 0.5 mA load step (4.5 to 4.0 mA in 1 ns) overshoots by 21 mV at tt, 25 mV at slow and 125 C and
+18 mV at fast and -40 C, and settles within 80 ns with a single overshoot.
+
+Not run yet: start-up from en with the oscillator, light load, and mismatch.
