@@ -1,0 +1,245 @@
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from meas import counts, edges, spice, wave
+
+AMPLITUDE = 0.6  # tank swing, V peak on each side
+TANK_DC = 1.3  # VREG on the coil centre tap
+TANK_OHMS = 150  # parallel loss of the tank at resonance, a side
+LOAD_DIV = "25f"  # pfd div input, logic clock pin and wire, estimated until the pfd lands
+RELEASE = 2e-9
+STEPS = 20  # time steps an input period
+INITIAL = 21
+SETTLE = 3  # divided cycles before the first change
+
+# 21-29, 23-24 and 28-29 both ways, at delays the logic can give; then 23-24 (every bit) late in the cycle
+SEQUENCE = (29, 21, 23, 24, 23, 28, 29, 28, 21)
+NOMINAL_NS = (0.0, 1.0, 2.0)
+LATE_NS = (2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0)
+NOMINAL_LIMIT_NS = 2.0
+
+STDCELL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+BITS = ("p0", "p1", "p2", "p3")
+
+
+def word(ratio):
+    return [(ratio - 16) >> bit & 1 for bit in range(4)]
+
+
+def stdcell_text():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.SimError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / STDCELL
+    match = re.search(rf"(?ms)^\.subckt {BUFFER} .*?^\.ends", path.read_text())
+    if not match:
+        raise spice.SimError(f"{path} has no {BUFFER}")
+    return match.group(0)
+
+
+def pwl(points, vdd):
+    text = " ".join(f"{time:.6g} {level * vdd:.4g}" for time, level in points)
+    return f"pwl({text})"
+
+
+def schedule(first_edge, period, changes):
+    """Source times of each change: (time, ratio) for changes given as (delay, ratio), one a cycle."""
+    timed = []
+    edge = first_edge
+    ratio_now = INITIAL
+    for cycle in range(SETTLE + len(changes)):
+        if cycle >= SETTLE:
+            delay, ratio = changes[cycle - SETTLE]
+            timed.append((edge + delay, ratio))
+        edge += ratio_now * period
+        if cycle >= SETTLE:
+            ratio_now = timed[-1][1]
+    return timed, edge
+
+
+def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
+    period = 1 / rate
+    edge = 50e-12
+    lines = [
+        "* multi-modulus divider with switched modulus",
+        f".include {header}",
+        f".include {netlist}",
+        buffer,
+        "* trap stalls on the PWL corners of the modulus bits here",
+        ".options method=gear",
+        "",
+        "* SUPPLIES AND BIAS",
+        f"Vsupply vdd 0 {vdd}",
+        "Vmmd vdd vdd_mmd 0",
+        "Ren vdd en 300",
+        "Xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+        "Cvmid vmid 0 1p",
+    ]
+    for output in ("ib_cp", "ib_pfd", "ib_outbuf", "ib_vco", "ib_ldo", "ib_lockwin"):
+        # each stands for the consumer's own diode
+        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
+    lines += [
+        "",
+        "* TANK",
+        f"Vtp tp 0 sin({TANK_DC} {AMPLITUDE} {rate:.6g} 0 0 0)",
+        f"Vtn tn 0 sin({TANK_DC} {AMPLITUDE} {rate:.6g} 0 0 180)",
+        f"Rtp tp inp {TANK_OHMS}",
+        f"Rtn tn inn {TANK_OHMS}",
+        "",
+        "* MODULUS AND RESET FROM LOGIC",
+    ]
+    levels = {bit: [(0.0, level)] for bit, level in zip(BITS, word(INITIAL))}
+    for time, ratio in timed:
+        for bit, level in zip(BITS, word(ratio)):
+            if levels[bit][-1][1] != level:
+                levels[bit] += [(time, 1 - level), (time + edge, level)]
+    for bit in BITS:
+        lines.append(f"V{bit} {bit}_src 0 {pwl(levels[bit], vdd)}")
+        lines.append(f"X{bit} {bit}_src 0 0 vdd vdd {bit} {BUFFER}")
+    lines += [
+        "Vpext pext_src 0 0",
+        f"Xpext pext_src 0 0 vdd vdd pext {BUFFER}",
+        f"Vrst rstn_src 0 {pwl([(0, 0), (RELEASE, 0), (RELEASE + edge, 1)], vdd)}",
+        f"Xrst rstn_src 0 0 vdd vdd rstn {BUFFER}",
+        "",
+        "* DIVIDER",
+        "Xmmd vdd_mmd 0 inp inn p3 p2 p1 p0 pext rstn ib_mmd out mmd",
+        f"Cdiv out 0 {LOAD_DIV}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+        "let vin = v(inp) - v(inn)",
+        "let iin = (v(tp) - v(inp)) / " + str(TANK_OHMS),
+        "let immd = i(vmmd)",
+        f"wrdata {wavefile} vin v(out) v(inp) iin immd v(rstn) " + " ".join(f"v({bit})" for bit in BITS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(name, header, netlist, buffer, rate, timed, stop, vdd, folder):
+    wavefile = folder / f"{name}.txt"
+    spice.run(deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile.name), folder, name)
+    columns = wave.read(wavefile)
+    time = wave.column(columns, "time")
+    vco = edges.crossings(time, wave.column(columns, "vin"), 0.0, "rise")
+    div = edges.crossings(time, wave.column(columns, "v(out)"), vdd / 2, "rise")
+    if vco.size < 50 or div.size < 2:
+        raise wave.WaveError(f"{name}: {vco.size} input edges and {div.size} divided edges")
+    return columns, time, vco, div
+
+
+def change_times(columns, time, timed, vdd):
+    """Time each change settles at the divider pins: the last of its bits to cross mid-supply."""
+    crossings = {bit: np.sort(np.concatenate([
+        edges.crossings(time, wave.column(columns, f"v({bit})"), vdd / 2, way) for way in ("rise", "fall")]))
+        for bit in BITS}
+    settled = []
+    ratio_now = INITIAL
+    for source, ratio in timed:
+        moved = [bit for bit, old, new in zip(BITS, word(ratio_now), word(ratio)) if old != new]
+        when = []
+        for bit in moved:
+            near = crossings[bit][(crossings[bit] > source) & (crossings[bit] < source + 1e-9)]
+            if near.size != 1:
+                raise wave.WaveError(f"{bit} does not switch once after {source * 1e9:.3f} ns")
+            when.append(near[0])
+        settled.append(max(when) if when else source)
+        ratio_now = ratio
+    return np.array(settled)
+
+
+def judge(columns, time, vco, div, timed, vdd):
+    settled = change_times(columns, time, timed, vdd)
+    ratios = np.array([ratio for _, ratio in timed])
+    requested = counts.ratio_in_force(div, settled, ratios, INITIAL)
+    wrong = counts.cycle_counts(vco, div) != requested
+    # the change in force at each edge answers for that cycle
+    owner = np.searchsorted(settled, div[:-1], side="left") - 1
+    delay = np.full(settled.size, np.nan)
+    for index, when in enumerate(settled):
+        before = div[div < when]
+        if before.size:
+            delay[index] = when - before[-1]
+    return wrong, owner, delay
+
+
+def main():
+    header = spice.environment_file("SIGNOFF_HEADER")
+    netlist = spice.environment_file("SIGNOFF_NETLIST")
+    folder = spice.workdir().resolve()
+    text = netlist.read_text()
+    for cell in ("mmd", "bias"):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            raise spice.SimError(f"{netlist} has no subcircuit {cell}")
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text())
+    if not match:
+        raise spice.SimError(f"{header} lacks .param vdd")
+    vdd = float(match.group(1))
+    buffer = stdcell_text()
+
+    nominal = [(NOMINAL_NS[index % 3], ratio) for index, ratio in enumerate(SEQUENCE)]
+    late = [(delay, (24, 23)[index % 2]) for index, delay in enumerate(LATE_NS)]
+    plans = {"2g5": (2.5e9, nominal + late), "3g0": (3.0e9, nominal)}
+    for label, (rate, plan) in plans.items():
+        period = 1 / rate
+
+        # the divider starts the same way in both runs, so the probe fixes the edge times
+        probe_stop = RELEASE + (INITIAL * 2 + 12) * period
+        _, _, vco, div = simulate(f"mmd_probe_{label}", header, netlist, buffer, rate, [], probe_stop, vdd, folder)
+        cycles = counts.cycle_counts(vco, div)
+        if np.any(cycles != INITIAL):
+            raise wave.WaveError(f"{label}: before any change the divider counts {list(cycles)}, not {INITIAL}")
+
+        changes = [(delay * 1e-9, ratio) for delay, ratio in plan]
+        timed, last = schedule(div[0], period, changes)
+        columns, time, vco, div = simulate(f"mmd_{label}", header, netlist, buffer, rate, timed,
+                                           last + 2 * INITIAL * period, vdd, folder)
+        wrong, owner, delay = judge(columns, time, vco, div, timed, vdd)
+        planned_late = np.array([delay_ns > NOMINAL_LIMIT_NS for delay_ns, _ in plan])
+        late_cycle = np.zeros(wrong.size, dtype=bool)
+        late_cycle[owner >= 0] = planned_late[owner[owner >= 0]]
+        suffix = "" if label == "2g5" else "_3ghz"
+        wave.emit(f"count_errors{suffix}", np.count_nonzero(wrong & ~late_cycle))
+        wave.emit(f"restart_cycles{suffix}", (div[0] - RELEASE) * rate)
+        if label != "2g5":
+            continue
+
+        # every change answers for the cycle it is the last word before
+        errors = np.zeros(len(plan), dtype=int)
+        np.add.at(errors, owner[wrong & (owner >= 0)], 1)
+        seen = np.isfinite(delay) & np.isin(np.arange(len(plan)), owner)
+        low, high = counts.safe_window(delay[seen] * 1e9, errors[seen])
+        wave.emit("safe_from_ns", low)
+        wave.emit("safe_to_ns", high)
+
+        inside = time > RELEASE + 10 * period
+        wave.emit("power_mw", np.mean(wave.column(columns, "immd")[inside]) * vdd * 1e3)
+
+        # input admittance at the fundamental over whole periods
+        span = (time >= vco[10]) & (time < vco[-10])
+        phase = np.exp(-2j * np.pi * rate * time[span])
+        step = np.gradient(time[span])
+        volts = np.sum((wave.column(columns, "v(inp)")[span] - TANK_DC) * phase * step)
+        amps = np.sum(wave.column(columns, "iin")[span] * phase * step)
+        wave.emit("input_cap_ff", (amps / volts).imag / (2 * np.pi * rate) * 1e15)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, wave.WaveError, OSError) as error:
+        print(f"mmd bench: {error}", file=sys.stderr)
+        sys.exit(1)
