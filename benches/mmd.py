@@ -15,6 +15,7 @@ TANK_OHMS = 150  # parallel loss of the tank at resonance, a side
 LOAD_DIV = "25f"  # pfd div input, logic clock pin and wire, estimated until the pfd lands
 RELEASE = 2e-9
 STEPS = 20  # time steps an input period
+EDGE_TAU = 15e-12  # modulus source edges, 33 ps from 10 to 90 %
 INITIAL = 21
 SETTLE = 3  # divided cycles before the first change
 
@@ -49,6 +50,14 @@ def pwl(points, vdd):
     return f"pwl({text})"
 
 
+def smooth_steps(initial, steps, vdd):
+    """A logic level that switches at each (time, new level) with a tanh edge and no breakpoint."""
+    terms = [f"{initial}"]
+    for time, level in steps:
+        terms.append(f"{'+' if level else '-'}0.5*(1+tanh((time-{time:.6g})/{EDGE_TAU:g}))")
+    return f"{vdd}*({' '.join(terms)})"
+
+
 def schedule(first_edge, period, changes):
     """Source times of each change: (time, ratio) for changes given as (delay, ratio), one a cycle."""
     timed = []
@@ -72,8 +81,6 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
         f".include {header}",
         f".include {netlist}",
         buffer,
-        "* trap stalls on the PWL corners of the modulus bits here",
-        ".options method=gear",
         "",
         "* SUPPLIES AND BIAS",
         f"Vsupply vdd 0 {vdd}",
@@ -95,13 +102,17 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
         "",
         "* MODULUS AND RESET FROM LOGIC",
     ]
-    levels = {bit: [(0.0, level)] for bit, level in zip(BITS, word(INITIAL))}
+    # smooth edges: a PWL corner that lands on a divider edge stalls the time step
+    initial = dict(zip(BITS, word(INITIAL)))
+    steps = {bit: [] for bit in BITS}
+    now = dict(initial)
     for time, ratio in timed:
         for bit, level in zip(BITS, word(ratio)):
-            if levels[bit][-1][1] != level:
-                levels[bit] += [(time, 1 - level), (time + edge, level)]
+            if now[bit] != level:
+                steps[bit].append((time, level))
+                now[bit] = level
     for bit in BITS:
-        lines.append(f"V{bit} {bit}_src 0 {pwl(levels[bit], vdd)}")
+        lines.append(f"B{bit} {bit}_src 0 v={smooth_steps(initial[bit], steps[bit], vdd)}")
         lines.append(f"X{bit} {bit}_src 0 0 vdd vdd {bit} {BUFFER}")
     lines += [
         "Vpext pext_src 0 0",
