@@ -17,6 +17,36 @@ def step_frequencies(time, volts, windows, minimum_cycles=10):
     return np.array(found)
 
 
+def phasor(time, values, frequency, start, cycles):
+    """Complex amplitude of values at frequency over whole cycles from start, as a cos + b sin gives a - jb."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 4:
+        raise WaveError("time and values must be equal arrays of four samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) < 0):
+        raise WaveError("samples must be finite with time rising")
+    if not (frequency > 0 and cycles >= 1):
+        raise WaveError("frequency and cycles must be positive")
+    stop = start + cycles / frequency
+    if time[0] > start or time[-1] < stop:
+        raise WaveError(f"samples cover {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 16 * cycles:
+        raise WaveError("fewer than 16 samples a cycle")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    signal = np.interp(grid, time, values) * np.exp(-2j * np.pi * frequency * (grid - start))
+    area = np.sum((signal[1:] + signal[:-1]) * np.diff(grid)) / 2
+    return complex(2 * area * frequency / cycles)
+
+
+def admittance(time, volts, current, frequency, start, cycles):
+    """Current over voltage at frequency, for a current that flows into the load."""
+    voltage = phasor(time, volts, frequency, start, cycles)
+    if abs(voltage) < 1e-6:
+        raise WaveError("no voltage at that frequency")
+    return phasor(time, current, frequency, start, cycles) / voltage
+
+
 def _checked(vtune, freq):
     vtune = np.asarray(vtune, dtype=float)
     freq = np.asarray(freq, dtype=float)
@@ -64,12 +94,45 @@ def gain_at(vtune, freq, point, half=0.1):
     return (frequency_at(vtune, freq, point + half) - frequency_at(vtune, freq, point - half)) / (2 * half)
 
 
-def bank_figures(curves, vmid, low=0.4, high=1.4):
+def lock_interval(vtune, freq, vmid, window=30e6, low=0.4, high=1.4):
+    """vtune span about vmid over which the curve stays within window of its frequency at vmid, clipped to
+    low..high. The span ends where the curve first leaves the window on either side."""
+    vtune, freq = _span(vtune, freq, low, high)
+    centre = frequency_at(vtune, freq, vmid)
+    ends = []
+    for step in (-1, 1):
+        edge = low if step < 0 else high
+        index = int(np.searchsorted(vtune, vmid, side="left" if step > 0 else "right")) + (0 if step > 0 else -1)
+        here_v, here_f = vmid, centre
+        while 0 <= index < vtune.size:
+            next_v, next_f = vtune[index], freq[index]
+            if abs(next_f - centre) > window:
+                limit = centre + window * np.sign(next_f - centre)
+                edge = here_v + (next_v - here_v) * (limit - here_f) / (next_f - here_f)
+                break
+            here_v, here_f = next_v, next_f
+            index += step
+        ends.append(float(edge))
+    return ends[0], ends[1]
+
+
+def lock_gain(vtune, freq, vmid, window=30e6, low=0.4, high=1.4):
+    """Smallest and largest gain of the curve's segments that overlap the lock interval, in Hz/V."""
+    start, stop = lock_interval(vtune, freq, vmid, window, low, high)
+    vtune, freq = _span(vtune, freq, low, high)
+    gains = np.diff(freq) / np.diff(vtune)
+    inside = (vtune[1:] > start + 1e-12) & (vtune[:-1] < stop - 1e-12)
+    if not inside.any():
+        raise WaveError(f"no segment of the curve overlaps the lock interval {start:.3g} to {stop:.3g} V")
+    return float(gains[inside].min()), float(gains[inside].max())
+
+
+def bank_figures(curves, vmid, low=0.4, high=1.4, window=30e6):
     """Figures over the bands together. curves maps band code to (vtune, freq); a higher code is a lower band."""
     bands = sorted(curves)
     if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
         raise WaveError(f"bands {bands} are not two or more consecutive codes")
-    spans, centres, below, above, gains = {}, {}, [], [], []
+    spans, centres, below, above, gains, locked, central = {}, {}, [], [], [], [], []
     for band in bands:
         vtune, freq = _span(*curves[band], low, high)
         spans[band] = (freq.min(), freq.max())
@@ -78,6 +141,8 @@ def bank_figures(curves, vmid, low=0.4, high=1.4):
         below.append(down)
         above.append(up)
         gains.extend(kvco(vtune, freq, low, high))
+        locked.extend(lock_gain(vtune, freq, vmid, window, low, high))
+        central.append(gain_at(vtune, freq, vmid))
     steps, overlaps = [], []
     for band in bands[:-1]:
         step = centres[band] - centres[band + 1]
@@ -95,6 +160,10 @@ def bank_figures(curves, vmid, low=0.4, high=1.4):
         "reach_above_min": min(above),
         "kvco_min": min(gains),
         "kvco_max": max(gains),
+        "kvco_lock_min": min(locked),
+        "kvco_lock_max": max(locked),
+        "kvco_vmid_min": min(central),
+        "kvco_vmid_max": max(central),
         "centres": centres,
     }
 

@@ -32,6 +32,33 @@ def test_a_stopped_oscillator_fails():
         tuning.step_frequencies(time, 0.01 * np.sin(2 * np.pi * 2.5e9 * time), [(1e-9, 9e-9)])
 
 
+# LOAD ADMITTANCE
+def test_admittance_of_a_capacitor_and_a_resistor():
+    time = np.arange(0, 5e-9, 2e-12)
+    rate = 2.5e9
+    volts = 1.3 + 0.5 * np.sin(2 * np.pi * rate * time)
+    current = 40e-15 * 0.5 * 2 * np.pi * rate * np.cos(2 * np.pi * rate * time) + (volts - 1.3) / 5e3
+    found = tuning.admittance(time, volts, current, rate, 1e-9, 8)
+    assert found.imag / (2 * np.pi * rate) == pytest.approx(40e-15, rel=1e-3)
+    assert found.real == pytest.approx(1 / 5e3, rel=1e-3)
+
+
+def test_a_current_drawn_from_the_node_reads_as_negative():
+    time = np.arange(0, 5e-9, 2e-12)
+    volts = 0.5 * np.sin(2 * np.pi * 2e9 * time)
+    found = tuning.admittance(time, volts, -volts / 1e3, 2e9, 0.5e-9, 6)
+    assert found.real == pytest.approx(-1e-3, rel=1e-3)
+
+
+def test_a_short_or_flat_record_fails():
+    time = np.arange(0, 2e-9, 2e-12)
+    volts = 0.5 * np.sin(2 * np.pi * 2e9 * time)
+    with pytest.raises(WaveError):
+        tuning.admittance(time, volts, volts, 2e9, 0.5e-9, 8)
+    with pytest.raises(WaveError):
+        tuning.admittance(time, np.zeros_like(time), volts, 2e9, 0.5e-9, 2)
+
+
 # ONE CURVE
 def test_reach_of_an_asymmetric_curve():
     below, above = tuning.reach(*line(2.5e9, 150e6, 60e6), 0.9)
@@ -66,6 +93,48 @@ def test_garbled_curves_fail():
         tuning.frequency_at(vtune, freq, 1.6)
 
 
+# LOCK POINTS
+def test_lock_interval_and_gain_of_a_straight_curve():
+    vtune, freq = line(2.5e9, 100e6)
+    assert tuning.lock_interval(vtune, freq, 0.9) == pytest.approx((0.6, 1.2))
+    assert tuning.lock_gain(vtune, freq, 0.9) == pytest.approx((100e6, 100e6))
+
+
+@pytest.mark.parametrize("below, above, interval", [(150e6, 60e6, (0.7, 1.4)), (60e6, 150e6, (0.4, 1.1))])
+def test_lock_gain_of_an_asymmetric_curve_either_way(below, above, interval):
+    vtune, freq = line(2.5e9, below, above)
+    assert tuning.lock_interval(vtune, freq, 0.9) == pytest.approx(interval)
+    assert tuning.lock_gain(vtune, freq, 0.9) == pytest.approx((60e6, 150e6))
+
+
+def test_lock_interval_about_an_off_grid_vmid():
+    vtune, freq = line(2.5e9, 150e6, 60e6)
+    assert tuning.lock_interval(vtune, freq, 0.85) == pytest.approx((0.65, 1.275))
+
+
+def test_lock_gain_leaves_out_the_curve_beyond_the_window():
+    vtune, freq = line(2.5e9, 100e6)
+    outside = np.clip(vtune - 1.2, 0, None) - np.clip(0.6 - vtune, 0, None)
+    steep = freq + 200e6 * outside
+    assert tuning.lock_interval(vtune, steep, 0.9) == pytest.approx((0.6, 1.2))
+    assert tuning.lock_gain(vtune, steep, 0.9) == pytest.approx((100e6, 100e6))
+
+
+def test_lock_interval_stops_at_the_pump_range():
+    vtune, freq = line(2.5e9, 40e6)
+    assert tuning.lock_interval(vtune, freq, 0.9) == pytest.approx((0.4, 1.4))
+
+
+def test_garbled_lock_inputs_fail():
+    vtune, freq = line(2.5e9, 100e6)
+    with pytest.raises(WaveError):
+        tuning.lock_gain(vtune, freq, 1.5)
+    with pytest.raises(WaveError):
+        tuning.lock_gain(vtune[::-1], freq[::-1], 0.9)
+    with pytest.raises(WaveError):
+        tuning.lock_interval(vtune, np.where(vtune > 1, np.inf, freq), 0.9)
+
+
 # BANDS TOGETHER
 def test_bank_figures_of_a_regular_bank():
     figures = tuning.bank_figures(bank(), 0.9)
@@ -86,6 +155,10 @@ def test_worst_band_is_found_wherever_it_is(weak):
     assert figures["reach_below_min"] == pytest.approx(50e6)
     assert figures["kvco_min"] == pytest.approx(40e6)
     assert figures["kvco_max"] == pytest.approx(150e6)
+    assert figures["kvco_lock_min"] == pytest.approx(40e6)
+    assert figures["kvco_lock_max"] == pytest.approx(150e6)
+    assert figures["kvco_vmid_min"] == pytest.approx(95e6)
+    assert figures["kvco_vmid_max"] == pytest.approx(100e6)
 
 
 @pytest.mark.parametrize("wide", [3, 11])
