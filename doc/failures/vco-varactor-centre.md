@@ -17,3 +17,8 @@ to about 0.8 V would balance the reach and is proposed to the bias design.
 
 Runs: scratch small-signal C-V sweeps and 5-point tuning transients at tt, ss and ff, -40 and 125 C,
 with the corner headers. Final figures from `signoff sim` of the vco bench at each corner.
+
+Later fix: the single pair was replaced by three segments, one on vtune and two on res_high_po dividers
+of it (0.6 vtune, and 0.6 vtune + 0.4 VREG), so the steps fall near 0.25, 0.65 and 1.1 V. Kvco at
+the lock points is now 107 to 218 MHz/V over every corner and temperature, from `signoff sim` of the
+vco bench (see the VCO note, Tuning gain attempts).
