@@ -54,36 +54,36 @@ C {lab_pin.sym} 2340 100 0 0 {name=l26 lab=preset}
 C {lab_pin.sym} 2380 130 0 1 {name=l27 lab=tn}
 C {lab_pin.sym} 2380 100 0 1 {name=l28 lab=VSS}
 T {preset at VDD takes Idn from a gate at the rail level} 2420 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 100 0 0 {name=MNm L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 100 0 0 {name=MNm L=4 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 70 0 1 {name=l29 lab=yn}
 C {lab_pin.sym} 2700 100 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 2740 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2740 100 0 1 {name=l32 lab=VSS}
-T {40 uA reference for the PMOS diode} 2780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNm1 L=0.25 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 uA reference for the PMOS diode, half of Icp for matching} 2780 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNm1 L=0.25 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=l33 lab=gp}
 C {lab_pin.sym} 180 280 0 0 {name=l34 lab=dn}
 C {lab_pin.sym} 220 310 0 1 {name=l35 lab=yn}
 C {lab_pin.sym} 220 280 0 1 {name=l36 lab=VSS}
-T {switch replica at 1/5} 260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=MNm2 L=0.25 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch replica at 1/2} 260 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=MNm2 L=0.25 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 250 0 1 {name=l37 lab=gp}
 C {lab_pin.sym} 540 280 0 0 {name=l38 lab=dnb}
 C {lab_pin.sym} 580 310 0 1 {name=l39 lab=yn}
 C {lab_pin.sym} 580 280 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 920 280 0 0 {name=MPb L=2 W=70 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 280 0 0 {name=MPb L=2 W=70 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 250 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 900 280 0 0 {name=l42 lab=gp}
 C {lab_pin.sym} 940 310 0 1 {name=l43 lab=xp}
 C {lab_pin.sym} 940 280 0 1 {name=l44 lab=VDD}
-T {PMOS diode, two units of 20 uA, L 2 for matching} 980 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 280 0 0 {name=MPb1 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS diode, five units of 20 uA, L 2 for matching} 980 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 280 0 0 {name=MPb1 L=0.2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 250 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1260 280 0 0 {name=l46 lab=up}
 C {lab_pin.sym} 1300 310 0 1 {name=l47 lab=gp}
 C {lab_pin.sym} 1300 280 0 1 {name=l48 lab=VDD}
-T {switch replica at 1/5} 1340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 280 0 0 {name=MPb2 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch replica at 1/2} 1340 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 280 0 0 {name=MPb2 L=0.2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 250 0 1 {name=l49 lab=xp}
 C {lab_pin.sym} 1620 280 0 0 {name=l50 lab=upb}
 C {lab_pin.sym} 1660 310 0 1 {name=l51 lab=gp}
@@ -180,46 +180,74 @@ C {lab_pin.sym} 1660 640 0 1 {name=l116 lab=VDD}
 T {10 uA} 1700 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 640 0 0 {name=MV1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 610 0 1 {name=l117 lab=vb_d}
-C {lab_pin.sym} 1980 640 0 0 {name=l118 lab=vmid}
+C {lab_pin.sym} 1980 640 0 0 {name=l118 lab=out}
 C {lab_pin.sym} 2020 670 0 1 {name=l119 lab=vb_s}
 C {lab_pin.sym} 2020 640 0 1 {name=l120 lab=VSS}
-T {vmid follower; low threshold for a 0.9 V input} 2060 680 0 0 0.2 0.2 {}
+T {vmid buffer input pair; low threshold for 0.9 V} 2060 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 640 0 0 {name=MV2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 610 0 1 {name=l121 lab=vb_o}
-C {lab_pin.sym} 2340 640 0 0 {name=l122 lab=vb_o}
+C {lab_pin.sym} 2380 610 0 1 {name=l121 lab=vb_x}
+C {lab_pin.sym} 2340 640 0 0 {name=l122 lab=vmid}
 C {lab_pin.sym} 2380 670 0 1 {name=l123 lab=vb_s}
 C {lab_pin.sym} 2380 640 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 640 0 0 {name=MV3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 640 0 0 {name=MV3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 610 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 2700 640 0 0 {name=l126 lab=vb_d}
 C {lab_pin.sym} 2740 670 0 1 {name=l127 lab=vb_d}
 C {lab_pin.sym} 2740 640 0 1 {name=l128 lab=VDD}
-T {mirror sized for 100 uA} 2780 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 820 0 0 {name=MV4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {first-stage mirror} 2780 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 820 0 0 {name=MV4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 790 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 180 820 0 0 {name=l130 lab=vb_d}
-C {lab_pin.sym} 220 850 0 1 {name=l131 lab=vb_o}
+C {lab_pin.sym} 220 850 0 1 {name=l131 lab=vb_x}
 C {lab_pin.sym} 220 820 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=MV5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 820 0 0 {name=MV5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 790 0 1 {name=l133 lab=vb_s}
 C {lab_pin.sym} 540 820 0 0 {name=l134 lab=preset}
 C {lab_pin.sym} 580 850 0 1 {name=l135 lab=vb_e}
 C {lab_pin.sym} 580 820 0 1 {name=l136 lab=VSS}
 T {enable} 620 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 820 0 0 {name=MV6 L=4 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 820 0 0 {name=MV6 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 790 0 1 {name=l137 lab=vb_e}
 C {lab_pin.sym} 900 820 0 0 {name=l138 lab=ib}
 C {lab_pin.sym} 940 850 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 940 820 0 1 {name=l140 lab=VSS}
-T {100 uA while preset} 980 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 820 0 0 {name=MV7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 790 0 1 {name=l141 lab=out}
-C {lab_pin.sym} 1260 820 0 0 {name=l142 lab=preset}
+T {20 uA first-stage tail} 980 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 820 0 0 {name=MV9 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 790 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 1260 820 0 0 {name=l142 lab=vb_x}
 C {lab_pin.sym} 1300 850 0 1 {name=l143 lab=vb_o}
-C {lab_pin.sym} 1300 820 0 1 {name=l144 lab=VSS}
-T {transmission gate to the filter} 1340 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 820 0 0 {name=MV8 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 820 0 1 {name=l144 lab=VDD}
+T {output stage sources up to about 400 uA, for the 100 uA that R1 draws from a discharged C1} 1340 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 820 0 0 {name=MV10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 790 0 1 {name=l145 lab=vb_o}
-C {lab_pin.sym} 1620 820 0 0 {name=l146 lab=presetb}
-C {lab_pin.sym} 1660 850 0 1 {name=l147 lab=out}
-C {lab_pin.sym} 1660 820 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 1620 820 0 0 {name=l146 lab=preset}
+C {lab_pin.sym} 1660 850 0 1 {name=l147 lab=vb_f}
+C {lab_pin.sym} 1660 820 0 1 {name=l148 lab=VSS}
+T {enable} 1700 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=MV11 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 790 0 1 {name=l149 lab=vb_f}
+C {lab_pin.sym} 1980 820 0 0 {name=l150 lab=ib}
+C {lab_pin.sym} 2020 850 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 2020 820 0 1 {name=l152 lab=VSS}
+T {40 uA pull-down} 2060 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 820 0 0 {name=MV12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 790 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 2340 820 0 0 {name=l154 lab=preset}
+C {lab_pin.sym} 2380 850 0 1 {name=l155 lab=vb_x}
+C {lab_pin.sym} 2380 820 0 1 {name=l156 lab=VDD}
+T {holds the output stage off while preset is low} 2420 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 820 0 0 {name=CV1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2720 790 0 1 {name=l157 lab=vb_x}
+C {lab_pin.sym} 2720 850 0 1 {name=l158 lab=vb_o}
+T {3.2 pF Miller capacitor against the 7.6 pF of C2} 2780 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MV7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l159 lab=out}
+C {lab_pin.sym} 180 1000 0 0 {name=l160 lab=preset}
+C {lab_pin.sym} 220 1030 0 1 {name=l161 lab=vb_o}
+C {lab_pin.sym} 220 1000 0 1 {name=l162 lab=VSS}
+T {transmission gate to the filter} 260 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1000 0 0 {name=MV8 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 970 0 1 {name=l163 lab=vb_o}
+C {lab_pin.sym} 540 1000 0 0 {name=l164 lab=presetb}
+C {lab_pin.sym} 580 1030 0 1 {name=l165 lab=out}
+C {lab_pin.sym} 580 1000 0 1 {name=l166 lab=VDD}
