@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test lock signoff ci clean
+.PHONY: all netlists rtl test lock beh-loop signoff ci clean
 
 all: netlists rtl
 
@@ -30,6 +30,16 @@ build/rtl/loop_logic.vvp: $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# typical-corner transistor loop, and its lock transient plot
+lock: all
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/sikspreadclock.sim.lock/spec/lock/tt/loop.txt \
+	  --run "make lock: signoff sim, lock bench, tt"
+
+beh-loop: all
+	$(PYTHON) benches/beh_loop.py
+	$(PYTHON) benches/beh_loop.py --divider
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

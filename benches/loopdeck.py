@@ -1,0 +1,288 @@
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from meas import edges, mash, spice, wave
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC = ROOT / "build/rtl/loop_logic.vvp"
+FREF = 100e6
+TREF = 1 / FREF
+FRACTION_BITS = 20
+VREG = 1.3
+VTUNE_LOW, VTUNE_HIGH = 0.4, 1.4
+TSTEP_VCO = 8e-12  # 50 steps a VCO cycle at 2.5 GHz
+REFERENCE_START = 2e-9
+PROBE_RELEASE = 40e-9  # oscillator and bias settle before the divider is released
+PAIR_AFTER = 20e-9  # the first divided edge meets the first reference edge this long after the probe release
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def fraction(n):
+    n_int = int(np.floor(n))
+    n_frac = int(round((n - n_int) * 2**FRACTION_BITS))
+    return n_int, n_frac
+
+
+def corner_inputs():
+    header = spice.environment_file("SIGNOFF_HEADER")
+    netlist = spice.environment_file("SIGNOFF_NETLIST")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise LoopError("SIGNOFF_VDD is not set")
+    if not LOGIC.is_file():
+        raise LoopError(f"{LOGIC} is missing: run make rtl")
+    if not KIT_CELLS.is_file():
+        raise LoopError(f"{KIT_CELLS} is missing")
+    return header, netlist, vdd
+
+
+def mim_farads(netlist_text, cell):
+    """Nominal capacitance of every cap_mim_m3_1 in a subcircuit, by node pair."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist_text)
+    if not body:
+        raise LoopError(f"no subcircuit {cell} in the netlist")
+    found = {}
+    for line in body.group(0).replace("\n+", " ").splitlines():
+        if "cap_mim_m3_1" not in line.lower():
+            continue
+        words = line.split()
+        values = dict(re.findall(r"(?i)\b(w|l|mf)\s*=\s*([0-9.eE+-]+)", line))
+        values = {key.lower(): float(value) for key, value in values.items()}
+        farads = 2e-15 * values["w"] * values["l"] * values.get("mf", 1.0)
+        found[(words[1].lower(), words[2].lower())] = found.get((words[1].lower(), words[2].lower()), 0.0) + farads
+    if not found:
+        raise LoopError(f"no MIM capacitor in {cell}")
+    return found
+
+
+# OSCILLATOR PRESET
+
+def vco_deck(header, netlist, folder, points, vdd, vmid_source):
+    """One transient per (band, vtune) point of the oscillator with its coil and loads."""
+    lines = [
+        "* oscillator preset points",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vreg vreg 0 {VREG}",
+        "Iib 0 ib 50u",
+        "Vtune vtune 0 0.9",
+    ]
+    for bit in range(4):
+        lines += [f"Vb{bit} b{bit}_src 0 0", f"Rb{bit} b{bit}_src b{bit} 300"]
+    lines += [
+        "Xvco vreg 0 vtune b3 b2 b1 b0 lp ln outp outn ib vco",
+        "Xcoil lp ln vreg 0 coil",
+        "Cmmd outp 0 30f",
+        "Cmmdn outn 0 30f",
+        ".ic v(lp)=1.4 v(ln)=1.2",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+    ]
+    for index, (band, vtune) in enumerate(points):
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
+        lines += [
+            f"alter vtune dc={vtune:.4f}",
+            f"tran 5p 12n 0 5p",
+            "let vdiff = v(lp) - v(ln)",
+            f"wrdata point{index:02d}.txt vdiff",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    spice.run("\n".join(lines), folder, "preset")
+    result = []
+    for index in range(len(points)):
+        columns = wave.read(folder / f"point{index:02d}.txt")
+        time, vdiff = wave.column(columns, "time"), wave.column(columns, "vdiff")
+        rising = edges.crossings(time, vdiff, 0.0, "rise", hysteresis=0.05)
+        rising = rising[rising > 6e-9]
+        if rising.size < 10:
+            raise LoopError(f"oscillator point {points[index]} did not oscillate")
+        result.append(1.0 / edges.period(rising))
+    return result
+
+
+def preset(header, netlist, folder, target, vdd, vmid):
+    """Band and vtune for the target, chosen the way the search does: nearest band at vmid, then
+    the vtune that gives the target in that band."""
+    folder = pathlib.Path(folder) / "preset"
+    folder.mkdir(parents=True, exist_ok=True)
+    at_vmid = vco_deck(header, netlist, folder, [(band, vmid) for band in range(16)], vdd, vmid)
+    at_vmid = np.array(at_vmid)
+    # more capacitance is a higher code, so frequency falls with the band code
+    band = int(np.argmin(np.abs(at_vmid - target)))
+    (low, high) = vco_deck(header, netlist, folder, [(band, VTUNE_LOW + 0.2), (band, VTUNE_HIGH - 0.2)], vdd, vmid)
+    slope = (high - low) / (VTUNE_HIGH - VTUNE_LOW - 0.4)
+    if slope <= 0:
+        raise LoopError(f"band {band}: frequency does not rise with vtune")
+    vtune = VTUNE_LOW + 0.2 + (target - low) / slope
+    if not VTUNE_LOW <= vtune <= VTUNE_HIGH:
+        raise LoopError(f"band {band}: target {target / 1e9:.4f} GHz needs vtune {vtune:.3f} V")
+    return band, vtune, slope, at_vmid
+
+
+# WHOLE LOOP
+
+def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, kick=0.1):
+    """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
+    the divider held until t_close and the pump held until t_hold, vtune preset."""
+    n_int, n_frac = fraction(n)
+    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
+    edge = 100e-12
+    lines = [
+        "* sikspreadclock transistor loop",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {KIT_CELLS}",
+        f".include {ROOT / 'spice/modulus_drive.spice'}",
+        f".include {ROOT / 'spice/loop.spice'}",
+        f".include {ROOT / 'spice/top.spice'}",
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"Vrefin refsrc 0 pulse(0 {{vdd}} {t_ref0:.6g} 1n 1n 4n {TREF:.6g})",
+        "Rrefin refsrc refin 50",
+        "",
+        "* SEQUENCER STATE: enabled, bank preset, pump released at t_hold, divider at t_close",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en_l 100",
+        f"Vhold hold_src 0 pwl(0 {{vdd}} {t_hold:.12g} {{vdd}} {t_hold + edge:.12g} 0)",
+        "Rhold hold_src hold_l 100",
+        "Vpreset preset_src 0 0",
+        "Rpreset preset_src preset_l 100",
+        f"Vrstn rstn_src 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
+        "Rrstn rstn_src rstn_l 100",
+    ]
+    for bit in range(4):
+        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
+    lines += [
+        "",
+        "* DEVICE UNDER TEST",
+        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l p3_l p2_l p1_l p0_l pext_l",
+        "+ rstn_l clk_ref clk_div inwin vtune vreg sikspreadclock",
+        "Cclkout clkout 0 200f",
+        "",
+        "* LOGIC",
+        f"Vlogic_rst logic_rst 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
+        "Aadc [clk_ref clk_div logic_rst inwin] [d_clk_ref d_clk_div d_rst_n d_inwin] logic_in",
+        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "Alogic [d_clk_ref d_clk_div d_rst_n d_inwin] [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] logic",
+        f'.model logic d_cosim delay=0.3n simulation="ivlng" sim_args=["{LOGIC}" "+n_int={n_int}" "+n_frac={n_frac}"]',
+        "Adac [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] [p3_l p2_l p1_l p0_l pext_l lock] logic_out",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+        "",
+        "* PRESET STATE",
+        f".ic v(vtune)={vtune:.4f} v(xtop.xloop.cpout)={vtune:.4f} v(xtop.xloop.xlpf.nz)={vtune:.4f}",
+        f".ic v(xtop.xloop.lp)={VREG + kick:.3f} v(xtop.xloop.ln)={VREG - kick:.3f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"tran 2p {t_stop:.12g} 0 {TSTEP_VCO:.3g}",
+        "let ivdd = -i(vdd)",
+        "let vcodiff = v(xtop.xloop.outp) - v(xtop.xloop.outn)",
+        f"wrdata loop.txt {' '.join(waves)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def edges_of(columns, name, vdd):
+    volts = wave.column(columns, name)
+    found = edges.crossings(wave.column(columns, "time"), volts, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    if found.size == 0:
+        raise LoopError(f"no rising edge on {name}")
+    return found
+
+
+def filter_charge(columns, netlist_text):
+    """Charge held by the filter's capacitors, from their node voltages (nominal MIM values)."""
+    caps = mim_farads(netlist_text, "lpf")
+    nodes = {"in": "v(xtop.xloop.cpout)", "nz": "v(xtop.xloop.xlpf.nz)", "vtune": "v(vtune)"}
+    charge = 0.0
+    for (top, bottom), farads in caps.items():
+        if bottom != "vss" or top not in nodes:
+            raise LoopError(f"filter capacitor between {top} and {bottom} is not one the bench knows")
+        charge = charge + farads * wave.column(columns, nodes[top])
+    return charge
+
+
+# TIMING OF THE CLOSED LOOP
+
+def probe(header, netlist, folder, vdd, n, band, vtune):
+    """Divider release to first divided edge, the oscillator's frequency in the loop (pump held,
+    divider at its reset ratio) and the reference edge that the first divided edge of the real run is
+    to meet."""
+    stop = PROBE_RELEASE + PAIR_AFTER + 2 * TREF
+    deck = loop_deck(header, netlist, vdd, n, band, vtune, PROBE_RELEASE, 1.0, REFERENCE_START, stop,
+                     ["v(clk_div)", "v(clk_ref)"])
+    spice.run(deck, pathlib.Path(folder) / "probe", "probe")
+    columns = wave.read(pathlib.Path(folder) / "probe" / "loop.txt")
+    divided = edges_of(columns, "v(clk_div)", vdd)
+    divided = divided[divided > PROBE_RELEASE]
+    reference = edges_of(columns, "v(clk_ref)", vdd)
+    reference = reference[reference > PROBE_RELEASE + PAIR_AFTER]
+    if divided.size < 3 or reference.size == 0:
+        raise LoopError("the probe run gave fewer than three divided edges or no reference edge")
+    frequency = mash.RESET_RATIO * (divided.size - 1) / float(divided[-1] - divided[0])
+    return float(divided[0] - PROBE_RELEASE), float(reference[0]), frequency
+
+
+def retune(vtune, delay, measured, target, slope):
+    """vtune and first-edge delay moved from the probe's frequency to the target."""
+    corrected = vtune + (target - measured) / slope
+    if not VTUNE_LOW <= corrected <= VTUNE_HIGH:
+        raise LoopError(f"the target needs vtune {corrected:.3f} V in the loop")
+    return corrected, delay - mash.RESET_RATIO / measured + mash.RESET_RATIO / target
+
+
+def release_time(first_edge_delay, reference_edge, error):
+    """Divider release that puts its first divided edge error after reference_edge."""
+    return reference_edge + error - first_edge_delay
+
+
+def expected_walk(n, cycles, vco_hz):
+    """Displacement (s) of each divided edge by the modulator after a release: three cycles at the
+    reset code while the logic's reset synchroniser lets go and N_int is loaded, then the modulated
+    sequence."""
+    n_int, n_frac = fraction(n)
+    sequence = np.concatenate(([mash.RESET_RATIO] * 3, mash.ratios(n_int, n_frac, cycles)))
+    return np.concatenate(([0.0], np.cumsum(sequence - n)))[:cycles] / vco_hz
+
+
+def requested_ratios(columns, div_edges, vdd):
+    """Ratio on the divider's code inputs just before each divided edge, which sets the cycle it opens."""
+    time = wave.column(columns, "time")
+    bits = [wave.column(columns, f"v(xtop.p{bit})") for bit in (3, 2, 1, 0)]
+    pext = wave.column(columns, "v(xtop.pext)")
+    return mash.sampled_ratios(time, bits, pext, np.asarray(div_edges) - 0.2e-9, vdd)
+
+
+def supply_power(columns, vdd, start, stop):
+    time = wave.column(columns, "time")
+    current = wave.column(columns, "ivdd")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise LoopError("too few samples to average the supply power")
+    grid = time[inside]
+    return vdd * float(np.trapezoid(current[inside], grid) / (grid[-1] - grid[0]))
