@@ -13,17 +13,19 @@ AMPLITUDE = 0.6  # tank swing, V peak on each side
 TANK_DC = 1.3  # VREG on the coil centre tap
 TANK_OHMS = 150  # parallel loss of the tank at resonance, a side
 LOAD_LOGIC = "20f"  # clk_div pin of the logic and the wire to it
+LOW, HIGH = 2.5e9, 3.0e9
 RELEASE = 2e-9
-STEPS = 16  # time steps an input period
+STEPS = 20  # time steps a period at the lower rate; fewer cost more Newton iterations
 EDGE_TAU = 15e-12  # modulus source edges, 33 ps from 10 to 90 %
+SWITCH_AFTER = 0.1e-9  # rate changes this long after a divided edge
 INITIAL = 21
-SETTLE = 3  # divided cycles before the first change
 
-# 21-29, 23-24 and 28-29 both ways, at delays the logic can give; then 23-24 (every bit) late in the cycle
+# 21-29, 23-24 and 28-29 both ways at delays the logic can give, at each rate; then 23-24 (every bit)
+# late in the cycle. The late changes come last, since a late word moves every later edge.
 SEQUENCE = (29, 21, 23, 24, 23, 28, 29, 28, 21)
+SHORT_SEQUENCE = (29, 21, 24, 23, 29, 28)
 NOMINAL_NS = (0.0, 1.0, 2.0)
 LATE_NS = (3.0, 4.0, 4.5, 5.0, 5.5, 7.0)
-NOMINAL_LIMIT_NS = 2.0
 
 STDCELL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -58,23 +60,66 @@ def smooth_steps(initial, steps, vdd):
     return f"{vdd}*({' '.join(terms)})"
 
 
-def schedule(first_edge, period, changes):
-    """Source times of each change: (time, ratio) for changes given as (delay, ratio), one a cycle."""
+class Tank:
+    """Tank phase in cycles: the lower rate, the higher one from start to stop, then the lower again."""
+
+    def __init__(self):
+        self.start = self.stop = 1.0
+
+    def phase(self, time):
+        return LOW * time + (HIGH - LOW) * (min(max(time, self.start), self.stop) - self.start)
+
+    def time_of(self, cycles):
+        if cycles <= LOW * self.start:
+            return cycles / LOW
+        if cycles <= self.phase(self.stop):
+            return self.start + (cycles - LOW * self.start) / HIGH
+        return self.stop + (cycles - self.phase(self.stop)) / LOW
+
+    def expression(self):
+        return (f"{LOW:g}*time+{HIGH - LOW:g}*(min(max(time,{self.start:.6g}),{self.stop:.6g})"
+                f"-{self.start:.6g})")
+
+
+def divider_delay(low_edge, high_edge):
+    """Delay from the input edge that starts a divided edge to that edge.
+
+    Each probe gives it modulo its own input period, and the two periods repeat together only after
+    2 ns, which is longer than any divider delay."""
+    low_part = low_edge % (1 / LOW)
+    high_part = high_edge % (1 / HIGH)
+    candidates = low_part + np.arange(5) / LOW
+    miss = [abs((value - high_part) * HIGH - round((value - high_part) * HIGH)) for value in candidates]
+    return float(candidates[int(np.argmin(miss))])
+
+
+def schedule(tank, first_edge, delay, steps):
+    """Source time, ratio and part of each change, and the stop time, with the tank switch times set.
+
+    steps: ("wait",), ("rate", "high" or "low") or ("change", delay, ratio, part), one divided cycle
+    each except "rate". Each divided edge is predicted as the divider delay after the input edge a
+    whole number of periods after the one that started the first divided edge."""
+    index = round(tank.phase(first_edge - delay))
     timed = []
-    edge = first_edge
     ratio_now = INITIAL
-    for cycle in range(SETTLE + len(changes)):
-        if cycle >= SETTLE:
-            delay, ratio = changes[cycle - SETTLE]
-            timed.append((edge + delay, ratio))
-        edge += ratio_now * period
-        if cycle >= SETTLE:
-            ratio_now = timed[-1][1]
-    return timed, edge
+    for step in steps:
+        edge = tank.time_of(index) + delay
+        if step[0] == "rate":
+            if step[1] == "high":
+                tank.start = edge + SWITCH_AFTER
+            else:
+                tank.stop = edge + SWITCH_AFTER
+            continue
+        if step[0] == "change":
+            timed.append((edge + step[1], step[2], step[3]))
+        index += ratio_now
+        if step[0] == "change":
+            ratio_now = step[2]
+    return timed, tank.time_of(index + ratio_now + 3) + delay
 
 
-def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
-    period = 1 / rate
+def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile):
+    step = 1 / LOW / STEPS
     edge = 50e-12
     lines = [
         "* multi-modulus divider with switched modulus",
@@ -97,8 +142,8 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
     lines += [
         "",
         "* TANK",
-        f"Vtp tp 0 sin({TANK_DC} {AMPLITUDE} {rate:.6g} 0 0 0)",
-        f"Vtn tn 0 sin({TANK_DC} {AMPLITUDE} {rate:.6g} 0 0 180)",
+        f"Btp tp 0 v={TANK_DC}+{AMPLITUDE}*sin(2*pi*({tank.expression()}))",
+        f"Btn tn 0 v={TANK_DC}-{AMPLITUDE}*sin(2*pi*({tank.expression()}))",
         f"Rtp tp inp {TANK_OHMS}",
         f"Rtn tn inn {TANK_OHMS}",
         "",
@@ -108,7 +153,7 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
     initial = dict(zip(BITS, word(INITIAL)))
     steps = {bit: [] for bit in BITS}
     now = dict(initial)
-    for time, ratio in timed:
+    for time, ratio, _ in timed:
         for bit, level in zip(BITS, word(ratio)):
             if now[bit] != level:
                 steps[bit].append((time, level))
@@ -137,7 +182,7 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         "let vin = v(inp) - v(inn)",
         "let iin = (v(tp) - v(inp)) / " + str(TANK_OHMS),
         "let immd = i(vmmd)",
@@ -149,9 +194,9 @@ def deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile):
     return "\n".join(lines)
 
 
-def simulate(name, header, netlist, buffer, rate, timed, stop, vdd, folder):
+def simulate(name, header, netlist, buffer, tank, timed, stop, vdd, folder):
     wavefile = folder / f"{name}.txt"
-    spice.run(deck(header, netlist, buffer, rate, timed, stop, vdd, wavefile.name), folder, name)
+    spice.run(deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile.name), folder, name)
     columns = wave.read(wavefile)
     time = wave.column(columns, "time")
     vco = edges.crossings(time, wave.column(columns, "vin"), 0.0, "rise")
@@ -168,7 +213,7 @@ def change_times(columns, time, timed, vdd):
         for bit in BITS}
     settled = []
     ratio_now = INITIAL
-    for source, ratio in timed:
+    for source, ratio, _ in timed:
         moved = [bit for bit, old, new in zip(BITS, word(ratio_now), word(ratio)) if old != new]
         when = []
         for bit in moved:
@@ -183,7 +228,7 @@ def change_times(columns, time, timed, vdd):
 
 def judge(columns, time, vco, div, timed, vdd):
     settled = change_times(columns, time, timed, vdd)
-    ratios = np.array([ratio for _, ratio in timed])
+    ratios = np.array([ratio for _, ratio, _ in timed])
     requested = counts.ratio_in_force(div, settled, ratios, INITIAL)
     wrong = counts.cycle_counts(vco, div) != requested
     # the change in force at each edge answers for that cycle
@@ -210,48 +255,55 @@ def main():
     vdd = float(match.group(1))
     buffer = stdcell_text()
 
-    nominal = [(NOMINAL_NS[index % 3], ratio) for index, ratio in enumerate(SEQUENCE)]
-    late = [(delay, (24, 23)[index % 2]) for index, delay in enumerate(LATE_NS)]
-    plans = {"2g5": (2.5e9, nominal + late), "3g0": (3.0e9, nominal)}
-    for label, (rate, plan) in plans.items():
-        period = 1 / rate
+    # the divider starts the same way in the probe at the lower rate and the main run, so that probe
+    # fixes the edge times; the one at the higher rate fixes the divider's delay
+    tank = Tank()
+    _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 8) / LOW,
+                            vdd, folder)
+    fast = Tank()
+    fast.start = 0.0
+    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 8) / HIGH,
+                             vdd, folder)
+    delay = divider_delay(div[0], high[0])
 
-        # the divider starts the same way in both runs, so the probe fixes the edge times
-        probe_stop = RELEASE + (INITIAL + 8) * period
-        _, _, vco, div = simulate(f"mmd_probe_{label}", header, netlist, buffer, rate, [], probe_stop, vdd, folder)
+    def changes(sequence, part):
+        return [("change", NOMINAL_NS[index % 3] * 1e-9, ratio, part) for index, ratio in enumerate(sequence)]
 
-        changes = [(delay * 1e-9, ratio) for delay, ratio in plan]
-        timed, last = schedule(div[0], period, changes)
-        columns, time, vco, div = simulate(f"mmd_{label}", header, netlist, buffer, rate, timed,
-                                           last + 2 * INITIAL * period, vdd, folder)
-        wrong, owner, delay = judge(columns, time, vco, div, timed, vdd)
-        planned_late = np.array([delay_ns > NOMINAL_LIMIT_NS for delay_ns, _ in plan])
-        late_cycle = np.zeros(wrong.size, dtype=bool)
-        late_cycle[owner >= 0] = planned_late[owner[owner >= 0]]
-        suffix = "" if label == "2g5" else "_3ghz"
-        wave.emit(f"count_errors{suffix}", np.count_nonzero(wrong & ~late_cycle))
-        wave.emit(f"restart_cycles{suffix}", (div[0] - RELEASE) * rate)
-        if label != "2g5":
-            continue
+    steps = ([("wait",)] + changes(SEQUENCE, "low")
+             + [("rate", "high"), ("wait",)] + changes(SHORT_SEQUENCE, "high")
+             + [("rate", "low"), ("wait",)]
+             + [("change", delay * 1e-9, (24, 23)[index % 2], "late") for index, delay in enumerate(LATE_NS)])
+    timed, stop = schedule(tank, div[0], delay, steps)
+    columns, time, vco, div = simulate("mmd", header, netlist, buffer, tank, timed, stop, vdd, folder)
+    wrong, owner, delay = judge(columns, time, vco, div, timed, vdd)
 
-        # every change answers for the cycle it is the last word before
-        errors = np.zeros(len(plan), dtype=int)
-        np.add.at(errors, owner[wrong & (owner >= 0)], 1)
-        seen = np.isfinite(delay) & np.isin(np.arange(len(plan)), owner)
-        low, high = counts.safe_window(delay[seen] * 1e9, errors[seen])
-        wave.emit("safe_from_ns", low)
-        wave.emit("safe_to_ns", high)
+    part = np.array([entry[2] for entry in timed] + ["low"])  # the last stands for no change yet
+    cycle_part = part[owner]
+    wave.emit("count_errors", np.count_nonzero(wrong & (cycle_part == "low")))
+    wave.emit("count_errors_3ghz", np.count_nonzero(wrong & (cycle_part == "high")))
+    wave.emit("restart_cycles", (div[0] - RELEASE) * LOW)
 
-        inside = time > RELEASE + 10 * period
-        wave.emit("power_mw", np.mean(wave.column(columns, "immd")[inside]) * vdd * 1e3)
+    # every change answers for the cycle it is the last word before
+    errors = np.zeros(len(timed), dtype=int)
+    np.add.at(errors, owner[wrong & (owner >= 0)], 1)
+    slow_rate = np.isin(part[:-1], ("low", "late"))
+    seen = slow_rate & np.isfinite(delay) & np.isin(np.arange(len(timed)), owner)
+    low, high = counts.safe_window(delay[seen] * 1e9, errors[seen])
+    wave.emit("safe_from_ns", low)
+    wave.emit("safe_to_ns", high)
 
-        # input admittance at the fundamental over whole periods
-        span = (time >= vco[10]) & (time < vco[-10])
-        phase = np.exp(-2j * np.pi * rate * time[span])
-        step = np.gradient(time[span])
-        volts = np.sum((wave.column(columns, "v(inp)")[span] - TANK_DC) * phase * step)
-        amps = np.sum(wave.column(columns, "iin")[span] * phase * step)
-        wave.emit("input_cap_ff", (amps / volts).imag / (2 * np.pi * rate) * 1e15)
+    first = time > RELEASE + 10 / LOW
+    inside = first & (time < tank.start)
+    wave.emit("power_mw", np.mean(wave.column(columns, "immd")[inside]) * vdd * 1e3)
+
+    # input admittance at the fundamental over whole periods at the lower rate
+    whole = vco[(vco > RELEASE + 10 / LOW) & (vco < tank.start)]
+    span = (time >= whole[0]) & (time < whole[-1])
+    phase = np.exp(-2j * np.pi * LOW * time[span])
+    step = np.gradient(time[span])
+    volts = np.sum((wave.column(columns, "v(inp)")[span] - TANK_DC) * phase * step)
+    amps = np.sum(wave.column(columns, "iin")[span] * phase * step)
+    wave.emit("input_cap_ff", (amps / volts).imag / (2 * np.pi * LOW) * 1e15)
 
 
 if __name__ == "__main__":
