@@ -14,7 +14,7 @@ from meas.tuning import step_frequencies
 FREF = 100e6
 PERIOD = 1 / FREF
 REF_DELAY = 2e-9
-TRIALS = (-0.2e-9, 0.1e-9)  # div edge against the ref edge for the first pass
+TRIALS = (-0.7e-9, 0.1e-9)  # div edge against the ref edge for the first pass
 WIDER = (-0.6e-9, 0.5e-9)
 TSTEP = 10e-12
 SETTLE = 5  # cycles after hold is released before the charge is counted
