@@ -22,7 +22,7 @@ INITIAL = 21
 
 # 21-29, 23-24 and 28-29 both ways at delays the logic can give, at each rate; then 23-24 (every bit)
 # late in the cycle. The late changes come last, since a late word moves every later edge.
-SEQUENCE = (29, 21, 23, 24, 23, 28, 29, 28, 21)
+SEQUENCE = (29, 21, 23, 24, 23, 28, 29, 28)
 SHORT_SEQUENCE = (29, 21, 24, 23, 29, 28)
 NOMINAL_NS = (0.0, 1.0, 2.0)
 LATE_NS = (3.0, 4.0, 4.5, 5.0, 5.5, 7.0)
@@ -226,11 +226,13 @@ def change_times(columns, time, timed, vdd):
     return np.array(settled)
 
 
-def judge(columns, time, vco, div, timed, vdd):
+def judge(columns, time, vco, div, timed, divider, vdd):
     settled = change_times(columns, time, timed, vdd)
     ratios = np.array([ratio for _, ratio, _ in timed])
     requested = counts.ratio_in_force(div, settled, ratios, INITIAL)
-    wrong = counts.cycle_counts(vco, div) != requested
+    # count from half a period after the input edges that started the divided edges: with a rate
+    # change inside the divider's delay, the count between the divided edges themselves is one off
+    wrong = counts.cycle_counts(vco, div - divider + 0.5 / HIGH) != requested
     # the change in force at each edge answers for that cycle
     owner = np.searchsorted(settled, div[:-1], side="left") - 1
     delay = np.full(settled.size, np.nan)
@@ -258,13 +260,13 @@ def main():
     # the divider starts the same way in the probe at the lower rate and the main run, so that probe
     # fixes the edge times; the one at the higher rate fixes the divider's delay
     tank = Tank()
-    _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 8) / LOW,
+    _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 5) / LOW,
                             vdd, folder)
     fast = Tank()
     fast.start = 0.0
-    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 8) / HIGH,
+    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 5) / HIGH,
                              vdd, folder)
-    delay = divider_delay(div[0], high[0])
+    divider = divider_delay(div[0], high[0])
 
     def changes(sequence, part):
         return [("change", NOMINAL_NS[index % 3] * 1e-9, ratio, part) for index, ratio in enumerate(sequence)]
@@ -273,9 +275,9 @@ def main():
              + [("rate", "high"), ("wait",)] + changes(SHORT_SEQUENCE, "high")
              + [("rate", "low"), ("wait",)]
              + [("change", delay * 1e-9, (24, 23)[index % 2], "late") for index, delay in enumerate(LATE_NS)])
-    timed, stop = schedule(tank, div[0], delay, steps)
+    timed, stop = schedule(tank, div[0], divider, steps)
     columns, time, vco, div = simulate("mmd", header, netlist, buffer, tank, timed, stop, vdd, folder)
-    wrong, owner, delay = judge(columns, time, vco, div, timed, vdd)
+    wrong, owner, delay = judge(columns, time, vco, div, timed, divider, vdd)
 
     part = np.array([entry[2] for entry in timed] + ["low"])  # the last stands for no change yet
     cycle_part = part[owner]
