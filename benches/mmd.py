@@ -260,11 +260,11 @@ def main():
     # the divider starts the same way in the probe at the lower rate and the main run, so that probe
     # fixes the edge times; the one at the higher rate fixes the divider's delay
     tank = Tank()
-    _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 5) / LOW,
+    _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 8) / LOW,
                             vdd, folder)
     fast = Tank()
     fast.start = 0.0
-    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 5) / HIGH,
+    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 10) / HIGH,
                              vdd, folder)
     divider = divider_delay(div[0], high[0])
 
