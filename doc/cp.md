@@ -78,7 +78,8 @@ point is 1.4 V, where the PMOS source runs out of headroom.
 Mismatch samples at tt (the bench run outside signoff with mismatch on, seeds 1 to 20): the worst
 mismatch over 0.4 to 1.4 V ranged from 0.38 % to 1.31 % with a mean of 0.68 %, and the mismatch at
 vmid had a standard deviation of 0.39 %. `signoff sim signoff/sikspreadclock.toml cpmatch --corner
-tt --samples 2` on an earlier cut (PMOS reference at 40 uA) gave 0.45 % and 1.21 %.
+tt --samples 2 -j 2` gave 0.48 % and 0.87 % for its two samples (Icp 184 and 196 uA, as the bias
+block's own mismatch moves ib).
 
 Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient, same
 headers): `out` is within 3 mV of vmid after 0.5 us at tt, 4 mV at slow and 3 mV at fast, and within

@@ -106,7 +106,9 @@ The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
 | slow | -98.7 | 0.156 | 133.5 |
 | fast | -91.7 | 0.321 | 170.2 |
 
-One run of the bench takes about 3 minutes of CPU at tt.
+`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1` gave -94.5 dBc, 0.124 mV,
+152.1 MHz/V, an offset of -6 ps and a minimum pulse of 558 ps, with the cells as they stood in the
+build at that time. It took 4.3 minutes of CPU.
 
 Power is above the 1.1 mW budget at every corner. It goes to the 13 CML gates, the 4 converters and
 the two 100 uA rail replicas.
