@@ -75,6 +75,21 @@ off at vmid, positive when sourced.
 Icp follows the bias block's current, which goes as 1/R of res_high_po. In the slow corner the worst
 point is 1.4 V, where the PMOS source runs out of headroom.
 
+The same bench at the crossings of the ranges (headers built the same way, one run each):
+
+| process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
+|---|---|---|---|---|---|---|
+| ss, high | -40 | 1.71 | 185.1 / 185.4 | 0.66 | | 0.0004 |
+| ff, low | 125 | 1.71 | 218.4 / 218.5 | 2.28 | 1.4 | 147 |
+| ss, low | 125 | 1.71 | 222.1 / 222.4 | 2.17 | 1.4 | 3.6 |
+| ff, high | -40 | 1.89 | 183.1 / 183.3 | 0.36 | | 0.0012 |
+
+At 1.71 V with the resistors low, Icp rises to about 220 uA and the PMOS source loses more of its
+0.2 V of headroom at a 1.4 V output: both such crossings miss the 2 % stretch figure at 1.4 V, while
+the mismatch below 1.3 V stays under 0.9 %. The leakage of 147 nA at ff and 125 C is subthreshold
+conduction of the off switches; over a 10 ns period it is 1.5 fC, against about 110 fC in each locked
+pulse.
+
 Mismatch samples at tt (the bench run outside signoff with mismatch on, seeds 1 to 20): the worst
 mismatch over 0.4 to 1.4 V ranged from 0.38 % to 1.31 % with a mean of 0.68 %, and the mismatch at
 vmid had a standard deviation of 0.39 %. `signoff sim signoff/sikspreadclock.toml cpmatch --corner
