@@ -12,8 +12,8 @@ Run: scratch DC sweeps of the pump with ideal levels, then `benches/cpmatch.py` 
 header.
 
 At the crossings with the resistors low and VDD at 1.71 V (ff at 125 C, and ss at 125 C) Icp is about
-220 uA and the mismatch at 1.4 V is 2.28 % and 2.17 %. This stays open: a lower Icp, a longer output
-range at the top only at 1.89 V, or a regulated tail would each recover it.
+220 uA and the mismatch at 1.4 V is 2.28 % and 2.17 %. This stays open. A lower Icp or a regulated
+PMOS tail would recover it.
 
 Run: `benches/cpmatch.py` with crossing headers (ff, res and cap low, 125 C, 1.71 V; ss, res and cap
 low, 125 C, 1.71 V).
