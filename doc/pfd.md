@@ -108,7 +108,8 @@ The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
 
 `signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1` gave -94.5 dBc, 0.124 mV,
 152.1 MHz/V, an offset of -6 ps and a minimum pulse of 558 ps, with the cells as they stood in the
-build at that time. It took 4.3 minutes of CPU.
+build at that time. It took 4.3 minutes of CPU. Two mismatch samples of the bench at tt (outside
+signoff, mismatch on, seeds 1 and 2) gave -97.0 and -94.2 dBc, with offsets of -10 and 0 ps.
 
 Power is above the 1.1 mW budget at every corner. It goes to the 13 CML gates, the 4 converters and
 the two 100 uA rail replicas.
