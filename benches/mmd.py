@@ -18,6 +18,7 @@ RELEASE = 2e-9
 STEPS = 20  # time steps a period at the lower rate; fewer cost more Newton iterations
 EDGE_TAU = 15e-12  # modulus source edges, 33 ps from 10 to 90 %
 SWITCH_AFTER = 0.1e-9  # rate changes this long after a divided edge
+DELAY_GUESS = 1.0e-9  # divider delay, 0.74 to 1.18 ns over the corners
 INITIAL = 21
 
 # 21-29, 23-24 and 28-29 both ways at delays the logic can give, at each rate; then 23-24 (every bit)
@@ -25,6 +26,7 @@ INITIAL = 21
 SEQUENCE = (29, 21, 23, 24, 23, 28, 29, 28)
 SHORT_SEQUENCE = (29, 21, 24, 23, 29, 28)
 NOMINAL_NS = (0.0, 1.0, 2.0)
+HIGH_NS = (0.2, 1.0, 1.8)
 LATE_NS = (3.0, 4.0, 4.5, 5.0, 5.5, 7.0)
 
 STDCELL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -81,16 +83,13 @@ class Tank:
                 f"-{self.start:.6g})")
 
 
-def divider_delay(low_edge, high_edge):
-    """Delay from the input edge that starts a divided edge to that edge.
-
-    Each probe gives it modulo its own input period, and the two periods repeat together only after
-    2 ns, which is longer than any divider delay."""
-    low_part = low_edge % (1 / LOW)
-    high_part = high_edge % (1 / HIGH)
-    candidates = low_part + np.arange(5) / LOW
-    miss = [abs((value - high_part) * HIGH - round((value - high_part) * HIGH)) for value in candidates]
-    return float(candidates[int(np.argmin(miss))])
+def divider_delay(tank, first_edge):
+    """Delay from the input edge that starts a divided edge to that edge, taken as the value nearest
+    DELAY_GUESS that the probe allows. A wrong period moves the predicted edges at the higher rate
+    by 0.07 ns, which the delays at that rate leave room for."""
+    after = first_edge - tank.time_of(np.floor(tank.phase(first_edge)))
+    candidates = after + np.arange(6) / LOW
+    return float(candidates[np.argmin(abs(candidates - DELAY_GUESS))])
 
 
 def schedule(tank, first_edge, delay, steps):
@@ -257,22 +256,17 @@ def main():
     vdd = float(match.group(1))
     buffer = stdcell_text()
 
-    # the divider starts the same way in the probe at the lower rate and the main run, so that probe
-    # fixes the edge times; the one at the higher rate fixes the divider's delay
+    # the divider starts the same way in the probe and the main run, so the probe fixes the edge times
     tank = Tank()
     _, _, _, div = simulate("mmd_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 8) / LOW,
                             vdd, folder)
-    fast = Tank()
-    fast.start = 0.0
-    _, _, _, high = simulate("mmd_probe_3ghz", header, netlist, buffer, fast, [], RELEASE + (INITIAL + 10) / HIGH,
-                             vdd, folder)
-    divider = divider_delay(div[0], high[0])
+    divider = divider_delay(tank, div[0])
 
-    def changes(sequence, part):
-        return [("change", NOMINAL_NS[index % 3] * 1e-9, ratio, part) for index, ratio in enumerate(sequence)]
+    def changes(sequence, delays, part):
+        return [("change", delays[index % 3] * 1e-9, ratio, part) for index, ratio in enumerate(sequence)]
 
-    steps = ([("wait",)] + changes(SEQUENCE, "low")
-             + [("rate", "high"), ("wait",)] + changes(SHORT_SEQUENCE, "high")
+    steps = ([("wait",)] + changes(SEQUENCE, NOMINAL_NS, "low")
+             + [("rate", "high"), ("wait",)] + changes(SHORT_SEQUENCE, HIGH_NS, "high")
              + [("rate", "low"), ("wait",)]
              + [("change", delay * 1e-9, (24, 23)[index % 2], "late") for index, delay in enumerate(LATE_NS)])
     timed, stop = schedule(tank, div[0], divider, steps)
