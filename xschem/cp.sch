@@ -14,98 +14,98 @@ C {ipin.sym} 40 -240 0 1 {name=p7 lab=ib}
 C {ipin.sym} 40 -200 0 1 {name=p8 lab=preset}
 C {ipin.sym} 40 -160 0 1 {name=p9 lab=vmid}
 C {opin.sym} 40 -120 0 0 {name=p10 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNb L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNb L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=xn}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VSS}
-T {ib diode; one unit of 20 uA, L 4 for matching} 260 140 0 0 0.2 0.2 {}
+T {ib diode; two units of 10 uA, L 4 for matching} 260 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 100 0 0 {name=MNb1 L=0.25 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 70 0 1 {name=l5 lab=ib}
 C {lab_pin.sym} 540 100 0 0 {name=l6 lab=dn}
 C {lab_pin.sym} 580 130 0 1 {name=l7 lab=xn}
 C {lab_pin.sym} 580 100 0 1 {name=l8 lab=VSS}
-T {switch replica at 1/10: whichever of dn, dnb is high holds the diode drain at the tail level} 620 140 0 0 0.2 0.2 {}
+T {switch replica at 2/7: whichever of dn, dnb is high holds the diode drain at the tail level} 620 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 100 0 0 {name=MNb2 L=0.25 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 70 0 1 {name=l9 lab=ib}
 C {lab_pin.sym} 900 100 0 0 {name=l10 lab=dnb}
 C {lab_pin.sym} 940 130 0 1 {name=l11 lab=xn}
 C {lab_pin.sym} 940 100 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 100 0 0 {name=MNs L=4 W=20 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 100 0 0 {name=MNs L=4 W=20 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 1 {name=l13 lab=tn}
 C {lab_pin.sym} 1260 100 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 1300 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1300 100 0 1 {name=l16 lab=VSS}
-T {Idn = 10 ib = 200 uA; mult sets Icp} 1340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 100 0 0 {name=MNo L=0.25 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Idn = 3.5 ib = 70 uA; mult sets Icp} 1340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 100 0 0 {name=MNo L=0.25 W=5.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 70 0 1 {name=l17 lab=out}
 C {lab_pin.sym} 1620 100 0 0 {name=l18 lab=dn}
 C {lab_pin.sym} 1660 130 0 1 {name=l19 lab=tn}
 C {lab_pin.sym} 1660 100 0 1 {name=l20 lab=VSS}
 T {NMOS pair; the on side is saturated and cascodes the source} 1700 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MNd L=0.25 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MNd L=0.25 W=5.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 1 {name=l21 lab=dum}
 C {lab_pin.sym} 1980 100 0 0 {name=l22 lab=dnb}
 C {lab_pin.sym} 2020 130 0 1 {name=l23 lab=tn}
 C {lab_pin.sym} 2020 100 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 100 0 0 {name=MNx L=0.25 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 100 0 0 {name=MNx L=0.25 W=5.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 70 0 1 {name=l25 lab=dum}
 C {lab_pin.sym} 2340 100 0 0 {name=l26 lab=preset}
 C {lab_pin.sym} 2380 130 0 1 {name=l27 lab=tn}
 C {lab_pin.sym} 2380 100 0 1 {name=l28 lab=VSS}
 T {preset at VDD takes Idn from a gate at the rail level} 2420 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 100 0 0 {name=MNm L=4 W=20 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 100 0 0 {name=MNm L=4 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 70 0 1 {name=l29 lab=yn}
 C {lab_pin.sym} 2700 100 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 2740 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2740 100 0 1 {name=l32 lab=VSS}
-T {100 uA reference for the PMOS diode, half of Icp for matching} 2780 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNm1 L=0.25 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 uA reference for the PMOS diode} 2780 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=MNm1 L=0.25 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=l33 lab=gp}
 C {lab_pin.sym} 180 280 0 0 {name=l34 lab=dn}
 C {lab_pin.sym} 220 310 0 1 {name=l35 lab=yn}
 C {lab_pin.sym} 220 280 0 1 {name=l36 lab=VSS}
-T {switch replica at 1/2} 260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=MNm2 L=0.25 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch replica at 4/7} 260 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=MNm2 L=0.25 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 250 0 1 {name=l37 lab=gp}
 C {lab_pin.sym} 540 280 0 0 {name=l38 lab=dnb}
 C {lab_pin.sym} 580 310 0 1 {name=l39 lab=yn}
 C {lab_pin.sym} 580 280 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 920 280 0 0 {name=MPb L=2 W=70 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 280 0 0 {name=MPb L=2 W=70 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 250 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 900 280 0 0 {name=l42 lab=gp}
 C {lab_pin.sym} 940 310 0 1 {name=l43 lab=xp}
 C {lab_pin.sym} 940 280 0 1 {name=l44 lab=VDD}
-T {PMOS diode, five units of 20 uA, L 2 for matching} 980 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 280 0 0 {name=MPb1 L=0.2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS diode, four units of 10 uA, L 2 for matching} 980 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 280 0 0 {name=MPb1 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 250 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 1260 280 0 0 {name=l46 lab=up}
 C {lab_pin.sym} 1300 310 0 1 {name=l47 lab=gp}
 C {lab_pin.sym} 1300 280 0 1 {name=l48 lab=VDD}
-T {switch replica at 1/2} 1340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 280 0 0 {name=MPb2 L=0.2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch replica at 4/7} 1340 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 280 0 0 {name=MPb2 L=0.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 250 0 1 {name=l49 lab=xp}
 C {lab_pin.sym} 1620 280 0 0 {name=l50 lab=upb}
 C {lab_pin.sym} 1660 310 0 1 {name=l51 lab=gp}
 C {lab_pin.sym} 1660 280 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 280 0 0 {name=MPs L=2 W=70 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 280 0 0 {name=MPs L=2 W=70 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 250 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1980 280 0 0 {name=l54 lab=gp}
 C {lab_pin.sym} 2020 310 0 1 {name=l55 lab=tp}
 C {lab_pin.sym} 2020 280 0 1 {name=l56 lab=VDD}
-T {Iup = 200 uA; wide for 0.2 V of drain headroom at 1.71 V} 2060 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2360 280 0 0 {name=MPo L=0.2 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Iup = 70 uA; wide for drain headroom at 1.71 V and 1.4 V out} 2060 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 280 0 0 {name=MPo L=0.2 W=7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 250 0 1 {name=l57 lab=tp}
 C {lab_pin.sym} 2340 280 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 2380 310 0 1 {name=l59 lab=out}
 C {lab_pin.sym} 2380 280 0 1 {name=l60 lab=VDD}
 T {PMOS pair; the on side is saturated and cascodes the source} 2420 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 280 0 0 {name=MPd L=0.2 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 280 0 0 {name=MPd L=0.2 W=7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 250 0 1 {name=l61 lab=tp}
 C {lab_pin.sym} 2700 280 0 0 {name=l62 lab=up}
 C {lab_pin.sym} 2740 310 0 1 {name=l63 lab=dum}
 C {lab_pin.sym} 2740 280 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 460 0 0 {name=MPx L=0.2 W=10 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 460 0 0 {name=MPx L=0.2 W=7 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 430 0 1 {name=l65 lab=tp}
 C {lab_pin.sym} 180 460 0 0 {name=l66 lab=presetb}
 C {lab_pin.sym} 220 490 0 1 {name=l67 lab=dum}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 2380 430 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 2340 460 0 0 {name=l90 lab=fn_d}
 C {lab_pin.sym} 2380 490 0 1 {name=l91 lab=dum}
 C {lab_pin.sym} 2380 460 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=MFn5 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 460 0 0 {name=MFn5 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 430 0 1 {name=l93 lab=fn_s}
 C {lab_pin.sym} 2700 460 0 0 {name=l94 lab=ib}
 C {lab_pin.sym} 2740 490 0 1 {name=l95 lab=VSS}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1300 610 0 1 {name=l109 lab=dum}
 C {lab_pin.sym} 1260 640 0 0 {name=l110 lab=fp_d}
 C {lab_pin.sym} 1300 670 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1300 640 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 640 0 0 {name=MFp5 L=2 W=35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 640 0 0 {name=MFp5 L=2 W=70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 610 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 1620 640 0 0 {name=l114 lab=gp}
 C {lab_pin.sym} 1660 670 0 1 {name=l115 lab=fp_s}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 540 820 0 0 {name=l134 lab=preset}
 C {lab_pin.sym} 580 850 0 1 {name=l135 lab=vb_e}
 C {lab_pin.sym} 580 820 0 1 {name=l136 lab=VSS}
 T {enable} 620 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 820 0 0 {name=MV6 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 820 0 0 {name=MV6 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 790 0 1 {name=l137 lab=vb_e}
 C {lab_pin.sym} 900 820 0 0 {name=l138 lab=ib}
 C {lab_pin.sym} 940 850 0 1 {name=l139 lab=VSS}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1620 820 0 0 {name=l146 lab=preset}
 C {lab_pin.sym} 1660 850 0 1 {name=l147 lab=vb_f}
 C {lab_pin.sym} 1660 820 0 1 {name=l148 lab=VSS}
 T {enable} 1700 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=MV11 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=MV11 L=4 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 790 0 1 {name=l149 lab=vb_f}
 C {lab_pin.sym} 1980 820 0 0 {name=l150 lab=ib}
 C {lab_pin.sym} 2020 850 0 1 {name=l151 lab=VSS}

@@ -1,82 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {iopin.sym} 40 -400 0 1 {name=p1 lab=VDD}
-C {iopin.sym} 40 -360 0 1 {name=p2 lab=VSS}
-C {ipin.sym} 40 -320 0 0 {name=p3 lab=ck}
-C {ipin.sym} 40 -280 0 0 {name=p4 lab=d}
-C {ipin.sym} 40 -240 0 0 {name=p5 lab=r}
-C {ipin.sym} 40 -200 0 0 {name=p6 lab=s}
-C {ipin.sym} 40 -160 0 0 {name=p7 lab=sb}
-C {opin.sym} 40 -120 0 0 {name=p8 lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 270 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 300 0 0 {name=l2 lab=d}
-C {lab_pin.sym} 220 330 0 1 {name=l3 lab=v}
-C {lab_pin.sym} 220 300 0 1 {name=l4 lab=VDD}
-T {input stage} 290 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 270 0 1 {name=l5 lab=v}
-C {lab_pin.sym} 600 300 0 0 {name=l6 lab=ck}
-C {lab_pin.sym} 640 330 0 1 {name=l7 lab=x}
-C {lab_pin.sym} 640 300 0 1 {name=l8 lab=VDD}
-T {clock device next to x, so no charge sharing while ck is high} 710 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 300 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 270 0 1 {name=l9 lab=x}
-C {lab_pin.sym} 1020 300 0 0 {name=l10 lab=d}
-C {lab_pin.sym} 1060 330 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 1060 300 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 270 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 1440 300 0 0 {name=l14 lab=ck}
-C {lab_pin.sym} 1480 330 0 1 {name=l15 lab=y}
-C {lab_pin.sym} 1480 300 0 1 {name=l16 lab=VDD}
-T {precharge} 1550 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 300 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 270 0 1 {name=l17 lab=y}
-C {lab_pin.sym} 1860 300 0 0 {name=l18 lab=x}
-C {lab_pin.sym} 1900 330 0 1 {name=l19 lab=z}
-C {lab_pin.sym} 1900 300 0 1 {name=l20 lab=VSS}
-T {evaluate} 1970 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=l21 lab=z}
-C {lab_pin.sym} 2280 300 0 0 {name=l22 lab=ck}
-C {lab_pin.sym} 2320 330 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 2320 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 530 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 180 560 0 0 {name=l26 lab=y}
-C {lab_pin.sym} 220 590 0 1 {name=l27 lab=q}
-C {lab_pin.sym} 220 560 0 1 {name=l28 lab=VDD}
-T {output drives the next gates} 290 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 560 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 530 0 1 {name=l29 lab=q}
-C {lab_pin.sym} 600 560 0 0 {name=l30 lab=ck}
-C {lab_pin.sym} 640 590 0 1 {name=l31 lab=u}
-C {lab_pin.sym} 640 560 0 1 {name=l32 lab=VSS}
-T {clock device next to q, so q holds while ck is low} 710 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 560 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 530 0 1 {name=l33 lab=u}
-C {lab_pin.sym} 1020 560 0 0 {name=l34 lab=y}
-C {lab_pin.sym} 1060 590 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1060 560 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 560 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 530 0 1 {name=l37 lab=y}
-C {lab_pin.sym} 1440 560 0 0 {name=l38 lab=r}
-C {lab_pin.sym} 1480 590 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1480 560 0 1 {name=l40 lab=VSS}
-T {reset to q = 1, clock held high} 1550 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 560 0 0 {name=M11 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 530 0 1 {name=l41 lab=x}
-C {lab_pin.sym} 1860 560 0 0 {name=l42 lab=s}
-C {lab_pin.sym} 1900 590 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1900 560 0 1 {name=l44 lab=VSS}
-T {reset to q = 0, clock held high} 1970 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 560 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 530 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 2280 560 0 0 {name=l46 lab=sb}
-C {lab_pin.sym} 2320 590 0 1 {name=l47 lab=y}
-C {lab_pin.sym} 2320 560 0 1 {name=l48 lab=VDD}
