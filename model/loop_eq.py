@@ -255,7 +255,38 @@ FIRST_CUT = Filter(r1=9.2e3, c1=300e-12, c2=7.6e-12, r3=7.4e3, c3=1.5e-12)
 FIRST_CUT_ICP = 200e-6
 
 
-def main():
+def measured(icp, kvcos, n, extra_c3=0.0):
+    """Crossover, zero, bandwidth, peaking and phase margin of the kit filter at measured pump currents
+    and oscillator gains; extra_c3 is the oscillator's own load on vtune, in parallel with C3."""
+    lpf = dataclasses.replace(FIRST_CUT, c3=FIRST_CUT.c3 + extra_c3)
+    rows = []
+    for kvco in kvcos:
+        loop = Loop(icp, kvco, n, lpf)
+        rows.append({"kvco": kvco, "crossover": crossover(loop), "zero": 1 / (2 * np.pi * lpf.r1 * lpf.c1),
+                     "bandwidth": bandwidth(loop), "peaking_db": peaking_db(loop),
+                     "phase_margin": phase_margin(loop)})
+    return rows
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="loop equations over the first-cut filter")
+    parser.add_argument("--icp", type=float, help="measured pump current (A)")
+    parser.add_argument("--kvco", type=float, nargs="+", help="measured oscillator gains at the lock points (Hz/V)")
+    parser.add_argument("--n", type=float, default=25.3)
+    parser.add_argument("--extra-c3", type=float, default=0.0, help="oscillator load on vtune (F)")
+    args = parser.parse_args(argv)
+    if args.icp is not None or args.kvco is not None:
+        if args.icp is None or not args.kvco:
+            parser.error("--icp and --kvco go together")
+        print("| Kvco (MHz/V) | zero (kHz) | crossover (MHz) | bandwidth (MHz) | peaking (dB) | phase margin (deg) |")
+        print("|---|---|---|---|---|---|")
+        for row in measured(args.icp, args.kvco, args.n, args.extra_c3):
+            print(f"| {row['kvco'] / 1e6:.0f} | {row['zero'] / 1e3:.1f} | {row['crossover'] / 1e6:.3f} | "
+                  f"{row['bandwidth'] / 1e6:.3f} | {row['peaking_db']:.2f} | {row['phase_margin']:.1f} |")
+        return
+
     loop = Loop(FIRST_CUT_ICP, 60e6, 25.3, FIRST_CUT)
     print(f"first cut at Kvco 60 MHz/V, N 25.3: crossover {crossover(loop) / 1e6:.3f} MHz, "
           f"phase margin {phase_margin(loop):.1f} deg, bandwidth {bandwidth(loop) / 1e6:.3f} MHz, "

@@ -5,7 +5,7 @@ import pytest
 
 from model.loop_eq import (FIRST_CUT, FIRST_CUT_ICP, Filter, Loop, LoopError, bandwidth, closed_loop, crossover,
                            error_step, evaluate, natural_frequency, open_loop, peaking_db, phase_margin, size,
-                           summary)
+                           measured, summary)
 
 
 def second_order(icp=200e-6, kvco=60e6, n=25.3, r1=9.2e3, c1=300e-12):
@@ -131,3 +131,23 @@ def test_bad_grid_and_sizing_fail():
         size(200e-6, 60e6, 25.3, -1e6)
     with pytest.raises(LoopError):
         Loop(200e-6, 60e6, 25.3, (9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12))
+
+
+def test_measured_matches_first_cut_at_its_design_point():
+    row, = measured(200e-6, [60e6], 25.3)
+    assert row["bandwidth"] == pytest.approx(1.022e6, rel=0.01)
+    assert row["crossover"] == pytest.approx(0.641e6, rel=0.01)
+    assert row["zero"] == pytest.approx(57.7e3, rel=0.01)
+
+
+def test_measured_bandwidth_rises_with_gain_in_either_order():
+    low, high = measured(70e-6, [107e6, 218e6], 25.3, 1.6e-12)
+    high_first, low_second = measured(70e-6, [218e6, 107e6], 25.3, 1.6e-12)
+    assert low["bandwidth"] < high["bandwidth"]
+    assert high_first["bandwidth"] == pytest.approx(high["bandwidth"])
+    assert low_second["bandwidth"] == pytest.approx(low["bandwidth"])
+
+
+def test_measured_refuses_a_negative_gain():
+    with pytest.raises(LoopError):
+        measured(70e-6, [-60e6], 25.3)
