@@ -13,11 +13,12 @@ from meas import phase, spice, wave
 
 N = 25.3
 START_ERROR = 2.5e-9  # divided edge lagging, outside the 1.2 ns window
-SETTLE = 1.0e-6
+# The rows allow 1 us to settle. The run gives it 0.4 us, so the last 32 cycles judge a loop that
+# settled sooner than required.
+SETTLE = 0.4e-6
 HELD = 64  # reference cycles after the settling time
 WINDOW = 1.2e-9
 LAST = 32
-VMID = 0.9
 WAVES = ["v(clk_ref)", "v(clk_div)", "v(vtune)", "v(lock)", "v(inwin)", "ivdd"]
 
 
@@ -26,8 +27,8 @@ def main():
     header, netlist, vdd = loopdeck.corner_inputs()
     folder = spice.workdir()
     target = N * FREF
-    band, vtune, slope, _ = loopdeck.preset(header, netlist, folder, target, vdd, VMID)
-    delay, pair, measured = loopdeck.probe(header, netlist, folder, vdd, N, band, vtune)
+    band, vtune, slope, vmid = loopdeck.preset(header, netlist, folder, target, vdd)
+    delay, pair, measured = loopdeck.probe(header, netlist, folder, vdd, N, band, vtune, loopdeck.SETTLING)
     vtune, delay = loopdeck.retune(vtune, delay, measured, target, slope)
 
     walk = loopdeck.expected_walk(N, 1, target)
@@ -35,7 +36,7 @@ def main():
     hold = pair - 2e-9
     stop = pair + SETTLE + HELD * TREF + 2e-9
     deck = loopdeck.loop_deck(header, netlist, vdd, N, band, vtune, release, hold, loopdeck.REFERENCE_START, stop,
-                              WAVES)
+                              WAVES, loopdeck.SETTLING)
     spice.run(deck, folder, "loop")
     columns = wave.read(folder / "loop.txt")
 

@@ -13,7 +13,6 @@ from meas import counts, edges, phase, spice, wave
 N = 25.3
 CYCLES = 10
 PRESET_ERROR = 0.3e-9  # mean over the ten cycles, divided edge lagging
-VMID = 0.9
 WAVES = ["v(clk_ref)", "v(clk_div)", "v(vtune)", "v(xtop.xloop.cpout)", "v(xtop.xloop.xlpf.nz)", "vcodiff",
          "v(xtop.p3)", "v(xtop.p2)", "v(xtop.p1)", "v(xtop.p0)", "v(xtop.pext)", "v(lock)", "ivdd"]
 
@@ -23,7 +22,7 @@ def main():
     folder = spice.workdir()
     netlist_text = netlist.read_text()
     target = N * FREF
-    band, vtune, slope, _ = loopdeck.preset(header, netlist, folder, target, vdd, VMID)
+    band, vtune, slope, vmid = loopdeck.preset(header, netlist, folder, target, vdd)
     delay, pair, measured = loopdeck.probe(header, netlist, folder, vdd, N, band, vtune)
     vtune, delay = loopdeck.retune(vtune, delay, measured, target, slope)
 

@@ -7,7 +7,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from meas import edges, mash, spice, wave
+from meas import edges, mash, spice, tuning, wave
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -17,7 +17,13 @@ TREF = 1 / FREF
 FRACTION_BITS = 20
 VREG = 1.3
 VTUNE_LOW, VTUNE_HIGH = 0.4, 1.4
-TSTEP_VCO = 8e-12  # 50 steps a VCO cycle at 2.5 GHz
+# SOLVER SETTINGS
+# Close: 50 steps a VCO cycle at 2.5 GHz and the default tolerance, for the ten-cycle run that weighs
+# the pump's charge. Settling: the step limit doubled and reltol 2e-3, which costs about 0.2 % of
+# oscillator frequency in the trapezoidal phase error and runs about 1.6 times faster. The probe
+# runs with the same settings as the run it serves, so the preset sees the same frequency.
+CLOSE = {"max_step": 8e-12, "options": "klu"}
+SETTLING = {"max_step": 16e-12, "options": "klu reltol=2e-3"}
 REFERENCE_START = 2e-9
 PROBE_RELEASE = 40e-9  # oscillator and bias settle before the divider is released
 PAIR_AFTER = 20e-9  # the first divided edge meets the first reference edge this long after the probe release
@@ -67,76 +73,53 @@ def mim_farads(netlist_text, cell):
 
 # OSCILLATOR PRESET
 
-def vco_deck(header, netlist, folder, points, vdd, vmid_source):
-    """One transient per (band, vtune) point of the oscillator with its coil and loads."""
-    lines = [
-        "* oscillator preset points",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vreg vreg 0 {VREG}",
-        "Iib 0 ib 50u",
-        "Vtune vtune 0 0.9",
-    ]
-    for bit in range(4):
-        lines += [f"Vb{bit} b{bit}_src 0 0", f"Rb{bit} b{bit}_src b{bit} 300"]
-    lines += [
-        "Xvco vreg 0 vtune b3 b2 b1 b0 lp ln outp outn ib vco",
-        "Xcoil lp ln vreg 0 coil",
-        "Cmmd outp 0 30f",
-        "Cmmdn outn 0 30f",
-        ".ic v(lp)=1.4 v(ln)=1.2",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=trap",
-    ]
-    for index, (band, vtune) in enumerate(points):
-        for bit in range(4):
-            lines.append(f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}")
-        lines += [
-            f"alter vtune dc={vtune:.4f}",
-            f"tran 5p 12n 0 5p",
-            "let vdiff = v(lp) - v(ln)",
-            f"wrdata point{index:02d}.txt vdiff",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
-    spice.run("\n".join(lines), folder, "preset")
-    result = []
-    for index in range(len(points)):
-        columns = wave.read(folder / f"point{index:02d}.txt")
-        time, vdiff = wave.column(columns, "time"), wave.column(columns, "vdiff")
-        rising = edges.crossings(time, vdiff, 0.0, "rise", hysteresis=0.05)
-        rising = rising[rising > 6e-9]
-        if rising.size < 10:
-            raise LoopError(f"oscillator point {points[index]} did not oscillate")
-        result.append(1.0 / edges.period(rising))
-    return result
+def preset(header, netlist, folder, target, vdd):
+    """Band and vtune for the target, from the vco bench's own curves at this corner (bias block,
+    real mmd and outbuf load, tap start-up correction): the band nearest the target at vmid, as the
+    search picks it, then the vtune that gives the target in that band."""
+    import vco as vcobench
 
-
-def preset(header, netlist, folder, target, vdd, vmid):
-    """Band and vtune for the target, chosen the way the search does: nearest band at vmid, then
-    the vtune that gives the target in that band."""
-    folder = pathlib.Path(folder) / "preset"
+    folder = pathlib.Path(folder).resolve() / "preset"
     folder.mkdir(parents=True, exist_ok=True)
-    at_vmid = vco_deck(header, netlist, folder, [(band, vmid) for band in range(16)], vdd, vmid)
-    at_vmid = np.array(at_vmid)
-    # more capacitance is a higher code, so frequency falls with the band code
-    band = int(np.argmin(np.abs(at_vmid - target)))
-    (low, high) = vco_deck(header, netlist, folder, [(band, VTUNE_LOW + 0.2), (band, VTUNE_HIGH - 0.2)], vdd, vmid)
-    slope = (high - low) / (VTUNE_HIGH - VTUNE_LOW - 0.4)
-    if slope <= 0:
+    log = spice.run(vcobench.bias_deck(header, netlist, vdd), folder, "bias")
+    vmid, vco, mmd, outbuf = spice.require(spice.measures(log), "vmid_op", "ibvco_op", "ibmmd_op", "iboutbuf_op")
+    bias = {"vco": vco, "mmd": mmd, "outbuf": outbuf}
+    level = vcobench.tap_levels(header, netlist, folder, "taps", vdd)
+    load, _ = vcobench.real_load(header, netlist, folder, "load", vdd, bias, level)
+    setting = (bias, load)
+    points = len(vcobench.VTUNE)
+    middle = int(np.argmin(np.abs(np.array(vcobench.VTUNE) - vmid)))
+    zero = [{tap: 0.0 for tap in vcobench.TAPS} for _ in range(points)]
+    probe = vcobench.run_band(header, netlist, vdd, setting, vcobench.REFERENCE_BAND, folder, "kick", level, zero,
+                              vcobench.PROBE, only=[middle])
+    kick = [probe[0]["kick"]] * points
+    window = [(vcobench.START, vcobench.START + vcobench.HOLD)]
+
+    def frequencies(band, only):
+        found = vcobench.run_band(header, netlist, vdd, setting, band, folder, f"band{band:02d}", level, kick,
+                                  only=only)
+        return np.array([tuning.step_frequencies(point["time"], point["vdiff"], window)[0] for point in found])
+
+    # a set bit adds capacitance, so the frequency falls with the code
+    top, bottom = frequencies(0, [middle])[0], frequencies(15, [middle])[0]
+    guess = int(np.clip(round((top - target) / ((top - bottom) / 15)), 0, 15))
+    nearest = {band: frequencies(band, [middle])[0] for band in range(max(guess - 1, 0), min(guess + 1, 15) + 1)}
+    band = min(nearest, key=lambda code: abs(nearest[code] - target))
+    curve = frequencies(band, None)
+    volts = np.array(vcobench.VTUNE)
+    if np.any(np.diff(curve) <= 0):
         raise LoopError(f"band {band}: frequency does not rise with vtune")
-    vtune = VTUNE_LOW + 0.2 + (target - low) / slope
-    if not VTUNE_LOW <= vtune <= VTUNE_HIGH:
-        raise LoopError(f"band {band}: target {target / 1e9:.4f} GHz needs vtune {vtune:.3f} V")
-    return band, vtune, slope, at_vmid
+    if not curve[0] <= target <= curve[-1]:
+        raise LoopError(f"band {band} spans {curve[0] / 1e9:.4f}-{curve[-1] / 1e9:.4f} GHz, not the target")
+    vtune = float(np.interp(target, curve, volts))
+    slope = float(np.interp(vtune, volts, np.gradient(curve, volts)))
+    return band, vtune, slope, vmid
 
 
 # WHOLE LOOP
 
-def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, kick=0.1):
+def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=CLOSE,
+              kick=0.1):
     """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
     the divider held until t_close and the pump held until t_hold, vtune preset."""
     n_int, n_frac = fraction(n)
@@ -196,7 +179,8 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran 2p {t_stop:.12g} 0 {TSTEP_VCO:.3g}",
+        f"option {solver['options']}",
+        f"tran 2p {t_stop:.12g} 0 {solver['max_step']:.3g}",
         "let ivdd = -i(vdd)",
         "let vcodiff = v(xtop.xloop.outp) - v(xtop.xloop.outn)",
         f"wrdata loop.txt {' '.join(waves)}",
@@ -229,13 +213,13 @@ def filter_charge(columns, netlist_text):
 
 # TIMING OF THE CLOSED LOOP
 
-def probe(header, netlist, folder, vdd, n, band, vtune):
+def probe(header, netlist, folder, vdd, n, band, vtune, solver=CLOSE):
     """Divider release to first divided edge, the oscillator's frequency in the loop (pump held,
     divider at its reset ratio) and the reference edge that the first divided edge of the real run is
     to meet."""
     stop = PROBE_RELEASE + PAIR_AFTER + 2 * TREF
     deck = loop_deck(header, netlist, vdd, n, band, vtune, PROBE_RELEASE, 1.0, REFERENCE_START, stop,
-                     ["v(clk_div)", "v(clk_ref)"])
+                     ["v(clk_div)", "v(clk_ref)"], solver)
     spice.run(deck, pathlib.Path(folder) / "probe", "probe")
     columns = wave.read(pathlib.Path(folder) / "probe" / "loop.txt")
     divided = edges_of(columns, "v(clk_div)", vdd)
