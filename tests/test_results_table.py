@@ -1,0 +1,60 @@
+import json
+
+import pytest
+
+from tools import results_table
+
+
+def report(items, verdict="OPEN"):
+    return {"verdict": verdict, "checks": {"spec": {"items": items}}}
+
+
+ITEMS = [
+    {"name": "power", "status": "pass", "text": "11.9 mW (at most 30) at tt"},
+    {"name": "hold10", "status": "fail", "text": "1.5 ns (at most 1.2)\n at slow"},
+]
+
+
+def test_rows_keep_order_status_and_words():
+    verdict, found = results_table.rows(report(ITEMS))
+    assert verdict == "OPEN"
+    assert found == [("power", "pass", "11.9 mW (at most 30) at tt"), ("hold10", "fail", "1.5 ns (at most 1.2) at slow")]
+
+
+def test_table_replaces_only_the_marked_block(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n{results_table.BEGIN}\nstale line\n{results_table.END}\nafter\n")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report(ITEMS)))
+    results_table.main([str(path), "--readme", str(readme), "--run", "make ci"])
+    text = readme.read_text()
+    assert text.startswith("intro\n") and text.endswith("\nafter\n")
+    assert "stale line" not in text
+    assert "| power | pass | 11.9 mW (at most 30) at tt |" in text
+    assert "| hold10 | fail |" in text
+
+
+@pytest.mark.parametrize("bad", [{}, {"verdict": "OPEN"}, report([]), report([{"name": "power"}])])
+def test_incomplete_report_fails(bad):
+    with pytest.raises(results_table.ReportError):
+        results_table.rows(bad)
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{results_table.BEGIN}\n{results_table.END}\n")
+    with pytest.raises(results_table.ReportError):
+        results_table.main([str(tmp_path / "none.json"), "--readme", str(readme), "--run", "x"])
+    garbled = tmp_path / "report.json"
+    garbled.write_text("{not json")
+    with pytest.raises(results_table.ReportError):
+        results_table.main([str(garbled), "--readme", str(readme), "--run", "x"])
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report(ITEMS)))
+    with pytest.raises(results_table.ReportError):
+        results_table.main([str(path), "--readme", str(readme), "--run", "x"])
