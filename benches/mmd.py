@@ -10,6 +10,7 @@ import numpy as np
 from meas import counts, edges, spice, wave
 
 AMPLITUDE = 0.6  # tank swing, V peak on each side
+SMALL_AMPLITUDE = 0.16  # smallest swing of the VCO: slow corner, 125 C, highest band
 TANK_DC = 1.3  # VREG on the coil centre tap
 TANK_OHMS = 150  # parallel loss of the tank at resonance, a side
 LOAD_LOGIC = "20f"  # clk_div pin of the logic and the wire to it
@@ -18,7 +19,7 @@ RELEASE = 2e-9
 STEPS = 20  # time steps a period at the lower rate; fewer cost more Newton iterations
 EDGE_TAU = 15e-12  # modulus source edges, 33 ps from 10 to 90 %
 SWITCH_AFTER = 0.1e-9  # rate changes this long after a divided edge
-DELAY_GUESS = 1.0e-9  # divider delay, 0.74 to 1.18 ns over the corners
+DELAY_GUESS = 0.7e-9  # divider delay, 0.55 to 0.86 ns over the corners
 INITIAL = 21
 
 # 21-29, 23-24 and 28-29 both ways at delays the logic can give, at each rate; then 23-24 (every bit)
@@ -28,6 +29,8 @@ SHORT_SEQUENCE = (29, 21, 24, 23, 29, 28)
 NOMINAL_NS = (0.0, 1.0, 2.0)
 HIGH_NS = (0.2, 1.0, 1.8)
 LATE_NS = (3.0, 4.0, 4.5, 5.0, 5.5, 7.0)
+SMALL_SEQUENCE = (29, 16, 31, 24, 23)
+SMALL_NS = 1.0
 
 STDCELL = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -83,12 +86,12 @@ class Tank:
                 f"-{self.start:.6g})")
 
 
-def divider_delay(tank, first_edge):
+def divider_delay(tank, first_edge, rate=LOW):
     """Delay from the input edge that starts a divided edge to that edge, taken as the value nearest
     DELAY_GUESS that the probe allows. A wrong period moves the predicted edges at the higher rate
     by 0.07 ns, which the delays at that rate leave room for."""
     after = first_edge - tank.time_of(np.floor(tank.phase(first_edge)))
-    candidates = after + np.arange(6) / LOW
+    candidates = after + np.arange(6) / rate
     return float(candidates[np.argmin(abs(candidates - DELAY_GUESS))])
 
 
@@ -117,7 +120,7 @@ def schedule(tank, first_edge, delay, steps):
     return timed, tank.time_of(index + ratio_now + 3) + delay
 
 
-def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile):
+def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile, amplitude):
     step = 1 / LOW / STEPS
     edge = 50e-12
     lines = [
@@ -141,8 +144,8 @@ def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile):
     lines += [
         "",
         "* TANK",
-        f"Btp tp 0 v={TANK_DC}+{AMPLITUDE}*sin(2*pi*({tank.expression()}))",
-        f"Btn tn 0 v={TANK_DC}-{AMPLITUDE}*sin(2*pi*({tank.expression()}))",
+        f"Btp tp 0 v={TANK_DC}+{amplitude}*sin(2*pi*({tank.expression()}))",
+        f"Btn tn 0 v={TANK_DC}-{amplitude}*sin(2*pi*({tank.expression()}))",
         f"Rtp tp inp {TANK_OHMS}",
         f"Rtn tn inn {TANK_OHMS}",
         "",
@@ -193,9 +196,9 @@ def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile):
     return "\n".join(lines)
 
 
-def simulate(name, header, netlist, buffer, tank, timed, stop, vdd, folder):
+def simulate(name, header, netlist, buffer, tank, timed, stop, vdd, folder, amplitude=AMPLITUDE):
     wavefile = folder / f"{name}.txt"
-    spice.run(deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile.name), folder, name)
+    spice.run(deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile.name, amplitude), folder, name)
     columns = wave.read(wavefile)
     time = wave.column(columns, "time")
     vco = edges.crossings(time, wave.column(columns, "vin"), 0.0, "rise")
@@ -300,6 +303,19 @@ def main():
     volts = np.sum((wave.column(columns, "v(inp)")[span] - TANK_DC) * phase * step)
     amps = np.sum(wave.column(columns, "iin")[span] * phase * step)
     wave.emit("input_cap_ff", (amps / volts).imag / (2 * np.pi * LOW) * 1e15)
+
+    # smallest VCO swing, at the higher rate throughout
+    tank = Tank()
+    tank.start, tank.stop = 0.0, 1.0
+    _, _, _, div = simulate("mmd_small_probe", header, netlist, buffer, tank, [], RELEASE + (INITIAL + 8) / HIGH,
+                            vdd, folder, SMALL_AMPLITUDE)
+    divider = divider_delay(tank, div[0], HIGH)
+    steps = [("wait",)] + [("change", SMALL_NS * 1e-9, ratio, "small") for ratio in SMALL_SEQUENCE]
+    timed, stop = schedule(tank, div[0], divider, steps)
+    columns, time, vco, div = simulate("mmd_small", header, netlist, buffer, tank, timed, stop, vdd, folder,
+                                       SMALL_AMPLITUDE)
+    wrong, _, _ = judge(columns, time, vco, div, timed, divider, vdd)
+    wave.emit("count_errors_small_swing", np.count_nonzero(wrong))
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ C {ipin.sym} 40 -80 0 0 {name=p9 lab=pext}
 C {ipin.sym} 40 -40 0 0 {name=p10 lab=rstn}
 C {ipin.sym} 40 0 0 0 {name=p11 lab=ib}
 C {opin.sym} 40 40 0 0 {name=p12 lab=out}
-T {N = 16 + 8 p3 + 4 p2 + 2 p1 + p0, or 8 + 4 p2 + 2 p1 + p0 with pext; p is retimed on the falling edge of mod2} 40 -560 0 0 0.2 0.2 {}
+T {N = 16 + 8 p3 + 4 p2 + 2 p1 + p0, or 8 + 4 p2 + 2 p1 + p0 with pext} 40 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 270 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 200 330 0 1 {name=l2 lab=nb}
@@ -39,267 +39,223 @@ T {quiet clock bias} 1510 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 270 0 1 {name=l12 lab=inp}
 C {lab_pin.sym} 1880 330 0 1 {name=l13 lab=ckp}
-T {with C5 and the gates, halves the tank swing} 1930 290 0 0 0.2 0.2 {}
+T {AC coupling, most of the tank swing reaches the clock gates} 1930 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 560 0 0 {name=C4 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 530 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 200 590 0 1 {name=l15 lab=ckn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 560 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 620 560 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 530 0 1 {name=l16 lab=ckp}
-C {lab_pin.sym} 620 590 0 1 {name=l17 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 560 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1040 530 0 1 {name=l18 lab=ckn}
-C {lab_pin.sym} 1040 590 0 1 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1460 560 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1460 530 0 1 {name=l20 lab=ckp}
-C {lab_pin.sym} 1460 590 0 1 {name=l21 lab=ib}
-C {lab_pin.sym} 1440 560 0 0 {name=l22 lab=VSS}
-T {bias feed, high against the 1 kOhm of C3 at 2.5 GHz} 1510 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1880 560 0 0 {name=R3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1880 530 0 1 {name=l23 lab=ckn}
-C {lab_pin.sym} 1880 590 0 1 {name=l24 lab=ib}
-C {lab_pin.sym} 1860 560 0 0 {name=l25 lab=VSS}
-C {mmd/mmd_cml_cell.sym} 200 820 0 0 {name=x1}
-C {lab_pin.sym} 350 780 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 350 800 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 50 780 0 0 {name=l28 lab=ckp}
-C {lab_pin.sym} 50 800 0 0 {name=l29 lab=ckn}
-C {lab_pin.sym} 50 820 0 0 {name=l30 lab=m1p}
-C {lab_pin.sym} 50 840 0 0 {name=l31 lab=m1n}
-C {lab_pin.sym} 50 860 0 0 {name=l32 lab=nb}
-C {lab_pin.sym} 350 820 0 1 {name=l33 lab=q1p}
-C {lab_pin.sym} 350 840 0 1 {name=l34 lab=q1n}
-T {first 2/3 cell at the input rate} 140 870 0 0 0.2 0.2 {}
-C {mmd/mmd_cml2cmos.sym} 620 820 0 0 {name=x2}
-C {lab_pin.sym} 770 800 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 770 820 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 470 800 0 0 {name=l37 lab=q1p}
-C {lab_pin.sym} 470 820 0 0 {name=l38 lab=q1n}
-C {lab_pin.sym} 470 840 0 0 {name=l39 lab=nb}
-C {lab_pin.sym} 770 840 0 1 {name=l40 lab=c1}
-C {mmd/mmd_nand2x4.sym} 1040 820 0 0 {name=x3}
-C {lab_pin.sym} 1190 800 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1190 820 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 890 800 0 0 {name=l43 lab=c1}
-C {lab_pin.sym} 890 820 0 0 {name=l44 lab=rstn}
-C {lab_pin.sym} 1190 840 0 1 {name=l45 lab=ck2}
-T {ck2 = q1 or rst: held high in reset} 980 870 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 1460 820 0 0 {name=x4}
-C {lab_pin.sym} 1610 800 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 1610 820 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1310 800 0 0 {name=l48 lab=rstn}
-C {lab_pin.sym} 1610 840 0 1 {name=l49 lab=rst}
-C {mmd/mmd_cell2.sym} 1880 820 0 0 {name=x5}
-C {lab_pin.sym} 2030 760 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 2030 780 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 1730 760 0 0 {name=l52 lab=ck2}
-C {lab_pin.sym} 1730 780 0 0 {name=l53 lab=e3}
-C {lab_pin.sym} 1730 800 0 0 {name=l54 lab=p1r}
-C {lab_pin.sym} 1730 820 0 0 {name=l55 lab=p0r}
-C {lab_pin.sym} 1730 840 0 0 {name=l56 lab=rst}
-C {lab_pin.sym} 1730 860 0 0 {name=l57 lab=rstn}
-C {lab_pin.sym} 2030 800 0 1 {name=l58 lab=q2}
-C {lab_pin.sym} 2030 820 0 1 {name=l59 lab=e2}
-C {lab_pin.sym} 2030 840 0 1 {name=l60 lab=e2b}
-C {lab_pin.sym} 2030 860 0 1 {name=l61 lab=m1p}
-C {lab_pin.sym} 2030 880 0 1 {name=l62 lab=m1n}
-C {mmd/mmd_inv2.sym} 200 1080 0 0 {name=x6}
-C {lab_pin.sym} 350 1060 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 350 1080 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 50 1060 0 0 {name=l65 lab=q2}
-C {lab_pin.sym} 350 1100 0 1 {name=l66 lab=ck3b}
-C {mmd/mmd_inv4.sym} 620 1080 0 0 {name=x7}
-C {lab_pin.sym} 770 1060 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 770 1080 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 470 1060 0 0 {name=l69 lab=ck3b}
-C {lab_pin.sym} 770 1100 0 1 {name=l70 lab=ck3}
-C {mmd/mmd_cell3.sym} 1040 1080 0 0 {name=x8}
-C {lab_pin.sym} 1190 1040 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1190 1060 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 890 1040 0 0 {name=l73 lab=ck3}
-C {lab_pin.sym} 890 1060 0 0 {name=l74 lab=mod3}
-C {lab_pin.sym} 890 1080 0 0 {name=l75 lab=p2r}
-C {lab_pin.sym} 890 1100 0 0 {name=l76 lab=rst}
-C {lab_pin.sym} 890 1120 0 0 {name=l77 lab=rstn}
-C {lab_pin.sym} 1190 1080 0 1 {name=l78 lab=q3}
-C {lab_pin.sym} 1190 1100 0 1 {name=l79 lab=e3}
-C {lab_pin.sym} 1190 1120 0 1 {name=l80 lab=e3b}
-C {mmd/mmd_nand2.sym} 1460 1080 0 0 {name=x9}
-C {lab_pin.sym} 1610 1060 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1610 1080 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 1310 1060 0 0 {name=l83 lab=e4b}
-C {lab_pin.sym} 1310 1080 0 0 {name=l84 lab=pextrb}
-C {lab_pin.sym} 1610 1100 0 1 {name=l85 lab=mod3}
-T {mod3 = mod4 or pext} 1400 1130 0 0 0.2 0.2 {}
-C {mmd/mmd_inv2.sym} 1880 1080 0 0 {name=x10}
-C {lab_pin.sym} 2030 1060 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 2030 1080 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1730 1060 0 0 {name=l88 lab=q3}
-C {lab_pin.sym} 2030 1100 0 1 {name=l89 lab=ck4b}
-C {mmd/mmd_inv4.sym} 200 1340 0 0 {name=x11}
-C {lab_pin.sym} 350 1320 0 1 {name=l90 lab=VDD}
-C {lab_pin.sym} 350 1340 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 50 1320 0 0 {name=l92 lab=ck4b}
-C {lab_pin.sym} 350 1360 0 1 {name=l93 lab=ck4}
-C {mmd/mmd_cell4.sym} 620 1340 0 0 {name=x12}
-C {lab_pin.sym} 770 1280 0 1 {name=l94 lab=VDD}
-C {lab_pin.sym} 770 1300 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 470 1280 0 0 {name=l96 lab=ck4}
-C {lab_pin.sym} 470 1300 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 470 1320 0 0 {name=l98 lab=p3r}
-C {lab_pin.sym} 470 1340 0 0 {name=l99 lab=rst}
-C {lab_pin.sym} 470 1360 0 0 {name=l100 lab=ra}
-C {lab_pin.sym} 470 1380 0 0 {name=l101 lab=rab}
-C {lab_pin.sym} 470 1400 0 0 {name=l102 lab=rb}
-C {lab_pin.sym} 770 1320 0 1 {name=l103 lab=q4}
-C {lab_pin.sym} 770 1340 0 1 {name=l104 lab=e4}
-C {lab_pin.sym} 770 1360 0 1 {name=l105 lab=e4b}
-C {mmd/mmd_nor2.sym} 1040 1340 0 0 {name=x13}
-C {lab_pin.sym} 1190 1320 0 1 {name=l106 lab=VDD}
-C {lab_pin.sym} 1190 1340 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 890 1320 0 0 {name=l108 lab=rstn}
-C {lab_pin.sym} 890 1340 0 0 {name=l109 lab=p3r}
-C {lab_pin.sym} 1190 1360 0 1 {name=l110 lab=ra}
-T {ra = rst and not p3} 980 1390 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 1460 1340 0 0 {name=x14}
-C {lab_pin.sym} 1610 1320 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 1610 1340 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1310 1320 0 0 {name=l113 lab=ra}
-C {lab_pin.sym} 1610 1360 0 1 {name=l114 lab=rab}
-C {mmd/mmd_inv1.sym} 1880 1340 0 0 {name=x15}
-C {lab_pin.sym} 2030 1320 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 2030 1340 0 1 {name=l116 lab=VSS}
-C {lab_pin.sym} 1730 1320 0 0 {name=l117 lab=p3r}
-C {lab_pin.sym} 2030 1360 0 1 {name=l118 lab=p3rb}
-C {mmd/mmd_nor2.sym} 200 1600 0 0 {name=x16}
-C {lab_pin.sym} 350 1580 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 350 1600 0 1 {name=l120 lab=VSS}
-C {lab_pin.sym} 50 1580 0 0 {name=l121 lab=rstn}
-C {lab_pin.sym} 50 1600 0 0 {name=l122 lab=p3rb}
-C {lab_pin.sym} 350 1620 0 1 {name=l123 lab=rb}
-T {rb = rst and p3} 140 1650 0 0 0.2 0.2 {}
-C {mmd/mmd_nand2.sym} 620 1600 0 0 {name=x17}
-C {lab_pin.sym} 770 1580 0 1 {name=l124 lab=VDD}
-C {lab_pin.sym} 770 1600 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 470 1580 0 0 {name=l126 lab=e2b}
-C {lab_pin.sym} 470 1600 0 0 {name=l127 lab=rstn}
-C {lab_pin.sym} 770 1620 0 1 {name=l128 lab=men}
-T {master open while mod2 is high or in reset} 560 1650 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 1040 1600 0 0 {name=x18}
-C {lab_pin.sym} 1190 1580 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 1190 1600 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 890 1580 0 0 {name=l131 lab=men}
-C {lab_pin.sym} 1190 1620 0 1 {name=l132 lab=menb}
-C {mmd/mmd_nand2.sym} 1460 1600 0 0 {name=x19}
-C {lab_pin.sym} 1610 1580 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 1610 1600 0 1 {name=l134 lab=VSS}
-C {lab_pin.sym} 1310 1580 0 0 {name=l135 lab=e2}
-C {lab_pin.sym} 1310 1600 0 0 {name=l136 lab=rstn}
-C {lab_pin.sym} 1610 1620 0 1 {name=l137 lab=sen}
-T {slave open while mod2 is low or in reset} 1400 1650 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 1880 1600 0 0 {name=x20}
-C {lab_pin.sym} 2030 1580 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 2030 1600 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1730 1580 0 0 {name=l140 lab=sen}
-C {lab_pin.sym} 2030 1620 0 1 {name=l141 lab=senb}
-C {mmd/mmd_sdff.sym} 200 1860 0 0 {name=x21}
-C {lab_pin.sym} 350 1820 0 1 {name=l142 lab=VDD}
-C {lab_pin.sym} 350 1840 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 50 1820 0 0 {name=l144 lab=p0}
-C {lab_pin.sym} 50 1840 0 0 {name=l145 lab=men}
-C {lab_pin.sym} 50 1860 0 0 {name=l146 lab=menb}
-C {lab_pin.sym} 50 1880 0 0 {name=l147 lab=sen}
-C {lab_pin.sym} 50 1900 0 0 {name=l148 lab=senb}
-C {lab_pin.sym} 350 1860 0 1 {name=l149 lab=p0r}
-T {p register} 140 1910 0 0 0.2 0.2 {}
-C {mmd/mmd_sdff.sym} 620 1860 0 0 {name=x22}
-C {lab_pin.sym} 770 1820 0 1 {name=l150 lab=VDD}
-C {lab_pin.sym} 770 1840 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 470 1820 0 0 {name=l152 lab=p1}
-C {lab_pin.sym} 470 1840 0 0 {name=l153 lab=men}
-C {lab_pin.sym} 470 1860 0 0 {name=l154 lab=menb}
-C {lab_pin.sym} 470 1880 0 0 {name=l155 lab=sen}
-C {lab_pin.sym} 470 1900 0 0 {name=l156 lab=senb}
-C {lab_pin.sym} 770 1860 0 1 {name=l157 lab=p1r}
-C {mmd/mmd_sdff.sym} 1040 1860 0 0 {name=x23}
-C {lab_pin.sym} 1190 1820 0 1 {name=l158 lab=VDD}
-C {lab_pin.sym} 1190 1840 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 890 1820 0 0 {name=l160 lab=p2}
-C {lab_pin.sym} 890 1840 0 0 {name=l161 lab=men}
-C {lab_pin.sym} 890 1860 0 0 {name=l162 lab=menb}
-C {lab_pin.sym} 890 1880 0 0 {name=l163 lab=sen}
-C {lab_pin.sym} 890 1900 0 0 {name=l164 lab=senb}
-C {lab_pin.sym} 1190 1860 0 1 {name=l165 lab=p2r}
-C {mmd/mmd_sdff.sym} 1460 1860 0 0 {name=x24}
-C {lab_pin.sym} 1610 1820 0 1 {name=l166 lab=VDD}
-C {lab_pin.sym} 1610 1840 0 1 {name=l167 lab=VSS}
-C {lab_pin.sym} 1310 1820 0 0 {name=l168 lab=p3}
-C {lab_pin.sym} 1310 1840 0 0 {name=l169 lab=men}
-C {lab_pin.sym} 1310 1860 0 0 {name=l170 lab=menb}
-C {lab_pin.sym} 1310 1880 0 0 {name=l171 lab=sen}
-C {lab_pin.sym} 1310 1900 0 0 {name=l172 lab=senb}
-C {lab_pin.sym} 1610 1860 0 1 {name=l173 lab=p3r}
-C {mmd/mmd_sdff.sym} 1880 1860 0 0 {name=x25}
-C {lab_pin.sym} 2030 1820 0 1 {name=l174 lab=VDD}
-C {lab_pin.sym} 2030 1840 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 1730 1820 0 0 {name=l176 lab=pext}
-C {lab_pin.sym} 1730 1840 0 0 {name=l177 lab=men}
-C {lab_pin.sym} 1730 1860 0 0 {name=l178 lab=menb}
-C {lab_pin.sym} 1730 1880 0 0 {name=l179 lab=sen}
-C {lab_pin.sym} 1730 1900 0 0 {name=l180 lab=senb}
-C {lab_pin.sym} 2030 1860 0 1 {name=l181 lab=pextr}
-C {mmd/mmd_inv1.sym} 200 2120 0 0 {name=x26}
-C {lab_pin.sym} 350 2100 0 1 {name=l182 lab=VDD}
-C {lab_pin.sym} 350 2120 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 50 2100 0 0 {name=l184 lab=pextr}
-C {lab_pin.sym} 350 2140 0 1 {name=l185 lab=pextrb}
-C {mmd/mmd_nor2.sym} 620 2120 0 0 {name=x27}
-C {lab_pin.sym} 770 2100 0 1 {name=l186 lab=VDD}
-C {lab_pin.sym} 770 2120 0 1 {name=l187 lab=VSS}
-C {lab_pin.sym} 470 2100 0 0 {name=l188 lab=e4}
-C {lab_pin.sym} 470 2120 0 0 {name=l189 lab=rst}
-C {lab_pin.sym} 770 2140 0 1 {name=l190 lab=mclr}
-T {clears the mask when mod4 falls} 560 2170 0 0 0.2 0.2 {}
-C {mmd/mmd_nor2.sym} 1040 2120 0 0 {name=x28}
-C {lab_pin.sym} 1190 2100 0 1 {name=l191 lab=VDD}
-C {lab_pin.sym} 1190 2120 0 1 {name=l192 lab=VSS}
-C {lab_pin.sym} 890 2100 0 0 {name=l193 lab=mclr}
-C {lab_pin.sym} 890 2120 0 0 {name=l194 lab=maskb}
-C {lab_pin.sym} 1190 2140 0 1 {name=l195 lab=mask}
-T {mask: hides the mod4 pulse that reset leaves} 980 2170 0 0 0.2 0.2 {}
-C {mmd/mmd_nor2.sym} 1460 2120 0 0 {name=x29}
-C {lab_pin.sym} 1610 2100 0 1 {name=l196 lab=VDD}
-C {lab_pin.sym} 1610 2120 0 1 {name=l197 lab=VSS}
-C {lab_pin.sym} 1310 2100 0 0 {name=l198 lab=rst}
-C {lab_pin.sym} 1310 2120 0 0 {name=l199 lab=mask}
-C {lab_pin.sym} 1610 2140 0 1 {name=l200 lab=maskb}
-C {mmd/mmd_nand2.sym} 1880 2120 0 0 {name=x30}
-C {lab_pin.sym} 2030 2100 0 1 {name=l201 lab=VDD}
-C {lab_pin.sym} 2030 2120 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 1730 2100 0 0 {name=l203 lab=e3}
-C {lab_pin.sym} 1730 2120 0 0 {name=l204 lab=pextr}
-C {lab_pin.sym} 2030 2140 0 1 {name=l205 lab=o1}
-T {output: mod3 with pext, else mod4} 1820 2170 0 0 0.2 0.2 {}
-C {mmd/mmd_nand3.sym} 200 2380 0 0 {name=x31}
-C {lab_pin.sym} 350 2360 0 1 {name=l206 lab=VDD}
-C {lab_pin.sym} 350 2380 0 1 {name=l207 lab=VSS}
-C {lab_pin.sym} 50 2360 0 0 {name=l208 lab=e4}
-C {lab_pin.sym} 50 2380 0 0 {name=l209 lab=maskb}
-C {lab_pin.sym} 50 2400 0 0 {name=l210 lab=pextrb}
-C {lab_pin.sym} 350 2400 0 1 {name=l211 lab=o2}
-C {mmd/mmd_nand2.sym} 620 2380 0 0 {name=x32}
-C {lab_pin.sym} 770 2360 0 1 {name=l212 lab=VDD}
-C {lab_pin.sym} 770 2380 0 1 {name=l213 lab=VSS}
-C {lab_pin.sym} 470 2360 0 0 {name=l214 lab=o1}
-C {lab_pin.sym} 470 2380 0 0 {name=l215 lab=o2}
-C {lab_pin.sym} 770 2400 0 1 {name=l216 lab=o3}
-C {mmd/mmd_inv2.sym} 1040 2380 0 0 {name=x33}
-C {lab_pin.sym} 1190 2360 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 1190 2380 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 890 2360 0 0 {name=l219 lab=o3}
-C {lab_pin.sym} 1190 2400 0 1 {name=l220 lab=o4}
-C {mmd/mmd_inv4.sym} 1460 2380 0 0 {name=x34}
-C {lab_pin.sym} 1610 2360 0 1 {name=l221 lab=VDD}
-C {lab_pin.sym} 1610 2380 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 1310 2360 0 0 {name=l223 lab=o4}
-C {lab_pin.sym} 1610 2400 0 1 {name=l224 lab=out}
-T {drives the pfd and the logic} 1400 2430 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 590 0 1 {name=l17 lab=ib}
+C {lab_pin.sym} 600 560 0 0 {name=l18 lab=VSS}
+T {bias feed, high against the 1 kOhm of C3 at 2.5 GHz} 670 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 560 0 0 {name=R3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 530 0 1 {name=l19 lab=ckn}
+C {lab_pin.sym} 1040 590 0 1 {name=l20 lab=ib}
+C {lab_pin.sym} 1020 560 0 0 {name=l21 lab=VSS}
+C {mmd/mmd_cml_cell.sym} 1460 560 0 0 {name=x1}
+C {lab_pin.sym} 1610 520 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 1610 540 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1310 520 0 0 {name=l24 lab=ckp}
+C {lab_pin.sym} 1310 540 0 0 {name=l25 lab=ckn}
+C {lab_pin.sym} 1310 560 0 0 {name=l26 lab=m1p}
+C {lab_pin.sym} 1310 580 0 0 {name=l27 lab=m1n}
+C {lab_pin.sym} 1310 600 0 0 {name=l28 lab=nb}
+C {lab_pin.sym} 1610 560 0 1 {name=l29 lab=q1p}
+C {lab_pin.sym} 1610 580 0 1 {name=l30 lab=q1n}
+T {first 2/3 cell at the input rate} 1400 610 0 0 0.2 0.2 {}
+C {mmd/mmd_cml2cmos.sym} 1880 560 0 0 {name=x2}
+C {lab_pin.sym} 2030 540 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 2030 560 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1730 540 0 0 {name=l33 lab=q1p}
+C {lab_pin.sym} 1730 560 0 0 {name=l34 lab=q1n}
+C {lab_pin.sym} 1730 580 0 0 {name=l35 lab=nb}
+C {lab_pin.sym} 2030 580 0 1 {name=l36 lab=c1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 820 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 790 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 180 820 0 0 {name=l38 lab=c1}
+C {lab_pin.sym} 220 850 0 1 {name=l39 lab=ck2}
+C {lab_pin.sym} 220 820 0 1 {name=l40 lab=VDD}
+T {ck2 = q1 or rst: held high in reset} 290 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 820 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 790 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 600 820 0 0 {name=l42 lab=rstn}
+C {lab_pin.sym} 640 850 0 1 {name=l43 lab=ck2}
+C {lab_pin.sym} 640 820 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 790 0 1 {name=l45 lab=ck2}
+C {lab_pin.sym} 1020 820 0 0 {name=l46 lab=c1}
+C {lab_pin.sym} 1060 850 0 1 {name=l47 lab=k1}
+C {lab_pin.sym} 1060 820 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 820 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 790 0 1 {name=l49 lab=k1}
+C {lab_pin.sym} 1440 820 0 0 {name=l50 lab=rstn}
+C {lab_pin.sym} 1480 850 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1480 820 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 820 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 790 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1860 820 0 0 {name=l54 lab=rstn}
+C {lab_pin.sym} 1900 850 0 1 {name=l55 lab=rst}
+C {lab_pin.sym} 1900 820 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1050 0 1 {name=l57 lab=rst}
+C {lab_pin.sym} 180 1080 0 0 {name=l58 lab=rstn}
+C {lab_pin.sym} 220 1110 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 220 1080 0 1 {name=l60 lab=VSS}
+C {mmd/mmd_cell2.sym} 620 1080 0 0 {name=x3}
+C {lab_pin.sym} 770 1020 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 770 1040 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 470 1020 0 0 {name=l63 lab=ck2}
+C {lab_pin.sym} 470 1040 0 0 {name=l64 lab=e3b}
+C {lab_pin.sym} 470 1060 0 0 {name=l65 lab=p1l}
+C {lab_pin.sym} 470 1080 0 0 {name=l66 lab=p0l}
+C {lab_pin.sym} 470 1100 0 0 {name=l67 lab=rst}
+C {lab_pin.sym} 470 1120 0 0 {name=l68 lab=rstn}
+C {lab_pin.sym} 770 1060 0 1 {name=l69 lab=q2}
+C {lab_pin.sym} 770 1080 0 1 {name=l70 lab=ck3}
+C {lab_pin.sym} 770 1100 0 1 {name=l71 lab=e2}
+C {lab_pin.sym} 770 1120 0 1 {name=l72 lab=m1p}
+C {lab_pin.sym} 770 1140 0 1 {name=l73 lab=m1n}
+T {second cell, clocked by q1} 560 1130 0 0 0.2 0.2 {}
+C {mmd/mmd_cell3.sym} 1040 1080 0 0 {name=x4}
+C {lab_pin.sym} 1190 1030 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 1190 1050 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 890 1030 0 0 {name=l76 lab=ck3}
+C {lab_pin.sym} 890 1050 0 0 {name=l77 lab=e4}
+C {lab_pin.sym} 890 1070 0 0 {name=l78 lab=pext}
+C {lab_pin.sym} 890 1090 0 0 {name=l79 lab=p2lb}
+C {lab_pin.sym} 890 1110 0 0 {name=l80 lab=rst}
+C {lab_pin.sym} 890 1130 0 0 {name=l81 lab=rstn}
+C {lab_pin.sym} 1190 1070 0 1 {name=l82 lab=q3}
+C {lab_pin.sym} 1190 1090 0 1 {name=l83 lab=ck4}
+C {lab_pin.sym} 1190 1110 0 1 {name=l84 lab=e3b}
+T {third cell, clocked when q2 falls} 980 1130 0 0 0.2 0.2 {}
+C {mmd/mmd_cell4.sym} 1460 1080 0 0 {name=x5}
+C {lab_pin.sym} 1610 1040 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1610 1060 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 1310 1040 0 0 {name=l87 lab=ck4}
+C {lab_pin.sym} 1310 1060 0 0 {name=l88 lab=pext}
+C {lab_pin.sym} 1310 1080 0 0 {name=l89 lab=p3}
+C {lab_pin.sym} 1310 1100 0 0 {name=l90 lab=rst}
+C {lab_pin.sym} 1310 1120 0 0 {name=l91 lab=rstn}
+C {lab_pin.sym} 1610 1080 0 1 {name=l92 lab=e4}
+T {fourth cell, clocked when q3 falls; reads p3 on the edge that raises e4} 1400 1130 0 0 0.2 0.2 {}
+C {mmd/mmd_latch_n.sym} 1880 1080 0 0 {name=x6}
+C {lab_pin.sym} 2030 1050 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 2030 1070 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 1730 1050 0 0 {name=l95 lab=p1}
+C {lab_pin.sym} 1730 1070 0 0 {name=l96 lab=e2}
+C {lab_pin.sym} 2030 1090 0 1 {name=l97 lab=p1l}
+C {lab_pin.sym} 2030 1110 0 1 {name=l98 lab=p1lb}
+T {p1 and p0 are taken while mod2 is high} 1820 1130 0 0 0.2 0.2 {}
+C {mmd/mmd_latch_n.sym} 200 1340 0 0 {name=x7}
+C {lab_pin.sym} 350 1310 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 350 1330 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 50 1310 0 0 {name=l101 lab=p0}
+C {lab_pin.sym} 50 1330 0 0 {name=l102 lab=e2}
+C {lab_pin.sym} 350 1350 0 1 {name=l103 lab=p0l}
+C {lab_pin.sym} 350 1370 0 1 {name=l104 lab=p0lb}
+C {mmd/mmd_latch_p.sym} 620 1340 0 0 {name=x8}
+C {lab_pin.sym} 770 1310 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 770 1330 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 470 1310 0 0 {name=l107 lab=p2}
+C {lab_pin.sym} 470 1330 0 0 {name=l108 lab=e3b}
+C {lab_pin.sym} 470 1350 0 0 {name=l109 lab=rstn}
+C {lab_pin.sym} 770 1350 0 1 {name=l110 lab=p2l}
+C {lab_pin.sym} 770 1370 0 1 {name=l111 lab=p2lb}
+T {p2 is taken while mod3 is high} 560 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1310 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 1020 1340 0 0 {name=l113 lab=mk}
+C {lab_pin.sym} 1060 1370 0 1 {name=l114 lab=mkb}
+C {lab_pin.sym} 1060 1340 0 1 {name=l115 lab=VDD}
+T {mask: hides the mod4 pulse that reset leaves} 1130 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1310 0 1 {name=l116 lab=mkb}
+C {lab_pin.sym} 1440 1340 0 0 {name=l117 lab=mk}
+C {lab_pin.sym} 1480 1370 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 1480 1340 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1340 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1310 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 1860 1340 0 0 {name=l121 lab=mkb}
+C {lab_pin.sym} 1900 1370 0 1 {name=l122 lab=mk}
+C {lab_pin.sym} 1900 1340 0 1 {name=l123 lab=VDD}
+T {weak keeper} 1970 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=l124 lab=mk}
+C {lab_pin.sym} 180 1600 0 0 {name=l125 lab=mkb}
+C {lab_pin.sym} 220 1630 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 220 1600 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1600 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=l128 lab=mk}
+C {lab_pin.sym} 600 1600 0 0 {name=l129 lab=rst}
+C {lab_pin.sym} 640 1630 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 640 1600 0 1 {name=l131 lab=VSS}
+T {cleared in reset} 710 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 1020 1600 0 0 {name=l133 lab=e4}
+C {lab_pin.sym} 1060 1630 0 1 {name=l134 lab=mk}
+C {lab_pin.sym} 1060 1600 0 1 {name=l135 lab=VDD}
+T {set once mod4 falls} 1130 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1600 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1570 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 1440 1600 0 0 {name=l137 lab=e4}
+C {lab_pin.sym} 1480 1630 0 1 {name=l138 lab=o1}
+C {lab_pin.sym} 1480 1600 0 1 {name=l139 lab=VDD}
+T {o1 = not (mod4 and mask open)} 1550 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1600 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1570 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 1860 1600 0 0 {name=l141 lab=mk}
+C {lab_pin.sym} 1900 1630 0 1 {name=l142 lab=o1}
+C {lab_pin.sym} 1900 1600 0 1 {name=l143 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1830 0 1 {name=l144 lab=o1}
+C {lab_pin.sym} 180 1860 0 0 {name=l145 lab=e4}
+C {lab_pin.sym} 220 1890 0 1 {name=l146 lab=k2}
+C {lab_pin.sym} 220 1860 0 1 {name=l147 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1830 0 1 {name=l148 lab=k2}
+C {lab_pin.sym} 600 1860 0 0 {name=l149 lab=mk}
+C {lab_pin.sym} 640 1890 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 640 1860 0 1 {name=l151 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 1020 1860 0 0 {name=l153 lab=pext}
+C {lab_pin.sym} 1060 1890 0 1 {name=l154 lab=pextb}
+C {lab_pin.sym} 1060 1860 0 1 {name=l155 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1830 0 1 {name=l156 lab=pextb}
+C {lab_pin.sym} 1440 1860 0 0 {name=l157 lab=pext}
+C {lab_pin.sym} 1480 1890 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 1480 1860 0 1 {name=l159 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1860 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 1 {name=l160 lab=VDD}
+C {lab_pin.sym} 1860 1860 0 0 {name=l161 lab=o1}
+C {lab_pin.sym} 1900 1890 0 1 {name=l162 lab=out}
+C {lab_pin.sym} 1900 1860 0 1 {name=l163 lab=VDD}
+T {out = not (o1 and (not pext or not mod3)): mod3 with pext, else mod4} 1970 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2120 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2090 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 180 2120 0 0 {name=l165 lab=pextb}
+C {lab_pin.sym} 220 2150 0 1 {name=l166 lab=k3}
+C {lab_pin.sym} 220 2120 0 1 {name=l167 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2090 0 1 {name=l168 lab=k3}
+C {lab_pin.sym} 600 2120 0 0 {name=l169 lab=e3b}
+C {lab_pin.sym} 640 2150 0 1 {name=l170 lab=out}
+C {lab_pin.sym} 640 2120 0 1 {name=l171 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2090 0 1 {name=l172 lab=out}
+C {lab_pin.sym} 1020 2120 0 0 {name=l173 lab=o1}
+C {lab_pin.sym} 1060 2150 0 1 {name=l174 lab=k4}
+C {lab_pin.sym} 1060 2120 0 1 {name=l175 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2120 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2090 0 1 {name=l176 lab=k4}
+C {lab_pin.sym} 1440 2120 0 0 {name=l177 lab=pextb}
+C {lab_pin.sym} 1480 2150 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 1480 2120 0 1 {name=l179 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2120 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2090 0 1 {name=l180 lab=k4}
+C {lab_pin.sym} 1860 2120 0 0 {name=l181 lab=e3b}
+C {lab_pin.sym} 1900 2150 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 1900 2120 0 1 {name=l183 lab=VSS}

@@ -15,12 +15,12 @@ T {VSS} 125 -44 0 1 0.2 0.2 {}
 B 5 -152.5 -62.5 -147.5 -57.5 {name=ck dir=in}
 L 4 -150 -60 -130 -60 {}
 T {ck} -125 -64 0 0 0.2 0.2 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=modin dir=in}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=modinb dir=in}
 L 4 -150 -40 -130 -40 {}
-T {modin} -125 -44 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=p dir=in}
+T {modinb} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=p1 dir=in}
 L 4 -150 -20 -130 -20 {}
-T {p} -125 -24 0 0 0.2 0.2 {}
+T {p1} -125 -24 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=p0 dir=in}
 L 4 -150 0 -130 0 {}
 T {p0} -125 -4 0 0 0.2 0.2 {}
@@ -33,12 +33,12 @@ T {rstn} -125 36 0 0 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=q dir=out}
 L 4 130 -20 150 -20 {}
 T {q} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=e dir=out}
+B 5 147.5 -2.5 152.5 2.5 {name=qb dir=out}
 L 4 130 0 150 0 {}
-T {e} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=eb dir=out}
+T {qb} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=e dir=out}
 L 4 130 20 150 20 {}
-T {eb} 125 16 0 1 0.2 0.2 {}
+T {e} 125 16 0 1 0.2 0.2 {}
 B 5 147.5 37.5 152.5 42.5 {name=mp dir=out}
 L 4 130 40 150 40 {}
 T {mp} 125 36 0 1 0.2 0.2 {}

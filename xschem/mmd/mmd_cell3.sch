@@ -8,78 +8,148 @@ C {iopin.sym} 40 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 -360 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 40 -320 0 0 {name=p3 lab=ck}
 C {ipin.sym} 40 -280 0 0 {name=p4 lab=modin}
-C {ipin.sym} 40 -240 0 0 {name=p5 lab=p}
-C {ipin.sym} 40 -200 0 0 {name=p6 lab=rst}
-C {ipin.sym} 40 -160 0 0 {name=p7 lab=rstn}
-C {opin.sym} 40 -120 0 0 {name=p8 lab=q}
-C {opin.sym} 40 -80 0 0 {name=p9 lab=e}
-C {opin.sym} 40 -40 0 0 {name=p10 lab=eb}
-C {mmd/mmd_aoi31.sym} 200 300 0 0 {name=x1}
-C {lab_pin.sym} 350 270 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 350 290 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} 50 270 0 0 {name=l3 lab=q}
-C {lab_pin.sym} 50 290 0 0 {name=l4 lab=modin}
-C {lab_pin.sym} 50 310 0 0 {name=l5 lab=cb}
-C {lab_pin.sym} 50 330 0 0 {name=l6 lab=p}
-C {lab_pin.sym} 350 310 0 1 {name=l7 lab=dq}
-T {q' = not q and not (modin and not c and p)} 140 350 0 0 0.2 0.2 {}
-C {mmd/mmd_nand4.sym} 620 300 0 0 {name=x2}
-C {lab_pin.sym} 770 270 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 770 290 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} 470 270 0 0 {name=l10 lab=modin}
-C {lab_pin.sym} 470 290 0 0 {name=l11 lab=qb}
-C {lab_pin.sym} 470 310 0 0 {name=l12 lab=cb}
-C {lab_pin.sym} 470 330 0 0 {name=l13 lab=p}
-C {lab_pin.sym} 770 310 0 1 {name=l14 lab=dc}
-T {c' = modin and not q and not c and p} 560 350 0 0 0.2 0.2 {}
-C {mmd/mmd_nand3.sym} 1040 300 0 0 {name=x3}
-C {lab_pin.sym} 1190 280 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1190 300 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 890 280 0 0 {name=l17 lab=modin}
-C {lab_pin.sym} 890 300 0 0 {name=l18 lab=qb}
-C {lab_pin.sym} 890 320 0 0 {name=l19 lab=cb}
-C {lab_pin.sym} 1190 320 0 1 {name=l20 lab=de}
-T {e' = modin and not q and not c} 980 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_r0.sym} 1460 300 0 0 {name=x4}
-C {lab_pin.sym} 1610 270 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1610 290 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1310 270 0 0 {name=l23 lab=ck}
-C {lab_pin.sym} 1310 290 0 0 {name=l24 lab=dq}
-C {lab_pin.sym} 1310 310 0 0 {name=l25 lab=rst}
-C {lab_pin.sym} 1310 330 0 0 {name=l26 lab=rstn}
-C {lab_pin.sym} 1610 310 0 1 {name=l27 lab=qb}
-T {holds not q, reset to q = 1} 1400 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_r0.sym} 1880 300 0 0 {name=x5}
-C {lab_pin.sym} 2030 270 0 1 {name=l28 lab=VDD}
-C {lab_pin.sym} 2030 290 0 1 {name=l29 lab=VSS}
-C {lab_pin.sym} 1730 270 0 0 {name=l30 lab=ck}
-C {lab_pin.sym} 1730 290 0 0 {name=l31 lab=dc}
-C {lab_pin.sym} 1730 310 0 0 {name=l32 lab=rst}
-C {lab_pin.sym} 1730 330 0 0 {name=l33 lab=rstn}
-C {lab_pin.sym} 2030 310 0 1 {name=l34 lab=c}
-T {holds c, reset to 0} 1820 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_r0.sym} 2300 300 0 0 {name=x6}
-C {lab_pin.sym} 2450 270 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 2450 290 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 2150 270 0 0 {name=l37 lab=ck}
-C {lab_pin.sym} 2150 290 0 0 {name=l38 lab=de}
-C {lab_pin.sym} 2150 310 0 0 {name=l39 lab=rst}
-C {lab_pin.sym} 2150 330 0 0 {name=l40 lab=rstn}
-C {lab_pin.sym} 2450 310 0 1 {name=l41 lab=e}
-T {holds e, the modulus output, reset to 0} 2240 350 0 0 0.2 0.2 {}
-C {mmd/mmd_inv2.sym} 200 560 0 0 {name=x7}
-C {lab_pin.sym} 350 540 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 350 560 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 50 540 0 0 {name=l44 lab=qb}
-C {lab_pin.sym} 350 580 0 1 {name=l45 lab=q}
-T {q clocks the next cell} 140 610 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 620 560 0 0 {name=x8}
-C {lab_pin.sym} 770 540 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 770 560 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 470 540 0 0 {name=l48 lab=c}
-C {lab_pin.sym} 770 580 0 1 {name=l49 lab=cb}
-C {mmd/mmd_inv1.sym} 1040 560 0 0 {name=x9}
-C {lab_pin.sym} 1190 540 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1190 560 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 890 540 0 0 {name=l52 lab=e}
-C {lab_pin.sym} 1190 580 0 1 {name=l53 lab=eb}
+C {ipin.sym} 40 -240 0 0 {name=p5 lab=pext}
+C {ipin.sym} 40 -200 0 0 {name=p6 lab=p2b}
+C {ipin.sym} 40 -160 0 0 {name=p7 lab=rst}
+C {ipin.sym} 40 -120 0 0 {name=p8 lab=rstn}
+C {opin.sym} 40 -80 0 0 {name=p9 lab=q}
+C {opin.sym} 40 -40 0 0 {name=p10 lab=qb}
+C {opin.sym} 40 0 0 0 {name=p11 lab=eb}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 300 0 0 {name=l2 lab=modin}
+C {lab_pin.sym} 220 330 0 1 {name=l3 lab=a2}
+C {lab_pin.sym} 220 300 0 1 {name=l4 lab=VDD}
+T {not e' = not ((modin or pext) and not q and not e) while ck is low} 290 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 270 0 1 {name=l5 lab=a2}
+C {lab_pin.sym} 600 300 0 0 {name=l6 lab=pext}
+C {lab_pin.sym} 640 330 0 1 {name=l7 lab=a1}
+C {lab_pin.sym} 640 300 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 270 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 1020 300 0 0 {name=l10 lab=qb}
+C {lab_pin.sym} 1060 330 0 1 {name=l11 lab=a1}
+C {lab_pin.sym} 1060 300 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 270 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1440 300 0 0 {name=l14 lab=eb}
+C {lab_pin.sym} 1480 330 0 1 {name=l15 lab=a1}
+C {lab_pin.sym} 1480 300 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 300 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 270 0 1 {name=l17 lab=a1}
+C {lab_pin.sym} 1860 300 0 0 {name=l18 lab=ck}
+C {lab_pin.sym} 1900 330 0 1 {name=l19 lab=xe}
+C {lab_pin.sym} 1900 300 0 1 {name=l20 lab=VDD}
+T {clock device next to x} 1970 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l21 lab=xe}
+C {lab_pin.sym} 2280 300 0 0 {name=l22 lab=modin}
+C {lab_pin.sym} 2320 330 0 1 {name=l23 lab=a3}
+C {lab_pin.sym} 2320 300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=M7 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l25 lab=xe}
+C {lab_pin.sym} 180 560 0 0 {name=l26 lab=pext}
+C {lab_pin.sym} 220 590 0 1 {name=l27 lab=a3}
+C {lab_pin.sym} 220 560 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 560 0 0 {name=M8 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 530 0 1 {name=l29 lab=a3}
+C {lab_pin.sym} 600 560 0 0 {name=l30 lab=qb}
+C {lab_pin.sym} 640 590 0 1 {name=l31 lab=a4}
+C {lab_pin.sym} 640 560 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 560 0 0 {name=M9 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 530 0 1 {name=l33 lab=a4}
+C {lab_pin.sym} 1020 560 0 0 {name=l34 lab=eb}
+C {lab_pin.sym} 1060 590 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1060 560 0 1 {name=l36 lab=VSS}
+C {mmd/mmd_tspc.sym} 1460 560 0 0 {name=x1}
+C {lab_pin.sym} 1610 530 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1610 550 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 1310 530 0 0 {name=l39 lab=ck}
+C {lab_pin.sym} 1310 550 0 0 {name=l40 lab=xe}
+C {lab_pin.sym} 1610 570 0 1 {name=l41 lab=ye}
+C {lab_pin.sym} 1610 590 0 1 {name=l42 lab=eb}
+T {not e, the modulus to the second cell} 1400 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 560 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 530 0 1 {name=l43 lab=ye}
+C {lab_pin.sym} 1860 560 0 0 {name=l44 lab=rst}
+C {lab_pin.sym} 1900 590 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1900 560 0 1 {name=l46 lab=VSS}
+T {reset to e = 0} 1970 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 560 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 530 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 2280 560 0 0 {name=l48 lab=xe}
+C {lab_pin.sym} 2320 590 0 1 {name=l49 lab=b1}
+C {lab_pin.sym} 2320 560 0 1 {name=l50 lab=VDD}
+T {c' = e' and p2} 2390 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 820 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 790 0 1 {name=l51 lab=b1}
+C {lab_pin.sym} 180 820 0 0 {name=l52 lab=p2b}
+C {lab_pin.sym} 220 850 0 1 {name=l53 lab=c}
+C {lab_pin.sym} 220 820 0 1 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 820 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 790 0 1 {name=l55 lab=c}
+C {lab_pin.sym} 600 820 0 0 {name=l56 lab=xe}
+C {lab_pin.sym} 640 850 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 640 820 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 790 0 1 {name=l59 lab=c}
+C {lab_pin.sym} 1020 820 0 0 {name=l60 lab=p2b}
+C {lab_pin.sym} 1060 850 0 1 {name=l61 lab=VSS}
+C {lab_pin.sym} 1060 820 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 820 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 790 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1440 820 0 0 {name=l64 lab=q}
+C {lab_pin.sym} 1480 850 0 1 {name=l65 lab=b2}
+C {lab_pin.sym} 1480 820 0 1 {name=l66 lab=VDD}
+T {q' = nor(q, c')} 1550 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 820 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 790 0 1 {name=l67 lab=b2}
+C {lab_pin.sym} 1860 820 0 0 {name=l68 lab=c}
+C {lab_pin.sym} 1900 850 0 1 {name=l69 lab=b3}
+C {lab_pin.sym} 1900 820 0 1 {name=l70 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 820 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 790 0 1 {name=l71 lab=b3}
+C {lab_pin.sym} 2280 820 0 0 {name=l72 lab=ck}
+C {lab_pin.sym} 2320 850 0 1 {name=l73 lab=xq}
+C {lab_pin.sym} 2320 820 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1050 0 1 {name=l75 lab=xq}
+C {lab_pin.sym} 180 1080 0 0 {name=l76 lab=q}
+C {lab_pin.sym} 220 1110 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 220 1080 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1080 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1050 0 1 {name=l79 lab=xq}
+C {lab_pin.sym} 600 1080 0 0 {name=l80 lab=c}
+C {lab_pin.sym} 640 1110 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 640 1080 0 1 {name=l82 lab=VSS}
+C {mmd/mmd_tspc.sym} 1040 1080 0 0 {name=x2}
+C {lab_pin.sym} 1190 1050 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1190 1070 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 890 1050 0 0 {name=l85 lab=ck}
+C {lab_pin.sym} 890 1070 0 0 {name=l86 lab=xq}
+C {lab_pin.sym} 1190 1090 0 1 {name=l87 lab=yq}
+C {lab_pin.sym} 1190 1110 0 1 {name=l88 lab=q}
+T {q} 980 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1080 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1050 0 1 {name=l89 lab=xq}
+C {lab_pin.sym} 1440 1080 0 0 {name=l90 lab=rst}
+C {lab_pin.sym} 1480 1110 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1480 1080 0 1 {name=l92 lab=VSS}
+T {reset to q = 0, so the next clock is held high} 1550 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1080 0 0 {name=M21 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1050 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1860 1080 0 0 {name=l94 lab=rstn}
+C {lab_pin.sym} 1900 1110 0 1 {name=l95 lab=yq}
+C {lab_pin.sym} 1900 1080 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1080 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1050 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 2280 1080 0 0 {name=l98 lab=q}
+C {lab_pin.sym} 2320 1110 0 1 {name=l99 lab=qb}
+C {lab_pin.sym} 2320 1080 0 1 {name=l100 lab=VDD}
+T {clocks the fourth cell on the falling edge of q} 2390 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1340 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1310 0 1 {name=l101 lab=qb}
+C {lab_pin.sym} 180 1340 0 0 {name=l102 lab=q}
+C {lab_pin.sym} 220 1370 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 220 1340 0 1 {name=l104 lab=VSS}

@@ -7,82 +7,139 @@ E {}
 C {iopin.sym} 40 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 40 -360 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 40 -320 0 0 {name=p3 lab=ck}
-C {ipin.sym} 40 -280 0 0 {name=p4 lab=modin}
-C {ipin.sym} 40 -240 0 0 {name=p5 lab=p}
+C {ipin.sym} 40 -280 0 0 {name=p4 lab=pext}
+C {ipin.sym} 40 -240 0 0 {name=p5 lab=p3}
 C {ipin.sym} 40 -200 0 0 {name=p6 lab=rst}
-C {ipin.sym} 40 -160 0 0 {name=p7 lab=ra}
-C {ipin.sym} 40 -120 0 0 {name=p8 lab=rab}
-C {ipin.sym} 40 -80 0 0 {name=p9 lab=rb}
-C {opin.sym} 40 -40 0 0 {name=p10 lab=q}
-C {opin.sym} 40 0 0 0 {name=p11 lab=e}
-C {opin.sym} 40 40 0 0 {name=p12 lab=eb}
-C {mmd/mmd_aoi31.sym} 200 300 0 0 {name=x1}
-C {lab_pin.sym} 350 270 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 350 290 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} 50 270 0 0 {name=l3 lab=q}
-C {lab_pin.sym} 50 290 0 0 {name=l4 lab=modin}
-C {lab_pin.sym} 50 310 0 0 {name=l5 lab=cb}
-C {lab_pin.sym} 50 330 0 0 {name=l6 lab=p}
-C {lab_pin.sym} 350 310 0 1 {name=l7 lab=dq}
-T {q' = not q and not (modin and not c and p)} 140 350 0 0 0.2 0.2 {}
-C {mmd/mmd_nand4.sym} 620 300 0 0 {name=x2}
-C {lab_pin.sym} 770 270 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 770 290 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} 470 270 0 0 {name=l10 lab=modin}
-C {lab_pin.sym} 470 290 0 0 {name=l11 lab=qb}
-C {lab_pin.sym} 470 310 0 0 {name=l12 lab=cb}
-C {lab_pin.sym} 470 330 0 0 {name=l13 lab=p}
-C {lab_pin.sym} 770 310 0 1 {name=l14 lab=dc}
-T {c' = modin and not q and not c and p} 560 350 0 0 0.2 0.2 {}
-C {mmd/mmd_nand3.sym} 1040 300 0 0 {name=x3}
-C {lab_pin.sym} 1190 280 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1190 300 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 890 280 0 0 {name=l17 lab=modin}
-C {lab_pin.sym} 890 300 0 0 {name=l18 lab=qb}
-C {lab_pin.sym} 890 320 0 0 {name=l19 lab=cb}
-C {lab_pin.sym} 1190 320 0 1 {name=l20 lab=de}
-T {e' = modin and not q and not c} 980 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_rb.sym} 1460 300 0 0 {name=x4}
-C {lab_pin.sym} 1610 260 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1610 280 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 1310 260 0 0 {name=l23 lab=ck}
-C {lab_pin.sym} 1310 280 0 0 {name=l24 lab=dq}
-C {lab_pin.sym} 1310 300 0 0 {name=l25 lab=rb}
-C {lab_pin.sym} 1310 320 0 0 {name=l26 lab=ra}
-C {lab_pin.sym} 1310 340 0 0 {name=l27 lab=rab}
-C {lab_pin.sym} 1610 300 0 1 {name=l28 lab=qb}
-T {reset to q = not p3} 1400 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_rb.sym} 1880 300 0 0 {name=x5}
-C {lab_pin.sym} 2030 260 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 2030 280 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1730 260 0 0 {name=l31 lab=ck}
-C {lab_pin.sym} 1730 280 0 0 {name=l32 lab=dc}
-C {lab_pin.sym} 1730 300 0 0 {name=l33 lab=rb}
-C {lab_pin.sym} 1730 320 0 0 {name=l34 lab=ra}
-C {lab_pin.sym} 1730 340 0 0 {name=l35 lab=rab}
-C {lab_pin.sym} 2030 300 0 1 {name=l36 lab=c}
-T {reset to c = p3} 1820 350 0 0 0.2 0.2 {}
-C {mmd/mmd_tspc_r1.sym} 2300 300 0 0 {name=x6}
-C {lab_pin.sym} 2450 280 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 2450 300 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 2150 280 0 0 {name=l39 lab=ck}
-C {lab_pin.sym} 2150 300 0 0 {name=l40 lab=de}
-C {lab_pin.sym} 2150 320 0 0 {name=l41 lab=rst}
-C {lab_pin.sym} 2450 320 0 1 {name=l42 lab=e}
-T {reset to e = 1, the state just after an output edge} 2240 350 0 0 0.2 0.2 {}
-C {mmd/mmd_inv2.sym} 200 560 0 0 {name=x7}
-C {lab_pin.sym} 350 540 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 350 560 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 50 540 0 0 {name=l45 lab=qb}
-C {lab_pin.sym} 350 580 0 1 {name=l46 lab=q}
-T {q clocks the next cell} 140 610 0 0 0.2 0.2 {}
-C {mmd/mmd_inv1.sym} 620 560 0 0 {name=x8}
-C {lab_pin.sym} 770 540 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 770 560 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 470 540 0 0 {name=l49 lab=c}
-C {lab_pin.sym} 770 580 0 1 {name=l50 lab=cb}
-C {mmd/mmd_inv1.sym} 1040 560 0 0 {name=x9}
-C {lab_pin.sym} 1190 540 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 1190 560 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 890 540 0 0 {name=l53 lab=e}
-C {lab_pin.sym} 1190 580 0 1 {name=l54 lab=eb}
+C {ipin.sym} 40 -160 0 0 {name=p7 lab=rstn}
+C {opin.sym} 40 -120 0 0 {name=p8 lab=e}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 300 0 0 {name=l2 lab=pext}
+C {lab_pin.sym} 220 330 0 1 {name=l3 lab=a1}
+C {lab_pin.sym} 220 300 0 1 {name=l4 lab=VDD}
+T {e' = nor(pext, q, e) while ck is low} 290 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 300 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 270 0 1 {name=l5 lab=a1}
+C {lab_pin.sym} 600 300 0 0 {name=l6 lab=q}
+C {lab_pin.sym} 640 330 0 1 {name=l7 lab=a2}
+C {lab_pin.sym} 640 300 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 300 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 270 0 1 {name=l9 lab=a2}
+C {lab_pin.sym} 1020 300 0 0 {name=l10 lab=e}
+C {lab_pin.sym} 1060 330 0 1 {name=l11 lab=a3}
+C {lab_pin.sym} 1060 300 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 300 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 270 0 1 {name=l13 lab=a3}
+C {lab_pin.sym} 1440 300 0 0 {name=l14 lab=ck}
+C {lab_pin.sym} 1480 330 0 1 {name=l15 lab=xe}
+C {lab_pin.sym} 1480 300 0 1 {name=l16 lab=VDD}
+T {clock device next to x, so no charge sharing while ck is high} 1550 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 300 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 270 0 1 {name=l17 lab=xe}
+C {lab_pin.sym} 1860 300 0 0 {name=l18 lab=pext}
+C {lab_pin.sym} 1900 330 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1900 300 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 270 0 1 {name=l21 lab=xe}
+C {lab_pin.sym} 2280 300 0 0 {name=l22 lab=q}
+C {lab_pin.sym} 2320 330 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 2320 300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l25 lab=xe}
+C {lab_pin.sym} 180 560 0 0 {name=l26 lab=e}
+C {lab_pin.sym} 220 590 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 220 560 0 1 {name=l28 lab=VSS}
+C {mmd/mmd_tspc.sym} 620 560 0 0 {name=x1}
+C {lab_pin.sym} 770 530 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 770 550 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 470 530 0 0 {name=l31 lab=ck}
+C {lab_pin.sym} 470 550 0 0 {name=l32 lab=xe}
+C {lab_pin.sym} 770 570 0 1 {name=l33 lab=ye}
+C {lab_pin.sym} 770 590 0 1 {name=l34 lab=e}
+T {e, the output pulse} 560 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 560 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 530 0 1 {name=l35 lab=ye}
+C {lab_pin.sym} 1020 560 0 0 {name=l36 lab=rst}
+C {lab_pin.sym} 1060 590 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1060 560 0 1 {name=l38 lab=VSS}
+T {reset to e = 1, the state just after an output edge} 1130 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 560 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 530 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1440 560 0 0 {name=l40 lab=q}
+C {lab_pin.sym} 1480 590 0 1 {name=l41 lab=b1}
+C {lab_pin.sym} 1480 560 0 1 {name=l42 lab=VDD}
+T {q' = not (q or e' and p3)} 1550 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 560 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 530 0 1 {name=l43 lab=b1}
+C {lab_pin.sym} 1860 560 0 0 {name=l44 lab=xe}
+C {lab_pin.sym} 1900 590 0 1 {name=l45 lab=b2}
+C {lab_pin.sym} 1900 560 0 1 {name=l46 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 560 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 530 0 1 {name=l47 lab=b1}
+C {lab_pin.sym} 2280 560 0 0 {name=l48 lab=p3}
+C {lab_pin.sym} 2320 590 0 1 {name=l49 lab=b2}
+C {lab_pin.sym} 2320 560 0 1 {name=l50 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 820 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 790 0 1 {name=l51 lab=b2}
+C {lab_pin.sym} 180 820 0 0 {name=l52 lab=ck}
+C {lab_pin.sym} 220 850 0 1 {name=l53 lab=xq}
+C {lab_pin.sym} 220 820 0 1 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 820 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 790 0 1 {name=l55 lab=xq}
+C {lab_pin.sym} 600 820 0 0 {name=l56 lab=q}
+C {lab_pin.sym} 640 850 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 640 820 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 790 0 1 {name=l59 lab=xq}
+C {lab_pin.sym} 1020 820 0 0 {name=l60 lab=xe}
+C {lab_pin.sym} 1060 850 0 1 {name=l61 lab=b3}
+C {lab_pin.sym} 1060 820 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 820 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 790 0 1 {name=l63 lab=b3}
+C {lab_pin.sym} 1440 820 0 0 {name=l64 lab=p3}
+C {lab_pin.sym} 1480 850 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1480 820 0 1 {name=l66 lab=VSS}
+C {mmd/mmd_tspc.sym} 1880 820 0 0 {name=x2}
+C {lab_pin.sym} 2030 790 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 2030 810 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 1730 790 0 0 {name=l69 lab=ck}
+C {lab_pin.sym} 1730 810 0 0 {name=l70 lab=xq}
+C {lab_pin.sym} 2030 830 0 1 {name=l71 lab=yq}
+C {lab_pin.sym} 2030 850 0 1 {name=l72 lab=q}
+T {q} 1820 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 820 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 790 0 1 {name=l73 lab=xq}
+C {lab_pin.sym} 2280 820 0 0 {name=l74 lab=rst}
+C {lab_pin.sym} 2320 850 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2320 820 0 1 {name=l76 lab=VSS}
+T {reset to q = not p3, as after a decision on p3} 2390 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1050 0 1 {name=l77 lab=yq}
+C {lab_pin.sym} 180 1080 0 0 {name=l78 lab=p3b}
+C {lab_pin.sym} 220 1110 0 1 {name=l79 lab=b4}
+C {lab_pin.sym} 220 1080 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1080 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1050 0 1 {name=l81 lab=b4}
+C {lab_pin.sym} 600 1080 0 0 {name=l82 lab=rst}
+C {lab_pin.sym} 640 1110 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 640 1080 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1080 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1050 0 1 {name=l85 lab=b5}
+C {lab_pin.sym} 1020 1080 0 0 {name=l86 lab=p3b}
+C {lab_pin.sym} 1060 1110 0 1 {name=l87 lab=yq}
+C {lab_pin.sym} 1060 1080 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1080 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1050 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 1440 1080 0 0 {name=l90 lab=rstn}
+C {lab_pin.sym} 1480 1110 0 1 {name=l91 lab=b5}
+C {lab_pin.sym} 1480 1080 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1080 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1050 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1860 1080 0 0 {name=l94 lab=p3}
+C {lab_pin.sym} 1900 1110 0 1 {name=l95 lab=p3b}
+C {lab_pin.sym} 1900 1080 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1080 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1050 0 1 {name=l97 lab=p3b}
+C {lab_pin.sym} 2280 1080 0 0 {name=l98 lab=p3}
+C {lab_pin.sym} 2320 1110 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 2320 1080 0 1 {name=l100 lab=VSS}

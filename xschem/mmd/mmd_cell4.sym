@@ -4,41 +4,29 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -58.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -82 0 0 0.2 0.2 {}
-P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
-B 5 147.5 -62.5 152.5 -57.5 {name=VDD dir=inout}
-L 7 130 -60 150 -60 {}
-T {VDD} 125 -64 0 1 0.2 0.2 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=VSS dir=inout}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=VDD dir=inout}
 L 7 130 -40 150 -40 {}
-T {VSS} 125 -44 0 1 0.2 0.2 {}
-B 5 -152.5 -62.5 -147.5 -57.5 {name=ck dir=in}
-L 4 -150 -60 -130 -60 {}
-T {ck} -125 -64 0 0 0.2 0.2 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=modin dir=in}
+T {VDD} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VSS dir=inout}
+L 7 130 -20 150 -20 {}
+T {VSS} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=ck dir=in}
 L 4 -150 -40 -130 -40 {}
-T {modin} -125 -44 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=p dir=in}
+T {ck} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=pext dir=in}
 L 4 -150 -20 -130 -20 {}
-T {p} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=rst dir=in}
+T {pext} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=p3 dir=in}
 L 4 -150 0 -130 0 {}
-T {rst} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=ra dir=in}
+T {p3} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=rst dir=in}
 L 4 -150 20 -130 20 {}
-T {ra} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=rab dir=in}
+T {rst} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=rstn dir=in}
 L 4 -150 40 -130 40 {}
-T {rab} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=rb dir=in}
-L 4 -150 60 -130 60 {}
-T {rb} -125 56 0 0 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=q dir=out}
-L 4 130 -20 150 -20 {}
-T {q} 125 -24 0 1 0.2 0.2 {}
+T {rstn} -125 36 0 0 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=e dir=out}
 L 4 130 0 150 0 {}
 T {e} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=eb dir=out}
-L 4 130 20 150 20 {}
-T {eb} 125 16 0 1 0.2 0.2 {}

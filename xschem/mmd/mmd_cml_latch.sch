@@ -13,13 +13,13 @@ C {ipin.sym} 40 -200 0 0 {name=p6 lab=dn}
 C {ipin.sym} 40 -160 0 0 {name=p7 lab=nb}
 C {opin.sym} 40 -120 0 0 {name=p8 lab=qp}
 C {opin.sym} 40 -80 0 0 {name=p9 lab=qn}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l1 lab=sd}
 C {lab_pin.sym} 180 300 0 0 {name=l2 lab=ckp}
 C {lab_pin.sym} 220 330 0 1 {name=l3 lab=tl}
 C {lab_pin.sym} 220 300 0 1 {name=l4 lab=VSS}
-T {clock pair, switched hard by the attenuated tank swing} 290 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {clock pair, wide for a low overdrive: steers with 0.13 V at the gates} 290 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 270 0 1 {name=l5 lab=sh}
 C {lab_pin.sym} 600 300 0 0 {name=l6 lab=ckn}
 C {lab_pin.sym} 640 330 0 1 {name=l7 lab=tl}

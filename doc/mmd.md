@@ -2,10 +2,11 @@
 
 The divider is a chain of four Vaucher 2/3 cells. The first cell runs on the VCO tank through an
 AC-coupled CML input, a CML-to-CMOS converter clocks the second cell, and the second to fourth cells
-are TSPC flip-flops with static next-state logic. Each cell divides its input by 2, or by 3 once per
-output period when its modulus input is high and its p bit is set, and passes a modulus pulse one
-input period long to the cell before it. The output is the last cell's modulus pulse, so its rising
-edge comes once per divided cycle. All figures below are schematic.
+are TSPC cells with their next-state logic inside the first stage of each flip-flop. Each cell
+divides its input by 2, or by 3 once per output period when its modulus input is high and its p bit
+is set, and passes a modulus pulse one input period long to the cell before it. The output is the
+last cell's modulus pulse, so its rising edge comes once per divided cycle. The divider has 202
+transistors. All figures below are schematic.
 
 ## Ports
 
@@ -26,67 +27,65 @@ edge comes once per divided cycle. All figures below are schematic.
 | 0 | N = 16 + 8 p3 + 4 p2 + 2 p1 + p0, so 16 to 31 |
 | 1 | N = 8 + 4 p2 + 2 p1 + p0, so 8 to 15, and p3 is ignored |
 
-With pext high, the third cell's modulus input is held high and the output is taken from the third
-cell's modulus pulse, so the fourth cell runs on but is not used. The loop uses pext = 0.
+With pext high, the third cell's modulus input is held high, the fourth cell's modulus input is held
+low, and the output is taken from the third cell's modulus pulse.
 
 ## Cells
 
-The first cell (mmd_cml_cell) has two CML flip-flops, q and s, and one CML gate:
+The first cell (mmd_cml_cell) is unchanged from the first revision. It has two CML flip-flops,
+q' = nor(q, s and m) and s' = q, and one CML gate that steers its tail with m. Every CML stage has a
+120 uA tail (six units of the ib diode) and 3.7 kOhm res_high_po loads. The clock pairs are 4 um
+wide, so they steer with the small tank swings. m reaches the lower pairs through NMOS push-pull
+stages whose high level of about VDD - Vt keeps the upper pairs in saturation.
 
-- q' = nor(q, s and m) and s' = q, where m is the modulus from the second cell with p0 folded in.
-- q is high one input period an output period. s marks the period after it, when m is sampled, so
-  m has two input periods (0.67 ns at 3 GHz) to arrive after q rises. q = s = 0 is the swallow
-  state and always leaves, so no state holds the cell with m stuck high.
-- The gate steers its tail with m on the lower pair. One branch is an inverter on q, the other a
-  nor of q and s against a reference at mid-swing, taken from the q outputs through two 20 kOhm
-  resistors.
+The CMOS cells hold two state bits, q and e, where e is the cell's modulus output:
 
-Every CML gate and latch has a 120 uA tail (six units of the ib diode) and 3.7 kOhm res_high_po
-loads, for 0.45 to 0.69 V of swing. m comes from a TSPC flip-flop and reaches the lower pairs
-through NMOS push-pull stages, whose high level of about VDD - Vt keeps the upper pairs in
-saturation. The converter is an NMOS pair with a PMOS mirror on an 80 uA tail and an inverter.
+- e' = modin and not q and not e
+- q' = not q and not (e' and p)
+- the second cell also holds m' = e' and p0, the modulus of the first cell
 
-The CMOS cells hold not q, c and e in TSPC flip-flops. Their inputs come from static gates:
-q' = not q and not (modin and not c and p), c' = modin and not q and not c and p, and
-e' = modin and not q and not c. e is the cell's modulus output. The second cell has a fourth
-flip-flop, m' = e' and p0, that drives the first cell. Each cell's q, through two inverters, clocks
-the next cell.
+The state q = 0, e = 1 only follows a swallow, so e stands in for the third state bit of the first
+revision. e' is formed in the first stage of the e flip-flop, and the q (and m) flip-flops take it
+from that node, so the whole cell is two or three TSPC flip-flops and at most one static gate. The
+clocked PMOS of each first stage sits next to its output node (see the failure note on charge
+sharing). The modulus polarity alternates along the chain, so no cell needs an inverter on it: the
+second and fourth cells hold e, the third holds not e.
+
+Each cell is clocked on the falling edge of the previous cell's q, through an inverter that also
+gives the cell its own not q. A modulus change then has one input period of the cell to arrive,
+about 0.6 ns at 3 GHz for the second cell, against 0.2 to 0.35 ns of path.
 
 ## Modulus word timing
 
-The cells read their bits at their decision edges: the fourth cell at the out edge itself, the
-third about 8 input periods later, the second (with p0 for the first cell) about 12 periods later.
-The p register captures all five inputs on the falling edge of the second cell's modulus, 14 or 15
-input periods after the out edge and after the last read. The word captured there serves the next
-group of reads. So a word that settles at the pins before that capture, after out edge k - 1, sets
-the count from edge k to edge k + 1. In other words, the ratio in force for a divided cycle is the
-word present at the rising out edge that starts it.
+Cell 4 reads p3 on the clock edge that raises its modulus, which is the out edge. Cells 3 and 2 and
+the first cell read their bits about 4, 6 and 7 input periods later. p2 (for cell 3), p1 and p0
+(for cell 2, p0 being folded into m) pass through latches that are open while the cell's own
+modulus is high and closed otherwise. A cell never reads its bit while its modulus is high, so each
+latch holds its bit through the read and takes the next word after it. p3 needs no latch, since the
+next out edge, where it is read, comes at least 16 input periods after any change.
 
-Capturing once, on one modulus edge, gives a wider window than a register in each cell on its own
-modulus. The fourth cell's own modulus falls about 8 input periods after the out edge at ratios 16
-and 24, which would end the window there, while the single capture leaves 14 periods.
-
-The register is two static latches a bit. The master is open while mod2 is high, the slave while it
-is low, and both are open in reset, so the word present at release is the one used.
+A word that settles at the pins within about 7 input periods of out edge k sets the count from
+edge k + 1 to edge k + 2. In other words, the ratio in force for a divided cycle is the word present
+at the rising out edge that starts it. The latches are an NMOS or PMOS pass device, an inverter with
+its trip point moved towards the level the pass device passes poorly, and a weak keeper.
 
 ## Reset
 
-rstn low holds the clocks of the CMOS cells high and forces them into the state they hold just
-after an output edge: the second and third cells at q = 1, c = e = 0, and the fourth at e = 1 with
-q = not p3 and c = p3. A set-reset latch masks the fourth cell's modulus while reset is low and
-until it first falls, so out stays low in reset and its first rising edge comes one ratio after
-release. The first cell keeps running in reset, which adds 0 to 2 input periods. With pext high the
-first edge comes about 9 periods after release, whatever the ratio.
+rstn low holds the clock of the second cell high and forces the cells into the state they hold just
+after an output edge: the second and third cells at q = 0 (which holds the next clocks high) and
+e = 0, except that the second cell's e is set to open its latches, and the fourth cell at e = 1 with
+q = not p3. The p latches are open in reset, so the word present at release is the one used. A
+keeper latch masks the fourth cell's modulus from rstn low until it first falls, so out stays low in
+reset and its first rising edge comes one ratio after release. The first cell keeps running in
+reset, which adds 0 to 2 input periods. With pext high the first edge comes about 5 input periods
+after release, whatever the ratio.
 
 ## Bias and input
 
 ib flows through a 12 um res_high_po (about 13 kOhm) into the diode, so the top of that resistor
 sits about 0.24 V above the diode's gate. It biases the clock pairs through 10 um res_high_po
-resistors, and tracks the tail devices over the corners. Each input is coupled by a 4.5 x 4.5 um
-MIM into the clock gates with a 3 x 3 um MIM to VSS, which halves the tank swing. The first cell
-divided at 3 and 4 GHz with 0.15 to 0.45 V at the gates, and the whole divider counted right at 3 GHz
-with 0.3 and 0.9 V peak on the tank at tt, slow and fast (scratch runs of an earlier revision with
-the same input, ratio 21).
+resistors. Each input is coupled by a 4.5 x 4.5 um MIM straight into the clock gates, so about
+0.8 of the tank swing reaches them.
 
 ## Testbench
 
@@ -96,25 +95,24 @@ search. The tank is a differential sine of 0.6 V peak a side on 1.3 V through 15
 modulus bits and rstn come from sources with 33 ps edges through sky130_fd_sc_hd__buf_2 buffers.
 
 - A probe run from reset release at 2.5 GHz gives the first out edge, and with it the divider's
-  delay from the input edge that starts an out edge, to within a period. That delay is 0.74, 0.93
-  and 1.18 ns at fast, tt and slow.
+  delay from the input edge that starts an out edge, to within a period. The bench takes the value
+  nearest 0.7 ns. The delay is 0.55 ns at fast and 0.86 ns at slow (scratch runs at 3 GHz).
 - The main run changes the word once a divided cycle at planned delays after the predicted out
   edges. The tank runs at 2.5 GHz, moves to 3.0 GHz (phase-continuous, just after an out edge) and
   back. The bench measures each delay at the divider pins and counts the input edges in each cycle.
 - At 2.5 GHz the word runs 21, 29, 21, 23, 24, 23, 28, 29, 28 at 0, 1 and 2 ns in turn. At
-  3.0 GHz it runs 28, 29, 21, 24, 23, 29, 28 at 0.2, 1.0 and 1.8 ns, which leaves room for the
-  delay known only to a period. Back at 2.5 GHz it switches between 23 and 24 (every bit) at 3.0,
-  4.0, 4.5, 5.0, 5.5 and 7.0 ns. The late changes come last, because a late word moves every later
-  edge.
+  3.0 GHz it runs 28, 29, 21, 24, 23, 29, 28 at 0.2, 1.0 and 1.8 ns. Back at 2.5 GHz it switches
+  between 23 and 24 (every bit) at 3.0, 4.0, 4.5, 5.0, 5.5 and 7.0 ns. The late changes come last,
+  because a late word moves every later edge.
 - Each cycle is counted from half a period at 3 GHz after the input edge that started its out edge.
-  At a fixed rate this is the count between out edges. Across a rate change inside the divider's
-  delay, the count between the out edges themselves would be one off.
 - count_errors and count_errors_3ghz count the cycles at the nominal delays (and before the first
   change) whose count differs from the ratio in force. safe_from_ns and safe_to_ns bound the widest
   run of measured delays at 2.5 GHz that gave no error.
+- A second probe and run use the smallest tank swing of the VCO, 0.16 V peak a side (slow corner,
+  125 C, highest band), at 3.0 GHz throughout. The word runs 21, 29, 16, 31, 24, 23, each change
+  1.0 ns after an out edge, and count_errors_small_swing counts the cycles whose count is wrong.
 
-The bench uses gear integration and a step limit of 20 steps a period at 2.5 GHz (see the failure
-note on the time step; a coarser limit costs more Newton iterations).
+The bench uses gear integration and a step limit of 20 steps a period at 2.5 GHz.
 
 ## Results
 
@@ -124,27 +122,41 @@ note on the time step; a coarser limit costs more Newton iterations).
 |---|---|---|---|
 | count_errors at 2.5 GHz | 0 | 0 | 0 |
 | count_errors_3ghz | 0 | 0 | 0 |
-| safe_from_ns | 0.06 | 0.08 | 0.05 |
-| safe_to_ns | 4.59 | 4.61 | 5.07 |
-| power_mw at 2.5 GHz | 1.66 | 1.37 | 2.02 |
-| input_cap_ff a side | 18.4 | 20.9 | 16.2 |
-| restart_cycles, ratio 21 at 2.5 GHz | 23.33 | 23.95 | 22.86 |
-| CPU of the run | 5.7 min | 6.7 min | 7.4 min |
+| count_errors_small_swing, 0.16 V at 3.0 GHz | 0 | 0 | 0 |
+| safe_from_ns | 0.06 | 0.09 | 0.05 |
+| safe_to_ns | 2.09 | 2.11 | 2.06 |
+| power_mw at 2.5 GHz | 1.60 | 1.29 | 1.94 |
+| input_cap_ff a side | 13.7 | 14.3 | 13.1 |
+| restart_cycles, ratio 21 at 2.5 GHz | 22.79 | 23.25 | 22.43 |
+| wall time of the bench | 2.9 min | 3.2 min | 3.6 min |
 
-The widest safe window is therefore 0.08 to 4.59 ns after the out edge at 2.5 GHz over the three
-corners, against the logic's 2 ns. The upper end is the last delay tried that counted right. The
-next delay tried (5.1 ns at tt and slow, 5.6 ns at fast) gave a count error in that cycle, because
-the word then reached the register after the capture. The lower end is the first delay tried, as
-every delay after the edge down to 0 ns counted right. restart_cycles is the ratio plus the
-divider's delay plus 0 to 2 periods of the first cell's phase at release.
+The safe window is therefore 0.09 to 2.06 ns after the out edge at 2.5 GHz over the three corners,
+against the logic's 2 ns. The upper end is the last delay tried that counted right. The next delay
+tried, 3.0 ns, gave a count error in that cycle, because the word then reached the p1 and p0
+latches after they closed, about 8 input periods after the out edge. The single capture of the
+first revision left 14 periods (4.6 ns). The window is now set by the cell latches and shrinks in
+proportion to the input period, to about 2.3 ns at 3 GHz by the same count (not run). The lower end
+is the first delay tried.
 
-Other runs, all scratch decks of the divider with a current source for ib:
+In the small-swing runs the bias block gives 16.4 uA at slow, not 20 uA. With the 2 um clock pairs
+of the first revision the first cell stopped at 0.16 V (see the failure note on the small swing).
 
-- Fixed ratios 16, 21, 23, 24, 29 and 31, and 8, 11 and 15 with pext, counted right at tt at 3 GHz.
-- At slow the divider counted right up to 4.5 GHz and failed at 5.0 GHz (ratios 21 and 31).
+Other runs, all scratch decks of the divider with a 20 uA current source for ib, 3 GHz:
+
+- Every ratio from 16 to 31 counted right at tt, and 16, 21, 23, 24, 29 and 31 at slow and fast.
+- 8 to 15 with pext counted right at tt.
+- 0.16 V a side counted right at slow (3.0 and 2.7 GHz, 125 C), and 0.9 V a side at fast.
+
+## Simulation cost
+
+The divider went from 427 to 202 transistors. A scratch deck of the divider alone (20 uA current
+source, 2.5 GHz tank at 0.6 V, ratio 21, 21 ns, trapezoidal integration with an 8 ps step limit,
+one thread, tt) took 20.4 s of analysis time with the first revision and 7.3 s with this one, both
+at 2641 accepted time points.
 
 ## Open items
 
-- The safe window is measured at 2.5 GHz only. It shrinks in proportion to the input period.
 - The crossings of the specification (slow and cold, fast and hot at low supply) are not run yet.
-- Internal wire capacitance is not modelled. The 1.5 times margin in speed at slow stands for it.
+- Internal wire capacitance is not modelled.
+- pext is read straight from its pin by the third and fourth cells, so it should change only while
+  rstn is low.
