@@ -151,8 +151,19 @@ Other runs, all scratch decks of the divider with a 20 uA current source for ib,
 
 The divider went from 427 to 202 transistors. A scratch deck of the divider alone (20 uA current
 source, 2.5 GHz tank at 0.6 V, ratio 21, 21 ns, trapezoidal integration with an 8 ps step limit,
-one thread, tt) took 20.4 s of analysis time with the first revision and 7.3 s with this one, both
-at 2641 accepted time points.
+one thread, tt) was run with both revisions side by side:
+
+| | first revision | this revision |
+|---|---|---|
+| circuit equations | 2401 | 1152 |
+| accepted time points | 2641 | 2641 |
+| Newton iterations | 9168 | 9063 |
+| device load time | 24.7 s | 7.4 s |
+| total analysis time | 34.5 s | 10.5 s |
+
+The machine was shared, so the times move by up to half from run to run (an earlier pair, before
+the clock pairs were widened, gave 20.4 and 7.3 s). The number of time points is set by the step
+limit in both.
 
 ## Open items
 

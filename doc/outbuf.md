@@ -2,8 +2,8 @@
 
 The output buffer turns the tank swing into the CMOS output clock. A CML pair isolates the tank,
 each of its two outputs drives a chain of two AC-coupled inverters, the two chains are tied by weak
-cross-coupled inverters, and a predriver and driver take one phase into the load of 200 fF plus
-wire. All figures below are schematic.
+cross-coupled inverters, and an output stage takes one phase into the load of 200 fF plus wire.
+All figures below are schematic.
 
 ## Ports
 
@@ -21,12 +21,19 @@ wire. All figures below are schematic.
   swing already switches it fully and the CML swing does not follow the tank amplitude.
 - Every inverter has a 3.8 to 1 PMOS to NMOS ratio. A shorted replica of the first inverter at
   half width gives the trip point, and each AC-coupled inverter input is biased there through
-  20 kOhm. Each stage therefore switches where its input crosses its own mean.
+  20 kOhm. Each stage therefore switches where its input crosses its own mean. The coupling MIMs
+  (7 x 7 um ahead of the first inverter, 8 x 8 um ahead of the second) are large against the gates,
+  so most of the swing reaches them.
 - A single-ended CML output is not symmetric about its mean, and each inverter's rising and falling
-  delays differ. Both phases run through identical chains, and the cross-coupled inverters (a
-  quarter of the second stage) put each edge midway between a rising and a falling edge of the two
-  phases, which cancels both skews. A dummy predriver loads the other phase like the real one.
-- The predriver (22.8/6 um) and driver (52/14 um) give edges of 63 to 108 ps into 250 fF.
+  delays differ. Both phases run through identical chains of two inverters (11.4 / 3 and
+  19 / 5 um), and weak cross-coupled inverters (a quarter of the second stage) put each edge midway
+  between a rising and a falling edge of the two phases, which cancels both skews.
+- The second inverter of the inn phase drives the output stage (38 / 13 um) directly, so out is in
+  phase with inp. The output NMOS is wider than the 3.8 to 1 ratio gives, so the output's rising
+  and falling delays into 250 fF match and the duty stays centred. The other phase carries only the
+  cross-coupled inverters, and the cross-coupling absorbs the difference in load.
+- The buffer has 20 transistors. The second-stage NMOS are two devices of 2.5 um, because the
+  5 to 7 um bin fails at fast and cold.
 
 ## Testbench
 
@@ -44,14 +51,21 @@ frequencies and the three swings.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| duty_pct_min | 47.9 | 48.0 | 49.4 |
-| duty_pct_max | 49.8 | 50.0 | 50.2 |
-| rise_ps | 75.6 | 92.4 | 63.9 |
-| fall_ps | 79.4 | 107.8 | 63.2 |
-| power_mw | 4.97 | 4.33 | 5.61 |
-| input_cap_ff | 5.6 | 5.4 | 5.8 |
+| duty_pct_min | 49.4 | 49.1 | 49.4 |
+| duty_pct_max | 51.6 | 52.9 | 50.2 |
+| rise_ps | 98.8 | 131.0 | 82.3 |
+| fall_ps | 85.3 | 123.1 | 67.7 |
+| power_mw | 4.41 | 3.78 | 5.10 |
+| input_cap_ff | 5.4 | 5.2 | 5.7 |
 
-Power is highest at 0.9 V of swing and 2.58 GHz. Each corner takes about 20 s of CPU.
+Power is highest at 0.9 V of swing and 2.58 GHz. The first revision (24 transistors, with a
+predriver and a dummy predriver) drew 5.61 mW at fast.
+
+A scratch deck of the buffer alone (20 uA current source, 2.5 GHz tank at 0.6 V, 250 fF, 21 ns,
+trapezoidal integration with an 8 ps step limit, one thread, tt) gave 135 circuit equations and
+8426 Newton iterations against 157 and 8735 for the first revision, both at 2635 time points. The
+analysis time was 0.45 to 0.89 s for either revision over five runs each on the shared machine, so
+the buffer is a small part of the loop's cost either way.
 
 ## Open items
 
