@@ -139,123 +139,148 @@ C {lab_pin.sym} 1310 1100 0 0 {name=l90 lab=rst}
 C {lab_pin.sym} 1310 1120 0 0 {name=l91 lab=rstn}
 C {lab_pin.sym} 1610 1080 0 1 {name=l92 lab=e4}
 T {fourth cell, clocked when q3 falls; reads p3 on the edge that raises e4} 1400 1130 0 0 0.2 0.2 {}
-C {mmd/mmd_latch_n.sym} 1880 1080 0 0 {name=x6}
+C {mmd/mmd_latch.sym} 1880 1080 0 0 {name=x6}
 C {lab_pin.sym} 2030 1050 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 2030 1070 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1730 1050 0 0 {name=l95 lab=p1}
 C {lab_pin.sym} 1730 1070 0 0 {name=l96 lab=e2}
-C {lab_pin.sym} 2030 1090 0 1 {name=l97 lab=p1l}
-C {lab_pin.sym} 2030 1110 0 1 {name=l98 lab=p1lb}
-T {p1 and p0 are taken while mod2 is high} 1820 1130 0 0 0.2 0.2 {}
-C {mmd/mmd_latch_n.sym} 200 1340 0 0 {name=x7}
-C {lab_pin.sym} 350 1310 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 350 1330 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 50 1310 0 0 {name=l101 lab=p0}
-C {lab_pin.sym} 50 1330 0 0 {name=l102 lab=e2}
-C {lab_pin.sym} 350 1350 0 1 {name=l103 lab=p0l}
-C {lab_pin.sym} 350 1370 0 1 {name=l104 lab=p0lb}
-C {mmd/mmd_latch_p.sym} 620 1340 0 0 {name=x8}
-C {lab_pin.sym} 770 1310 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 770 1330 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 470 1310 0 0 {name=l107 lab=p2}
-C {lab_pin.sym} 470 1330 0 0 {name=l108 lab=e3b}
-C {lab_pin.sym} 470 1350 0 0 {name=l109 lab=rstn}
-C {lab_pin.sym} 770 1350 0 1 {name=l110 lab=p2l}
-C {lab_pin.sym} 770 1370 0 1 {name=l111 lab=p2lb}
+C {lab_pin.sym} 1730 1090 0 0 {name=l97 lab=e2b}
+C {lab_pin.sym} 2030 1090 0 1 {name=l98 lab=p1l}
+C {lab_pin.sym} 2030 1110 0 1 {name=l99 lab=p1lb}
+T {p1 and p0 are taken while mod2 is high, which reset holds high} 1820 1130 0 0 0.2 0.2 {}
+C {mmd/mmd_latch.sym} 200 1340 0 0 {name=x7}
+C {lab_pin.sym} 350 1310 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 350 1330 0 1 {name=l101 lab=VSS}
+C {lab_pin.sym} 50 1310 0 0 {name=l102 lab=p0}
+C {lab_pin.sym} 50 1330 0 0 {name=l103 lab=e2}
+C {lab_pin.sym} 50 1350 0 0 {name=l104 lab=e2b}
+C {lab_pin.sym} 350 1350 0 1 {name=l105 lab=p0l}
+C {lab_pin.sym} 350 1370 0 1 {name=l106 lab=p0lb}
+C {mmd/mmd_latch_r.sym} 620 1340 0 0 {name=x8}
+C {lab_pin.sym} 770 1300 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 770 1320 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 470 1300 0 0 {name=l109 lab=p2}
+C {lab_pin.sym} 470 1320 0 0 {name=l110 lab=e3}
+C {lab_pin.sym} 470 1340 0 0 {name=l111 lab=e3b}
+C {lab_pin.sym} 470 1360 0 0 {name=l112 lab=rst}
+C {lab_pin.sym} 470 1380 0 0 {name=l113 lab=rstn}
+C {lab_pin.sym} 770 1340 0 1 {name=l114 lab=p2l}
+C {lab_pin.sym} 770 1360 0 1 {name=l115 lab=p2lb}
 T {p2 is taken while mod3 is high} 560 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1310 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} 1020 1340 0 0 {name=l113 lab=mk}
-C {lab_pin.sym} 1060 1370 0 1 {name=l114 lab=mkb}
-C {lab_pin.sym} 1060 1340 0 1 {name=l115 lab=VDD}
-T {mask: hides the mod4 pulse that reset leaves} 1130 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1310 0 1 {name=l116 lab=mkb}
-C {lab_pin.sym} 1440 1340 0 0 {name=l117 lab=mk}
-C {lab_pin.sym} 1480 1370 0 1 {name=l118 lab=VSS}
-C {lab_pin.sym} 1480 1340 0 1 {name=l119 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1340 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1310 0 1 {name=l120 lab=VDD}
-C {lab_pin.sym} 1860 1340 0 0 {name=l121 lab=mkb}
-C {lab_pin.sym} 1900 1370 0 1 {name=l122 lab=mk}
-C {lab_pin.sym} 1900 1340 0 1 {name=l123 lab=VDD}
-T {weak keeper} 1970 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 1 {name=l124 lab=mk}
-C {lab_pin.sym} 180 1600 0 0 {name=l125 lab=mkb}
-C {lab_pin.sym} 220 1630 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 220 1600 0 1 {name=l127 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1600 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1570 0 1 {name=l128 lab=mk}
-C {lab_pin.sym} 600 1600 0 0 {name=l129 lab=rst}
-C {lab_pin.sym} 640 1630 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 640 1600 0 1 {name=l131 lab=VSS}
-T {cleared in reset} 710 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l132 lab=VDD}
-C {lab_pin.sym} 1020 1600 0 0 {name=l133 lab=e4}
-C {lab_pin.sym} 1060 1630 0 1 {name=l134 lab=mk}
-C {lab_pin.sym} 1060 1600 0 1 {name=l135 lab=VDD}
-T {set once mod4 falls} 1130 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1600 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1570 0 1 {name=l136 lab=VDD}
-C {lab_pin.sym} 1440 1600 0 0 {name=l137 lab=e4}
-C {lab_pin.sym} 1480 1630 0 1 {name=l138 lab=o1}
-C {lab_pin.sym} 1480 1600 0 1 {name=l139 lab=VDD}
-T {o1 = not (mod4 and mask open)} 1550 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1600 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1570 0 1 {name=l140 lab=VDD}
-C {lab_pin.sym} 1860 1600 0 0 {name=l141 lab=mk}
-C {lab_pin.sym} 1900 1630 0 1 {name=l142 lab=o1}
-C {lab_pin.sym} 1900 1600 0 1 {name=l143 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1830 0 1 {name=l144 lab=o1}
-C {lab_pin.sym} 180 1860 0 0 {name=l145 lab=e4}
-C {lab_pin.sym} 220 1890 0 1 {name=l146 lab=k2}
-C {lab_pin.sym} 220 1860 0 1 {name=l147 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1830 0 1 {name=l148 lab=k2}
-C {lab_pin.sym} 600 1860 0 0 {name=l149 lab=mk}
-C {lab_pin.sym} 640 1890 0 1 {name=l150 lab=VSS}
-C {lab_pin.sym} 640 1860 0 1 {name=l151 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1830 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 1020 1860 0 0 {name=l153 lab=pext}
-C {lab_pin.sym} 1060 1890 0 1 {name=l154 lab=pextb}
-C {lab_pin.sym} 1060 1860 0 1 {name=l155 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1830 0 1 {name=l156 lab=pextb}
-C {lab_pin.sym} 1440 1860 0 0 {name=l157 lab=pext}
-C {lab_pin.sym} 1480 1890 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 1480 1860 0 1 {name=l159 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1860 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1830 0 1 {name=l160 lab=VDD}
-C {lab_pin.sym} 1860 1860 0 0 {name=l161 lab=o1}
-C {lab_pin.sym} 1900 1890 0 1 {name=l162 lab=out}
-C {lab_pin.sym} 1900 1860 0 1 {name=l163 lab=VDD}
-T {out = not (o1 and (not pext or not mod3)): mod3 with pext, else mod4} 1970 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2120 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2090 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 180 2120 0 0 {name=l165 lab=pextb}
-C {lab_pin.sym} 220 2150 0 1 {name=l166 lab=k3}
-C {lab_pin.sym} 220 2120 0 1 {name=l167 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2090 0 1 {name=l168 lab=k3}
-C {lab_pin.sym} 600 2120 0 0 {name=l169 lab=e3b}
-C {lab_pin.sym} 640 2150 0 1 {name=l170 lab=out}
-C {lab_pin.sym} 640 2120 0 1 {name=l171 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2090 0 1 {name=l172 lab=out}
-C {lab_pin.sym} 1020 2120 0 0 {name=l173 lab=o1}
-C {lab_pin.sym} 1060 2150 0 1 {name=l174 lab=k4}
-C {lab_pin.sym} 1060 2120 0 1 {name=l175 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 2120 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2090 0 1 {name=l176 lab=k4}
-C {lab_pin.sym} 1440 2120 0 0 {name=l177 lab=pextb}
-C {lab_pin.sym} 1480 2150 0 1 {name=l178 lab=VSS}
-C {lab_pin.sym} 1480 2120 0 1 {name=l179 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2120 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2090 0 1 {name=l180 lab=k4}
-C {lab_pin.sym} 1860 2120 0 0 {name=l181 lab=e3b}
-C {lab_pin.sym} 1900 2150 0 1 {name=l182 lab=VSS}
-C {lab_pin.sym} 1900 2120 0 1 {name=l183 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1310 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} 1020 1340 0 0 {name=l117 lab=e2}
+C {lab_pin.sym} 1060 1370 0 1 {name=l118 lab=e2b}
+C {lab_pin.sym} 1060 1340 0 1 {name=l119 lab=VDD}
+T {latch gate complements} 1130 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1310 0 1 {name=l120 lab=e2b}
+C {lab_pin.sym} 1440 1340 0 0 {name=l121 lab=e2}
+C {lab_pin.sym} 1480 1370 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 1480 1340 0 1 {name=l123 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1340 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1310 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 1860 1340 0 0 {name=l125 lab=e3b}
+C {lab_pin.sym} 1900 1370 0 1 {name=l126 lab=e3}
+C {lab_pin.sym} 1900 1340 0 1 {name=l127 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=M29 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=l128 lab=e3}
+C {lab_pin.sym} 180 1600 0 0 {name=l129 lab=e3b}
+C {lab_pin.sym} 220 1630 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 220 1600 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1600 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1570 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 600 1600 0 0 {name=l133 lab=mk}
+C {lab_pin.sym} 640 1630 0 1 {name=l134 lab=mkb}
+C {lab_pin.sym} 640 1600 0 1 {name=l135 lab=VDD}
+T {mask: hides the mod4 pulse that reset leaves} 710 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l136 lab=mkb}
+C {lab_pin.sym} 1020 1600 0 0 {name=l137 lab=mk}
+C {lab_pin.sym} 1060 1630 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1060 1600 0 1 {name=l139 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1600 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1570 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 1440 1600 0 0 {name=l141 lab=mkb}
+C {lab_pin.sym} 1480 1630 0 1 {name=l142 lab=mk}
+C {lab_pin.sym} 1480 1600 0 1 {name=l143 lab=VDD}
+T {weak keeper} 1550 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1600 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1570 0 1 {name=l144 lab=mk}
+C {lab_pin.sym} 1860 1600 0 0 {name=l145 lab=mkb}
+C {lab_pin.sym} 1900 1630 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1900 1600 0 1 {name=l147 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1830 0 1 {name=l148 lab=mk}
+C {lab_pin.sym} 180 1860 0 0 {name=l149 lab=rst}
+C {lab_pin.sym} 220 1890 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 220 1860 0 1 {name=l151 lab=VSS}
+T {cleared in reset} 290 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1830 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 600 1860 0 0 {name=l153 lab=e4}
+C {lab_pin.sym} 640 1890 0 1 {name=l154 lab=mk}
+C {lab_pin.sym} 640 1860 0 1 {name=l155 lab=VDD}
+T {set once mod4 falls} 710 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 1020 1860 0 0 {name=l157 lab=e4}
+C {lab_pin.sym} 1060 1890 0 1 {name=l158 lab=o1}
+C {lab_pin.sym} 1060 1860 0 1 {name=l159 lab=VDD}
+T {o1 = not (mod4 and mask open)} 1130 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1830 0 1 {name=l160 lab=VDD}
+C {lab_pin.sym} 1440 1860 0 0 {name=l161 lab=mk}
+C {lab_pin.sym} 1480 1890 0 1 {name=l162 lab=o1}
+C {lab_pin.sym} 1480 1860 0 1 {name=l163 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1830 0 1 {name=l164 lab=o1}
+C {lab_pin.sym} 1860 1860 0 0 {name=l165 lab=e4}
+C {lab_pin.sym} 1900 1890 0 1 {name=l166 lab=k2}
+C {lab_pin.sym} 1900 1860 0 1 {name=l167 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2120 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2090 0 1 {name=l168 lab=k2}
+C {lab_pin.sym} 180 2120 0 0 {name=l169 lab=mk}
+C {lab_pin.sym} 220 2150 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 220 2120 0 1 {name=l171 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2090 0 1 {name=l172 lab=VDD}
+C {lab_pin.sym} 600 2120 0 0 {name=l173 lab=pext}
+C {lab_pin.sym} 640 2150 0 1 {name=l174 lab=pextb}
+C {lab_pin.sym} 640 2120 0 1 {name=l175 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M19 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2090 0 1 {name=l176 lab=pextb}
+C {lab_pin.sym} 1020 2120 0 0 {name=l177 lab=pext}
+C {lab_pin.sym} 1060 2150 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 1060 2120 0 1 {name=l179 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2120 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2090 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 1440 2120 0 0 {name=l181 lab=o1}
+C {lab_pin.sym} 1480 2150 0 1 {name=l182 lab=out}
+C {lab_pin.sym} 1480 2120 0 1 {name=l183 lab=VDD}
+T {out = not (o1 and (not pext or not mod3)): mod3 with pext, else mod4} 1550 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 2120 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2090 0 1 {name=l184 lab=VDD}
+C {lab_pin.sym} 1860 2120 0 0 {name=l185 lab=pextb}
+C {lab_pin.sym} 1900 2150 0 1 {name=l186 lab=k3}
+C {lab_pin.sym} 1900 2120 0 1 {name=l187 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2380 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2350 0 1 {name=l188 lab=k3}
+C {lab_pin.sym} 180 2380 0 0 {name=l189 lab=e3b}
+C {lab_pin.sym} 220 2410 0 1 {name=l190 lab=out}
+C {lab_pin.sym} 220 2380 0 1 {name=l191 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2380 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2350 0 1 {name=l192 lab=out}
+C {lab_pin.sym} 600 2380 0 0 {name=l193 lab=o1}
+C {lab_pin.sym} 640 2410 0 1 {name=l194 lab=k4}
+C {lab_pin.sym} 640 2380 0 1 {name=l195 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2380 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2350 0 1 {name=l196 lab=k4}
+C {lab_pin.sym} 1020 2380 0 0 {name=l197 lab=pextb}
+C {lab_pin.sym} 1060 2410 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 1060 2380 0 1 {name=l199 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2380 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2350 0 1 {name=l200 lab=k4}
+C {lab_pin.sym} 1440 2380 0 0 {name=l201 lab=e3b}
+C {lab_pin.sym} 1480 2410 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 1480 2380 0 1 {name=l203 lab=VSS}

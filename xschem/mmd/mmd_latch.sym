@@ -3,7 +3,7 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-T {@symname} -67.5 -6 0 0 0.3 0.3 {}
+T {@symname} -58.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -52 0 0 0.2 0.2 {}
 P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
 B 5 147.5 -32.5 152.5 -27.5 {name=VDD dir=inout}
@@ -18,6 +18,9 @@ T {d} -125 -34 0 0 0.2 0.2 {}
 B 5 -152.5 -12.5 -147.5 -7.5 {name=en dir=in}
 L 4 -150 -10 -130 -10 {}
 T {en} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=enb dir=in}
+L 4 -150 10 -130 10 {}
+T {enb} -125 6 0 0 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=q dir=out}
 L 4 130 10 150 10 {}
 T {q} 125 6 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@ AC-coupled CML input, a CML-to-CMOS converter clocks the second cell, and the se
 are TSPC cells with their next-state logic inside the first stage of each flip-flop. Each cell
 divides its input by 2, or by 3 once per output period when its modulus input is high and its p bit
 is set, and passes a modulus pulse one input period long to the cell before it. The output is the
-last cell's modulus pulse, so its rising edge comes once per divided cycle. The divider has 202
+last cell's modulus pulse, so its rising edge comes once per divided cycle. The divider has 210
 transistors. All figures below are schematic.
 
 ## Ports
@@ -62,12 +62,12 @@ the first cell read their bits about 4, 6 and 7 input periods later. p2 (for cel
 (for cell 2, p0 being folded into m) pass through latches that are open while the cell's own
 modulus is high and closed otherwise. A cell never reads its bit while its modulus is high, so each
 latch holds its bit through the read and takes the next word after it. p3 needs no latch, since the
-next out edge, where it is read, comes at least 16 input periods after any change.
+next out edge, where it is read, comes at least 16 input periods after any change. The latches are a
+transmission gate, an inverter and a weak keeper (see the failure note on the p latches).
 
 A word that settles at the pins within about 7 input periods of out edge k sets the count from
 edge k + 1 to edge k + 2. In other words, the ratio in force for a divided cycle is the word present
-at the rising out edge that starts it. The latches are an NMOS or PMOS pass device, an inverter with
-its trip point moved towards the level the pass device passes poorly, and a weak keeper.
+at the rising out edge that starts it.
 
 ## Reset
 
@@ -102,7 +102,7 @@ modulus bits and rstn come from sources with 33 ps edges through sky130_fd_sc_hd
   back. The bench measures each delay at the divider pins and counts the input edges in each cycle.
 - At 2.5 GHz the word runs 21, 29, 21, 23, 24, 23, 28, 29, 28 at 0, 1 and 2 ns in turn. At
   3.0 GHz it runs 28, 29, 21, 24, 23, 29, 28 at 0.2, 1.0 and 1.8 ns. Back at 2.5 GHz it switches
-  between 23 and 24 (every bit) at 3.0, 4.0, 4.5, 5.0, 5.5 and 7.0 ns. The late changes come last,
+  between 23 and 24 (every bit) at 2.4, 2.8, 3.2, 4.0, 5.0 and 7.0 ns. The late changes come last,
   because a late word moves every later edge.
 - Each cycle is counted from half a period at 3 GHz after the input edge that started its out edge.
 - count_errors and count_errors_3ghz count the cycles at the nominal delays (and before the first
@@ -123,51 +123,58 @@ The bench uses gear integration and a step limit of 20 steps a period at 2.5 GHz
 | count_errors at 2.5 GHz | 0 | 0 | 0 |
 | count_errors_3ghz | 0 | 0 | 0 |
 | count_errors_small_swing, 0.16 V at 3.0 GHz | 0 | 0 | 0 |
-| safe_from_ns | 0.06 | 0.09 | 0.05 |
-| safe_to_ns | 2.09 | 2.11 | 2.06 |
+| safe_from_ns | 0.07 | 0.09 | 0.05 |
+| safe_to_ns | 2.51 | 2.54 | 2.48 |
 | power_mw at 2.5 GHz | 1.60 | 1.29 | 1.94 |
 | input_cap_ff a side | 13.7 | 14.3 | 13.1 |
 | restart_cycles, ratio 21 at 2.5 GHz | 22.79 | 23.25 | 22.43 |
-| wall time of the bench | 2.9 min | 3.2 min | 3.6 min |
+| wall time of the bench | 3.7 min | 3.5 min | 3.5 min |
 
-The safe window is therefore 0.09 to 2.06 ns after the out edge at 2.5 GHz over the three corners,
+The safe window is therefore 0.09 to 2.48 ns after the out edge at 2.5 GHz over the three corners,
 against the logic's 2 ns. The upper end is the last delay tried that counted right. The next delay
-tried, 3.0 ns, gave a count error in that cycle, because the word then reached the p1 and p0
-latches after they closed, about 8 input periods after the out edge. The single capture of the
-first revision left 14 periods (4.6 ns). The window is now set by the cell latches and shrinks in
-proportion to the input period, to about 2.3 ns at 3 GHz by the same count (not run). The lower end
-is the first delay tried.
+tried, 2.8 ns, gave a count error in that cycle at every corner, because the word then reached the
+p1 and p0 latches after they closed, about 8 input periods after the out edge. The single capture
+of the first revision left 14 periods (4.6 ns). The window is now set by the cell latches and
+shrinks in proportion to the input period. The lower end is the first delay tried.
 
 In the small-swing runs the bias block gives 16.4 uA at slow, not 20 uA. With the 2 um clock pairs
 of the first revision the first cell stopped at 0.16 V (see the failure note on the small swing).
 
-Other runs, all scratch decks of the divider with a 20 uA current source for ib, 3 GHz:
+Other runs, all scratch decks of the divider with a current source for ib (20 uA, or 16.4 uA where
+given):
 
-- Every ratio from 16 to 31 counted right at tt, and 16, 21, 23, 24, 29 and 31 at slow and fast.
-- 8 to 15 with pext counted right at tt.
-- 0.16 V a side counted right at slow (3.0 and 2.7 GHz, 125 C), and 0.9 V a side at fast.
+- Every ratio from 16 to 31 counted right at tt and 3 GHz, and 16, 21, 23, 24, 29 and 31 at slow
+  and fast (before the transmission-gate latches).
+- 8 to 15 with pext counted right at tt and 3 GHz.
+- 0.16 V a side counted right at slow with 16.4 uA (2.6 and 3.0 GHz), and 0.9 V a side at fast.
+- At slow and -40 C with 16.4 uA, 21, 16, 31 and 23 counted right at 2.6 GHz. At 3.0 GHz every
+  ratio with p0 set counted one too many, and 16 counted right.
+- At fast, 125 C and 1.71 V, 21, 16, 31 and 23 counted right at 3.0 GHz, counted from half a period
+  after the input edges, since the divider's delay there is almost exactly two input periods.
 
 ## Simulation cost
 
-The divider went from 427 to 202 transistors. A scratch deck of the divider alone (20 uA current
+The divider went from 427 to 210 transistors. A scratch deck of the divider alone (20 uA current
 source, 2.5 GHz tank at 0.6 V, ratio 21, 21 ns, trapezoidal integration with an 8 ps step limit,
-one thread, tt) was run with both revisions side by side:
+one thread, tt) was run with both revisions one after the other:
 
 | | first revision | this revision |
 |---|---|---|
-| circuit equations | 2401 | 1152 |
+| circuit equations | 2401 | 1194 |
 | accepted time points | 2641 | 2641 |
-| Newton iterations | 9168 | 9063 |
-| device load time | 24.7 s | 7.4 s |
-| total analysis time | 34.5 s | 10.5 s |
+| Newton iterations | 9168 | 9058 |
+| device load time | 17.4 s | 6.1 s |
+| total analysis time | 25.0 s | 8.8 s |
 
-The machine was shared, so the times move by up to half from run to run (an earlier pair, before
-the clock pairs were widened, gave 20.4 and 7.3 s). The number of time points is set by the step
-limit in both.
+The machine was shared, so the times move by up to a third from run to run. The number of time
+points is set by the step limit in both.
 
 ## Open items
 
-- The crossings of the specification (slow and cold, fast and hot at low supply) are not run yet.
+- At slow and -40 C the first cell swallows twice when p0 is set at 3.0 GHz. The clock of the
+  second cell from the CML-to-CMOS converter no longer reaches full swing there. At 2.6 GHz, just
+  above the operating range, every ratio tried counted right.
+- The bias current at the crossings is not known; the crossing runs used 16.4 uA.
 - Internal wire capacitance is not modelled.
 - pext is read straight from its pin by the third and fourth cells, so it should change only while
   rstn is low.

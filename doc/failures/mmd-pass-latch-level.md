@@ -1,16 +1,21 @@
-# p latches did not take a high level at slow
+# p latches with a single pass device did not take a level
 
-The p1 and p0 latches are an NMOS pass device, an inverter and a weak keeper. With a 1 / 0.5 um
-inverter and a keeper of L = 1 um, the latch node rose to only 0.65 to 0.86 V at slow (1.71 V,
-125 C) while mod2 was high, since the pass device stops at VDD - Vt with body effect. That stayed
-below the inverter's trip point, the keeper pulled the node back, and a change of p0 or p1 from 0
-to 1 was lost: ratio 21 counted 20 and 23 counted 20. The p2 latch had a 0.5 um NMOS in parallel
-to open it in reset, which could not write a 1 either, so the first cycle after release was 4
-periods short.
+The first p latches of the second revision were one pass device, an inverter and a weak keeper:
+an NMOS for p1 and p0 (open while mod2 is high) and a PMOS for p2 (open while mod3 is high).
 
-Fix: the NMOS latches have a 0.42 / 2 um inverter (low trip point) and the PMOS latch a 2 / 0.42 um
-one (high trip point), the keepers are L = 2 um, and the p2 latch opens in reset through a second
-PMOS on rstn. Every ratio then counted right at slow, tt and fast.
+- With a 1 / 0.5 um inverter and a keeper of L = 1 um, the p1 and p0 latch nodes rose to only 0.65
+  to 0.86 V at slow (1.71 V, 125 C), since the NMOS stops at VDD - Vt with body effect. That stayed
+  below the inverter's trip point, the keeper pulled the node back, and a change of p0 or p1 from 0
+  to 1 was lost: ratio 21 counted 20 and 23 counted 20. The p2 latch had a 0.5 um NMOS in parallel
+  to open it in reset, which could not write a 1 either, so the first cycle after release was 4
+  periods short.
+- Moving the inverters' trip points towards the weak level (0.42 / 2 um and 2 / 0.42 um) with
+  L = 2 um keepers passed the three locked corners, but at slow and -40 C, where the threshold is
+  higher, a change of p1 and p0 from 0 to 1 was lost again: 31 counted 28 at 2.6 GHz.
 
-Run: scratch transients of the divider at slow, 3 GHz, words 16, 21, 23, 16, 31 in segments, with
-the latch nodes written out.
+Fix: every p latch has a transmission gate, with inverters for the complements of mod2 and mod3,
+and the p2 latch a second transmission gate on rst and rstn. The latches then took every word at
+slow, tt and fast and at slow and -40 C.
+
+Run: scratch transients of the divider with the latch nodes written out: slow, 3 GHz, words 16, 21,
+23, 16, 31; slow at -40 C, 2.6 GHz, words 21, 29, 16, 31 and 21, 16, 31, 23.
