@@ -36,7 +36,9 @@ The first cell (mmd_cml_cell) is unchanged from the first revision. It has two C
 q' = nor(q, s and m) and s' = q, and one CML gate that steers its tail with m. Every CML stage has a
 120 uA tail (six units of the ib diode) and 3.7 kOhm res_high_po loads. The clock pairs are 4 um
 wide, so they steer with the small tank swings. m reaches the lower pairs through NMOS push-pull
-stages whose high level of about VDD - Vt keeps the upper pairs in saturation.
+stages whose high level of about VDD - Vt keeps the upper pairs in saturation. The CML-to-CMOS
+converter is an NMOS pair with a 4 um PMOS mirror on a 120 uA tail, followed by an inverter and a
+NAND with rstn that clocks the second cell.
 
 The CMOS cells hold two state bits, q and e, where e is the cell's modulus output:
 
@@ -125,10 +127,10 @@ The bench uses gear integration and a step limit of 20 steps a period at 2.5 GHz
 | count_errors_small_swing, 0.16 V at 3.0 GHz | 0 | 0 | 0 |
 | safe_from_ns | 0.07 | 0.09 | 0.05 |
 | safe_to_ns | 2.51 | 2.54 | 2.48 |
-| power_mw at 2.5 GHz | 1.60 | 1.29 | 1.94 |
+| power_mw at 2.5 GHz | 1.67 | 1.35 | 2.03 |
 | input_cap_ff a side | 13.7 | 14.3 | 13.1 |
-| restart_cycles, ratio 21 at 2.5 GHz | 22.79 | 23.25 | 22.43 |
-| wall time of the bench | 3.7 min | 3.5 min | 3.5 min |
+| restart_cycles, ratio 21 at 2.5 GHz | 22.75 | 23.21 | 22.39 |
+| wall time of the bench | 3.1 min | 3.1 min | 3.5 min |
 
 The safe window is therefore 0.09 to 2.48 ns after the out edge at 2.5 GHz over the three corners,
 against the logic's 2 ns. The upper end is the last delay tried that counted right. The next delay
@@ -147,8 +149,8 @@ given):
   and fast (before the transmission-gate latches).
 - 8 to 15 with pext counted right at tt and 3 GHz.
 - 0.16 V a side counted right at slow with 16.4 uA (2.6 and 3.0 GHz), and 0.9 V a side at fast.
-- At slow and -40 C with 16.4 uA, 21, 16, 31 and 23 counted right at 2.6 GHz. At 3.0 GHz every
-  ratio with p0 set counted one too many, and 16 counted right.
+- At slow and -40 C with 16.4 uA, 21, 16, 31 and 23 counted right at 2.6 and 3.0 GHz (at 3.0 GHz
+  only after the converter was widened, see the failure note on the converter).
 - At fast, 125 C and 1.71 V, 21, 16, 31 and 23 counted right at 3.0 GHz, counted from half a period
   after the input edges, since the divider's delay there is almost exactly two input periods.
 
@@ -171,10 +173,7 @@ points is set by the step limit in both.
 
 ## Open items
 
-- At slow and -40 C the first cell swallows twice when p0 is set at 3.0 GHz. The clock of the
-  second cell from the CML-to-CMOS converter no longer reaches full swing there. At 2.6 GHz, just
-  above the operating range, every ratio tried counted right.
-- The bias current at the crossings is not known; the crossing runs used 16.4 uA.
+- The bias current at the crossings is not known. The crossing runs used 16.4 uA.
 - Internal wire capacitance is not modelled.
 - pext is read straight from its pin by the third and fourth cells, so it should change only while
   rstn is low.

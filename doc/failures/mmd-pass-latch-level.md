@@ -18,4 +18,4 @@ and the p2 latch a second transmission gate on rst and rstn. The latches then to
 slow, tt and fast and at slow and -40 C.
 
 Run: scratch transients of the divider with the latch nodes written out: slow, 3 GHz, words 16, 21,
-23, 16, 31; slow at -40 C, 2.6 GHz, words 21, 29, 16, 31 and 21, 16, 31, 23.
+23, 16, 31, and slow at -40 C, 2.6 GHz, words 21, 29, 16, 31 and 21, 16, 31, 23.
