@@ -69,5 +69,7 @@ the buffer is a small part of the loop's cost either way.
 
 ## Open items
 
-- The crossings of the specification (slow and cold, fast and hot at low supply) are not run yet.
+- At slow and -40 C (scratch deck, 20 uA for ib, 2.46 GHz, 0.3 V a side) out swings only from 0.05
+  to 1.24 V, because the first inverter no longer reaches full swing. The first revision gave no
+  output edge at all there. Fast and hot at low supply is not run yet.
 - The duty limit of 45 to 55 % is the architecture's budget. No row holds it yet.
