@@ -27,9 +27,8 @@ def main():
     header, netlist, vdd = loopdeck.corner_inputs()
     folder = spice.workdir()
     target = N * FREF
-    band, vtune, slope, vmid = loopdeck.preset(header, netlist, folder, target, vdd)
-    delay, pair, measured = loopdeck.probe(header, netlist, folder, vdd, N, band, vtune, loopdeck.SETTLING)
-    vtune, delay = loopdeck.retune(vtune, delay, measured, target, slope)
+    setup = loopdeck.preset(header, netlist, folder, vdd, N, target, loopdeck.SETTLING)
+    band, vtune, delay, pair = setup["band"], setup["vtune"], setup["delay"], setup["pair"]
 
     walk = loopdeck.expected_walk(N, 1, target)
     release = loopdeck.release_time(delay, pair, START_ERROR - float(walk[0]))

@@ -22,9 +22,8 @@ def main():
     folder = spice.workdir()
     netlist_text = netlist.read_text()
     target = N * FREF
-    band, vtune, slope, vmid = loopdeck.preset(header, netlist, folder, target, vdd)
-    delay, pair, measured = loopdeck.probe(header, netlist, folder, vdd, N, band, vtune)
-    vtune, delay = loopdeck.retune(vtune, delay, measured, target, slope)
+    setup = loopdeck.preset(header, netlist, folder, vdd, N, target, loopdeck.CLOSE)
+    band, vtune, delay, pair = setup["band"], setup["vtune"], setup["delay"], setup["pair"]
 
     # place the first divided edge so the mean error over the cycles is the preset one
     walk = loopdeck.expected_walk(N, CYCLES + 1, target)
@@ -69,8 +68,9 @@ def main():
     wave.emit("charge_pc", delivered * 1e12)
     wave.emit("band", band)
     wave.emit("vtune_preset_v", vtune)
-    wave.emit("probe_frequency_ghz", measured / 1e9)
-    wave.emit("kvco_preset_mhz_v", slope / 1e6)
+    wave.emit("probe_frequency_ghz", setup["probe_frequency"] / 1e9)
+    wave.emit("curve_offset_mhz", setup["offset"] / 1e6)
+    wave.emit("kvco_preset_mhz_v", setup["slope"] / 1e6)
 
 
 if __name__ == "__main__":

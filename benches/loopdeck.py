@@ -73,47 +73,97 @@ def mim_farads(netlist_text, cell):
 
 # OSCILLATOR PRESET
 
-def preset(header, netlist, folder, target, vdd):
-    """Band and vtune for the target, from the vco bench's own curves at this corner (bias block,
-    real mmd and outbuf load, tap start-up correction): the band nearest the target at vmid, as the
-    search picks it, then the vtune that gives the target in that band."""
-    import vco as vcobench
+class Preset:
+    """Tuning curves from the vco bench's own decks at this corner (bias block, real mmd and outbuf
+    load, tap start-up correction). The loop's oscillator runs some MHz away from them, so the probe
+    run measures that offset and the band is chosen again with it."""
 
-    folder = pathlib.Path(folder).resolve() / "preset"
-    folder.mkdir(parents=True, exist_ok=True)
-    log = spice.run(vcobench.bias_deck(header, netlist, vdd), folder, "bias")
-    vmid, vco, mmd, outbuf = spice.require(spice.measures(log), "vmid_op", "ibvco_op", "ibmmd_op", "iboutbuf_op")
-    bias = {"vco": vco, "mmd": mmd, "outbuf": outbuf}
-    level = vcobench.tap_levels(header, netlist, folder, "taps", vdd)
-    load, _ = vcobench.real_load(header, netlist, folder, "load", vdd, bias, level)
-    setting = (bias, load)
-    points = len(vcobench.VTUNE)
-    middle = int(np.argmin(np.abs(np.array(vcobench.VTUNE) - vmid)))
-    zero = [{tap: 0.0 for tap in vcobench.TAPS} for _ in range(points)]
-    probe = vcobench.run_band(header, netlist, vdd, setting, vcobench.REFERENCE_BAND, folder, "kick", level, zero,
-                              vcobench.PROBE, only=[middle])
-    kick = [probe[0]["kick"]] * points
-    window = [(vcobench.START, vcobench.START + vcobench.HOLD)]
+    def __init__(self, header, netlist, folder, vdd):
+        import vco as vcobench
 
-    def frequencies(band, only):
-        found = vcobench.run_band(header, netlist, vdd, setting, band, folder, f"band{band:02d}", level, kick,
-                                  only=only)
+        self.bench = vcobench
+        self.header, self.netlist, self.vdd = header, netlist, vdd
+        self.folder = pathlib.Path(folder).resolve() / "preset"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        log = spice.run(vcobench.bias_deck(header, netlist, vdd), self.folder, "bias")
+        self.vmid, vco, mmd, outbuf = spice.require(spice.measures(log), "vmid_op", "ibvco_op", "ibmmd_op",
+                                                    "iboutbuf_op")
+        bias = {"vco": vco, "mmd": mmd, "outbuf": outbuf}
+        self.level = vcobench.tap_levels(header, netlist, self.folder, "taps", vdd)
+        load, _ = vcobench.real_load(header, netlist, self.folder, "load", vdd, bias, self.level)
+        self.setting = (bias, load)
+        self.volts = np.array(vcobench.VTUNE)
+        self.middle = int(np.argmin(np.abs(self.volts - self.vmid)))
+        points = len(self.volts)
+        zero = [{tap: 0.0 for tap in vcobench.TAPS} for _ in range(points)]
+        probe = vcobench.run_band(header, netlist, vdd, self.setting, vcobench.REFERENCE_BAND, self.folder, "kick",
+                                  self.level, zero, vcobench.PROBE, only=[self.middle])
+        self.kick = [probe[0]["kick"]] * points
+        self.at_vmid = {}
+        self.curves = {}
+
+    def _frequencies(self, band, only):
+        found = self.bench.run_band(self.header, self.netlist, self.vdd, self.setting, band, self.folder,
+                                    f"band{band:02d}", self.level, self.kick, only=only)
+        window = [(self.bench.START, self.bench.START + self.bench.HOLD)]
         return np.array([tuning.step_frequencies(point["time"], point["vdiff"], window)[0] for point in found])
 
-    # a set bit adds capacitance, so the frequency falls with the code
-    top, bottom = frequencies(0, [middle])[0], frequencies(15, [middle])[0]
-    guess = int(np.clip(round((top - target) / ((top - bottom) / 15)), 0, 15))
-    nearest = {band: frequencies(band, [middle])[0] for band in range(max(guess - 1, 0), min(guess + 1, 15) + 1)}
-    band = min(nearest, key=lambda code: abs(nearest[code] - target))
-    curve = frequencies(band, None)
-    volts = np.array(vcobench.VTUNE)
-    if np.any(np.diff(curve) <= 0):
-        raise LoopError(f"band {band}: frequency does not rise with vtune")
-    if not curve[0] <= target <= curve[-1]:
-        raise LoopError(f"band {band} spans {curve[0] / 1e9:.4f}-{curve[-1] / 1e9:.4f} GHz, not the target")
-    vtune = float(np.interp(target, curve, volts))
-    slope = float(np.interp(vtune, volts, np.gradient(curve, volts)))
-    return band, vtune, slope, vmid
+    def vmid_frequency(self, band):
+        if band not in self.at_vmid:
+            self.at_vmid[band] = float(self._frequencies(band, [self.middle])[0])
+        return self.at_vmid[band]
+
+    def curve(self, band):
+        if band not in self.curves:
+            curve = self._frequencies(band, None)
+            if np.any(np.diff(curve) <= 0):
+                raise LoopError(f"band {band}: frequency does not rise with vtune")
+            self.curves[band] = curve
+            self.at_vmid.setdefault(band, float(np.interp(self.vmid, self.volts, curve)))
+        return self.curves[band]
+
+    def band_for(self, target):
+        """The band whose vmid frequency is nearest the target, as the search picks it. A set bit adds
+        capacitance, so the frequency falls with the code."""
+        top, bottom = self.vmid_frequency(0), self.vmid_frequency(15)
+        guess = int(np.clip(round((top - target) / ((top - bottom) / 15)), 0, 15))
+        near = range(max(guess - 1, 0), min(guess + 1, 15) + 1)
+        return min(near, key=lambda code: abs(self.vmid_frequency(code) - target))
+
+    def vtune_for(self, band, target):
+        """vtune for the target in a band, and the slope of the curve there."""
+        curve = self.curve(band)
+        if not curve[0] <= target <= curve[-1]:
+            raise LoopError(f"band {band} spans {curve[0] / 1e9:.4f}-{curve[-1] / 1e9:.4f} GHz, not "
+                            f"{target / 1e9:.4f} GHz")
+        vtune = float(np.interp(target, curve, self.volts))
+        return vtune, float(np.interp(vtune, self.volts, np.gradient(curve, self.volts)))
+
+    def frequency(self, band, vtune):
+        return float(np.interp(vtune, self.volts, self.curve(band)))
+
+
+def preset(header, netlist, folder, vdd, n, target, solver):
+    """Band, vtune, first-edge delay and pairing reference edge for the loop at the target. The probe
+    run gives the loop's own frequency; when it sits off the curves by more than half a band step the
+    band is chosen again against the shifted curves and probed once more."""
+    curves = Preset(header, netlist, folder, vdd)
+    band = curves.band_for(target)
+    vtune, slope = curves.vtune_for(band, target)
+    for attempt in range(3):
+        delay, pair, measured = probe(header, netlist, pathlib.Path(folder) / f"probe{attempt}", vdd, n, band, vtune,
+                                      solver)
+        offset = measured - curves.frequency(band, vtune)
+        better = curves.band_for(target - offset)
+        if better == band:
+            break
+        band = better
+        vtune, slope = curves.vtune_for(band, target - offset)
+    else:
+        raise LoopError("the band did not settle in three probe runs")
+    vtune, delay = retune(vtune, delay, measured, target, slope)
+    return {"band": band, "vtune": vtune, "slope": slope, "vmid": curves.vmid, "delay": delay, "pair": pair,
+            "probe_frequency": measured, "offset": offset}
 
 
 # WHOLE LOOP
@@ -219,16 +269,22 @@ def probe(header, netlist, folder, vdd, n, band, vtune, solver=CLOSE):
     to meet."""
     stop = PROBE_RELEASE + PAIR_AFTER + 2 * TREF
     deck = loop_deck(header, netlist, vdd, n, band, vtune, PROBE_RELEASE, 1.0, REFERENCE_START, stop,
-                     ["v(clk_div)", "v(clk_ref)"], solver)
-    spice.run(deck, pathlib.Path(folder) / "probe", "probe")
-    columns = wave.read(pathlib.Path(folder) / "probe" / "loop.txt")
+                     ["v(clk_div)", "v(clk_ref)", "vcodiff"], solver)
+    spice.run(deck, folder, "probe")
+    columns = wave.read(pathlib.Path(folder) / "loop.txt")
     divided = edges_of(columns, "v(clk_div)", vdd)
     divided = divided[divided > PROBE_RELEASE]
     reference = edges_of(columns, "v(clk_ref)", vdd)
     reference = reference[reference > PROBE_RELEASE + PAIR_AFTER]
     if divided.size < 3 or reference.size == 0:
         raise LoopError("the probe run gave fewer than three divided edges or no reference edge")
-    frequency = mash.RESET_RATIO * (divided.size - 1) / float(divided[-1] - divided[0])
+    # the oscillator's own edges over the divided cycles, so a miscounting divider cannot bias it
+    oscillator = edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
+                                 hysteresis=0.05)
+    oscillator = oscillator[(oscillator >= divided[0]) & (oscillator <= divided[-1])]
+    if oscillator.size < 2 * mash.RESET_RATIO:
+        raise LoopError("the probe run gave too few oscillator edges")
+    frequency = (oscillator.size - 1) / float(oscillator[-1] - oscillator[0])
     return float(divided[0] - PROBE_RELEASE), float(reference[0]), frequency
 
 
