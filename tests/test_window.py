@@ -79,3 +79,31 @@ def test_sample_outside_waveform_fails():
         levels(time, volts, [3e-9], 1.8)
     with pytest.raises(WaveError):
         levels(time, volts, [], 1.8)
+
+
+def test_factor_of_two_is_caught():
+    errors, inside = swept(lead=1.11, lag=1.11)
+    assert window(errors, inside) == pytest.approx((1.11, 1.11), abs=STEP / 2)
+    assert window(errors * 2, inside) == pytest.approx((2.22, 2.22), abs=STEP)
+
+
+def test_sign_decides_the_side():
+    errors, inside = swept(lead=1.15, lag=1.05)
+    lead, lag = window(-errors, inside)
+    assert lead == pytest.approx(1.05, abs=STEP / 2)
+    assert lag == pytest.approx(1.15, abs=STEP / 2)
+
+
+def test_negative_magnitude_fails():
+    with pytest.raises(WaveError):
+        threshold([1.0, -1.1, 1.2], [True, True, False])
+
+
+def test_garbled_waveform_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(WaveError):
+        levels(time, np.array([0.0, float("nan"), 1.8]), [1.5e-9], 1.8)
+    with pytest.raises(WaveError):
+        levels(time, np.array([0.0, 1.8]), [1.5e-9], 1.8)
+    with pytest.raises(WaveError):
+        window([], [])
