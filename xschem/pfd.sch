@@ -335,179 +335,191 @@ C {lab_pin.sym} 1660 1330 0 1 {name=l227 lab=cu_o}
 C {lab_pin.sym} 1620 1360 0 0 {name=l228 lab=cu_n}
 C {lab_pin.sym} 1660 1390 0 1 {name=l229 lab=VSS}
 C {lab_pin.sym} 1660 1360 0 1 {name=l230 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1360 0 0 {name=MCd1 L=0.35 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1330 0 1 {name=l231 lab=VDD}
-C {lab_pin.sym} 1980 1360 0 0 {name=l232 lab=qdb}
-C {lab_pin.sym} 2020 1390 0 1 {name=l233 lab=cd_n}
-C {lab_pin.sym} 2020 1360 0 1 {name=l234 lab=VDD}
-T {low-threshold PMOS converter; its diode side conducts only while the input is asserted} 2060 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 1360 0 0 {name=MCd2 L=0.35 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1360 0 0 {name=MCu5 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1330 0 1 {name=l231 lab=cu_n}
+C {lab_pin.sym} 1980 1360 0 0 {name=l232 lab=rst}
+C {lab_pin.sym} 2020 1390 0 1 {name=l233 lab=VSS}
+C {lab_pin.sym} 2020 1360 0 1 {name=l234 lab=VSS}
+T {rst empties the mirror, so both pulses end on the same edge} 2060 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 1360 0 0 {name=MCd1 L=0.35 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 1330 0 1 {name=l235 lab=VDD}
-C {lab_pin.sym} 2340 1360 0 0 {name=l236 lab=qd}
-C {lab_pin.sym} 2380 1390 0 1 {name=l237 lab=cd_o}
+C {lab_pin.sym} 2340 1360 0 0 {name=l236 lab=qdb}
+C {lab_pin.sym} 2380 1390 0 1 {name=l237 lab=cd_n}
 C {lab_pin.sym} 2380 1360 0 1 {name=l238 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 1360 0 0 {name=MCd3 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2740 1330 0 1 {name=l239 lab=cd_n}
-C {lab_pin.sym} 2700 1360 0 0 {name=l240 lab=cd_n}
-C {lab_pin.sym} 2740 1390 0 1 {name=l241 lab=VSS}
-C {lab_pin.sym} 2740 1360 0 1 {name=l242 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MCd4 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1510 0 1 {name=l243 lab=cd_o}
+T {low-threshold PMOS converter; its diode side conducts only while the input is asserted} 2420 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 1360 0 0 {name=MCd2 L=0.35 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2740 1330 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 2700 1360 0 0 {name=l240 lab=qd}
+C {lab_pin.sym} 2740 1390 0 1 {name=l241 lab=cd_o}
+C {lab_pin.sym} 2740 1360 0 1 {name=l242 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MCd3 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1510 0 1 {name=l243 lab=cd_n}
 C {lab_pin.sym} 180 1540 0 0 {name=l244 lab=cd_n}
 C {lab_pin.sym} 220 1570 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 220 1540 0 1 {name=l246 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1540 0 0 {name=MHp L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 1510 0 1 {name=l247 lab=VDD}
-C {lab_pin.sym} 540 1540 0 0 {name=l248 lab=hold}
-C {lab_pin.sym} 580 1570 0 1 {name=l249 lab=holdb}
-C {lab_pin.sym} 580 1540 0 1 {name=l250 lab=VDD}
-T {hold inverter} 620 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1540 0 0 {name=MHn L=0.15 W=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 1510 0 1 {name=l251 lab=holdb}
-C {lab_pin.sym} 900 1540 0 0 {name=l252 lab=hold}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1540 0 0 {name=MCd4 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1510 0 1 {name=l247 lab=cd_o}
+C {lab_pin.sym} 540 1540 0 0 {name=l248 lab=cd_n}
+C {lab_pin.sym} 580 1570 0 1 {name=l249 lab=VSS}
+C {lab_pin.sym} 580 1540 0 1 {name=l250 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1540 0 0 {name=MCd5 L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1510 0 1 {name=l251 lab=cd_n}
+C {lab_pin.sym} 900 1540 0 0 {name=l252 lab=rst}
 C {lab_pin.sym} 940 1570 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 940 1540 0 1 {name=l254 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1540 0 0 {name=MNa L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {rst empties the mirror, so both pulses end on the same edge} 980 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1540 0 0 {name=MHp L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1510 0 1 {name=l255 lab=VDD}
-C {lab_pin.sym} 1260 1540 0 0 {name=l256 lab=ca_o}
-C {lab_pin.sym} 1300 1570 0 1 {name=l257 lab=rst}
+C {lab_pin.sym} 1260 1540 0 0 {name=l256 lab=hold}
+C {lab_pin.sym} 1300 1570 0 1 {name=l257 lab=holdb}
 C {lab_pin.sym} 1300 1540 0 1 {name=l258 lab=VDD}
-T {rst = NAND(ca_o, holdb), so hold forces the reset} 1340 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1540 0 0 {name=MNb L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 1510 0 1 {name=l259 lab=VDD}
-C {lab_pin.sym} 1620 1540 0 0 {name=l260 lab=holdb}
-C {lab_pin.sym} 1660 1570 0 1 {name=l261 lab=rst}
-C {lab_pin.sym} 1660 1540 0 1 {name=l262 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1540 0 0 {name=MNc L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1510 0 1 {name=l263 lab=rst}
+T {hold inverter} 1340 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1540 0 0 {name=MHn L=0.15 W=0.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1510 0 1 {name=l259 lab=holdb}
+C {lab_pin.sym} 1620 1540 0 0 {name=l260 lab=hold}
+C {lab_pin.sym} 1660 1570 0 1 {name=l261 lab=VSS}
+C {lab_pin.sym} 1660 1540 0 1 {name=l262 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1540 0 0 {name=MNa L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1510 0 1 {name=l263 lab=VDD}
 C {lab_pin.sym} 1980 1540 0 0 {name=l264 lab=ca_o}
-C {lab_pin.sym} 2020 1570 0 1 {name=l265 lab=rst_m}
-C {lab_pin.sym} 2020 1540 0 1 {name=l266 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1540 0 0 {name=MNd L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 1510 0 1 {name=l267 lab=rst_m}
+C {lab_pin.sym} 2020 1570 0 1 {name=l265 lab=rst}
+C {lab_pin.sym} 2020 1540 0 1 {name=l266 lab=VDD}
+T {rst = NAND(ca_o, holdb), so hold forces the reset} 2060 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 1540 0 0 {name=MNb L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1510 0 1 {name=l267 lab=VDD}
 C {lab_pin.sym} 2340 1540 0 0 {name=l268 lab=holdb}
-C {lab_pin.sym} 2380 1570 0 1 {name=l269 lab=VSS}
-C {lab_pin.sym} 2380 1540 0 1 {name=l270 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 1540 0 0 {name=MIu1p L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2740 1510 0 1 {name=l271 lab=VDD}
-C {lab_pin.sym} 2700 1540 0 0 {name=l272 lab=cu_o}
-C {lab_pin.sym} 2740 1570 0 1 {name=l273 lab=upc}
-C {lab_pin.sym} 2740 1540 0 1 {name=l274 lab=VDD}
-T {CMOS copy for the lock window, also drives the taper} 2780 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1720 0 0 {name=MIu1n L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1690 0 1 {name=l275 lab=upc}
-C {lab_pin.sym} 180 1720 0 0 {name=l276 lab=cu_o}
+C {lab_pin.sym} 2380 1570 0 1 {name=l269 lab=rst}
+C {lab_pin.sym} 2380 1540 0 1 {name=l270 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1540 0 0 {name=MNc L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1510 0 1 {name=l271 lab=rst}
+C {lab_pin.sym} 2700 1540 0 0 {name=l272 lab=ca_o}
+C {lab_pin.sym} 2740 1570 0 1 {name=l273 lab=rst_m}
+C {lab_pin.sym} 2740 1540 0 1 {name=l274 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1720 0 0 {name=MNd L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1690 0 1 {name=l275 lab=rst_m}
+C {lab_pin.sym} 180 1720 0 0 {name=l276 lab=holdb}
 C {lab_pin.sym} 220 1750 0 1 {name=l277 lab=VSS}
 C {lab_pin.sym} 220 1720 0 1 {name=l278 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1720 0 0 {name=MIu2p L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1720 0 0 {name=MIu1p L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1690 0 1 {name=l279 lab=VDD}
-C {lab_pin.sym} 540 1720 0 0 {name=l280 lab=upc}
-C {lab_pin.sym} 580 1750 0 1 {name=l281 lab=u_b}
+C {lab_pin.sym} 540 1720 0 0 {name=l280 lab=cu_o}
+C {lab_pin.sym} 580 1750 0 1 {name=l281 lab=upc}
 C {lab_pin.sym} 580 1720 0 1 {name=l282 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1720 0 0 {name=MIu2n L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 1690 0 1 {name=l283 lab=u_b}
-C {lab_pin.sym} 900 1720 0 0 {name=l284 lab=upc}
+T {CMOS copy for the lock window, also drives the taper} 620 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1720 0 0 {name=MIu1n L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1690 0 1 {name=l283 lab=upc}
+C {lab_pin.sym} 900 1720 0 0 {name=l284 lab=cu_o}
 C {lab_pin.sym} 940 1750 0 1 {name=l285 lab=VSS}
 C {lab_pin.sym} 940 1720 0 1 {name=l286 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1720 0 0 {name=MOupp L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1720 0 0 {name=MIu2p L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1690 0 1 {name=l287 lab=VDD}
-C {lab_pin.sym} 1260 1720 0 0 {name=l288 lab=u_b}
-C {lab_pin.sym} 1300 1750 0 1 {name=l289 lab=up}
+C {lab_pin.sym} 1260 1720 0 0 {name=l288 lab=upc}
+C {lab_pin.sym} 1300 1750 0 1 {name=l289 lab=u_b}
 C {lab_pin.sym} 1300 1720 0 1 {name=l290 lab=VDD}
-T {up and upb drivers; low level on the PMOS rail} 1340 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1720 0 0 {name=MOupn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 1690 0 1 {name=l291 lab=up}
-C {lab_pin.sym} 1620 1720 0 0 {name=l292 lab=u_b}
-C {lab_pin.sym} 1660 1750 0 1 {name=l293 lab=vlp}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1720 0 0 {name=MIu2n L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1690 0 1 {name=l291 lab=u_b}
+C {lab_pin.sym} 1620 1720 0 0 {name=l292 lab=upc}
+C {lab_pin.sym} 1660 1750 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 1660 1720 0 1 {name=l294 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1720 0 0 {name=MOupbp L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1720 0 0 {name=MOupp L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1690 0 1 {name=l295 lab=VDD}
-C {lab_pin.sym} 1980 1720 0 0 {name=l296 lab=upc}
-C {lab_pin.sym} 2020 1750 0 1 {name=l297 lab=upb}
+C {lab_pin.sym} 1980 1720 0 0 {name=l296 lab=u_b}
+C {lab_pin.sym} 2020 1750 0 1 {name=l297 lab=up}
 C {lab_pin.sym} 2020 1720 0 1 {name=l298 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1720 0 0 {name=MOupbn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 1690 0 1 {name=l299 lab=upb}
-C {lab_pin.sym} 2340 1720 0 0 {name=l300 lab=upc}
+T {up and upb drivers; low level on the PMOS rail} 2060 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1720 0 0 {name=MOupn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1690 0 1 {name=l299 lab=up}
+C {lab_pin.sym} 2340 1720 0 0 {name=l300 lab=u_b}
 C {lab_pin.sym} 2380 1750 0 1 {name=l301 lab=vlp}
 C {lab_pin.sym} 2380 1720 0 1 {name=l302 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2720 1720 0 0 {name=MId1p L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 1720 0 0 {name=MOupbp L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 1690 0 1 {name=l303 lab=VDD}
-C {lab_pin.sym} 2700 1720 0 0 {name=l304 lab=cd_o}
-C {lab_pin.sym} 2740 1750 0 1 {name=l305 lab=dnc}
+C {lab_pin.sym} 2700 1720 0 0 {name=l304 lab=upc}
+C {lab_pin.sym} 2740 1750 0 1 {name=l305 lab=upb}
 C {lab_pin.sym} 2740 1720 0 1 {name=l306 lab=VDD}
-T {CMOS copy for the lock window, also drives the taper} 2780 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=MId1n L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1870 0 1 {name=l307 lab=dnc}
-C {lab_pin.sym} 180 1900 0 0 {name=l308 lab=cd_o}
-C {lab_pin.sym} 220 1930 0 1 {name=l309 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1900 0 0 {name=MOupbn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1870 0 1 {name=l307 lab=upb}
+C {lab_pin.sym} 180 1900 0 0 {name=l308 lab=upc}
+C {lab_pin.sym} 220 1930 0 1 {name=l309 lab=vlp}
 C {lab_pin.sym} 220 1900 0 1 {name=l310 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1900 0 0 {name=MId2p L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1900 0 0 {name=MId1p L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1870 0 1 {name=l311 lab=VDD}
-C {lab_pin.sym} 540 1900 0 0 {name=l312 lab=dnc}
-C {lab_pin.sym} 580 1930 0 1 {name=l313 lab=d_b}
+C {lab_pin.sym} 540 1900 0 0 {name=l312 lab=cd_o}
+C {lab_pin.sym} 580 1930 0 1 {name=l313 lab=dnc}
 C {lab_pin.sym} 580 1900 0 1 {name=l314 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 920 1900 0 0 {name=MId2n L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 1870 0 1 {name=l315 lab=d_b}
-C {lab_pin.sym} 900 1900 0 0 {name=l316 lab=dnc}
+T {CMOS copy for the lock window, also drives the taper} 620 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1900 0 0 {name=MId1n L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1870 0 1 {name=l315 lab=dnc}
+C {lab_pin.sym} 900 1900 0 0 {name=l316 lab=cd_o}
 C {lab_pin.sym} 940 1930 0 1 {name=l317 lab=VSS}
 C {lab_pin.sym} 940 1900 0 1 {name=l318 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 1900 0 0 {name=MOdnp L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 1870 0 1 {name=l319 lab=vhn}
-C {lab_pin.sym} 1260 1900 0 0 {name=l320 lab=d_b}
-C {lab_pin.sym} 1300 1930 0 1 {name=l321 lab=dn}
-C {lab_pin.sym} 1300 1900 0 1 {name=l322 lab=vhn}
-T {dn and dnb drivers; high level on the NMOS rail, well on its source} 1340 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 1900 0 0 {name=MOdnn L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 1870 0 1 {name=l323 lab=dn}
-C {lab_pin.sym} 1620 1900 0 0 {name=l324 lab=d_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1900 0 0 {name=MId2p L=0.15 W=3 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1870 0 1 {name=l319 lab=VDD}
+C {lab_pin.sym} 1260 1900 0 0 {name=l320 lab=dnc}
+C {lab_pin.sym} 1300 1930 0 1 {name=l321 lab=d_b}
+C {lab_pin.sym} 1300 1900 0 1 {name=l322 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1900 0 0 {name=MId2n L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1870 0 1 {name=l323 lab=d_b}
+C {lab_pin.sym} 1620 1900 0 0 {name=l324 lab=dnc}
 C {lab_pin.sym} 1660 1930 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1660 1900 0 1 {name=l326 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1900 0 0 {name=MOdnbp L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1900 0 0 {name=MOdnp L=0.15 W=10 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1870 0 1 {name=l327 lab=vhn}
-C {lab_pin.sym} 1980 1900 0 0 {name=l328 lab=dnc}
-C {lab_pin.sym} 2020 1930 0 1 {name=l329 lab=dnb}
+C {lab_pin.sym} 1980 1900 0 0 {name=l328 lab=d_b}
+C {lab_pin.sym} 2020 1930 0 1 {name=l329 lab=dn}
 C {lab_pin.sym} 2020 1900 0 1 {name=l330 lab=vhn}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 1900 0 0 {name=MOdnbn L=0.15 W=1.5 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 1870 0 1 {name=l331 lab=dnb}
-C {lab_pin.sym} 2340 1900 0 0 {name=l332 lab=dnc}
+T {dn and dnb drivers; high level on the NMOS rail, well on its source} 2060 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1900 0 0 {name=MOdnn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1870 0 1 {name=l331 lab=dn}
+C {lab_pin.sym} 2340 1900 0 0 {name=l332 lab=d_b}
 C {lab_pin.sym} 2380 1930 0 1 {name=l333 lab=VSS}
 C {lab_pin.sym} 2380 1900 0 1 {name=l334 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2720 1900 0 0 {name=RRn1 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1870 0 1 {name=l335 lab=vhn}
-C {lab_pin.sym} 2720 1930 0 1 {name=l336 lab=VDD}
-C {lab_pin.sym} 2700 1900 0 0 {name=l337 lab=VSS}
-T {NMOS rail feed, about 35 uA} 2780 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MRn L=0.25 W=5.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2050 0 1 {name=l338 lab=vhn}
-C {lab_pin.sym} 180 2080 0 0 {name=l339 lab=vhn}
-C {lab_pin.sym} 220 2110 0 1 {name=l340 lab=vhn_s}
-C {lab_pin.sym} 220 2080 0 1 {name=l341 lab=VSS}
-T {half of the pump NMOS switch at half its current} 260 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 2080 0 0 {name=RRn2 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 2050 0 1 {name=l342 lab=vhn_s}
-C {lab_pin.sym} 560 2110 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 540 2080 0 0 {name=l344 lab=VSS}
-T {sets the pump NMOS tail near 0.3 V} 620 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 2080 0 0 {name=CRn model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 920 2050 0 1 {name=l345 lab=vhn}
-C {lab_pin.sym} 920 2110 0 1 {name=l346 lab=VSS}
-T {3.6 pF on each rail through a driver edge} 980 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=RRp1 W=1 L=19 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 2050 0 1 {name=l347 lab=VDD}
-C {lab_pin.sym} 1280 2110 0 1 {name=l348 lab=vlp_s}
-C {lab_pin.sym} 1260 2080 0 0 {name=l349 lab=VSS}
-T {sets the pump PMOS tail near VDD - 0.22 V} 1340 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 2080 0 0 {name=MRp L=0.2 W=7 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 2050 0 1 {name=l350 lab=vlp_s}
-C {lab_pin.sym} 1620 2080 0 0 {name=l351 lab=vlp}
-C {lab_pin.sym} 1660 2110 0 1 {name=l352 lab=vlp}
-C {lab_pin.sym} 1660 2080 0 1 {name=l353 lab=VDD}
-T {half of the pump PMOS switch at half its current} 1700 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2080 0 0 {name=RRp2 W=1 L=39 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2050 0 1 {name=l354 lab=vlp}
-C {lab_pin.sym} 2000 2110 0 1 {name=l355 lab=VSS}
-C {lab_pin.sym} 1980 2080 0 0 {name=l356 lab=VSS}
-T {PMOS rail load, about 35 uA} 2060 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 2080 0 0 {name=CRp model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 2360 2050 0 1 {name=l357 lab=vlp}
-C {lab_pin.sym} 2360 2110 0 1 {name=l358 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 1900 0 0 {name=MOdnbp L=0.15 W=10 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1870 0 1 {name=l335 lab=vhn}
+C {lab_pin.sym} 2700 1900 0 0 {name=l336 lab=dnc}
+C {lab_pin.sym} 2740 1930 0 1 {name=l337 lab=dnb}
+C {lab_pin.sym} 2740 1900 0 1 {name=l338 lab=vhn}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MOdnbn L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 1 {name=l339 lab=dnb}
+C {lab_pin.sym} 180 2080 0 0 {name=l340 lab=dnc}
+C {lab_pin.sym} 220 2110 0 1 {name=l341 lab=VSS}
+C {lab_pin.sym} 220 2080 0 1 {name=l342 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 2080 0 0 {name=RRn1 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 2050 0 1 {name=l343 lab=vhn}
+C {lab_pin.sym} 560 2110 0 1 {name=l344 lab=VDD}
+C {lab_pin.sym} 540 2080 0 0 {name=l345 lab=VSS}
+T {NMOS rail feed, about 35 uA} 620 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2080 0 0 {name=MRn L=0.25 W=5.6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 2050 0 1 {name=l346 lab=vhn}
+C {lab_pin.sym} 900 2080 0 0 {name=l347 lab=vhn}
+C {lab_pin.sym} 940 2110 0 1 {name=l348 lab=vhn_s}
+C {lab_pin.sym} 940 2080 0 1 {name=l349 lab=VSS}
+T {half of the pump NMOS switch at half its current} 980 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=RRn2 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 2050 0 1 {name=l350 lab=vhn_s}
+C {lab_pin.sym} 1280 2110 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 1260 2080 0 0 {name=l352 lab=VSS}
+T {sets the pump NMOS tail near 0.3 V} 1340 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2080 0 0 {name=CRn model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1640 2050 0 1 {name=l353 lab=vhn}
+C {lab_pin.sym} 1640 2110 0 1 {name=l354 lab=VSS}
+T {3.6 pF on each rail through a driver edge} 1700 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2080 0 0 {name=RRp1 W=1 L=19 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2050 0 1 {name=l355 lab=VDD}
+C {lab_pin.sym} 2000 2110 0 1 {name=l356 lab=vlp_s}
+C {lab_pin.sym} 1980 2080 0 0 {name=l357 lab=VSS}
+T {sets the pump PMOS tail near VDD - 0.22 V} 2060 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 2080 0 0 {name=MRp L=0.2 W=7 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 2050 0 1 {name=l358 lab=vlp_s}
+C {lab_pin.sym} 2340 2080 0 0 {name=l359 lab=vlp}
+C {lab_pin.sym} 2380 2110 0 1 {name=l360 lab=vlp}
+C {lab_pin.sym} 2380 2080 0 1 {name=l361 lab=VDD}
+T {half of the pump PMOS switch at half its current} 2420 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2720 2080 0 0 {name=RRp2 W=1 L=39 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2050 0 1 {name=l362 lab=vlp}
+C {lab_pin.sym} 2720 2110 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 2700 2080 0 0 {name=l364 lab=VSS}
+T {PMOS rail load, about 35 uA} 2780 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2260 0 0 {name=CRp model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 200 2230 0 1 {name=l365 lab=vlp}
+C {lab_pin.sym} 200 2290 0 1 {name=l366 lab=VSS}
