@@ -141,9 +141,39 @@ the same loop with the initial error and with the walk (model_error in the bench
 With the first cut as ideal parts (`--ideal-lpf`) the figures agree to within 0.3 ps. With a 50 ps
 step limit they agree to within 0.5 ps, and the run takes about 70 s instead of about 2 minutes.
 
+## Transistor loop
+
+The vco bench measured Kvco at the lock points at 107 to 218 MHz/V over every band, corner and
+temperature (174 MHz/V at the tt lock point, band 6), about 2.6 times the plan's 38 to 85 MHz/V. We
+kept the kit filter of the first cut and moved the pump instead. Icp = 3.5 ib gives 70.47 uA up and
+70.51 uA down at vmid (cpmatch bench, tt, schematic), so Icp Kvco stays close to the first cut's
+design point (200 uA at 60 MHz/V). The oscillator's tap dividers load vtune with about 1.6 pF, in
+parallel with C3.
+
+Loop equations at Icp 70.5 uA, N = 25.3 (`python3 -m model.loop_eq --icp 70.5e-6 --kvco 107e6 174e6
+218e6 --extra-c3 1.6e-12`, Kvco from the schematic vco bench, Icp from the schematic cpmatch bench):
+
+| Kvco (MHz/V) | zero (kHz) | crossover (MHz) | bandwidth (MHz) | peaking (dB) | phase margin (deg) |
+|---|---|---|---|---|---|
+| 107 | 57.7 | 0.411 | 0.641 | 0.96 | 64.9 |
+| 174 (tt) | 57.7 | 0.636 | 1.069 | 0.75 | 59.1 |
+| 218 | 57.7 | 0.769 | 1.317 | 0.90 | 55.1 |
+
+At tt the zero sits 11 times below crossover. Over the lock points the bandwidth stays within the
+0.6 to 1.6 MHz rows and the peaking under 1.5 dB, with Icp at its tt value. Icp moves with the
+resistor corner as 1/R, and R1 with it, so Icp R1 holds. The model's rows bw_min, bw_max and
+peaking are judged only once the model bench exists.
+
+The transistor loop benches (benches/loop.py and benches/lock.py) start from a preset band and
+vtune. The preset takes the vco bench's own curves at the corner, then a probe run of the whole
+loop with the pump held measures the oscillator's frequency from its own edges, and the band is
+chosen again against the curves shifted by that offset (-19 MHz at slow). The lock bench starts
+2.5 ns out of phase, gives the loop 0.4 us to settle and then runs 64 reference cycles, and judges
+the last 32.
+
 ## Not done
 
-- Kvco is a placeholder. The grid and the bench must be rerun with the vco bench's gain at each
-  lock point, and the bandwidth row needs the pump trim or a narrower Kvco spread.
+- The grid above ("Bandwidth and peaking over the grid") and the behavioural bench still use the
+  placeholder Kvco of 60 MHz/V and Icp 200 uA. The transistor figures are in "Transistor loop".
 - The behavioural loop runs at tt only, with inwin held high, so the lock detector is not exercised.
 - The behavioural VCO and divider are not yet fitted to the transistor blocks.

@@ -1,0 +1,25 @@
+# Whole-loop runs too slow for CI
+
+The first whole transistor loop held about 1050 transistors, 427 of them in the divider, 169 in the
+PFD and 145 in the lock window. A scratch run of 60 ns at tt (divider released at 20 ns, pump held,
+KLU, 8 ps step limit) took 283 s of analysis for 8952 accepted time points, about 32 ms a point.
+The lock bench needs about 1.1 us, which at that rate is close to 90 minutes on an idle core.
+
+The cost is device evaluation (load time was 204 of the 283 s), and the divider's first two cells
+switch at the carrier, so the step stays near 7 ps wherever they run.
+
+Fixes:
+
+- The divider, PFD, output buffer and lock window were redrawn with fewer devices (210, 76, 20 and
+  49 transistors) at the same function. The note of each block gives its figures.
+- Every loop deck solves with KLU.
+- The lock run uses reltol 2e-3 and a 16 ps step limit. On the 60 ns run this cut the time from
+  283 s to 173 s, and moved the divided period by 0.18 % (the trapezoidal phase error of the
+  oscillator). reltol 5e-3 ran in 124 s but moved it by 0.33 %, and was not taken. The probe run
+  uses the same settings as the run it serves, so the preset sees the same frequency. The ten-cycle
+  loop bench keeps the default tolerance, because it weighs the pump's net charge.
+
+The same 60 ns run with the redrawn divider, PFD and output buffer and the lock settings took
+103 s. The lock bench at tt with the first blocks took 4396 s of wall time on a shared machine.
+
+Runs: scratch decks from benches/loopdeck.py at tt, `rusage all`; `signoff sim` lock bench, tt.
