@@ -12,16 +12,19 @@ cascode of MNs. up and upb swing from the PMOS rail (about 0.5 V) to VDD, which 
 
 ## Matching
 
-Iup is mirrored from the same NMOS unit as Idn. ib (20 uA) enters the diode MNb, and MNm sends 100 uA
-into the PMOS diode MPb, which MPs mirrors to 200 uA. Every diode works at the drain voltage of the
+Iup is mirrored from the same NMOS unit as Idn. ib (20 uA) enters the diode MNb (two units of
+W 20, L 4), MNs (seven units) sinks 70 uA, and MNm (four units) sends 40 uA into the PMOS diode MPb
+(four units of W 70, L 2), which MPs (seven units) mirrors to 70 uA. Every diode works at the drain voltage of the
 device that mirrors it, because it is cascoded by small copies of the pump switches (MNb1/MNb2,
 MNm1/MNm2, MPb1/MPb2) whose gates are the pump's own inputs. One device of each copy is always on at
 the rail level, so the mirror drains follow the tails even while a rail droops during an edge.
 
-The sources are long for matching (L 4 for NMOS, L 2 for PMOS). MPs is 700 um wide, because at
-1.71 V and a 1.4 V output it has about 0.2 V of drain headroom. The PMOS reference branch runs at
-half of Icp. With 40 uA there, 20 mismatch samples at tt reached 1.78 % (0.54 % standard deviation
-of the mismatch at vmid); with 100 uA the standard deviation fell to 0.39 %.
+The sources are long for matching (L 4 for NMOS, L 2 for PMOS). When Icp came down from 200 to
+70 uA the mirror units kept their size and run at half their former current density. In strong
+inversion the current mismatch of a pair of fixed length and current does not depend on its width,
+and the lower overdrive gives MPs more drain headroom at 1.71 V and a 1.4 V output. The switches
+and their copies were scaled with the current, so they keep the density of the pfd's rail replicas
+(6.25 uA/um for NMOS, 5 uA/um for PMOS).
 
 Over the output range the tails stay put while the switches are saturated. Near 0.4 V the NMOS switch
 and near 1.4 V at 1.71 V the PMOS switch reach triode, and the currents start to move there.
@@ -54,51 +57,50 @@ current in `out`.
 | vmid | in | about 0.9 V from the bias block, 94 kOhm source |
 | out | out | to the loop filter |
 
-Icp is ten times ib. It is set by the mult of MNs and MPs (10 units each). The switch widths, the
-switch copies and the reference branch scale with it.
+Icp is 3.5 times ib. It is set by the mult of MNs and MPs against MNb and MPb. The switch widths,
+the switch copies and the reference branch scale with it.
 
 ## Results
 
 Schematic. `benches/cpmatch.py` sweeps `out` from 0.3 to 1.5 V with the pump held up-on and then
-down-on, at the static levels of a pfd held in reset, with the bias block supplying ib and vmid. The
-rows below come from runs of the bench outside signoff with corner headers built like signoff's
-(same model files, temperature and supply) and mismatch off. Icp is at vmid and mismatch is the
-worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the filter with both pairs
-off at vmid, positive when sourced.
+down-on, at the static levels of a pfd held in reset, with the bias block supplying ib and vmid. Icp
+is at vmid and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current
+into the filter with both pairs off at vmid, positive when sourced. tt is `signoff sim
+signoff/sikspreadclock.toml cpmatch --corner tt --samples 0 -j 1`. The other rows are the same bench
+run outside signoff with corner headers built like signoff's (same model files, temperature and
+supply, mismatch off).
 
-| corner | Icp up / down (uA) | mismatch (%) | leakage (nA) |
-|---|---|---|---|
-| tt | 201.1 / 201.3 | 0.47 | 0.062 |
-| slow | 166.7 / 166.8 | 1.23 | 3.6 |
-| fast | 241.8 / 242.0 | 0.47 | 0.0012 |
+| corner | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
+|---|---|---|---|---|
+| tt | 70.47 / 70.51 | 0.34 | | 0.062 |
+| slow | 58.29 / 58.29 | 0.77 | 1.4 | 3.6 |
+| fast | 84.74 / 84.81 | 0.33 | 1.4 | 0.0010 |
 
-Icp follows the bias block's current, which goes as 1/R of res_high_po. In the slow corner the worst
-point is 1.4 V, where the PMOS source runs out of headroom.
+Icp follows the bias block's current, which goes as 1/R of res_high_po. Below 1.3 V the mismatch
+stays under 0.36 % at slow and 0.27 % at fast.
 
-The same bench at the crossings of the ranges (headers built the same way, one run each):
+The same bench at two crossings of the ranges (headers built the same way, one run each):
 
 | process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
 |---|---|---|---|---|---|---|
-| ss, high | -40 | 1.71 | 185.1 / 185.4 | 0.66 | | 0.0004 |
-| ff, low | 125 | 1.71 | 218.4 / 218.5 | 2.28 | 1.4 | 147 |
-| ss, low | 125 | 1.71 | 222.1 / 222.4 | 2.17 | 1.4 | 3.6 |
-| ff, high | -40 | 1.89 | 183.1 / 183.3 | 0.36 | | 0.0012 |
+| ss, low | 125 | 1.71 | 77.56 / 77.57 | 1.19 | 1.4 | 3.6 |
+| ff, low | 125 | 1.71 | 76.59 / 76.33 | 1.09 | 0.4 | 147 |
 
-At 1.71 V with the resistors low, Icp rises to about 220 uA and the PMOS source loses more of its
-0.2 V of headroom at a 1.4 V output: both such crossings miss the 2 % stretch figure at 1.4 V, while
-the mismatch below 1.3 V stays under 0.9 %. The leakage of 147 nA at ff and 125 C is subthreshold
-conduction of the off switches; over a 10 ns period it is 1.5 fC, against about 110 fC in each locked
-pulse.
+At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the PMOS source has more
+drain headroom and both stay under the 2 % stretch figure. The leakage of 147 nA at ff and 125 C is the
+same as with the switches at 200 uA, so it is not the switches' own leakage. Its path has not been
+traced. Over a 10 ns period it is 1.5 fC,
+against about 42 fC in each locked pulse, and it moves the lock offset by about 19 ps.
 
-Mismatch samples at tt (the bench run outside signoff with mismatch on, seeds 1 to 20): the worst
-mismatch over 0.4 to 1.4 V ranged from 0.38 % to 1.31 % with a mean of 0.68 %, and the mismatch at
-vmid had a standard deviation of 0.39 %. `signoff sim signoff/sikspreadclock.toml cpmatch --corner
-tt --samples 2 -j 2` gave 0.48 % and 0.87 % for its two samples (Icp 184 and 196 uA, as the bias
-block's own mismatch moves ib).
+Mismatch samples: `signoff sim signoff/sikspreadclock.toml cpmatch --corner tt --samples 2 -j 2` gave
+0.87 % and 0.92 % over 0.4 to 1.4 V (Icp 64 and 69 uA, as the bias block's own mismatch moves ib),
+with 0.61 % and 0.62 % at vmid. At 200 uA the same two samples gave 0.48 % and 0.87 %. The row's
+30 samples have not been run, because each sample takes about 4 minutes of CPU in signoff.
 
-Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient, same
-headers): `out` is within 3 mV of vmid after 0.5 us at tt, 4 mV at slow and 3 mV at fast, and within
-1 mV after 5 us at tt.
+Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient of the
+pump, pfd, bias and filter with the same headers): `out` is within 2.7 mV of vmid after 0.5 us at
+tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 us at tt.
 
-Supply power in lock, from `benches/pfdcp.py` (same headers): 0.58 mW at tt, 0.45 mW slow and 0.73 mW
-fast. The pump draws one Icp from VDD, because Iup reaches VSS through MNs in every state.
+Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note): 0.24 mW at tt, 0.19 mW
+slow and 0.30 mW fast. The pump draws one Icp from VDD, because Iup reaches VSS through MNs in every
+state, plus its dummy follower.

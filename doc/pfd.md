@@ -1,51 +1,63 @@
 # Phase-frequency detector
 
-The PFD is a tri-state detector built from CML gates: two master-slave flip-flops with their data
-tied high, clocked by ref and div, and a reset path made of an AND gate and three buffers that
-injects current into all four latches. Its outputs are converted to CMOS and drive the pump's pairs
-through inverters whose supplies are replicas of the pump's on-levels. The design follows the
-differential PFD of the thesis "A Frequency Synthesizer with Frequency Divider and Frequency
-Multiplier for Spur Reduction" (sections 4.2 and 5.1), with resistor tails where the headroom allows.
+The PFD is a tri-state detector built around two CML master-slave flip-flops with their data tied
+high, one clocked by ref and one by div. A single-level CML AND detects that both are set, a
+converter turns its output into CMOS, and the CMOS reset clears the latches. The flip-flop outputs
+are converted to CMOS and drive the pump's pairs through inverters whose supplies are replicas of the
+pump's on-levels. The design follows the differential PFD of the thesis "A Frequency Synthesizer
+with Frequency Divider and Frequency Multiplier for Spur Reduction" (sections 4.2 and 5.1).
+
+The cell has 78 transistors, 16 res_high_po and 3 MIM capacitors (the first cut had 135 transistors,
+32 resistors and 2 capacitors).
 
 ## Gates
 
-All CML gates run at 25 uA with 15.6 kOhm res_high_po loads, a 0.4 V swing below VDD (the upper
-level). Two kinds of tail are used:
+Every CML gate runs at 40 uA from a W 4 mirror of the 20 uA ib diode, with 15 kOhm res_high_po
+loads (0.6 V swing). The loads return to a node `vsh` that a 1.3 kOhm resistor holds 0.3 V below
+VDD. It carries the sum of all CML currents (220 uA), which does not change as the gates switch, so
+`vsh` moves by about 20 mV. The shift leaves every pair the same headroom and lets the converters idle
+with a little current (see the failure notes).
 
-- Single-level gates (the CMOS-to-CML input buffers, the reset delay buffers and the reset injection
-  pairs) have resistor tails. Their common source sits near 0.9 V, so a 33 kOhm resistor sets the
-  current to within the spread of one threshold.
-- Two-level gates (the four latches and the AND) have 25 uA mirror tails from ib. Their lower pair is
-  driven from the follower level, about 0.7 V below the upper level, and leaves the tail only 0.3 V,
-  too little for a resistor to define the current.
+- The clock pairs are driven at full swing by ref and div and by one inverter each. They work as
+  switches under the upper pairs and take no headroom from them.
+- The master has no data pair. While its clock is low the clock device pulls the complement output
+  down, so the master sets, and while the clock is high its cross-coupled pair holds.
+- The slave has a track pair on the master's outputs and a hold pair.
+- The AND is a single-level gate of three devices on one tail. Their gates are qub, qdb and `vcm`,
+  which a 20 uA mirror puts at mid-swing in a load resistor. Either flip-flop clear keeps the current
+  in `and_x`, and with both set the `vcm` device takes it and `and_y` falls.
 
-Low-threshold source followers (10 uA for the clocks, 20 uA for the flip-flop outputs) shift the
-upper level down to drive the clock pairs, the AND's lower pair and the converters.
+The reset is CMOS. rst = NAND(converted AND, holdb), so hold forces the reset for as long as it is
+high. In the master one NMOS with its gate on rst sits beside the hold pair, so it clears the master
+while its clock is high and leaves it free to set while its clock is low. The slave has one beside
+each of its pairs. The full-swing gate outweighs the CML gates of the pair beside it, so the reset
+wins in either phase and draws no current between resets.
 
-The master latch has no data pair: while its clock is low the clock pair pulls the complement output
-down directly. Reset injects 40 uA (more than the latch current) into the true output of every latch,
-so both flip-flops clear whatever their clocks are doing, and the master also clears while it holds.
-hold (CMOS, high active) adds 40 uA into the complement of the AND output, which then reads as a
-reset for as long as hold is high.
+## Converters and outputs
 
-## Outputs
+Each converter is two low-threshold PMOS (L 0.35) whose gates are the true and complement CML
+outputs, feeding an NMOS mirror (1:2 for the flip-flops, 1:3 for the AND). The diode side is the one
+whose input is asserted only during a pulse, so with the 0.3 V shift the idle current is about
+1.4 uA (the DC curve of the PMOS at 0.3 V). The converter output is low while the flip-flop is set. rst also drives a small NMOS on the
+diode node of each output converter, so both mirrors empty on the reset edge and the up and dn
+pulses end together instead of on the slow release of each mirror.
 
-Each flip-flop output drives two five-transistor amplifiers (30 uA), one for each polarity, so the
-true and complement CMOS signals have the same delay. A taper of three inverters follows each. The
-last stage sets the levels for the pump:
+The first inverter after each converter gives the CMOS copy (upc, dnc) and drives the upb (dnb)
+driver and a second inverter, which drives the up (dn) driver. up and dn therefore switch one
+inverter after upb and dnb, by the same amount at both edges of a pulse. The dn and dnb driver PMOS
+are W 10, because their source is the 1.1 V rail.
 
 | output | low | high | driver |
 |---|---|---|---|
-| dn, dnb | 0 V | NMOS rail, about 1.1 V | inverter with its PMOS source and well on the rail |
-| up, upb | PMOS rail, about 0.5 V | VDD | inverter with its NMOS source on the rail |
+| dn, dnb | 0 V | NMOS rail, about 1.11 V | inverter with its PMOS source and well on the rail |
+| up, upb | PMOS rail, about 0.52 V | VDD | inverter with its NMOS source on the rail |
 | upc, dnc | 0 V | VDD | CMOS copies for the lock window |
 
 up is above upb while the pump sources current, and dn is above dnb while it sinks. Each rail is a
-replica stack: 100 uA through a half-width copy of the pump's switch and a resistor that sets the
-tail level (3.5 kOhm for the NMOS pair, tail near 0.35 V, and 2.4 kOhm for the PMOS pair, tail near
-VDD - 0.24 V), with a 5.5 pF MIM capacitor. The drivers draw about 15 uA from each rail on average
-while the clocks run, so the rails sit 60 to 80 mV closer together in operation than when held. The
-pump copies the on-level from the same lines, so its mirrors follow the rails.
+replica stack fed from a resistor: about 37 uA through a copy of the pump switch at half its width,
+and a resistor that sets the tail level (the pump's NMOS tail near 0.28 V, its PMOS tail near
+VDD - 0.22 V at tt), with 3.6 pF of MIM. The pump copies the on-level from the same lines, so its
+mirrors follow the rails. In lock each rail moves about 30 mV through a driver edge.
 
 ## Ports
 
@@ -61,35 +73,42 @@ pump copies the on-level from the same lines, so its mirrors follow the rails.
 
 ## Results
 
-Schematic. The lock figures come from `benches/pfdcp.py`, run outside signoff with corner headers
-built like signoff's (same model files, temperature and supply, mismatch off), with refbuf, the bias
-block, the pump, the filter and the vco cell. The delays come from a scratch run of the same deck at
-the locked offset with the internal nodes written out.
+Schematic. The lock figures come from `benches/pfdcp.py` with refbuf, the bias block, the pump at
+70 uA, the filter and the vco cell. tt is `signoff sim signoff/sikspreadclock.toml pfdcp --corner
+tt --samples 0 -j 1`. slow and fast are the same bench run outside signoff with corner headers built
+like signoff's (same model files, temperature and supply, mismatch off). The delays come from
+scratch runs of the bench's first-pass deck at the locked offset with the internal nodes written
+out, pump output held at 0.9 V.
 
-| corner | AND (ps) | reset chain (ps) | min pulse at the pump (ps) | static offset (ps) | power (mW) |
+| corner | later Q to rst (ps) | Q width (ps) | min pulse at the pump (ps) | static offset (ps) | power (mW) |
 |---|---|---|---|---|---|
-| tt | 146 | 257 | 580 | +1 | 1.56 |
-| slow | 226 | 327 | 760 | +40 | 1.19 |
-| fast | 60 | 207 | 401 | -58 | 2.05 |
+| tt | 351 | 543 | 644 | +51 | 0.68 |
+| slow | 407 | 626 | 751 | +72 | 0.59 |
+| fast | 292 | 463 | 562 | +47 | 0.82 |
 
-The reset chain is the three buffers from the AND output to the injection gates, and the AND delay
-runs from the later flip-flop output to the AND output. The minimum pulse is the width of up at the
-pump in lock (up - upb through zero). The static offset is the divided edge against the reference
-edge at the pfd inputs that gives zero net charge; it is negative when the divided edge comes first.
+The reset delay runs from the later flip-flop output to rst at mid-supply, through the AND, its
+converter and the NAND, and the Q width is the flip-flop output pulse (both from the scratch runs).
+The minimum pulse is the width of up at the pump (up - upb through zero) in the bench's lock run.
+The reset delay is 7 ps over the 0.4 ns aim at slow. The static offset is the divided edge against the
+reference edge at the pfd inputs that gives zero net charge. It is negative when the divided edge
+comes first.
 
 The net charge a cycle against the offset, with the pump output held at 0.9 V (scratch runs of the
 bench's first-pass deck at tt, hold released just before the leading edge):
 
-| offset (ns) | -8.8 | -8 | -4 | -0.5 | +0.5 | +4 | +8 | +8.8 |
-|---|---|---|---|---|---|---|---|---|
-| charge (fC) | -1584 | -1429 | -638 | -110 | +94 | +549 | +1173 | +1282 |
+| offset (ns) | -8.8 | -8 | -4 | -0.5 | -0.1 | +0.1 | +0.5 | +4 | +8 | +8.8 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| charge (fC) | -533 | -481 | -231 | -43.7 | -14.5 | +2.8 | +31.7 | +193 | +376 | +417 |
 
-The characteristic is monotonic from -8.8 to +8.8 ns of the 10 ns period and has no dead band: the
-slope through zero is 204 fC/ns (Icp is 201 uA), because both outputs reach full level before every
-reset. At 9.3 ns the detector slips a cycle, since the next edge arrives during the reset. Between
-0.5 and 8 ns the slope falls to 130 to 200 fC/ns, because the pump's dummy node does not recover
-between long one-sided pulses (see the failure notes); in lock the pulses are short and the slope is
-the one through zero.
+The characteristic is monotonic from -8.8 to +8.8 ns of the 10 ns period and has no dead band,
+because both outputs reach full level before every reset. At 9.3 ns the detector slips a cycle,
+since the next edge arrives while rst is still high. At slow it is monotonic to 8.4 ns and slips at
+8.8 ns, as the first-cut detector did in the same run. The slope is 87 fC/ns over +-0.1 ns and
+75 fC/ns over +-0.5 ns (Icp is 70.5 uA). Beyond 0.5 ns it falls to 46 to 63 fC/ns, because the
+pump's dummy node does not recover between long one-sided pulses (see the pump's failure notes).
+
+Power is within the 1.1 mW budget at every corner. About 0.57 mW at tt is standing current: the CML
+gates (220 uA), the two rails (75 uA) and the ib diode. The rest is the drivers and inverters.
 
 ## Reference spur
 
@@ -100,16 +119,15 @@ cycles with the drift removed. Kvco comes from two short runs of the vco cell an
 vtune plus and minus 25 mV, band 8, VREG 1.3 V from a bench source, each tank side loaded with 72 fF.
 The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
 
-| corner | spur (dBc) | vtune ripple (mV p-p) | Kvco (MHz/V) |
-|---|---|---|---|
-| tt | -93.9 | 0.129 | 156.0 |
-| slow | -98.7 | 0.156 | 133.5 |
-| fast | -91.7 | 0.321 | 170.2 |
+| corner | spur (dBc) | vtune ripple (mV p-p) | Kvco (MHz/V) | pump power (mW) |
+|---|---|---|---|---|
+| tt | -103.6 | 0.030 | 152.1 | 0.24 |
+| slow | -109.2 | 0.035 | 133.5 | 0.19 |
+| fast | -99.6 | 0.040 | 170.0 | 0.30 |
 
-`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1` gave -94.5 dBc, 0.124 mV,
-152.1 MHz/V, an offset of -6 ps and a minimum pulse of 558 ps, with the cells as they stood in the
-build at that time. It took 4.3 minutes of CPU. Two mismatch samples of the bench at tt (outside
-signoff, mismatch on, seeds 1 and 2) gave -97.0 and -94.2 dBc, with offsets of -10 and 0 ps.
-
-Power is above the 1.1 mW budget at every corner. It goes to the 13 CML gates, the 4 converters and
-the two 100 uA rail replicas.
+`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 2 -j 2` gave -103.6 and
+-103.8 dBc, with lock offsets of -29 and +102 ps. Mismatch moves the lock offset much more than in
+the first-cut detector (see the failure notes). The nominal offset at tt was -1 ps before the reset
+was put on the converter mirrors and the dn drivers were widened, and +51 ps after. The up and dn
+paths have not been rebalanced since. Both add to the phase error that
+the lock window sees.
