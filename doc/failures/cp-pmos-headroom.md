@@ -17,3 +17,8 @@ PMOS tail would recover it.
 
 Run: `benches/cpmatch.py` with crossing headers (ff, res and cap low, 125 C, 1.71 V; ss, res and cap
 low, 125 C, 1.71 V).
+
+With Icp at 70 uA the mirror units kept their size, so MPs runs at half its former current density
+and has more headroom. The same two crossings now give 1.19 % (ss) and 1.09 % (ff, worst at 0.4 V).
+
+Run: `benches/cpmatch.py` with the same crossing headers, pump at 70 uA.

@@ -13,3 +13,8 @@ would hold the level with less current and is left as an improvement.
 
 Run: scratch transient of pfd, cp and refbuf with the pump output held at 0.9 V, div 4 ns behind ref,
 tt, with the rails and tails written out; then `benches/pfdcp.py` at tt and slow.
+
+The slim pfd feeds each rail from a resistor at about 37 uA, with 3.6 pF. With the pump at 70 uA
+its switch gates are about a third of their former size, and in lock each rail moves about 30 mV
+through a driver edge (scratch transient of refbuf, pfd, cp and bias at tt, pump output held at
+0.9 V).
