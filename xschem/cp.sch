@@ -251,3 +251,9 @@ C {lab_pin.sym} 580 970 0 1 {name=l163 lab=vb_o}
 C {lab_pin.sym} 540 1000 0 0 {name=l164 lab=presetb}
 C {lab_pin.sym} 580 1030 0 1 {name=l165 lab=out}
 C {lab_pin.sym} 580 1000 0 1 {name=l166 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1000 0 0 {name=MV13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 970 0 1 {name=l167 lab=vb_o}
+C {lab_pin.sym} 900 1000 0 0 {name=l168 lab=presetb}
+C {lab_pin.sym} 940 1030 0 1 {name=l169 lab=dum}
+C {lab_pin.sym} 940 1000 0 1 {name=l170 lab=VSS}
+T {holds the idle buffer output at dum, which follows out, so the off gate leaks little} 980 1040 0 0 0.2 0.2 {}

@@ -35,7 +35,8 @@ preset (CMOS, high active) turns both currents into `dum` through MNx and MPx, w
 0 V overrule the rail-level gates of the pairs, and connects the vmid buffer to `out` through a
 transmission gate. The buffer has a low-threshold input pair (20 uA) and a PMOS output stage that
 sources up to about 400 uA, with a 3.2 pF Miller capacitor. It senses `out` itself, and both stages
-are enabled only by preset. A discharged filter draws about 100 uA through R1, so the buffer holds
+are enabled only by preset. While preset is low, an NMOS ties the buffer output to `dum`,
+so the off transmission gate sees almost no voltage and leaks little. A discharged filter draws about 100 uA through R1, so the buffer holds
 `out` within a few millivolts of vmid while C1 charges (time constant R1 C1, 2.8 us). vmid is a
 high-impedance bias output and sees only a gate.
 
@@ -72,9 +73,9 @@ supply, mismatch off).
 
 | corner | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
 |---|---|---|---|---|
-| tt | 70.47 / 70.51 | 0.34 | | 0.062 |
-| slow | 58.29 / 58.29 | 0.77 | 1.4 | 3.6 |
-| fast | 84.74 / 84.81 | 0.33 | 1.4 | 0.0010 |
+| tt | 70.47 / 70.51 | 0.34 | | 0.000 |
+| slow | 58.29 / 58.29 | 0.77 | 1.4 | 0.021 |
+| fast | 84.74 / 84.81 | 0.33 | 1.4 | 0.0003 |
 
 Icp follows the bias block's current, which goes as 1/R of res_high_po. Below 1.3 V the mismatch
 stays under 0.36 % at slow and 0.27 % at fast.
@@ -83,14 +84,12 @@ The same bench at two crossings of the ranges (headers built the same way, one r
 
 | process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
 |---|---|---|---|---|---|---|
-| ss, low | 125 | 1.71 | 77.56 / 77.57 | 1.19 | 1.4 | 3.6 |
-| ff, low | 125 | 1.71 | 76.59 / 76.33 | 1.09 | 0.4 | 147 |
+| ss, low | 125 | 1.71 | 77.56 / 77.57 | 1.19 | 1.4 | 0.021 |
+| ff, low | 125 | 1.71 | 76.45 / 76.33 | 1.03 | 0.4 | 0.021 |
 
 At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the PMOS source has more
-drain headroom and both stay under the 2 % stretch figure. The leakage of 147 nA at ff and 125 C is the
-same as with the switches at 200 uA, so it is not the switches' own leakage. Its path has not been
-traced. Over a 10 ns period it is 1.5 fC,
-against about 42 fC in each locked pulse, and it moves the lock offset by about 19 ps.
+drain headroom and both stay under the 2 % stretch figure. The idle vmid buffer used to leak 147 nA
+into the filter at ff and 125 C (see the failure notes).
 
 Mismatch samples: `signoff sim signoff/sikspreadclock.toml cpmatch --corner tt --samples 2 -j 2` gave
 0.87 % and 0.92 % over 0.4 to 1.4 V (Icp 64 and 69 uA, as the bias block's own mismatch moves ib),

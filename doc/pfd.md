@@ -121,7 +121,7 @@ The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
 
 | corner | spur (dBc) | vtune ripple (mV p-p) | Kvco (MHz/V) | pump power (mW) |
 |---|---|---|---|---|
-| tt | -103.6 | 0.030 | 152.1 | 0.24 |
+| tt | -103.5 | 0.030 | 152.1 | 0.24 |
 | slow | -109.2 | 0.035 | 133.5 | 0.19 |
 | fast | -99.6 | 0.040 | 170.0 | 0.30 |
 
