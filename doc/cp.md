@@ -91,7 +91,8 @@ At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the P
 drain headroom and both stay under the 2 % stretch figure. The idle vmid buffer used to leak 147 nA
 into the filter at ff and 125 C (see the failure notes).
 
-Mismatch samples: `signoff sim signoff/sikspreadclock.toml cpmatch --corner tt --samples 2 -j 2` gave
+Mismatch samples, run before the idle buffer was tied to `dum`: `signoff sim
+signoff/sikspreadclock.toml cpmatch --corner tt --samples 2 -j 2` gave
 0.87 % and 0.92 % over 0.4 to 1.4 V (Icp 64 and 69 uA, as the bias block's own mismatch moves ib),
 with 0.61 % and 0.62 % at vmid. At 200 uA the same two samples gave 0.48 % and 0.87 %. The row's
 30 samples have not been run, because each sample takes about 4 minutes of CPU in signoff.

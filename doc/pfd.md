@@ -83,8 +83,8 @@ out, pump output held at 0.9 V.
 | corner | later Q to rst (ps) | Q width (ps) | min pulse at the pump (ps) | static offset (ps) | power (mW) |
 |---|---|---|---|---|---|
 | tt | 351 | 543 | 644 | +51 | 0.68 |
-| slow | 407 | 626 | 751 | +72 | 0.59 |
-| fast | 292 | 463 | 562 | +47 | 0.82 |
+| slow | 407 | 626 | 751 | +73 | 0.59 |
+| fast | 292 | 463 | 561 | +45 | 0.82 |
 
 The reset delay runs from the later flip-flop output to rst at mid-supply, through the AND, its
 converter and the NAND, and the Q width is the flip-flop output pulse (both from the scratch runs).
@@ -122,11 +122,11 @@ The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
 | corner | spur (dBc) | vtune ripple (mV p-p) | Kvco (MHz/V) | pump power (mW) |
 |---|---|---|---|---|
 | tt | -103.5 | 0.030 | 152.1 | 0.24 |
-| slow | -109.2 | 0.035 | 133.5 | 0.19 |
-| fast | -99.6 | 0.040 | 170.0 | 0.30 |
+| slow | -109.0 | 0.035 | 133.5 | 0.19 |
+| fast | -99.6 | 0.038 | 170.0 | 0.30 |
 
-`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 2 -j 2` gave -103.6 and
--103.8 dBc, with lock offsets of -29 and +102 ps. Mismatch moves the lock offset much more than in
+`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 2 -j 2`, run before the pump's
+idle buffer was tied to `dum`, gave -103.6 and -103.8 dBc, with lock offsets of -29 and +102 ps. Mismatch moves the lock offset much more than in
 the first-cut detector (see the failure notes). The nominal offset at tt was -1 ps before the reset
 was put on the converter mirrors and the dn drivers were widened, and +51 ps after. The up and dn
 paths have not been rebalanced since. Both add to the phase error that
