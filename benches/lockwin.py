@@ -11,7 +11,7 @@ from meas.window import levels, window
 
 PERIOD = 10e-9
 EDGE = 80e-12
-SETTLE_CYCLES = 48  # servo convergence from its DC state, errors alternating in sign as the modulator makes them
+SETTLE_CYCLES = 80  # servo convergence from its DC state, errors alternating in sign as the modulator makes them
 SETTLE_ERROR = 0.3e-9
 SWEEP = np.round(np.arange(0.98, 1.24001, 0.02), 3) * 1e-9
 TSTEP = 10e-12

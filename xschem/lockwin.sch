@@ -192,13 +192,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 0 0 0 {name=CR model=cap_mim_m3_1 W=7 L=7
 C {lab_pin.sym} 1880 -30 0 1 {name=l131 lab=vr}
 C {lab_pin.sym} 1880 30 0 1 {name=l132 lab=VSS}
 T {replica ramp} 1940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=MR5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=MR5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 170 0 1 {name=l133 lab=vr}
 C {lab_pin.sym} 1860 200 0 0 {name=l134 lab=idle}
 C {lab_pin.sym} 1900 230 0 1 {name=l135 lab=sh}
 C {lab_pin.sym} 1900 200 0 1 {name=l136 lab=VSS}
-T {4 um share once both inputs have fallen, until i2 falls: vc moves toward the replica's final level} 1940 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=MR6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 um share once both inputs have fallen, until i2 falls: vc moves toward the replica's final level} 1940 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=MR6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 1 {name=l137 lab=sh}
 C {lab_pin.sym} 1860 400 0 0 {name=l138 lab=i2}
 C {lab_pin.sym} 1900 430 0 1 {name=l139 lab=vc}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 3020 -630 0 1 {name=l195 lab=VDD}
 C {lab_pin.sym} 2980 -600 0 0 {name=l196 lab=vs}
 C {lab_pin.sym} 3020 -570 0 1 {name=l197 lab=pg}
 C {lab_pin.sym} 3020 -600 0 1 {name=l198 lab=VDD}
-T {long-gate trim inverter into the master diode, threshold near the latch input's} 3060 -660 0 0 0.2 0.2 {}
+T {trim inverter into the master diode, L 0.45 um: enough trim at slow, where ib is low and the MIM high} 3060 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -400 0 0 {name=MV6 L=0.45 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -430 0 1 {name=l199 lab=pg}
 C {lab_pin.sym} 2980 -400 0 0 {name=l200 lab=vs}
