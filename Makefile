@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test lock beh-loop signoff ci clean
+.PHONY: all netlists rtl deps test lock beh-loop signoff ci clean
 
 all: netlists rtl
 
@@ -28,24 +28,32 @@ build/rtl/loop_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s loop_logic -o $@ $(RTL)
 
-test: all
+# Python packages the benches and tests import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: all deps
 	$(PYTHON) -m pytest -q tests
 
 # typical-corner transistor loop, and its lock transient plot
-lock: all
+lock: all deps
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/sikspreadclock.sim.lock/spec/lock/tt/loop.txt \
 	  --run "make lock: signoff sim, lock bench, tt"
 
-beh-loop: all
+beh-loop: all deps
 	$(PYTHON) benches/beh_loop.py
 	$(PYTHON) benches/beh_loop.py --divider
 
-signoff: all
+signoff: all deps
 	$(SIGNOFF) run $(CONFIG)
 
 # every configuration whole, then the open items
-ci: all
+ci: all deps
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

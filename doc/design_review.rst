@@ -24,8 +24,9 @@ test does not exist yet; such items are also on the pending list.
      - Zero about ten times below crossover (R1 9.2 kOhm, C1 300 pF, C2 7.6 pF, R3 7.4 kOhm,
        C3 1.5 pF as a first cut), filter sized from the measured Kvco and Icp, peaking computed
        directly over the corner grid.
-     - Loop equations over the grid (the loop note). The model's rows bw_min, bw_max and peaking:
-       not run yet.
+     - Loop equations over the grid, and at the measured Icp (70.5 uA) and Kvco (107 to 218 MHz/V):
+       0.64 to 1.32 MHz, at most 0.96 dB (the loop note, Transistor loop). The model's rows bw_min,
+       bw_max and peaking: not run yet.
    * - R2
      - A bit stays set when the count exceeds 256, so the chosen band is fast by up to a band step
        plus a count. With down-spread the loop must pull 50 MHz below vmid, beyond a 60 MHz band
@@ -70,13 +71,15 @@ test does not exist yet; such items are also on the pending list.
      - count errors hidden
      - p and pext leave flops directly, settle within 2 ns of clk_div, and each cell latches its
        bit on its own modulus signal.
-     - mmd bench (p switched at delays swept across the cycle, widest safe window in the divider note),
-       loop bench count_errors at every corner. Flow report of the p paths: not run yet.
+     - mmd bench at every corner (rows mmd_counts, mmd_counts_3ghz, mmd_small_swing and
+       mmd_safe_window, p changes safe up to 2.48 to 2.54 ns after the out edge), loop bench
+       count_errors at every corner. Flow report of the p paths: not run yet.
    * - R9
      - Whole transistor loop runs of 2.5-3 us can pass 30 minutes.
      - risk of time-out
      - Every whole-loop run covers 2 us or less, settle uses phase-domain oscillator and divider.
-     - lock bench (wall time recorded in the README) and loop bench. agree: not run yet.
+     - lock bench: 1.1 us of whole loop, 2323 s of wall time at tt on a shared machine (the
+       README), loop bench at every corner. Settle and agree benches: not run yet.
    * - Q1
      - Locked at -40 C and warmed to 125 C without a new search, the band's reach is used up by the
        search error and spread, and the varactor's drift takes what is left.
