@@ -78,7 +78,7 @@ test does not exist yet; such items are also on the pending list.
      - Whole transistor loop runs of 2.5-3 us can pass 30 minutes.
      - risk of time-out
      - Every whole-loop run covers 2 us or less, settle uses phase-domain oscillator and divider.
-     - lock bench: 1.1 us of whole loop, 2323 s of wall time at tt on a shared machine (the
+     - lock bench: 1.1 us of whole loop, 1725 s of wall time at tt in the CI sign-off run (the
        README), loop bench at every corner. Settle and agree benches: not run yet.
    * - Q1
      - Locked at -40 C and warmed to 125 C without a new search, the band's reach is used up by the

@@ -58,3 +58,11 @@ def test_readme_without_markers_fails(tmp_path):
     path.write_text(json.dumps(report(ITEMS)))
     with pytest.raises(results_table.ReportError):
         results_table.main([str(path), "--readme", str(readme), "--run", "x"])
+
+
+def test_stretch_notes_become_rows():
+    data = report(ITEMS)
+    data["checks"]["spec"]["notes"] = ["note: power: at tt", "stretch row cp_mismatch, met on the schematic: 1.7 % (at most 2)"]
+    _, found = results_table.rows(data)
+    assert found[-1] == ("cp_mismatch", "stretch", "met on the schematic: 1.7 % (at most 2)")
+    assert len(found) == 3

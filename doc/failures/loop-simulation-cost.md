@@ -20,6 +20,7 @@ Fixes:
   loop bench keeps the default tolerance, because it weighs the pump's net charge.
 
 The same 60 ns run with the redrawn divider, PFD and output buffer and the lock settings took
-103 s. The lock bench at tt with the first blocks took 4396 s of wall time on a shared machine.
+103 s. The lock bench at tt took 4396 s of wall time with the first blocks on a shared machine, and
+1725 s with the redrawn blocks in the sign-off run of `make ci` (47 minutes for the whole run).
 
 Runs: scratch decks from benches/loopdeck.py at tt, `rusage all`; `signoff sim` lock bench, tt.
