@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements and the plan alone, working
-concrete cases by arithmetic. No circuit was simulated in the review. The table keeps each finding
+The findings R1 to R9 came from reading the requirements and the plan before design work, working
+concrete cases by arithmetic, with no circuit simulated. The table keeps each finding
 with its failing case, its severity, the fix carried into the plan and the test or run that covers
 it. A second reading of the plan added the cases Q1 to Q5 below. "Not run yet" means the covering
 test does not exist yet; such items are also on the pending list.
