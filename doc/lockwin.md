@@ -57,7 +57,7 @@ let the servo settle from its DC state, then sweeps the error from 0.98 to 1.24 
 alternating in sign. Each threshold is the midpoint between the last error read inside and the first
 read outside. Power is the block's mean supply current after settling times VDD.
 
-| corner | lead (ns) | lag (ns) | power (mW) |
+| corner | divided edge early (ns) | divided edge late (ns) | power (mW) |
 |---|---|---|---|
 | tt | 1.13 | 1.13 | 0.168 |
 | slow | 1.11 | 1.13 | 0.184 |
@@ -77,7 +77,7 @@ lockwin_power_mw printed against the 0.2 mW budget.
   the window is short for the first few hundred nanoseconds after power-up.
 - While the error alternates in sign, vc steps by about 1 mV between cycles at tt, because the
   replica's charge time follows the falls of upc and dnc. The 2 um share switches keep the gain per
-  cycle well below one, so the lead and lag windows stay close at fast, where the gain is highest.
+  cycle well below one, so the windows for an early and a late divided edge stay close at fast, where the gain is highest.
 - Mismatch has not been run. The window rests on the matching of MW3 to MR3, CW to CR, and the
   comparator to the servo inverter.
 - The crossings of the corners (slow and cold, fast and hot at low supply) have not been run.
