@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl deps test lock beh-loop signoff ci clean
+.PHONY: all netlists rtl deps test lock beh-loop signoff crossings ci clean
 
 all: netlists rtl
 
@@ -51,6 +51,12 @@ beh-loop: all deps
 
 signoff: all deps
 	$(SIGNOFF) run $(CONFIG)
+
+# one bench at the corner crossings, outside CI (make crossings BENCH=vco)
+CROSSINGS ?= slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+crossings: all deps
+	@test -n "$(BENCH)" || { echo "give the bench: make crossings BENCH=name"; exit 1; }
+	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0
 
 # every configuration whole, then the open items
 ci: all deps
