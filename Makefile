@@ -58,10 +58,16 @@ crossings: all deps
 	@test -n "$(BENCH)" || { echo "give the bench: make crossings BENCH=name"; exit 1; }
 	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0
 
-# every configuration whole, then the open items
+# every configuration whole, with the CPU time of each run (user and system time of signoff and
+# the simulators it waits for), then the open items
 ci: all deps
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/cpu
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "%U %S %e" -o build/cpu/$$name.txt $(SIGNOFF) run $$config || status=1; \
+	  $(PYTHON) tools/cputime.py build/cpu/$$name.txt --name "signoff run $$config" || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -26,12 +26,24 @@ def test_table_replaces_only_the_marked_block(tmp_path):
     readme.write_text(f"intro\n{results_table.BEGIN}\nstale line\n{results_table.END}\nafter\n")
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report(ITEMS)))
-    results_table.main([str(path), "--readme", str(readme), "--run", "make ci"])
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "power"\nfigure = "loop.power_mw"\n'
+                      '[[spec]]\nname = "hold10"\nfigure = "model.residual_ns"\n')
+    cpu = tmp_path / "cpu.txt"
+    cpu.write_text("5400 600 1800\n")
+    results_table.main([str(path), "--readme", str(readme), "--run", "make ci", "--config", str(config),
+                        "--cpu", str(cpu)])
     text = readme.read_text()
+    assert "100.0 core-minutes" in text and "30.0 minutes of wall time" in text
     assert text.startswith("intro\n") and text.endswith("\nafter\n")
     assert "stale line" not in text
-    assert "| power | pass | 11.9 mW (at most 30) at tt |" in text
-    assert "| hold10 | fail |" in text
+    assert "| power | pass | schematic | 11.9 mW (at most 30) at tt |" in text
+    assert "| hold10 | fail | model fitted at the corner |" in text
+
+
+def test_row_missing_from_the_configuration_fails(tmp_path):
+    with pytest.raises(results_table.ReportError):
+        results_table.table("OPEN", [("power", "pass", "1 mW")], "make ci", {})
 
 
 @pytest.mark.parametrize("bad", [{}, {"verdict": "OPEN"}, report([]), report([{"name": "power"}])])
