@@ -24,9 +24,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 
 rtl: build/rtl/loop_logic.vvp
 
-build/rtl/loop_logic.vvp: $(RTL)
+build/rtl/loop_logic.vvp: $(RTL) rtl/trim_default.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s loop_logic -o $@ $(RTL)
+	iverilog -g2012 -Wall -I rtl -s loop_logic -o $@ $(RTL)
 
 # Python packages the benches and tests import
 deps: build/.deps

@@ -26,7 +26,7 @@ def tool(name):
 
 def compile_top(folder, top, *extra):
     output = pathlib.Path(folder) / f"{top}.vvp"
-    command = [tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(output)]
+    command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(output)]
     done = subprocess.run(command + [str(path) for path in RTL + list(extra)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert done.returncode == 0, done.stdout
