@@ -31,14 +31,16 @@ module ref_loss_detect #(
   // divided cycles in lock, and only a stopped reference leaves it unchanged.
   logic [2:0] gray_meta, gray_sync;
   logic [2:0] history [STALL_CYCLES];
-  logic [1:0] primed;
-  logic       stalled;
+  localparam int FILL = STALL_CYCLES + 2;   // edges until the history holds only samples
+
+  logic [$clog2(FILL+1)-1:0] filled;
+  logic                      stalled;
 
   always_ff @(posedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
-      primed    <= '0;
+      filled    <= '0;
       for (int i = 0; i < STALL_CYCLES; i++)
         history[i] <= '0;
     end else begin
@@ -47,13 +49,12 @@ module ref_loss_detect #(
       history[0] <= gray_sync;
       for (int i = 1; i < STALL_CYCLES; i++)
         history[i] <= history[i - 1];
-      if (primed != 2'd3)
-        primed <= primed + 2'd1;
+      if (filled != FILL)
+        filled <= filled + 1'b1;
     end
   end
 
-  // The history holds reset values for the first cycles after the release
-  assign stalled = (primed == 2'd3) && (gray_sync == history[STALL_CYCLES - 1]);
+  assign stalled = (filled == FILL) && (gray_sync == history[STALL_CYCLES - 1]);
 
   // LOSS FLAG AND ACKNOWLEDGE
   // lost_div stays set until the clk_ref side has seen it and the count moves again.
