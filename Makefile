@@ -24,9 +24,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 
 rtl: build/rtl/loop_logic.vvp
 
-build/rtl/loop_logic.vvp: $(RTL) rtl/trim_default.svh
+# the loop benches' wrapper is bench code, compiled with the product's own module files
+build/rtl/loop_logic.vvp: $(RTL) rtl/trim_default.svh benches/rtl/loop_logic.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -I rtl -s loop_logic -o $@ $(RTL)
+	iverilog -g2012 -Wall -I rtl -s loop_logic -o $@ $(RTL) benches/rtl/loop_logic.sv
 
 # Python packages the benches and tests import
 deps: build/.deps

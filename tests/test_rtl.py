@@ -1,8 +1,10 @@
 import os
 import pathlib
+import re
 import shutil
 import string
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -14,7 +16,11 @@ from meas.mash import fraction_code, latest_change, ratios, sampled_ratios
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
+WRAPPER = ROOT / "benches" / "rtl" / "loop_logic.sv"
 VDD = 1.8
+
+sys.path.insert(0, str(ROOT / "benches"))
+import reset  # noqa: E402
 
 
 def tool(name):
@@ -24,10 +30,10 @@ def tool(name):
     return path
 
 
-def compile_top(folder, top, *extra):
+def compile_top(folder, top, *extra, sources=RTL):
     output = pathlib.Path(folder) / f"{top}.vvp"
     command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(output)]
-    done = subprocess.run(command + [str(path) for path in RTL + list(extra)],
+    done = subprocess.run(command + [str(path) for path in list(sources) + list(extra)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert done.returncode == 0, done.stdout
     assert "warning" not in done.stdout.lower(), done.stdout
@@ -76,16 +82,165 @@ def test_lock_detector_sequences(tmp_path):
 @pytest.mark.parametrize("n", [25.3, 24.8])
 def test_loop_logic_reset_and_plusargs(tmp_path, n):
     n_int, n_frac = fraction_code(n)
-    vvp = compile_top(tmp_path, "tb_loop_logic", BENCHES / "tb_loop_logic.sv")
+    vvp = compile_top(tmp_path, "tb_loop_logic", WRAPPER, BENCHES / "tb_loop_logic.sv")
     text = passes(vvp, f"+n_int={n_int}", f"+n_frac={n_frac}")
     assert f"N is {n_int} + {n_frac} / 2^20" in text
 
 
 @pytest.mark.parametrize("plusarg", ["+n_int=40", "+n_frac=1048576"])
 def test_loop_logic_rejects_n_out_of_range(tmp_path, plusarg):
-    vvp = compile_top(tmp_path, "tb_loop_logic", BENCHES / "tb_loop_logic.sv")
+    vvp = compile_top(tmp_path, "tb_loop_logic", WRAPPER, BENCHES / "tb_loop_logic.sv")
     code, _ = simulate(vvp, plusarg)
     assert code != 0
+
+
+def product_modules():
+    """Module names declared in rtl/, with the file of each."""
+    found = {}
+    for path in RTL:
+        for name in re.findall(r"(?m)^\s*module\s+(\w+)", path.read_text()):
+            found[name] = path
+    return found
+
+
+def definitions(vvp):
+    """File of each module type's definition in a compiled vvp file."""
+    text = pathlib.Path(vvp).read_text()
+    names = re.search(r":file_names (\d+);\n((?:\s*\".*\";\n)+)", text)
+    if names is None:
+        raise ValueError(f"{vvp} has no file name table")
+    files = re.findall(r"\"(.*)\";", names.group(2))
+    if len(files) != int(names.group(1)):
+        raise ValueError(f"{vvp} has a garbled file name table")
+    found = {}
+    for instance, kind, rest in re.findall(r'\.scope module, "(\w+)" "(\w+)" (.*);', text):
+        numbers = re.findall(r"\d+", rest)
+        # a top scope gives its own file and line; an instance gives its place, then the definition
+        index = int(numbers[0] if len(numbers) == 2 else numbers[2])
+        found.setdefault(kind, set()).add(pathlib.Path(files[index]).resolve())
+    if not found:
+        raise ValueError(f"{vvp} has no module scopes")
+    return found
+
+
+def copies(vvp):
+    """Product modules in a build whose definition is not their own rtl/ file."""
+    product = product_modules()
+    return sorted(kind for kind, files in definitions(vvp).items()
+                  if kind in product and files != {product[kind].resolve()})
+
+
+def test_loop_wrapper_build_uses_the_product_files():
+    done = subprocess.run(["make", "-s", "rtl"], cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    assert done.returncode == 0, done.stdout
+    vvp = ROOT / "build" / "rtl" / "loop_logic.vvp"
+    found = definitions(vvp)
+    for module in ("mash111", "lock_detect", "ref_loss_detect", "spread_profile", "reset_sync"):
+        assert module in found, f"the wrapper does not run {module}"
+    assert copies(vvp) == []
+    assert found["loop_logic"] == {WRAPPER.resolve()}
+    assert "loop_logic" not in product_modules()
+
+
+def test_copy_of_a_product_module_is_caught(tmp_path):
+    copy = tmp_path / "mash111.sv"
+    copy.write_text((ROOT / "rtl" / "mash111.sv").read_text())
+    sources = [path for path in RTL if path.name != "mash111.sv"] + [copy]
+    vvp = compile_top(tmp_path, "loop_logic", WRAPPER, sources=sources)
+    assert copies(vvp) == ["mash111"]
+
+
+def test_garbled_build_fails(tmp_path):
+    broken = tmp_path / "broken.vvp"
+    broken.write_text(":file_names 3;\n    \"N/A\";\n")
+    with pytest.raises(ValueError):
+        definitions(broken)
+
+
+# CONTROL LOGIC
+CONTROL_PORTS = ["clk_ref", "clk_div", "rst_n", "reg_we", "reg_addr", "reg_wdata", "reg_rdata", "lock",
+                 "fail", "en_bias", "en_reg", "bank", "hold", "preset", "mmd_rst", "trim", "p", "pext",
+                 "inwin"]
+
+
+@pytest.fixture(scope="module")
+def control_bench(tmp_path_factory):
+    return compile_top(tmp_path_factory.mktemp("sscg_ctrl"), "tb_sscg_ctrl", BENCHES / "tb_sscg_ctrl.sv")
+
+
+@pytest.mark.parametrize("case", ["cold", "band_ends", "spread", "noloss", "dropout", "search_dropout",
+                                  "registers", "unreachable", "slip"])
+def test_control_logic(control_bench, case):
+    passes(control_bench, f"+case={case}")
+
+
+def test_control_bench_fails_on_unknown_case(control_bench):
+    code, text = simulate(control_bench, "+case=nothing")
+    assert code != 0 and "PASS" not in text
+
+
+def test_control_ports_are_the_interface():
+    text = (ROOT / "rtl" / "sscg_ctrl.sv").read_text()
+    header = re.search(r"module sscg_ctrl\s*#\(.*?\)\s*\((.*?)\);", text, re.S)
+    assert header is not None
+    body = re.sub(r"//.*", "", header.group(1))
+    ports = re.findall(r"(\w+)\s*(?:,|$)", body.strip())
+    assert ports == CONTROL_PORTS
+
+
+def test_control_logic_synthesises_without_latches(tmp_path):
+    tool("yosys")
+    sources = " ".join(str(path) for path in RTL)
+    script = (f"read_slang -I {ROOT / 'rtl'} {sources}; synth -top sscg_ctrl; check -assert; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*; stat")
+    done = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert done.returncode == 0, done.stdout
+    log = (tmp_path / "yosys.log").read_text()
+    assert re.search(r"\$_DFF", log), "no flops in the synthesised logic"
+
+
+# RESET BENCH
+def reset_log(unknown=None):
+    lines = []
+    total = 0
+    for phase in reset.PHASES:
+        for name in reset.OUTPUTS:
+            count = 3 if (phase, name) == unknown else 0
+            total += count
+            lines.append(f"unknown {phase} {name} {count}")
+    lines.append(f"total {total}")
+    return "\n".join(lines)
+
+
+def test_reset_count_known_answer():
+    assert reset.unknown_outputs(reset_log()) == 0
+    assert reset.unknown_outputs(reset_log(("known_inputs", "p"))) == 3
+    assert reset.unknown_outputs(reset_log(("unknown_inputs", "bank"))) == 3
+
+
+@pytest.mark.parametrize("damage", ["line", "total", "sum", "twice"])
+def test_reset_count_garbled_log_fails(damage):
+    lines = reset_log(("released", "trim")).splitlines()
+    if damage == "line":
+        lines = [line for line in lines if "released hold" not in line]
+    elif damage == "total":
+        lines = lines[:-1]
+    elif damage == "sum":
+        lines[-1] = "total 0"
+    else:
+        lines.insert(0, lines[0])
+    with pytest.raises(reset.BenchError):
+        reset.unknown_outputs("\n".join(lines))
+
+
+def test_reset_bench_runs(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "reset.py")], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert done.returncode == 0, done.stdout
+    assert "unknown_outputs = 0" in done.stdout
 
 
 # CO-SIMULATION IN NGSPICE
@@ -95,7 +250,7 @@ def test_cosimulation_drives_the_reference_sequence(tmp_path):
     if not pdk or not pathlib.Path(pdk, "sky130A").is_dir():
         pytest.fail("PDK_ROOT does not name a folder holding sky130A")
     n_int, n_frac = fraction_code(24.8)
-    vvp = compile_top(tmp_path, "loop_logic")
+    vvp = compile_top(tmp_path, "loop_logic", WRAPPER)
     deck = string.Template((ROOT / "tests" / "cases" / "logic_cosim.sp").read_text()).substitute(
         PDK_ROOT=pdk, REPO=ROOT, VVP=vvp, N_INT=n_int, N_FRAC=n_frac)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")

@@ -1,4 +1,4 @@
-// Logic that runs inside the transistor loop benches through ngspice's d_cosim.
+// Logic that runs inside the transistor loop benches through ngspice's d_cosim, built from the product modules.
 `timescale 1ps / 1ps
 
 module loop_logic (
@@ -40,28 +40,61 @@ module loop_logic (
   reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
   reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
 
-  // MODULATOR
+  // REFERENCE LOSS
+  logic lost_div, lost_ref;
+
+  ref_loss_detect loss_detector (
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .clk_div   (clk_div),
+    .rst_div_n (rst_div_n),
+    .lost_div  (lost_div),
+    .lost_ref  (lost_ref)
+  );
+
+  // SPREAD AND MODULATOR
+  // The runs start closed with the spread held off, so the offset stays at zero and the
+  // modulator sees N from the plusargs.
+  logic [17:0] offset;
+  logic        spread_running;
+  logic [24:0] n_divider;
+
+  spread_profile profile (
+    .clk_div (clk_div),
+    .rst_n   (rst_div_n),
+    .depth   (18'd0),
+    .step    (16'd0),
+    .enable  (1'b0),
+    .search  (1'b0),
+    .freeze  (lost_div),
+    .offset  (offset),
+    .running (spread_running)
+  );
+
+  assign n_divider = {n_int, n_frac} - 25'(offset);
+
   logic [3:0] p;
   logic       pext;
 
   mash111 modulator (
     .clk_div (clk_div),
     .rst_n   (rst_div_n),
-    .n_int   (n_int),
-    .n_frac  (n_frac),
+    .n_int   (n_divider[24:20]),
+    .n_frac  (n_divider[19:0]),
     .p       (p),
     .pext    (pext)
   );
 
   // LOCK DETECTOR
-  // The loop benches start closed from preset codes, so counting starts with the reset release.
+  // The loop benches start closed from preset codes, so counting starts with the reset
+  // release. A reference loss holds it cleared as in the control logic.
   logic lock;
 
   lock_detect lock_detector (
     .clk_ref (clk_ref),
     .rst_n   (rst_ref_n),
     .enable  (1'b1),
-    .hold    (1'b0),
+    .hold    (lost_ref),
     .preset  (1'b0),
     .inwin   (inwin),
     .lock    (lock)
