@@ -1,4 +1,4 @@
-// Triangular down-spread offset of the divider ratio, one step every divided cycle.
+// Triangular down-spread of the divider ratio, one step every divided cycle, taken off N.
 `timescale 1ps / 1ps
 
 module spread_profile #(
@@ -13,8 +13,10 @@ module spread_profile #(
   input  logic                   enable,
   input  logic                   search,    // loop open: centre offset at once
   input  logic                   freeze,
-  output logic [DEPTH_WIDTH-1:0] offset,    // subtracted from N
-  output logic                   running
+  input  logic [24:0]            n_base,    // N in units of 2^-20
+  output logic [DEPTH_WIDTH-1:0] offset,
+  output logic                   running,
+  output logic [24:0]            n_divider  // modulator input
 );
 
   localparam int FINE_WIDTH = DEPTH_WIDTH + FINE_BITS + 1;
@@ -78,5 +80,11 @@ module spread_profile #(
       end
     end
   end
+
+  // MODULATOR INPUT
+  // The borrow of the offset goes into the integer part. The flop keeps one adder between
+  // flops. It has no reset because the modulator leaves reset two edges after it has loaded.
+  always_ff @(posedge clk_div)
+    n_divider <= n_base - 25'(offset);
 
 endmodule

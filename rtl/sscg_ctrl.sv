@@ -236,26 +236,23 @@ module sscg_ctrl #(
   end
 
   // SPREAD PROFILE AND MODULATOR
-  logic [24:0]            n_base, n_divider;
+  logic [24:0]            n_divider;
   logic [DEPTH_WIDTH-1:0] offset;
   logic                   spread_running;
 
-  assign n_base = word_div[WORD_WIDTH-1 -: 25];
-
   spread_profile #(.DEPTH_WIDTH(DEPTH_WIDTH), .STEP_WIDTH(STEP_WIDTH)) profile (
-    .clk_div (clk_div),
-    .rst_n   (rst_div_n),
-    .depth   (word_div[STEP_WIDTH + 2 +: DEPTH_WIDTH]),
-    .step    (word_div[2 +: STEP_WIDTH]),
-    .enable  (word_div[1]),
-    .search  (word_div[0]),
-    .freeze  (lost_div),
-    .offset  (offset),
-    .running (spread_running)
+    .clk_div   (clk_div),
+    .rst_n     (rst_div_n),
+    .depth     (word_div[STEP_WIDTH + 2 +: DEPTH_WIDTH]),
+    .step      (word_div[2 +: STEP_WIDTH]),
+    .enable    (word_div[1]),
+    .search    (word_div[0]),
+    .freeze    (lost_div),
+    .n_base    (word_div[WORD_WIDTH-1 -: 25]),
+    .offset    (offset),
+    .running   (spread_running),
+    .n_divider (n_divider)
   );
-
-  // the borrow of the offset goes into the integer part
-  assign n_divider = n_base - 25'(offset);
 
   mash111 modulator (
     .clk_div (clk_div),

@@ -60,18 +60,18 @@ module loop_logic (
   logic [24:0] n_divider;
 
   spread_profile profile (
-    .clk_div (clk_div),
-    .rst_n   (rst_div_n),
-    .depth   (18'd0),
-    .step    (16'd0),
-    .enable  (1'b0),
-    .search  (1'b0),
-    .freeze  (lost_div),
-    .offset  (offset),
-    .running (spread_running)
+    .clk_div   (clk_div),
+    .rst_n     (rst_div_n),
+    .depth     (18'd0),
+    .step      (16'd0),
+    .enable    (1'b0),
+    .search    (1'b0),
+    .freeze    (lost_div),
+    .n_base    ({n_int, n_frac}),
+    .offset    (offset),
+    .running   (spread_running),
+    .n_divider (n_divider)
   );
-
-  assign n_divider = {n_int, n_frac} - 25'(offset);
 
   logic [3:0] p;
   logic       pext;
