@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl deps test lock beh-loop signoff crossings ci clean
+.PHONY: all netlists rtl deps test lock beh-loop model signoff crossings ci clean
 
 all: netlists rtl
 
@@ -49,6 +49,11 @@ lock: all deps
 beh-loop: all deps
 	$(PYTHON) benches/beh_loop.py
 	$(PYTHON) benches/beh_loop.py --divider
+
+# the model testbench with the control logic, compiled at the typical corner's parameters
+MODEL_PARAMS ?= tests/cases/model_tt.params
+model: deps
+	$(PYTHON) benches/modelrun.py compile --params $(MODEL_PARAMS) --folder build/model
 
 signoff: all deps
 	$(SIGNOFF) run $(CONFIG)

@@ -264,3 +264,163 @@ def step_response(params, folder, band, n, step_s, ratios=None, cycles=60, settl
                    "step.log")
     reference, divided = parse_edges(text)
     return step_errors(reference, divided, settle, cycles)
+
+
+# CASES OF THE MODEL TESTBENCH
+CASES = ["cold_start", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
+         "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",
+         "override", "long_lock"]
+SEARCH_CENTRE = 0.9975   # the search aims at the middle of the down-spread
+N_DEFAULT = 25 + 314573 / mash.MODULUS
+ACQUISITION_OFFSET = 30e6   # half a band step, a count and the spread's centre
+
+
+def vmid_frequency(params, band):
+    return float(np.interp(params["vmid_v"], params["vco_vtune_v"], params["vco_freq_hz"][band]))
+
+
+def boundary_n(params, above_hz=1e6):
+    """N whose search target lies above_hz over the middle of two neighbouring bands' vmid
+    frequencies, for the pair that puts N nearest 25.3 inside 24.8 to 25.8."""
+    best = None
+    for band in range(BANDS - 1):
+        middle = 0.5 * (vmid_frequency(params, band) + vmid_frequency(params, band + 1))
+        n = (middle + above_hz) / (SEARCH_CENTRE * params["fref_hz"])
+        if 24.8 <= n <= 25.8 and (best is None or abs(n - 25.3) < abs(best - 25.3)):
+            best = n
+    if best is None:
+        raise ModelError("no band boundary puts N within 24.8 to 25.8")
+    return mash.fraction_code(best)
+
+
+def far_band(params, offset_hz=ACQUISITION_OFFSET):
+    """Band and N that put the target offset_hz above the band's vmid frequency, N nearest 25.3."""
+    choices = [(band, (vmid_frequency(params, band) + offset_hz) / params["fref_hz"]) for band in range(BANDS)]
+    choices = [(band, n) for band, n in choices if 24.8 <= n <= 25.8]
+    if not choices:
+        raise ModelError("no band puts N within 24.8 to 25.8")
+    return min(choices, key=lambda choice: abs(choice[1] - 25.3))
+
+
+def case_arguments(params, name):
+    """Plusargs of one case, from the parameters."""
+    top = max(row[-1] for row in params["vco_freq_hz"])
+    if name == "unreachable":
+        return [f"+fref_hz={(top + 100e6) / N_DEFAULT:.6f}"]
+    if name == "out_of_reach":
+        return [f"+fref_hz={(top + 1e6) / N_DEFAULT:.6f}"]
+    if name == "band_boundary":
+        n_int, n_frac = boundary_n(params)
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}"]
+    if name == "acquisition":
+        band, n = far_band(params)
+        n_int, n_frac = mash.fraction_code(n)
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+override={band}"]
+    if name not in CASES:
+        raise ModelError(f"no case {name}")
+    return []
+
+
+def parse_case(text, name):
+    """Checks and figures of one case from its log; anything unexpected is an error."""
+    checks, figures, started, ended = [], {}, False, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or re.fullmatch(r"\S+: \$finish called at \d+ \(\w+\)", line):
+            continue
+        match = re.fullmatch(r"case (\S+)", line)
+        if match:
+            if match.group(1) != name or started:
+                raise ModelError(f"case {name}: unexpected line '{line}'")
+            started = True
+            continue
+        match = re.fullmatch(r"check (\S+) (PASS|FAIL)(?: (.*))?", line)
+        if match and started and ended is None:
+            checks.append({"name": match.group(1), "pass": match.group(2) == "PASS", "detail": match.group(3) or ""})
+            continue
+        match = re.fullmatch(r"figure (\S+) = (\S+)", line)
+        if match and started and ended is None:
+            figures[match.group(1)] = _number(match.group(2), f"case {name}")
+            continue
+        match = re.fullmatch(r"end (\S+) failures=(\d+) checks=(\d+)", line)
+        if match and started and ended is None and match.group(1) == name:
+            ended = (int(match.group(2)), int(match.group(3)))
+            continue
+        raise ModelError(f"case {name}: unexpected line '{line}'")
+    if not started or ended is None:
+        raise ModelError(f"case {name}: the log has no {'start' if not started else 'end'}")
+    failed = sum(not check["pass"] for check in checks)
+    if ended != (failed, len(checks)) or not checks:
+        raise ModelError(f"case {name}: the end line does not match the checks printed")
+    return {"failures": failed, "checks": checks, "figures": figures}
+
+
+def compile_testbench(params, folder):
+    sources = [ROOT / "model" / "model_tb.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    return compile_model(params, folder, "model_tb", sources)
+
+
+def run_cases(params, folder, cases=None):
+    """Compiles the testbench with the control logic into folder, runs the cases and returns the
+    figures: failures, cases, lock_time_us, relock_us, fail_flag and the results of each case."""
+    if isinstance(params, (str, os.PathLike)):
+        params = read_params(params)
+    cases = list(CASES if cases is None else cases)
+    for name in cases:
+        if name not in CASES:
+            raise ModelError(f"no case {name}")
+    folder = pathlib.Path(folder).resolve()
+    vvp = compile_testbench(params, folder)
+    results = {}
+    for name in cases:
+        text = run_vvp(vvp, folder, [f"+case={name}", *case_arguments(params, name)], f"{name}.log")
+        results[name] = parse_case(text, name)
+    figures = {"failures": sum(result["failures"] for result in results.values()), "cases": len(results)}
+    sources = {"lock_time_us": ("cold_start", "lock_time_us"), "relock_us": ("dropout_locked", "relock_us"),
+               "fail_flag": ("unreachable", "fail_flag")}
+    for key, (name, figure) in sources.items():
+        if name in results:
+            if figure not in results[name]["figures"]:
+                raise ModelError(f"case {name} printed no {figure}")
+            figures[key] = results[name]["figures"][figure]
+    figures["results"] = results
+    return figures
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="model testbench and step bench")
+    parser.add_argument("action", choices=["compile", "cases", "step"])
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.params"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    parser.add_argument("--case", action="append", help="a case to run (repeatable)")
+    parser.add_argument("--band", type=int, default=6)
+    parser.add_argument("--n", type=float, default=N_DEFAULT)
+    parser.add_argument("--step", type=float, default=1e-9, help="reference phase step (s)")
+    args = parser.parse_args(argv)
+
+    if args.action == "compile":
+        print(compile_testbench(read_params(args.params), args.folder))
+    elif args.action == "cases":
+        figures = run_cases(args.params, args.folder, args.case)
+        for name, result in figures["results"].items():
+            print(f"{name}: {result['failures']} failed of {len(result['checks'])}, {result['figures']}")
+            for check in result["checks"]:
+                if not check["pass"]:
+                    print(f"  {check['name']}: {check['detail']}")
+        for key, value in figures.items():
+            if key != "results":
+                print(f"{key} = {value}")
+    else:
+        times, errors = step_response(args.params, args.folder, args.band, args.n, args.step)
+        for time, error in zip(times, errors):
+            print(f"{time * 1e9:9.2f} ns  {error * 1e12:9.2f} ps")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"modelrun: {error}", file=sys.stderr)
+        sys.exit(1)

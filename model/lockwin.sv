@@ -27,16 +27,17 @@ module lockwin_model (
   end
 
   // XOR WIDTH
-  real width, xor_start;
-  logic difference;
+  // The state in force since the last change is integrated first, so two changes in one time
+  // step add nothing whatever order they arrive in.
+  real  width, xor_since;
+  logic xor_state;
 
-  assign difference = up !== dn;
-
-  always @(difference)
-    if (difference)
-      xor_start = $realtime / PS_PER_S;
-    else
-      width = width + $realtime / PS_PER_S - xor_start;
+  always @(up, dn) begin
+    if (xor_state)
+      width = width + $realtime / PS_PER_S - xor_since;
+    xor_state = up !== dn;
+    xor_since = $realtime / PS_PER_S;
+  end
 
   // RESULT
   // Each cycle is judged half a period after its reference edge, when its pulses are over, and
@@ -44,16 +45,17 @@ module lockwin_model (
   initial begin
     inwin = 1'b0;
     width = 0.0;
+    xor_state = 1'b0;
+    xor_since = 0.0;
     last_ref = 0.0;
     servo_start = 1.0;
   end
 
   always @(posedge ref_clk) begin
     #(0.5 * PERIOD_S * PS_PER_S);
-    if (difference) begin
-      width = width + $realtime / PS_PER_S - xor_start;
-      xor_start = $realtime / PS_PER_S;
-    end
+    if (xor_state)
+      width = width + $realtime / PS_PER_S - xor_since;
+    xor_since = $realtime / PS_PER_S;
     inwin = bias_ready && $realtime / PS_PER_S - servo_start >= LOCKWIN_STARTUP_S && width <= LOCKWIN_WINDOW_S;
     width = 0.0;
   end

@@ -1,0 +1,179 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import modelrun
+from model import loop_eq
+
+GRID = [0.4, 0.9, 1.4]
+KVCO = 150e6
+
+
+def params_text(drop=None, extra=None, replace=None):
+    """A small parameter file: linear tuning curves 26 MHz apart at vmid, flat pump tables."""
+    lines = ["# written by hand for the tests, tt", "corner tt", "vdd_v 1.8", "fref_hz 100e6",
+             "vco_vtune_v " + " ".join(str(v) for v in GRID)]
+    for band in range(16):
+        middle = 2.72e9 - 26e6 * band
+        lines.append(f"vco_freq_hz {band} " + " ".join(f"{middle + KVCO * (v - 0.9):.6e}" for v in GRID))
+    lines += ["vco_vreg_v 1.3", "vco_pushing_hz_per_v 0", "vco_tap_current_a 0 0 0", "vmid_v 0.9",
+              "cp_vout_v 0 0.3 1.5 1.8"]
+    for trim in range(4):
+        current = 70e-6 * (1 + 0.2 * trim)
+        lines.append(f"cp_up_a {trim} {current} {current} {current} 0")
+        lines.append(f"cp_dn_a {trim} 0 {current} {current} {current}")
+    lines += ["cp_leak_a 0", "lpf_r1_ohm 9.2e3", "lpf_c1_f 300e-12", "lpf_c2_f 7.6e-12", "lpf_r3_ohm 7.4e3",
+              "lpf_c3_f 1.5e-12", "vtune_load_f 1.6e-12", "pfd_pulse_s 0.6e-9", "pfd_delay_s 0.2e-9",
+              "mmd_delay_s 0.7e-9", "lockwin_window_s 1.13e-9", "lockwin_startup_s 0.6e-6",
+              "bias_startup_s 0.7e-6", "ldo_startup_s 0.3e-6", "trim_table " + " ".join(["1"] * 16)]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    if replace:
+        lines = [replace[1] if line.startswith(replace[0]) else line for line in lines]
+    if extra:
+        lines.append(extra)
+    return "\n".join(lines) + "\n"
+
+
+# PARAMETER FILE
+def test_params_known_answer():
+    params = modelrun.parse_params(params_text())
+    assert params["corner"] == "tt"
+    assert params["lpf_c1_f"] == pytest.approx(300e-12)
+    assert params["vco_freq_hz"][15][1] == pytest.approx(2.72e9 - 26e6 * 15)
+    assert params["cp_dn_a"][1][0] == 0 and params["cp_dn_a"][1][1] == pytest.approx(84e-6)
+    assert params["trim_table"] == [1] * 16
+
+
+@pytest.mark.parametrize("drop", ["lpf_r3_ohm", "vco_freq_hz 7 ", "cp_up_a 3", "trim_table", "corner"])
+def test_params_missing_key_fails(drop):
+    with pytest.raises(modelrun.ModelError, match="missing"):
+        modelrun.parse_params(params_text(drop=drop))
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("lpf_r2_ohm 1e3", "unknown key"),
+    ("lpf_r1_ohm 1e3", "twice"),
+    ("vco_freq_hz 16 1 2 3", "outside"),
+])
+def test_params_extra_line_fails(extra, message):
+    with pytest.raises(modelrun.ModelError, match=message):
+        modelrun.parse_params(params_text(extra=extra))
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("lpf_c2_f", "lpf_c2_f 7.6p"), "not a number"),
+    (("lpf_c2_f", "lpf_c2_f 7.6e-12 1"), "one number"),
+    (("lpf_c2_f", "lpf_c2_f -7.6e-12"), "out of range"),
+    (("vco_vtune_v", "vco_vtune_v 0.4 1.4 0.9"), "ascending"),
+    (("vco_tap_current_a", "vco_tap_current_a 0 0"), "grid"),
+    (("trim_table", "trim_table " + " ".join(["4"] * 16)), "16 codes"),
+    (("lpf_r1_ohm", "lpf_r1_ohm nan"), "not finite"),
+])
+def test_params_garbled_fails(replace, message):
+    with pytest.raises(modelrun.ModelError, match=message):
+        modelrun.parse_params(params_text(replace=replace))
+
+
+def test_params_file_missing(tmp_path):
+    with pytest.raises(modelrun.ModelError, match="no parameter file"):
+        modelrun.read_params(tmp_path / "none.params")
+
+
+def test_package_holds_the_tables():
+    text = modelrun.package_text(modelrun.parse_params(params_text()))
+    assert "localparam real LPF_R1_OHM = 9200.0;" in text
+    assert "localparam int VCO_POINTS = 3;" in text
+    # band 1, point 2 is entry 1 * 3 + 2
+    assert f"      5: return {2.72e9 - 26e6 + KVCO * 0.5!r};" in text
+
+
+# CASE LOGS
+LOG = """case cold_start
+check lock_within_25us PASS lock 16.5 us after reset release
+figure lock_time_us = 16.525
+check lock_holds FAIL 1 lock drops over 5.0 us
+end cold_start failures=1 checks=2
+../../model/model_tb.sv:677: $finish called at 21730002000 (1fs)
+"""
+
+
+def test_case_log_known_answer():
+    result = modelrun.parse_case(LOG, "cold_start")
+    assert result["failures"] == 1
+    assert [check["pass"] for check in result["checks"]] == [True, False]
+    assert result["figures"] == {"lock_time_us": pytest.approx(16.525)}
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("end cold_start failures=1 checks=2\n", ""), "no end"),
+    (LOG.replace("case cold_start\n", ""), "unexpected line"),
+    (LOG.replace("failures=1", "failures=0"), "does not match"),
+    (LOG.replace("figure lock_time_us = 16.525", "figure lock_time_us = fast"), "not a number"),
+    (LOG.replace("check lock_holds FAIL", "check lock_holds MAYBE"), "unexpected line"),
+    (LOG + "VCD warning: something\n", "unexpected line"),
+    ("", "no start"),
+])
+def test_case_log_garbled_fails(log, message):
+    with pytest.raises(modelrun.ModelError, match=message):
+        modelrun.parse_case(log, "cold_start")
+
+
+def test_case_log_other_case_fails():
+    with pytest.raises(modelrun.ModelError):
+        modelrun.parse_case(LOG, "spread_on")
+
+
+# STEP BENCH OUTPUT
+def edges_text(lag_ps, settle=5, cycles=4):
+    lines = []
+    for index in range(settle + cycles + 1):
+        lines.append(f"ref {index * 10000:.3f}")
+        lines.append(f"div {index * 10000 + (lag_ps if index >= settle else 0.0):.3f}")
+    return "\n".join(lines) + "\nstep_tb: done, vtune 0.9 V\n"
+
+
+@pytest.mark.parametrize("lag_ps", [300.0, -450.0])
+def test_step_errors_sign_and_size(lag_ps):
+    reference, divided = modelrun.parse_edges(edges_text(lag_ps))
+    times, errors = modelrun.step_errors(reference, divided, 5, 4)
+    assert np.allclose(errors, lag_ps * 1e-12, atol=1e-15)
+    assert np.allclose(times, np.arange(4) * 10e-9)
+
+
+def test_step_output_garbled_or_short_fails():
+    with pytest.raises(modelrun.ModelError, match="did not finish"):
+        modelrun.parse_edges(edges_text(100.0).replace("step_tb: done", "step_tb: stopped"))
+    with pytest.raises(modelrun.ModelError, match="garbled"):
+        modelrun.parse_edges(edges_text(100.0).replace("div 0.000", "div zero"))
+    reference, divided = modelrun.parse_edges(edges_text(100.0))
+    with pytest.raises(modelrun.ModelError, match="fewer than"):
+        modelrun.step_errors(reference, divided, 5, 40)
+
+
+# CASE SETTINGS
+def test_lock_voltage_and_case_targets():
+    params = modelrun.parse_params(params_text())
+    assert modelrun.lock_voltage(params, 4, 2.72e9 - 104e6 + 15e6) == pytest.approx(1.0)
+    with pytest.raises(modelrun.ModelError, match="does not reach"):
+        modelrun.lock_voltage(params, 0, 3.0e9)
+    band, n = modelrun.far_band(params)
+    assert n * 100e6 == pytest.approx(modelrun.vmid_frequency(params, band) + 30e6)
+    n_int, n_frac = modelrun.boundary_n(params)
+    target = (n_int + n_frac / 2 ** 20) * 100e6 * modelrun.SEARCH_CENTRE
+    # one megahertz above the middle of two neighbouring bands
+    remainder = (target - 1e6 - 2.72e9 + 13e6) % 26e6
+    assert min(remainder, 26e6 - remainder) < 1e3
+
+
+# MODEL AGAINST THE LOOP EQUATIONS
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_step_response_follows_the_loop_equations(tmp_path):
+    params = modelrun.parse_params(params_text())
+    times, errors = modelrun.step_response(params, tmp_path, 7, 25.0, 0.5e-9, cycles=60, settle=1500)
+    lpf = loop_eq.Filter(9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12 + 1.6e-12)
+    # trim code 1 from the table is 84 uA
+    expected = -0.5e-9 * loop_eq.error_step(loop_eq.Loop(84e-6, KVCO, 25.0, lpf), times)
+    assert errors[0] == pytest.approx(-0.5e-9, abs=5e-12)
+    assert np.max(np.abs(errors - expected)) < 0.03 * 0.5e-9
