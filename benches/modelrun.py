@@ -267,7 +267,7 @@ def step_response(params, folder, band, n, step_s, ratios=None, cycles=60, settl
 
 
 # CASES OF THE MODEL TESTBENCH
-CASES = ["cold_start", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
+CASES = ["cold_start", "near_band", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
          "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",
          "override", "long_lock"]
 SEARCH_CENTRE = 0.9975   # the search aims at the middle of the down-spread
@@ -293,6 +293,15 @@ def boundary_n(params, above_hz=1e6):
     return mash.fraction_code(best)
 
 
+def near_n(params, above_hz=2e6):
+    """N whose search target lies above_hz over one band's vmid frequency, nearest 25.3."""
+    choices = [(vmid_frequency(params, band) + above_hz) / (SEARCH_CENTRE * params["fref_hz"]) for band in range(BANDS)]
+    choices = [n for n in choices if 24.8 <= n <= 25.8]
+    if not choices:
+        raise ModelError("no band puts N within 24.8 to 25.8")
+    return mash.fraction_code(min(choices, key=lambda n: abs(n - 25.3)))
+
+
 def far_band(params, offset_hz=ACQUISITION_OFFSET):
     """Band and N that put the target offset_hz above the band's vmid frequency, N nearest 25.3."""
     choices = [(band, (vmid_frequency(params, band) + offset_hz) / params["fref_hz"]) for band in range(BANDS)]
@@ -309,6 +318,9 @@ def case_arguments(params, name):
         return [f"+fref_hz={(top + 100e6) / N_DEFAULT:.6f}"]
     if name == "out_of_reach":
         return [f"+fref_hz={(top + 1e6) / N_DEFAULT:.6f}"]
+    if name == "near_band":
+        n_int, n_frac = near_n(params)
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}"]
     if name == "band_boundary":
         n_int, n_frac = boundary_n(params)
         return [f"+n_int={n_int}", f"+n_frac={n_frac}"]

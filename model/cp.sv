@@ -30,7 +30,7 @@ module cp_model (
   end
 
   // linear between grid points, held at the ends
-  function automatic real up_current(input int code, input real v);
+  function real up_current(input int code, input real v);
     int i;
     if (v <= grid[0]) return source[code][0];
     if (v >= grid[CP_POINTS - 1]) return source[code][CP_POINTS - 1];
@@ -39,7 +39,7 @@ module cp_model (
     return source[code][i] + (source[code][i + 1] - source[code][i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
   endfunction
 
-  function automatic real dn_current(input int code, input real v);
+  function real dn_current(input int code, input real v);
     int i;
     if (v <= grid[0]) return sink[code][0];
     if (v >= grid[CP_POINTS - 1]) return sink[code][CP_POINTS - 1];

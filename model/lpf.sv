@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 module lpf_model #(
-  parameter real REFRESH_S = 10e-9    // longest interval before the tap current is taken again
+  parameter real REFRESH_S = 10e-9    // an update at least this often, for the tap current and the oscillator
 ) (
   input  real  iin,       // pump current into the output node
   input  real  iload,     // current drawn from vtune by the oscillator
@@ -111,7 +111,7 @@ module lpf_model #(
 
   // EXACT STEP
   // The inputs are constant between updates, so each mode moves by its own exponential.
-  task automatic advance(input real h);
+  task advance(input real h);
     real b [3];
     real z [3];
     real beta [3];
@@ -143,7 +143,7 @@ module lpf_model #(
   endtask
 
   // TRAJECTORY OF VTUNE
-  task automatic publish();
+  task publish();
     real b [3];
     real z [3];
     real beta [3];
@@ -178,7 +178,7 @@ module lpf_model #(
 
   // UPDATE
   // The state moves to the present with the inputs that were in force, then takes the new ones.
-  task automatic update();
+  task update();
     real now;
 
     now = $realtime / PS_PER_S;
@@ -202,6 +202,7 @@ module lpf_model #(
     update();
 
   always #(REFRESH_S * PS_PER_S)
-    update();
+    if ($realtime / PS_PER_S - t_state >= 0.5 * REFRESH_S)
+      update();
 
 endmodule

@@ -268,6 +268,71 @@ module model_tb;
         range_errors = range_errors + 1;
     end
 
+  // The lock detector against its rule: inwin is taken on each reference edge, lock rises on the
+  // edge after the 32nd consecutive sample inside and falls on the edge after the 4th outside, and
+  // a sample taken with hold or preset high reads outside and clears the count.
+  logic expected_locked, expected_sample;
+  int   expected_in, expected_out, lock_mismatches, lock_compared;
+
+  always @(posedge clk_ref) begin
+    if (rst_n === 1'b1 && $realtime - release_time > 4 * period_ps) begin
+      lock_compared = lock_compared + 1;
+      if (lock !== (expected_locked && !hold && !preset))
+        lock_mismatches = lock_mismatches + 1;
+    end
+    if (rst_n !== 1'b1 || hold === 1'b1 || preset === 1'b1) begin
+      expected_locked = 1'b0;
+      expected_in = 0;
+      expected_out = 0;
+    end else if (!expected_locked) begin
+      expected_out = 0;
+      if (!expected_sample)
+        expected_in = 0;
+      else if (expected_in == 31) begin
+        expected_locked = 1'b1;
+        expected_in = 0;
+      end else
+        expected_in = expected_in + 1;
+    end else begin
+      expected_in = 0;
+      if (expected_sample)
+        expected_out = 0;
+      else if (expected_out == 3) begin
+        expected_locked = 1'b0;
+        expected_out = 0;
+      end else
+        expected_out = expected_out + 1;
+    end
+    expected_sample = inwin === 1'b1 && hold !== 1'b1 && preset !== 1'b1 && rst_n === 1'b1;
+  end
+
+  // The search keeps the band whose vmid frequency is nearest the search target, N times 0.9975
+  // of the reference, to within one count (N fref / 256) of the best.
+  bit  override_set;
+  int  band_errors, searches;
+  real band_worst;
+
+  always @(negedge preset) begin
+    real target, error, best, count;
+    if (rst_n === 1'b1 && !override_set) begin
+      target = n_value() * 0.9975 * fref_hz;
+      count = n_value() * 0.9975 * fref_hz / 256.0;
+      best = 1e30;
+      for (int code = 0; code < 16; code++) begin
+        error = loop.vco.tuning(code, VMID_V) - target;
+        if (error < 0.0) error = -error;
+        if (error < best) best = error;
+      end
+      error = loop.vco.tuning(bank, VMID_V) - target;
+      if (error < 0.0) error = -error;
+      searches = searches + 1;
+      if (error > best + 1.1 * count)
+        band_errors = band_errors + 1;
+      if ((error - best) / count > band_worst)
+        band_worst = (error - best) / count;
+    end
+  end
+
   // lock drops and fail rises, counted for the case checks
   int lock_drops, lock_rises;
 
@@ -291,6 +356,16 @@ module model_tb;
     range_errors = 0;
     lock_drops = 0;
     lock_rises = 0;
+    expected_locked = 1'b0;
+    expected_sample = 1'b0;
+    expected_in = 0;
+    expected_out = 0;
+    lock_mismatches = 0;
+    lock_compared = 0;
+    override_set = 1'b0;
+    band_errors = 0;
+    searches = 0;
+    band_worst = -1e9;
     failures = 0;
     checks = 0;
     window_restart();
@@ -305,6 +380,12 @@ module model_tb;
                     realign_worst * 1e12));
     check("search_counts_in_reach", count_errors == 0,
           $sformatf("%0d of %0d windows outside", count_errors, search_counts));
+    check("lock_count_rule", lock_mismatches == 0,
+          $sformatf("%0d of %0d reference edges where lock differs from the 32 in, 4 out rule", lock_mismatches,
+                    lock_compared));
+    check("band_nearest", band_errors == 0,
+          $sformatf("%0d of %0d searches kept a band more than a count further than the nearest (worst %.2f counts)",
+                    band_errors, searches, searches > 0 ? band_worst : 0.0));
     check("trim_by_band", trim_errors == 0, $sformatf("%0d locked cycles with another trim", trim_errors));
     if (reachable)
       check("vtune_in_range", range_errors == 0,
@@ -387,6 +468,18 @@ module model_tb;
     read_reg(4'h8, status);
     check("status_read", status[0] === 1'b1 && status[1] === 1'b0 && status[5:2] === bank,
           $sformatf("STATUS %h, bank %0d", status, bank));
+  endtask
+
+  // the search target just above one band's vmid frequency, where only the fifth count finds it
+  task automatic near_band();
+    real taken;
+    power_up();
+    write_n(n_int, n_frac);
+    wait_lock(25.0, taken);
+    taken = lock === 1'b1 ? ($realtime - release_time) / US : -1.0;
+    check("lock_within_25us", taken >= 0.0 && fail === 1'b0, $sformatf("lock %.3f us after reset release", taken));
+    figure("band", bank);
+    stay_locked("lock_holds", 3.0);
   endtask
 
   task automatic spread_on();
@@ -592,6 +685,7 @@ module model_tb;
       $fatal(1, "model_tb: the acquisition case needs +override");
     power_up();
     write_n(n_int, n_frac);
+    override_set = 1'b1;
     write_reg(4'h0, {10'd0, 4'(code), 1'b1, 1'b0});
     wait (hold === 1'b0 && preset === 1'b0);
     closed = $realtime;
@@ -638,6 +732,7 @@ module model_tb;
     code = bank == 4'd15 ? bank - 4'd1 : bank + 4'd1;
     #(1.0 * US);
     written = $realtime;
+    override_set = 1'b1;
     write_reg(4'h0, {10'd0, code, 1'b1, 1'b0});
     while (lock === 1'b1 && $realtime - written < 1.0 * US)
       @(posedge clk_ref);
@@ -684,6 +779,7 @@ module model_tb;
     #2;
     $display("case %s", case_name);
     if (case_name == "cold_start") cold_start();
+    else if (case_name == "near_band") near_band();
     else if (case_name == "spread_on") spread_on();
     else if (case_name == "spread_off") spread_off_at_bottom();
     else if (case_name == "dropout_locked") dropout_locked();

@@ -41,7 +41,7 @@ module vco_model #(
     end
   end
 
-  function automatic int segment(input real v);
+  function int segment(input real v);
     int i;
     i = 0;
     while (i < VCO_POINTS - 2 && v > grid[i + 1]) i++;
@@ -49,7 +49,7 @@ module vco_model #(
   endfunction
 
   // linear between grid points, held beyond the ends
-  function automatic real tuning(input int code, input real v);
+  function real tuning(input int code, input real v);
     int i;
     if (v <= grid[0]) return curve[code][0];
     if (v >= grid[VCO_POINTS - 1]) return curve[code][VCO_POINTS - 1];
@@ -57,14 +57,14 @@ module vco_model #(
     return curve[code][i] + (curve[code][i + 1] - curve[code][i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
   endfunction
 
-  function automatic real gain(input int code, input real v);
+  function real gain(input int code, input real v);
     int i;
     if (v <= grid[0] || v >= grid[VCO_POINTS - 1]) return 0.0;
     i = segment(v);
     return (curve[code][i + 1] - curve[code][i]) / (grid[i + 1] - grid[i]);
   endfunction
 
-  function automatic real tap_current(input real v);
+  function real tap_current(input real v);
     int i;
     if (v <= grid[0]) return tap[0];
     if (v >= grid[VCO_POINTS - 1]) return tap[VCO_POINTS - 1];
@@ -78,8 +78,12 @@ module vco_model #(
   real t_phase;
   real t0, c0, c1, a1, l1, a2, l2;
   real v0, f0, kvco;
+  real decay1, decay2;    // exponentials of the two modes at t_phase, taken once an update
   real done_target;
   int  generation, wake;
+  logic [3:0] band_used;
+  real  vreg_used, target_used;
+  logic running, valid_used;
 
   initial begin
     phase = 0.0;
@@ -94,54 +98,72 @@ module vco_model #(
     updates = 0;
     done_target = -1.0;
     generation = 0;
+    band_used = 4'bx;
+    running = 1'bx;
+    valid_used = 1'bx;
+    decay1 = 1.0;
+    decay2 = 1.0;
   end
 
-  function automatic real path_value(input real t);
-    return c0 + c1 * (t - t0) + a1 * $exp(l1 * (t - t0)) + a2 * $exp(l2 * (t - t0));
+  function real path_value(input real h, input real mode1, input real mode2);
+    return c0 + c1 * (t_phase + h - t0) + a1 * decay1 * mode1 + a2 * decay2 * mode2;
   endfunction
 
-  function automatic real path_integral(input real ta, input real tb);
-    return c0 * (tb - ta) + 0.5 * c1 * ((tb - t0) * (tb - t0) - (ta - t0) * (ta - t0))
-         + a1 / l1 * ($exp(l1 * (tb - t0)) - $exp(l1 * (ta - t0)))
-         + a2 / l2 * ($exp(l2 * (tb - t0)) - $exp(l2 * (ta - t0)));
-  endfunction
-
-  // cycles gained from t_phase over h seconds
-  function automatic real advance(input real h);
-    return f0 * h + kvco * (path_integral(t_phase, t_phase + h) - v0 * h);
+  // cycles gained from t_phase over h seconds, mode1 and mode2 being exp(l1 h) and exp(l2 h)
+  function real advance(input real h, input real mode1, input real mode2);
+    real integral;
+    integral = c0 * h + 0.5 * c1 * h * (h + 2.0 * (t_phase - t0))
+             + a1 / l1 * decay1 * (mode1 - 1.0) + a2 / l2 * decay2 * (mode2 - 1.0);
+    return f0 * h + kvco * (integral - v0 * h);
   endfunction
 
   // seconds from t_phase until the phase has gained cycles, by Newton's method
-  function automatic real time_to(input real cycles);
-    real h, error, rate;
+  function real time_to(input real cycles);
+    real h, error, rate, mode1, mode2;
     h = cycles / f0;
     for (int i = 0; i < 50; i++) begin
-      error = advance(h) - cycles;
-      rate = f0 + kvco * (path_value(t_phase + h) - v0);
+      mode1 = $exp(l1 * h);
+      mode2 = $exp(l2 * h);
+      error = advance(h, mode1, mode2) - cycles;
+      if (error < 1e-10 && error > -1e-10)
+        return h;
+      rate = f0 + kvco * (path_value(h, mode1, mode2) - v0);
       if (rate <= 0.0)
         return -1.0;
       h = h - error / rate;
-      if (error < 1e-10 && error > -1e-10)
-        return h;
     end
     $fatal(1, "vco_model: no convergence to a phase target");
     return -1.0;
   endfunction
 
   // UPDATE
-  task automatic update();
+  task update();
     real now, h;
 
     now = $realtime / PS_PER_S;
-    if (now > t_phase)
-      phase = phase + advance(now - t_phase);
+    if (now == t_phase && t0 == path_t0 && c0 == path_c0 && c1 == path_c1 && a1 == path_a1 && l1 == path_l1
+        && a2 == path_a2 && l2 == path_l2 && band == band_used && vreg == vreg_used && vreg_ready == running
+        && target == target_used && target_valid == valid_used)
+      return;
+    if (now > t_phase) begin
+      h = now - t_phase;
+      phase = phase + advance(h, $exp(l1 * h), $exp(l2 * h));
+    end
     t_phase = now;
 
     t0 = path_t0; c0 = path_c0; c1 = path_c1; a1 = path_a1; l1 = path_l1; a2 = path_a2; l2 = path_l2;
+    decay1 = $exp(l1 * (now - t0));
+    decay2 = $exp(l2 * (now - t0));
+    band_used = band;
+    vreg_used = vreg;
+    running = vreg_ready;
+    target_used = target;
+    valid_used = target_valid;
+
     // at the filter's own update time its node value is taken as it is, so the tap current
     // and the filter agree exactly and the exchange between them ends
-    v0 = now == path_t0 ? vtune : path_value(now);
-    if (vreg_ready) begin
+    v0 = now == path_t0 ? vtune : path_value(0.0, 1.0, 1.0);
+    if (running) begin
       f0 = tuning(band, v0) + VCO_PUSHING_HZ_PER_V * (vreg - VCO_VREG_V);
       kvco = gain(band, v0);
     end else begin
@@ -149,7 +171,10 @@ module vco_model #(
       kvco = 0.0;
     end
     freq = f0;
-    itap = tap_current(v0);
+    // The filter takes the tap current as constant between its updates. Passing on changes under
+    // 2 nA (2 mV of vtune) would only double the updates; 2 nA moves the phase by 0.3 ps.
+    if (tap_current(v0) - itap > 2e-9 || itap - tap_current(v0) > 2e-9)
+      itap = tap_current(v0);
 
     generation = generation + 1;
     if (target_valid === 1'b1 && target != done_target) begin

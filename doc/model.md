@@ -1,0 +1,215 @@
+# Real-number model
+
+The model in model/ has one SystemVerilog module for each analog block, written with real numbers
+and events for Icarus Verilog. The oscillator and the divider work in the phase domain, so there is
+no event per carrier cycle, and every divided edge falls at the exact time at which the oscillator's
+phase reaches its count. The filter is updated exactly between events. loop_model wires the blocks
+to the ports of the control logic, and the testbench closes the loop around the real sscg_ctrl.
+
+All values come from the model parameter file that the characterisation writes at each corner
+(tests/cases/model_tt.params at tt). benches/modelrun.py reads it, refuses an unknown or missing key,
+and writes it into the run folder as the package model_params, which every block imports. Icarus
+has no array parameters, so the tables become functions of their index.
+
+## Blocks
+
+| module | file | inputs | outputs |
+|---|---|---|---|
+| bias_model | bias.sv | en | ready, vmid |
+| ldo_model | ldo.sv | en, bias_ready | ready, vreg |
+| pfd_model | pfd.sv | ref_clk, div_clk, hold | up, dn |
+| cp_model | cp.sv | up, dn, preset, bias_ready, trim, vout, vmid | iout, tie, vtie |
+| lpf_model | lpf.sv | iin, iload, tie, vtie | vout, vtune, vtune trajectory |
+| vco_model | vco.sv | band, vreg, vtune trajectory, target | phase, freq, itap, reached |
+| mmd_model | mmd.sv | p, pext, rst, phase, reached | target, clk_div |
+| lockwin_model | lockwin.sv | ref_clk, up, dn, bias_ready | inwin |
+
+### Bias and regulator
+
+The bias block is ready `bias_startup_s` after en rises, and vmid is `vmid_v` from then on. The
+regulator is ready `ldo_startup_s` after both its en and the bias are up, and VREG is then
+`vco_vreg_v`, the level at which the oscillator's table was taken. Both delays are inertial, so an
+enable shorter than the start-up never reads as ready, and both drop at once with en. The
+oscillator runs only while VREG is ready.
+
+### PFD
+
+Each rising input edge sets its flop. When both are set, the reset reaches the flops `pfd_pulse_s`
+later and clears both, so in lock up and dn are both `pfd_pulse_s` wide. An edge that arrives while
+the reset is asserted is lost, as in the circuit. hold clears both flops and keeps them clear. up
+and dn reach the pump `pfd_delay_s` after the flops change.
+
+### Pump
+
+    iout = Iup(trim, vout) [up] - Idn(trim, vout) [dn]        (one or both on)
+    iout = cp_leak_a                                           (both off)
+    iout = 0, vout tied to vmid                                (preset, or bias not ready)
+
+Iup and Idn are linear between the points of `cp_vout_v` and held at the ends, so the loop cannot use
+a tuning voltage that the pump cannot drive. The current is taken at the output voltage of the moment
+a switch changes. hold reaches the pump through the PFD, which it keeps in reset.
+
+### Filter
+
+The state is the voltage across C1 (x1), the pump output across C2 (x2) and vtune (x3), across C3
+and the oscillator's own capacitance `vtune_load_f`:
+
+    C1 dx1/dt = (x2 - x1) / R1
+    C2 dx2/dt = iin - (x2 - x1) / R1 - (x2 - x3) / R3
+    C3' dx3/dt = (x2 - x3) / R3 - itap,        C3' = C3 + vtune_load_f
+
+The inputs are constant between events, so each step is exact. The system matrix has the eigenvalue
+0 (the total charge) and the two roots of
+
+    R1 C1 C2 R3 C3' s^2 + (R3 C3' (C1 + C2) + R1 C1 (C2 + C3')) s + C1 + C2 + C3' = 0
+
+which are real and negative. The module finds the modes and their inverse at time zero, checks that
+each satisfies A v = lambda v, and at each update moves every modal coordinate by its own
+exponential. With preset the pump output is held at vmid, x1 relaxes with R1 C1 and x3 with R3 C3'.
+After each update it publishes vtune as
+
+    vtune(t) = c0 + c1 (t - t0) + a1 exp(l1 (t - t0)) + a2 exp(l2 (t - t0))
+
+which holds until its next update. An update comes at every change of the pump current or the tap
+current, and at least every 10 ns.
+
+### Oscillator
+
+    f = F(band, vtune) + vco_pushing_hz_per_v (VREG - vco_vreg_v)
+
+F is the table of `vco_freq_hz`, linear between the points of `vco_vtune_v` and held beyond its ends.
+At each update the oscillator takes F and its slope Kvco at the present vtune, and integrates
+
+    phase(t) = phase(t1) + f(t1) (t - t1) + Kvco * integral from t1 to t of (vtune - vtune(t1))
+
+in closed form along the filter's trajectory. The phase is in cycles. The divider asks for a target
+phase, and the oscillator solves for the time at which the phase reaches it (Newton's method to
+1e-10 cycles) and wakes at that time, rounded to the 1 fs resolution of the run. Any earlier update
+solves again. The tap current `vco_tap_current_a` is taken at the present vtune and passed to the
+filter as its load whenever it has moved by more than 2 nA.
+
+### Divider
+
+A divided cycle starts on an oscillator edge, an integer phase. Its code is read 8 oscillator cycles
+after the start, after the logic has answered the cycle's own clk_div edge, and the cycle ends ratio
+cycles after its start, with
+
+    ratio = 16 + p        (pext low)
+    ratio = 8 + p[2:0]    (pext high)
+
+clk_div rises `mmd_delay_s` after each start and falls `mmd_delay_s` after each read. While mmd_rst
+is high the count stops and clk_div stays low. After release the count starts on the next oscillator
+edge, so the first clk_div edge comes one ratio after release. The divided edges therefore carry the
+modulator's whole time error and the divider's delay, to within 1 fs.
+
+### Lock window
+
+The window integrates the time for which up and dn differ and judges each reference cycle half a
+period after its reference edge. inwin is high when that time was no longer than
+`lockwin_window_s`. A cycle without pulses, as with the PFD held, reads inside, as in the circuit.
+The window's servo needs `lockwin_startup_s` after the bias comes up, and again after the reference
+returns from a gap of more than 1.5 periods. Until then inwin is low.
+
+## Step bench
+
+model/step_tb.sv runs the locked loop without the logic. The filter starts at the voltage at which
+the band's table gives N times the reference, the divider is released on a reference edge and the
+PFD one half period later. The divider runs a ratio sequence from a file, one ratio a divided cycle,
+in the same order as the logic would set p. After `settle` reference cycles every later reference
+edge comes `step_s` late. `modelrun.step_response(params, folder, band, n, step_s, ratios=None,
+cycles=60)` writes the MASH 1-1-1 sequence at n (meas/mash.py) for the settling cycles, then the
+given ratios or the same sequence, and returns the time of each reference edge from the step and
+the phase error there (divided edge minus the nearest reference edge, meas/phase.py).
+
+## Testbench
+
+model/model_tb.sv instantiates sscg_ctrl and loop_model. The reference is a clock on a fixed grid
+whose rising edges can be removed for a dropout. A register-bus task writes on a reference edge and
+reads back through the combinational port. Each case is one run from power-up (`+case=NAME`).
+rst_n is released 200 ns after time zero, and the first register write comes four reference cycles
+later, after the logic's own reset synchroniser has let go.
+
+| case | what it does | what it asserts |
+|---|---|---|
+| cold_start | reset release at N = 25.3 | lock within 25 us, lock holds 5 us with fail low, STATUS reads lock and the band |
+| spread_on | spread written on before the search | lock within 25 us, lock holds 40 us, the mean ratio goes 0.4 % below N |
+| spread_off | spread on after lock, written off at the bottom of the triangle (design review R12) | lock holds 40 us after the write with fail low, the spread has stopped |
+| dropout_locked | 200 ns without reference edges 2 us after lock (R4) | hold within 50 ns of the last edge, lock low from then to the return, the settled vtune moves under 30 mV, relock within 3 us of the first edge back, no preset and no band change, lock holds 5 us |
+| dropout_search | 200 ns gap inside the second search count (Q5) | the search starts again from code 1000, lock within 25 us of the return, lock holds 5 us |
+| unreachable | reference 100 MHz above the top of the fastest band | fail rises within 60 us and stays |
+| out_of_reach | reference 1 MHz above the top of the fastest band (Q2) | fail rises within 100 us and stays |
+| spread_after | spread written on 2 us after an unspread lock (Q4) | lock holds 40 us, the spread reaches its depth |
+| n_steps | N written 24.8, then 25.8 and 24.8 again while running (R7) | lock within 25 us of each write, fail never rises |
+| band_boundary | search target 1 MHz above the middle of two neighbouring bands' vmid frequencies, spread on (R2) | lock within 25 us, lock holds 35 us, vtune within 0.4-1.4 V |
+| acquisition | band forced by the override so that the target sits 30 MHz above its vmid frequency, spread off (R13) | lock within 25 us of reset release, fail low |
+| refused_write | N = 26.0 and a write to address 0x7 while locked | STATUS.refused set, N unchanged, refused cleared by its write, lock and band undisturbed |
+| override | the band override set to a neighbour of the searched band while locked | the band follows the override, lock within 25 us of the write |
+| long_lock | 10^5 locked reference cycles at N = 25.3 with a nonzero divider delay (R5) | no hold, no lock drop, STATUS.ref_lost low |
+
+Every case also asserts, over its whole run:
+
+- lock is never high while hold is high (R6);
+- after each loop closure the mean ratio over 512 divided cycles stays within 0.012 of N until lock
+  rises, so the spread only starts after a lock that follows closure;
+- clk_div has no edge while mmd_rst is high, and its first edge after release comes one ratio
+  (plus up to one oscillator cycle and the divider delay) later (R3);
+- every count of clk_div over 256 reference cycles while hold is high lies within the reach of the
+  model divider, between ratio 31 at the lowest and ratio 16 at the highest frequency of the window,
+  and is never zero (R14);
+- the trim in force while locked is the parameter file's `trim_table` entry for the band;
+- vtune stays within 0.4-1.4 V while locked on a reachable reference.
+
+In the dropout case the dn pulse that runs until hold rises lands first on C2 and C3, so vtune
+itself swings by far more than the charge that stays. The check uses the level that the filter's
+charge settles to with the pump off, (C1 x1 + C2 x2 + C3' x3) / (C1 + C2 + C3'), and the case also
+prints the swing in the gap and the step at the first edge back.
+
+### Figures
+
+| figure | from |
+|---|---|
+| failures | failed checks over all cases |
+| cases | cases run |
+| lock_time_us | cold_start, reset release to lock, search included |
+| relock_us | dropout_locked, first reference edge after the gap to lock |
+| fail_flag | unreachable, 1 when the run ends with fail high |
+
+## Running it
+
+| command | what it does |
+|---|---|
+| `python3 benches/logic.py` | every case on tests/cases/model_tt.params in $SIGNOFF_DIR (build/logic by default), prints failures and cases; `--case NAME` runs one |
+| `python3 benches/modelrun.py cases --params FILE --case NAME` | the same from any parameter file, with each case's figures |
+| `python3 benches/modelrun.py step --params FILE --band B --n N --step S` | the step bench, phase error per reference cycle |
+| `make model` | compiles the testbench with the control logic into build/model/ |
+
+The package, the model, the logic and the testbench are compiled into the run folder on every run,
+so a patched copy of the logic is simulated as patched. `modelrun.run_cases(params, folder,
+cases=None)` returns the figures above and every case's checks. Any compile error, simulator error,
+unexpected log line or missing end line raises.
+
+## Results
+
+Figures from runs on a parameter file made by hand from the oscillator, pump and loop notes (build/
+only, not a characterisation), model, with the control logic of this branch:
+
+| case | result |
+|---|---|
+| step bench, band 6, N = 25.0, 1 ns step, against the loop equations at the table's Kvco | within 12 ps for a step that moves vtune within one table segment |
+| cold_start | lock 16.5 us after reset release |
+| dropout_locked | hold 59.4 ns after the last reference edge (fails the 50 ns check), settled vtune move 11.3 mV, 199 mV swing in the gap, relock 0.93 us |
+| acquisition | 8.3 us from closure to lock for a 30 MHz offset |
+| long_lock | no reference loss over 10^5 cycles |
+
+## Limits of the model
+
+- The oscillator is linearised about vtune at each update, at least every 10 ns, and the table is
+  linear between its points, so a step that carries vtune across a table point follows the table's
+  slope on each side.
+- The pump current is taken at the output voltage of the moment a switch changes and the tap current
+  is passed on in steps of 2 nA.
+- The tap current table was taken at the regulator's level and is used whether or not VREG is up.
+- The regulator and bias are ready or not; their output during start-up is not modelled.
+- The lock window reads outside during its servo's start-up, which is the pessimistic side.
+- A logic run costs about 0.12 s of CPU a simulated microsecond, most of it in Icarus's system
+  function calls.
