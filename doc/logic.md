@@ -1,18 +1,188 @@
-# Loop logic
+# Control logic
 
-The logic that acts inside the transistor loop runs is the MASH 1-1-1 modulator in the clk_div domain
-and the lock detector in the clk_ref domain. Both are synthesisable SystemVerilog for
-sky130_fd_sc_hd. In the loop decks they run in Icarus through ngspice's d_cosim, wrapped by
-loop_logic. The sequencer, band search, registers, reference-loss detector and spread are not
-built yet. They will sit in the same top level around these modules, and the modulator's n_int and
-n_frac inputs are where the spread offset (with its carry into N_int) will enter.
+The control logic is sscg_ctrl, synthesisable SystemVerilog for sky130_fd_sc_hd with two clocks.
+clk_ref (100 MHz) runs the registers, the sequencer, the band search and the lock detector. clk_div
+runs the modulator, the spread profile and the reference-loss detector. Every wait below is counted
+in clk_ref cycles and is a module parameter.
 
 | module | clock | contents |
 |---|---|---|
+| sscg_ctrl | both | registers, sequencer, band search, divided-cycle count, trim table, word handshake |
 | mash111 | clk_div | three 20-bit accumulators, error cancellation, divider code flops |
+| spread_profile | clk_div | triangle offset, modulator input register |
 | lock_detect | clk_ref | inwin sample flop, in-window and out-of-window counters |
+| ref_loss_detect | both | Gray count of clk_ref edges, its synchroniser and history in clk_div, loss flag |
 | reset_sync | either | two-flop reset, asserted at once and released on the second edge |
-| loop_logic | both | d_cosim wrapper, N from plusargs, one reset_sync per domain |
+
+rtl/trim_default.svh holds the reset value of the trim table and is included by sscg_ctrl, so every
+compile needs the rtl folder on its include path (`iverilog -g2012 -I rtl rtl/*.sv ...`,
+`read_slang -I rtl ...`).
+
+## Ports
+
+| port | dir | clock | use |
+|---|---|---|---|
+| rst_n | in | async | reset, synchronised in each domain |
+| reg_we, reg_addr[3:0], reg_wdata[15:0] | in | clk_ref | register writes |
+| reg_rdata[15:0] | out | none | combinational read of reg_addr |
+| lock, fail | out | clk_ref | status (lock is also cleared at once by a reference loss) |
+| en_bias, en_reg | out | clk_ref | power-up sequence |
+| bank[3:0] | out | clk_ref | capacitor bank code |
+| hold | out | clk_ref, and at once from the loss detector | pump off |
+| preset | out | clk_ref | vtune to vmid |
+| mmd_rst | out | clk_ref | divider realignment pulse |
+| trim[1:0] | out | clk_ref | pump current step of the band in force |
+| p[3:0], pext | out | clk_div | divider code, straight from flops |
+| inwin | in | clk_ref | lock window result of the last cycle |
+
+## Registers
+
+Writes are taken on the clk_ref edge while reg_we is high. A write to an unknown address, or of N
+outside 24.8 to 25.8, is refused. It changes nothing and sets STATUS.refused. Bits not listed are
+ignored on write and read as 0.
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0x0 | CTRL | [0] spread_en, [1] override_en, [5:2] override_code | 0 |
+| 0x1 | N_LO | N fraction [15:0], staged until N_HI is written | 0xCCCD |
+| 0x2 | N_HI | [3:0] fraction [19:16], [8:4] integer part; the write applies N with the staged N_LO | 0x0194 |
+| 0x3 | TRIM_LO | trim of bands 0 to 7, band b at [2b+1:2b] | TRIM_DEFAULT[15:0] |
+| 0x4 | TRIM_HI | trim of bands 8 to 15 | TRIM_DEFAULT[31:16] |
+| 0x8 | STATUS | [0] lock, [1] fail, [5:2] band, [9:6] state, [10] refused, [11] ref_lost | |
+
+- N resets to 25.3 (integer 25, fraction 314573). The accepted codes run from 24 + 838861/2^20 to
+  25 + 838861/2^20, the nearest codes to 24.8 and 25.8. N_LO and N_HI read back the N in force.
+- A STATUS write with bit 10 set clears refused. Any other STATUS write is ignored.
+- ref_lost reads the loss flag as the clk_ref side sees it, high from the loss until the recovery.
+- trim follows the band in force through the table one clk_ref cycle after a bank change.
+
+## Sequence
+
+| code | state | outputs | leaves |
+|---|---|---|---|
+| 0 | OFF | all off, hold and preset high | on the first clk_ref edge after the reset release |
+| 1 | BIAS | en_bias | after BIAS_WAIT |
+| 2 | REGULATOR | en_bias, en_reg | after VREG_WAIT |
+| 3 | SEARCH | hold, preset, bank under search | after five counts, or SETTLE_CYCLES with the override |
+| 4 | CLOSE | hold, mmd_rst pulse | after the pulse, with hold and preset released |
+| 5 | ACQUIRE | loop closed, lock detector counting | when lock rises |
+| 6 | LOCKED | lock | to SPREAD when spread_en is set |
+| 7 | SPREAD | lock, spread running | to LOCKED when spread_en is cleared |
+| 8 | RECOVER | hold | when the reference is back, to CLOSE (band chosen) or SEARCH |
+
+| parameter | default | use |
+|---|---|---|
+| BIAS_WAIT | 100 (1 us) | en_bias to en_reg |
+| VREG_WAIT | 100 (1 us) | en_reg to the search |
+| SETTLE_CYCLES | 24 (0.24 us) | wait after every bank change before a count |
+| COUNT_CYCLES | 256 | reference cycles of one count, also the target count |
+| REACH_COUNTS | 4 | largest error of the chosen band's count that still passes |
+| REALIGN_CYCLES | 2 | length of the mmd_rst pulse |
+| LOCK_TIMEOUT | 1000 (10 us) | closure to fail when lock has not risen |
+| LOCK_CYCLES, UNLOCK_CYCLES | 32, 4 | lock detector |
+| STALL_CYCLES | 3 | clk_div cycles without a reference edge that mean a loss |
+| SPREAD_DEPTH | 5243 | triangle depth as a fraction of N, in units of 2^-20 (0.005) |
+| SPREAD_RATE | 661 | step a divided cycle as a fraction of the depth, in units of 2^-20 |
+
+With the defaults a cold start reaches closure 2 us + 5 x (0.24 + 2.56) us = 16 us after the
+reset release, plus a few cycles for the handshake and the pulse.
+
+### Band search
+
+The search holds the pump off with vtune at vmid and aims at N x 0.9975, the middle of the spread,
+whether the spread is on or not. During the search the modulator runs at N minus half the spread
+depth, so a VCO on target gives exactly COUNT_CYCLES divided cycles. The divider runs freely
+throughout the search.
+
+- Each step sets one bit, MSB first, waits SETTLE_CYCLES and counts clk_div over COUNT_CYCLES
+  reference cycles. A count above 256 means the VCO is fast and the bit stays set.
+- After four steps the code c is the last fast code. The fifth count is taken at the neighbour not
+  counted by the last step (c + 1 when bit 0 stayed set, c when it was cleared), so both c and c + 1
+  have a count. The code whose count is nearer 256 is kept, c on a tie. At c = 15 the fifth count
+  repeats band 15.
+- The count is a 10-bit Gray counter of clk_div edges, synchronised into clk_ref and read at both
+  ends of the window.
+- With override_en set, the search sets the bank to override_code, waits SETTLE_CYCLES and closes
+  with no count and no reach check.
+
+One count is about 10 MHz at the VCO, so with bands 12 MHz apart the chosen band can be the
+neighbour of the nearest one when the two counts tie.
+
+### Closure
+
+In CLOSE the N word without the search offset is sent to clk_div and acknowledged first. Then
+mmd_rst is high for REALIGN_CYCLES clk_ref cycles. It falls on a clk_ref edge together with hold and
+preset, so the first divided edge comes one division ratio later next to a reference edge. The clk_div
+logic simply stops while the divider is held. The lock detector is enabled from ACQUIRE on, and the
+no-lock timeout runs from the end of the pulse.
+
+Spread is turned on in LOCKED when spread_en is set and turned off when it is cleared. The profile
+itself starts and stops only at the top of the triangle.
+
+## Fail
+
+fail is sticky. It rises when:
+
+- the chosen band's count differs from 256 by more than REACH_COUNTS;
+- lock has not risen LOCK_TIMEOUT cycles after closure (the model's slowest acquisition is about
+  7.3 us at slow, so the timeout is 10 us);
+- lock drops in LOCKED or SPREAD with neither a reference loss nor a register write, so a reference
+  just out of reach (one that locks, slips and relocks) ends in fail.
+
+After a fail the sequencer stays in ACQUIRE with the loop closed and keeps trying, and a later lock
+does not clear fail. Reset and every write that restarts the search clear it.
+
+## Register writes while running
+
+A write of N (an accepted N_HI write) or a change of the override (override_en, or override_code
+while override_en is set) in SEARCH to SPREAD restarts at the first bit of the search. Spread is turned
+off, and the profile is cleared at once because the loop is open. The timeout is armed again at the
+next closure. Such a write in RECOVER makes the recovery end in a new search. In OFF, BIAS and
+REGULATOR it only changes what the search will use. A spread_en or trim write never restarts.
+
+## Reference loss
+
+The clk_ref domain keeps a 3-bit Gray count of its edges. clk_div synchronises it with two flops and
+keeps the last three samples, and the loss flag is set when the synchronised count equals the sample
+of three cycles before. In lock the count advances by 2 to 4 over three divided cycles wherever the
+modulator puts the divided edge, and a sample taken mid-change reads as the old or the new count, so
+it never stays still while the reference runs. The detector waits until its history holds five
+samples after each reset release.
+
+- The flag sets two clk_ref flops asynchronously, because clk_ref has stopped. Their output raises
+  hold at once, which also clears the lock detector and masks lock.
+- hold rises 5 to 6 divided cycles after the last reference edge (50 to 60 ns in lock, 40 to 50 ns
+  after the first missing edge).
+- While the flag is set, the spread profile and the modulator input are frozen and a new N word is
+  not taken. bank is held by the stopped clk_ref domain and by RECOVER.
+- When clk_ref returns, the sequencer enters RECOVER on its first edge. The clk_ref side acknowledges
+  the flag, and the clk_div side clears it once the count moves again. The release reaches clk_ref
+  through the two flops, then the sequencer realigns the divider (CLOSE) and releases hold, with no
+  new search. A loss before the band is chosen restarts the search from its first bit instead.
+- A lock drop caused by the loss is not a fail, because the sequencer sees the flag on the same edge
+  as the lock detector is cleared.
+
+## Spread profile
+
+The profile is a triangle of depth 0.005 N, down only, one step every divided cycle. The depth and
+the step are computed in clk_ref from N (depth = N x SPREAD_DEPTH / 2^20, step = depth x SPREAD_RATE
+/ 2^20) and held in a level with 8 extra fraction bits. The level reflects at the bottom and at the
+top, so the period is 2^21 / SPREAD_RATE = 3172.8 divided cycles, 31.52 kHz at 100 MHz. The modulator
+input is N minus the offset in one 25-bit subtraction, so the borrow goes into N_int, and it is
+registered before the modulator.
+
+## Crossings
+
+| signal | from | to | method |
+|---|---|---|---|
+| rst_n | pin | both | reset_sync in each domain |
+| N, depth, step, spread on, search mode (one word) | clk_ref | clk_div | toggle handshake, held word, two-flop request and acknowledge |
+| divided-cycle count | clk_div | clk_ref | 10-bit Gray count, two flops |
+| reference edge count | clk_ref | clk_div | 3-bit Gray count, two flops |
+| loss flag | clk_div | clk_ref | asynchronous set of two flops, released through them |
+| loss acknowledge | clk_ref | clk_div | two flops |
+
+The override code is used in clk_ref only (bank is a clk_ref output), so it does not cross.
 
 ## Modulator
 
@@ -35,7 +205,9 @@ straight from flops with no logic after them.
 
 In reset the code is 9 with pext 0 (ratio 25). After the reset release the code holds for two
 clk_div edges in the synchroniser, the third edge loads N_int, and the modulated sequence follows.
-meas/mash.py is a Python model of the same pipeline, cycle for cycle from reset.
+The modulator input register has no reset. It loads on every clk_div edge, including those in
+reset, and the modulator leaves reset two edges after the first of them. meas/mash.py is a Python
+model of the same pipeline, cycle for cycle from reset.
 
 Note that a loop run started in lock sees a start-up phase step from the modulator. The pipeline
 delays the fraction by three cycles and the reset code adds its own error, so the divided edge
@@ -62,23 +234,26 @@ sample taken while the detector is disabled or cleared reads as outside the wind
 - hold and preset also mask the lock output directly, because hold can rise while clk_ref has
   stopped.
 
-In loop_logic the detector is enabled once the reset is released, so lock rises on the 35th
-clk_ref edge after rst_n goes high (two edges of synchroniser, 32 samples, one edge).
-
 ## Co-simulation wrapper
 
-loop_logic has one input vector and one output vector. The first node in each d_cosim list is the
-most significant bit.
+The transistor loop benches start closed, so they run only the modules that act in such a run
+through loop_logic, a bench wrapper in benches/rtl/loop_logic.sv. `make rtl` compiles it with the
+product's own files in rtl/ into build/rtl/loop_logic.vvp. It holds the two reset synchronisers,
+the reference-loss detector (whose flag holds the lock detector cleared), the spread profile held
+off, the modulator and the lock detector enabled from the reset release. So lock rises on the 35th
+clk_ref edge after rst_n goes high (two edges of synchroniser, 32 samples, one edge). It has one
+input vector and one output vector. The first node in each d_cosim list is the most significant
+bit.
 
 | vector | bits, first to last |
 |---|---|
 | inputs[3:0] | clk_ref, clk_div, rst_n, inwin |
 | outputs[5:0] | p3, p2, p1, p0, pext, lock |
 
-`make rtl` compiles build/rtl/loop_logic.vvp. N is set by plusargs in sim_args (defaults 25 and
-314573, that is 25.3). A value out of range stops the simulation with an error, and the log carries
-a line `loop_logic: N is 25 + 314573 / 2^20`. The vvp path must be absolute, because a bench runs in
-its own folder. These lines run in ngspice 45 with the kit's models:
+N is set by plusargs in sim_args (defaults 25 and 314573, that is 25.3). A value out of range stops
+the simulation with an error, and the log carries a line `loop_logic: N is 25 + 314573 / 2^20`. The
+vvp path must be absolute, because a bench runs in its own folder. These lines run in ngspice 45
+with the kit's models:
 
 ```
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -107,15 +282,35 @@ Xdrive VDD VSS p3 p2 p1 p0 pext p3_mmd p2_mmd p1_mmd p0_mmd pext_mmd modulus_dri
 
 ## Results
 
+All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes from a circuit.
+
 | check | run | result |
 |---|---|---|
-| mean of N_int + y over 65536 cycles, N = 25.3, 25.02, 24.8, 25.5, 15.5 | tb_mash111 in Icarus | within 2.8e-5 of N, and equal to meas/mash.py cycle for cycle |
+| mean of N_int + y over 65536 cycles, N = 25.3, 25.02, 24.8, 25.5, 15.5 | tb_mash111 | within 2.8e-5 of N, and equal to meas/mash.py cycle for cycle |
 | y within -3 to +4, code formula, reset code | tb_mash111 | no errors |
 | noise below fs/64 against third-order shaping | meas/mash.py | 0.95 to 1.4 times |
 | lock sequences (32 in, 4 out, hold, preset, enable, reset) | tb_lock_detect | no errors |
-| no unknown output after reset, plusargs, lock on edge 35 | tb_loop_logic | no errors |
+| no unknown output after reset, plusargs, lock on edge 35 | tb_loop_logic on the wrapper | no errors |
 | code sequence through d_cosim and modulus_drive, N = 24.8 | tests/cases/logic_cosim.sp, tt, kit models | equal to meas/mash.py, lock on edge 35 |
 | clk_div to buffered code at mid-supply | same deck, tt | 0.51 ns (model path, the divider allows 2 ns) |
+| cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.45 us after the release, five counts, one realignment, held 20 us |
+| N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
+| spread on, then off near the bottom | tb_sscg_ctrl spread | 6344 divided cycles for two periods (31.52 kHz), deepest offset 132640 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
+| 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
+| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 51.0 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
+| 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
+| refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
+| every band 150 MHz fast | tb_sscg_ctrl unreachable | band 15 and fail at closure |
+| lock dropped by six cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
+| synthesis of sscg_ctrl | `yosys read_slang; synth -top sscg_ctrl; check -assert` | no latch, no check error, 4184 generic cells |
+| outputs unknown after reset | reset bench (signoff sim reset) | 0 |
+| the wrapper's build defines every product module in its rtl/ file | tests/test_rtl.py | no copy |
 
-The tests are run by `python3 -m pytest -q tests/test_rtl.py tests/test_mash.py` (about 40 s, most
-of it the ngspice deck).
+tb_sscg_ctrl closes the loop with an ideal oscillator and divider. Band b runs at 2620 - 12 b MHz at
+vmid and reaches 40 MHz either side; with the loop closed and within reach it runs at N times the
+reference and a tenth of the last phase error is taken off each divided period. The divider stops
+while mmd_rst is high. The loop model, cases and assertions of the logic bench are the model's own
+and are not listed here.
+
+The tests are run by `python3 -m pytest -q tests/test_rtl.py tests/test_mash.py` (about 90 s, most
+of it the ngspice deck and the noloss case).
