@@ -21,17 +21,61 @@ module spread_profile #(
 
   localparam int FINE_WIDTH = DEPTH_WIDTH + FINE_BITS + 1;
 
-  logic [FINE_WIDTH-1:0] level, bottom, rising, falling;
-  logic                  down;
+  logic [FINE_WIDTH-1:0] level, level_next, bottom, fine_step;
+  logic [FINE_WIDTH-1:0] turn_at, mirror;
+  logic                  down, down_next, running_next;
 
-  assign bottom  = FINE_WIDTH'(depth) << FINE_BITS;
-  assign falling = level + FINE_WIDTH'(step);
-  assign rising  = level - FINE_WIDTH'(step);
+  assign bottom    = FINE_WIDTH'(depth) << FINE_BITS;
+  assign fine_step = FINE_WIDTH'(step);
+
+  // TURNING POINTS
+  // Registered so that every branch below is one adder or comparator from flops. They lag
+  // a new word by one cycle, which only happens while the profile is idle or searching.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      turn_at <= '0;
+      mirror  <= '0;
+    end else begin
+      turn_at <= bottom - fine_step;
+      mirror  <= (bottom << 1) - fine_step;
+    end
+  end
 
   // PROFILE
   // The offset leaves and returns to zero only at the top of the triangle, so turning the
-  // spread on or off never steps N while the loop is closed. While searching the loop is
-  // open and the offset is set to the middle of the triangle at once.
+  // spread on or off never steps N while the loop is closed. The level reflects at both ends,
+  // which keeps the period exact.
+  always_comb begin
+    level_next   = level;
+    down_next    = down;
+    running_next = running;
+    if (!running) begin
+      down_next = 1'b1;
+      if (enable) begin
+        running_next = 1'b1;
+        level_next   = fine_step;
+      end else
+        level_next = '0;
+    end else if (down) begin
+      if (level >= turn_at) begin
+        level_next = mirror - level;
+        down_next  = 1'b0;
+      end else
+        level_next = level + fine_step;
+    end else if (level <= fine_step) begin
+      // top of the triangle
+      if (enable) begin
+        level_next = fine_step - level;
+        down_next  = 1'b1;
+      end else begin
+        level_next   = '0;
+        running_next = 1'b0;
+      end
+    end else
+      level_next = level - fine_step;
+  end
+
+  // While searching the loop is open and the offset is set to the middle of the triangle at once
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       level   <= '0;
@@ -44,40 +88,10 @@ module spread_profile #(
       running <= 1'b0;
       offset  <= depth >> 1;
     end else if (!freeze) begin
-      if (!running) begin
-        down <= 1'b1;
-        if (enable) begin
-          running <= 1'b1;
-          level   <= FINE_WIDTH'(step);
-          offset  <= DEPTH_WIDTH'(FINE_WIDTH'(step) >> FINE_BITS);
-        end else begin
-          level  <= '0;
-          offset <= '0;
-        end
-      end else if (down) begin
-        if (falling >= bottom) begin
-          level  <= (bottom << 1) - falling;
-          offset <= DEPTH_WIDTH'(((bottom << 1) - falling) >> FINE_BITS);
-          down   <= 1'b0;
-        end else begin
-          level  <= falling;
-          offset <= DEPTH_WIDTH'(falling >> FINE_BITS);
-        end
-      end else if (level <= FINE_WIDTH'(step)) begin
-        // top of the triangle
-        if (enable) begin
-          level  <= FINE_WIDTH'(step) - level;
-          offset <= DEPTH_WIDTH'((FINE_WIDTH'(step) - level) >> FINE_BITS);
-          down   <= 1'b1;
-        end else begin
-          level   <= '0;
-          offset  <= '0;
-          running <= 1'b0;
-        end
-      end else begin
-        level  <= rising;
-        offset <= DEPTH_WIDTH'(rising >> FINE_BITS);
-      end
+      level   <= level_next;
+      down    <= down_next;
+      running <= running_next;
+      offset  <= DEPTH_WIDTH'(level_next >> FINE_BITS);
     end
   end
 

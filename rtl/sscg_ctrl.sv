@@ -90,22 +90,24 @@ module sscg_ctrl #(
     end
   end
 
-  logic [9:0] div_gray_meta, div_gray_sync, div_seen;
+  logic [9:0] div_gray_meta, div_gray_sync, div_binary, div_seen;
+
+  assign div_binary[9] = div_gray_sync[9];
+
+  for (genvar i = 0; i < 9; i++) begin : gray_to_binary
+    assign div_binary[i] = div_binary[i + 1] ^ div_gray_sync[i];
+  end
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       div_gray_meta <= '0;
       div_gray_sync <= '0;
+      div_seen      <= '0;
     end else begin
       div_gray_meta <= div_gray;
       div_gray_sync <= div_gray_meta;
+      div_seen      <= div_binary;
     end
-  end
-
-  assign div_seen[9] = div_gray_sync[9];
-
-  for (genvar i = 0; i < 9; i++) begin : gray_to_binary
-    assign div_seen[i] = div_seen[i + 1] ^ div_gray_sync[i];
   end
 
   // REGISTERS
@@ -287,16 +289,15 @@ module sscg_ctrl #(
 
   // SEARCH ARITHMETIC
   logic [15:0] timer;
-  logic [9:0]  count_start, count, count_low, count_high;
+  logic [9:0]  count_start, count, count_low, count_high;  // divided cycles in a window
   logic [9:0]  fifth_low, fifth_high, distance_low, distance_high;
   logic [1:0]  search_bit;
-  logic        counting, fifth, last_fast, band_done;
+  logic        counting, judging, fifth, last_fast, band_done;
   logic [3:0]  pair_low, kept_code;
   logic        fast, choose_low;
 
   localparam logic [9:0] TARGET = 10'(COUNT_CYCLES);
 
-  assign count     = div_seen - count_start;
   assign fast      = count > TARGET;
   assign kept_code = fast ? bank : (bank & ~(4'd1 << search_bit));
 
@@ -321,6 +322,8 @@ module sscg_ctrl #(
       want_search <= 1'b1;
       timer       <= '0;
       count_start <= '0;
+      count       <= '0;
+      judging     <= 1'b0;
       count_low   <= '0;
       count_high  <= '0;
       search_bit  <= '0;
@@ -345,6 +348,7 @@ module sscg_ctrl #(
       bank        <= 4'b1000;
       search_bit  <= 2'd3;
       counting    <= 1'b0;
+      judging     <= 1'b0;
       fifth       <= 1'b0;
       timer       <= '0;
     end else begin
@@ -368,6 +372,7 @@ module sscg_ctrl #(
             bank       <= 4'b1000;
             search_bit <= 2'd3;
             counting   <= 1'b0;
+            judging    <= 1'b0;
             fifth      <= 1'b0;
             timer      <= '0;
             state      <= SEARCH;
@@ -386,18 +391,10 @@ module sscg_ctrl #(
               state       <= CLOSE;
             end else
               timer <= timer + 16'd1;
-          end else if (!counting) begin
-            if (timer == 16'(SETTLE_CYCLES - 1)) begin
-              count_start <= div_seen;
-              counting    <= 1'b1;
-              timer       <= '0;
-            end else
-              timer <= timer + 16'd1;
-          end else if (timer != 16'(COUNT_CYCLES - 1))
-            timer <= timer + 16'd1;
-          else begin
-            counting <= 1'b0;
-            timer    <= '0;
+          end else if (judging) begin
+            // the count of the window that has just ended is judged one cycle later
+            judging <= 1'b0;
+            timer   <= '0;
             if (fifth) begin
               // keep the nearer of the two neighbouring codes
               bank        <= choose_low ? pair_low : pair_low + 4'd1;
@@ -423,6 +420,19 @@ module sscg_ctrl #(
                 bank       <= bank - 4'd1;
               end
             end
+          end else if (!counting) begin
+            if (timer == 16'(SETTLE_CYCLES - 1)) begin
+              count_start <= div_seen;
+              counting    <= 1'b1;
+              timer       <= '0;
+            end else
+              timer <= timer + 16'd1;
+          end else if (timer != 16'(COUNT_CYCLES - 1))
+            timer <= timer + 16'd1;
+          else begin
+            count    <= div_seen - count_start;
+            counting <= 1'b0;
+            judging  <= 1'b1;
           end
 
         CLOSE:
@@ -482,6 +492,7 @@ module sscg_ctrl #(
               bank        <= 4'b1000;
               search_bit  <= 2'd3;
               counting    <= 1'b0;
+              judging     <= 1'b0;
               fifth       <= 1'b0;
               state       <= SEARCH;
             end

@@ -252,6 +252,13 @@ module tb_sscg_ctrl;
   always @(posedge en_bias) bias_rise = $realtime;
   always @(posedge en_reg) reg_rise = $realtime;
 
+  // The search aims at N x 0.9975 with the spread on or off
+  always @(posedge dut.counting) begin
+    #1;
+    check(dut.n_divider == dut.n_value - (dut.depth >> 1),
+          $sformatf("modulator input %0d during a count, expected N minus half the depth", dut.n_divider));
+  end
+
   task automatic cold_start(input real n, output real lock_at);
     real released;
     start(n);
@@ -448,6 +455,17 @@ module tb_sscg_ctrl;
         write(4'h0, 16'h0000);
         wait_lock(30, lock_at);
         check(lock_at > 0.0 && fail === 1'b0, "no lock after the override was cleared");
+      end
+
+      else if (name == "fifth") begin
+        // band 8 sits 3 MHz above the target and band 7 15 MHz above it: the binary steps end at
+        // 7, the last fast code, and the fifth count moves to 8
+        band_top = 100.0 * 25.3 * 0.9975 + 3.0 + 8 * BAND_STEP;
+        start(25.3);
+        wait (dut.state == dut.CLOSE);
+        #1;
+        check(bank == 8 && fail === 1'b0, $sformatf("band %0d after the fifth count, expected 8", bank));
+        check(dut.count_low > 256 && dut.pair_low == 7, "binary steps did not end at band 7");
       end
 
       else if (name == "unreachable") begin
