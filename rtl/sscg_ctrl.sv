@@ -171,8 +171,9 @@ module sscg_ctrl #(
   end
 
   // SPREAD DEPTH AND STEP
-  // Both follow N through two flop stages; the sequencer waits for the word to cross
-  // before it closes the loop, and the first search step settles for longer than that.
+  // They follow a new N within two cycles. The word is sent again until it matches, the
+  // sequencer closes the loop only once it has crossed, and every search step settles for
+  // longer than a crossing.
   logic [DEPTH_WIDTH-1:0] depth;
   logic [STEP_WIDTH-1:0]  step;
   logic [47:0]            depth_product, step_product;

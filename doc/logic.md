@@ -100,8 +100,9 @@ throughout the search.
   counted by the last step (c + 1 when bit 0 stayed set, c when it was cleared), so both c and c + 1
   have a count. The code whose count is nearer 256 is kept, c on a tie. At c = 15 the fifth count
   repeats band 15.
-- The count is a 10-bit Gray counter of clk_div edges, synchronised into clk_ref and read at both
-  ends of the window.
+- The count is a 10-bit Gray counter of clk_div edges, synchronised into clk_ref, converted to
+  binary in one more flop and read at both ends of the window. Each count is judged on the cycle
+  after its window.
 - With override_en set, the search sets the bank to override_code, waits SETTLE_CYCLES and closes
   with no count and no reach check.
 
@@ -293,13 +294,14 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | no unknown output after reset, plusargs, lock on edge 35 | tb_loop_logic on the wrapper | no errors |
 | code sequence through d_cosim and modulus_drive, N = 24.8 | tests/cases/logic_cosim.sp, tt, kit models | equal to meas/mash.py, lock on edge 35 |
 | clk_div to buffered code at mid-supply | same deck, tt | 0.51 ns (model path, the divider allows 2 ns) |
-| cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.45 us after the release, five counts, one realignment, held 20 us |
+| cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.50 us after the release, five counts, one realignment, modulator at N minus half the depth in every count, held 20 us |
 | N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
 | spread on, then off near the bottom | tb_sscg_ctrl spread | 6344 divided cycles for two periods (31.52 kHz), deepest offset 132640 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
 | 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
-| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 51.0 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
+| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 50.5 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
+| band 8 3 MHz above the search target, band 7 15 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
 | every band 150 MHz fast | tb_sscg_ctrl unreachable | band 15 and fail at closure |
 | lock dropped by six cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
 | synthesis of sscg_ctrl | `yosys read_slang; synth -top sscg_ctrl; check -assert` | no latch, no check error, 4184 generic cells |
