@@ -189,6 +189,22 @@ def test_control_ports_are_the_interface():
     assert ports == CONTROL_PORTS
 
 
+def test_control_parameters_are_documented():
+    text = (ROOT / "rtl" / "sscg_ctrl.sv").read_text()
+    parameters = re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)
+    assert len(parameters) >= 10
+    rows = {}
+    for line in (ROOT / "doc" / "logic.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        leading = re.match(r"[\d, ]+", cells[1]) if len(cells) == 3 else None
+        if leading:
+            defaults = [value.strip() for value in leading.group(0).split(",") if value.strip()]
+            for name, default in zip(cells[0].split(", "), defaults):
+                rows[name] = default
+    for name, default in parameters:
+        assert rows.get(name) == default, f"{name} = {default} is not in the note's parameter table"
+
+
 def test_control_logic_synthesises_without_latches(tmp_path):
     tool("yosys")
     sources = " ".join(str(path) for path in RTL)
@@ -241,6 +257,14 @@ def test_reset_bench_runs(tmp_path):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert done.returncode == 0, done.stdout
     assert "unknown_outputs = 0" in done.stdout
+
+
+def test_reset_bench_fails_without_its_simulator(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "reset.py")], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": str(tmp_path)},
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert done.returncode != 0
+    assert "unknown_outputs" not in done.stdout
 
 
 # CO-SIMULATION IN NGSPICE
