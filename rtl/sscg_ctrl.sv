@@ -472,12 +472,13 @@ module sscg_ctrl #(
             want_spread <= 1'b0;
             timer       <= '0;
             state       <= ACQUIRE;
-          end else if (spread_en && (state == LOCKED)) begin
-            want_spread <= 1'b1;
-            state       <= SPREAD;
-          end else if (!spread_en && (state == SPREAD)) begin
-            want_spread <= 1'b0;
-            state       <= LOCKED;
+          end else begin
+            // a write in RECOVER may have left want_spread apart from spread_en
+            want_spread <= spread_en;
+            if (spread_en)
+              state <= SPREAD;
+            else
+              state <= LOCKED;
           end
 
         RECOVER: begin
