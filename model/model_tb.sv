@@ -598,7 +598,7 @@ module model_tb;
       begin
         wait (bank === 4'b1000 && preset === 1'b1);
         restarted = 1'b1;
-        wait (1'b0);
+        forever #(1.0 * US);
       end
       wait_lock(25.0, taken);
     join_any
