@@ -83,7 +83,7 @@ module vco_model #(
   int  generation, wake;
   logic [3:0] band_used;
   real  vreg_used, target_used;
-  logic running, valid_used;
+  logic running, valid_used, sample_used;
 
   initial begin
     phase = 0.0;
@@ -101,6 +101,7 @@ module vco_model #(
     band_used = 4'bx;
     running = 1'bx;
     valid_used = 1'bx;
+    sample_used = 1'bx;
     decay1 = 1.0;
     decay2 = 1.0;
   end
@@ -143,7 +144,7 @@ module vco_model #(
     now = $realtime / PS_PER_S;
     if (now == t_phase && t0 == path_t0 && c0 == path_c0 && c1 == path_c1 && a1 == path_a1 && l1 == path_l1
         && a2 == path_a2 && l2 == path_l2 && band == band_used && vreg == vreg_used && vreg_ready == running
-        && target == target_used && target_valid == valid_used)
+        && target == target_used && target_valid == valid_used && sample == sample_used)
       return;
     if (now > t_phase) begin
       h = now - t_phase;
@@ -159,6 +160,7 @@ module vco_model #(
     running = vreg_ready;
     target_used = target;
     valid_used = target_valid;
+    sample_used = sample;
 
     // at the filter's own update time its node value is taken as it is, so the tap current
     // and the filter agree exactly and the exchange between them ends
