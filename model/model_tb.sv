@@ -209,33 +209,40 @@ module model_tb;
   localparam int COUNT_WINDOW = 256;
   int  div_edges;
   int  edge_history [COUNT_WINDOW + 1];
-  real low_history [COUNT_WINDOW + 1];
-  real high_history [COUNT_WINDOW + 1];
+  real frequency_history [COUNT_WINDOW + 1];
   int  clean_cycles, search_counts, count_errors;
-  real count_worst_low, count_worst_high;
+  real f_low, f_high;
 
   always @(posedge clk_div)
     div_edges = div_edges + 1;
 
   always @(posedge clk_ref) begin
     int slot, oldest, count, lowest, highest;
-    real f_low, f_high;
+    real evicted;
     slot = ref_edges % (COUNT_WINDOW + 1);
     oldest = (ref_edges + 1) % (COUNT_WINDOW + 1);
+    evicted = frequency_history[slot];
     edge_history[slot] = div_edges;
-    low_history[slot] = freq;
-    high_history[slot] = freq;
-    if (hold === 1'b1 && mmd_rst === 1'b0 && loop.vreg_ready === 1'b1 && $realtime - last_gap_end() > 0)
+    frequency_history[slot] = freq;
+
+    // extremes of the window, scanned again only when the sample that left was one of them
+    if (evicted <= f_low || evicted >= f_high) begin
+      f_low = 1e30;
+      f_high = 0.0;
+      for (int i = 0; i <= COUNT_WINDOW; i++) begin
+        if (frequency_history[i] < f_low) f_low = frequency_history[i];
+        if (frequency_history[i] > f_high) f_high = frequency_history[i];
+      end
+    end else begin
+      if (freq < f_low) f_low = freq;
+      if (freq > f_high) f_high = freq;
+    end
+
+    if (hold === 1'b1 && mmd_rst === 1'b0 && loop.vreg_ready === 1'b1)
       clean_cycles = clean_cycles + 1;
     else
       clean_cycles = 0;
     if (clean_cycles > COUNT_WINDOW) begin
-      f_low = 1e30;
-      f_high = 0.0;
-      for (int i = 0; i <= COUNT_WINDOW; i++) begin
-        if (low_history[i] < f_low) f_low = low_history[i];
-        if (high_history[i] > f_high) f_high = high_history[i];
-      end
       count = div_edges - edge_history[oldest];
       lowest = $floor(f_low * COUNT_WINDOW / fref_hz / 31.0) - 1;
       highest = $ceil(f_high * COUNT_WINDOW / fref_hz / 16.0) + 1;
@@ -244,10 +251,6 @@ module model_tb;
         count_errors = count_errors + 1;
     end
   end
-
-  function automatic real last_gap_end();
-    return gap_end;
-  endfunction
 
   // trim in force follows the table by band
   int trim_errors;
@@ -348,6 +351,10 @@ module model_tb;
     realign_worst = 0.0;
     div_edges = 0;
     clean_cycles = 0;
+    f_low = 0.0;
+    f_high = 0.0;
+    for (int i = 0; i <= COUNT_WINDOW; i++)
+      frequency_history[i] = 0.0;
     search_counts = 0;
     count_errors = 0;
     trim_errors = 0;
