@@ -1,5 +1,3 @@
-import shutil
-
 import numpy as np
 import pytest
 
@@ -168,7 +166,6 @@ def test_lock_voltage_and_case_targets():
 
 
 # MODEL AGAINST THE LOOP EQUATIONS
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_step_response_follows_the_loop_equations(tmp_path):
     params = modelrun.parse_params(params_text())
     times, errors = modelrun.step_response(params, tmp_path, 7, 25.0, 0.5e-9, cycles=60, settle=1500)
