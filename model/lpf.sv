@@ -110,11 +110,12 @@ module lpf_model #(
   end
 
   // EXACT STEP
-  // The inputs are constant between updates, so each mode moves by its own exponential.
+  // The inputs are constant between updates, so each mode moves by its own exponential. The
+  // modal coordinates z and the modal inputs beta are those of the last update.
+  real z [3];
+  real beta [3];
+
   task advance(input real h);
-    real b [3];
-    real z [3];
-    real beta [3];
     real decay;
 
     if (h <= 0.0)
@@ -126,13 +127,6 @@ module lpf_model #(
       return;
     end
 
-    b[0] = 0.0;
-    b[1] = i_pump / LPF_C2_F;
-    b[2] = -i_tap / C3T;
-    for (int k = 0; k < 3; k++) begin
-      z[k] = w[k][0] * x[0] + w[k][1] * x[1] + w[k][2] * x[2];
-      beta[k] = w[k][0] * b[0] + w[k][1] * b[1] + w[k][2] * b[2];
-    end
     z[0] = z[0] + beta[0] * h;
     for (int k = 1; k < 3; k++) begin
       decay = $exp(lambda[k] * h);
@@ -144,13 +138,13 @@ module lpf_model #(
 
   // TRAJECTORY OF VTUNE
   task publish();
-    real b [3];
-    real z [3];
-    real beta [3];
-
     vout = x[1];
     vtune = x[2];
     path_t0 = t_state;
+    for (int k = 0; k < 3; k++) begin
+      z[k] = w[k][0] * x[0] + w[k][1] * x[1] + w[k][2] * x[2];
+      beta[k] = w[k][1] * i_pump / LPF_C2_F - w[k][2] * i_tap / C3T;
+    end
     if (held) begin
       path_c0 = v_held - i_tap * LPF_R3_OHM;
       path_c1 = 0.0;
@@ -159,13 +153,6 @@ module lpf_model #(
       path_a2 = 0.0;
       path_l2 = -1.0 / (LPF_R1_OHM * LPF_C1_F);
     end else begin
-      b[0] = 0.0;
-      b[1] = i_pump / LPF_C2_F;
-      b[2] = -i_tap / C3T;
-      for (int k = 0; k < 3; k++) begin
-        z[k] = w[k][0] * x[0] + w[k][1] * x[1] + w[k][2] * x[2];
-        beta[k] = w[k][0] * b[0] + w[k][1] * b[1] + w[k][2] * b[2];
-      end
       path_c0 = v[2][0] * z[0] - v[2][1] * beta[1] / lambda[1] - v[2][2] * beta[2] / lambda[2];
       path_c1 = v[2][0] * beta[0];
       path_a1 = v[2][1] * (z[1] + beta[1] / lambda[1]);

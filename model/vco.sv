@@ -41,6 +41,7 @@ module vco_model #(
     end
   end
 
+  // grid segment that holds v, the end segments reaching beyond the grid
   function int segment(input real v);
     int i;
     i = 0;
@@ -48,27 +49,25 @@ module vco_model #(
     return i;
   endfunction
 
-  // linear between grid points, held beyond the ends
-  function real tuning(input int code, input real v);
-    int i;
+  // linear between grid points in segment i, held beyond the ends
+  function real tuning_in(input int code, input real v, input int i);
     if (v <= grid[0]) return curve[code][0];
     if (v >= grid[VCO_POINTS - 1]) return curve[code][VCO_POINTS - 1];
-    i = segment(v);
     return curve[code][i] + (curve[code][i + 1] - curve[code][i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
   endfunction
 
-  function real gain(input int code, input real v);
-    int i;
+  function real tuning(input int code, input real v);
+    return tuning_in(code, v, segment(v));
+  endfunction
+
+  function real gain_in(input int code, input real v, input int i);
     if (v <= grid[0] || v >= grid[VCO_POINTS - 1]) return 0.0;
-    i = segment(v);
     return (curve[code][i + 1] - curve[code][i]) / (grid[i + 1] - grid[i]);
   endfunction
 
-  function real tap_current(input real v);
-    int i;
+  function real tap_current_in(input real v, input int i);
     if (v <= grid[0]) return tap[0];
     if (v >= grid[VCO_POINTS - 1]) return tap[VCO_POINTS - 1];
-    i = segment(v);
     return tap[i] + (tap[i + 1] - tap[i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
   endfunction
 
@@ -139,7 +138,8 @@ module vco_model #(
 
   // UPDATE
   task update();
-    real now, h;
+    real now, h, load;
+    int point;
 
     now = $realtime / PS_PER_S;
     if (now == t_phase && t0 == path_t0 && c0 == path_c0 && c1 == path_c1 && a1 == path_a1 && l1 == path_l1
@@ -165,9 +165,10 @@ module vco_model #(
     // at the filter's own update time its node value is taken as it is, so the tap current
     // and the filter agree exactly and the exchange between them ends
     v0 = now == path_t0 ? vtune : path_value(0.0, 1.0, 1.0);
+    point = segment(v0);
     if (running) begin
-      f0 = tuning(band, v0) + VCO_PUSHING_HZ_PER_V * (vreg - VCO_VREG_V);
-      kvco = gain(band, v0);
+      f0 = tuning_in(band, v0, point) + VCO_PUSHING_HZ_PER_V * (vreg - VCO_VREG_V);
+      kvco = gain_in(band, v0, point);
     end else begin
       f0 = 0.0;
       kvco = 0.0;
@@ -175,8 +176,9 @@ module vco_model #(
     freq = f0;
     // The filter takes the tap current as constant between its updates. Passing on changes under
     // 2 nA (2 mV of vtune) would only double the updates; 2 nA moves the phase by 0.3 ps.
-    if (tap_current(v0) - itap > 2e-9 || itap - tap_current(v0) > 2e-9)
-      itap = tap_current(v0);
+    load = tap_current_in(v0, point);
+    if (load - itap > 2e-9 || itap - load > 2e-9)
+      itap = load;
 
     generation = generation + 1;
     if (target_valid === 1'b1 && target != done_target) begin
