@@ -26,9 +26,14 @@ module ref_loss_detect #(
   end
 
   // SYNCHRONISER AND HISTORY
-  // The modulator moves the divided edge around the reference edge, so a single synchronised
-  // toggle is often caught mid-change. The Gray count still advances by 2 to 4 over three
-  // divided cycles in lock, and only a stopped reference leaves it unchanged.
+  // The modulator moves the divided edge around the reference edge. The Gray count still
+  // advances by 2 to 4 over three divided cycles in lock, and only a stopped reference leaves
+  // it unchanged.
+  //
+  // Timing exception: the first synchroniser flop and the loss flag take the falling edge of
+  // clk_div, one divider high time (8 VCO cycles, about 3.2 ns) after the divided edge. In lock
+  // the count has settled by then, so it is never taken mid-change, and the flag is set half a
+  // cycle sooner. hold then rises about 43 ns after the last reference edge.
   logic [2:0] gray_meta, gray_sync;
   logic [2:0] history [STALL_CYCLES];
   localparam int FILL = STALL_CYCLES + 2;   // edges until the history holds only samples
@@ -36,15 +41,20 @@ module ref_loss_detect #(
   logic [$clog2(FILL+1)-1:0] filled;
   logic                      stalled;
 
+  always_ff @(negedge clk_div or negedge rst_div_n) begin
+    if (!rst_div_n)
+      gray_meta <= '0;
+    else
+      gray_meta <= ref_gray;
+  end
+
   always_ff @(posedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
-      gray_meta <= '0;
       gray_sync <= '0;
       filled    <= '0;
       for (int i = 0; i < STALL_CYCLES; i++)
         history[i] <= '0;
     end else begin
-      gray_meta  <= ref_gray;
       gray_sync  <= gray_meta;
       history[0] <= gray_sync;
       for (int i = 1; i < STALL_CYCLES; i++)
@@ -64,15 +74,19 @@ module ref_loss_detect #(
     if (!rst_div_n) begin
       ack_meta <= 1'b0;
       ack_div  <= 1'b0;
-      lost_div <= 1'b0;
     end else begin
       ack_meta <= ack_ref;
       ack_div  <= ack_meta;
-      if (stalled)
-        lost_div <= 1'b1;
-      else if (ack_div)
-        lost_div <= 1'b0;
     end
+  end
+
+  always_ff @(negedge clk_div or negedge rst_div_n) begin
+    if (!rst_div_n)
+      lost_div <= 1'b0;
+    else if (stalled)
+      lost_div <= 1'b1;
+    else if (ack_div)
+      lost_div <= 1'b0;
   end
 
   // clk_ref has stopped when lost_div rises, so the flag sets these flops directly. They

@@ -150,10 +150,15 @@ modulator puts the divided edge, and a sample taken mid-change reads as the old 
 it never stays still while the reference runs. The detector waits until its history holds five
 samples after each reset release.
 
+The first synchroniser flop and the loss flag take the falling edge of clk_div, which comes one
+divider high time (8 VCO cycles, about 3.2 ns) after the divided edge. In lock the count has settled
+by then, so the sample is never taken mid-change, and the flag is set half a cycle after the
+divided edge that finds the count still. Both are half-cycle paths for timing.
+
 - The flag sets two clk_ref flops asynchronously, because clk_ref has stopped. Their output raises
   hold at once, which also clears the lock detector and masks lock.
-- hold rises 5 to 6 divided cycles after the last reference edge (50 to 60 ns in lock, 40 to 50 ns
-  after the first missing edge).
+- In lock hold rises four divided cycles and one divider high time after the last reference edge,
+  about 43 ns with a 3.2 ns high time.
 - While the flag is set, the spread profile and the modulator input are frozen and a new N word is
   not taken. bank is held by the stopped clk_ref domain and by RECOVER.
 - When clk_ref returns, the sequencer enters RECOVER on its first edge. The clk_ref side acknowledges
@@ -179,7 +184,7 @@ registered before the modulator.
 | rst_n | pin | both | reset_sync in each domain |
 | N, depth, step, spread on, search mode (one word) | clk_ref | clk_div | toggle handshake, held word, two-flop request and acknowledge |
 | divided-cycle count | clk_div | clk_ref | 10-bit Gray count, two flops |
-| reference edge count | clk_ref | clk_div | 3-bit Gray count, two flops |
+| reference edge count | clk_ref | clk_div | 3-bit Gray count, two flops (the first on the falling edge) |
 | loss flag | clk_div | clk_ref | asynchronous set of two flops, released through them |
 | loss acknowledge | clk_ref | clk_div | two flops |
 
@@ -298,7 +303,7 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
 | spread on, then off near the bottom | tb_sscg_ctrl spread | 6344 divided cycles for two periods (31.52 kHz), deepest offset 132640 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
 | 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
-| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 50.5 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
+| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 40.9 ns after the last edge (divider high for half its cycle), lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
 | band 8 3 MHz above the search target, band 7 15 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
