@@ -85,7 +85,8 @@ module tb_sscg_ctrl;
       pulled = 0;
   end
 
-  // The divider reads the code just after its own edge and stops while mmd_rst is high.
+  // The divider reads the code just after its own edge and stops while mmd_rst is high. Its
+  // output is high for 8 oscillator cycles, the last cell's modulus pulse.
   // Within reach a tenth of the last phase error is taken off each period, which centres
   // the divided edge on the reference as the pump would.
   initial begin
@@ -108,7 +109,7 @@ module tb_sscg_ctrl;
         chunk = (remaining < 500.0) ? remaining : 500.0;
         #(chunk);
         remaining -= chunk;
-        if (remaining <= whole / 2.0)
+        if (whole - remaining >= 8.0e6 / f_vco)
           clk_div = 1'b0;
         if (mmd_rst === 1'b1)
           aborted = 1;

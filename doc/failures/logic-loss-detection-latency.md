@@ -14,4 +14,4 @@ rises about 43 ns after the last edge with that high time.
 
 Run: the logic bench's dropout_locked case on a scratch copy with a hand-written parameter file
 (the characterised one did not exist yet), 60.2 ns before and a pass after. tb_sscg_ctrl dropout
-gives 40.9 ns with its divider high for half the cycle.
+gives 39.9 ns with its divider high for 8 oscillator cycles.
