@@ -303,7 +303,7 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
 | spread on, then off near the bottom | tb_sscg_ctrl spread | 6344 divided cycles for two periods (31.52 kHz), deepest offset 132640 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
 | 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
-| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 39.9 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
+| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 39.9 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.41 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
 | band 8 3 MHz above the search target, band 7 15 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
