@@ -170,7 +170,7 @@ def control_bench(tmp_path_factory):
 
 
 @pytest.mark.parametrize("case", ["cold", "band_ends", "spread", "noloss", "dropout", "search_dropout",
-                                  "registers", "fifth", "unreachable", "slip"])
+                                  "registers", "spread_restart", "fifth", "unreachable", "slip"])
 def test_control_logic(control_bench, case):
     passes(control_bench, f"+case={case}")
 

@@ -458,6 +458,33 @@ module tb_sscg_ctrl;
         check(lock_at > 0.0 && fail === 1'b0, "no lock after the override was cleared");
       end
 
+      else if (name == "spread_restart") begin
+        // an N write with the spread running: search at once with the offset at mid-triangle,
+        // relock, and the spread back on since spread_en is still set
+        cold_start(25.3, lock_at);
+        write(4'h0, 16'h0001);
+        wait (dut.offset > dut.depth / 2);
+        counts = 0;
+        write_n(25.1);
+        repeat (12) @(posedge clk_div);
+        #2;
+        check(dut.state == dut.SEARCH && !dut.want_spread && dut.offset == dut.depth >> 1 && !dut.spread_running,
+              $sformatf("state %0d, offset %0d after the write", dut.state, dut.offset));
+        wait_lock(30, lock_at);
+        check(lock_at > 0.0 && counts == 5 && fail === 1'b0, "no relock after the write with spread on");
+        check_band(25.1);
+        repeat (3) @(posedge clk_ref);
+        check(dut.state == dut.SPREAD, "spread not on again after the relock");
+        // an override write in the search restarts it and closes on the code
+        write_n(25.3);
+        repeat (100) @(posedge clk_ref);
+        counts = 0;
+        write(4'h0, {10'd0, 4'(best_band(25.3)), 2'b11});
+        wait_lock(10, lock_at);
+        check(lock_at > 0.0 && counts == 0 && bank == best_band(25.3) && fail === 1'b0,
+              "override written during a search");
+      end
+
       else if (name == "fifth") begin
         // band 8 sits 3 MHz above the target and band 7 15 MHz above it: the binary steps end at
         // 7, the last fast code, and the fifth count moves to 8

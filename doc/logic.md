@@ -306,6 +306,7 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 39.9 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.41 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
+| N written with the spread running, then the override written during the search | tb_sscg_ctrl spread_restart | search at once with the offset at mid-triangle and spread off, relock with five counts and the spread back on, override closes on its code with no count |
 | band 8 3 MHz above the search target, band 7 15 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
 | every band 150 MHz fast | tb_sscg_ctrl unreachable | band 15 and fail at closure |
 | lock dropped by six cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
