@@ -3,8 +3,8 @@
 
 module spread_profile #(
   parameter int DEPTH_WIDTH = 18,    // offset in units of 2^-20
-  parameter int STEP_WIDTH  = 16,    // step in units of 2^-28
-  parameter int FINE_BITS   = 8
+  parameter int STEP_WIDTH  = 16,    // step in units of 2^-(20 + FINE_BITS)
+  parameter int FINE_BITS   = 4
 ) (
   input  logic                   clk_div,
   input  logic                   rst_n,     // released in step with clk_div
@@ -96,9 +96,17 @@ module spread_profile #(
   end
 
   // MODULATOR INPUT
-  // The borrow of the offset goes into the integer part. The flop keeps one adder between
-  // flops. It has no reset because the modulator leaves reset two edges after it has loaded.
-  always_ff @(posedge clk_div)
-    n_divider <= n_base - 25'(offset);
+  // N minus the offset, with the borrow of the fraction taken into the integer part one stage
+  // later, so each stage holds one adder of at most 20 bits. These flops have no reset: they
+  // load on every clk_div edge, and the modulator leaves reset two edges after the first.
+  logic [19:0] fraction;
+  logic [4:0]  integer_part;
+  logic        borrow;
+
+  always_ff @(posedge clk_div) begin
+    {borrow, fraction} <= {1'b0, n_base[19:0]} - 21'(offset);
+    integer_part       <= n_base[24:20];
+    n_divider          <= {integer_part - 5'(borrow), fraction};
+  end
 
 endmodule

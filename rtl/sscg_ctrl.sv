@@ -52,10 +52,11 @@ module sscg_ctrl #(
 
   localparam int DEPTH_WIDTH = 18;
   localparam int STEP_WIDTH  = 16;
+  localparam int FINE_BITS   = 4;     // fraction bits of the spread step below 2^-20
   localparam int WORD_WIDTH  = 25 + DEPTH_WIDTH + STEP_WIDTH + 2;
 
   localparam logic [63:0] DEPTH_RESET = (64'(N_RESET) * 64'(SPREAD_DEPTH)) >> 20;
-  localparam logic [63:0] STEP_RESET  = (DEPTH_RESET * 64'(SPREAD_RATE)) >> 12;
+  localparam logic [63:0] STEP_RESET  = (DEPTH_RESET * 64'(SPREAD_RATE)) >> (20 - FINE_BITS);
   localparam logic [WORD_WIDTH-1:0] WORD_RESET =
     {N_RESET, DEPTH_RESET[DEPTH_WIDTH-1:0], STEP_RESET[STEP_WIDTH-1:0], 1'b0, 1'b1};
 
@@ -171,23 +172,34 @@ module sscg_ctrl #(
   end
 
   // SPREAD DEPTH AND STEP
-  // They follow a new N within two cycles. The word is sent again until it matches, the
-  // sequencer closes the loop only once it has crossed, and every search step settles for
-  // longer than a crossing.
+  // Each product is taken in two halves and added on the next cycle, so no path holds more
+  // than one adder of about 25 bits. They follow a new N within four cycles. The word is
+  // sent again until it matches, the sequencer closes the loop only once it has crossed, and
+  // every search step settles for longer than a crossing.
+  localparam logic [63:0] DEPTH_LOW_RESET  = 64'(N_RESET[12:0]) * 64'(SPREAD_DEPTH);
+  localparam logic [63:0] DEPTH_HIGH_RESET = 64'(N_RESET[24:13]) * 64'(SPREAD_DEPTH);
+  localparam logic [63:0] STEP_LOW_RESET   = 64'(DEPTH_RESET[8:0]) * 64'(SPREAD_RATE);
+  localparam logic [63:0] STEP_HIGH_RESET  = 64'(DEPTH_RESET[17:9]) * 64'(SPREAD_RATE);
+
   logic [DEPTH_WIDTH-1:0] depth;
   logic [STEP_WIDTH-1:0]  step;
-  logic [47:0]            depth_product, step_product;
-
-  assign depth_product = 48'(n_value) * 48'(SPREAD_DEPTH);
-  assign step_product  = 48'(depth) * 48'(SPREAD_RATE);
+  logic [39:0]            depth_low, depth_high, step_low, step_high;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
-      depth <= DEPTH_RESET[DEPTH_WIDTH-1:0];
-      step  <= STEP_RESET[STEP_WIDTH-1:0];
+      depth_low  <= DEPTH_LOW_RESET[39:0];
+      depth_high <= DEPTH_HIGH_RESET[39:0];
+      step_low   <= STEP_LOW_RESET[39:0];
+      step_high  <= STEP_HIGH_RESET[39:0];
+      depth      <= DEPTH_RESET[DEPTH_WIDTH-1:0];
+      step       <= STEP_RESET[STEP_WIDTH-1:0];
     end else begin
-      depth <= DEPTH_WIDTH'(depth_product >> 20);
-      step  <= STEP_WIDTH'(step_product >> 12);
+      depth_low  <= 40'(n_value[12:0]) * 40'(SPREAD_DEPTH);
+      depth_high <= 40'(n_value[24:13]) * 40'(SPREAD_DEPTH);
+      depth      <= DEPTH_WIDTH'(((depth_high << 13) + depth_low) >> 20);
+      step_low   <= 40'(depth[8:0]) * 40'(SPREAD_RATE);
+      step_high  <= 40'(depth[17:9]) * 40'(SPREAD_RATE);
+      step       <= STEP_WIDTH'(((step_high << 9) + step_low) >> (20 - FINE_BITS));
     end
   end
 
@@ -243,7 +255,7 @@ module sscg_ctrl #(
   logic [DEPTH_WIDTH-1:0] offset;
   logic                   spread_running;
 
-  spread_profile #(.DEPTH_WIDTH(DEPTH_WIDTH), .STEP_WIDTH(STEP_WIDTH)) profile (
+  spread_profile #(.DEPTH_WIDTH(DEPTH_WIDTH), .STEP_WIDTH(STEP_WIDTH), .FINE_BITS(FINE_BITS)) profile (
     .clk_div   (clk_div),
     .rst_n     (rst_div_n),
     .depth     (word_div[STEP_WIDTH + 2 +: DEPTH_WIDTH]),

@@ -5,7 +5,6 @@ module tb_sscg_ctrl;
 
   localparam real REF_PERIOD = 10000.0;
   localparam real WINDOW     = 1150.0;    // lock window, ps
-  localparam real BAND_STEP  = 12.0;      // MHz between neighbouring bands
   localparam int  TIMEOUT    = 1000;
 
   logic        clk_ref = 1'b0;
@@ -51,7 +50,8 @@ module tb_sscg_ctrl;
   // Band b runs at vmid at band_top - 12 MHz * b and reaches reach MHz either side. With the
   // loop closed the oscillator sits at N times the reference where it can reach, which is
   // what an ideal loop does; with hold and preset it is at vmid, with hold alone it is frozen.
-  real band_top = 2620.0;
+  real band_top  = 2620.0;
+  real band_step = 12.0;  // MHz between neighbouring bands
   real reach    = 40.0;
   real f_vco    = 2620.0;
   bit  pulled   = 0;      // closed and within reach
@@ -59,7 +59,7 @@ module tb_sscg_ctrl;
   real div_error;         // signed, divided edge after the nearest reference edge
 
   function automatic real band_mhz(input logic [3:0] code);
-    return band_top - BAND_STEP * code;
+    return band_top - band_step * code;
   endfunction
 
   function automatic real n_now();
@@ -337,15 +337,15 @@ module tb_sscg_ctrl;
         end
         $display("spread: %0d divided cycles a period over two, depth %0d of %0d", cycles, deepest, dut.depth);
         check(cycles > 2 * 3150 && cycles < 2 * 3195, $sformatf("%0d divided cycles in two periods", cycles));
-        check(deepest <= dut.depth && deepest >= dut.depth - dut.step / 256 - 1, "depth of the triangle");
-        check(largest_jump <= dut.step / 256 + 1, $sformatf("offset step %0d", largest_jump));
+        check(deepest <= dut.depth && deepest >= dut.depth - (dut.step >> dut.FINE_BITS) - 1, "depth of the triangle");
+        check(largest_jump <= (dut.step >> dut.FINE_BITS) + 1, $sformatf("offset step %0d", largest_jump));
         // off near the bottom: the offset returns up the triangle and stops at the top
         wait (dut.offset > dut.depth - 200);
         write(4'h0, 16'h0000);
         wait (dut.offset == 0);
         repeat (3000) @(posedge clk_div);
         check(dut.offset == 0 && !dut.spread_running, "spread did not stop at the top");
-        check(largest_jump <= dut.step / 256 + 1, $sformatf("offset step %0d with spread off", largest_jump));
+        check(largest_jump <= (dut.step >> dut.FINE_BITS) + 1, $sformatf("offset step %0d with spread off", largest_jump));
         check(lock === 1'b1 && fail === 1'b0 && dut.state == dut.LOCKED, "lock lost with spread off");
       end
 
@@ -486,9 +486,11 @@ module tb_sscg_ctrl;
       end
 
       else if (name == "fifth") begin
-        // band 8 sits 3 MHz above the target and band 7 15 MHz above it: the binary steps end at
-        // 7, the last fast code, and the fifth count moves to 8
-        band_top = 100.0 * 25.3 * 0.9975 + 3.0 + 8 * BAND_STEP;
+        // Bands 24 MHz apart, band 8 3 MHz below the target and band 7 21 MHz above it. A count
+        // reads within one of its true value, so band 8 never reads fast and the binary steps
+        // end at 7, and the fifth count moves to 8.
+        band_step = 24.0;
+        band_top  = 100.0 * 25.3 * 0.9975 - 3.0 + 8 * band_step;
         start(25.3);
         wait (dut.state == dut.CLOSE);
         #1;

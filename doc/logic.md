@@ -172,10 +172,16 @@ divided edge that finds the count still. Both are half-cycle paths for timing.
 
 The profile is a triangle of depth 0.005 N, down only, one step every divided cycle. The depth and
 the step are computed in clk_ref from N (depth = N x SPREAD_DEPTH / 2^20, step = depth x SPREAD_RATE
-/ 2^20) and held in a level with 8 extra fraction bits. The level reflects at the bottom and at the
-top, so the period is 2^21 / SPREAD_RATE = 3172.8 divided cycles, 31.52 kHz at 100 MHz. The modulator
-input is N minus the offset in one 25-bit subtraction, so the borrow goes into N_int, and it is
-registered before the modulator.
+/ 2^20), each product in two halves added on the next cycle. The level is held with 4 fraction bits
+below 2^-20 and reflects at the bottom and at the top, so the period is 2 x depth / step divided
+cycles. At N = 25.3 the depth is 132647 units of 2^-20 (0.12650) and the step 1337 units of 2^-24,
+which gives 3174.6 divided cycles, 31.50 kHz at 100 MHz. The turning points are registered, so every
+branch of the profile is one adder or comparator from flops.
+
+The modulator input is N minus the offset. It is formed in two registered stages, the 20-bit
+fraction with its borrow and then the integer part less the borrow, so an offset across an integer
+stays exact. These flops have no reset. They load on every clk_div edge, also in reset, and the
+modulator leaves reset two edges after the first.
 
 ## Crossings
 
@@ -211,9 +217,7 @@ straight from flops with no logic after them.
 
 In reset the code is 9 with pext 0 (ratio 25). After the reset release the code holds for two
 clk_div edges in the synchroniser, the third edge loads N_int, and the modulated sequence follows.
-The modulator input register has no reset. It loads on every clk_div edge, including those in
-reset, and the modulator leaves reset two edges after the first of them. meas/mash.py is a Python
-model of the same pipeline, cycle for cycle from reset.
+meas/mash.py is a Python model of the same pipeline, cycle for cycle from reset.
 
 Note that a loop run started in lock sees a start-up phase step from the modulator. The pipeline
 delays the fraction by three cycles and the reset code adds its own error, so the divided edge
@@ -301,13 +305,13 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | clk_div to buffered code at mid-supply | same deck, tt | 0.51 ns (model path, the divider allows 2 ns) |
 | cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.50 us after the release, five counts, one realignment, modulator at N minus half the depth in every count, held 20 us |
 | N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
-| spread on, then off near the bottom | tb_sscg_ctrl spread | 6344 divided cycles for two periods (31.52 kHz), deepest offset 132640 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
+| spread on, then off near the bottom | tb_sscg_ctrl spread | 6348 divided cycles for two periods (31.51 kHz), deepest offset 132630 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
 | 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
 | 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 39.9 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.41 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
 | N written with the spread running, then the override written during the search | tb_sscg_ctrl spread_restart | search at once with the offset at mid-triangle and spread off, relock with five counts and the spread back on, override closes on its code with no count |
-| band 8 3 MHz above the search target, band 7 15 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
+| bands 24 MHz apart, band 8 3 MHz below the search target, band 7 21 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
 | every band 150 MHz fast | tb_sscg_ctrl unreachable | band 15 and fail at closure |
 | lock dropped by six cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
 | synthesis of sscg_ctrl | `yosys read_slang; synth -top sscg_ctrl; check -assert` | no latch, no check error, 4184 generic cells |
@@ -315,7 +319,7 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | the wrapper's build defines every product module in its rtl/ file | tests/test_rtl.py | no copy |
 
 tb_sscg_ctrl closes the loop with an ideal oscillator and divider. Band b runs at 2620 - 12 b MHz at
-vmid and reaches 40 MHz either side; with the loop closed and within reach it runs at N times the
+vmid (other spacings in the fifth and unreachable cases) and reaches 40 MHz either side; with the loop closed and within reach it runs at N times the
 reference and a tenth of the last phase error is taken off each divided period. The divider stops
 while mmd_rst is high, and its output is high for 8 oscillator cycles. The loop model, cases and
 assertions of the logic bench are the model's own and are not listed here.
