@@ -525,63 +525,103 @@ module model_tb;
          / (LPF_C1_F + LPF_C2_F + LPF_C3_F + VTUNE_LOAD_F);
   endfunction
 
+  // Eight dropouts, each at another point of the modulator's sequence, so that the divided edge
+  // falls on either side of the last reference edge. Every figure is the worst of the eight.
+  localparam int DROPOUTS = 8;
+
   task automatic dropout_locked();
-    real taken, last_edge, hold_rise, v_before, v_worst, gap_return, level_before;
+    real taken, last_edge, hold_rise, v_before, v_worst, level_before, move;
+    real hold_worst, peak_worst, back_worst, move_worst, relock_worst;
     logic [3:0] band_before;
-    int presets, lock_in_gap;
+    int presets, lock_in_gap, late, moved, slow;
     start_locked("lock_within_25us", taken);
-    #(2.0 * US);
-    @(posedge clk_ref);
-    last_edge = $realtime;
-    v_before = vtune;
-    level_before = settled_level();
     band_before = bank;
-    drop_reference(200e-9 * PS_PER_S);
-    hold_rise = -1.0;
-    v_worst = 0.0;
     presets = 0;
     lock_in_gap = 0;
-    fork
-      begin
-        wait (hold === 1'b1);
-        hold_rise = $realtime;
-      end
-      begin
-        while (first_after_gap == 0.0) begin
-          #1000;
-          if (vtune - v_before > v_worst) v_worst = vtune - v_before;
-          if (v_before - vtune > v_worst) v_worst = v_before - vtune;
-          if ($realtime - last_edge > 50e-9 * PS_PER_S && lock !== 1'b0)
-            lock_in_gap = lock_in_gap + 1;
+    late = 0;
+    moved = 0;
+    slow = 0;
+    hold_worst = 0.0;
+    peak_worst = 0.0;
+    back_worst = 0.0;
+    move_worst = 0.0;
+    relock_worst = 0.0;
+    for (int trial = 0; trial < DROPOUTS; trial++) begin
+      #((2.0 + 0.37 * trial) * US);
+      @(posedge clk_ref);
+      last_edge = $realtime;
+      v_before = vtune;
+      level_before = settled_level();
+      drop_reference(200e-9 * PS_PER_S);
+      hold_rise = -1.0;
+      v_worst = 0.0;
+      fork
+        begin
+          wait (hold === 1'b1);
+          hold_rise = $realtime;
         end
-      end
-    join
-    gap_return = first_after_gap;
-    check("hold_within_50ns", hold_rise > 0 && hold_rise - last_edge <= 50e-9 * PS_PER_S,
-          $sformatf("hold %.1f ns after the last reference edge", (hold_rise - last_edge) / 1e3));
-    check("lock_low_in_gap", lock_in_gap == 0, $sformatf("%0d samples of lock high from 50 ns after the last edge", lock_in_gap));
-    // The dn pulse before hold lands on C2 and C3 first and spreads into C1 within a few hundred
-    // nanoseconds. The move that stays is the level the filter settles to with the pump off.
-    figure("vtune_peak_mv", v_worst * 1e3);
-    figure("vtune_edge_back_mv", (vtune - v_before) * 1e3);
-    figure("vtune_move_mv", (settled_level() - level_before) * 1e3);
-    check("vtune_held", settled_level() - level_before < 0.030 && level_before - settled_level() < 0.030,
-          $sformatf("settled vtune moved %.2f mV (%.2f mV at the first edge back, %.1f mV at most in the gap)",
-                    (settled_level() - level_before) * 1e3, (vtune - v_before) * 1e3, v_worst * 1e3));
-    fork : relocking
-      begin
-        while (1) begin
-          @(posedge preset or bank);
-          presets = presets + 1;
+        begin
+          while (first_after_gap == 0.0) begin
+            #1000;
+            if (vtune - v_before > v_worst) v_worst = vtune - v_before;
+            if (v_before - vtune > v_worst) v_worst = v_before - vtune;
+            if ($realtime - last_edge > 50e-9 * PS_PER_S && lock !== 1'b0)
+              lock_in_gap = lock_in_gap + 1;
+          end
         end
-      end
-      wait_lock(3.0, taken);
-    join_any
-    disable relocking;
-    taken = lock === 1'b1 ? ($realtime - gap_return) / US : -1.0;
-    figure("relock_us", taken);
-    check("relock_within_3us", taken >= 0.0 && taken <= 3.0,
-          $sformatf("lock %.3f us after the first edge back", taken));
+      join
+      if (hold_rise < 0.0 || hold_rise - last_edge > 50e-9 * PS_PER_S)
+        late = late + 1;
+      if (hold_rise - last_edge > hold_worst)
+        hold_worst = hold_rise - last_edge;
+      if (v_worst > peak_worst)
+        peak_worst = v_worst;
+      if (vtune - v_before > back_worst || v_before - vtune > back_worst)
+        back_worst = vtune > v_before ? vtune - v_before : v_before - vtune;
+
+      // The dn pulse before hold lands on C2 and C3 first and spreads into C1 within a few
+      // hundred nanoseconds. The move that stays is the level the filter settles to with the
+      // pump off.
+      move = settled_level() - level_before;
+      if (move < 0.0)
+        move = -move;
+      if (move >= 0.030)
+        moved = moved + 1;
+      if (move > move_worst)
+        move_worst = move;
+
+      fork : relocking
+        begin
+          while (1) begin
+            @(posedge preset or bank);
+            presets = presets + 1;
+          end
+        end
+        wait_lock(3.0, taken);
+      join_any
+      disable relocking;
+      taken = lock === 1'b1 ? ($realtime - first_after_gap) / US : -1.0;
+      if (taken < 0.0 || taken > 3.0)
+        slow = slow + 1;
+      if (taken < 0.0 || taken > relock_worst)
+        relock_worst = taken < 0.0 ? 1e3 : taken;
+    end
+
+    check("hold_within_50ns", late == 0,
+          $sformatf("%0d of %0d dropouts late, hold at most %.1f ns after the last reference edge", late, DROPOUTS,
+                    hold_worst / 1e3));
+    check("lock_low_in_gap", lock_in_gap == 0,
+          $sformatf("%0d samples of lock high from 50 ns after the last edge", lock_in_gap));
+    figure("vtune_peak_mv", peak_worst * 1e3);
+    figure("vtune_edge_back_mv", back_worst * 1e3);
+    figure("vtune_move_mv", move_worst * 1e3);
+    check("vtune_held", moved == 0,
+          $sformatf("settled vtune moved at most %.2f mV (%.2f mV at the first edge back, %.1f mV at most in the gap)",
+                    move_worst * 1e3, back_worst * 1e3, peak_worst * 1e3));
+    figure("relock_us", relock_worst);
+    check("relock_within_3us", slow == 0,
+          $sformatf("%0d of %0d relocks late, lock at most %.3f us after the first edge back", slow, DROPOUTS,
+                    relock_worst));
     check("no_new_search", presets == 0 && bank === band_before,
           $sformatf("%0d preset or band changes, band %0d then %0d", presets, band_before, bank));
     stay_locked("lock_holds_after_relock", 5.0);

@@ -97,7 +97,8 @@ cycles after its start, with
     ratio = 16 + p        (pext low)
     ratio = 8 + p[2:0]    (pext high)
 
-clk_div rises `mmd_delay_s` after each start and falls `mmd_delay_s` after each read. While mmd_rst
+clk_div rises `mmd_delay_s` after each start and falls `mmd_delay_s` after each read, so it is high
+for 8 oscillator cycles, as the divider's last-cell modulus pulse is. While mmd_rst
 is high the count stops and clk_div stays low. After release the count starts on the next oscillator
 edge, so the first clk_div edge comes one ratio after release. The divided edges therefore carry the
 modulator's whole time error and the divider's delay, to within 1 fs.
@@ -134,7 +135,7 @@ later, after the logic's own reset synchroniser has let go.
 | cold_start | reset release at N = 25.3 | lock within 25 us, lock holds 5 us with fail low, STATUS reads lock and the band |
 | spread_on | spread written on before the search | lock within 25 us, lock holds 40 us, the mean ratio goes 0.4 % below N |
 | spread_off | spread on after lock, written off at the bottom of the triangle (design review R12) | lock holds 40 us after the write with fail low, the spread has stopped |
-| dropout_locked | 200 ns without reference edges 2 us after lock (R4) | hold within 50 ns of the last edge, lock low from then to the return, the settled vtune moves under 30 mV, relock within 3 us of the first edge back, no preset and no band change, lock holds 5 us |
+| dropout_locked | eight gaps of 200 ns without reference edges, 2 to 4.6 us apart, from 2 us after lock (R4) | at every gap: hold within 50 ns of the last edge, lock low from then to the return, the settled vtune moves under 30 mV, relock within 3 us of the first edge back; no preset and no band change; lock holds 5 us after the last |
 | dropout_search | 200 ns gap inside the second search count (Q5) | the search starts again from code 1000, lock within 25 us of the return, lock holds 5 us |
 | unreachable | reference 100 MHz above the top of the fastest band | fail rises within 60 us and stays |
 | out_of_reach | reference 1 MHz above the top of the fastest band (Q2) | fail rises within 100 us and stays |
@@ -171,7 +172,7 @@ prints the swing in the gap and the step at the first edge back.
 | failures | failed checks over all cases |
 | cases | cases run |
 | lock_time_us | cold_start, reset release to lock, search included |
-| relock_us | dropout_locked, first reference edge after the gap to lock |
+| relock_us | dropout_locked, first reference edge after the gap to lock, the longest of the eight |
 | fail_flag | unreachable, 1 when the run ends with fail high |
 
 ## Running it

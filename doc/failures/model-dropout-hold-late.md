@@ -12,8 +12,12 @@ fires when it has not advanced over three divided cycles. After the last referen
 five divided cycles, or six when the divided edge comes just before the reference edge and samples
 the old count, so 50 to 60 ns.
 
-Fix: not made in the model. The detection time belongs to the control logic (its STALL_CYCLES and
-synchroniser), and the case stays in the logic bench as a failure until it is met.
+Fix: in the control logic. Its loss detector now takes the first synchroniser flop and the loss
+flag on the falling edge of clk_div, one divider high time after the divided edge. The model's clk_div
+stays high for 8 oscillator cycles, as the divider's last-cell modulus pulse does, so the count has
+settled by then. The dropout case now makes eight dropouts at different points of the modulator's
+sequence, and hold rose at most 43.8 ns after the last reference edge, with the settled vtune moved
+by at most 7.8 mV and relock 0.93 us after the first edge back.
 
-Run: `python3 benches/modelrun.py cases --case dropout_locked` on a hand-made parameter file, model,
-control logic as merged at the time.
+Runs: `python3 benches/modelrun.py cases --case dropout_locked` on a hand-made parameter file, model,
+with the control logic before and after that change.
