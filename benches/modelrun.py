@@ -305,7 +305,8 @@ def near_n(params, above_hz=2e6):
 def far_band(params, offset_hz=ACQUISITION_OFFSET):
     """Band and N that put the target offset_hz above the band's vmid frequency, N nearest 25.3."""
     choices = [(band, (vmid_frequency(params, band) + offset_hz) / params["fref_hz"]) for band in range(BANDS)]
-    choices = [(band, n) for band, n in choices if 24.8 <= n <= 25.8]
+    choices = [(band, n) for band, n in choices
+               if 24.8 <= n <= 25.8 and 24.8 <= vmid_frequency(params, band) / params["fref_hz"] <= 25.8]
     if not choices:
         raise ModelError("no band puts N within 24.8 to 25.8")
     return min(choices, key=lambda choice: abs(choice[1] - 25.3))
@@ -327,7 +328,9 @@ def case_arguments(params, name):
     if name == "acquisition":
         band, n = far_band(params)
         n_int, n_frac = mash.fraction_code(n)
-        return [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+override={band}"]
+        first_int, first_frac = mash.fraction_code(vmid_frequency(params, band) / params["fref_hz"])
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+override={band}", f"+n0_int={first_int}",
+                f"+n0_frac={first_frac}"]
     if name not in CASES:
         raise ModelError(f"no case {name}")
     return []

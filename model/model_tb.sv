@@ -724,23 +724,38 @@ module model_tb;
     figure("vtune_max_v", vtune_high);
   endtask
 
-  // the band is forced by the override so that the loop closes 30 MHz below the target
+  // The loop first locks at vmid in the band, so C1 sits at vmid as after a full search. The
+  // band is then held by the override and N moved so that the loop closes 30 MHz below the target.
   task automatic acquisition_far();
-    real taken, closed;
-    int code;
-    if (!$value$plusargs("override=%d", code))
-      $fatal(1, "model_tb: the acquisition case needs +override");
+    real taken, closed, written;
+    int code, first_int, first_frac, target_int, target_frac;
+    if (!$value$plusargs("override=%d", code) || !$value$plusargs("n0_int=%d", first_int)
+        || !$value$plusargs("n0_frac=%d", first_frac))
+      $fatal(1, "model_tb: the acquisition case needs +override, +n0_int and +n0_frac");
+    target_int = n_int;
+    target_frac = n_frac;
     power_up();
-    write_n(n_int, n_frac);
+    write_n(first_int, first_frac);
+    wait_lock(25.0, taken);
+    check("lock_at_vmid", taken >= 0.0 && bank === 4'(code),
+          $sformatf("lock %.3f us after reset release in band %0d, vtune %.3f V", taken, bank, vtune));
     override_set = 1'b1;
     write_reg(4'h0, {10'd0, 4'(code), 1'b1, 1'b0});
-    wait (hold === 1'b0 && preset === 1'b0);
+    while (lock === 1'b1) @(posedge clk_ref);
+    wait_lock(25.0, taken);
+    check("lock_with_override", taken >= 0.0, $sformatf("lock %.3f us after the override", taken));
+
+    written = $realtime;
+    write_n(target_int, target_frac);
+    while (preset !== 1'b1) @(posedge clk_ref);
+    while (preset === 1'b1) @(posedge clk_ref);
     closed = $realtime;
     figure("offset_mhz", (n_value() * fref_hz - loop.vco.tuning(bank, VMID_V)) / 1e6);
+    figure("c1_at_closure_v", loop.lpf.x[0]);
     wait_lock(25.0, taken);
-    taken = lock === 1'b1 ? ($realtime - release_time) / US : -1.0;
+    taken = lock === 1'b1 ? ($realtime - written) / US : -1.0;
     check("band_forced", bank === 4'(code), $sformatf("band %0d against override %0d", bank, code));
-    check("lock_within_25us", taken >= 0.0 && fail === 1'b0, $sformatf("lock %.3f us after reset release, fail %b", taken, fail));
+    check("lock_within_25us", taken >= 0.0 && fail === 1'b0, $sformatf("lock %.3f us after the write of N, fail %b", taken, fail));
     figure("acquire_us", lock === 1'b1 ? ($realtime - closed) / US : -1.0);
     stay_locked("lock_holds", 3.0);
   endtask

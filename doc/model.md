@@ -142,7 +142,7 @@ later, after the logic's own reset synchroniser has let go.
 | spread_after | spread written on 2 us after an unspread lock (Q4) | lock holds 40 us, the spread reaches its depth |
 | n_steps | N written 24.8, then 25.8 and 24.8 again while running (R7) | lock within 25 us of each write, fail never rises |
 | band_boundary | search target 1 MHz above the middle of two neighbouring bands' vmid frequencies, spread on (R2) | lock within 25 us, lock holds 35 us, vtune within 0.4-1.4 V |
-| acquisition | band forced by the override so that the target sits 30 MHz above its vmid frequency, spread off (R13) | lock within 25 us of reset release, fail low |
+| acquisition | lock at vmid of a band (N at its vmid frequency), the band held by the override, then N written so that the target sits 30 MHz above the band's vmid frequency, spread off (R13) | lock within 25 us of the write of N, fail low; prints the time from closure to lock and C1 at closure |
 | refused_write | N = 26.0 and a write to address 0x7 while locked | STATUS.refused set, N unchanged, refused cleared by its write, lock and band undisturbed |
 | override | the band override set to a neighbour of the searched band while locked | the band follows the override, lock within 25 us of the write |
 | long_lock | 10^5 locked reference cycles at N = 25.3 with a nonzero divider delay (R5) | no hold, no lock drop, STATUS.ref_lost low |
