@@ -269,7 +269,7 @@ def step_response(params, folder, band, n, step_s, ratios=None, cycles=60, settl
 # CASES OF THE MODEL TESTBENCH
 CASES = ["cold_start", "near_band", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
          "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",
-         "override", "long_lock"]
+         "override", "override_cold", "long_lock"]
 SEARCH_CENTRE = 0.9975   # the search aims at the middle of the down-spread
 N_DEFAULT = 25 + 314573 / mash.MODULUS
 ACQUISITION_OFFSET = 30e6   # half a band step, a count and the spread's centre
@@ -325,6 +325,10 @@ def case_arguments(params, name):
     if name == "band_boundary":
         n_int, n_frac = boundary_n(params)
         return [f"+n_int={n_int}", f"+n_frac={n_frac}"]
+    if name == "override_cold":
+        band, _ = far_band(params)
+        first_int, first_frac = mash.fraction_code(vmid_frequency(params, band) / params["fref_hz"])
+        return [f"+override={band}", f"+n0_int={first_int}", f"+n0_frac={first_frac}"]
     if name == "acquisition":
         band, n = far_band(params)
         n_int, n_frac = mash.fraction_code(n)

@@ -805,6 +805,27 @@ module model_tb;
     stay_locked("lock_holds", 3.0);
   endtask
 
+  // the override written before the search, with the filter still discharged from power-up
+  task automatic override_cold();
+    real taken;
+    int code, first_int, first_frac;
+    if (!$value$plusargs("override=%d", code) || !$value$plusargs("n0_int=%d", first_int)
+        || !$value$plusargs("n0_frac=%d", first_frac))
+      $fatal(1, "model_tb: the override_cold case needs +override, +n0_int and +n0_frac");
+    power_up();
+    override_set = 1'b1;
+    write_n(first_int, first_frac);
+    write_reg(4'h0, {10'd0, 4'(code), 1'b1, 1'b0});
+    while (preset === 1'b1) @(posedge clk_ref);
+    figure("c1_at_closure_v", loop.lpf.x[0]);
+    wait_lock(25.0, taken);
+    taken = lock === 1'b1 ? ($realtime - release_time) / US : -1.0;
+    check("override_band", bank === 4'(code), $sformatf("band %0d against override %0d", bank, code));
+    check("lock_within_25us", taken >= 0.0 && fail === 1'b0,
+          $sformatf("lock %.3f us after reset release, fail %b", taken, fail));
+    stay_locked("lock_holds", 3.0);
+  endtask
+
   task automatic long_lock();
     real taken;
     int drops, holds, cycles;
@@ -854,6 +875,7 @@ module model_tb;
     else if (case_name == "acquisition") acquisition_far();
     else if (case_name == "refused_write") refused_write();
     else if (case_name == "override") override();
+    else if (case_name == "override_cold") override_cold();
     else if (case_name == "long_lock") long_lock();
     else $fatal(1, "model_tb: no case %s", case_name);
     review_checks();

@@ -145,6 +145,7 @@ later, after the logic's own reset synchroniser has let go.
 | acquisition | lock at vmid of a band (N at its vmid frequency), the band held by the override, then N written so that the target sits 30 MHz above the band's vmid frequency, spread off (R13) | lock within 25 us of the write of N, fail low; prints the time from closure to lock and C1 at closure |
 | refused_write | N = 26.0 and a write to address 0x7 while locked | STATUS.refused set, N unchanged, refused cleared by its write, lock and band undisturbed |
 | override | the band override set to a neighbour of the searched band while locked | the band follows the override, lock within 25 us of the write |
+| override_cold | the band override written before the search, N at that band's vmid frequency, the filter discharged from power-up | the band follows the override, lock within 25 us of reset release, fail low; prints C1 at closure |
 | long_lock | 10^5 locked reference cycles at N = 25.3 with a nonzero divider delay (R5) | no hold, no lock drop, STATUS.ref_lost low |
 
 Every case also asserts, over its whole run:
