@@ -1,0 +1,473 @@
+import argparse
+import os
+import pathlib
+import re
+import resource
+import sys
+import time as clock
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+import cpmatch
+import lockwin
+import loopdeck
+import mmd
+import pfdcp
+import oscchar
+from meas import counts, edges, fits, phase, spice, wave
+from meas.window import levels
+from model import loop_eq, trim
+
+GENERATOR = "benches/model.py"
+FREF = 100e6
+PERIOD = 1 / FREF
+
+# pfd: the divided edge leads, so each up pulse is the reset pulse alone
+PFD_LEAD = -0.5e-9
+PFD_LEAD_LEAST = 0.25e-9
+PFD_CYCLES = 4
+
+# lock window: errors as large as the modulator's own walk alternate from power-up, then the sweep
+STARTUP_ERROR = 0.8e-9
+STARTUP_CYCLES = 60
+WINDOW_SWEEP = np.round(np.arange(1.00, 1.24001, 0.04), 3) * 1e-9  # 20 ps either side is close enough for the model
+
+# start-up of bias and regulator
+ENABLE_AT = 10e-9
+BIAS_RUN = 2e-6
+LDO_RUN = 3e-6
+SETTLED = 0.01  # within 1 % of the final value
+BIAS_OUTPUTS = ("ib_cp", "ib_pfd", "ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo", "ib_lockwin")
+
+# agreement: a locked transistor loop and the model, the same reference phase step
+AGREE_N = 25.3
+STEP = 1e-9  # later reference edges
+BEFORE = 16  # reference cycles before the step
+LEVEL = 10  # of which the last ones set each loop's level
+AFTER = 60  # 0.6 us
+AGREE_WAVES = ["v(clk_ref)", "v(clk_div)", "vcodiff", "v(vtune)"]
+
+# loop equations against the model's own step response
+CHECK_CYCLES = 60
+CHECK_LIMIT = 20
+
+# filter devices at the corner
+PROBE_HZ = 1e6
+LPF_PORTS = ("in", "vtune", "vss")
+
+
+# CORNER
+def corner_inputs():
+    header = spice.environment_file("SIGNOFF_HEADER")
+    netlist = spice.environment_file("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise spice.SimError("SIGNOFF_CORNER is not set: run the bench through signoff")
+    return header, netlist, pfdcp.supply(header), corner
+
+
+# OSCILLATOR
+def oscillator(header, netlist, folder, vdd):
+    """Tuning table, pushing, tap current and vtune capacitance from the oscillator's characterisation,
+    and the current it draws from VREG in the reference band."""
+    found = oscchar.characterise(header, netlist, folder / "oscillator", vdd)
+    if sorted(found.freq) != list(range(fits.BANDS)):
+        raise wave.WaveError(f"the oscillator characterisation gave bands {sorted(found.freq)}")
+    if found.pushing is None:
+        raise wave.WaveError("the oscillator characterisation gave no pushing")
+    return {
+        "vco_vtune_v": np.asarray(found.vtune, dtype=float),
+        "vco_freq_hz": {band: np.asarray(found.freq[band], dtype=float) for band in range(fits.BANDS)},
+        "vco_vreg_v": found.vreg,
+        "vco_pushing_hz_per_v": found.pushing,
+        "vco_tap_current_a": np.asarray(found.tap_current, dtype=float),
+        "vtune_load_f": float(np.interp(found.vmid, found.vtune, found.vtune_capacitance)),
+    }, found.ivreg[oscchar.REFERENCE_BAND]
+
+
+# PUMP
+def pump(header, netlist, folder):
+    spice.run(cpmatch.deck(header, netlist, cpmatch.pfd_netlist(netlist), wavefile="pump.txt"), folder, "pump")
+    leak, vmid, table = cpmatch.currents(folder / "pump.txt")
+    for code in range(fits.CODES):
+        for state in ("up", "dn"):
+            if np.any(table[code][state] <= 0):
+                raise wave.WaveError(f"trim {code}: the {state} current is not positive over the grid")
+    return {
+        "vmid_v": vmid,
+        "cp_vout_v": np.array(cpmatch.GRID),
+        "cp_up_a": {code: table[code]["up"] for code in range(fits.CODES)},
+        "cp_dn_a": {code: table[code]["dn"] for code in range(fits.CODES)},
+        "cp_leak_a": leak,
+    }
+
+
+# FILTER
+def subcircuit(text, cell):
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
+    if not body:
+        raise spice.SimError(f"no subcircuit {cell} in the netlist")
+    lines = body.group(1).replace("\n+", " ").splitlines()
+    ports = [word.lower() for word in lines[0].split()]
+    return ports, [line for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
+
+
+def filter_devices(text):
+    """Resistors and capacitors of the filter as (name, node a, node b, kind, the rest of the line)."""
+    ports, lines = subcircuit(text, "lpf")
+    if ports != list(LPF_PORTS):
+        raise spice.SimError(f"lpf ports are {ports}, not {list(LPF_PORTS)}")
+    devices = []
+    for line in lines:
+        words = line.split()
+        model = next((word for word in words if "res_high_po" in word.lower() or "cap_mim" in word.lower()), None)
+        if model is None or not words[0].lower().startswith("x"):
+            raise spice.SimError(f"lpf holds a device the bench does not know: {line.strip()}")
+        kind = "r" if "res_" in model.lower() else "c"
+        position = words.index(model)
+        devices.append((words[0], words[1].lower(), words[2].lower(), kind, words[3:position], " ".join(words[position:])))
+    return devices
+
+
+def filter_deck(devices, header):
+    """Each filter device alone between a 0.9 V node with an AC source and ground (capacitors) or a
+    second 0.9 V node (resistors), so that one AC point reads every value at the corner."""
+    lines = ["* filter devices at the corner", f".include {header}", ""]
+    names = []
+    for index, (name, _, _, kind, middle, rest) in enumerate(devices):
+        a, b = f"a{index}", f"b{index}"
+        lines.append(f"Va{index} {a} 0 dc 0.9 ac 1")
+        lines.append(f"Vb{index} {b} 0 dc {0.9 if kind == 'r' else 0}")
+        body = " ".join(["0"] * len(middle))
+        lines.append(f"X{name}_{index} {a} {b} {body} {rest}".replace("  ", " "))
+        names.append((index, kind))
+    lines += [".control", "set num_threads=1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+    for index, kind in names:
+        if kind == "r":
+            lines.append(f"let value{index} = 1 / real(-i(va{index}))")
+        else:
+            lines.append(f"let value{index} = imag(-i(va{index})) / (2 * pi * {PROBE_HZ:g})")
+    lines += ["print " + " ".join(f"value{index}" for index, _ in names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reduce_filter(devices, values):
+    """R1, C1, C2, R3 and C3 from the devices: R3 joins in and vtune, R1 joins in to the node that C1
+    takes to ground, C2 and C3 take in and vtune to ground. Parallel devices add."""
+    resistors, capacitors = {}, {}
+    for (_, a, b, kind, _, _), value in zip(devices, values):
+        if kind == "r":
+            key = frozenset((a, b))
+            resistors[key] = 1 / (1 / resistors[key] + 1 / value) if key in resistors else value
+        else:
+            if "vss" not in (a, b) or a == b:
+                raise spice.SimError(f"filter capacitor between {a} and {b} does not go to ground")
+            node = a if b == "vss" else b
+            capacitors[node] = capacitors.get(node, 0.0) + value
+    r3 = resistors.pop(frozenset(("in", "vtune")), None)
+    inner = [node for node in capacitors if node not in ("in", "vtune")]
+    if r3 is None or len(resistors) != 1 or len(inner) != 1 or set(capacitors) != {"in", "vtune", inner[0]}:
+        raise spice.SimError("the filter is not R1 C1 to ground, C2, R3 and C3")
+    (r1_key, r1), = resistors.items()
+    if r1_key != frozenset(("in", inner[0])):
+        raise spice.SimError("R1 does not join in to C1")
+    return {"lpf_r1_ohm": r1, "lpf_c1_f": capacitors[inner[0]], "lpf_c2_f": capacitors["in"],
+            "lpf_r3_ohm": r3, "lpf_c3_f": capacitors["vtune"]}
+
+
+def loop_filter(header, text, folder):
+    devices = filter_devices(text)
+    log = spice.run(filter_deck(devices, header), folder, "filter")
+    values = spice.require(spice.measures(log), *[f"value{index}" for index in range(len(devices))])
+    if any(not value > 0 for value in values):
+        raise wave.WaveError(f"filter devices read {values}")
+    return reduce_filter(devices, values)
+
+
+# PFD
+def pfd_timing(header, netlist, folder, vmid, vdd):
+    """Width of the up pulses with the divided edge leading, which is the reset pulse alone, and the
+    delay from the reference edge at the pfd to the pump's up switch crossing over."""
+    guess = pfdcp.REF_DELAY + 0.5e-9 + pfdcp.REFBUF_DELAY
+    columns, time, _ = pfdcp.run_loop(header, netlist, folder, "pfd_timing", guess, PFD_LEAD, PFD_CYCLES, vmid=vmid)
+    released = guess + 2 * PERIOD
+    reference = edges.crossings(time, wave.column(columns, "v(ref)"), vdd / 2, "rise")
+    divided = edges.crossings(time, wave.column(columns, "v(div)"), vdd / 2, "rise")
+    reference = reference[reference > released]
+    lead = fits.edge_delays(divided[divided > released - PERIOD / 2], reference, PERIOD / 2)
+    if np.min(lead) < PFD_LEAD_LEAST:
+        raise wave.WaveError(f"the divided edge leads by only {np.min(lead) * 1e12:.0f} ps")
+    vud = wave.column(columns, "vud")
+    widths = fits.pulse_widths(time[time > released], vud[time > released])
+    rises = edges.crossings(time, vud, 0.0, "rise")
+    delays = fits.edge_delays(reference, rises[rises > released], 1e-9)
+    if widths.size < PFD_CYCLES - 1:
+        raise wave.WaveError(f"{widths.size} up pulses after the hold")
+    return float(np.median(widths)), float(np.median(delays))
+
+
+# DIVIDER
+def divider_delay(header, netlist, folder, vdd):
+    tank = mmd.Tank()
+    _, _, _, div = mmd.simulate("mmd_probe", header, netlist, mmd.stdcell_text(), tank, [],
+                                mmd.RELEASE + (mmd.INITIAL + 8) / mmd.LOW, vdd, folder)
+    return mmd.divider_delay(tank, div[0])
+
+
+# LOCK WINDOW
+def window_sequence():
+    startup = [STARTUP_ERROR * (1 if cycle % 2 else -1) for cycle in range(STARTUP_CYCLES)]
+    sweep = [sign * magnitude for magnitude in WINDOW_SWEEP for sign in (1, -1)]
+    return startup + sweep + [0.2e-9]
+
+
+def lock_window(header, netlist, folder, vdd):
+    """Narrower side of the window, and the time from the bias's operating point until errors as large
+    as the modulator's walk read inside."""
+    sequence = window_sequence()
+    spice.run(lockwin.deck(header, netlist, "window.txt", sequence), folder, "window")
+    columns = wave.read(folder / "window.txt")
+    samples = (np.arange(len(sequence)) + 2) * lockwin.PERIOD
+    inside = levels(wave.column(columns, "time"), wave.column(columns, "v(inwin)"), samples, vdd)
+    cycles = (np.arange(STARTUP_CYCLES) + 1) * lockwin.PERIOD
+    if not inside[STARTUP_CYCLES - 10:STARTUP_CYCLES].all():
+        raise wave.WaveError(f"errors of {STARTUP_ERROR * 1e9:.2g} ns still read outside the window late in start-up")
+    startup = fits.startup_cycles(cycles, inside[:STARTUP_CYCLES], 0.0)
+    lead, lag = lockwin.window(np.array(sequence[STARTUP_CYCLES:-1]), inside[STARTUP_CYCLES:-1])
+    return min(lead, lag), startup
+
+
+# START-UP
+def supplies(header, netlist):
+    return [f".include {header}", f".include {netlist}", "", "* SUPPLY", "Vdd vdd 0 {vdd}"]
+
+
+def bias_lines(enable):
+    lines = [f"Ven en_src 0 {enable}", "Ren en_src en 300",
+             "Xbias vdd 0 en " + " ".join(f"{output}_s" for output in BIAS_OUTPUTS) + " vref vmid bias",
+             "Cvref vref 0 1p", "Cvmid vmid 0 1p"]
+    for output in BIAS_OUTPUTS:
+        # each stands for the consumer's own diode
+        lines.append(f"V{output} {output}_s {output} 0")
+        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
+    return lines
+
+
+def transient(stop, step, waves, wavefile):
+    # gear: trap rings on the diode currents from sample to sample by about 1 %
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=gear",
+            f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {wavefile} {' '.join(waves)}", ".endc", ".end", ""]
+
+
+def bias_startup(header, netlist, folder):
+    """Enable to the last of vref, vmid and every output current within 1 % of its final value."""
+    enable = f"pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-10:.6g} {{vdd}})"
+    waves = ["v(vref)", "v(vmid)"] + [f"i(v{output})" for output in BIAS_OUTPUTS]
+    deck = ["* bias start-up"] + supplies(header, netlist) + bias_lines(enable) + transient(BIAS_RUN, 2e-9, waves, "bias.txt")
+    spice.run("\n".join(deck), folder, "bias_startup")
+    columns = wave.read(folder / "bias.txt")
+    time = wave.column(columns, "time")
+    return max(fits.settle_time(time, wave.column(columns, name), ENABLE_AT, SETTLED) for name in waves)
+
+
+def ldo_startup(header, netlist, folder, load):
+    """en_reg to VREG within 1 % of its final value, the bias already running and the oscillator's
+    supply current drawn by a resistor. The oscillating cell itself would cost a 2.5 GHz time step
+    over the whole start-up for a load whose DC current is what matters."""
+    ohms = oscchar.VREG / load
+    lines = supplies(header, netlist) + bias_lines("{vdd}") + [
+        "",
+        "* REGULATOR",
+        f"Venreg enreg_src 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-10:.6g} {{vdd}})",
+        "Renreg enreg_src en_reg 300",
+        "Xldo vdd 0 en_reg vref ib_ldo vreg ldo",
+        f"Rload vreg 0 {ohms:.6g}",
+    ]
+    # the regulator takes its own bias current: drop the diode that stood for it
+    lines = [line for line in lines if not line.startswith("Xib_ldo ")]
+    deck = ["* regulator start-up"] + lines + transient(LDO_RUN, 2e-9, ["v(vreg)"], "ldo.txt")
+    spice.run("\n".join(deck), folder, "ldo_startup")
+    columns = wave.read(folder / "ldo.txt")
+    vreg = wave.column(columns, "v(vreg)")
+    if abs(vreg[-1] - oscchar.VREG) > 0.1:
+        raise wave.WaveError(f"VREG ends at {vreg[-1]:.3f} V")
+    return fits.settle_time(wave.column(columns, "time"), vreg, ENABLE_AT, SETTLED)
+
+
+# CHARACTERISATION
+def characterise(header, netlist, folder, vdd, corner, costs):
+    text = pathlib.Path(netlist).read_text()
+    params = {"corner": corner, "vdd_v": vdd, "fref_hz": FREF}
+
+    def timed(name, function, *args):
+        began = clock.time()
+        result = function(*args)
+        costs[name] = clock.time() - began
+        return result
+
+    params.update(timed("pump", pump, header, netlist, folder))
+    vmid = params["vmid_v"]
+    oscillator_params, load = timed("oscillator", oscillator, header, netlist, folder, vdd)
+    params.update(oscillator_params)
+    params.update(timed("filter", loop_filter, header, text, folder))
+    params["pfd_pulse_s"], params["pfd_delay_s"] = timed("pfd", pfd_timing, header, netlist, folder, vmid, vdd)
+    params["mmd_delay_s"] = timed("mmd", divider_delay, header, netlist, folder, vdd)
+    params["lockwin_window_s"], params["lockwin_startup_s"] = timed("lockwin", lock_window, header, netlist, folder, vdd)
+    params["bias_startup_s"] = timed("bias", bias_startup, header, netlist, folder)
+    params["ldo_startup_s"] = timed("ldo", ldo_startup, header, netlist, folder, load)
+    params["trim_table"] = trim.table()
+    return fits.check_params(params)
+
+
+def write_params(params, folder):
+    path = pathlib.Path(folder) / "model.params"
+    path.write_text(fits.format_params(params, GENERATOR))
+    return path
+
+
+# LOOP FIGURES
+def model_response(path, folder, band, n, cycles, ratios=None):
+    """The model's phase error after a reference phase step, less its run without the step, so that
+    the divider's walk and the loop's static error drop out."""
+    import modelrun
+
+    runs = []
+    for name, step in (("step", STEP), ("still", 0.0)):
+        times, errors = modelrun.step_response(path, folder / name, band, n, step, ratios=ratios, cycles=cycles)
+        runs.append(np.asarray(errors, dtype=float))
+    return np.asarray(times, dtype=float), runs[0] - runs[1]
+
+
+def loop_rows(params, path, folder):
+    """Bandwidth and peaking over every band's lock points, and the largest difference between the
+    model's step response and the loop equations' at the bands of lowest and highest bandwidth."""
+    figures = fits.loop_figures(params)
+    checks = []
+    for row in (figures["at_bw_min"], figures["at_bw_max"]):
+        times, errors = model_response(path, folder / f"check_band{row['band']:02d}", row["band"], row["loop"].n,
+                                       CHECK_CYCLES)
+        checks.append(fits.response_error_pct(row["loop"], times, errors, STEP))
+    return figures, max(checks)
+
+
+# AGREEMENT
+def stepped_reference(deck, first, step_index, step, stop):
+    """The loop deck with its reference source redrawn as the same pulses, those from step_index on
+    step later."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith("Vrefin refsrc 0 pulse(")]
+    if len(found) != 1:
+        raise spice.SimError("the loop deck's reference source is not the pulse the bench redraws")
+    points = ["0 0"]
+    edge = 0
+    while True:
+        start = first + edge * loopdeck.TREF + (step if edge >= step_index else 0.0)
+        if start > stop:
+            break
+        points += [f"{start:.12g} 0", f"{start + 1e-9:.12g} {{vdd}}", f"{start + 5e-9:.12g} {{vdd}}",
+                   f"{start + 6e-9:.12g} 0"]
+        edge += 1
+    lines[found[0]] = "Vrefin refsrc 0 pwl(" + " ".join(points) + ")"
+    return "\n".join(lines) + "\n"
+
+
+def transistor_step(header, netlist, folder, vdd):
+    """Phase error of each reference cycle around a reference phase step on the whole transistor loop
+    started locked, and the oscillator cycles that the divider counted in each divided period."""
+    target = AGREE_N * FREF
+    setup = loopdeck.preset(header, netlist, folder, vdd, AGREE_N, target, loopdeck.SETTLING)
+    band, vtune, delay, pair = setup["band"], setup["vtune"], setup["delay"], setup["pair"]
+
+    # the mean error over the cycles before the step starts at zero
+    walk = loopdeck.expected_walk(AGREE_N, BEFORE, target)
+    release = loopdeck.release_time(delay, pair, -float(np.mean(walk)))
+    hold = pair - 2e-9
+    pair_index = int(round((pair - loopdeck.REFERENCE_START) / loopdeck.TREF))
+    stop = pair + (BEFORE + AFTER + 1) * loopdeck.TREF + STEP + 3e-9
+    deck = loopdeck.loop_deck(header, netlist, vdd, AGREE_N, band, vtune, release, hold, loopdeck.REFERENCE_START,
+                              stop, AGREE_WAVES, loopdeck.SETTLING)
+    deck = stepped_reference(deck, loopdeck.REFERENCE_START, pair_index + BEFORE, STEP, stop)
+    spice.run(deck, folder, "agree_loop")
+    columns = wave.read(folder / "loop.txt")
+
+    reference = loopdeck.edges_of(columns, "v(clk_ref)", vdd)
+    reference = reference[reference > hold]
+    divided = loopdeck.edges_of(columns, "v(clk_div)", vdd)
+    divided = divided[divided > release]
+    oscillator_edges = edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
+                                       hysteresis=0.1)
+    return band, fits.split_step(reference, divided, oscillator_edges, STEP, BEFORE, AFTER, AGREE_N, FREF, LEVEL)
+
+
+def agreement(path, header, netlist, folder, vdd):
+    band, found = transistor_step(header, netlist, folder, vdd)
+    times, model = model_response(path, folder / "agree_model", band, AGREE_N, AFTER, list(found["ratios"]))
+    transistor = found["response"]
+    error = fits.step_error_pct(transistor, model, STEP)
+    with open(folder / "agree_response.csv", "w") as handle:
+        handle.write("time_ns,transistor_ns,model_ns,ratio\n")
+        for time, first, second, ratio in zip(times, transistor, model, found["ratios"]):
+            handle.write(f"{time * 1e9:.3f},{first * 1e9:.5f},{second * 1e9:.5f},{ratio}\n")
+    wave.emit("step_error_pct", error)
+    wave.emit("step_rms_pct", 100 * float(np.sqrt(np.mean((transistor - model) ** 2))) / STEP)
+    wave.emit("first_error_ns", transistor[0] * 1e9)
+    wave.emit("transistor_overshoot_pct", 100 * max(0.0, float(np.max(transistor))) / STEP)
+    wave.emit("model_overshoot_pct", 100 * max(0.0, float(np.max(model))) / STEP)
+    wave.emit("level_ns", found["level"] * 1e9)
+    wave.emit("band", band)
+
+
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterisation at the corner, then the model's figures")
+    parser.add_argument("--agree", action="store_true", help="go on to the phase step on the whole transistor loop")
+    args = parser.parse_args(argv)
+    began = clock.time()
+    header, netlist, vdd, corner = corner_inputs()
+    folder = spice.workdir().resolve()
+    costs = {}
+    params = characterise(header, netlist, folder, vdd, corner, costs)
+    path = write_params(params, folder)
+    for name, seconds in costs.items():
+        print(f"note: {name} characterisation {seconds:.1f} s", file=sys.stderr)
+    wave.emit("characterisation_s", clock.time() - began)
+    if args.agree:
+        agreement(path, header, netlist, folder, vdd)
+        wave.emit("wall_time_s", clock.time() - began)
+        wave.emit("cpu_s", children_cpu())
+        return
+
+    import modelrun
+
+    figures, check = loop_rows(params, path, folder)
+    if check > CHECK_LIMIT:
+        raise wave.WaveError(f"the model's step response is {check:.1f} % of the step from the loop equations'")
+    results = modelrun.run_cases(path, folder / "cases")
+    wave.emit("lock_time_us", results["lock_time_us"])
+    wave.emit("relock_us", results["relock_us"])
+    wave.emit("bw_min_mhz", figures["bw_min"] / 1e6)
+    wave.emit("bw_max_mhz", figures["bw_max"] / 1e6)
+    wave.emit("peaking_db", figures["peaking"])
+    wave.emit("bw_min_band", figures["at_bw_min"]["band"])
+    wave.emit("bw_max_band", figures["at_bw_max"]["band"])
+    wave.emit("step_check_pct", check)
+    wave.emit("failures", results["failures"])
+    wave.emit("cases", results["cases"])
+    wave.emit("fail_flag", results["fail_flag"])
+    wave.emit("wall_time_s", clock.time() - began)
+    wave.emit("cpu_s", children_cpu())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, wave.WaveError, loop_eq.LoopError, trim.TrimError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+# the bench shares its name with the model package, so it is loaded under another
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+from meas import spice  # noqa: E402
+
+LPF = """
+.subckt lpf in vtune VSS
+*.PININFO in:B vtune:O VSS:B
+XR1 nz in VSS sky130_fd_pr__res_high_po W=1 L=27.15 mult=1 m=1
+XC1 nz VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=165 m=165
+XC2 in VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=31.35 MF=4 m=4
+XR3 vtune in VSS sky130_fd_pr__res_high_po W=1 L=21.6 mult=1 m=1
+XC3 vtune VSS sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1 m=1
+.ends
+"""
+
+
+def test_filter_devices_read_from_the_netlist():
+    devices = bench.filter_devices(LPF)
+    assert [device[0] for device in devices] == ["XR1", "XC1", "XC2", "XR3", "XC3"]
+    assert devices[0][1:4] == ("nz", "in", "r")
+    assert devices[0][5].startswith("sky130_fd_pr__res_high_po W=1 L=27.15")
+    deck = bench.filter_deck(devices, pathlib.Path("header.spice"))
+    assert "XXC1_1 a1 b1 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=165 m=165" in deck
+    assert "XXR1_0 a0 b0 0 sky130_fd_pr__res_high_po" in deck
+
+
+def test_reduce_filter_known_values():
+    devices = bench.filter_devices(LPF)
+    values = [9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12]
+    found = bench.reduce_filter(devices, values)
+    assert found == {"lpf_r1_ohm": 9.2e3, "lpf_c1_f": 300e-12, "lpf_c2_f": 7.6e-12, "lpf_r3_ohm": 7.4e3,
+                     "lpf_c3_f": 1.5e-12}
+
+
+def test_reduce_filter_parallel_devices_and_either_node_order():
+    text = LPF.replace("XR1 nz in VSS", "XR1 in nz VSS").replace("XC3 vtune VSS", "XC3 VSS vtune")
+    text = text.replace(".ends", "XC4 nz VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n"
+                                 "XR5 in nz VSS sky130_fd_pr__res_high_po W=1 L=27.15 mult=1 m=1\n.ends")
+    devices = bench.filter_devices(text)
+    found = bench.reduce_filter(devices, [9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12, 0.2e-12, 9.2e3])
+    assert found["lpf_c1_f"] == pytest.approx(300.2e-12)
+    assert found["lpf_r1_ohm"] == pytest.approx(4.6e3)
+    assert found["lpf_c3_f"] == pytest.approx(1.5e-12)
+
+
+def test_reduce_filter_refuses_another_topology():
+    wrong = LPF.replace("XC1 nz VSS", "XC1 nz in")
+    with pytest.raises(spice.SimError):
+        bench.reduce_filter(bench.filter_devices(wrong), [9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12])
+    missing = LPF.replace("XR3 vtune in VSS", "XR3 vtune nz VSS")
+    with pytest.raises(spice.SimError):
+        bench.reduce_filter(bench.filter_devices(missing), [9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12])
+    with pytest.raises(spice.SimError):
+        bench.filter_devices(LPF.replace("sky130_fd_pr__res_high_po W=1 L=21.6", "sky130_fd_pr__nfet_01v8 W=1 L=1"))
+    with pytest.raises(spice.SimError):
+        bench.filter_devices(".subckt bias VDD VSS\n.ends\n")
+
+
+def test_stepped_reference_redraws_only_the_late_edges():
+    deck = "* t\nVrefin refsrc 0 pulse(0 {vdd} 2e-09 1n 1n 4n 1e-08)\nRrefin refsrc refin 50\n"
+    text = bench.stepped_reference(deck, 2e-9, 3, 1e-9, 60e-9)
+    line = [line for line in text.splitlines() if line.startswith("Vrefin")][0]
+    words = line[line.index("(") + 1:line.index(")")].split()
+    rises = [float(words[index]) for index in range(2, len(words), 8)]
+    assert rises[:3] == pytest.approx([2e-9, 12e-9, 22e-9])
+    assert rises[3:6] == pytest.approx([33e-9, 43e-9, 53e-9])
+    assert "pulse(" not in text
+    with pytest.raises(spice.SimError):
+        bench.stepped_reference("* t\nVrefin refsrc 0 1.8\n", 2e-9, 3, 1e-9, 60e-9)
+
+
+def test_window_sequence_alternates_then_sweeps_both_sides():
+    sequence = bench.window_sequence()
+    assert len(sequence) == bench.STARTUP_CYCLES + 2 * len(bench.WINDOW_SWEEP) + 1
+    assert sequence[0] == -bench.STARTUP_ERROR and sequence[1] == bench.STARTUP_ERROR
+    swept = np.array(sequence[bench.STARTUP_CYCLES:-1])
+    assert np.allclose(np.sort(np.abs(swept[swept > 0])), bench.WINDOW_SWEEP)
+    assert np.allclose(np.sort(np.abs(swept[swept < 0])), bench.WINDOW_SWEEP)
