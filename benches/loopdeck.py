@@ -204,10 +204,13 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
     ]
     for bit in range(4):
         lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
+    from model import trim
+    for bit, level in zip((1, 0), trim.bits(trim.code_for(band))):
+        lines += [f"Vtrim{bit} trim{bit}_src 0 {vdd if level else 0}", f"Rtrim{bit} trim{bit}_src trim{bit}_l 100"]
     lines += [
         "",
         "* DEVICE UNDER TEST",
-        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l p3_l p2_l p1_l p0_l pext_l",
+        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l p3_l p2_l p1_l p0_l pext_l",
         "+ rstn_l clk_ref clk_div inwin vtune vreg sikspreadclock",
         "Cclkout clkout 0 200f",
         "",

@@ -1,6 +1,6 @@
 * sikspreadclock loop: every analog block, with estimated wire loads beside each instance
 
-.subckt loop VDD VSS refin clkout en hold preset b3 b2 b1 b0 p3 p2 p1 p0 pext rstn
+.subckt loop VDD VSS refin clkout en hold preset b3 b2 b1 b0 trim1 trim0 p3 p2 p1 p0 pext rstn
 + clk_ref clk_div inwin vtune vreg
 
 * BIAS AND REGULATOR
@@ -29,7 +29,7 @@ cw_pfd3 dn VSS 4f
 cw_pfd4 dnb VSS 4f
 cw_pfd5 upc VSS 6f
 cw_pfd6 dnc VSS 6f
-xcp VDD VSS up upb dn dnb ib_cp preset vmid cpout cp
+xcp VDD VSS up upb dn dnb ib_cp preset trim1 trim0 vmid cpout cp
 cw_cp cpout VSS 20f
 xlpf cpout vtune VSS lpf
 cw_lpf vtune VSS 30f

@@ -1,8 +1,8 @@
 * sikspreadclock top: the loop and the kit standard cells that carry the logic's outputs to it
 
-.subckt sikspreadclock VDD VSS VDDD refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l
+.subckt sikspreadclock VDD VSS VDDD refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l
 + p3_l p2_l p1_l p0_l pext_l rstn_l clk_ref clk_div inwin vtune vreg
-xloop VDD VSS refin clkout en hold preset b3 b2 b1 b0 p3 p2 p1 p0 pext rstn clk_ref clk_div inwin
+xloop VDD VSS refin clkout en hold preset b3 b2 b1 b0 trim1 trim0 p3 p2 p1 p0 pext rstn clk_ref clk_div inwin
 + vtune vreg loop
 
 * MODULUS
@@ -22,6 +22,8 @@ xbuf_b3 b3_l VSS VSS VDDD VDDD b3 sky130_fd_sc_hd__buf_2
 xbuf_b2 b2_l VSS VSS VDDD VDDD b2 sky130_fd_sc_hd__buf_2
 xbuf_b1 b1_l VSS VSS VDDD VDDD b1 sky130_fd_sc_hd__buf_2
 xbuf_b0 b0_l VSS VSS VDDD VDDD b0 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1_l VSS VSS VDDD VDDD trim1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0_l VSS VSS VDDD VDDD trim0 sky130_fd_sc_hd__buf_2
 cw_control1 hold VSS 20f
 cw_control2 preset VSS 20f
 cw_control3 rstn VSS 20f

@@ -12,8 +12,10 @@ C {ipin.sym} 40 -320 0 1 {name=p5 lab=dn}
 C {ipin.sym} 40 -280 0 1 {name=p6 lab=dnb}
 C {ipin.sym} 40 -240 0 1 {name=p7 lab=ib}
 C {ipin.sym} 40 -200 0 1 {name=p8 lab=preset}
-C {ipin.sym} 40 -160 0 1 {name=p9 lab=vmid}
-C {opin.sym} 40 -120 0 0 {name=p10 lab=out}
+C {ipin.sym} 40 -160 0 1 {name=p11 lab=trim1}
+C {ipin.sym} 40 -120 0 1 {name=p12 lab=trim0}
+C {ipin.sym} 40 -80 0 1 {name=p9 lab=vmid}
+C {opin.sym} 40 -40 0 0 {name=p10 lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNb L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=xn}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=ib}
@@ -257,3 +259,153 @@ C {lab_pin.sym} 900 1000 0 0 {name=l168 lab=presetb}
 C {lab_pin.sym} 940 1030 0 1 {name=l169 lab=dum}
 C {lab_pin.sym} 940 1000 0 1 {name=l170 lab=VSS}
 T {holds the idle buffer output at dum, which follows out, so the off gate leaks little} 980 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1180 0 0 {name=MT0p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1150 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 180 1180 0 0 {name=l172 lab=trim0}
+C {lab_pin.sym} 220 1210 0 1 {name=l173 lab=trim0b}
+C {lab_pin.sym} 220 1180 0 1 {name=l174 lab=VDD}
+T {trim inverters} 260 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1180 0 0 {name=MT0n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1150 0 1 {name=l175 lab=trim0b}
+C {lab_pin.sym} 540 1180 0 0 {name=l176 lab=trim0}
+C {lab_pin.sym} 580 1210 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 580 1180 0 1 {name=l178 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 920 1180 0 0 {name=MT1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1150 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 900 1180 0 0 {name=l180 lab=trim1}
+C {lab_pin.sym} 940 1210 0 1 {name=l181 lab=trim1b}
+C {lab_pin.sym} 940 1180 0 1 {name=l182 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1180 0 0 {name=MT1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1150 0 1 {name=l183 lab=trim1b}
+C {lab_pin.sym} 1260 1180 0 0 {name=l184 lab=trim1}
+C {lab_pin.sym} 1300 1210 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 1300 1180 0 1 {name=l186 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1180 0 0 {name=MNg0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1150 0 1 {name=l187 lab=gn0}
+C {lab_pin.sym} 1620 1180 0 0 {name=l188 lab=trim0}
+C {lab_pin.sym} 1660 1210 0 1 {name=l189 lab=ib}
+C {lab_pin.sym} 1660 1180 0 1 {name=l190 lab=VSS}
+T {segment 0: ib to its source gates while trim0 is high} 1700 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1180 0 0 {name=MNz0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1150 0 1 {name=l191 lab=gn0}
+C {lab_pin.sym} 1980 1180 0 0 {name=l192 lab=trim0b}
+C {lab_pin.sym} 2020 1210 0 1 {name=l193 lab=VSS}
+C {lab_pin.sym} 2020 1180 0 1 {name=l194 lab=VSS}
+T {holds the segment off} 2060 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1180 0 0 {name=MNs0 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1150 0 1 {name=l195 lab=tn0}
+C {lab_pin.sym} 2340 1180 0 0 {name=l196 lab=gn0}
+C {lab_pin.sym} 2380 1210 0 1 {name=l197 lab=VSS}
+C {lab_pin.sym} 2380 1180 0 1 {name=l198 lab=VSS}
+T {10 uA, 1 unit of MNs} 2420 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1180 0 0 {name=MNo0 L=0.25 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1150 0 1 {name=l199 lab=out}
+C {lab_pin.sym} 2700 1180 0 0 {name=l200 lab=dn}
+C {lab_pin.sym} 2740 1210 0 1 {name=l201 lab=tn0}
+C {lab_pin.sym} 2740 1180 0 1 {name=l202 lab=VSS}
+T {own tail and pair at the main pair's density, so tn stays put} 2780 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1360 0 0 {name=MNd0 L=0.25 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1330 0 1 {name=l203 lab=dum}
+C {lab_pin.sym} 180 1360 0 0 {name=l204 lab=dnb}
+C {lab_pin.sym} 220 1390 0 1 {name=l205 lab=tn0}
+C {lab_pin.sym} 220 1360 0 1 {name=l206 lab=VSS}
+T {dummy side} 260 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1360 0 0 {name=MNx0 L=0.25 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1330 0 1 {name=l207 lab=dum}
+C {lab_pin.sym} 540 1360 0 0 {name=l208 lab=preset}
+C {lab_pin.sym} 580 1390 0 1 {name=l209 lab=tn0}
+C {lab_pin.sym} 580 1360 0 1 {name=l210 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1360 0 0 {name=MNq0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1330 0 1 {name=l211 lab=gp0}
+C {lab_pin.sym} 900 1360 0 0 {name=l212 lab=trim0}
+C {lab_pin.sym} 940 1390 0 1 {name=l213 lab=gp}
+C {lab_pin.sym} 940 1360 0 1 {name=l214 lab=VSS}
+T {NMOS pass, because gp sits near 0.7 V} 980 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1360 0 0 {name=MPz0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1330 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 1260 1360 0 0 {name=l216 lab=trim0}
+C {lab_pin.sym} 1300 1390 0 1 {name=l217 lab=gp0}
+C {lab_pin.sym} 1300 1360 0 1 {name=l218 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1360 0 0 {name=MPs0 L=2 W=70 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1330 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 1620 1360 0 0 {name=l220 lab=gp0}
+C {lab_pin.sym} 1660 1390 0 1 {name=l221 lab=tp0}
+C {lab_pin.sym} 1660 1360 0 1 {name=l222 lab=VDD}
+T {10 uA, 1 unit of MPs} 1700 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1360 0 0 {name=MPo0 L=0.2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1330 0 1 {name=l223 lab=tp0}
+C {lab_pin.sym} 1980 1360 0 0 {name=l224 lab=upb}
+C {lab_pin.sym} 2020 1390 0 1 {name=l225 lab=out}
+C {lab_pin.sym} 2020 1360 0 1 {name=l226 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 1360 0 0 {name=MPd0 L=0.2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1330 0 1 {name=l227 lab=tp0}
+C {lab_pin.sym} 2340 1360 0 0 {name=l228 lab=up}
+C {lab_pin.sym} 2380 1390 0 1 {name=l229 lab=dum}
+C {lab_pin.sym} 2380 1360 0 1 {name=l230 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 1360 0 0 {name=MPx0 L=0.2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1330 0 1 {name=l231 lab=tp0}
+C {lab_pin.sym} 2700 1360 0 0 {name=l232 lab=presetb}
+C {lab_pin.sym} 2740 1390 0 1 {name=l233 lab=dum}
+C {lab_pin.sym} 2740 1360 0 1 {name=l234 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1540 0 0 {name=MNg1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1510 0 1 {name=l235 lab=gn1}
+C {lab_pin.sym} 180 1540 0 0 {name=l236 lab=trim1}
+C {lab_pin.sym} 220 1570 0 1 {name=l237 lab=ib}
+C {lab_pin.sym} 220 1540 0 1 {name=l238 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1540 0 0 {name=MNz1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1510 0 1 {name=l239 lab=gn1}
+C {lab_pin.sym} 540 1540 0 0 {name=l240 lab=trim1b}
+C {lab_pin.sym} 580 1570 0 1 {name=l241 lab=VSS}
+C {lab_pin.sym} 580 1540 0 1 {name=l242 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1540 0 0 {name=MNs1 L=4 W=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1510 0 1 {name=l243 lab=tn1}
+C {lab_pin.sym} 900 1540 0 0 {name=l244 lab=gn1}
+C {lab_pin.sym} 940 1570 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 940 1540 0 1 {name=l246 lab=VSS}
+T {20 uA, 2 units of MNs} 980 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1540 0 0 {name=MNo1 L=0.25 W=1.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1510 0 1 {name=l247 lab=out}
+C {lab_pin.sym} 1260 1540 0 0 {name=l248 lab=dn}
+C {lab_pin.sym} 1300 1570 0 1 {name=l249 lab=tn1}
+C {lab_pin.sym} 1300 1540 0 1 {name=l250 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1540 0 0 {name=MNd1 L=0.25 W=1.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1510 0 1 {name=l251 lab=dum}
+C {lab_pin.sym} 1620 1540 0 0 {name=l252 lab=dnb}
+C {lab_pin.sym} 1660 1570 0 1 {name=l253 lab=tn1}
+C {lab_pin.sym} 1660 1540 0 1 {name=l254 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1540 0 0 {name=MNx1 L=0.25 W=1.6 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1510 0 1 {name=l255 lab=dum}
+C {lab_pin.sym} 1980 1540 0 0 {name=l256 lab=preset}
+C {lab_pin.sym} 2020 1570 0 1 {name=l257 lab=tn1}
+C {lab_pin.sym} 2020 1540 0 1 {name=l258 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 1540 0 0 {name=MNq1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1510 0 1 {name=l259 lab=gp1}
+C {lab_pin.sym} 2340 1540 0 0 {name=l260 lab=trim1}
+C {lab_pin.sym} 2380 1570 0 1 {name=l261 lab=gp}
+C {lab_pin.sym} 2380 1540 0 1 {name=l262 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 1540 0 0 {name=MPz1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2740 1510 0 1 {name=l263 lab=VDD}
+C {lab_pin.sym} 2700 1540 0 0 {name=l264 lab=trim1}
+C {lab_pin.sym} 2740 1570 0 1 {name=l265 lab=gp1}
+C {lab_pin.sym} 2740 1540 0 1 {name=l266 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1720 0 0 {name=MPs1 L=2 W=70 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1690 0 1 {name=l267 lab=VDD}
+C {lab_pin.sym} 180 1720 0 0 {name=l268 lab=gp1}
+C {lab_pin.sym} 220 1750 0 1 {name=l269 lab=tp1}
+C {lab_pin.sym} 220 1720 0 1 {name=l270 lab=VDD}
+T {20 uA, 2 units of MPs} 260 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 1720 0 0 {name=MPo1 L=0.2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1690 0 1 {name=l271 lab=tp1}
+C {lab_pin.sym} 540 1720 0 0 {name=l272 lab=upb}
+C {lab_pin.sym} 580 1750 0 1 {name=l273 lab=out}
+C {lab_pin.sym} 580 1720 0 1 {name=l274 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 920 1720 0 0 {name=MPd1 L=0.2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1690 0 1 {name=l275 lab=tp1}
+C {lab_pin.sym} 900 1720 0 0 {name=l276 lab=up}
+C {lab_pin.sym} 940 1750 0 1 {name=l277 lab=dum}
+C {lab_pin.sym} 940 1720 0 1 {name=l278 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1720 0 0 {name=MPx1 L=0.2 W=3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1690 0 1 {name=l279 lab=tp1}
+C {lab_pin.sym} 1260 1720 0 0 {name=l280 lab=presetb}
+C {lab_pin.sym} 1300 1750 0 1 {name=l281 lab=dum}
+C {lab_pin.sym} 1300 1720 0 1 {name=l282 lab=VDD}
