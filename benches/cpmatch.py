@@ -4,18 +4,18 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+import numpy as np
+
 from meas import spice, wave
 from meas.mismatch import mismatch_pct, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SWEEP = (0.3, 1.5, 0.02)
+GRID = tuple(float(volts) for volts in np.round(np.arange(0.3, 1.5001, 0.02), 4))
+TRIMMED_GRID = tuple(float(volts) for volts in np.round(np.arange(0.3, 1.5001, 0.05), 4))  # codes 1-3, printed only
 RANGE = (0.4, 1.4)
-STATES = {
-    # up on: up at VDD and upb at the PMOS rail, the levels of a held pfd swapped
-    "off": ("pup", "pupb", "pdn", "pdnb"),
-    "up": ("pupb", "pup", "pdn", "pdnb"),
-    "dn": ("pup", "pupb", "pdnb", "pdn"),
-}
+CODES = (0, 1, 2, 3)
+STATES = {"up": (1, 0), "dn": (0, 1)}  # sup, sdn
+LEVELS = ("pup", "pupb", "pdn", "pdnb")
 
 
 def pfd_netlist(netlist):
@@ -30,12 +30,8 @@ def pfd_netlist(netlist):
     return fallback
 
 
-def deck(header, netlist, extra):
-    lines = [
-        "* pump output sweep",
-        f".include {header}",
-        f".include {netlist}",
-    ]
+def _head(title, header, netlist, extra):
+    lines = [title, f".include {header}", f".include {netlist}"]
     if extra:
         lines.append(f".include {extra}")
     lines += [
@@ -47,10 +43,16 @@ def deck(header, netlist, extra):
     ]
     for output in ("ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo", "ib_lockwin"):
         lines.append(f"R{output} {output} 0 20k")  # stands for the consumer's diode
-    lines += [
-        "Cvref vref 0 1p",
+    return lines + ["Cvref vref 0 1p", "Cvmid vmid 0 1p"]
+
+
+def levels_deck(header, netlist, extra=None, vmid_guess=0.9):
+    """Operating point of the bias block, of the pfd held in reset, whose outputs are the pump's off
+    levels (pup and pdnb are the PMOS and NMOS rails, pupb at VDD, pdn at 0 V), and of the idle pump
+    at code 0 with its output at vmid: the bias current it takes and its leakage."""
+    lines = _head("* bias, pfd levels and idle pump", header, netlist, extra) + [
         "",
-        "* PFD HELD IN RESET: ITS OUTPUTS ARE THE PUMP'S OFF LEVELS",
+        "* PFD HELD IN RESET",
         "Rhold vdd hold 300",
         "Rref ref 0 300",
         "Rdiv div 0 300",
@@ -58,71 +60,151 @@ def deck(header, netlist, extra):
         "Cpupc pupc 0 6f",
         "Cpdnc pdnc 0 6f",
         "",
-        "* PUMP: each input copies one pfd output, chosen by the state parameters",
-        ".param sup=0 sdn=0",
-        "Bup up 0 V = v(pup) + sup * (v(pupb) - v(pup))",
-        "Bupb upb 0 V = v(pupb) + sup * (v(pup) - v(pupb))",
-        "Bdn dn 0 V = v(pdn) + sdn * (v(pdnb) - v(pdn))",
-        "Bdnb dnb 0 V = v(pdnb) + sdn * (v(pdn) - v(pdnb))",
+        "* IDLE PUMP, OUTPUT AT VMID",
         "Rpreset preset 0 300",
-        "Xcp vdd 0 up upb dn dnb ib_cp preset vmid out cp",
-        "Vout out 0 0.9",
-        "Cvmid vmid 0 1p",
+        "Rtrim1 trim1 0 300",
+        "Rtrim0 trim0 0 300",
+        "Vsib ib_cp ib_cp_in 0",
+        "Xcp vdd 0 pup pupb pdn pdnb ib_cp_in preset trim1 trim0 vmid out cp",
+        "Eout out 0 vmid 0 1",  # copies vmid without loading it
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vmid_op = v(vmid)",
+        "let ib_op = i(vsib)",
+        "let leak_op = i(eout)",
+    ] + [f"let {name}_op = v({name})" for name in LEVELS] + [
+        "print vmid_op ib_op leak_op " + " ".join(f"{name}_op" for name in LEVELS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def wavefile(code, state):
+    return f"cpmatch_{code}_{state}.txt"
+
+
+def _checked_grid(grid):
+    grid = [float(volts) for volts in grid]
+    steps = np.diff(grid)
+    if len(grid) < 2 or np.any(steps <= 0) or np.ptp(steps) > 1e-9:
+        raise wave.WaveError("the output grid must rise in equal steps, two points or more")
+    return grid
+
+
+def deck(header, netlist, bias, codes=CODES, grid=GRID):
+    """Pump output sweeps at the given trim codes over the output grid (one for every code, or a
+    dict of one grid a code), each written to wavefile(code, state). bias holds the operating point of levels_deck(): vmid, the bias current
+    ib and the held pfd's levels pup, pupb, pdn and pdnb (volts and amps). The sweeps feed the pump
+    that current and those levels, because Newton does not converge on the bias block and the pfd's
+    latches under ngbehavior=hsa and every point fell back to gmin stepping. The pump's inputs draw
+    no DC current and ib sits on its own diode, so the pump's operating points are those it has with
+    the bias block and the pfd in place."""
+    codes = [int(code) for code in np.atleast_1d(codes)]
+    if not codes or any(code not in CODES for code in codes):
+        raise wave.WaveError(f"trim codes must be among {CODES}, not {codes}")
+    grids = {code: _checked_grid(grid[code] if isinstance(grid, dict) else grid) for code in codes}
+    if sorted(bias) != sorted(("vmid", "ib") + LEVELS):
+        raise wave.WaveError(f"the operating point must give vmid, ib and {LEVELS}")
+    lines = [
+        "* pump output sweep",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLY, BIAS CURRENT AND VMID FROM THE BIAS BLOCK'S OPERATING POINT",
+        "Vdd vdd 0 {vdd}",
+        f"Iib vdd ib {bias['ib']:.9g}",
+        f"Vvmid vmid 0 {bias['vmid']:.9g}",
+        "",
+        "* PFD LEVELS: off as held, the state swaps each pair",
+        ".param sup=0 sdn=0 t1=0 t0=0",
+    ] + [f".param {name}={bias[name]:.9g}" for name in LEVELS] + [
+        "Vup up 0 {pup + sup * (pupb - pup)}",
+        "Vupb upb 0 {pupb + sup * (pup - pupb)}",
+        "Vdn dn 0 {pdn + sdn * (pdnb - pdn)}",
+        "Vdnb dnb 0 {pdnb + sdn * (pdn - pdnb)}",
+        "",
+        "* TRIM FROM KIT BUFFERS",
+        "Vtrim1 trim1src 0 {t1 * vdd}",
+        "Vtrim0 trim0src 0 {t0 * vdd}",
+        "Rtrim1 trim1src trim1 300",
+        "Rtrim0 trim0src trim0 300",
+        "",
+        "* PUMP",
+        "Rpreset preset 0 300",
+        "Xcp vdd 0 up upb dn dnb ib preset trim1 trim0 vmid out cp",
+        f"Vout out 0 {bias['vmid']:.9g}",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
-        "let vmid_op = v(vmid)",
-        "let vlp_op = v(pup)",
-        "let vhn_op = v(pdnb)",
-        "print vmid_op vlp_op vhn_op",
     ]
-    for state, (sup, sdn) in (("off", (0, 0)), ("up", (1, 0)), ("dn", (0, 1))):
-        lines += [
-            f"alterparam sup={sup}",
-            f"alterparam sdn={sdn}",
-            "reset",
-            f"dc vout {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
-            f"wrdata cpmatch_{state}.txt i(vout)",
-            "destroy all",
-        ]
+    for code in codes:
+        sweep_grid = grids[code]
+        for state, (sup, sdn) in STATES.items():
+            lines += [
+                f"alterparam sup={sup}",
+                f"alterparam sdn={sdn}",
+                f"alterparam t1={code >> 1 & 1}",
+                f"alterparam t0={code & 1}",
+                "reset",
+                f"dc vout {sweep_grid[0]:.6g} {sweep_grid[-1]:.6g} {sweep_grid[1] - sweep_grid[0]:.6g}",
+                f"wrdata {wavefile(code, state)} i(vout)",
+                "destroy all",
+            ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep(folder, state):
-    columns = wave.read(folder / f"cpmatch_{state}.txt")
+def sweep(folder, code, state, grid=GRID):
+    """Output current of one sweep on the grid: up sourced, dn sunk, both positive when right."""
+    columns = wave.read(pathlib.Path(folder) / wavefile(code, state))
     volts = wave.column(columns, "v-sweep")
-    # current into the pump's output from the sweep source, positive when the pump sources
-    current = wave.column(columns, "i(vout)")
-    if abs(volts[0] - SWEEP[0]) > 1e-6 or abs(volts[-1] - SWEEP[1]) > 1e-6:
-        raise wave.WaveError(f"sweep {state} runs {volts[0]} to {volts[-1]} V")
-    return volts, current
+    current = wave.column(columns, "i(vout)")  # into out from the source, positive when the pump sources
+    if volts.size != len(grid) or np.max(np.abs(volts - np.array(grid))) > 1e-6:
+        raise wave.WaveError(f"sweep {code} {state} runs {volts[0]} to {volts[-1]} V in {volts.size} points")
+    return volts, current if state == "up" else -current
+
+
+def operating_point(folder, header, netlist, extra):
+    """vmid, ib and the pfd levels for deck(), and the idle pump's leakage (positive when it sources)."""
+    log = spice.run(levels_deck(header, netlist, extra), folder, "cpmatch_op")
+    names = ["vmid_op", "ib_op", "leak_op"] + [f"{name}_op" for name in LEVELS]
+    values = dict(zip(names, spice.require(spice.measures(log), *names)))
+    bias = {name[:-3]: value for name, value in values.items() if name != "leak_op"}
+    leak = values["leak_op"]  # into Eout's + node: positive when the pump sources
+    if not RANGE[0] < bias["vmid"] < RANGE[1]:
+        raise wave.WaveError(f"vmid is {bias['vmid']:.3f} V")
+    if not 5e-6 < bias["ib"] < 50e-6:
+        raise wave.WaveError(f"the pump's bias current reads {bias['ib'] * 1e6:.3g} uA")
+    if not 0.2 < bias["pup"] < 1.0 or not 0.8 < bias["pdnb"] < 1.5:
+        raise wave.WaveError(f"pfd levels {bias['pup']:.3f} V and {bias['pdnb']:.3f} V are not pump levels")
+    return bias, leak
 
 
 def main():
     header = spice.environment_file("SIGNOFF_HEADER")
     netlist = spice.environment_file("SIGNOFF_NETLIST")
     folder = spice.workdir()
-    log = spice.run(deck(header, netlist, pfd_netlist(netlist)), folder, "cpmatch")
-    vmid, vlp, vhn = spice.require(spice.measures(log), "vmid_op", "vlp_op", "vhn_op")
-    if not RANGE[0] < vmid < RANGE[1]:
-        raise wave.WaveError(f"vmid is {vmid:.3f} V")
-    if not 0.2 < vlp < 1.0 or not 0.8 < vhn < 1.5:
-        raise wave.WaveError(f"pfd levels {vlp:.3f} V and {vhn:.3f} V are not pump levels")
+    bias, leak = operating_point(folder, header, netlist, pfd_netlist(netlist))
+    vmid = bias["vmid"]
+    grids = {code: GRID if code == 0 else TRIMMED_GRID for code in CODES}
+    spice.run(deck(header, netlist, bias, CODES, grids), folder, "cpmatch")
 
-    volts, off = sweep(folder, "off")
-    _, up = sweep(folder, "up")
-    _, down = sweep(folder, "dn")
-    down = -down
-    worst, _ = mismatch_pct(volts, up, down, *RANGE)
-    wave.emit("mismatch_pct", worst)
-    wave.emit("icp_up_ua", value_at(volts, up, vmid) * 1e6)
-    wave.emit("icp_dn_ua", value_at(volts, down, vmid) * 1e6)
-    # positive when the idle pump sources current into the filter
-    wave.emit("leak_na", value_at(volts, off, vmid) * 1e9)
+    # untrimmed pump judged; the other codes are printed
+    for code in CODES:
+        volts, up = sweep(folder, code, "up", grids[code])
+        _, down = sweep(folder, code, "dn", grids[code])
+        suffix = "" if code == 0 else f"_trim{code}"
+        worst, _ = mismatch_pct(volts, up, down, *RANGE)
+        wave.emit(f"mismatch_pct{suffix}", worst)
+        wave.emit(f"icp_up_ua{suffix}", value_at(volts, up, vmid) * 1e6)
+        wave.emit(f"icp_dn_ua{suffix}", value_at(volts, down, vmid) * 1e6)
+    wave.emit("leak_na", leak * 1e9)
 
 
 if __name__ == "__main__":
