@@ -9,7 +9,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl deps test lock beh-loop signoff crossings ci clean
+.PHONY: all netlists rtl deps test lock beh-loop model signoff crossings ci clean
 
 all: netlists rtl
 
@@ -24,9 +24,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 
 rtl: build/rtl/loop_logic.vvp
 
-build/rtl/loop_logic.vvp: $(RTL)
+# the loop benches' wrapper is bench code, compiled with the product's own module files
+build/rtl/loop_logic.vvp: $(RTL) rtl/trim_default.svh benches/rtl/loop_logic.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s loop_logic -o $@ $(RTL)
+	iverilog -g2012 -Wall -I rtl -s loop_logic -o $@ $(RTL) benches/rtl/loop_logic.sv
 
 # Python packages the benches and tests import
 deps: build/.deps
@@ -48,6 +49,11 @@ lock: all deps
 beh-loop: all deps
 	$(PYTHON) benches/beh_loop.py
 	$(PYTHON) benches/beh_loop.py --divider
+
+# the model testbench with the control logic, compiled at the typical corner's parameters
+MODEL_PARAMS ?= tests/cases/model_tt.params
+model: deps
+	$(PYTHON) benches/modelrun.py compile --params $(MODEL_PARAMS) --folder build/model
 
 signoff: all deps
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,426 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from meas import mash, phase  # noqa: E402
+
+MODEL_SOURCES = ["bias.sv", "ldo.sv", "pfd.sv", "cp.sv", "lpf.sv", "vco.sv", "mmd.sv", "lockwin.sv",
+                 "loop_model.sv"]
+BANDS = 16
+TRIMS = 4
+
+# key: (kind, positive) for the single-number keys
+SCALARS = {
+    "vdd_v": True, "fref_hz": True, "vco_vreg_v": True, "vco_pushing_hz_per_v": False, "vmid_v": True,
+    "cp_leak_a": False, "lpf_r1_ohm": True, "lpf_c1_f": True, "lpf_c2_f": True, "lpf_r3_ohm": True,
+    "lpf_c3_f": True, "vtune_load_f": False, "pfd_pulse_s": True, "pfd_delay_s": False,
+    "mmd_delay_s": False, "lockwin_window_s": True, "lockwin_startup_s": False, "bias_startup_s": False,
+    "ldo_startup_s": False,
+}
+GRIDS = ("vco_vtune_v", "cp_vout_v")
+INDEXED = {"vco_freq_hz": BANDS, "cp_up_a": TRIMS, "cp_dn_a": TRIMS}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETER FILE
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def parse_params(text, name="parameters"):
+    """Model parameters from the characterisation's text, every key checked."""
+    found = {}
+    indexed = {key: {} for key in INDEXED}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        key, values, where = line[0], line[1:], f"{name} line {number}"
+        if key in indexed:
+            if len(values) < 3:
+                raise ModelError(f"{where}: {key} needs an index and a row of values")
+            index = _number(values[0], where)
+            if index != int(index) or not 0 <= index < INDEXED[key]:
+                raise ModelError(f"{where}: {key} index {values[0]} is outside 0 to {INDEXED[key] - 1}")
+            if int(index) in indexed[key]:
+                raise ModelError(f"{where}: {key} {int(index)} is given twice")
+            indexed[key][int(index)] = [_number(value, where) for value in values[1:]]
+            continue
+        if key in found:
+            raise ModelError(f"{where}: {key} is given twice")
+        if key == "corner":
+            if len(values) != 1 or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", values[0]):
+                raise ModelError(f"{where}: corner needs one name")
+            found[key] = values[0]
+        elif key in SCALARS:
+            if len(values) != 1:
+                raise ModelError(f"{where}: {key} takes one number, not {len(values)}")
+            value = _number(values[0], where)
+            if SCALARS[key] and value <= 0 or value < 0 and key.endswith(("_s", "_f")):
+                raise ModelError(f"{where}: {key} {value} is out of range")
+            found[key] = value
+        elif key in GRIDS or key == "vco_tap_current_a":
+            if len(values) < 2:
+                raise ModelError(f"{where}: {key} needs at least two values")
+            found[key] = [_number(value, where) for value in values]
+        elif key == "trim_table":
+            codes = [_number(value, where) for value in values]
+            if len(codes) != BANDS or any(code not in (0, 1, 2, 3) for code in codes):
+                raise ModelError(f"{where}: trim_table needs 16 codes of 0 to 3")
+            found[key] = [int(code) for code in codes]
+        else:
+            raise ModelError(f"{where}: unknown key {key}")
+
+    needed = ["corner", "trim_table", "vco_tap_current_a", *SCALARS, *GRIDS]
+    missing = [key for key in needed if key not in found]
+    missing += [f"{key} {index}" for key, count in INDEXED.items() for index in range(count)
+                if index not in indexed[key]]
+    if missing:
+        raise ModelError(f"{name}: missing {', '.join(missing)}")
+    for key in GRIDS:
+        if np.any(np.diff(found[key]) <= 0):
+            raise ModelError(f"{name}: {key} is not ascending")
+    sizes = {"vco_tap_current_a": len(found["vco_vtune_v"]), "vco_freq_hz": len(found["vco_vtune_v"]),
+             "cp_up_a": len(found["cp_vout_v"]), "cp_dn_a": len(found["cp_vout_v"])}
+    for key, size in sizes.items():
+        rows = indexed[key].values() if key in indexed else [found[key]]
+        if any(len(row) != size for row in rows):
+            raise ModelError(f"{name}: a {key} row does not match its grid of {size} points")
+    for key in indexed:
+        found[key] = [indexed[key][index] for index in range(INDEXED[key])]
+    if any(value <= 0 for row in found["vco_freq_hz"] for value in row):
+        raise ModelError(f"{name}: vco_freq_hz must be positive")
+    return found
+
+
+def read_params(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"no parameter file {path}")
+    return parse_params(path.read_text(), str(path))
+
+
+def package_text(params):
+    """SystemVerilog package of the parameters, tables as functions (Icarus has no array parameters)."""
+    lines = ["// Generated by benches/modelrun.py from the model parameter file.", "package model_params;", "",
+             "  localparam real PS_PER_S = 1e12;",
+             f'  localparam string CORNER = "{params["corner"]}";']
+    for key in SCALARS:
+        lines.append(f"  localparam real {key.upper()} = {params[key]!r};")
+    lines.append(f"  localparam int VCO_POINTS = {len(params['vco_vtune_v'])};")
+    lines.append(f"  localparam int CP_POINTS = {len(params['cp_vout_v'])};")
+
+    def table(name, rows, index):
+        body = [f"  function automatic {'int' if name == 'trim_table' else 'real'} {name}({index});",
+                "    case (key)"]
+        for key, value in rows:
+            body.append(f"      {key}: return {value!r};")
+        body += ["      default: $fatal(1, \"model_params: no entry %0d of " + name + "\", key);",
+                 "    endcase", "    return 0;", "  endfunction"]
+        return body
+
+    def flat(name, row):
+        return table(name, list(enumerate(row)), "input int key")
+
+    def nested(name, rows):
+        width = len(rows[0])
+        entries = [(first * width + second, value) for first, row in enumerate(rows) for second, value in enumerate(row)]
+        body = [f"  function automatic real {name}(input int row, input int point);",
+                f"    return {name}_entry(row * {width} + point);", "  endfunction"]
+        return table(f"{name}_entry", entries, "input int key") + body
+
+    lines.append("")
+    lines += flat("vco_vtune_v", params["vco_vtune_v"])
+    lines += nested("vco_freq_hz", params["vco_freq_hz"])
+    lines += flat("vco_tap_current_a", params["vco_tap_current_a"])
+    lines += flat("cp_vout_v", params["cp_vout_v"])
+    lines += nested("cp_up_a", params["cp_up_a"])
+    lines += nested("cp_dn_a", params["cp_dn_a"])
+    lines += flat("trim_table", params["trim_table"])
+    lines += ["", "endpackage", ""]
+    return "\n".join(lines)
+
+
+# BUILD AND RUN
+def compile_model(params, folder, top, sources):
+    """Compiles the package, the model and the given sources into folder, every time."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    package = folder / "model_params.sv"
+    package.write_text(package_text(params))
+    output = folder / f"{top}.vvp"
+    if output.exists():
+        output.unlink()
+    files = [str(package)] + [str(ROOT / "model" / name) for name in MODEL_SOURCES] + [str(source) for source in sources]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(output)] + files
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.exists():
+        raise ModelError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
+    return output
+
+
+def run_vvp(vvp, folder, arguments, log_name):
+    folder = pathlib.Path(folder).resolve()
+    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / log_name).write_text(text)
+    if result.returncode != 0:
+        raise ModelError(f"vvp {vvp.name} {' '.join(arguments)} failed (exit {result.returncode}):\n{text[-3000:]}")
+    for line in text.splitlines():
+        if re.match(r"(ERROR|FATAL|Error|Fatal)\b", line.strip()):
+            raise ModelError(f"vvp {vvp.name} {' '.join(arguments)}: {line.strip()}")
+    return text
+
+
+# STEP RESPONSE
+def lock_voltage(params, band, frequency):
+    """vtune at which the band's table gives frequency, linear between grid points."""
+    grid = np.asarray(params["vco_vtune_v"])
+    curve = np.asarray(params["vco_freq_hz"][band])
+    if np.any(np.diff(curve) <= 0):
+        raise ModelError(f"band {band} is not monotonic, so its lock voltage is ambiguous")
+    if not curve[0] <= frequency <= curve[-1]:
+        raise ModelError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+    return float(np.interp(frequency, curve, grid))
+
+
+def parse_edges(text):
+    """Reference and divided edge times (s) from the step bench's log."""
+    reference, divided, done = [], [], False
+    for line in text.splitlines():
+        match = re.fullmatch(r"(ref|div) (\d+\.\d+)", line.strip())
+        if match:
+            (reference if match.group(1) == "ref" else divided).append(float(match.group(2)) * 1e-12)
+        elif line.startswith("step_tb: done"):
+            done = True
+        elif line.startswith(("ref", "div")):
+            raise ModelError(f"garbled edge line: {line}")
+    if not done:
+        raise ModelError("the step bench did not finish")
+    if len(reference) < 2 or len(divided) < 2:
+        raise ModelError("the step bench printed too few edges")
+    return np.array(reference), np.array(divided)
+
+
+def step_errors(reference, divided, settle, cycles):
+    """Phase error (divided minus reference) of each reference cycle from the step on, and its time
+    from the step's reference edge."""
+    if len(reference) < settle + cycles:
+        raise ModelError(f"{len(reference)} reference edges, fewer than {settle + cycles}")
+    edges, errors = phase.phase_errors(reference, divided)
+    step_edge = reference[settle]
+    chosen = [(edge, error) for edge, error in zip(edges, errors) if edge >= step_edge - 1e-15]
+    if len(chosen) < cycles:
+        raise ModelError(f"only {len(chosen)} divided edges after the step, {cycles} wanted")
+    chosen = chosen[:cycles]
+    return (np.array([edge - step_edge for edge, _ in chosen]), np.array([error for _, error in chosen]))
+
+
+def step_response(params, folder, band, n, step_s, ratios=None, cycles=60, settle=600):
+    """Locked model loop without the logic: reference phase step of step_s (s, later reference edges)
+    after settle reference cycles, phase error of each of the next cycles.
+
+    The divider runs a MASH 1-1-1 sequence at n while the loop settles, then ratios (one a divided
+    cycle) from the step on if given, else the same MASH sequence continued.
+    """
+    if isinstance(params, (str, os.PathLike)):
+        params = read_params(params)
+    folder = pathlib.Path(folder)
+    if not 0 <= band < BANDS:
+        raise ModelError(f"band {band} is outside 0 to 15")
+    n_int, n_frac = mash.fraction_code(n)
+    total = settle + cycles + 8
+    sequence = list(mash.ratios(n_int, n_frac, total))
+    if ratios is not None:
+        ratios = [int(ratio) for ratio in ratios]
+        if not ratios:
+            raise ModelError("an empty ratio sequence")
+        sequence = sequence[:settle] + ratios + sequence[settle:]
+    vstart = lock_voltage(params, band, n * params["fref_hz"])
+    vvp = compile_model(params, folder, "step_tb", [ROOT / "model" / "step_tb.sv"])
+    ratio_file = folder / "ratios.txt"
+    ratio_file.write_text("\n".join(str(ratio) for ratio in sequence) + "\n")
+    text = run_vvp(vvp, folder, [f"+band={band}", f"+vstart={vstart:.9f}", f"+step_s={step_s:.6e}",
+                                 f"+settle={settle}", f"+cycles={cycles}", f"+ratios={ratio_file.name}"],
+                   "step.log")
+    reference, divided = parse_edges(text)
+    return step_errors(reference, divided, settle, cycles)
+
+
+# CASES OF THE MODEL TESTBENCH
+CASES = ["cold_start", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
+         "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",
+         "override", "long_lock"]
+SEARCH_CENTRE = 0.9975   # the search aims at the middle of the down-spread
+N_DEFAULT = 25 + 314573 / mash.MODULUS
+ACQUISITION_OFFSET = 30e6   # half a band step, a count and the spread's centre
+
+
+def vmid_frequency(params, band):
+    return float(np.interp(params["vmid_v"], params["vco_vtune_v"], params["vco_freq_hz"][band]))
+
+
+def boundary_n(params, above_hz=1e6):
+    """N whose search target lies above_hz over the middle of two neighbouring bands' vmid
+    frequencies, for the pair that puts N nearest 25.3 inside 24.8 to 25.8."""
+    best = None
+    for band in range(BANDS - 1):
+        middle = 0.5 * (vmid_frequency(params, band) + vmid_frequency(params, band + 1))
+        n = (middle + above_hz) / (SEARCH_CENTRE * params["fref_hz"])
+        if 24.8 <= n <= 25.8 and (best is None or abs(n - 25.3) < abs(best - 25.3)):
+            best = n
+    if best is None:
+        raise ModelError("no band boundary puts N within 24.8 to 25.8")
+    return mash.fraction_code(best)
+
+
+def far_band(params, offset_hz=ACQUISITION_OFFSET):
+    """Band and N that put the target offset_hz above the band's vmid frequency, N nearest 25.3."""
+    choices = [(band, (vmid_frequency(params, band) + offset_hz) / params["fref_hz"]) for band in range(BANDS)]
+    choices = [(band, n) for band, n in choices if 24.8 <= n <= 25.8]
+    if not choices:
+        raise ModelError("no band puts N within 24.8 to 25.8")
+    return min(choices, key=lambda choice: abs(choice[1] - 25.3))
+
+
+def case_arguments(params, name):
+    """Plusargs of one case, from the parameters."""
+    top = max(row[-1] for row in params["vco_freq_hz"])
+    if name == "unreachable":
+        return [f"+fref_hz={(top + 100e6) / N_DEFAULT:.6f}"]
+    if name == "out_of_reach":
+        return [f"+fref_hz={(top + 1e6) / N_DEFAULT:.6f}"]
+    if name == "band_boundary":
+        n_int, n_frac = boundary_n(params)
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}"]
+    if name == "acquisition":
+        band, n = far_band(params)
+        n_int, n_frac = mash.fraction_code(n)
+        return [f"+n_int={n_int}", f"+n_frac={n_frac}", f"+override={band}"]
+    if name not in CASES:
+        raise ModelError(f"no case {name}")
+    return []
+
+
+def parse_case(text, name):
+    """Checks and figures of one case from its log; anything unexpected is an error."""
+    checks, figures, started, ended = [], {}, False, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or re.fullmatch(r"\S+: \$finish called at \d+ \(\w+\)", line):
+            continue
+        match = re.fullmatch(r"case (\S+)", line)
+        if match:
+            if match.group(1) != name or started:
+                raise ModelError(f"case {name}: unexpected line '{line}'")
+            started = True
+            continue
+        match = re.fullmatch(r"check (\S+) (PASS|FAIL)(?: (.*))?", line)
+        if match and started and ended is None:
+            checks.append({"name": match.group(1), "pass": match.group(2) == "PASS", "detail": match.group(3) or ""})
+            continue
+        match = re.fullmatch(r"figure (\S+) = (\S+)", line)
+        if match and started and ended is None:
+            figures[match.group(1)] = _number(match.group(2), f"case {name}")
+            continue
+        match = re.fullmatch(r"end (\S+) failures=(\d+) checks=(\d+)", line)
+        if match and started and ended is None and match.group(1) == name:
+            ended = (int(match.group(2)), int(match.group(3)))
+            continue
+        raise ModelError(f"case {name}: unexpected line '{line}'")
+    if not started or ended is None:
+        raise ModelError(f"case {name}: the log has no {'start' if not started else 'end'}")
+    failed = sum(not check["pass"] for check in checks)
+    if ended != (failed, len(checks)) or not checks:
+        raise ModelError(f"case {name}: the end line does not match the checks printed")
+    return {"failures": failed, "checks": checks, "figures": figures}
+
+
+def compile_testbench(params, folder):
+    sources = [ROOT / "model" / "model_tb.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    return compile_model(params, folder, "model_tb", sources)
+
+
+def run_cases(params, folder, cases=None):
+    """Compiles the testbench with the control logic into folder, runs the cases and returns the
+    figures: failures, cases, lock_time_us, relock_us, fail_flag and the results of each case."""
+    if isinstance(params, (str, os.PathLike)):
+        params = read_params(params)
+    cases = list(CASES if cases is None else cases)
+    for name in cases:
+        if name not in CASES:
+            raise ModelError(f"no case {name}")
+    folder = pathlib.Path(folder).resolve()
+    vvp = compile_testbench(params, folder)
+    results = {}
+    for name in cases:
+        text = run_vvp(vvp, folder, [f"+case={name}", *case_arguments(params, name)], f"{name}.log")
+        results[name] = parse_case(text, name)
+    figures = {"failures": sum(result["failures"] for result in results.values()), "cases": len(results)}
+    sources = {"lock_time_us": ("cold_start", "lock_time_us"), "relock_us": ("dropout_locked", "relock_us"),
+               "fail_flag": ("unreachable", "fail_flag")}
+    for key, (name, figure) in sources.items():
+        if name in results:
+            if figure not in results[name]["figures"]:
+                raise ModelError(f"case {name} printed no {figure}")
+            figures[key] = results[name]["figures"][figure]
+    figures["results"] = results
+    return figures
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="model testbench and step bench")
+    parser.add_argument("action", choices=["compile", "cases", "step"])
+    parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.params"))
+    parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    parser.add_argument("--case", action="append", help="a case to run (repeatable)")
+    parser.add_argument("--band", type=int, default=6)
+    parser.add_argument("--n", type=float, default=N_DEFAULT)
+    parser.add_argument("--step", type=float, default=1e-9, help="reference phase step (s)")
+    args = parser.parse_args(argv)
+
+    if args.action == "compile":
+        print(compile_testbench(read_params(args.params), args.folder))
+    elif args.action == "cases":
+        figures = run_cases(args.params, args.folder, args.case)
+        for name, result in figures["results"].items():
+            print(f"{name}: {result['failures']} failed of {len(result['checks'])}, {result['figures']}")
+            for check in result["checks"]:
+                if not check["pass"]:
+                    print(f"  {check['name']}: {check['detail']}")
+        for key, value in figures.items():
+            if key != "results":
+                print(f"{key} = {value}")
+    else:
+        times, errors = step_response(args.params, args.folder, args.band, args.n, args.step)
+        for time, error in zip(times, errors):
+            print(f"{time * 1e9:9.2f} ns  {error * 1e12:9.2f} ps")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"modelrun: {error}", file=sys.stderr)
+        sys.exit(1)
