@@ -90,19 +90,21 @@ def oscillator(header, netlist, folder, vdd):
 
 # PUMP
 def pump(header, netlist, folder):
-    spice.run(cpmatch.deck(header, netlist, cpmatch.pfd_netlist(netlist), wavefile="pump.txt"), folder, "pump")
-    leak, vmid, table = cpmatch.currents(folder / "pump.txt")
+    """Up and dn currents against the output voltage at every trim code, on one grid, the idle pump's
+    leakage at vmid and vmid itself."""
+    bias, leak = cpmatch.operating_point(folder, header, netlist, cpmatch.pfd_netlist(netlist))
+    grid = cpmatch.TRIMMED_GRID
+    spice.run(cpmatch.deck(header, netlist, bias, cpmatch.CODES, grid), folder, "pump")
+    table = {"up": {}, "dn": {}}
     for code in range(fits.CODES):
-        for state in ("up", "dn"):
-            if np.any(table[code][state] <= 0):
-                raise wave.WaveError(f"trim {code}: the {state} current is not positive over the grid")
-    return {
-        "vmid_v": vmid,
-        "cp_vout_v": np.array(cpmatch.GRID),
-        "cp_up_a": {code: table[code]["up"] for code in range(fits.CODES)},
-        "cp_dn_a": {code: table[code]["dn"] for code in range(fits.CODES)},
-        "cp_leak_a": leak,
-    }
+        for state in table:
+            volts, current = cpmatch.sweep(folder, code, state, grid)
+            inside = (volts >= cpmatch.RANGE[0]) & (volts <= cpmatch.RANGE[1])
+            if np.any(current[inside] <= 0):
+                raise wave.WaveError(f"trim {code}: the {state} current is not positive over {cpmatch.RANGE} V")
+            table[state][code] = current
+    return {"vmid_v": bias["vmid"], "cp_vout_v": np.array(grid), "cp_up_a": table["up"], "cp_dn_a": table["dn"],
+            "cp_leak_a": leak}
 
 
 # FILTER
@@ -192,7 +194,7 @@ def pfd_timing(header, netlist, folder, vmid, vdd):
     """Width of the up pulses with the divided edge leading, which is the reset pulse alone, and the
     delay from the reference edge at the pfd to the pump's up switch crossing over."""
     guess = pfdcp.REF_DELAY + 0.5e-9 + pfdcp.REFBUF_DELAY
-    columns, time, _ = pfdcp.run_loop(header, netlist, folder, "pfd_timing", guess, PFD_LEAD, PFD_CYCLES, vmid=vmid)
+    columns, time, _ = pfdcp.run_loop(header, netlist, folder, "pfd_timing", guess, PFD_LEAD, PFD_CYCLES, vmid, 0)
     released = guess + 2 * PERIOD
     reference = edges.crossings(time, wave.column(columns, "v(ref)"), vdd / 2, "rise")
     divided = edges.crossings(time, wave.column(columns, "v(div)"), vdd / 2, "rise")
@@ -417,6 +419,7 @@ def agreement(path, header, netlist, folder, vdd):
     wave.emit("transistor_overshoot_pct", 100 * max(0.0, float(np.max(transistor))) / STEP)
     wave.emit("model_overshoot_pct", 100 * max(0.0, float(np.max(model))) / STEP)
     wave.emit("level_ns", found["level"] * 1e9)
+    wave.emit("drift_before_ps", found["drift"] * 1e12)
     wave.emit("band", band)
 
 

@@ -283,8 +283,9 @@ def split_step(reference, divided, oscillator, step, before, after, n, fref, lev
     The step is found as the one reference period that differs from the rest by more than half the
     step. The phase error of each reference cycle has the divider's walk taken out (the running sum of
     the counted ratios less n), and what is left is measured from its mean over the level cycles just
-    before the step. Returns the after cycles from the step on and the ratio that the divider
-    counted in each divided cycle from the one paired with the step edge."""
+    before the step. Returns the after cycles from the step on, the ratio that the divider counted
+    in each divided cycle from the one paired with the step edge, the level and its drift per cycle
+    before the step (a loop not yet locked drifts)."""
     reference = np.asarray(reference, dtype=float)
     pairs, errors = phase.phase_errors(reference, divided)
     periods = np.diff(reference)
@@ -309,7 +310,9 @@ def split_step(reference, divided, oscillator, step, before, after, n, fref, lev
     walk = phase.walk(ratios[first - level:first + after - 1], n, n * fref)
     untilted = errors[window] - walk
     offset = float(np.mean(untilted[:level]))
-    return {"response": untilted[level:] - offset, "ratios": ratios[first:first + after].astype(int), "level": offset}
+    drift = float(np.polyfit(np.arange(level), untilted[:level], 1)[0])
+    return {"response": untilted[level:] - offset, "ratios": ratios[first:first + after].astype(int), "level": offset,
+            "drift": drift}
 
 
 def step_error_pct(transistor, model, step):

@@ -246,6 +246,15 @@ def test_split_step_of_an_open_loop_is_the_step_itself():
     assert np.allclose(found["response"], -1e-9, atol=1e-13)
     assert list(found["ratios"]) == list(ratios[40:100])
     assert found["level"] == pytest.approx(0.3 / (n * 100e6), abs=1e-13)
+    assert found["drift"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_split_step_reads_a_drift_before_the_step():
+    reference, divided, oscillator, _, n = stepped_edges()
+    late = reference + 10e-12 * np.arange(reference.size)  # reference edges walk away 10 ps a cycle
+    found = fits.split_step(late, divided, oscillator, 1e-9, 16, 60, n, 100e6)
+    assert found["drift"] == pytest.approx(-10e-12, rel=1e-6)
+    assert found["response"][0] == pytest.approx(-1e-9 - 10e-12 * 5.5, rel=1e-6)
 
 
 def test_split_step_refuses_a_missing_edge_and_a_second_step():
