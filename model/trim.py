@@ -180,38 +180,49 @@ def margin(figures):
     return room if peaking <= PEAKING_LIMIT else min(room, -1.0)
 
 
-def evaluate(gains, ratios, icp0=ICP0, **spread):
-    """figures[band][code] = (bw_min, bw_max, peaking) over every corner and temperature at which the
-    band is used for some N; None for a band never used. spread may narrow the Icp R1 and load axes
-    of worst()."""
+def evaluate(gains, ratios, icp0=ICP0, used=True, **spread):
+    """figures[band][code] = (bw_min, bw_max, peaking) over every corner and temperature. With used,
+    a band is judged only where some N in range targets its lock points, and is None where none does;
+    otherwise every band is judged at every corner over the whole N range. spread may narrow the
+    Icp R1 and load axes of worst()."""
     check_gains(gains)
     if len(ratios) != CODES:
         raise TrimError(f"need {CODES} current ratios")
     figures = {}
     for band in range(BANDS):
-        rows = [row for row in gains if row.band == band and row.ratios() is not None]
+        rows = [(row, row.ratios() if used else N_RANGE) for row in gains if row.band == band]
+        rows = [(row, ratios_used) for row, ratios_used in rows if ratios_used is not None]
         if not rows:
             figures[band] = None
             continue
         figures[band] = {}
         for code, ratio in enumerate(ratios):
             low, high, peaking = np.inf, 0.0, 0.0
-            for row in rows:
-                found = worst(icp0 * ratio, (row.low, row.high), R1_C1[row.corner], n=row.ratios(), **spread)
+            for row, ratios_used in rows:
+                found = worst(icp0 * ratio, (row.low, row.high), R1_C1[row.corner], n=ratios_used, **spread)
                 low, high, peaking = min(low, found[0]), max(high, found[1]), max(peaking, found[2])
             figures[band][code] = (low, high, peaking)
     return figures
 
 
-def choose(figures):
-    """For each band the code with the most room to the bandwidth limits, the lower code on a tie."""
+def passes(figures):
+    low, high, peaking = figures
+    return BW_LIMITS[0] <= low and high <= BW_LIMITS[1] and peaking <= PEAKING_LIMIT
+
+
+def choose(figures, every=None):
+    """For each band the code with the most room to the bandwidth limits, among the codes that keep
+    the band inside the rows wherever it is used; the room is taken over every corner and the whole
+    N range (every) when given, so a band also holds where only a shifted oscillator would use it.
+    The lower code wins a tie, and a band never used keeps code 0."""
     codes = []
     for band in range(BANDS):
         if figures[band] is None:
             codes.append(0)
             continue
-        scored = [(margin(figures[band][code]), -code) for code in range(CODES)]
-        codes.append(-max(scored)[1])
+        candidates = [code for code in range(CODES) if passes(figures[band][code])] or list(range(CODES))
+        judged = every[band] if every is not None and every[band] is not None else figures[band]
+        codes.append(max(candidates, key=lambda code: (margin(judged[code]), -code)))
     return codes
 
 
@@ -237,20 +248,24 @@ def main(argv=None):
         for run in args.runs:
             path, _, vmid = run.rpartition(":")
             rows += gains_from_curves(path, float(vmid))
-        write_gains(args.out, rows, "vco bench runs")
+        runs = " ".join(pathlib.Path(run.rpartition(":")[0]).parent.name for run in args.runs)
+        write_gains(args.out, rows, f"vco_tuning.csv of the vco bench runs {runs}")
         return
     ratios = args.ratios or nominal_ratios()
-    figures = evaluate(read_gains(args.gains), ratios, args.icp)
-    codes = choose(figures)
-    print("| band | code | bandwidth (MHz) | peaking (dB) | code 0 bandwidth (MHz) |")
-    print("|---|---|---|---|---|")
+    gains = read_gains(args.gains)
+    figures = evaluate(gains, ratios, args.icp)
+    every = evaluate(gains, ratios, args.icp, used=False)
+    codes = choose(figures, every)
+    print("| band | code | where used: bandwidth (MHz) | peaking (dB) | every corner and N: bandwidth (MHz) | peaking (dB) |")
+    print("|---|---|---|---|---|---|")
     for band, code in enumerate(codes):
+        low, high, peaking = every[band][code]
+        text = f"{low / 1e6:.3f} to {high / 1e6:.3f} | {peaking:.2f}"
         if figures[band] is None:
-            print(f"| {band} | {code} | not used at any corner | | |")
+            print(f"| {band} | {code} | not used | | {text} |")
             continue
-        low, high, peaking = figures[band][code]
-        low0, high0, _ = figures[band][0]
-        print(f"| {band} | {code} | {low / 1e6:.3f} to {high / 1e6:.3f} | {peaking:.2f} | {low0 / 1e6:.3f} to {high0 / 1e6:.3f} |")
+        used_low, used_high, used_peaking = figures[band][code]
+        print(f"| {band} | {code} | {used_low / 1e6:.3f} to {used_high / 1e6:.3f} | {used_peaking:.2f} | {text} |")
     print(line(codes))
 
 

@@ -105,6 +105,13 @@ def test_an_unused_band_keeps_code_0():
     assert trim.choose(figures)[15] == 0
 
 
+def test_robust_room_decides_among_codes_that_pass_where_used():
+    used = {0: (0.8e6, 1.3e6, 1.0), 1: (0.9e6, 1.5e6, 1.1), 2: (1.0e6, 1.7e6, 1.2), 3: (1.1e6, 1.9e6, 1.3)}
+    every = {0: (0.5e6, 1.3e6, 1.0), 1: (0.62e6, 1.5e6, 1.1), 2: (0.7e6, 1.7e6, 1.2), 3: (0.8e6, 1.9e6, 1.3)}
+    assert trim.choose({band: used for band in range(16)}) == [0] * 16
+    assert trim.choose({band: used for band in range(16)}, {band: every for band in range(16)}) == [1] * 16
+
+
 def test_peaking_over_the_limit_is_never_chosen():
     figures = {0: (0.8e6, 1.2e6, 1.6), 1: (0.7e6, 1.5e6, 1.2), 2: (0.5e6, 1.8e6, 1.0), 3: (0.4e6, 2.0e6, 1.0)}
     assert trim.choose({band: figures for band in range(16)}) == [1] * 16
