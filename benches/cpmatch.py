@@ -46,11 +46,22 @@ def _head(title, header, netlist, extra):
     return lines + ["Cvref vref 0 1p", "Cvmid vmid 0 1p"]
 
 
-def levels_deck(header, netlist, extra=None, vmid_guess=0.9):
+def levels_deck(header, netlist, extra=None):
     """Operating point of the bias block, of the pfd held in reset, whose outputs are the pump's off
     levels (pup and pdnb are the PMOS and NMOS rails, pupb at VDD, pdn at 0 V), and of the idle pump
-    at code 0 with its output at vmid: the bias current it takes and its leakage."""
-    lines = _head("* bias, pfd levels and idle pump", header, netlist, extra) + [
+    at code 0 with its output at vmid: the bias current it takes and its leakage. The pump comes
+    first in the deck, as in deck(), so that a mismatch sample draws the same values for it in both."""
+    head = _head("* bias, pfd levels and idle pump", header, netlist, extra)
+    lines = head[:3] + [
+        "",
+        "* IDLE PUMP, OUTPUT AT VMID",
+        "Xcp vdd 0 pup pupb pdn pdnb ib_cp_in preset trim1 trim0 vmid out cp",
+        "Rpreset preset 0 300",
+        "Rtrim1 trim1 0 300",
+        "Rtrim0 trim0 0 300",
+        "Vsib ib_cp ib_cp_in 0",
+        "Eout out 0 vmid 0 1",  # copies vmid without loading it
+    ] + head[3:] + [
         "",
         "* PFD HELD IN RESET",
         "Rhold vdd hold 300",
@@ -59,14 +70,6 @@ def levels_deck(header, netlist, extra=None, vmid_guess=0.9):
         "Xpfd vdd 0 ref div hold ib_pfd pup pupb pdn pdnb pupc pdnc pfd",
         "Cpupc pupc 0 6f",
         "Cpdnc pdnc 0 6f",
-        "",
-        "* IDLE PUMP, OUTPUT AT VMID",
-        "Rpreset preset 0 300",
-        "Rtrim1 trim1 0 300",
-        "Rtrim0 trim0 0 300",
-        "Vsib ib_cp ib_cp_in 0",
-        "Xcp vdd 0 pup pupb pdn pdnb ib_cp_in preset trim1 trim0 vmid out cp",
-        "Eout out 0 vmid 0 1",  # copies vmid without loading it
         "",
         ".control",
         "set num_threads=1",
@@ -97,12 +100,12 @@ def _checked_grid(grid):
 
 def deck(header, netlist, bias, codes=CODES, grid=GRID):
     """Pump output sweeps at the given trim codes over the output grid (one for every code, or a
-    dict of one grid a code), each written to wavefile(code, state). bias holds the operating point of levels_deck(): vmid, the bias current
-    ib and the held pfd's levels pup, pupb, pdn and pdnb (volts and amps). The sweeps feed the pump
-    that current and those levels, because Newton does not converge on the bias block and the pfd's
-    latches under ngbehavior=hsa and every point fell back to gmin stepping. The pump's inputs draw
-    no DC current and ib sits on its own diode, so the pump's operating points are those it has with
-    the bias block and the pfd in place."""
+    dict of one grid a code), each written to wavefile(code, state). bias holds the operating point
+    of levels_deck(): vmid, the bias current ib and the held pfd's levels pup, pupb, pdn and pdnb
+    (volts and amps). The pump's inputs draw no DC current and ib sits on its own diode, so these
+    sources give the pump the operating points it has with the bias block and the pfd in place.
+    Under ngbehavior=hsa every point of a sweep falls back to gmin stepping, and with the bias block
+    and the pfd's latches in the circuit each such point took about 0.7 s instead of 50 ms."""
     codes = [int(code) for code in np.atleast_1d(codes)]
     if not codes or any(code not in CODES for code in codes):
         raise wave.WaveError(f"trim codes must be among {CODES}, not {codes}")
@@ -184,6 +187,18 @@ def operating_point(folder, header, netlist, extra):
     if not 0.2 < bias["pup"] < 1.0 or not 0.8 < bias["pdnb"] < 1.5:
         raise wave.WaveError(f"pfd levels {bias['pup']:.3f} V and {bias['pdnb']:.3f} V are not pump levels")
     return bias, leak
+
+
+def pump_tables(header, netlist, folder, codes=CODES, grid=GRID):
+    """Leakage at vmid (positive when the idle pump sources), vmid, and for each code the up current
+    sourced and the dn current sunk on the grid: table[code]["up" or "dn"]."""
+    bias, leak = operating_point(folder, header, netlist, pfd_netlist(pathlib.Path(netlist)))
+    spice.run(deck(header, netlist, bias, codes, grid), folder, "cpmatch")
+    table = {}
+    for code in np.atleast_1d(codes):
+        on = grid[int(code)] if isinstance(grid, dict) else grid
+        table[int(code)] = {state: sweep(folder, int(code), state, on)[1] for state in STATES}
+    return leak, bias["vmid"], table
 
 
 def main():

@@ -1,0 +1,72 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import cpmatch  # noqa: E402
+from meas.wave import WaveError  # noqa: E402
+
+BIAS = {"vmid": 0.9, "ib": 20e-6, "pup": 0.49, "pupb": 1.8, "pdn": 0.0, "pdnb": 1.15}
+
+
+def test_deck_sweeps_each_code_and_state_with_its_trim_bits():
+    text = cpmatch.deck("h.spice", "n.spice", BIAS, codes=[0, 2], grid=[0.4, 0.5, 0.6])
+    assert text.count("dc vout 0.4 0.6 0.1") == 4
+    assert "wrdata cpmatch_2_dn.txt i(vout)" in text
+    blocks = text.split("\nreset\n")
+    # code 2 sets trim1 and clears trim0, and the up state swaps the PMOS pair only
+    assert "alterparam t1=1\nalterparam t0=0" in blocks[2]
+    assert "alterparam sup=1\nalterparam sdn=0" in blocks[2]
+    assert "Iib vdd ib 2e-05" in text
+
+
+def test_deck_takes_a_grid_for_each_code():
+    text = cpmatch.deck("h.spice", "n.spice", BIAS, codes=[0, 1], grid={0: [0.4, 0.42, 0.44], 1: [0.4, 0.5]})
+    assert text.count("dc vout 0.4 0.44 0.02") == 2
+    assert text.count("dc vout 0.4 0.5 0.1") == 2
+
+
+def test_deck_refuses_bad_codes_grids_and_bias():
+    with pytest.raises(WaveError):
+        cpmatch.deck("h", "n", BIAS, codes=[4])
+    with pytest.raises(WaveError):
+        cpmatch.deck("h", "n", BIAS, grid=[0.4, 0.5, 0.7])  # unequal steps
+    with pytest.raises(WaveError):
+        cpmatch.deck("h", "n", BIAS, grid=[0.6, 0.5, 0.4])
+    with pytest.raises(WaveError):
+        cpmatch.deck("h", "n", {key: value for key, value in BIAS.items() if key != "ib"})
+
+
+def write_sweep(folder, code, state, volts, current):
+    lines = ["v-sweep i(vout)"] + [f"{v:.6e} {i:.6e}" for v, i in zip(volts, current)]
+    (folder / cpmatch.wavefile(code, state)).write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_reads_dn_as_a_positive_sink(tmp_path):
+    grid = [0.4, 0.5, 0.6]
+    write_sweep(tmp_path, 1, "up", grid, [80e-6, 81e-6, 82e-6])
+    write_sweep(tmp_path, 1, "dn", grid, [-79e-6, -80e-6, -83e-6])
+    _, up = cpmatch.sweep(tmp_path, 1, "up", grid)
+    _, down = cpmatch.sweep(tmp_path, 1, "dn", grid)
+    assert up == pytest.approx([80e-6, 81e-6, 82e-6])
+    assert down == pytest.approx([79e-6, 80e-6, 83e-6])
+
+
+def test_sweep_on_another_grid_or_garbled_fails(tmp_path):
+    write_sweep(tmp_path, 0, "up", [0.4, 0.5], [1e-6, 1e-6])
+    with pytest.raises(WaveError):
+        cpmatch.sweep(tmp_path, 0, "up", [0.4, 0.5, 0.6])
+    (tmp_path / cpmatch.wavefile(0, "dn")).write_text("v-sweep i(vout)\n0.4 abc\n0.5 1e-6\n")
+    with pytest.raises(WaveError):
+        cpmatch.sweep(tmp_path, 0, "dn", [0.4, 0.5])
+    with pytest.raises(WaveError):
+        cpmatch.sweep(tmp_path, 3, "up", [0.4, 0.5])
+
+
+def test_grids_cover_the_judged_range():
+    assert cpmatch.GRID[0] <= cpmatch.RANGE[0] and cpmatch.GRID[-1] >= cpmatch.RANGE[1]
+    assert np.allclose(np.diff(cpmatch.GRID), 0.02)
+    assert 0.9 in [round(volts, 4) for volts in cpmatch.TRIMMED_GRID]

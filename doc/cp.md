@@ -29,10 +29,30 @@ and their copies were scaled with the current, so they keep the density of the p
 Over the output range the tails stay put while the switches are saturated. Near 0.4 V the NMOS switch
 and near 1.4 V at 1.71 V the PMOS switch reach triode, and the currents start to move there.
 
+## Trim
+
+trim1 and trim0 add two switched segments, one of 10 uA (trim0) and one of 20 uA (trim1), so codes 0
+to 3 give 7, 8, 9 and 10 units of Icp (70 to 100 uA at tt). Each segment is a copy of the pump at its
+own current: NMOS and PMOS source units (MNs0/MNs1, MPs0/MPs1) of the same size as MNs and MPs, and
+their own pairs with an out side and a dummy side, plus their own preset devices. The segment pairs
+keep the density of the main pairs (1.6 um of NMOS and 2 um of PMOS a unit), so each segment's tail
+sits at the main tail's level and the steering technique is the same in every segment. Code 0
+leaves the main pump exactly as it was.
+
+A segment is turned off at its source gates. While its bit is low, the NMOS source gate is held at
+VSS and the PMOS source gate at VDD, and the segment's pairs see only the leakage of its sources.
+While the bit is high, an NMOS pass device joins the NMOS gate to ib and another joins the PMOS gate
+to gp. The PMOS gate's pass is an NMOS because gp sits near 0.7 V, where a PMOS pass barely
+conducts (see the failure notes). trim1 and trim0 come from kit buffers of the logic's supply.
+
+The logic sets the code from the band (a 32-bit table, two bits a band, in the default of the
+logic). The table follows from the loop equations at the oscillator's measured gain, see "Trim
+table" below.
+
 ## Preset and the dummy node
 
-preset (CMOS, high active) turns both currents into `dum` through MNx and MPx, whose gates at VDD and
-0 V overrule the rail-level gates of the pairs, and connects the vmid buffer to `out` through a
+preset (CMOS, high active) turns both currents into `dum` through MNx and MPx (and the segments'
+MNx0, MNx1, MPx0 and MPx1), whose gates at VDD and 0 V overrule the rail-level gates of the pairs, and connects the vmid buffer to `out` through a
 transmission gate. The buffer has a low-threshold input pair (20 uA) and a PMOS output stage that
 sources up to about 400 uA, with a 3.2 pF Miller capacitor. It senses `out` itself, and both stages
 are enabled only by preset. While preset is low, an NMOS ties the buffer output to `dum`,
@@ -55,32 +75,53 @@ current in `out`.
 | dn, dnb | in | 0 V (off) or the NMOS rail (on); dn above dnb sinks current |
 | ib | in | 20 uA sourced by the bias block into MNb |
 | preset | in | CMOS, high turns the pump off and ties out to vmid |
+| trim1, trim0 | in | CMOS from kit buffers; code 0 is the 70 uA pump, each step adds 10 uA at tt |
 | vmid | in | about 0.9 V from the bias block, 94 kOhm source |
 | out | out | to the loop filter |
 
-Icp is 3.5 times ib. It is set by the mult of MNs and MPs against MNb and MPb. The switch widths,
-the switch copies and the reference branch scale with it.
+Icp is 3.5 times ib at code 0 and 5 times ib at code 3. It is set by the mult of MNs and MPs (and the
+segments) against MNb and MPb. The switch widths, the switch copies and the reference branch scale
+with it.
 
 ## Results
 
 Schematic. `benches/cpmatch.py` sweeps `out` from 0.3 to 1.5 V with the pump held up-on and then
-down-on, at the static levels of a pfd held in reset, with the bias block supplying ib and vmid. Icp
-is at vmid and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current
-into the filter with both pairs off at vmid, positive when sourced. tt is `signoff sim
-signoff/sikspreadclock.toml cpmatch --corner tt --samples 0 -j 1`. The other rows are the same bench
-run outside signoff with corner headers built like signoff's (same model files, temperature and
-supply, mismatch off).
+down-on, at the static levels of a pfd held in reset, at every trim code. A first run takes the
+operating point of the bias block, the held pfd and the idle pump (its output at vmid), which gives
+the leakage, the pump's bias current and the pfd's levels. The sweeps then feed the pump that
+current and those levels. Under signoff's ngspice settings every point of a sweep falls back to
+gmin stepping, and with the bias block and the pfd's latches in the circuit a point took about
+0.7 s, 330 s a run. Without them a point takes about 50 ms, and the currents agree within 0.001 uA.
+The pump comes first in both decks, so a mismatch sample draws the same values for it in both.
+Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed. Icp is at vmid
+and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the
+filter with both pairs off at vmid, positive when sourced.
 
-| corner | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
-|---|---|---|---|---|
-| tt | 70.47 / 70.51 | 0.34 | | 0.000 |
-| slow | 58.29 / 58.29 | 0.77 | 1.4 | 0.021 |
-| fast | 84.74 / 84.81 | 0.33 | 1.4 | 0.0003 |
+Run: `signoff sim signoff/sikspreadclock.toml cpmatch -j 1` (tt, slow, fast and 30 mismatch samples
+at tt), 10.3 minutes of CPU in all, about 20 s a run.
 
-Icp follows the bias block's current, which goes as 1/R of res_high_po. Below 1.3 V the mismatch
-stays under 0.36 % at slow and 0.27 % at fast.
+| corner | code | Icp up / down (uA) | mismatch (%) |
+|---|---|---|---|
+| tt | 0 | 70.47 / 70.51 | 0.34 |
+| tt | 1 | 80.56 / 80.57 | 0.31 |
+| tt | 2 | 90.64 / 90.63 | 0.31 |
+| tt | 3 | 100.73 / 100.70 | 0.33 |
+| slow | 0 | 58.27 / 58.28 | 0.81 |
+| slow | 1 | 66.61 / 66.58 | 0.77 |
+| slow | 2 | 74.95 / 74.89 | 0.74 |
+| slow | 3 | 83.29 / 83.20 | 0.71 |
+| fast | 0 | 84.72 / 84.79 | 0.32 |
+| fast | 1 | 96.84 / 96.89 | 0.30 |
+| fast | 2 | 108.96 / 108.99 | 0.29 |
+| fast | 3 | 121.08 / 121.09 | 0.31 |
 
-The same bench at two crossings of the ranges (headers built the same way, one run each):
+The leakage is -0.000004 nA at tt, 0.019 nA at slow and 0.0006 nA at fast. Every step is 1/7 of
+code 0 within 0.2 %. Over the 30 samples the untrimmed mismatch runs from 0.31 to 1.26 % (sample 11)
+and Icp from 62.8 to 77.9 uA, as the bias block's own mismatch moves ib. Icp follows the bias
+block's current, which goes as 1/R of res_high_po.
+
+The same bench at two crossings of the ranges (the first loop's runs with corner headers built like
+signoff's, before the trim, 70 uA pump):
 
 | process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
 |---|---|---|---|---|---|---|
@@ -91,15 +132,9 @@ At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the P
 drain headroom and both stay under the 2 % stretch figure. The idle vmid buffer used to leak 147 nA
 into the filter at ff and 125 C (see the failure notes).
 
-Mismatch samples, run before the idle buffer was tied to `dum`: `signoff sim
-signoff/sikspreadclock.toml cpmatch --corner tt --samples 2 -j 2` gave
-0.87 % and 0.92 % over 0.4 to 1.4 V (Icp 64 and 69 uA, as the bias block's own mismatch moves ib),
-with 0.61 % and 0.62 % at vmid. At 200 uA the same two samples gave 0.48 % and 0.87 %. The row's
-30 samples have not been run, because each sample takes about 4 minutes of CPU in signoff.
-
 Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient of the
-pump, pfd, bias and filter with the same headers): `out` is within 2.7 mV of vmid after 0.5 us at
-tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 us at tt.
+pump, pfd, bias and filter with the same headers, before the trim): `out` is within 2.7 mV of vmid
+after 0.5 us at tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 us at tt.
 
 Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note): 0.24 mW at tt, 0.19 mW
 slow and 0.30 mW fast. The pump draws one Icp from VDD, because Iup reaches VSS through MNs in every
