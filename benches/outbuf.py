@@ -18,10 +18,10 @@ PERIODS = 30
 STEPS = 50  # time steps an input period
 
 
-def deck(header, netlist, rate, amplitude, vdd, wavefile):
-    period = 1 / rate
-    stop = SETTLE + PERIODS * period
-    return "\n".join([
+def deck(header, netlist, runs, vdd):
+    """One deck for every (rate, amplitude, wavefile) run, so the kit models are read once."""
+    rate, amplitude, _ = runs[0]
+    lines = [
         "* output buffer from a tank-like source",
         f".include {header}",
         f".include {netlist}",
@@ -49,14 +49,25 @@ def deck(header, netlist, rate, amplitude, vdd, wavefile):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
-        "let ibuf = i(vbuf)",
-        f"let iin = (v(tp) - v(inp)) / {TANK_OHMS}",
-        f"wrdata {wavefile} v(out) ibuf v(inp) iin",
+    ]
+    for rate, amplitude, wavefile in runs:
+        period = 1 / rate
+        stop = SETTLE + PERIODS * period
+        lines += [
+            f"alter @vtp[sin] = [ {TANK_DC} {amplitude} {rate:.6g} 0 0 0 ]",
+            f"alter @vtn[sin] = [ {TANK_DC} {amplitude} {rate:.6g} 0 0 180 ]",
+            f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+            "let ibuf = i(vbuf)",
+            f"let iin = (v(tp) - v(inp)) / {TANK_OHMS}",
+            f"wrdata {wavefile} v(out) ibuf v(inp) iin",
+            "destroy all",
+        ]
+    lines += [
         ".endc",
         ".end",
         "",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def input_cap(time, columns, rate):
@@ -83,17 +94,23 @@ def main():
         raise spice.SimError(f"{header} lacks .param vdd")
     vdd = float(match.group(1))
 
+    runs = [(rate, amplitude, f"outbuf_{rate / 1e6:.0f}_{amplitude * 1e3:.0f}.txt")
+            for rate in RATES for amplitude in AMPLITUDES]
+    for _, _, wavefile in runs:
+        (folder / wavefile).unlink(missing_ok=True)
+    spice.run(deck(header, netlist, runs, vdd), folder, "outbuf")
+
     duties, rises, falls, powers, caps = [], [], [], [], []
-    runs = [(rate, amplitude) for rate in RATES for amplitude in AMPLITUDES]
-    for rate, amplitude in runs:
-        name = f"outbuf_{rate / 1e6:.0f}_{amplitude * 1e3:.0f}"
-        wavefile = folder / f"{name}.txt"
-        spice.run(deck(header, netlist, rate, amplitude, vdd, wavefile.name), folder, name)
-        columns = wave.read(wavefile)
+    for rate, amplitude, wavefile in runs:
+        name = wavefile.removesuffix(".txt")
+        columns = wave.read(folder / wavefile)
         time = wave.column(columns, "time")
         inside = time >= SETTLE
         out = wave.column(columns, "v(out)")[inside]
-        cycles = duty.duty_cycles(time[inside], out, vdd / 2)
+        try:
+            cycles = duty.duty_cycles(time[inside], out, vdd / 2)
+        except wave.WaveError as error:
+            raise wave.WaveError(f"{name}: {error}") from None
         if cycles.size < PERIODS - 3:
             raise wave.WaveError(f"{name}: {cycles.size} output periods, expected {PERIODS}")
         duties.append(cycles)

@@ -60,24 +60,24 @@ C {sky130_fd_pr/res_high_po.sym} 200 820 0 0 {name=R4 W=0.35 L=3 model=res_high_
 C {lab_pin.sym} 200 790 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 200 850 0 1 {name=l31 lab=op}
 C {lab_pin.sym} 180 820 0 0 {name=l32 lab=VSS}
-T {3.2 kOhm load, 0.5 V swing} 250 810 0 0 0.2 0.2 {}
+T {3.2 kOhm load} 250 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 820 0 0 {name=R5 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 790 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 620 850 0 1 {name=l34 lab=on}
 C {lab_pin.sym} 600 820 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M4 L=0.5 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 820 0 0 {name=M4 L=0.5 W=4 nf=1 mult=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 790 0 1 {name=l36 lab=tl}
 C {lab_pin.sym} 1020 820 0 0 {name=l37 lab=nb}
 C {lab_pin.sym} 1060 850 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1060 820 0 1 {name=l39 lab=VSS}
-T {tail, 8 units: 160 uA} 1130 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 820 0 0 {name=M5 L=0.15 W=5.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail, 14 units: 280 uA, 0.9 V swing so the first inverter switches at ss and -40 C} 1130 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 820 0 0 {name=M5 L=0.15 W=2.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 790 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 1440 820 0 0 {name=l41 lab=vt}
 C {lab_pin.sym} 1480 850 0 1 {name=l42 lab=vt}
 C {lab_pin.sym} 1480 820 0 1 {name=l43 lab=VDD}
-T {replica of the first inverter at half width, input tied to output: the trip point} 1550 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 820 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of the first inverter at 0.4 width, input tied to output: the trip point (a third of the width misses it at ss and -40 C)} 1550 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 820 0 0 {name=M6 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 790 0 1 {name=l44 lab=vt}
 C {lab_pin.sym} 1860 820 0 0 {name=l45 lab=vt}
 C {lab_pin.sym} 1900 850 0 1 {name=l46 lab=VSS}
@@ -95,13 +95,13 @@ C {lab_pin.sym} 1040 1050 0 1 {name=l52 lab=vt}
 C {lab_pin.sym} 1040 1110 0 1 {name=l53 lab=ap}
 C {lab_pin.sym} 1020 1080 0 0 {name=l54 lab=VSS}
 T {bias at the trip point} 1090 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1080 0 0 {name=M7 L=0.15 W=11.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1080 0 0 {name=M7 L=0.15 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1050 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1440 1080 0 0 {name=l56 lab=ap}
 C {lab_pin.sym} 1480 1110 0 1 {name=l57 lab=bp}
 C {lab_pin.sym} 1480 1080 0 1 {name=l58 lab=VDD}
 T {first inverter, every stage at 3.8 to 1} 1550 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1080 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1080 0 0 {name=M8 L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1050 0 1 {name=l59 lab=bp}
 C {lab_pin.sym} 1860 1080 0 0 {name=l60 lab=ap}
 C {lab_pin.sym} 1900 1110 0 1 {name=l61 lab=VSS}
@@ -114,13 +114,13 @@ C {sky130_fd_pr/res_high_po.sym} 620 1340 0 0 {name=R8 W=0.35 L=20 model=res_hig
 C {lab_pin.sym} 620 1310 0 1 {name=l65 lab=vt}
 C {lab_pin.sym} 620 1370 0 1 {name=l66 lab=ep}
 C {lab_pin.sym} 600 1340 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M9 L=0.15 W=19 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M9 L=0.15 W=15.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1310 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 1020 1340 0 0 {name=l69 lab=ep}
 C {lab_pin.sym} 1060 1370 0 1 {name=l70 lab=fp}
 C {lab_pin.sym} 1060 1340 0 1 {name=l71 lab=VDD}
 T {second inverter, drives the driver} 1130 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M10 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M10 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1310 0 1 {name=l72 lab=fp}
 C {lab_pin.sym} 1440 1340 0 0 {name=l73 lab=ep}
 C {lab_pin.sym} 1480 1370 0 1 {name=l74 lab=VSS}
@@ -133,12 +133,12 @@ C {sky130_fd_pr/res_high_po.sym} 200 1600 0 0 {name=R7 W=0.35 L=20 model=res_hig
 C {lab_pin.sym} 200 1570 0 1 {name=l78 lab=vt}
 C {lab_pin.sym} 200 1630 0 1 {name=l79 lab=an}
 C {lab_pin.sym} 180 1600 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1600 0 0 {name=M11 L=0.15 W=11.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1600 0 0 {name=M11 L=0.15 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1570 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 600 1600 0 0 {name=l82 lab=an}
 C {lab_pin.sym} 640 1630 0 1 {name=l83 lab=bn}
 C {lab_pin.sym} 640 1600 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M12 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M12 L=0.15 W=1.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1570 0 1 {name=l85 lab=bn}
 C {lab_pin.sym} 1020 1600 0 0 {name=l86 lab=an}
 C {lab_pin.sym} 1060 1630 0 1 {name=l87 lab=VSS}
@@ -150,44 +150,44 @@ C {sky130_fd_pr/res_high_po.sym} 1880 1600 0 0 {name=R9 W=0.35 L=20 model=res_hi
 C {lab_pin.sym} 1880 1570 0 1 {name=l91 lab=vt}
 C {lab_pin.sym} 1880 1630 0 1 {name=l92 lab=en}
 C {lab_pin.sym} 1860 1600 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M13 L=0.15 W=19 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M13 L=0.15 W=15.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 180 1860 0 0 {name=l95 lab=en}
 C {lab_pin.sym} 220 1890 0 1 {name=l96 lab=fn}
 C {lab_pin.sym} 220 1860 0 1 {name=l97 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M14 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M14 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 1 {name=l98 lab=fn}
 C {lab_pin.sym} 600 1860 0 0 {name=l99 lab=en}
 C {lab_pin.sym} 640 1890 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 640 1860 0 1 {name=l101 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M15 L=0.15 W=4.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=M15 L=0.15 W=3.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 1020 1860 0 0 {name=l103 lab=fp}
 C {lab_pin.sym} 1060 1890 0 1 {name=l104 lab=fn}
 C {lab_pin.sym} 1060 1860 0 1 {name=l105 lab=VDD}
 T {weak cross-coupling: each edge lands midway between the phases, so rise and fall skews cancel} 1130 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M16 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1830 0 1 {name=l106 lab=fn}
 C {lab_pin.sym} 1440 1860 0 0 {name=l107 lab=fp}
 C {lab_pin.sym} 1480 1890 0 1 {name=l108 lab=VSS}
 C {lab_pin.sym} 1480 1860 0 1 {name=l109 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1860 0 0 {name=M17 L=0.15 W=4.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1860 0 0 {name=M17 L=0.15 W=3.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1830 0 1 {name=l110 lab=VDD}
 C {lab_pin.sym} 1860 1860 0 0 {name=l111 lab=fn}
 C {lab_pin.sym} 1900 1890 0 1 {name=l112 lab=fp}
 C {lab_pin.sym} 1900 1860 0 1 {name=l113 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2120 0 0 {name=M18 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2120 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2090 0 1 {name=l114 lab=fp}
 C {lab_pin.sym} 180 2120 0 0 {name=l115 lab=fn}
 C {lab_pin.sym} 220 2150 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 220 2120 0 1 {name=l117 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M19 L=0.15 W=38 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M19 L=0.15 W=34 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2090 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 600 2120 0 0 {name=l119 lab=fn}
 C {lab_pin.sym} 640 2150 0 1 {name=l120 lab=out}
 C {lab_pin.sym} 640 2120 0 1 {name=l121 lab=VDD}
-T {driver for 200 fF plus wire, out in phase with inp; NMOS wide for equal delays both ways} 710 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M20 L=0.15 W=13 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {driver for 200 fF plus wire, out in phase with inp; NMOS sized to centre the duty between ss cold and ss hot} 710 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M20 L=0.15 W=11.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2090 0 1 {name=l122 lab=out}
 C {lab_pin.sym} 1020 2120 0 0 {name=l123 lab=fn}
 C {lab_pin.sym} 1060 2150 0 1 {name=l124 lab=VSS}
