@@ -38,7 +38,9 @@ def main():
     figure, axes = plt.subplots(figsize=(7, 4.6), dpi=90)
     colours = plt.get_cmap("viridis")
     for (temp, band), (vtune, freq) in sorted(curves.items()):
-        axes.plot(vtune, freq, styles.get(temp, ":"), color=colours(band / 15), linewidth=1,
+        # the far end of a run holds only the ends of each curve
+        style = styles.get(temp, ":") if len(vtune) > 2 else "o"
+        axes.plot(vtune, freq, style, color=colours(band / 15), linewidth=1, markersize=3,
                   label=f"{temp:g} C" if band == 0 else None)
     axes.axhspan(2.46, 2.58, color="0.85", zorder=0, label="2.46-2.58 GHz")
     axes.axvline(0.9, color="0.5", linewidth=0.8)

@@ -89,65 +89,126 @@ band 15. A tail that grew with the band code would help the low bands at ss, but
 peak of bands 8 to 12 rose to 1.88 V with it (scratch transients, 9 and 5 more units on b3 and b2),
 so the tail is one mirror.
 
-## Testbench
+## Characterisation
 
-The vco bench (benches/vco.py) runs the block with its coil, VREG from a 1.3 V source, the bank code
-from 300 ohm sources and vtune through 100 ohm onto 1.5 pF (the filter's last capacitor). Each
-temperature runs these steps:
+benches/oscchar.py characterises the block with its coil at one corner and temperature, and the vco,
+loop and lock benches and the model's characterisation all call it. `characterise(header, netlist,
+folder, vdd, temp=None, vtune=VTUNE, bands=BANDS, vreg=1.3, pushing=True)` returns the tuning curves
+of the bands on the vtune grid, vmid and the bias currents from the bias block, the equivalent load,
+the current that the taps draw from vtune, the capacitance at vtune, the pushing df/dVREG, and the
+amplitude, VREG current and tank peak. `gain(band, vtune)` and `frequency(band, vtune)` interpolate
+the curves. The steps are:
 
 1. An operating point with the bias block gives ib for the vco, mmd and outbuf, and vmid.
-2. A DC sweep of vtune gives the taps' DC levels.
+2. Operating points at every grid point give the taps' DC levels and the current into vtune, a 1 MHz
+   small-signal analysis the capacitance at vtune (oscillator off), and a 50 nA test current into
+   each tap its DC resistance.
 3. One transient with the mmd (ratio 25, rstn released at 1 ns) and the outbuf (200 fF on its output)
-   as the loads of outp and outn, at band 8 and vtune 0.9 V. The current into each side, through a
-   sense source, gives the loads' admittance at the carrier. The rest of the run loads each side with
-   that capacitance and conductance, because the divider costs twenty times the oscillator's time
-   points. The same point run with the equivalent load gives load_model_error_mhz.
-4. Every band, every vtune from 0.4 to 1.4 V by 0.1 V: a transient from its own operating point, a
-   small kick on the tank, 3.5 ns of start-up and 6 ns measured from rising zero crossings of
-   lp - ln. Trap integration, 6.5 ps steps.
+   as the loads of outp and outn, at band 8 and the grid point nearest 0.9 V. The current into each
+   side over ten cycles, through a sense source, gives the loads' admittance at the carrier. The rest
+   of the run loads each side with that capacitance and conductance, because the divider costs twenty
+   times the oscillator's time points. The same point run with the equivalent load gives
+   load_model_error_mhz.
+4. One ngspice process runs band 0 once to learn the swings and tap kicks, then every band. Each run
+   is a transient from its own operating point at each grid point: 2.5 ns of start-up and a 3 ns
+   window measured from rising zero crossings of lp - ln, trap integration with 6.5 ps steps. The
+   amplitude, VREG current and tank peak come from the same windows, the peak from their second
+   half.
+5. With pushing, bands 0, 8 and 15 at the grid point nearest vmid run again at VREG 1.25 and 1.35 V.
 
-The taps' initial voltages in step 4 are set below their DC level by the start-up kick, which a short
-first pass on band 0 measures. Each band then takes the kick from the band before it, a band whose
-taps end more than 2 mV off is run again with its own kick, and the bench fails if that is still not
-enough.
+Between runs only sources change, so the kit's models load once. The start-up comes from currents
+that flow only in the operating point. A current across the tank, scaled from the swing of the run
+before, starts the oscillation near its final swing. A current into each tap sets its initial
+voltage below its DC level by the kick that the start-up gives it, because the taps settle in about
+a microsecond (see the failure note on the tap start-up kick). The deck corrects each tap's current
+from the run before by its measured error. A run whose taps end more than 2 mV off is repeated with
+its own currents, and the characterisation fails if that is still not enough.
+
+At tt, -40 C the points lie within -0.9 to +0.5 MHz of the earlier bench's 6 ns windows after
+3.5 ns of start-up, and the vco rows within 0.6 MHz. Kvco moves by up to 2.6 MHz/V, because the
+difference grows with vtune in the upper bands. A 40 ns transient of band 0 at 1.4 V showed the
+frequency still rising by about 1 MHz after the window as the mirror gate settles through R1 and C1,
+in both forms of the bench. The full grid of 16 bands takes about 75 s of one core, and a 0.2 V grid
+about 45 s.
+
+The frequencies depend on ngspice's compatibility mode. signoff's settings set `ngbehavior=hsa`, and
+under them band 0 at -40 C reads 0.7 MHz lower at 0.4 V and 7 MHz lower at 1.4 V than under plain
+ngspice (scratch runs of the same deck). Every figure here comes from `signoff sim`, so under hsa.
+
+## Testbench
+
+The vco bench (benches/vco.py) characterises the block at the corner and temperature on the full
+grid, and at the other end of the temperature range at vtune 0.4 and 1.4 V alone, since the drift
+margin reads only the lowest and highest frequency of each band there. VREG comes from a 1.3 V
+source, the bank code from 300 ohm sources and vtune through 100 ohm onto 1.5 pF (the filter's last
+capacitor).
 
 The figures are the locked range and overlap rows, the band step, the reach below and above vmid,
 Kvco between neighbouring points over 0.4 to 1.4 V, Kvco at the lock points, Kvco at vmid (over
 vmid +-0.1 V), the drift margin, the VREG current, the amplitude at vmid and the largest tank node
-voltage of the measured windows (vmax_tank_v). The lock points of a band are the vtune span about
-vmid over which its frequency stays within 30 MHz of its frequency at vmid, and Kvco there is taken
-over every 0.1 V segment that overlaps the span. The drift margin of a run at T assumes lock at T and
-the curves at the other end of the temperature range. Each run writes its curves to vco_tuning.csv,
-and tools/plot_tuning.py turns that CSV into plots/vco_tuning.png.
+voltage (vmax_tank_v). The lock points of a band are the vtune span about vmid over which its
+frequency stays within 30 MHz of its frequency at vmid, and Kvco there is taken over every 0.1 V
+segment that overlaps the span. The drift margin of a run at T assumes lock at T and the curves at
+the other end of the temperature range. Each run writes its curves to vco_tuning.csv, and
+tools/plot_tuning.py turns that CSV into plots/vco_tuning.png.
 
-One run (a corner and temperature plus the other end) takes about 3 minutes of CPU: 6.1 minutes for
-the two runs of `signoff sim` at tt, and 3.0 minutes for the run at 27 C.
+One run (a corner and temperature plus the other end) takes 70 to 90 s of CPU: 148 s for the two
+runs of `signoff sim` at tt, against about 370 s before the characterisation was rebuilt.
 
 ## Results
 
-Runs of `signoff sim signoff/sikspreadclock.toml vco --corner tt|slow|fast` (each at -40 and 125 C)
-and one run of the bench with the tt header at 27 C. Schematic, with the mmd and outbuf schematics as
-the measured loads.
+Runs of `signoff sim signoff/sikspreadclock.toml vco --corner tt|slow|fast` (each at -40 and 125 C),
+on the characterisation above. Schematic, with the mmd and outbuf schematics as the measured loads.
+The 27 C row comes from one run of the earlier form of the bench with the tt header at 27 C.
 
 | corner | temp (C) | fmin (GHz) | fmax (GHz) | overlap min (%) | band step max (MHz) | reach below / above min (MHz) | Kvco at lock points (MHz/V) | Kvco at vmid (MHz/V) | Kvco over 0.4-1.4 V (MHz/V) | drift margin (MHz) | vmax tank (V) | amplitude (V) | IVREG (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 27 | 2.291 | 2.771 | 561 | 26.3 | 65.3 / 71.6 | 133-189 | 150-187 | 109-189 | 23.3 | 1.707 | 0.27-0.38 | 2.17 |
-| tt | -40 | 2.297 | 2.785 | 577 | 26.5 | 69.0 / 73.5 | 155-198 | 163-191 | 108-198 | 13.3 | 1.733 | 0.30-0.42 | 2.25 |
-| tt | 125 | 2.283 | 2.751 | 536 | 25.9 | 59.8 / 66.8 | 123-178 | 134-177 | 101-178 | 15.5 | 1.662 | 0.23-0.33 | 2.00 |
-| slow | -40 | 2.186 | 2.669 | 542 | 26.8 | 59.5 / 64.4 | 121-193 | 151-190 | 72-193 | 6.4 | 1.679 | 0.22-0.36 | 1.97 |
-| slow | 125 | 2.172 | 2.634 | 487 | 26.2 | 52.3 / 57.8 | 107-168 | 114-165 | 91-169 | 8.2 | 1.611 | 0.16-0.27 | 1.77 |
-| fast | -40 | 2.418 | 2.915 | 630 | 25.9 | 79.0 / 77.4 | 163-218 | 172-205 | 133-222 | 18.3 | 1.763 | 0.40-0.49 | 2.62 |
-| fast | 125 | 2.404 | 2.882 | 599 | 25.3 | 67.5 / 74.4 | 139-202 | 154-199 | 112-202 | 22.8 | 1.701 | 0.31-0.40 | 2.37 |
+| tt | -40 | 2.299 | 2.787 | 576 | 26.5 | 69.6 / 73.3 | 157-198 | 164-190 | 109-198 | 13.3 | 1.740 | 0.30-0.43 | 2.35 |
+| tt | 125 | 2.285 | 2.754 | 537 | 25.8 | 60.1 / 67.0 | 123-178 | 135-178 | 101-178 | 15.7 | 1.667 | 0.23-0.34 | 2.07 |
+| slow | -40 | 2.188 | 2.672 | 548 | 26.7 | 59.8 / 64.5 | 122-195 | 151-194 | 72-195 | 6.6 | 1.683 | 0.22-0.37 | 2.06 |
+| slow | 125 | 2.174 | 2.637 | 492 | 26.1 | 52.6 / 57.9 | 108-171 | 115-166 | 91-171 | 8.2 | 1.614 | 0.16-0.28 | 1.84 |
+| fast | -40 | 2.419 | 2.916 | 625 | 26.0 | 79.2 / 77.1 | 162-220 | 172-202 | 132-225 | 18.2 | 1.769 | 0.40-0.50 | 2.72 |
+| fast | 125 | 2.405 | 2.884 | 597 | 25.2 | 67.5 / 74.5 | 138-204 | 154-201 | 112-204 | 22.7 | 1.707 | 0.32-0.41 | 2.43 |
 
-load_model_error_mhz stayed within 0.42 MHz. The loads measured 22 to 27 fF and 8.0 to 10.0 kOhm a
-side. vmid was 0.896 to 0.899 V. The coil measures Q = 9.998 and 3.04 nH differential at 2.52 GHz.
+load_model_error_mhz stayed within 0.92 MHz (slow, -40 C). The loads measured 19.3 to 21.6 fF and
+7.1 to 8.2 kOhm a side. vmid was 0.896 to 0.899 V. The coil measures Q = 9.998 and 3.04 nH
+differential at 2.52 GHz. IVREG reads about 0.1 mA above the earlier bench, because the shorter
+windows fall while the mirror gate is still settling.
 
-Kvco at the lock points runs from 107 to 218 MHz/V over every band, corner and temperature, a spread
-of 2.03. Within one corner it is 1.61 (tt), 1.80 (slow) and 1.57 (fast). Most of the rest is the
+The runs took 148, 170 and 176 s of CPU at tt, slow and fast (user plus system time of `signoff sim`
+under `/usr/bin/time -v`, the machine shared with other runs), 8.2 core-minutes for the six.
+
+### Corner crossings
+
+`signoff sim benches/crossings.toml vco --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+--samples 0 -j 1` (the command of `make crossings BENCH=vco`, one core). The vco rows fix the
+temperature at -40 and 125 C, so each crossing ran at both ends and slow_cold repeats the slow
+corner. Every row was met in all eight runs.
+
+| crossing | temp (C) | fmin (GHz) | fmax (GHz) | overlap min (%) | band step max (MHz) | reach below / above min (MHz) | Kvco at lock points (MHz/V) | drift margin (MHz) | vmax tank (V) | amplitude (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | -40 | 2.188 | 2.672 | 548 | 26.7 | 59.8 / 64.5 | 122-195 | 6.6 | 1.683 | 0.22-0.37 |
+| slow_cold | 125 | 2.174 | 2.637 | 492 | 26.1 | 52.6 / 57.9 | 108-171 | 8.2 | 1.614 | 0.16-0.28 |
+| fast_hot_low | -40 | 2.419 | 2.916 | 626 | 26.1 | 79.1 / 77.4 | 162-220 | 18.4 | 1.767 | 0.40-0.50 |
+| fast_hot_low | 125 | 2.405 | 2.884 | 598 | 25.2 | 67.6 / 74.5 | 148-204 | 22.8 | 1.705 | 0.31-0.41 |
+| slow_passives_low | -40 | 2.427 | 2.918 | 586 | 25.7 | 78.2 / 73.6 | 155-216 | 15.4 | 1.730 | 0.40-0.49 |
+| slow_passives_low | 125 | 2.412 | 2.885 | 571 | 24.8 | 67.8 / 71.1 | 139-204 | 22.2 | 1.669 | 0.31-0.40 |
+| fast_passives_high | -40 | 2.185 | 2.681 | 542 | 27.2 | 56.4 / 66.4 | 115-208 | 7.2 | 1.687 | 0.21-0.36 |
+| fast_passives_high | 125 | 2.170 | 2.643 | 485 | 26.5 | 51.5 / 57.4 | 106-179 | 6.0 | 1.621 | 0.15-0.28 |
+
+The frequency follows the passives more than the transistors. slow_passives_low sits with the fast
+corner and fast_passives_high with the slow one. fast_passives_high has the largest band step
+(27.2 MHz against 28), the smallest drift margin (6.0 MHz) and the lowest lock-point gain
+(106 MHz/V). The eight runs took 561 s of CPU.
+
+Kvco at the lock points runs from 108 to 220 MHz/V over every band, corner and temperature, a spread
+of 2.04. Within one corner it is 1.61 (tt), 1.81 (slow) and 1.59 (fast). Most of the rest is the
 f^3 law of a fixed varactor: band 0 sits 14 % above band 15, so it has 1.5 times the gain.
 
-Kvco at the lock points by groups of four bands, from the CSV files of the runs at 27 C (tt), -40 C
-(slow) and -40 C (fast), each with its far end, and each run's own vmid:
+Kvco at the lock points by groups of four bands, from the CSV files of the earlier bench's runs at
+27 C (tt), -40 C (slow) and -40 C (fast), each with its far end, and each run's own vmid (the
+present bench keeps only the ends of the curves at the far end):
 
 | corner | temp (C) | bands 0-3 | bands 4-7 | bands 8-11 | bands 12-15 |
 |---|---|---|---|---|---|
@@ -203,9 +264,9 @@ band 0 at ff near twice that.
 
 ## Open points
 
-- Kvco at the lock points is 107 to 218 MHz/V, 1.3 to 2.6 times the plan's 38 to 85 MHz/V. The loop
+- Kvco at the lock points is 108 to 220 MHz/V, 1.3 to 2.6 times the plan's 38 to 85 MHz/V. The loop
   must be sized for the measured gain (174 MHz/V at the 2.53 GHz lock point at tt). The spread is
-  2.03 over everything. A pump trim by the two top bits of the band code leaves 1.58 to 1.73 within a
+  2.04 over everything. A pump trim by the two top bits of the band code leaves 1.58 to 1.73 within a
   group of four bands over every corner and temperature.
 - The amplitude at ss and 125 C is 0.16 V in band 15 and 0.27 V in band 0. The mmd and outbuf were
   benched at larger swings and must be checked at 0.15 V.
