@@ -1,4 +1,5 @@
 import pathlib
+import resource
 import sys
 import time as clock
 
@@ -63,10 +64,15 @@ def main():
     if rises.size:
         wave.emit("lock_rise_ns", lock_time * 1e9)
     wave.emit("band", band)
+    wave.emit("probe_band", setup["probe_band"])
+    wave.emit("probes", setup["probes"])
+    wave.emit("curve_offset_mhz", setup["offset"] / 1e6)
     wave.emit("vtune_preset_v", vtune)
     wave.emit("vtune_final_v", wave.column(columns, "v(vtune)")[-1])
     wave.emit("power_mw", loopdeck.supply_power(columns, vdd, hold, stop) * 1e3)
     wave.emit("wall_time_s", clock.time() - began)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wave.emit("cpu_s", spent.ru_utime + spent.ru_stime)
 
 
 if __name__ == "__main__":

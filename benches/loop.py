@@ -1,5 +1,7 @@
 import pathlib
+import resource
 import sys
+import time as clock
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -18,11 +20,12 @@ WAVES = ["v(clk_ref)", "v(clk_div)", "v(vtune)", "v(xtop.xloop.cpout)", "v(xtop.
 
 
 def main():
+    began = clock.time()
     header, netlist, vdd = loopdeck.corner_inputs()
     folder = spice.workdir()
     netlist_text = netlist.read_text()
     target = N * FREF
-    setup = loopdeck.preset(header, netlist, folder, vdd, N, target, loopdeck.CLOSE)
+    setup = loopdeck.preset(header, netlist, folder, vdd, N, target, loopdeck.SETTLING)
     band, vtune, delay, pair = setup["band"], setup["vtune"], setup["delay"], setup["pair"]
 
     # place the first divided edge so the mean error over the cycles is the preset one
@@ -31,7 +34,8 @@ def main():
     release = loopdeck.release_time(delay, pair, error)
     hold = pair - 2e-9
     stop = pair + CYCLES * TREF + 3e-9
-    deck = loopdeck.loop_deck(header, netlist, vdd, N, band, vtune, release, hold, loopdeck.REFERENCE_START, stop, WAVES)
+    deck = loopdeck.loop_deck(header, netlist, vdd, N, band, vtune, release, hold, loopdeck.REFERENCE_START, stop, WAVES,
+                              loopdeck.SETTLING)
     spice.run(deck, folder, "loop")
     columns = wave.read(folder / "loop.txt")
 
@@ -71,6 +75,11 @@ def main():
     wave.emit("probe_frequency_ghz", setup["probe_frequency"] / 1e9)
     wave.emit("curve_offset_mhz", setup["offset"] / 1e6)
     wave.emit("kvco_preset_mhz_v", setup["slope"] / 1e6)
+    wave.emit("probe_band", setup["probe_band"])
+    wave.emit("probes", setup["probes"])
+    wave.emit("wall_time_s", clock.time() - began)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wave.emit("cpu_s", spent.ru_utime + spent.ru_stime)
 
 
 if __name__ == "__main__":

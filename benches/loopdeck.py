@@ -3,11 +3,13 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from meas import edges, mash, spice, tuning, wave
+import oscchar
+from meas import edges, mash, spice, wave
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -18,15 +20,14 @@ FRACTION_BITS = 20
 VREG = 1.3
 VTUNE_LOW, VTUNE_HIGH = 0.4, 1.4
 # SOLVER SETTINGS
-# Close: 50 steps a VCO cycle at 2.5 GHz and the default tolerance, for the ten-cycle run that weighs
-# the pump's charge. Settling: the step limit doubled and reltol 2e-3, which costs about 0.2 % of
-# oscillator frequency in the trapezoidal phase error and runs about 1.6 times faster. The probe
-# runs with the same settings as the run it serves, so the preset sees the same frequency.
-CLOSE = {"max_step": 8e-12, "options": "klu"}
-SETTLING = {"max_step": 16e-12, "options": "klu reltol=2e-3"}
+# A 16 ps step limit (25 steps a VCO cycle) and reltol 5e-3 read the loop's oscillator about 0.5 %
+# low, the trapezoidal rule's warping against the characterisation's 6.5 ps steps. The probe runs
+# with the same settings as the run it serves, so the preset sees the same frequency. The loop note
+# gives the figures against 8 ps and the default tolerance.
+SETTLING = {"max_step": 16e-12, "options": "klu reltol=5e-3"}
 REFERENCE_START = 2e-9
-PROBE_RELEASE = 40e-9  # oscillator and bias settle before the divider is released
-PAIR_AFTER = 20e-9  # the first divided edge meets the first reference edge this long after the probe release
+PROBE_RELEASE = 15e-9  # oscillator start-up before the divider is released
+PAIR_AFTER = 15e-9  # the first divided edge meets the first reference edge this long after the probe release
 
 
 class LoopError(RuntimeError):
@@ -71,55 +72,72 @@ def mim_farads(netlist_text, cell):
     return found
 
 
+def spice_value(text):
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"(?i)([-+0-9.eE]+)(meg|[fpnumk])?", text.strip())
+    if not match:
+        raise LoopError(f"{text!r} is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
+def tank_wire_load(loop_text):
+    """Wire capacitance on each side of the tank (lp with outp) in the loop netlist."""
+    sides = {"lp": 0.0, "outp": 0.0, "ln": 0.0, "outn": 0.0}
+    for words in (line.split() for line in loop_text.splitlines()):
+        if len(words) == 4 and words[0].lower().startswith("c") and words[1].lower() in sides \
+                and words[2].lower() == "vss":
+            sides[words[1].lower()] += spice_value(words[3])
+    load = (sides["lp"] + sides["outp"], sides["ln"] + sides["outn"])
+    if min(load) <= 0:
+        raise LoopError("no wire load on the tank in the loop netlist")
+    return sum(load) / 2
+
+
+def coil_inductance(coil_text):
+    """Differential inductance of the coil subcircuit, the sum of its series inductors."""
+    found = [spice_value(words[3]) for words in (line.split() for line in coil_text.splitlines())
+             if len(words) == 4 and words[0].lower().startswith("l")]
+    if len(found) != 2:
+        raise LoopError(f"the coil holds {len(found)} inductors, not 2")
+    return sum(found)
+
+
+def expected_offset(frequency, solver, wire, inductance):
+    """First guess of the loop's oscillator against its characterisation: the wire load on the tank, and
+    the trapezoidal rule's frequency warping, (w h)^2 / 12, at the loop's step limit against the
+    characterisation's step."""
+    omega = 2 * np.pi * frequency
+    tank = 2 / (omega ** 2 * inductance)  # each side
+    warp = omega ** 2 * (solver["max_step"] ** 2 - oscchar.TSTEP ** 2) / 12
+    return -frequency * (wire / (2 * tank) + warp)
+
+
 # OSCILLATOR PRESET
 
 class Preset:
-    """Tuning curves from the vco bench's own decks at this corner (bias block, real mmd and outbuf
-    load, tap start-up correction). The loop's oscillator runs some MHz away from them, so the probe
-    run measures that offset and the band is chosen again with it."""
+    """Tuning curves of the oscillator at this corner from its characterisation (bias block, real mmd
+    and outbuf load, taps at their DC levels). The loop's oscillator runs some MHz away from them
+    (wire loads, VREG from the regulator, the solver's step), so the probe run measures that offset
+    and the band is chosen again with it."""
 
     def __init__(self, header, netlist, folder, vdd):
-        import vco as vcobench
-
-        self.bench = vcobench
-        self.header, self.netlist, self.vdd = header, netlist, vdd
-        self.folder = pathlib.Path(folder).resolve() / "preset"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        log = spice.run(vcobench.bias_deck(header, netlist, vdd), self.folder, "bias")
-        self.vmid, vco, mmd, outbuf = spice.require(spice.measures(log), "vmid_op", "ibvco_op", "ibmmd_op",
-                                                    "iboutbuf_op")
-        bias = {"vco": vco, "mmd": mmd, "outbuf": outbuf}
-        self.level = vcobench.tap_levels(header, netlist, self.folder, "taps", vdd)
-        load, _ = vcobench.real_load(header, netlist, self.folder, "load", vdd, bias, self.level)
-        self.setting = (bias, load)
-        self.volts = np.array(vcobench.VTUNE)
-        self.middle = int(np.argmin(np.abs(self.volts - self.vmid)))
-        points = len(self.volts)
-        zero = [{tap: 0.0 for tap in vcobench.TAPS} for _ in range(points)]
-        probe = vcobench.run_band(header, netlist, vdd, self.setting, vcobench.REFERENCE_BAND, self.folder, "kick",
-                                  self.level, zero, vcobench.PROBE, only=[self.middle])
-        self.kick = [probe[0]["kick"]] * points
-        self.at_vmid = {}
+        found = oscchar.characterise(header, netlist, pathlib.Path(folder).resolve() / "preset", vdd,
+                                     pushing=False)
+        self.vmid = found.vmid
+        self.volts = found.vtune
         self.curves = {}
-
-    def _frequencies(self, band, only):
-        found = self.bench.run_band(self.header, self.netlist, self.vdd, self.setting, band, self.folder,
-                                    f"band{band:02d}", self.level, self.kick, only=only)
-        window = [(self.bench.START, self.bench.START + self.bench.HOLD)]
-        return np.array([tuning.step_frequencies(point["time"], point["vdiff"], window)[0] for point in found])
-
-    def vmid_frequency(self, band):
-        if band not in self.at_vmid:
-            self.at_vmid[band] = float(self._frequencies(band, [self.middle])[0])
-        return self.at_vmid[band]
-
-    def curve(self, band):
-        if band not in self.curves:
-            curve = self._frequencies(band, None)
+        for band, curve in found.freq.items():
             if np.any(np.diff(curve) <= 0):
                 raise LoopError(f"band {band}: frequency does not rise with vtune")
             self.curves[band] = curve
-            self.at_vmid.setdefault(band, float(np.interp(self.vmid, self.volts, curve)))
+        self.at_vmid = {band: float(np.interp(self.vmid, self.volts, curve)) for band, curve in self.curves.items()}
+        self.cpu_s = found.cpu_s
+
+    def vmid_frequency(self, band):
+        return self.at_vmid[band]
+
+    def curve(self, band):
         return self.curves[band]
 
     def band_for(self, target):
@@ -145,11 +163,16 @@ class Preset:
 
 def preset(header, netlist, folder, vdd, n, target, solver):
     """Band, vtune, first-edge delay and pairing reference edge for the loop at the target. The probe
-    run gives the loop's own frequency; when it sits off the curves by more than half a band step the
-    band is chosen again against the shifted curves and probed once more."""
+    run gives the loop's own frequency, starting from the band that the expected offset points to. When
+    it sits off the curves by more than half a band step the band is chosen again against the shifted
+    curves and probed once more, because the first-edge delay depends on the oscillator's start-up in
+    that band."""
     curves = Preset(header, netlist, folder, vdd)
-    band = curves.band_for(target)
-    vtune, slope = curves.vtune_for(band, target)
+    guess = expected_offset(target, solver, tank_wire_load((ROOT / "spice/loop.spice").read_text()),
+                            coil_inductance((ROOT / "spice/coil.spice").read_text()))
+    band = curves.band_for(target - guess)
+    vtune, slope = curves.vtune_for(band, target - guess)
+    first = band
     for attempt in range(3):
         delay, pair, measured = probe(header, netlist, pathlib.Path(folder) / f"probe{attempt}", vdd, n, band, vtune,
                                       solver)
@@ -163,13 +186,14 @@ def preset(header, netlist, folder, vdd, n, target, solver):
         raise LoopError("the band did not settle in three probe runs")
     vtune, delay = retune(vtune, delay, measured, target, slope)
     return {"band": band, "vtune": vtune, "slope": slope, "vmid": curves.vmid, "delay": delay, "pair": pair,
-            "probe_frequency": measured, "offset": offset}
+            "probe_frequency": measured, "offset": offset, "expected_offset": guess, "probe_band": first,
+            "probes": attempt + 1}
 
 
 # WHOLE LOOP
 
-def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=CLOSE,
-              kick=0.1):
+def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=SETTLING,
+              kick=0.025):
     """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
     the divider held until t_close and the pump held until t_hold, vtune preset."""
     n_int, n_frac = fraction(n)
@@ -263,7 +287,7 @@ def filter_charge(columns, netlist_text):
 
 # TIMING OF THE CLOSED LOOP
 
-def probe(header, netlist, folder, vdd, n, band, vtune, solver=CLOSE):
+def probe(header, netlist, folder, vdd, n, band, vtune, solver=SETTLING):
     """Divider release to first divided edge, the oscillator's frequency in the loop (pump held,
     divider at its reset ratio) and the reference edge that the first divided edge of the real run is
     to meet."""

@@ -89,3 +89,98 @@ def test_band_for_takes_the_nearest_band_either_side():
     assert preset.band_for(2.70e9 - 6 * step - 0.6 * step) == 7
     assert preset.band_for(2.70e9 - 6 * step + 0.4 * step) == 6
     assert preset.band_for(2.70e9 - 6 * step + 0.6 * step) == 5
+
+
+
+# PRESET AND PROBES
+class FakeCurves:
+    """Bands 25 MHz apart, 170 MHz/V each, vmid 0.9 V."""
+
+    def __init__(self, *args):
+        self.vmid = 0.9
+        self.volts = np.round(np.arange(0.4, 1.41, 0.1), 2)
+        self.curves = {band: 2.70e9 - band * 25e6 + 170e6 * (self.volts - 0.9) for band in range(16)}
+        self.at_vmid = {band: float(np.interp(0.9, self.volts, curve)) for band, curve in self.curves.items()}
+
+    vmid_frequency = loopdeck.Preset.vmid_frequency
+    curve = loopdeck.Preset.curve
+    band_for = loopdeck.Preset.band_for
+    vtune_for = loopdeck.Preset.vtune_for
+    frequency = loopdeck.Preset.frequency
+
+
+def probed(monkeypatch, offset, guess=0.0):
+    calls = []
+
+    def probe(header, netlist, folder, vdd, n, band, vtune, solver):
+        calls.append(band)
+        measured = FakeCurves().frequency(band, vtune) + offset
+        return 1e-9 + 25 / measured, 100e-9, measured
+
+    monkeypatch.setattr(loopdeck, "Preset", FakeCurves)
+    monkeypatch.setattr(loopdeck, "probe", probe)
+    monkeypatch.setattr(loopdeck, "expected_offset", lambda *args: guess)
+    return calls
+
+
+def test_a_small_offset_keeps_the_band_and_retunes(monkeypatch):
+    calls = probed(monkeypatch, -5e6)
+    target = 2.70e9 - 6 * 25e6
+    found = loopdeck.preset("h", "n", "f", 1.8, 25.3, target, loopdeck.SETTLING)
+    assert calls == [6] and found["band"] == 6 and found["probes"] == 1
+    assert found["vtune"] == pytest.approx(0.9 + 5e6 / 170e6)
+    assert found["delay"] == pytest.approx(1e-9 + 25 / target)
+
+
+def test_a_large_offset_moves_the_band_and_probes_it(monkeypatch):
+    # the loop runs 20 MHz low, so the next band up (one code lower) serves the target
+    calls = probed(monkeypatch, -20e6)
+    target = 2.70e9 - 6 * 25e6
+    found = loopdeck.preset("h", "n", "f", 1.8, 25.3, target, loopdeck.SETTLING)
+    assert calls == [6, 5]
+    assert found["band"] == 5 and found["probe_band"] == 6 and found["probes"] == 2
+    assert found["vtune"] == pytest.approx(0.9 + (20e6 - 25e6) / 170e6)
+    assert found["offset"] == pytest.approx(-20e6)
+
+
+# EXPECTED OFFSET
+def test_spice_values_with_their_suffix():
+    assert loopdeck.spice_value("12f") == pytest.approx(12e-15)
+    assert loopdeck.spice_value("1.5n") == pytest.approx(1.5e-9)
+    assert loopdeck.spice_value("2.2Meg") == pytest.approx(2.2e6)
+    assert loopdeck.spice_value("40") == pytest.approx(40.0)
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.spice_value("12ff")
+
+
+def test_tank_wire_load_averages_the_two_sides():
+    text = "cw1 lp VSS 8f\ncw2 ln VSS 10f\ncw3 outp VSS 12f\ncw4 outn VSS 14f\ncw5 vtune VSS 30f\n"
+    assert loopdeck.tank_wire_load(text) == pytest.approx(22e-15)
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.tank_wire_load("cw5 vtune VSS 30f\n")
+
+
+def test_coil_inductance_needs_both_halves():
+    assert loopdeck.coil_inductance("La a ma 1.5n\nRa ma ct 2.3\nLb b mb 1.6n\n") == pytest.approx(3.1e-9)
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.coil_inductance("La a ma 1.5n\n")
+
+
+def test_expected_offset_of_wire_load_and_step():
+    frequency, inductance = 2.5e9, 3e-9
+    side = 2 / ((2 * np.pi * frequency) ** 2 * inductance)
+    same_step = {"max_step": loopdeck.oscchar.TSTEP}
+    # 1 % more capacitance on each side lowers the frequency by 0.5 %
+    assert loopdeck.expected_offset(frequency, same_step, 0.01 * side, inductance) == pytest.approx(-0.005 * frequency)
+    # twice the characterisation's step: (w h)^2 / 12 with h^2 - h0^2 = 3 h0^2
+    double = {"max_step": 2 * loopdeck.oscchar.TSTEP}
+    warp = (2 * np.pi * frequency * loopdeck.oscchar.TSTEP) ** 2 * 3 / 12
+    assert loopdeck.expected_offset(frequency, double, 0.0, inductance) == pytest.approx(-warp * frequency)
+
+
+def test_the_expected_offset_picks_the_first_band(monkeypatch):
+    calls = probed(monkeypatch, -20e6, guess=-18e6)
+    target = 2.70e9 - 6 * 25e6
+    found = loopdeck.preset("h", "n", "f", 1.8, 25.3, target, loopdeck.SETTLING)
+    assert calls == [5] and found["band"] == 5 and found["probes"] == 1
+    assert found["expected_offset"] == pytest.approx(-18e6)
