@@ -8,31 +8,35 @@ import numpy as np
 from meas import spice, wave
 from meas.edges import crossings
 from meas.phase import net_charge
-from meas.spur import reference_spur_dbc, ripple_pp, tone_amplitude, zero_crossing
+from meas.spur import averaged_tone, cycle_average, reference_spur_dbc, ripple_pp, zero_crossing
 from meas.tuning import step_frequencies
+from model import trim
 
 FREF = 100e6
 PERIOD = 1 / FREF
 REF_DELAY = 2e-9
-TRIALS = (-0.7e-9, 0.1e-9)  # div edge against the ref edge for the first pass
+TRIALS = (-0.05e-9, 0.2e-9)  # div edge against the ref edge for the first pass, about the lock offsets of the samples
 WIDER = (-0.6e-9, 0.5e-9)
-TSTEP = 10e-12
+TSTEP = 30e-12  # the pump charge a cycle moves by 0.01 fC against 10 ps steps
 SETTLE = 5  # cycles after hold is released before the charge is counted
-COUNT = 4  # cycles whose charge is averaged
-LOCK_CYCLES = 16
-RIPPLE_CYCLES = 8
+COUNT = 3  # cycles whose charge is averaged
+LOCK_CYCLES = 9
+RIPPLE_CYCLES = 5
 REFBUF_DELAY = 0.4e-9  # first guess of the ref edge at the pfd; the runs measure it
 
-# vco gain
-BAND = 8
+# oscillator: the band that the search picks for N at vmid, its gain and tap current there
+N = 25.3
+TARGET = N * FREF
 VREG = 1.3
 DV = 0.025
 VCO_STEP = 6.5e-12  # 50 steps a cycle up to 3.1 GHz
+LOCK_STEP = 10e-12  # 40 steps a carrier cycle in the lock run, where vtune is measured and not the frequency
 VCO_START = 3.5e-9
 VCO_HOLD = 6e-9
 TAPS = ("vlo", "vhi")  # varactor taps inside the vco, set from their DC level at the start
 OUT_LOAD = "72f"  # each tank side: mmd and outbuf inputs, 30 fF each as estimated for the vco, and 12 fF of wire
 VTUNE_WIRE = "30f"
+KICK = 0.01  # tank start, V each side
 
 
 def common(header, netlist):
@@ -54,11 +58,12 @@ def common(header, netlist):
     return lines
 
 
-def loop_deck(header, netlist, tref, offset, stop, hold_release, filtered, vmid, cload):
-    """refbuf, pfd and pump; the pump drives either a source held at vmid (filtered False) or the filter
-    and the oscillator's vtune input."""
+def loop_deck(header, netlist, tref, offset, stop, hold_release, vmid, code, oscillator=None):
+    """refbuf, pfd and pump at a trim code; the pump drives either a source held at vmid or, given
+    the oscillator's band and tap start levels, the filter with the oscillating vco cell on vtune."""
     div_delay = tref + offset - 40e-12  # the 80 ps edge crosses mid-supply halfway up
-    lines = ["* pfd and pump in lock"] + common(header, netlist) + [
+    supplies = common(header, netlist) if oscillator is None else vco_common(header, netlist)
+    lines = ["* pfd and pump in lock"] + supplies + [
         "",
         "* REFERENCE AND DIVIDED CLOCK",
         f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6g} 1n 1n 4n {PERIOD:.6g})",
@@ -75,15 +80,21 @@ def loop_deck(header, netlist, tref, offset, stop, hold_release, filtered, vmid,
         "Cupc upc 0 6f",  # lockwin input and wire
         "Cdnc dnc 0 6f",
         "Rpreset preset 0 300",
-        "Xcp vddc 0 up upb dn dnb ib_cp preset vmid out cp",
+        "Xcp vddc 0 up upb dn dnb ib_cp preset trim1 trim0 vmid out cp",
     ]
-    if filtered:
+    for bit, level in zip((1, 0), trim.bits(code)):
+        lines += [f"Vtrim{bit} trim{bit}src 0 {'{vdd}' if level else 0}", f"Rtrim{bit} trim{bit}src trim{bit} 300"]
+    if oscillator is not None:
+        band, taps = oscillator
         lines += [
             "Vsense out filt 0",
             "Xlpf filt vtune 0 lpf",
-            f"Cvtune vtune 0 {cload:.6g}",  # the oscillator's vtune input, from its own AC admittance
             f"Cwire vtune 0 {VTUNE_WIRE}",
+            "Vtap vtune vtune_vco 0",
+        ] + vco_lines(band, None, node="vtune_vco") + [
             f".ic v(out)={vmid:.6g} v(filt)={vmid:.6g} v(xlpf.nz)={vmid:.6g} v(vtune)={vmid:.6g}",
+            f".ic v(lp)={VREG + KICK:.4g} v(ln)={VREG - KICK:.4g} "
+            + " ".join(f"v(xvco.{tap})={volts:.6g}" for tap, volts in taps.items()),
         ]
     else:
         lines.append(f"Vsense out 0 {vmid:.6g}")
@@ -93,12 +104,15 @@ def loop_deck(header, netlist, tref, offset, stop, hold_release, filtered, vmid,
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.6g} 0 {TSTEP:.3g}",
+    ] + (["option method=trap"] if oscillator is not None else []) + [
+        f"tran 2p {stop:.6g} 0 {LOCK_STEP if oscillator is not None else TSTEP:.3g}",
         "let ipfd = -i(vddp)",
         "let icp = -i(vddc)",
         "let iout = i(vsense)",
         "let vud = v(up) - v(upb)",
-        "wrdata pfdcp_wave.txt v(ref) v(div) iout ipfd icp vud" + (" v(vtune)" if filtered else ""),
+    ] + (["let vdiff = v(lp) - v(ln)", "let itap = i(vtap)"] if oscillator is not None else []) + [
+        "wrdata pfdcp_wave.txt v(ref) v(div) iout ipfd icp vud"
+        + (" v(vtune) vdiff itap" if oscillator is not None else ""),
         ".endc",
         ".end",
         "",
@@ -106,10 +120,10 @@ def loop_deck(header, netlist, tref, offset, stop, hold_release, filtered, vmid,
     return "\n".join(lines)
 
 
-def run_loop(header, netlist, folder, name, tref, offset, cycles, filtered=False, vmid=0.9, cload=0.0):
+def run_loop(header, netlist, folder, name, tref, offset, cycles, vmid, code, oscillator=None):
     hold_release = tref + 1.5 * PERIOD  # mid-cycle, away from both edges
     stop = tref + (cycles + 2) * PERIOD + PERIOD / 2
-    spice.run(loop_deck(header, netlist, tref, offset, stop, hold_release, filtered, vmid, cload), folder, name)
+    spice.run(loop_deck(header, netlist, tref, offset, stop, hold_release, vmid, code, oscillator), folder, name)
     columns = wave.read(folder / "pfdcp_wave.txt")
     time = wave.column(columns, "time")
     return columns, time, stop
@@ -124,8 +138,8 @@ def edge_times(columns, vdd):
     return ref, div
 
 
-def charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd):
-    columns, time, stop = run_loop(header, netlist, folder, "pfdcp_trial", tref, offset, SETTLE + COUNT, vmid=vmid)
+def charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd, code):
+    columns, time, stop = run_loop(header, netlist, folder, "pfdcp_trial", tref, offset, SETTLE + COUNT, vmid, code)
     ref, div = edge_times(columns, vdd)
     actual = float(np.median([div[np.argmin(np.abs(div - edge))] - edge for edge in ref[-COUNT:]]))
     end = float(time[-1])
@@ -133,42 +147,22 @@ def charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd):
     return actual, charge, float(ref[-1] % PERIOD)
 
 
-def vtune_load(header, netlist, folder, vmid):
-    """The oscillator's vtune input as a capacitance at the reference frequency, from an AC run of the
-    cell at its operating point."""
-    lines = ["* vco vtune admittance"] + vco_common(header, netlist) + vco_lines(vmid, ac=True) + [
-        ".control",
-        "set num_threads=1",
-        f"ac lin 1 {FREF:.6g} {FREF:.6g}",
-        "let cin = imag(i(vtunesrc)) / (2 * pi * frequency)",
-        "print cin",
-        ".endc",
-        ".end",
-        "",
-    ]
-    log = spice.run("\n".join(lines), folder, "pfdcp_cin")
-    (cin,) = spice.require(spice.measures(log), "cin")
-    cin = abs(cin)
-    if not 0.1e-12 < cin < 50e-12:
-        raise wave.WaveError(f"the vco's vtune input reads {cin * 1e12:.3g} pF")
-    return cin
-
-
-def vco_lines(vtune, ics=None, ac=False):
-    lines = [
-        "",
-        "* OSCILLATOR",
-        f".param vtp={vtune:.6g}",
-        "Vtunesrc vtune 0 dc {vtp}" + (" ac 1" if ac else ""),
+def vco_lines(band, vtune, ics=None, node="vtune"):
+    """The vco cell with its coil and loads in a band; vtune from a source when given, else the node is
+    driven by the filter."""
+    lines = ["", "* OSCILLATOR"]
+    if vtune is not None:
+        lines.append(f"Vtunesrc {node} 0 {vtune:.6g}")
+    lines += [
         f"Vreg vreg 0 {VREG}",
-        "Xvco vreg 0 vtune b3 b2 b1 b0 lp ln outp outn ib_vco_in vco",
+        f"Xvco vreg 0 {node} b3 b2 b1 b0 lp ln outp outn ib_vco_in vco",
         "Vibvco ib_vco ib_vco_in 0",
         "Xcoil lp ln vreg 0 coil",
         f"Coutp outp 0 {OUT_LOAD}",
         f"Coutn outn 0 {OUT_LOAD}",
     ]
     for bit in range(4):
-        level = "{vdd}" if BAND >> bit & 1 else "0"
+        level = "{vdd}" if band >> bit & 1 else "0"
         lines += [f"Vb{bit} b{bit}src 0 {level}", f"Rb{bit} b{bit}src b{bit} 300"]  # kit buffer output
     if ics is not None:
         lines.append(".ic v(lp)=1.31 v(ln)=1.29 " + " ".join(f"v(xvco.{tap})={volts:.6g}" for tap, volts in ics.items()))
@@ -179,25 +173,27 @@ def vco_common(header, netlist):
     return [line for line in common(header, netlist) if not line.startswith("Rib_vco")]
 
 
-def tap_levels(header, netlist, folder, vtune):
-    lines = ["* vco taps"] + vco_common(header, netlist) + vco_lines(vtune) + [
+def tap_levels(header, netlist, folder, band, vtune):
+    """DC levels of the varactor taps and the current their dividers draw from vtune."""
+    lines = ["* vco taps"] + vco_common(header, netlist) + vco_lines(band, vtune) + [
         ".control",
         "set num_threads=1",
         "op",
     ] + [f"let {tap}_op = v(xvco.{tap})" for tap in TAPS] + [
-        "print " + " ".join(f"{tap}_op" for tap in TAPS),
+        "let drawn_op = -i(vtunesrc)",
+        "print drawn_op " + " ".join(f"{tap}_op" for tap in TAPS),
         ".endc",
         ".end",
         "",
     ]
     log = spice.run("\n".join(lines), folder, "pfdcp_taps")
-    values = spice.require(spice.measures(log), *[f"{tap}_op" for tap in TAPS])
-    return dict(zip(TAPS, values))
+    values = spice.require(spice.measures(log), "drawn_op", *[f"{tap}_op" for tap in TAPS])
+    return dict(zip(TAPS, values[1:])), values[0]
 
 
-def vco_run(header, netlist, folder, vtune, start):
+def vco_run(header, netlist, folder, band, vtune, start):
     stop = VCO_START + VCO_HOLD
-    lines = ["* vco at one vtune"] + vco_common(header, netlist) + vco_lines(vtune, start) + [
+    lines = ["* vco at one vtune"] + vco_common(header, netlist) + vco_lines(band, vtune, start) + [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -219,17 +215,30 @@ def vco_run(header, netlist, folder, vtune, start):
     return freq, taps
 
 
-def vco_gain(header, netlist, folder, vtune):
-    """Kvco at vtune from two short runs of the oscillator, vtune - DV and vtune + DV. The taps sit on
-    megohm dividers, so each run starts them where the start-up kick leaves them at their DC level."""
-    freq = []
-    for point in (vtune - DV, vtune + DV):
-        level = tap_levels(header, netlist, folder, point)
-        _, settled = vco_run(header, netlist, folder, point, level)
-        start = {tap: 2 * level[tap] - settled[tap] for tap in TAPS}
-        found, _ = vco_run(header, netlist, folder, point, start)
-        freq.append(found)
-    return (freq[1] - freq[0]) / (2 * DV)
+def vco_point(header, netlist, folder, band, vtune):
+    """Frequency, tap start levels and the taps' DC current at vtune. The taps sit on megohm
+    dividers, so the second run starts them where the start-up kick leaves them at their DC level."""
+    level, drawn = tap_levels(header, netlist, folder, band, vtune)
+    _, settled = vco_run(header, netlist, folder, band, vtune, level)
+    start = {tap: 2 * level[tap] - settled[tap] for tap in TAPS}
+    freq, _ = vco_run(header, netlist, folder, band, vtune, start)
+    return freq, start, drawn
+
+
+def vmid_frequency(header, netlist, folder, band, vmid):
+    """One run from the taps' DC levels, close enough to choose a band."""
+    freq, _ = vco_run(header, netlist, folder, band, vmid, tap_levels(header, netlist, folder, band, vmid)[0])
+    return freq
+
+
+def search_band(header, netlist, folder, vmid):
+    """The band whose vmid frequency is nearest the target, as the search picks it. A set bit adds
+    capacitance, and 1/f^2 is close to linear in the code."""
+    top, bottom = (vmid_frequency(header, netlist, folder, band, vmid) for band in (0, 15))
+    if not bottom < TARGET < top:
+        raise wave.WaveError(f"bands 0 to 15 span {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz, not the target")
+    guess = (TARGET ** -2 - top ** -2) / (bottom ** -2 - top ** -2) * 15
+    return int(np.clip(round(guess), 0, 15))
 
 
 def operating_point(header, netlist, folder):
@@ -264,43 +273,64 @@ def main():
     vdd = supply(header)
     vmid = operating_point(header, netlist, folder)
 
-    # FIRST PASS: the div offset that makes the net pump charge zero, with the output held at vmid
-    points = [charge_per_cycle(header, netlist, folder, REF_DELAY + 0.5e-9 + REFBUF_DELAY, TRIALS[0], vmid, vdd)]
-    tref = points[0][2]
-    points.append(charge_per_cycle(header, netlist, folder, tref, TRIALS[1], vmid, vdd))
-    if points[0][1] * points[1][1] > 0:
-        points += [charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd) for offset in WIDER]
-    offset = zero_crossing([point[0] for point in points], [point[1] for point in points])
-    points.append(charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd))
-    offset = zero_crossing([point[0] for point in points], [point[1] for point in points])
-    for actual, charge, _ in points:
+    # OSCILLATOR: band, trim code, gain and tap current about vmid
+    band = search_band(header, netlist, folder, vmid)
+    code = trim.code_for(band)
+    points = [vco_point(header, netlist, folder, band, vtune) for vtune in (vmid - DV, vmid + DV)]
+    kvco = (points[1][0] - points[0][0]) / (2 * DV)
+    if not 1e6 < kvco < 1e9:
+        raise wave.WaveError(f"Kvco reads {kvco / 1e6:.3g} MHz/V")
+    taps = {tap: (points[0][1][tap] + points[1][1][tap]) / 2 for tap in TAPS}
+    drawn = (points[0][2] + points[1][2]) / 2
+    target = drawn * PERIOD  # charge the pump must deliver each cycle to hold vtune
+    print(f"note: band {band} at {(points[0][0] + points[1][0]) / 2e9:.4f} GHz about vmid, trim code {code}, "
+          f"taps draw {drawn * 1e9:.1f} nA", file=sys.stderr)
+
+    # FIRST PASS: the div offset whose net pump charge supplies the taps, output held at vmid
+    tref = REF_DELAY + 0.5e-9 + REFBUF_DELAY
+    trials = [charge_per_cycle(header, netlist, folder, tref, TRIALS[0], vmid, vdd, code)]
+    tref = trials[0][2]
+    trials.append(charge_per_cycle(header, netlist, folder, tref, TRIALS[1], vmid, vdd, code))
+    if (trials[0][1] - target) * (trials[1][1] - target) > 0:
+        trials += [charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd, code) for offset in WIDER]
+    offset = zero_crossing([trial[0] for trial in trials], [trial[1] - target for trial in trials])
+    for actual, charge, _ in trials:
         print(f"note: div offset {actual * 1e12:.1f} ps gives {charge * 1e15:.2f} fC a cycle", file=sys.stderr)
 
-    # SECOND PASS: the pump into the filter at that offset
-    cload = vtune_load(header, netlist, folder, vmid)
-    columns, time, stop = run_loop(header, netlist, folder, "pfdcp_lock", tref, offset, LOCK_CYCLES, True, vmid, cload)
+    # SECOND PASS: the pump into the filter and the oscillating vco at that offset
+    columns, time, stop = run_loop(header, netlist, folder, "pfdcp_lock", tref, offset, LOCK_CYCLES, vmid, code,
+                                   (band, taps))
     vtune = wave.column(columns, "v(vtune)")
-    start = float(time[-1]) - RIPPLE_CYCLES * PERIOD
-    amplitude = tone_amplitude(time, vtune, FREF, RIPPLE_CYCLES)
-    ripple = ripple_pp(time, vtune, start, FREF)
+    carrier = crossings(time, wave.column(columns, "vdiff"), 0.0, "rise", hysteresis=0.02)
+    end = float(time[-1])
+    start = end - RIPPLE_CYCLES * PERIOD
+    carrier = carrier[carrier > start - 2 * PERIOD]
+    if carrier.size < 20 * RIPPLE_CYCLES:
+        raise wave.WaveError("the oscillator is not running in the lock run")
+    amplitude = averaged_tone(time, vtune, FREF, RIPPLE_CYCLES, carrier)
+    middle, means = cycle_average(time, vtune, carrier)
+    ripple = ripple_pp(middle, means, start, FREF)
     up_rise = crossings(time, wave.column(columns, "vud"), 0.0, "rise")
     up_fall = crossings(time, wave.column(columns, "vud"), 0.0, "fall")
     late = up_rise[up_rise > start]
     if late.size < 2:
         raise wave.WaveError("no up pulses in the lock window")
     width = np.array([up_fall[up_fall > edge][0] - edge for edge in late[:-1]])
-    end = float(time[-1])
     power_pfd = net_charge(time, wave.column(columns, "ipfd"), start, end) / (end - start) * vdd
     power_cp = net_charge(time, wave.column(columns, "icp"), start, end) / (end - start) * vdd
-
-    # OSCILLATOR GAIN at the lock point
-    kvco = vco_gain(header, netlist, folder, net_charge(time, vtune, start, end) / (end - start))
-    if not 1e6 < kvco < 1e9:
-        raise wave.WaveError(f"Kvco reads {kvco / 1e6:.3g} MHz/V")
+    inside = middle >= start
+    drift = np.polyfit(middle[inside], means[inside], 1)[0]
+    tap_middle, tap_means = cycle_average(time, wave.column(columns, "itap"), carrier)
+    tap_lock = float(np.mean(tap_means[tap_middle >= start]))
 
     wave.emit("ref_spur_dbc", reference_spur_dbc(kvco, amplitude, FREF))
     wave.emit("ripple_mv", ripple * 1e3)
+    wave.emit("tone_uv", amplitude * 1e6)
     wave.emit("kvco_mhz_v", kvco / 1e6)
+    wave.emit("band", band)
+    wave.emit("trim_code", code)
+    wave.emit("tap_current_na", tap_lock * 1e9)
+    wave.emit("vtune_drift_mv_us", drift * 1e-3)
     wave.emit("phase_offset_ps", offset * 1e12)
     wave.emit("min_pulse_ps", float(np.median(width)) * 1e12)
     wave.emit("pfd_power_mw", power_pfd * 1e3)

@@ -31,6 +31,55 @@ def _fit(time, signal, freq, start):
     return grid, values, coefficients
 
 
+def cycle_average(time, signal, edges):
+    """Mean of the signal over each interval between successive edges (a carrier's cycles), placed at
+    the interval's midpoint. Averaging over whole carrier cycles removes the carrier and its harmonics
+    before the record is fitted, so they cannot alias into a slower tone."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.shape != signal.shape or time.size < 3:
+        raise WaveError("time and signal must be arrays of equal length")
+    if not np.all(np.isfinite(signal)) or np.any(np.diff(time) < 0):
+        raise WaveError("the record is not finite or not in time order")
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise WaveError("the carrier needs three rising edges or more, in time order")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveError("carrier edges lie outside the record")
+    # running integral, exact for the piecewise-linear record between the simulator's points
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    at_edges = np.interp(edges, time, integral)
+    means = np.diff(at_edges) / np.diff(edges)
+    return (edges[1:] + edges[:-1]) / 2, means
+
+
+def averaged_tone(time, signal, freq, cycles, edges):
+    """Peak amplitude of the component at freq over the last whole cycles of the record, fitted on the
+    carrier-cycle averages with a linear drift and the tone's harmonics. The averaging window's own
+    loss at freq (sinc of the mean carrier period) is divided out."""
+    if freq <= 0 or cycles < 1:
+        raise WaveError("the tone needs a positive frequency and one cycle or more")
+    middle, means = cycle_average(time, signal, edges)
+    period = float(np.mean(np.diff(edges)))
+    if period * freq > 0.25:
+        raise WaveError("the carrier is not fast enough against the tone")
+    stop = float(middle[-1])
+    start = stop - cycles / freq
+    if start < middle[0]:
+        raise WaveError(f"{cycles} cycles at {freq:.4g} Hz are longer than the averaged record")
+    inside = middle >= start
+    grid, values = middle[inside], means[inside]
+    if grid.size < 4 * (2 + 2 * HARMONICS) or period * freq * (HARMONICS + 1) > 0.5:
+        raise WaveError("too few carrier cycles in the window for the fit")
+    columns = [np.ones_like(grid), grid - grid[0]]
+    for order in range(1, HARMONICS + 1):
+        phase = 2 * np.pi * freq * order * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    coefficients = np.linalg.lstsq(np.array(columns).T, values, rcond=None)[0]
+    loss = np.sinc(freq * period)  # numpy's sinc is sin(pi x) / (pi x)
+    return float(math.hypot(coefficients[2], coefficients[3]) / loss)
+
+
 def tone_amplitude(time, signal, freq, cycles):
     """Peak amplitude of the component at freq over the last whole cycles of the record, fitted
     together with a linear drift and the tone's harmonics."""

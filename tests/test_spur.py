@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.spur import reference_spur_dbc, ripple_pp, tone_amplitude, zero_crossing
+from meas.spur import averaged_tone, cycle_average, reference_spur_dbc, ripple_pp, tone_amplitude, zero_crossing
 from meas.wave import WaveError
 
 FREF = 100e6
@@ -60,3 +60,53 @@ def test_garbled_inputs_fail():
         reference_spur_dbc(60e6, 0.0, FREF)
     with pytest.raises(WaveError):
         ripple_pp(time, signal, 1.0, FREF)
+
+
+def carrier_record(amplitude, carrier_amplitude, carrier=2.5e9, cycles=10, drift=0.0):
+    # simulator-like record: a few points a carrier cycle, not a multiple of the reference cycle
+    time = np.linspace(0, cycles / FREF, int(cycles / FREF * carrier * 37) + 1)
+    signal = 0.9 + drift * time + amplitude * np.sin(2 * np.pi * FREF * time + 0.3)
+    signal += carrier_amplitude * np.sin(2 * np.pi * carrier * time + 1.1)
+    edges = (np.arange(1, int(cycles * carrier / FREF)) - 1.1 / (2 * np.pi)) / carrier
+    return time, signal, edges[(edges > time[0]) & (edges < time[-1])]
+
+
+def test_averaged_fit_ignores_a_carrier_component():
+    # 20 uV tone under 2 mV of 2.5 GHz feed-through, a hundred times larger
+    time, signal, edges = carrier_record(20e-6, 2e-3, drift=3e3)
+    assert averaged_tone(time, signal, FREF, 8, edges) == pytest.approx(20e-6, rel=0.02)
+    assert averaged_tone(time, signal, FREF, 8, edges) < 25e-6
+
+
+def test_averaged_fit_sees_a_doubled_tone():
+    time, signal, edges = carrier_record(40e-6, 2e-3)
+    assert averaged_tone(time, signal, FREF, 8, edges) == pytest.approx(40e-6, rel=0.02)
+
+
+def test_plain_fit_is_what_the_carrier_corrupts():
+    # the same record through the 64-point resampled fit reads the carrier into the tone
+    time, signal, _ = carrier_record(20e-6, 2e-3)
+    assert abs(tone_amplitude(time, signal, FREF, 8) - 20e-6) > 2e-6
+
+
+def test_cycle_average_of_a_known_signal():
+    time = np.linspace(0, 1e-9, 1001)
+    middle, means = cycle_average(time, 2 * time / 1e-9, [0.0, 0.5e-9, 1e-9])
+    assert middle == pytest.approx([0.25e-9, 0.75e-9])
+    assert means == pytest.approx([0.5, 1.5])
+
+
+def test_averaged_fit_refuses_garbled_inputs():
+    time, signal, edges = carrier_record(20e-6, 2e-3)
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal, FREF, 8, edges[::-1])
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal, FREF, 8, edges[:2])
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal[:-1], FREF, 8, edges)
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal, FREF, 12, edges)  # longer than the record
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal, FREF, 8, edges + 1e-6)  # edges outside the record
+    with pytest.raises(WaveError):
+        averaged_tone(time, signal, FREF, 8, edges[::20])  # a carrier too slow to average

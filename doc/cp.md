@@ -49,6 +49,37 @@ The logic sets the code from the band (a 32-bit table, two bits a band, in the d
 logic). The table follows from the loop equations at the oscillator's measured gain, see "Trim
 table" below.
 
+## Trim table
+
+The table is chosen by `python3 -m model.trim choose model/kvco_bands.csv` from the loop equations
+of the loop note (model/loop_eq.py, kit filter with the oscillator's 1.4 to 1.85 pF on vtune). The
+gains in model/kvco_bands.csv are the smallest and largest Kvco at each band's lock points, taken by
+`python3 -m model.trim extract` from the curves of `signoff sim signoff/sikspreadclock.toml vco
+--corner tt,slow,fast -j 2` (schematic, -40 and 125 C at each corner, each run's own vmid). At each
+corner R1 C1 takes the kit's res and cap corner (1.27 at slow, 0.76 at fast), and Icp R1 spans
++-8 % about 70.5 uA at nominal R1, which holds the corners' own Icp R1 (0.94 at slow, 1.02 at fast).
+
+A band is judged where it is used: at the N from 24.68 to 25.8 whose target lies within 30 MHz of
+its frequency at vmid. Among the codes that keep it inside 0.6 to 1.6 MHz and 1.5 dB there, the one
+with the most room to the bandwidth limits over every corner and the whole N range is taken, so a
+band also holds where only a shifted oscillator would use it. Bands 12 to 15 take code 1, the others
+code 0, `TRIM_DEFAULT = 32'h55000000`.
+
+| bands | code | where used: bandwidth (MHz) | peaking (dB) | every corner and N: bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|
+| 0-2 | 0 | 0.857 to 1.228 | 1.46 | 0.842 to 1.479 | 1.55 |
+| 3-5 | 0 | 0.793 to 1.233 | 1.46 | 0.745 to 1.425 | 1.46 |
+| 6-8 | 0 | 0.851 to 1.240 | 0.93 | 0.707 to 1.357 | 1.37 |
+| 9-11 | 0 | 0.775 to 1.244 | 0.96 | 0.656 to 1.309 | 1.27 |
+| 12-15 | 1 | 0.886 to 1.413 | 0.94 | 0.679 to 1.445 | 1.49 |
+
+Over the bands where they are used the loop stays within 0.775 to 1.413 MHz and 1.46 dB. Code 0
+alone would keep the used bands inside the rows too (band 15 down to 0.765 MHz), but bands 12 to 15
+would fall to 0.588 MHz at the corners where they are not used. Bands 0 and 1 peak 1.55 and 1.51 dB
+only at slow and -40 C with N below 25.5 and 25.2, where they are not used, and no code lowers Icp
+below code 0. Where they are used they peak 1.46 and 1.44 dB, the thinnest margin of the table.
+Codes 2 and 3 are spare, for an oscillator whose extracted gain comes out lower.
+
 ## Preset and the dummy node
 
 preset (CMOS, high active) turns both currents into `dum` through MNx and MPx (and the segments'

@@ -80,6 +80,9 @@ like signoff's (same model files, temperature and supply, mismatch off). The del
 scratch runs of the bench's first-pass deck at the locked offset with the internal nodes written
 out, pump output held at 0.9 V.
 
+The table below is from the first loop, before the pump trim. The spur section has the current
+bench's figures.
+
 | corner | later Q to rst (ps) | Q width (ps) | min pulse at the pump (ps) | static offset (ps) | power (mW) |
 |---|---|---|---|---|---|
 | tt | 351 | 543 | 644 | +51 | 0.68 |
@@ -112,22 +115,45 @@ gates (220 uA), the two rails (75 uA) and the ib diode. The rest is the drivers 
 
 ## Reference spur
 
-`benches/pfdcp.py` first finds the divided-edge offset that gives zero net charge with the pump held at
-vmid, then runs 16 cycles with the pump into the filter (its vtune node loaded by the vco's input
-capacitance from an AC run of the vco cell, plus 30 fF of wire). The ripple is taken over the last 8
-cycles with the drift removed. Kvco comes from two short runs of the vco cell and coil at the locked
-vtune plus and minus 25 mV, band 8, VREG 1.3 V from a bench source, each tank side loaded with 72 fF.
-The spur is 20 log10(Kvco A / (2 fref)) with A the 100 MHz component of vtune.
+`benches/pfdcp.py` loads vtune with the oscillator itself: the vco cell with its coil, oscillating,
+with VREG 1.3 V from a bench source and each tank side loaded with 72 fF. The band is the one the
+search picks for N = 25.3, the band whose frequency at vmid is nearest 2.53 GHz (from runs of bands
+0 and 15 at vmid and the 1/f^2 law of the bank), and the pump runs at that band's trim code from the
+logic's default table. Kvco comes from two runs of the oscillator at vmid plus and minus 25 mV in
+that band, and the taps' current from the dividers' DC current at those points (about 0.25 uA).
 
-| corner | spur (dBc) | vtune ripple (mV p-p) | Kvco (MHz/V) | pump power (mW) |
-|---|---|---|---|---|
-| tt | -103.5 | 0.030 | 152.1 | 0.24 |
-| slow | -109.0 | 0.035 | 133.5 | 0.19 |
-| fast | -99.6 | 0.038 | 170.0 | 0.30 |
+The bench then finds the divided-edge offset at which the pump's net charge a cycle supplies that
+current, with the pump output held at vmid (two trial runs with 30 ps steps, whose charge came within
+0.01 fC of 10 ps steps in a scratch check at tt), and runs nine cycles with the pump into the filter
+and the oscillator at that offset, 10 ps steps. The tone at 100 MHz is fitted with a line and eight harmonics on the mean of
+vtune over each carrier cycle of the last five reference cycles, and the averaging window's sinc
+loss (0.3 %) is divided out. Averaging over whole carrier cycles removes the carrier's feed-through
+before the fit, so it cannot alias into the tone. The spur is 20 log10(Kvco A / (2 fref)) with A
+the tone's amplitude.
 
-`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 2 -j 2`, run before the pump's
-idle buffer was tied to `dum`, gave -103.6 and -103.8 dBc, with lock offsets of -29 and +102 ps. Mismatch moves the lock offset much more than in
-the first-cut detector (see the failure notes). The nominal offset at tt was -1 ps before the reset
-was put on the converter mirrors and the dn drivers were widened, and +51 ps after. The up and dn
-paths have not been rebalanced since. Both add to the phase error that
-the lock window sees.
+Run: `signoff sim signoff/sikspreadclock.toml pfdcp -j 1` (tt, slow, fast and 10 mismatch samples at
+tt), schematic, 17.8 minutes of CPU in all (76 to 200 s a run).
+
+| corner | band | trim code | spur (dBc) | tone (uV) | ripple (mV p-p) | Kvco (MHz/V) | offset (ps) | min pulse (ps) | pfd power (mW) | pump power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0 | -97.5 | 16.8 | 0.125 | 158.5 | +86 | 677 | 0.68 | 0.24 |
+| slow | 0 | 0 | -102.4 | 10.4 | 0.099 | 146.6 | +115 | 780 | 0.60 | 0.18 |
+| fast | 12 | 1 | -92.2 | 30.7 | 0.161 | 160.5 | +78 | 587 | 0.81 | 0.32 |
+
+Over the 10 samples the spur runs from -101.6 to -91.9 dBc (sample 7), the tone from 10.7 to
+33.1 uV, the offset from -9 to +163 ps and the pfd power from 0.66 to 0.76 mW, in bands 5 and 6.
+The tone grows with the offset, because a larger offset leaves one side's pulse longer. The
+ripple is the peak-to-peak of the carrier-cycle means over the last five cycles with the drift
+removed, so it holds the slow settling of the filter as well as the tone.
+
+With the offset placed for the taps' current, vtune still settles over about 30 ns from the
+oscillator's start (the taps' start-up kick) and drifts by 4 to 11 mV/us over the fit window. The
+tone changed by 6 % between a run of ten cycles and one of nine (15.8 and 16.8 uV, two runs at
+tt). The taps draw 224 to 385 nA from vtune over the fit window (the carrier-cycle mean
+of the current into the vco, recomputed from the waveforms of the run above after the bench was
+changed to average it over carrier cycles; the run's own printed figures for the drift and this
+current took plain means and are not used).
+
+The first loop's bench stood a 1.59 pF capacitor in for the oscillator and fitted a record resampled
+at 64 points a reference cycle. It read -103.5 dBc at tt, -109.0 dBc at slow and -99.6 dBc at fast,
+for a zero net charge rather than the taps' current (see the failure notes).
