@@ -51,7 +51,7 @@ module cp_model (
   // OUTPUT CURRENT
   // The current is taken at the output voltage of the moment a switch changes. A pulse of
   // 0.6 ns moves the output by a few millivolts, over which the tables are flat.
-  always @(up, dn, preset, bias_ready, trim, vout) begin
+  always @(up, dn, preset, bias_ready, trim) begin
     if (!bias_ready || preset === 1'b1)
       iout = 0.0;
     else if (up === 1'b1 || dn === 1'b1)
