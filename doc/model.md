@@ -192,16 +192,25 @@ unexpected log line or missing end line raises.
 
 ## Results
 
-Figures from runs on a parameter file made by hand from the oscillator, pump and loop notes (build/
-only, not a characterisation), model, with the control logic of this branch:
+All 16 cases on tests/cases/model_tt.params (the characterisation at tt from the schematic
+netlists), model, with the control logic as merged on this branch, from `signoff sim
+signoff/sikspreadclock.toml logic --corner tt -j 1` (168 s of CPU, 2.8 minutes of wall time). No check
+failed: failures = 0, cases = 16.
 
-| case | result |
+| case | figures |
 |---|---|
-| step bench, band 6, N = 25.0, 1 ns step, against the loop equations at the table's Kvco | within 12 ps for a step that moves vtune within one table segment |
-| cold_start | lock 16.5 us after reset release |
-| dropout_locked | hold 59.4 ns after the last reference edge (fails the 50 ns check), settled vtune move 11.3 mV, 199 mV swing in the gap, relock 0.93 us |
-| acquisition | 8.3 us from closure to lock for a 30 MHz offset |
-| long_lock | no reference loss over 10^5 cycles |
+| cold_start | lock 18.68 us after reset release, band 7 |
+| dropout_locked | hold at most 43.5 ns after the last reference edge over eight gaps, settled vtune moved at most 7.8 mV (60 mV at the first edge back, 148 mV at most in the gap), relock at most 0.69 us after the first edge back |
+| unreachable, out_of_reach | fail raised and held |
+| band_boundary | band 6, vtune 0.805 to 0.901 V while locked with spread |
+| acquisition | 30 MHz from the band's vmid frequency, C1 at 0.905 V at closure, lock 4.74 us after closure |
+| override_cold | C1 at 0.38 V at closure, lock 9.6 us after reset release, fail low |
+| long_lock | no reference loss over 10^5 locked cycles |
+
+On hand-made files (not characterisations, under build/ only) the step bench followed the loop
+equations within 12 ps for a 1 ns step that kept vtune inside one table segment (band 6, N = 25.0),
+and on a slow-like file (Icp 58 uA, Kvco 0.8 times) override_cold raised fail after lock came
+12.96 us after reset release (see the failure note on the override from power-up).
 
 ## Limits of the model
 
@@ -213,5 +222,5 @@ only, not a characterisation), model, with the control logic of this branch:
 - The tap current table was taken at the regulator's level and is used whether or not VREG is up.
 - The regulator and bias are ready or not; their output during start-up is not modelled.
 - The lock window reads outside during its servo's start-up, which is the pessimistic side.
-- A logic run costs about 0.12 s of CPU a simulated microsecond, most of it in Icarus's system
-  function calls.
+- Icarus runs about 1 us of real-number statements a second, so a locked microsecond costs about
+  0.12 s of CPU and the 16 cases about 3 minutes, most of it in long_lock.
