@@ -207,10 +207,12 @@ failed: failures = 0, cases = 16.
 | override_cold | C1 at 0.38 V at closure, lock 9.6 us after reset release, fail low |
 | long_lock | no reference loss over 10^5 locked cycles |
 
-On hand-made files (not characterisations, under build/ only) the step bench followed the loop
-equations within 12 ps for a 1 ns step that kept vtune inside one table segment (band 6, N = 25.0),
-and on a slow-like file (Icp 58 uA, Kvco 0.8 times) override_cold raised fail after lock came
-12.96 us after reset release (see the failure note on the override from power-up).
+The step bench on the same parameters, band 7 at N = 25.0 (lock at 0.804 V, Kvco 168 MHz/V, Icp
+70.5 uA), with a 0.5 ns reference step and its run without the step subtracted, stayed within 3.9 ps
+of the loop equations (model/loop_eq.py, 1.05 MHz bandwidth) over 100 reference cycles. On a
+slow-like file made by hand (Icp 58 uA, Kvco 0.8 times, not a characterisation, under build/ only),
+override_cold raised fail, and lock came 12.96 us after reset release (see the failure note on the
+override from power-up).
 
 ## Limits of the model
 
