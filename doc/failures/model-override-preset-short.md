@@ -10,12 +10,12 @@ stood at 0.29 V, the loop had to charge it by 0.6 V while it pulled in, and lock
 reset release, after the timeout had raised fail on a reference that the band reaches. The case has
 not been run on a characterisation at slow.
 
-After a full search C1 has had some 14 us of preset and sits at vmid, so the same 30 MHz pull-in
-takes 6.9 us (acquisition case, slow-like file) and 4.7 us (model_tt.params).
+After a full search C1 has had some 14 us of preset and sits at vmid. From there even a 30 MHz
+pull-in takes only 6.9 us (acquisition case, slow-like file) and 4.7 us (model_tt.params).
 
-Fix: not made here. The override path of the control logic must hold preset until C1 has reached
-vmid (about as long as a search takes) before it closes the loop. The case stays in the logic bench
-and the model bench.
+Fix: not made yet. It belongs to the control logic, whose override path could hold preset until C1
+has reached vmid (about as long as a search takes) before it closes the loop. The case stays in the
+logic bench and the model bench.
 
 Runs: `python3 benches/modelrun.py cases --case override_cold --case acquisition` on
 tests/cases/model_tt.params and on the slow-like hand-made file, model.
