@@ -186,8 +186,11 @@ def run_vvp(vvp, folder, arguments, log_name):
     if result.returncode != 0:
         raise ModelError(f"vvp {vvp.name} {' '.join(arguments)} failed (exit {result.returncode}):\n{text[-3000:]}")
     for line in text.splitlines():
-        if re.match(r"(ERROR|FATAL|Error|Fatal)\b", line.strip()):
-            raise ModelError(f"vvp {vvp.name} {' '.join(arguments)}: {line.strip()}")
+        line = line.strip()
+        if line.startswith(("check ", "figure ", "case ", "end ", "ref ", "div ", "step_tb: done")):
+            continue
+        if re.search(r"error|fatal|warning", line, re.IGNORECASE):
+            raise ModelError(f"vvp {vvp.name} {' '.join(arguments)}: {line}")
     return text
 
 

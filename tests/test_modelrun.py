@@ -174,3 +174,32 @@ def test_step_response_follows_the_loop_equations(tmp_path):
     expected = -0.5e-9 * loop_eq.error_step(loop_eq.Loop(84e-6, KVCO, 25.0, lpf), times)
     assert errors[0] == pytest.approx(-0.5e-9, abs=5e-12)
     assert np.max(np.abs(errors - expected)) < 0.03 * 0.5e-9
+
+
+# SIMULATOR MESSAGES
+@pytest.mark.parametrize("message", [
+    "ERROR: model/vco.sv:180: vco_model: phase 12.5 passed the target 11.0 unseen",
+    "VVP ERROR: %cmp/u operand width mismatch",
+    "FATAL: model/mmd.sv:33: mmd_model: divider code is unknown",
+    "WARNING: model/model_tb.sv:10: something",
+])
+def test_simulator_messages_fail(tmp_path, monkeypatch, message):
+    class Done:
+        returncode = 0
+        stdout = "case cold_start\n" + message + "\n"
+        stderr = ""
+
+    monkeypatch.setattr(modelrun.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(modelrun.ModelError, match="vvp"):
+        modelrun.run_vvp(tmp_path / "model_tb.vvp", tmp_path, ["+case=cold_start"], "cold_start.log")
+
+
+def test_simulator_exit_code_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+        stdout = "case cold_start\n"
+        stderr = ""
+
+    monkeypatch.setattr(modelrun.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(modelrun.ModelError, match="exit 1"):
+        modelrun.run_vvp(tmp_path / "model_tb.vvp", tmp_path, ["+case=cold_start"], "cold_start.log")
