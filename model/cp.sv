@@ -29,11 +29,14 @@ module cp_model (
     end
   end
 
-  // linear between grid points, held at the ends
+  // Linear between grid points. Beyond the grid each source fades to nothing at its own rail and
+  // holds its end value towards the other, so vtune never leaves the supply.
   function real up_current(input int code, input real v);
     int i;
     if (v <= grid[0]) return source[code][0];
-    if (v >= grid[CP_POINTS - 1]) return source[code][CP_POINTS - 1];
+    if (v >= VDD_V) return 0.0;
+    if (v >= grid[CP_POINTS - 1])
+      return source[code][CP_POINTS - 1] * (VDD_V - v) / (VDD_V - grid[CP_POINTS - 1]);
     i = 0;
     while (v > grid[i + 1]) i++;
     return source[code][i] + (source[code][i + 1] - source[code][i]) * (v - grid[i]) / (grid[i + 1] - grid[i]);
@@ -41,7 +44,8 @@ module cp_model (
 
   function real dn_current(input int code, input real v);
     int i;
-    if (v <= grid[0]) return sink[code][0];
+    if (v <= 0.0) return 0.0;
+    if (v <= grid[0]) return sink[code][0] * v / grid[0];
     if (v >= grid[CP_POINTS - 1]) return sink[code][CP_POINTS - 1];
     i = 0;
     while (v > grid[i + 1]) i++;

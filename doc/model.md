@@ -45,8 +45,9 @@ and dn reach the pump `pfd_delay_s` after the flops change.
     iout = cp_leak_a                                           (both off)
     iout = 0, vout tied to vmid                                (preset, or bias not ready)
 
-Iup and Idn are linear between the points of `cp_vout_v` and held at the ends, so the loop cannot use
-a tuning voltage that the pump cannot drive. The current is taken at the output voltage of the moment
+Iup and Idn are linear between the points of `cp_vout_v`, so the loop cannot use a tuning voltage
+that the pump cannot drive. Beyond the grid each current fades linearly to zero at its own rail (Iup
+at `vdd_v`, Idn at 0 V) and holds its end value towards the other. The current is taken at the output voltage of the moment
 a switch changes. hold reaches the pump through the PFD, which it keeps in reset.
 
 ### Filter
