@@ -43,12 +43,13 @@ and dn reach the pump `pfd_delay_s` after the flops change.
 
     iout = Iup(trim, vout) [up] - Idn(trim, vout) [dn]        (one or both on)
     iout = cp_leak_a                                           (both off)
-    iout = 0, vout tied to vmid                                (preset, or bias not ready)
+    iout = 0                                                   (preset, or bias not ready)
 
-Iup and Idn are linear between the points of `cp_vout_v`, so the loop cannot use a tuning voltage
-that the pump cannot drive. Beyond the grid each current fades linearly to zero at its own rail (Iup
-at `vdd_v`, Idn at 0 V) and holds its end value towards the other. The current is taken at the output voltage of the moment
-a switch changes. hold reaches the pump through the PFD, which it keeps in reset.
+With preset the output node is also held at vmid. Iup and Idn are linear between the points of
+`cp_vout_v`, so the loop cannot use a tuning voltage that the pump cannot drive. Beyond the grid
+each current fades linearly to zero at its own rail (Iup at `vdd_v`, Idn at 0 V) and holds its end
+value towards the other. The current is taken at the output voltage of the moment a switch
+changes. hold reaches the pump through the PFD, which it keeps in reset.
 
 ### Filter
 
@@ -99,9 +100,9 @@ cycles after its start, with
     ratio = 8 + p[2:0]    (pext high)
 
 clk_div rises `mmd_delay_s` after each start and falls `mmd_delay_s` after each read, so it is high
-for 8 oscillator cycles, as the divider's last-cell modulus pulse is. While mmd_rst
-is high the count stops and clk_div stays low. After release the count starts on the next oscillator
-edge, so the first clk_div edge comes one ratio after release. The divided edges therefore carry the
+for 8 oscillator cycles, as the divider's last-cell modulus pulse is. While mmd_rst is high the count
+stops and clk_div stays low. After release the count starts on the next oscillator edge, so the
+first clk_div edge comes one ratio after release. The divided edges therefore carry the
 modulator's whole time error and the divider's delay, to within 1 fs.
 
 ### Lock window
@@ -134,6 +135,7 @@ later, after the logic's own reset synchroniser has let go.
 | case | what it does | what it asserts |
 |---|---|---|
 | cold_start | reset release at N = 25.3 | lock within 25 us, lock holds 5 us with fail low, STATUS reads lock and the band |
+| near_band | search target 2 MHz above one band's vmid frequency, which only the fifth count finds | lock within 25 us, lock holds 3 us |
 | spread_on | spread written on before the search | lock within 25 us, lock holds 40 us, the mean ratio goes 0.4 % below N |
 | spread_off | spread on after lock, written off at the bottom of the triangle (design review R12) | lock holds 40 us after the write with fail low, the spread has stopped |
 | dropout_locked | eight gaps of 200 ns without reference edges, 2 to 4.6 us apart, from 2 us after lock (R4) | at every gap: hold within 50 ns of the last edge, lock low from then to the return, the settled vtune moves under 30 mV, relock within 3 us of the first edge back; no preset and no band change; lock holds 5 us after the last |
@@ -152,6 +154,11 @@ later, after the logic's own reset synchroniser has let go.
 Every case also asserts, over its whole run:
 
 - lock is never high while hold is high (R6);
+- lock follows its rule at every reference edge: inwin is taken on each edge, lock rises on the edge
+  after the 32nd consecutive sample inside and falls on the edge after the 4th outside, and a sample
+  taken with hold or preset high reads outside and clears the count;
+- every search keeps a band whose vmid frequency is within one count (N fref / 256) of the nearest
+  to the search target, N times 0.9975 of the reference (searches under the override excepted);
 - after each loop closure the mean ratio over 512 divided cycles stays within 0.012 of N until lock
   rises, so the spread only starts after a lock that follows closure;
 - clk_div has no edge while mmd_rst is high, and its first edge after release comes one ratio
