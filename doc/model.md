@@ -202,7 +202,7 @@ unexpected log line or missing end line raises.
 
 All 16 cases on tests/cases/model_tt.params (the characterisation at tt from the schematic
 netlists), model, with the control logic as merged on this branch, from `signoff sim
-signoff/sikspreadclock.toml logic --corner tt -j 1` (168 s of CPU, 2.8 minutes of wall time). No check
+signoff/sikspreadclock.toml logic --corner tt -j 1` (156 s of CPU, 2.6 minutes of wall time). No check
 failed: failures = 0, cases = 16.
 
 | case | figures |
