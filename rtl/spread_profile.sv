@@ -2,9 +2,10 @@
 `timescale 1ps / 1ps
 
 module spread_profile #(
-  parameter int DEPTH_WIDTH = 18,    // offset in units of 2^-20
-  parameter int STEP_WIDTH  = 16,    // step in units of 2^-(20 + FINE_BITS)
-  parameter int FINE_BITS   = 4
+  parameter int OFFSET_SHIFT = 2,    // offset in units of 2^-(20 - OFFSET_SHIFT)
+  parameter int DEPTH_WIDTH  = 16,
+  parameter int STEP_WIDTH   = 16,   // step in units of 2^-(20 - OFFSET_SHIFT + FINE_BITS)
+  parameter int FINE_BITS    = 3
 ) (
   input  logic                   clk_div,
   input  logic                   rst_n,     // released in step with clk_div
@@ -104,7 +105,7 @@ module spread_profile #(
   logic        borrow;
 
   always_ff @(posedge clk_div) begin
-    {borrow, fraction} <= {1'b0, n_base[19:0]} - 21'(offset);
+    {borrow, fraction} <= {1'b0, n_base[19:0]} - (21'(offset) << OFFSET_SHIFT);
     integer_part       <= n_base[24:20];
     n_divider          <= {integer_part - 5'(borrow), fraction};
   end

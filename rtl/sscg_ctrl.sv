@@ -50,12 +50,14 @@ module sscg_ctrl #(
   localparam logic [24:0] N_MIN   = {5'd24, 20'd838861};
   localparam logic [24:0] N_MAX   = {5'd25, 20'd838861};
 
-  localparam int DEPTH_WIDTH = 18;
-  localparam int STEP_WIDTH  = 16;
-  localparam int FINE_BITS   = 4;     // fraction bits of the spread step below 2^-20
+  // The spread offset is kept in units of 2^-18, which keeps its adders within 20 bits.
+  localparam int OFFSET_SHIFT = 2;
+  localparam int DEPTH_WIDTH  = 16;
+  localparam int STEP_WIDTH   = 16;
+  localparam int FINE_BITS    = 3;
   localparam int WORD_WIDTH  = 25 + DEPTH_WIDTH + STEP_WIDTH + 2;
 
-  localparam logic [63:0] DEPTH_RESET = (64'(N_RESET) * 64'(SPREAD_DEPTH)) >> 20;
+  localparam logic [63:0] DEPTH_RESET = (64'(N_RESET) * 64'(SPREAD_DEPTH)) >> (20 + OFFSET_SHIFT);
   localparam logic [63:0] STEP_RESET  = (DEPTH_RESET * 64'(SPREAD_RATE)) >> (20 - FINE_BITS);
   localparam logic [WORD_WIDTH-1:0] WORD_RESET =
     {N_RESET, DEPTH_RESET[DEPTH_WIDTH-1:0], STEP_RESET[STEP_WIDTH-1:0], 1'b0, 1'b1};
@@ -178,8 +180,8 @@ module sscg_ctrl #(
   // every search step settles for longer than a crossing.
   localparam logic [63:0] DEPTH_LOW_RESET  = 64'(N_RESET[12:0]) * 64'(SPREAD_DEPTH);
   localparam logic [63:0] DEPTH_HIGH_RESET = 64'(N_RESET[24:13]) * 64'(SPREAD_DEPTH);
-  localparam logic [63:0] STEP_LOW_RESET   = 64'(DEPTH_RESET[8:0]) * 64'(SPREAD_RATE);
-  localparam logic [63:0] STEP_HIGH_RESET  = 64'(DEPTH_RESET[17:9]) * 64'(SPREAD_RATE);
+  localparam logic [63:0] STEP_LOW_RESET   = 64'(DEPTH_RESET[7:0]) * 64'(SPREAD_RATE);
+  localparam logic [63:0] STEP_HIGH_RESET  = 64'(DEPTH_RESET[15:8]) * 64'(SPREAD_RATE);
 
   logic [DEPTH_WIDTH-1:0] depth;
   logic [STEP_WIDTH-1:0]  step;
@@ -196,10 +198,10 @@ module sscg_ctrl #(
     end else begin
       depth_low  <= 40'(n_value[12:0]) * 40'(SPREAD_DEPTH);
       depth_high <= 40'(n_value[24:13]) * 40'(SPREAD_DEPTH);
-      depth      <= DEPTH_WIDTH'(((depth_high << 13) + depth_low) >> 20);
-      step_low   <= 40'(depth[8:0]) * 40'(SPREAD_RATE);
-      step_high  <= 40'(depth[17:9]) * 40'(SPREAD_RATE);
-      step       <= STEP_WIDTH'(((step_high << 9) + step_low) >> (20 - FINE_BITS));
+      depth      <= DEPTH_WIDTH'(((depth_high << 13) + depth_low) >> (20 + OFFSET_SHIFT));
+      step_low   <= 40'(depth[7:0]) * 40'(SPREAD_RATE);
+      step_high  <= 40'(depth[15:8]) * 40'(SPREAD_RATE);
+      step       <= STEP_WIDTH'(((step_high << 8) + step_low) >> (20 - FINE_BITS));
     end
   end
 
@@ -255,7 +257,12 @@ module sscg_ctrl #(
   logic [DEPTH_WIDTH-1:0] offset;
   logic                   spread_running;
 
-  spread_profile #(.DEPTH_WIDTH(DEPTH_WIDTH), .STEP_WIDTH(STEP_WIDTH), .FINE_BITS(FINE_BITS)) profile (
+  spread_profile #(
+    .OFFSET_SHIFT (OFFSET_SHIFT),
+    .DEPTH_WIDTH  (DEPTH_WIDTH),
+    .STEP_WIDTH   (STEP_WIDTH),
+    .FINE_BITS    (FINE_BITS)
+  ) profile (
     .clk_div   (clk_div),
     .rst_n     (rst_div_n),
     .depth     (word_div[STEP_WIDTH + 2 +: DEPTH_WIDTH]),

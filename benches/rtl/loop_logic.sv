@@ -55,14 +55,14 @@ module loop_logic (
   // SPREAD AND MODULATOR
   // The runs start closed with the spread held off, so the offset stays at zero and the
   // modulator sees N from the plusargs.
-  logic [17:0] offset;
+  logic [15:0] offset;
   logic        spread_running;
   logic [24:0] n_divider;
 
   spread_profile profile (
     .clk_div   (clk_div),
     .rst_n     (rst_div_n),
-    .depth     (18'd0),
+    .depth     (16'd0),
     .step      (16'd0),
     .enable    (1'b0),
     .search    (1'b0),

@@ -256,7 +256,7 @@ module tb_sscg_ctrl;
   // The search aims at N x 0.9975 with the spread on or off
   always @(posedge dut.counting) begin
     #1;
-    check(dut.n_divider == dut.n_value - (dut.depth >> 1),
+    check(dut.n_divider == dut.n_value - ((dut.depth >> 1) << dut.OFFSET_SHIFT),
           $sformatf("modulator input %0d during a count, expected N minus half the depth", dut.n_divider));
   end
 
@@ -510,8 +510,9 @@ module tb_sscg_ctrl;
       else if (name == "slip") begin
         // lock drops with no loss and no write: fail, and fail stays after relock
         cold_start(25.3, lock_at);
+        // four samples outside, the sample flop and the sequencer's edge
         force_out = 1;
-        repeat (6) @(posedge clk_ref);
+        repeat (8) @(posedge clk_ref);
         force_out = 0;
         #1;
         check(fail === 1'b1 && lock === 1'b0, "fail not raised by a lock drop");

@@ -170,13 +170,14 @@ divided edge that finds the count still. Both are half-cycle paths for timing.
 
 ## Spread profile
 
-The profile is a triangle of depth 0.005 N, down only, one step every divided cycle. The depth and
-the step are computed in clk_ref from N (depth = N x SPREAD_DEPTH / 2^20, step = depth x SPREAD_RATE
-/ 2^20), each product in two halves added on the next cycle. The level is held with 4 fraction bits
-below 2^-20 and reflects at the bottom and at the top, so the period is 2 x depth / step divided
-cycles. At N = 25.3 the depth is 132647 units of 2^-20 (0.12650) and the step 1337 units of 2^-24,
-which gives 3174.6 divided cycles, 31.50 kHz at 100 MHz. The turning points are registered, so every
-branch of the profile is one adder or comparator from flops.
+The profile is a triangle of depth 0.005 N, down only, one step every divided cycle. The offset is
+kept in units of 2^-18, which holds every adder of the profile within 20 bits. The depth and the
+step are computed in clk_ref from N (depth = N x SPREAD_DEPTH / 2^22 in units of 2^-18, step =
+depth x SPREAD_RATE / 2^20), each product in two halves added on the next cycle. The level is held
+with 3 fraction bits below 2^-18 and reflects at the bottom and at the top, so the period is
+2 x depth / step divided cycles. At N = 25.3 the depth is 33161 units of 2^-18 (0.12650) and the
+step 167 units of 2^-21, which gives 3177 divided cycles, 31.48 kHz at 100 MHz. The turning points
+are registered, so every branch of the profile is one adder or comparator from flops.
 
 The modulator input is N minus the offset. It is formed in two registered stages, the 20-bit
 fraction with its borrow and then the integer part less the borrow, so an offset across an integer
@@ -303,17 +304,17 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | no unknown output after reset, plusargs, lock on edge 35 | tb_loop_logic on the wrapper | no errors |
 | code sequence through d_cosim and modulus_drive, N = 24.8 | tests/cases/logic_cosim.sp, tt, kit models | equal to meas/mash.py, lock on edge 35 |
 | clk_div to buffered code at mid-supply | same deck, tt | 0.51 ns (model path, the divider allows 2 ns) |
-| cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.50 us after the release, five counts, one realignment, modulator at N minus half the depth in every count, held 20 us |
+| cold start at N = 25.3 | tb_sscg_ctrl cold | band 8, lock 16.52 us after the release, five counts, one realignment, modulator at N minus half the depth in every count, held 20 us |
 | N written 24.8, 25.8, 24.8 | tb_sscg_ctrl band_ends | restart at the search each time, nearest band or its neighbour within a count, fail low |
-| spread on, then off near the bottom | tb_sscg_ctrl spread | 6348 divided cycles for two periods (31.51 kHz), deepest offset 132630 of a depth of 132647 (2^-20 units), offset steps of at most one step, stops at the top, lock held |
+| spread on, then off near the bottom | tb_sscg_ctrl spread | 6353 divided cycles for two periods (31.48 kHz), deepest offset 33153 of a depth of 33161 (2^-18 units), offset steps of at most one step, stops at the top, lock held |
 | 100 000 locked cycles with spread, N = 25.02 | tb_sscg_ctrl noloss | no reference loss flagged |
-| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 39.9 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.41 us after the return, fail low |
+| 200 ns dropout with spread on | tb_sscg_ctrl dropout | hold 40.6 ns after the last edge, lock low and offset frozen in the gap, one realignment, no search, relock 0.42 us after the return, fail low |
 | 200 ns dropout in the third count | tb_sscg_ctrl search_dropout | search restarts at 1000, five counts, right band, fail low |
 | refused writes, trim table, override | tb_sscg_ctrl registers | N 26 and 24.7 and address 0x5 refused with nothing changed, refused cleared by STATUS, trim by band, override to band 0 fails 1000 cycles after closure |
 | N written with the spread running, then the override written during the search | tb_sscg_ctrl spread_restart | search at once with the offset at mid-triangle and spread off, relock with five counts and the spread back on, override closes on its code with no count |
 | bands 24 MHz apart, band 8 3 MHz below the search target, band 7 21 MHz above | tb_sscg_ctrl fifth | binary steps end at band 7, the fifth count moves to band 8 |
 | every band 150 MHz fast | tb_sscg_ctrl unreachable | band 15 and fail at closure |
-| lock dropped by six cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
+| lock dropped by eight cycles outside | tb_sscg_ctrl slip | fail, still high after the relock |
 | synthesis of sscg_ctrl | `yosys read_slang; synth -top sscg_ctrl; check -assert` | no latch, no check error, 4184 generic cells |
 | outputs unknown after reset | reset bench (signoff sim reset) | 0 |
 | the wrapper's build defines every product module in its rtl/ file | tests/test_rtl.py | no copy |
