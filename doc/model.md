@@ -202,18 +202,22 @@ unexpected log line or missing end line raises.
 
 All 16 cases on tests/cases/model_tt.params (the characterisation at tt from the schematic
 netlists), model, with the control logic as merged on this branch, from `signoff sim
-signoff/sikspreadclock.toml logic --corner tt -j 1` (156 s of CPU, 2.6 minutes of wall time). No check
+signoff/sikspreadclock.toml logic --corner tt -j 1` (147 s of CPU, 2.5 minutes of wall time). No check
 failed: failures = 0, cases = 16.
 
 | case | figures |
 |---|---|
-| cold_start | lock 18.68 us after reset release, band 7 |
-| dropout_locked | hold at most 43.5 ns after the last reference edge over eight gaps, settled vtune moved at most 7.8 mV (60 mV at the first edge back, 148 mV at most in the gap), relock at most 0.69 us after the first edge back |
-| unreachable, out_of_reach | fail raised and held |
-| band_boundary | band 6, vtune 0.805 to 0.901 V while locked with spread |
-| acquisition | 30 MHz from the band's vmid frequency, C1 at 0.905 V at closure, lock 4.74 us after closure |
-| override_cold | C1 at 0.38 V at closure, lock 9.6 us after reset release, fail low |
+| cold_start | lock 18.61 us after reset release, band 7 |
+| dropout_locked | hold at most 44.0 ns after the last reference edge over eight gaps, settled vtune moved at most 7.8 mV (60 mV at the first edge back, 149 mV at most in the gap), relock at most 0.78 us after the first edge back |
+| unreachable, out_of_reach | fail raised at the end of the search (14.1 and 14.6 us after reset release) and held |
+| band_boundary | band 6, vtune 0.805 to 0.900 V while locked with spread |
+| acquisition | 30 MHz from the band's vmid frequency, C1 at 0.902 V at closure, lock 4.37 us after closure |
+| override_cold | C1 at 0.38 V at closure, lock 9.4 us after reset release, fail low |
 | long_lock | no reference loss over 10^5 locked cycles |
+
+At tt every reference that passes the search's count check lies within the model's reach (band 0
+reaches 87 MHz above its vmid frequency, and the check allows 4 counts, about 40 MHz), so the
+out_of_reach case ends in fail through that check and not through a lock that slips.
 
 The step bench on the same parameters, band 7 at N = 25.0 (lock at 0.804 V, Kvco 168 MHz/V, Icp
 70.5 uA), with a 0.5 ns reference step and its run without the step subtracted, stayed within 3.9 ps
