@@ -318,6 +318,8 @@ All runs below are RTL simulations in Icarus or synthesis in Yosys; none comes f
 | synthesis of sscg_ctrl | `yosys read_slang; synth -top sscg_ctrl; check -assert` | no latch, no check error, 4184 generic cells |
 | outputs unknown after reset | reset bench (signoff sim reset) | 0 |
 | the wrapper's build defines every product module in its rtl/ file | tests/test_rtl.py | no copy |
+| the control logic closed around the model | logic bench (`signoff sim ... logic`, tt parameters, model) | 0 failures in 16 cases |
+| planted fault lock_count_short (lock after 31 samples) | logic bench on a patched copy, same run settings | 14 failures in 16 cases, row logic_bench missed |
 
 tb_sscg_ctrl closes the loop with an ideal oscillator and divider. Band b runs at 2620 - 12 b MHz at
 vmid (other spacings in the fifth and unreachable cases) and reaches 40 MHz either side; with the loop closed and within reach it runs at N times the
