@@ -292,7 +292,10 @@ def main():
     tref = trials[0][2]
     trials.append(charge_per_cycle(header, netlist, folder, tref, TRIALS[1], vmid, vdd, code))
     if (trials[0][1] - target) * (trials[1][1] - target) > 0:
+        # the characteristic bends beyond +-0.5 ns, so a crossing found between wide trials is tried once more
         trials += [charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd, code) for offset in WIDER]
+        offset = zero_crossing([trial[0] for trial in trials], [trial[1] - target for trial in trials])
+        trials.append(charge_per_cycle(header, netlist, folder, tref, offset, vmid, vdd, code))
     offset = zero_crossing([trial[0] for trial in trials], [trial[1] - target for trial in trials])
     for actual, charge, _ in trials:
         print(f"note: div offset {actual * 1e12:.1f} ps gives {charge * 1e15:.2f} fC a cycle", file=sys.stderr)

@@ -151,17 +151,21 @@ code 0 within 0.2 %. Over the 30 samples the untrimmed mismatch runs from 0.31 t
 and Icp from 62.8 to 77.9 uA, as the bias block's own mismatch moves ib. Icp follows the bias
 block's current, which goes as 1/R of res_high_po.
 
-The same bench at two crossings of the ranges (the first loop's runs with corner headers built like
-signoff's, before the trim, 70 uA pump):
+The same bench at the four crossings of the ranges in benches/crossings.toml (`signoff sim
+benches/crossings.toml cpmatch --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+--samples 0 -j 1`, the command of `make crossings BENCH=cpmatch` on one core, 1.2 minutes of CPU):
 
-| process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
-|---|---|---|---|---|---|---|
-| ss, low | 125 | 1.71 | 77.56 / 77.57 | 1.19 | 1.4 | 0.021 |
-| ff, low | 125 | 1.71 | 76.45 / 76.33 | 1.03 | 0.4 | 0.021 |
+| crossing | process, res and cap | temp (C) | VDD (V) | Icp up / down at code 0 (uA) | mismatch code 0 / 3 (%) | Icp up / down at code 3 (uA) | leakage (nA) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | ss, high | -40 | 1.71 | 64.81 / 64.98 | 0.95 / 0.75 | 92.71 / 92.77 | -0.0005 |
+| fast_hot_low | ff, low | 125 | 1.71 | 76.48 / 76.35 | 1.04 / 0.97 | 109.32 / 109.10 | 0.019 |
+| slow_passives_low | ss, low | 125 | 1.71 | 77.52 / 77.54 | 1.25 / 1.12 | 110.81 / 110.68 | 0.019 |
+| fast_passives_high | ff, high | -40 | 1.89 | 64.16 / 64.20 | 0.27 / 0.29 | 91.69 / 91.69 | 0.0006 |
 
-At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the PMOS source has more
-drain headroom and both stay under the 2 % stretch figure. The idle vmid buffer used to leak 147 nA
-into the filter at ff and 125 C (see the failure notes).
+Every crossing runs and stays under the 2 % stretch figure. The worst is ss with the resistors low at
+125 C, where Icp is highest. At 200 uA, in the
+first loop, the ss and ff crossings at 125 C and 1.71 V reached 2.17 % and 2.28 %. The idle vmid
+buffer used to leak 147 nA into the filter at ff and 125 C (see the failure notes).
 
 Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient of the
 pump, pfd, bias and filter with the same headers, before the trim): `out` is within 2.7 mV of vmid

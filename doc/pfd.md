@@ -157,3 +157,37 @@ current took plain means and are not used).
 The first loop's bench stood a 1.59 pF capacitor in for the oscillator and fitted a record resampled
 at 64 points a reference cycle. It read -103.5 dBc at tt, -109.0 dBc at slow and -99.6 dBc at fast,
 for a zero net charge rather than the taps' current (see the failure notes).
+
+## Crossings
+
+The spur bench at the four crossings of the ranges in benches/crossings.toml (`signoff sim
+benches/crossings.toml pfdcp --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+--samples 0 -j 1`, the command of `make crossings BENCH=pfdcp` on one core, 5.7 minutes of CPU). It
+runs refbuf, pfd, pump, filter and the oscillator together, so it is also the crossing run of refbuf
+and lpf. slow_cold is from a rerun after the bench gained a refining trial for offsets found between
+the wide trials (2.1 minutes of CPU), which moved its offset from -277 to -271 ps.
+
+| crossing | band | trim code | spur (dBc) | tone (uV) | ripple (mV p-p) | Kvco (MHz/V) | offset (ps) | min pulse (ps) | pfd power (mW) | pump power (mW) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 1 | 0 | -90.3 | 37.8 | 0.963 | 161.8 | -271 | 630 | 0.51 | 0.20 |
+| fast_hot_low | 11 | 0 | -97.1 | 18.3 | 0.105 | 152.7 | +99 | 552 | 1.03 | 0.24 |
+| slow_passives_low | 11 | 0 | -94.9 | 23.4 | 0.116 | 153.1 | +109 | 721 | 0.72 | 0.25 |
+| fast_passives_high | 1 | 0 | -99.1 | 13.1 | 0.111 | 170.1 | +74 | 646 | 0.66 | 0.23 |
+
+Every crossing runs and meets the spur and power rows. The pfd draws 1.03 mW at ff, 125 C and
+1.71 V with the resistors low, against the 1.1 mW budget, because the CML tails follow the bias
+current, which rises as res_high_po falls. At ss and -40 C the lock offset moves to -271 ps, the
+divided edge early, and the charge against offset bends (135 fC/ns between -600 and -154 ps, 85 fC/ns
+from -154 to +200 ps). The ripple there is 0.96 mV p-p against about 0.1 mV elsewhere, with the
+tone at 37.8 uV.
+
+## Lock offset against the lock window
+
+The lock offset adds to the modulator's walk in the phase error that the lock window judges. At
+the taps' current it is +78 to +115 ps over the three corners, -9 to +163 ps over the ten samples
+at tt (+86 ps nominal), and -271 to +109 ps over the four crossings (runs above). The lock bench
+read 0.647 ns at tt and the loop bench 0.56 to 0.81 ns over the corners as the largest phase error
+in lock (results table of the first loop), with the nominal offset inside them. A sample 77 ps
+above nominal puts the fast corner near 0.89 ns, against a window of 1.11 to 1.15 ns (lock window
+note), about 0.2 ns to spare. At ss and -40 C the offset moves by 0.36 ns from its tt value, to the
+other side, where no loop run has been made yet.
