@@ -96,6 +96,13 @@ The reset delay is 7 ps over the 0.4 ns aim at slow. The static offset is the di
 reference edge at the pfd inputs that gives zero net charge. It is negative when the divided edge
 comes first.
 
+A scratch re-measure of the reset delay with the present cells (the spur bench's second trial deck
+at tt, slow and fast, divided edge 200 ps late, the internal nodes written out) reads 320, 362 and
+271 ps from the later flip-flop's differential output through zero to rst at mid-supply, and 285, 345
+and 227 ps from its true output through mid-swing. Neither reproduces the 351, 407 and 292 ps above,
+whose reference point on the flip-flop output was not recorded. With either definition the slow
+corner is inside the 0.4 ns aim.
+
 The net charge a cycle against the offset, with the pump output held at 0.9 V (scratch runs of the
 bench's first-pass deck at tt, hold released just before the leading edge):
 
