@@ -122,7 +122,9 @@ operating point of the bias block, the held pfd and the idle pump (its output at
 the leakage, the pump's bias current and the pfd's levels. The sweeps then feed the pump that
 current and those levels. Under signoff's ngspice settings every point of a sweep falls back to
 gmin stepping, and with the bias block and the pfd's latches in the circuit a point took about
-0.7 s, 330 s a run. Without them a point takes about 50 ms, and the currents agree within 0.001 uA.
+0.7 s, 330 s a run. Without them a point takes about 50 ms. The currents equal those of a run with
+the bias block left in the sweeps to 0.001 uA at every code (tt), and those of the first loop's deck,
+with the pfd in the sweeps too, at code 0 (70.47 and 70.51 uA).
 The pump comes first in both decks, so a mismatch sample draws the same values for it in both.
 Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed. Icp is at vmid
 and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the

@@ -13,8 +13,9 @@ and the dummy follower's PMOS tail, a mirror of gp, kicks it at every step while
 rail in a one-sided state. Plateaus long enough for gp would have cost more than the dc sweeps.
 
 Fix: the bench takes one operating point of the bias block, the held pfd and the idle pump, and
-feeds the sweeps the bias current and the pfd levels found there. The currents are the same as with
-the bias block and the pfd in the sweeps (to 0.001 uA at tt, every code), and a run takes 20 s.
+feeds the sweeps the bias current and the pfd levels found there. The currents equal those of a run
+with the bias block left in the sweeps to 0.001 uA at every code (tt, 360 s) and those of the first
+loop's deck at code 0, and a run takes 20 s.
 
 Run: `signoff sim signoff/sikspreadclock.toml cpmatch --corner tt --samples 0 -j 1` before and after,
 and scratch decks of the sweep with parts of the circuit replaced, tt.
