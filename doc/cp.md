@@ -125,7 +125,9 @@ gmin stepping, and with the bias block and the pfd's latches in the circuit a po
 0.7 s, 330 s a run. Without them a point takes about 50 ms. The currents equal those of a run with
 the bias block left in the sweeps to 0.001 uA at every code (tt), and those of the first loop's deck,
 with the pfd in the sweeps too, at code 0 (70.47 and 70.51 uA).
-The pump comes first in both decks, so a mismatch sample draws the same values for it in both.
+The pump comes first in both decks, so a mismatch sample draws the same values for it in both (on
+sample 11 the up current at 0.9 V from the first deck, put in the up state, agrees with the sweep to
+nine digits).
 Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed. Icp is at vmid
 and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the
 filter with both pairs off at vmid, positive when sourced.
@@ -173,6 +175,6 @@ Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch 
 pump, pfd, bias and filter with the same headers, before the trim): `out` is within 2.7 mV of vmid
 after 0.5 us at tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 us at tt.
 
-Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note): 0.24 mW at tt, 0.19 mW
-slow and 0.30 mW fast. The pump draws one Icp from VDD, because Iup reaches VSS through MNs in every
-state, plus its dummy follower.
+Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note's spur section): 0.24 mW at
+tt, 0.18 mW slow and 0.32 mW fast (code 1 in band 12). The pump draws one Icp from VDD, because Iup
+reaches VSS through MNs in every state, plus its dummy follower.
