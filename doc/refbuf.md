@@ -40,3 +40,12 @@ Input thresholds from a 1 us ramp up and down, without the 50 ohm source:
 The delay includes about half of the 1 ns input edge, because the thresholds sit near the middle
 of the swing. The loop aligns the divided edge to clk_ref, so the delay only shifts the phase of
 the whole loop. The buffer's contribution to jitter has not been estimated.
+
+## Crossings
+
+The buffer has no bench of its own. It runs inside the spur bench (`benches/pfdcp.py`), which was
+run at the four crossings of benches/crossings.toml: ss at -40 C with the passives high and 1.71 V,
+ff at 125 C with the passives low and 1.71 V, ss at 125 C with the passives low and 1.71 V, and ff at
+-40 C with the passives high and 1.89 V. At each crossing clk_ref clocked the pfd through the first
+pass and the lock run, and the spur and power rows held (figures in the pfd note). Its edges and
+delays were not measured at the crossings.
