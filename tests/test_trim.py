@@ -137,3 +137,47 @@ def test_missing_band_or_bad_gain_fails(tmp_path):
     path.write_text("corner,temp,band,kvco_low_mhz_v,kvco_high_mhz_v,freq_vmid_ghz\ntt,27,0,abc,150,2.5\n")
     with pytest.raises(TrimError):
         trim.read_gains(path)
+
+
+def tuning_csv(path, slope=150e6, corner="slow_temp_125"):
+    lines = ["corner,temp,band,vtune,freq_ghz"]
+    for band in range(16):
+        for step in range(11):
+            vtune = 0.4 + 0.1 * step
+            freq = 2.7e9 - 25e6 * band + slope * (vtune - 0.9) + (20e6 if band == 3 and vtune > 0.95 else 0.0)
+            lines.append(f"{corner},125.0,{band},{vtune:.1f},{freq / 1e9:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_gains_from_the_vco_bench_curves(tmp_path):
+    path = tmp_path / "vco_tuning.csv"
+    tuning_csv(path)
+    rows = trim.gains_from_curves(path, 0.9)
+    assert len(rows) == 16
+    assert {row.corner for row in rows} == {"slow"}
+    plain = next(row for row in rows if row.band == 0)
+    assert plain.low == pytest.approx(150e6, rel=1e-3)
+    assert plain.high == pytest.approx(150e6, rel=1e-3)
+    assert plain.freq == pytest.approx(2.7e9, rel=1e-6)
+    # a 20 MHz step inside band 3's lock points is the largest gain there, the plain slope the smallest
+    stepped = next(row for row in rows if row.band == 3)
+    assert stepped.high == pytest.approx(350e6, rel=1e-3)
+    assert stepped.low == pytest.approx(150e6, rel=1e-3)
+
+
+def test_gains_round_trip_through_the_csv(tmp_path):
+    path = tmp_path / "vco_tuning.csv"
+    tuning_csv(path)
+    rows = trim.gains_from_curves(path, 0.9)
+    out = tmp_path / "gains.csv"
+    trim.write_gains(out, rows, "a test")
+    again = trim.read_gains(out)
+    assert [(row.band, round(row.low), round(row.freq)) for row in again] == \
+        [(row.band, round(row.low, -4), round(row.freq, -3)) for row in rows]
+
+
+def test_garbled_curves_fail(tmp_path):
+    path = tmp_path / "vco_tuning.csv"
+    path.write_text("corner,temp,band,vtune,freq_ghz\ntt,27,0,0.4,abc\n")
+    with pytest.raises(TrimError):
+        trim.gains_from_curves(path, 0.9)
