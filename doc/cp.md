@@ -80,6 +80,11 @@ only at slow and -40 C with N below 25.5 and 25.2, where they are not used, and 
 below code 0. Where they are used they peak 1.46 and 1.44 dB, the thinnest margin of the table.
 Codes 2 and 3 are spare, for an oscillator whose extracted gain comes out lower.
 
+The transistor loop bench at fast chose band 13 and so ran the pump at code 1 through the trim ports
+of the top level: largest phase error 0.811 ns over its ten cycles, no count errors and the
+correcting sign (`signoff sim signoff/sikspreadclock.toml loop --corner fast -j 1`, schematic, 12.6
+minutes of CPU).
+
 ## Preset and the dummy node
 
 preset (CMOS, high active) turns both currents into `dum` through MNx and MPx (and the segments'
