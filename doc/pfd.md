@@ -169,7 +169,7 @@ for a zero net charge rather than the taps' current (see the failure notes).
 
 The spur bench at the four crossings of the ranges in benches/crossings.toml (`signoff sim
 benches/crossings.toml pfdcp --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
---samples 0 -j 1`, the command of `make crossings BENCH=pfdcp` on one core, 5.7 minutes of CPU). It
+--samples 0 -j 1`, the command of `make crossings BENCH=pfdcp` on one core, 5.8 minutes of CPU). It
 runs refbuf, pfd, pump, filter and the oscillator together, so it is also the crossing run of refbuf
 and lpf. slow_cold is from a rerun after the bench gained a refining trial for offsets found between
 the wide trials (2.1 minutes of CPU), which moved its offset from -277 to -271 ps.
