@@ -36,8 +36,10 @@ to 3 give 7, 8, 9 and 10 units of Icp (70 to 100 uA at tt). Each segment is a co
 own current: NMOS and PMOS source units (MNs0/MNs1, MPs0/MPs1) of the same size as MNs and MPs, and
 their own pairs with an out side and a dummy side, plus their own preset devices. The segment pairs
 keep the density of the main pairs (1.6 um of NMOS and 2 um of PMOS a unit), so each segment's tail
-sits at the main tail's level and the steering technique is the same in every segment. Code 0
-leaves the main pump exactly as it was.
+sits at the main tail's level and the steering technique is the same in every segment. Code 0 gives
+the currents of the pump before the trim (70.47 and 70.51 uA at tt). The off segments' switches
+remain as added capacitance on out, dum and the pfd's four drive lines, whose gate load grows by
+about two fifths, and the minimum pulse at the pump rose from 644 to 677 ps at tt.
 
 A segment is turned off at its source gates. While its bit is low, the NMOS source gate is held at
 VSS and the PMOS source gate at VDD, and the segment's pairs see only the leakage of its sources.
