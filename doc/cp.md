@@ -38,8 +38,9 @@ their own pairs with an out side and a dummy side, plus their own preset devices
 keep the density of the main pairs (1.6 um of NMOS and 2 um of PMOS a unit), so each segment's tail
 sits at the main tail's level and the steering technique is the same in every segment. Code 0 gives
 the currents of the pump before the trim (70.47 and 70.51 uA at tt). The off segments' switches
-remain as added capacitance on out, dum and the pfd's four drive lines, whose gate load grows by
-about two fifths, and the minimum pulse at the pump rose from 644 to 677 ps at tt.
+remain as added capacitance on out, dum and the pfd's four drive lines, whose switch gate width
+grows by about a quarter (4.8 um on 20.8 um of NMOS, 6 um on 22 um of PMOS). The minimum pulse at the
+pump reads 677 ps at tt against 644 ps before the trim, at a lock offset 35 ps larger.
 
 A segment is turned off at its source gates. While its bit is low, the NMOS source gate is held at
 VSS and the PMOS source gate at VDD, and the segment's pairs see only the leakage of its sources.
