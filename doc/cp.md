@@ -36,8 +36,11 @@ to 3 give 7, 8, 9 and 10 units of Icp (70 to 100 uA at tt). Each segment is a co
 own current: NMOS and PMOS source units (MNs0/MNs1, MPs0/MPs1) of the same size as MNs and MPs, and
 their own pairs with an out side and a dummy side, plus their own preset devices. The segment pairs
 keep the density of the main pairs (1.6 um of NMOS and 2 um of PMOS a unit), so each segment's tail
-sits at the main tail's level and the steering technique is the same in every segment. Code 0
-leaves the main pump exactly as it was.
+sits at the main tail's level and the steering technique is the same in every segment. Code 0 gives
+the currents of the pump before the trim (70.47 and 70.51 uA at tt). The off segments' switches
+remain as added capacitance on out, dum and the pfd's four drive lines, whose switch gate width
+grows by about a quarter (4.8 um on 20.8 um of NMOS, 6 um on 22 um of PMOS). The minimum pulse at the
+pump reads 677 ps at tt against 644 ps before the trim, at a lock offset 35 ps larger.
 
 A segment is turned off at its source gates. While its bit is low, the NMOS source gate is held at
 VSS and the PMOS source gate at VDD, and the segment's pairs see only the leakage of its sources.
@@ -79,6 +82,11 @@ would fall to 0.588 MHz at the corners where they are not used. Bands 0 and 1 pe
 only at slow and -40 C with N below 25.5 and 25.2, where they are not used, and no code lowers Icp
 below code 0. Where they are used they peak 1.46 and 1.44 dB, the thinnest margin of the table.
 Codes 2 and 3 are spare, for an oscillator whose extracted gain comes out lower.
+
+The transistor loop bench at fast chose band 13 and so ran the pump at code 1 through the trim ports
+of the top level: largest phase error 0.811 ns over its ten cycles, no count errors and the
+correcting sign (`signoff sim signoff/sikspreadclock.toml loop --corner fast -j 1`, schematic, 12.6
+minutes of CPU).
 
 ## Preset and the dummy node
 
@@ -122,8 +130,12 @@ operating point of the bias block, the held pfd and the idle pump (its output at
 the leakage, the pump's bias current and the pfd's levels. The sweeps then feed the pump that
 current and those levels. Under signoff's ngspice settings every point of a sweep falls back to
 gmin stepping, and with the bias block and the pfd's latches in the circuit a point took about
-0.7 s, 330 s a run. Without them a point takes about 50 ms, and the currents agree within 0.001 uA.
-The pump comes first in both decks, so a mismatch sample draws the same values for it in both.
+0.7 s, 330 s a run. Without them a point takes about 50 ms. The currents equal those of a run with
+the bias block left in the sweeps to 0.001 uA at every code (tt), and those of the first loop's deck,
+with the pfd in the sweeps too, at code 0 (70.47 and 70.51 uA).
+The pump comes first in both decks, so a mismatch sample draws the same values for it in both (on
+sample 11 the up current at 0.9 V from the first deck, put in the up state, agrees with the sweep to
+nine digits).
 Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed. Icp is at vmid
 and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the
 filter with both pairs off at vmid, positive when sourced.
@@ -151,22 +163,26 @@ code 0 within 0.2 %. Over the 30 samples the untrimmed mismatch runs from 0.31 t
 and Icp from 62.8 to 77.9 uA, as the bias block's own mismatch moves ib. Icp follows the bias
 block's current, which goes as 1/R of res_high_po.
 
-The same bench at two crossings of the ranges (the first loop's runs with corner headers built like
-signoff's, before the trim, 70 uA pump):
+The same bench at the four crossings of the ranges in benches/crossings.toml (`signoff sim
+benches/crossings.toml cpmatch --corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+--samples 0 -j 1`, the command of `make crossings BENCH=cpmatch` on one core, 1.2 minutes of CPU):
 
-| process, res and cap | temp (C) | VDD (V) | Icp up / down (uA) | mismatch (%) | worst at (V) | leakage (nA) |
-|---|---|---|---|---|---|---|
-| ss, low | 125 | 1.71 | 77.56 / 77.57 | 1.19 | 1.4 | 0.021 |
-| ff, low | 125 | 1.71 | 76.45 / 76.33 | 1.03 | 0.4 | 0.021 |
+| crossing | process, res and cap | temp (C) | VDD (V) | Icp up / down at code 0 (uA) | mismatch code 0 / 3 (%) | Icp up / down at code 3 (uA) | leakage (nA) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | ss, high | -40 | 1.71 | 64.81 / 64.98 | 0.95 / 0.75 | 92.71 / 92.77 | -0.0005 |
+| fast_hot_low | ff, low | 125 | 1.71 | 76.48 / 76.35 | 1.04 / 0.97 | 109.32 / 109.10 | 0.019 |
+| slow_passives_low | ss, low | 125 | 1.71 | 77.52 / 77.54 | 1.25 / 1.12 | 110.81 / 110.68 | 0.019 |
+| fast_passives_high | ff, high | -40 | 1.89 | 64.16 / 64.20 | 0.27 / 0.29 | 91.69 / 91.69 | 0.0006 |
 
-At 200 uA these two crossings reached 2.17 % and 2.28 % at 1.4 V. At 70 uA the PMOS source has more
-drain headroom and both stay under the 2 % stretch figure. The idle vmid buffer used to leak 147 nA
-into the filter at ff and 125 C (see the failure notes).
+Every crossing runs and stays under the 2 % stretch figure. The worst is ss with the resistors low at
+125 C, where Icp is highest. At 200 uA, in the
+first loop, the ss and ff crossings at 125 C and 1.71 V reached 2.17 % and 2.28 %. The idle vmid
+buffer used to leak 147 nA into the filter at ff and 125 C (see the failure notes).
 
 Preset from a filter at 0 V, pfd held, pump inputs at the up-on levels (scratch transient of the
 pump, pfd, bias and filter with the same headers, before the trim): `out` is within 2.7 mV of vmid
 after 0.5 us at tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 us at tt.
 
-Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note): 0.24 mW at tt, 0.19 mW
-slow and 0.30 mW fast. The pump draws one Icp from VDD, because Iup reaches VSS through MNs in every
-state, plus its dummy follower.
+Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note's spur section): 0.24 mW at
+tt, 0.18 mW slow and 0.32 mW fast (code 1 in band 12). The pump draws one Icp from VDD, because Iup
+reaches VSS through MNs in every state, plus its dummy follower.
