@@ -69,10 +69,11 @@ def main():
     figures = tuning.bank_figures(here, vmid)
     margin = tuning.drift_margin(here, there, vmid)
 
-    with open(folder / "vco_tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "temp", "band", "vtune", "freq_ghz"])
-        for label, curves in ((temp, here), (other, there)):
+    # the far end holds only the ends of the curves, so it goes to a file of its own
+    for name, label, curves in (("vco_tuning.csv", temp, here), ("vco_far_end.csv", other, there)):
+        with open(folder / name, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["corner", "temp", "band", "vtune", "freq_ghz"])
             for band in oscchar.BANDS:
                 for vtune, freq in zip(*curves[band]):
                     writer.writerow([os.environ.get("SIGNOFF_CORNER", ""), label, band, vtune, f"{freq / 1e9:.6f}"])

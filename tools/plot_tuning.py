@@ -11,23 +11,24 @@ import matplotlib.pyplot as plt
 from PIL import Image
 
 
-def load(path):
+def load(paths):
     curves = defaultdict(lambda: ([], []))
     corners = set()
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            key = (float(row["temp"]), int(row["band"]))
-            curves[key][0].append(float(row["vtune"]))
-            curves[key][1].append(float(row["freq_ghz"]))
-            corners.add(row["corner"])
+    for path in paths:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                key = (float(row["temp"]), int(row["band"]))
+                curves[key][0].append(float(row["vtune"]))
+                curves[key][1].append(float(row["freq_ghz"]))
+                corners.add(row["corner"].split("_temp")[0])
     if not curves:
-        sys.exit(f"{path}: no tuning points")
+        sys.exit(f"{', '.join(map(str, paths))}: no tuning points")
     return curves, ", ".join(sorted(corners)) or "unnamed corner"
 
 
 def main():
     parser = argparse.ArgumentParser(description="Tuning curves from the vco bench's CSV")
-    parser.add_argument("csv", type=pathlib.Path)
+    parser.add_argument("csv", type=pathlib.Path, nargs="+", help="vco_tuning.csv of one or more runs")
     parser.add_argument("--run", required=True, help="the command that made the CSV, for the title")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("plots/vco_tuning.png"))
     args = parser.parse_args()
@@ -38,9 +39,7 @@ def main():
     figure, axes = plt.subplots(figsize=(7, 4.6), dpi=90)
     colours = plt.get_cmap("viridis")
     for (temp, band), (vtune, freq) in sorted(curves.items()):
-        # the far end of a run holds only the ends of each curve
-        style = styles.get(temp, ":") if len(vtune) > 2 else "o"
-        axes.plot(vtune, freq, style, color=colours(band / 15), linewidth=1, markersize=3,
+        axes.plot(vtune, freq, styles.get(temp, ":"), color=colours(band / 15), linewidth=1,
                   label=f"{temp:g} C" if band == 0 else None)
     axes.axhspan(2.46, 2.58, color="0.85", zorder=0, label="2.46-2.58 GHz")
     axes.axvline(0.9, color="0.5", linewidth=0.8)

@@ -149,8 +149,9 @@ vmid +-0.1 V), the drift margin, the VREG current, the amplitude at vmid and the
 voltage (vmax_tank_v). The lock points of a band are the vtune span about vmid over which its
 frequency stays within 30 MHz of its frequency at vmid, and Kvco there is taken over every 0.1 V
 segment that overlaps the span. The drift margin of a run at T assumes lock at T and the curves at
-the other end of the temperature range. Each run writes its curves to vco_tuning.csv, and
-tools/plot_tuning.py turns that CSV into plots/vco_tuning.png.
+the other end of the temperature range. Each run writes its own curves to vco_tuning.csv and the
+ends at the far end to vco_far_end.csv. tools/plot_tuning.py turns the vco_tuning.csv files of
+runs into plots/vco_tuning.png (tt, the runs at -40 and 125 C).
 
 One run (a corner and temperature plus the other end) takes 70 to 90 s of CPU: 148 s for the two
 runs of `signoff sim` at tt, against about 370 s before the characterisation was rebuilt.
