@@ -165,11 +165,36 @@ resistor corner as 1/R, and R1 with it, so Icp R1 holds. The model's rows bw_min
 peaking are judged only once the model bench exists.
 
 The transistor loop benches (benches/loop.py and benches/lock.py) start from a preset band and
-vtune. The preset takes the vco bench's own curves at the corner, then a probe run of the whole
-loop with the pump held measures the oscillator's frequency from its own edges, and the band is
-chosen again against the curves shifted by that offset (-19 MHz at slow). The lock bench starts
-2.5 ns out of phase, gives the loop 0.4 us to settle and then runs 64 reference cycles, and judges
-the last 32.
+vtune. The preset characterises the oscillator at the corner (benches/oscchar.py, the vco note) and
+first aims at the target shifted by the offset it expects in the loop. That offset adds the wire
+load on the tank in spice/loop.spice (20 fF a side, -9.6 MHz at 2.53 GHz) and the trapezoidal
+rule's warping at the loop's 16 ps step limit against the characterisation's 6.5 ps (-11.4 MHz). A
+probe run of the whole loop with the pump held then measures the oscillator's frequency from its
+own edges, and the band is chosen again against the curves shifted by the measured offset, with a
+second probe when the band changes. The lock bench starts 2.5 ns out of phase, gives the loop 0.4 us
+to settle and then runs 64 reference cycles, and judges the last 32.
+
+### Simulation settings and cost
+
+Both loop benches and their probes run with a 16 ps step limit, reltol 5e-3 and KLU. The probe
+releases the divider 15 ns after the start, and the first divided edge meets the reference edge
+that follows 15 ns later (40 and 20 ns before).
+
+| run (tt, `signoff sim`, schematic) | 8 ps, default reltol | 16 ps, reltol 5e-3 |
+|---|---|---|
+| residual_ns | 0.909 | 0.915 |
+| mean_error_ns | 0.358 | 0.366 |
+| charge_pc | 0.1490 | 0.1489 |
+| power_mw | 10.505 | 10.509 |
+| count_errors, correction_sign | 0, 1 | 0, 1 |
+| curve offset (MHz) | -22.6 | -32.6 |
+| CPU (s), preset, two probes and the run | 622 | 326 |
+
+The faster settings read the oscillator 10 MHz lower, which the probe removes, and moved the loop
+bench's figures by 6 ps and 0.1 % of the charge. A scratch pair of runs at tt from the same band
+and vtune, with the lock bench's 2.5 ns preset error and 150 ns after the pair, gave 2.5186 GHz at
+reltol 2e-3 and 2.5162 GHz at 5e-3 in the probe, and phase errors that differed by 0.02 to 0.17 ns
+over the first 15 cycles without the retune. The loop run took 235 s and 138 s of CPU.
 
 ## Not done
 

@@ -24,3 +24,26 @@ The same 60 ns run with the redrawn divider, PFD and output buffer and the lock 
 1725 s with the redrawn blocks in the sign-off run of `make ci` (47 minutes for the whole run).
 
 Runs: scratch decks from benches/loopdeck.py at tt, `rusage all`; `signoff sim` lock bench, tt.
+
+## Second pass
+
+The first loop's CI spent 48 core-minutes on the loop bench (three corners) and 45 on the lock bench
+(tt), against 15 and 20 in the budget. Besides the whole-loop runs, each preset ran the vco bench's
+decks again, and a probe ran 80 ns of the whole loop, twice when the band changed.
+
+Fixes:
+
+- The preset takes its curves from the oscillator characterisation (about 60 s of CPU).
+- The probe releases the divider at 15 ns and pairs 15 ns later (50 ns in all, 80 before). With the
+  release at 8 ns the oscillator was still drifting (2484 to 2502 MHz from 8 to 40 ns in band 6 at
+  tt), and a band change predicted without a second probe put the first divided edge 0.6 ns late,
+  so the loop bench missed hold10 (1.37 ns) in that trial.
+- The first band is chosen against the offset the loop is expected to show (wire load and step), so
+  that the second probe is needed less often.
+- Both benches run with a 16 ps step limit and reltol 5e-3. On the ten-cycle run at tt this halved
+  the CPU time and moved residual_ns by 6 ps and charge_pc by 0.1 % (loop note). reltol 5e-3 was
+  turned down before because it moved the divided period by 0.33 %. The probe runs with the same
+  settings, and the warping it measures is removed by the preset, so the period no longer matters.
+
+Runs: `signoff sim` loop bench at tt with both settings, `/usr/bin/time -v`; scratch probe and
+150 ns runs at tt, reltol 2e-3 and 5e-3, from the same band and vtune.
