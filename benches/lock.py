@@ -14,9 +14,9 @@ from meas import phase, spice, wave
 
 N = 25.3
 START_ERROR = 2.5e-9  # divided edge lagging, outside the 1.2 ns window
-# The rows allow 1 us to settle. The run gives it 0.4 us, so the last 32 cycles judge a loop that
-# settled sooner than required.
-SETTLE = 0.4e-6
+# The rows allow 1 us to settle. The run gives it 0.25 us, so the last 32 cycles judge a loop that
+# settled sooner than required (within 1.2 ns after 190 ns at tt, lock raised at 580 ns).
+SETTLE = 0.25e-6
 HELD = 64  # reference cycles after the settling time
 WINDOW = 1.2e-9
 LAST = 32

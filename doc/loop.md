@@ -171,8 +171,8 @@ load on the tank in spice/loop.spice (20 fF a side, -9.6 MHz at 2.53 GHz) and th
 rule's warping at the loop's 16 ps step limit against the characterisation's 6.5 ps (-11.4 MHz). A
 probe run of the whole loop with the pump held then measures the oscillator's frequency from its
 own edges, and the band is chosen again against the curves shifted by the measured offset, with a
-second probe when the band changes. The lock bench starts 2.5 ns out of phase, gives the loop 0.4 us
-to settle and then runs 64 reference cycles, and judges the last 32.
+second probe when the band changes. The lock bench starts 2.5 ns out of phase, gives the loop
+0.25 us to settle and then runs 64 reference cycles, and judges the last 32.
 
 ### Simulation settings and cost
 
@@ -189,6 +189,26 @@ that follows 15 ns later (40 and 20 ns before).
 | count_errors, correction_sign | 0, 1 | 0, 1 |
 | curve offset (MHz) | -22.6 | -32.6 |
 | CPU (s), preset, two probes and the run | 622 | 326 |
+
+Loop bench at the three corners, with the pump's trim ports and the control logic's wrapper
+(`signoff sim signoff/sikspreadclock.toml loop --corner tt,slow,fast -j 1`, schematic, 14.6
+core-minutes in all under `/usr/bin/time -v`):
+
+| corner | band | probes | curve offset (MHz) | residual_ns | mean_error_ns | charge_pc | count_errors | correction_sign | power_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 1 | -32.2 | 0.918 | 0.374 | 0.161 | 0 | 1 | 10.51 | 272 |
+| slow | 0 | 1 | -40.3 | 0.943 | 0.342 | 0.021 | 0 | 1 | 8.44 | 259 |
+| fast | 12 | 1 | -25.6 | 0.804 | 0.338 | 0.241 | 0 | 1 | 12.98 | 332 |
+
+The net charge at slow is small (0.021 pC), so its sign rests on a thin margin there.
+
+The lock bench at tt with the same trim ports and wrapper (`signoff sim signoff/sikspreadclock.toml
+lock --corner tt -j 1`, schematic) started 2.50 ns out of phase in band 5 after one probe. The phase
+error stayed within 1.2 ns from 190 ns on, lock rose at 580 ns and held, and the largest phase error
+over the last 32 of 64 reference cycles was 0.838 ns. The run took 1151 s of wall time and 1148 s of
+CPU (19.1 core-minutes, the machine shared with other runs). The bench now gives the loop 0.25 us to
+settle before the 64 cycles. A run before the pump's trim ports and the wrapper were merged, with
+0.4 us, gave 0.839 ns, the same settling and lock times, and 1338 s of CPU.
 
 The faster settings read the oscillator 10 MHz lower, which the probe removes, and moved the loop
 bench's figures by 6 ps and 0.1 % of the charge. A scratch pair of runs at tt from the same band
