@@ -26,8 +26,9 @@ Fixes, in benches/oscchar.py:
 - Eleven copies of the oscillator in one transient were tried first and were slower (about 7 s a
   band against 5 s), because the Newton iterations of the joint matrix rose.
 
-At tt a run of `signoff sim` now takes 89 s of CPU (both temperatures 179 s against about 370 s),
-and the figures moved by at most 0.6 MHz and 3 MHz/V (see the vco note).
+At tt a run of `signoff sim` now takes 74 s of CPU (both temperatures 148 s against about 370 s),
+the six runs 8.2 core-minutes, and the figures moved by at most 0.6 MHz and 3 MHz/V (see the vco
+note).
 
 Runs: `signoff sim signoff/sikspreadclock.toml vco --corner tt` before and after, `/usr/bin/time -v`;
 scratch runs of the band decks with `rusage all` at tt, -40 C.
