@@ -21,7 +21,7 @@ spice/coil.spice, outside the drawn block. All figures below are schematic.
 | ib | in | 50 uA sourced by the bias block into the diode M3 |
 
 outp and outn carry the tank voltage itself, at a DC level of VREG less the coil drop (about
-1.297 V). The single-ended amplitude at vmid runs from 0.16 V (ss, 125 C, band 15) to 0.49 V
+1.297 V). The single-ended amplitude at vmid runs from 0.16 V (ss, 125 C, band 15) to 0.50 V
 (ff, -40 C).
 
 vtune is not a pure capacitance. The dividers draw 0.75 uA from it at 1.4 V and 0.25 uA at 0.9 V, and
