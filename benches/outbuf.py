@@ -8,20 +8,52 @@ import numpy as np
 
 from meas import duty, spice, wave
 
-AMPLITUDES = (0.3, 0.6, 0.9)  # tank swing, V peak on each side
 TANK_DC = 1.3  # VREG on the coil centre tap
 TANK_OHMS = 150  # parallel loss of the tank at resonance, a side
 LOAD = "250f"  # the specified 200 fF plus 50 fF of wire
-RATES = (2.46e9, 2.58e9)
-SETTLE = 10e-9  # input coupling and the inverter bias
+# rate and swing a side, run one after the other in one transient; each change falls on a zero crossing
+CASES = ((2.46e9, 0.3), (2.58e9, 0.3), (2.58e9, 0.6), (2.46e9, 0.6), (2.46e9, 0.9), (2.58e9, 0.9))
+FIRST_SETTLE = 200e-9  # at ss and -40 C the duty reaches its steady value about 200 ns after the start
+NEXT_SETTLE = 5e-9  # after a change of rate or swing
 PERIODS = 30
-STEPS = 50  # time steps an input period
+STEPS = 40  # time steps an input period
 
 
-def deck(header, netlist, runs, vdd):
-    """One deck for every (rate, amplitude, wavefile) run, so the kit models are read once."""
-    rate, amplitude, _ = runs[0]
-    lines = [
+class Schedule:
+    """Start, measuring window and end of each case, in whole input cycles."""
+
+    def __init__(self, cases=CASES):
+        self.cases = list(cases)
+        if not self.cases or any(not (rate > 0 and amplitude > 0) for rate, amplitude in self.cases):
+            raise wave.WaveError(f"cases need a positive rate and swing each: {self.cases}")
+        self.starts, self.windows = [], []
+        time = 0.0
+        for index, (rate, _) in enumerate(self.cases):
+            settle = np.ceil((FIRST_SETTLE if index == 0 else NEXT_SETTLE) * rate)
+            self.starts.append(time)
+            begin = time + settle / rate
+            time = begin + PERIODS / rate
+            self.windows.append((begin, time))
+        self.stop = time
+
+    def phase(self):
+        """Tank phase in cycles as an expression of time, continuous at every change of rate."""
+        terms = []
+        for (rate, _), start, (_, end) in zip(self.cases, self.starts, self.windows):
+            terms.append(f"{rate:.6g}*(min(max(time,{start:.12g}),{end:.12g})-{start:.12g})")
+        return "+".join(terms)
+
+    def swing(self):
+        terms = [f"{self.cases[0][1]}"]
+        for (_, before), (_, after), start in zip(self.cases, self.cases[1:], self.starts[1:]):
+            terms.append(f"{after - before:+.6g}*u(time-{start:.12g})")
+        return "".join(terms)
+
+
+def deck(header, netlist, schedule, vdd, wavefile):
+    top = max(rate for rate, _ in schedule.cases)
+    tank = f"({schedule.swing()})*sin(2*pi*({schedule.phase()}))"
+    return "\n".join([
         "* output buffer from a tank-like source",
         f".include {header}",
         f".include {netlist}",
@@ -37,8 +69,8 @@ def deck(header, netlist, runs, vdd):
           for name in ("ib_cp", "ib_pfd", "ib_mmd", "ib_vco", "ib_ldo", "ib_lockwin")),
         "",
         "* TANK",
-        f"Vtp tp 0 sin({TANK_DC} {amplitude} {rate:.6g} 0 0 0)",
-        f"Vtn tn 0 sin({TANK_DC} {amplitude} {rate:.6g} 0 0 180)",
+        f"Btp tp 0 v={TANK_DC}+{tank}",
+        f"Btn tn 0 v={TANK_DC}-{tank}",
         f"Rtp tp inp {TANK_OHMS}",
         f"Rtn tn inn {TANK_OHMS}",
         "",
@@ -49,31 +81,19 @@ def deck(header, netlist, runs, vdd):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-    ]
-    for rate, amplitude, wavefile in runs:
-        period = 1 / rate
-        stop = SETTLE + PERIODS * period
-        lines += [
-            f"alter @vtp[sin] = [ {TANK_DC} {amplitude} {rate:.6g} 0 0 0 ]",
-            f"alter @vtn[sin] = [ {TANK_DC} {amplitude} {rate:.6g} 0 0 180 ]",
-            f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
-            "let ibuf = i(vbuf)",
-            f"let iin = (v(tp) - v(inp)) / {TANK_OHMS}",
-            f"wrdata {wavefile} v(out) ibuf v(inp) iin",
-            "destroy all",
-        ]
-    lines += [
+        f"tran {1 / top / STEPS:.4g} {schedule.stop:.6g} 0 {1 / top / STEPS:.4g}",
+        "let ibuf = i(vbuf)",
+        f"let iin = (v(tp) - v(inp)) / {TANK_OHMS}",
+        f"wrdata {wavefile} v(out) ibuf v(inp) iin",
         ".endc",
         ".end",
         "",
-    ]
-    return "\n".join(lines)
+    ])
 
 
-def input_cap(time, columns, rate):
-    """Capacitance a side at the fundamental, over whole periods after the settling time."""
-    periods = int((time[-1] - SETTLE) * rate)
-    span = (time >= SETTLE) & (time < SETTLE + periods / rate)
+def input_cap(time, columns, rate, start, stop):
+    """Capacitance a side at the fundamental, over the whole periods from start to stop."""
+    span = (time >= start) & (time < stop)
     phase = np.exp(-2j * np.pi * rate * time[span])
     step = np.gradient(time[span])
     volts = np.sum((wave.column(columns, "v(inp)")[span] - TANK_DC) * phase * step)
@@ -94,18 +114,17 @@ def main():
         raise spice.SimError(f"{header} lacks .param vdd")
     vdd = float(match.group(1))
 
-    runs = [(rate, amplitude, f"outbuf_{rate / 1e6:.0f}_{amplitude * 1e3:.0f}.txt")
-            for rate in RATES for amplitude in AMPLITUDES]
-    for _, _, wavefile in runs:
-        (folder / wavefile).unlink(missing_ok=True)
-    spice.run(deck(header, netlist, runs, vdd), folder, "outbuf")
+    schedule = Schedule()
+    wavefile = folder / "outbuf.txt"
+    wavefile.unlink(missing_ok=True)
+    spice.run(deck(header, netlist, schedule, vdd, wavefile.name), folder, "outbuf")
+    columns = wave.read(wavefile)
+    time = wave.column(columns, "time")
 
     duties, rises, falls, powers, caps = [], [], [], [], []
-    for rate, amplitude, wavefile in runs:
-        name = wavefile.removesuffix(".txt")
-        columns = wave.read(folder / wavefile)
-        time = wave.column(columns, "time")
-        inside = time >= SETTLE
+    for (rate, amplitude), (start, stop) in zip(schedule.cases, schedule.windows):
+        name = f"{rate / 1e9:.2f} GHz, {amplitude:.1f} V"
+        inside = (time >= start) & (time <= stop)
         out = wave.column(columns, "v(out)")[inside]
         try:
             cycles = duty.duty_cycles(time[inside], out, vdd / 2)
@@ -117,7 +136,7 @@ def main():
         rises.append(duty.transition_times(time[inside], out, 0.1 * vdd, 0.9 * vdd, "rise"))
         falls.append(duty.transition_times(time[inside], out, 0.1 * vdd, 0.9 * vdd, "fall"))
         powers.append(np.mean(wave.column(columns, "ibuf")[inside]) * vdd)
-        caps.append(input_cap(time, columns, rate))
+        caps.append(input_cap(time, columns, rate, start, stop))
 
     every = np.concatenate(duties)
     wave.emit("duty_pct_min", 100 * every.min())

@@ -114,18 +114,18 @@ C {sky130_fd_pr/res_high_po.sym} 620 1340 0 0 {name=R8 W=0.35 L=20 model=res_hig
 C {lab_pin.sym} 620 1310 0 1 {name=l65 lab=vt}
 C {lab_pin.sym} 620 1370 0 1 {name=l66 lab=ep}
 C {lab_pin.sym} 600 1340 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M9 L=0.15 W=15.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1340 0 0 {name=M9 L=0.15 W=7.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1310 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 1020 1340 0 0 {name=l69 lab=ep}
 C {lab_pin.sym} 1060 1370 0 1 {name=l70 lab=fp}
 C {lab_pin.sym} 1060 1340 0 1 {name=l71 lab=VDD}
-T {second inverter, drives the driver} 1130 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M10 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second inverter of the inp phase, drives only the cross-coupled pair} 1130 1330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1340 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1310 0 1 {name=l72 lab=fp}
 C {lab_pin.sym} 1440 1340 0 0 {name=l73 lab=ep}
 C {lab_pin.sym} 1480 1370 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1480 1340 0 1 {name=l75 lab=VSS}
-T {two devices: the 5-7 um NMOS bin fails at fast and cold} 1550 1330 0 0 0.2 0.2 {}
+T {a third of the inn phase: this phase carries only the cross-coupled pair} 1550 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1340 0 0 {name=C7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1310 0 1 {name=l76 lab=on}
 C {lab_pin.sym} 1880 1370 0 1 {name=l77 lab=an}
@@ -150,12 +150,12 @@ C {sky130_fd_pr/res_high_po.sym} 1880 1600 0 0 {name=R9 W=0.35 L=20 model=res_hi
 C {lab_pin.sym} 1880 1570 0 1 {name=l91 lab=vt}
 C {lab_pin.sym} 1880 1630 0 1 {name=l92 lab=en}
 C {lab_pin.sym} 1860 1600 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M13 L=0.15 W=15.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M13 L=0.15 W=22.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 180 1860 0 0 {name=l95 lab=en}
 C {lab_pin.sym} 220 1890 0 1 {name=l96 lab=fn}
 C {lab_pin.sym} 220 1860 0 1 {name=l97 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M14 L=0.15 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=M14 L=0.15 W=3 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 1 {name=l98 lab=fn}
 C {lab_pin.sym} 600 1860 0 0 {name=l99 lab=en}
 C {lab_pin.sym} 640 1890 0 1 {name=l100 lab=VSS}
@@ -165,6 +165,7 @@ C {lab_pin.sym} 1060 1830 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 1020 1860 0 0 {name=l103 lab=fp}
 C {lab_pin.sym} 1060 1890 0 1 {name=l104 lab=fn}
 C {lab_pin.sym} 1060 1860 0 1 {name=l105 lab=VDD}
+T {inn phase (M13, M14) three times the inp phase, so fn edges stay sharp into the driver at ss and -40 C; M14 as two devices, the 5-7 um NMOS bin fails at fast and cold} 250 1990 0 0 0.2 0.2 {}
 T {weak cross-coupling: each edge lands midway between the phases, so rise and fall skews cancel} 1130 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1860 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1830 0 1 {name=l106 lab=fn}
@@ -181,13 +182,13 @@ C {lab_pin.sym} 220 2090 0 1 {name=l114 lab=fp}
 C {lab_pin.sym} 180 2120 0 0 {name=l115 lab=fn}
 C {lab_pin.sym} 220 2150 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 220 2120 0 1 {name=l117 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M19 L=0.15 W=34 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2120 0 0 {name=M19 L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2090 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 600 2120 0 0 {name=l119 lab=fn}
 C {lab_pin.sym} 640 2150 0 1 {name=l120 lab=out}
 C {lab_pin.sym} 640 2120 0 1 {name=l121 lab=VDD}
 T {driver for 200 fF plus wire, out in phase with inp; NMOS sized to centre the duty between ss cold and ss hot} 710 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M20 L=0.15 W=11.7 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2120 0 0 {name=M20 L=0.15 W=12.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2090 0 1 {name=l122 lab=out}
 C {lab_pin.sym} 1020 2120 0 0 {name=l123 lab=fn}
 C {lab_pin.sym} 1060 2150 0 1 {name=l124 lab=VSS}
