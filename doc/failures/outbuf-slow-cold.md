@@ -12,9 +12,9 @@ point, against 2.0 mA at fast). The AC-coupled inverters then act as slow small-
 with a gain of about 1.2 a stage at 2.5 GHz, and the 0.5 V CML swing was too small to switch them.
 
 First fix and a second failure: a CML tail of 14 units instead of 8 (0.9 V of CML swing) and a
-smaller chain made the buffer switch, and the bench, which settled 10 ns, read 46.3 to 54.6 %. A
-scratch run of 80 ns at ss and -40 C then showed the duty still falling, to 43.3 %, and a run of
-190 ns settled near 41.9 %. The edges on the driver's gate (fn) were slow there, and the driver,
+smaller chain made the buffer switch, and the bench, which settled 10 ns, read 45.4 to 54.6 % over
+the corners and crossings. Scratch runs at ss and -40 C then showed the duty still falling after
+the bench's window, to 43.3 % at 80 ns (output NMOS 11.5 um) and 41.9 % at 190 ns (11.7 um). The edges on the driver's gate (fn) were slow there, and the driver,
 whose NMOS is wider than 3.8 to 1, switches below mid-supply, so its high time came out short. The
 bench had not seen it because it measured 12 ns after the swing started.
 
