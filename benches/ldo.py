@@ -11,8 +11,8 @@ from meas import edges, psrr, spice, wave
 RIPPLE_HZ = 1e6
 RIPPLE_V = 0.02
 SETTLE = 0.3e-6  # VCO start-up and regulator recovery before the window
-CYCLES = 2
-TSTEP = 8e-12  # 50 steps a cycle at 2.5 GHz
+CYCLES = 1  # the fit takes out offset and drift, so one whole ripple cycle suffices
+TSTEP = 10e-12  # 40 steps a cycle at 2.5 GHz; the load current, not the carrier, is measured
 VTUNE = 0.9  # centre of the pump's range
 BAND = 8
 LOAD_MMD = "30f"  # CML input of the mmd's first cell, a side

@@ -41,18 +41,26 @@ and vreg falls through the divider.
 
 Bench ldo (schematic, `signoff sim signoff/sikspreadclock.toml ldo --corner CORNER`). VDD carries a
 20 mV, 1 MHz sine, the oscillator runs in band 8 with vtune at 0.9 V, and the rejection is taken
-over two ripple cycles after 0.3 us.
+over one ripple cycle after 0.3 us. The fit takes out an offset, a linear drift and the second and
+third harmonics with the tone. The step limit is 10 ps (40 points a cycle of the oscillator).
 
-| corner | psrr_1mhz_db | vreg_v | iload_ma | ldo_power_mw | vco_ghz | CPU (min) |
+| corner | psrr_1mhz_db | vreg_v | iload_ma | ldo_power_mw | vco_ghz | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 38.3 | 1.320 | 4.36 | 0.46 | 2.52 | 6.2 |
-| slow | 35.7 | 1.321 | 3.60 | 0.36 | 2.40 | 5.9 |
-| fast | 40.3 | 1.312 | 5.20 | 0.58 | 2.64 | 5.6 |
+| tt | 43.3 | 1.336 | 1.77 | 0.30 | 2.465 | 177 |
+| slow | 40.8 | 1.342 | 1.46 | 0.23 | 2.340 | 104 |
+| fast | 45.1 | 1.325 | 2.12 | 0.38 | 2.595 | 124 |
 
-The load current follows the bias current of the oscillator, which goes as 1/R of res_high_po.
-ldo_power_mw is the regulator's own supply current (its VDD pin less the load current) times VDD.
-The rejection at slow is 0.3 dB short of the 36 dB in the plan's budget and 5.7 dB above the
-specification's 30 dB.
+The figures are from the present oscillator, which draws 1.5 to 2.1 mA against 3.6 to 5.2 mA for
+the one the regulator was designed with (38.3, 35.7 and 40.3 dB then). The load current follows the
+bias current of the oscillator, which goes as 1/R of res_high_po. ldo_power_mw is the regulator's
+own supply current (its VDD pin less the load current) times VDD. The rejection at slow is 4.8 dB
+above the 36 dB in the plan's budget and 10.8 dB above the specification's 30 dB. CPU times (user plus
+system, one thread) were taken on a shared machine and vary with its load.
+
+The bench used to fit two ripple cycles with an 8 ps step limit. Both settings were run at tt on the
+same header and netlist: 43.23 dB and 2.468 GHz for two cycles at 8 ps (plain ngspice, 265 s of
+CPU), 43.30 dB and 2.465 GHz for one cycle at 10 ps (`signoff sim`). The load current agreed within
+0.1 %.
 
 Loop gain, broken at the gate of M15 (which every loop passes), with an ideal 4.5 mA load and 2 pF.
 Scratch AC and transient decks used the signoff corner headers and the xschem netlists of the

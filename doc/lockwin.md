@@ -57,11 +57,16 @@ let the servo settle from its DC state, then sweeps the error from 0.98 to 1.24 
 alternating in sign. Each threshold is the midpoint between the last error read inside and the first
 read outside. Power is the block's mean supply current after settling times VDD.
 
-| corner | divided edge early (ns) | divided edge late (ns) | power (mW) |
-|---|---|---|---|
-| tt | 1.13 | 1.13 | 0.168 |
-| slow | 1.11 | 1.13 | 0.184 |
-| fast | 1.15 | 1.13 | 0.170 |
+| corner | divided edge early (ns) | divided edge late (ns) | power (mW) | CPU (s) |
+|---|---|---|---|---|
+| tt | 1.13 | 1.13 | 0.168 | 100 |
+| slow | 1.11 | 1.13 | 0.183 | 65 |
+| fast | 1.15 | 1.13 | 0.169 | 88 |
+
+The step limit is 40 ps. The sources' breakpoints and the error control set the steps at each edge,
+and between edges nothing moves but the servo's charge. With a 10 ps limit the bench gave the same
+windows at all three corners and powers within 0.001 mW, at about four times the CPU time. CPU times
+(user plus system, one thread) were taken on a shared machine and vary with its load.
 
 We propose the rows window_min_ns ≥ 1.0 and window_max_ns ≤ 1.2 on this bench, and keep
 lockwin_power_mw printed against the 0.2 mW budget.
