@@ -64,9 +64,11 @@ read outside. Power is the block's mean supply current after settling times VDD.
 | fast | 1.15 | 1.13 | 0.169 | 88 |
 
 The step limit is 40 ps. The sources' breakpoints and the error control set the steps at each edge,
-and between edges nothing moves but the servo's charge. With a 10 ps limit the bench gave the same
-windows at all three corners and powers within 0.001 mW, at about four times the CPU time. CPU times
-(user plus system, one thread) were taken on a shared machine and vary with its load.
+and between edges nothing moves but the servo's charge. The earlier figures of this note, made with a
+10 ps limit on the same schematics, had the same windows at all three corners and powers within
+0.001 mW, and the clean-clone CI run of the first loop spent 23 core-minutes on the bench over the
+three corners. CPU times (user plus system, one thread) were taken on a shared machine and vary
+with its load.
 
 We propose the rows window_min_ns ≥ 1.0 and window_max_ns ≤ 1.2 on this bench, and keep
 lockwin_power_mw printed against the 0.2 mW budget.
