@@ -85,3 +85,20 @@ The rejection of vref at 1 MHz is set by the residual ripple of pg relative to V
 because the mirror current moves by gm/I (about 10 per volt) times that ripple. The regulator filters
 vref for that reason. Mismatch has not been run. The offset of the amplifier enters through
 0.7 VT ln 8 = 38 mV, so 1 mV of offset moves the currents by about 1.1 %.
+
+## Crossings
+
+The ldo bench prints the bias block's figures with the oscillator and regulator as loads
+(`signoff sim benches/crossings.toml ldo --corner ... -j 1`, schematic, each output into a diode
+NMOS). vref and vmid are the mean over the bench's window with 20 mV of 1 MHz ripple on VDD.
+
+| crossing | process, VDD, temp, passives | ib_vco (uA) | vref (V) | vmid (V) | bias power (mW) |
+|---|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | 46.2 | 0.6537 | 0.8973 | 0.303 |
+| fast_hot_low | ff, 1.71 V, 125 C, low | 54.4 | 0.6550 | 0.8991 | 0.358 |
+| slow_passives_low | ss, 1.71 V, 125 C, low | 55.1 | 0.6550 | 0.8993 | 0.362 |
+| fast_passives_high | ff, 1.89 V, -40 C, high | 45.7 | 0.6528 | 0.8962 | 0.333 |
+
+At the three corners the same bench gave ib_vco 50.2, 41.4 and 60.4 uA and vref 0.6556, 0.6551 and
+0.6524 V at tt, slow and fast. The currents follow the resistor corner as at the corners, and vref
+and vmid stay within 0.5 %.

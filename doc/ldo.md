@@ -62,6 +62,19 @@ same header and netlist: 43.23 dB and 2.468 GHz for two cycles at 8 ps (plain ng
 CPU), 43.30 dB and 2.465 GHz for one cycle at 10 ps (`signoff sim`). The load current agreed within
 0.1 %.
 
+The same bench at the crossings of the locked corners that the specification's ranges allow
+(`make crossings BENCH=ldo`, run as `signoff sim benches/crossings.toml ldo --corner ... -j 1`,
+schematic, 586 s of CPU for the four):
+
+| crossing | process, VDD, temp, passives | psrr_1mhz_db | vreg_v | iload_ma | ldo_power_mw | vco_ghz |
+|---|---|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | 46.6 | 1.324 | 1.60 | 0.26 | 2.362 |
+| fast_hot_low | ff, 1.71 V, 125 C, low | 43.1 | 1.348 | 1.94 | 0.31 | 2.574 |
+| slow_passives_low | ss, 1.71 V, 125 C, low | 40.3 | 1.346 | 1.95 | 0.31 | 2.581 |
+| fast_passives_high | ff, 1.89 V, -40 C, high | 45.4 | 1.324 | 1.60 | 0.29 | 2.362 |
+
+The rejection holds at every crossing, lowest at ss and 125 C with the low passives.
+
 Loop gain, broken at the gate of M15 (which every loop passes), with an ideal 4.5 mA load and 2 pF.
 Scratch AC and transient decks used the signoff corner headers and the xschem netlists of the
 regulator and the bias block.
