@@ -70,6 +70,24 @@ and between edges nothing moves but the servo's charge. The earlier figures of t
 three corners. CPU times (user plus system, one thread) were taken on a shared machine and vary
 with its load.
 
+At the crossings of the locked corners that the specification's ranges allow
+(`signoff sim benches/crossings.toml lockwin --corner ... -j 1`, schematic, 40 ps step limit,
+373 s of CPU for the four):
+
+| crossing | process, VDD, temp, passives | divided edge early (ns) | divided edge late (ns) | power (mW) |
+|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | no result | no result | no result |
+| fast_hot_low | ff, 1.71 V, 125 C, low | 1.17 | 1.17 | 0.159 |
+| slow_passives_low | ss, 1.71 V, 125 C, low | no result | no result | no result |
+| fast_passives_high | ff, 1.89 V, -40 C, high | 1.19 | 1.17 | 0.195 |
+
+At both ss crossings inwin was undecided (between 30 and 70 % of the supply) when the logic samples
+it, in the cycle whose error lies at the threshold: +1.10 ns at slow_passives_low (0.94 us) and
+-1.18 ns at slow_cold (1.03 us). The bench fails such a run, so the window there is not measured.
+slow_passives_low failed the same way with a 10 ps step limit (scratch rerun of the bench on the
+crossing's header and netlist). At fast_passives_high the wider side is 10 ps and the power
+5 uW inside their limits. See the failure note on the undecided output.
+
 We propose the rows window_min_ns ≥ 1.0 and window_max_ns ≤ 1.2 on this bench, and keep
 lockwin_power_mw printed against the 0.2 mW budget.
 

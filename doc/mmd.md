@@ -154,6 +154,32 @@ given):
 - At fast, 125 C and 1.71 V, 21, 16, 31 and 23 counted right at 3.0 GHz, counted from half a period
   after the input edges, since the divider's delay there is almost exactly two input periods.
 
+## Crossings
+
+`signoff sim benches/crossings.toml mmd --corner ... -j 1` (the crossings of the locked corners
+that the specification's ranges allow), schematic, 549 s of CPU for the four.
+
+| figure | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| process, VDD, temp, passives | ss, 1.71 V, -40 C, high | ff, 1.71 V, 125 C, low | ss, 1.71 V, 125 C, low | ff, 1.89 V, -40 C, high |
+| count_errors at 2.5 GHz | 0 | 0 | no result | 0 |
+| count_errors_3ghz | 0 | 0 | no result | 0 |
+| count_errors_small_swing | 0 | no result | no result | 0 |
+| safe_from_ns | 0.09 | 0.06 | no result | 0.05 |
+| safe_to_ns | 2.56 | 2.50 | no result | 2.49 |
+| power_mw at 2.5 GHz | 1.38 | 1.69 | no result | 1.67 |
+| input_cap_ff a side | 14.0 | 13.6 | no result | 13.6 |
+| restart_cycles | 23.21 | 22.67 | no result | 22.44 |
+
+- At fast_hot_low the main run counted right, but in the small-swing probe (0.16 V a side at
+  3.0 GHz) out stayed below 10 mV over the 11.7 ns of the probe, so the bench stopped. Whether the
+  first cell fails to toggle there or only restarts later than the probe lasts has not been looked
+  into.
+- At slow_passives_low ngspice stopped the main run with a time step too small at 239.5 ns (node
+  bp3#branch, the behavioural source of modulus bit p3), near the end of the run.
+
+See the failure notes on the small swing at fast and hot and on the time step at the crossing.
+
 ## Simulation cost
 
 The divider went from 427 to 210 transistors. A scratch deck of the divider alone (20 uA current
