@@ -70,6 +70,7 @@ def deck(header, netlist, wavefile, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
+        "save vdd vreg lp ln vref vmid vload#branch vldo_vdd#branch vbias_vdd#branch vib_vco#branch",
         f"tran {TSTEP} {stop:.6g} {SETTLE:.6g} {TSTEP}",
         "let vdiff = v(lp) - v(ln)",
         "let iload = i(vload)",

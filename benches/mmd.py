@@ -184,6 +184,8 @@ def deck(header, netlist, buffer, tank, timed, stop, vdd, wavefile, amplitude):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        # only what is written below, so the thousands of inner nodes are not stored at every point
+        "save inp inn out tp rstn " + " ".join(BITS) + " vmmd#branch",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         "let vin = v(inp) - v(inn)",
         "let iin = (v(tp) - v(inp)) / " + str(TANK_OHMS),

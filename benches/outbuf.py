@@ -81,6 +81,7 @@ def deck(header, netlist, schedule, vdd, wavefile):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save out inp tp vbuf#branch",
         f"tran {1 / top / STEPS:.4g} {schedule.stop:.6g} 0 {1 / top / STEPS:.4g}",
         "let ibuf = i(vbuf)",
         f"let iin = (v(tp) - v(inp)) / {TANK_OHMS}",

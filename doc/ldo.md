@@ -55,7 +55,8 @@ the one the regulator was designed with (38.3, 35.7 and 40.3 dB then). The load 
 bias current of the oscillator, which goes as 1/R of res_high_po. ldo_power_mw is the regulator's
 own supply current (its VDD pin less the load current) times VDD. The rejection at slow is 4.8 dB
 above the 36 dB in the plan's budget and 10.8 dB above the specification's 30 dB. CPU times (user plus
-system, one thread) were taken on a shared machine and vary with its load.
+system, one thread) were taken on a shared machine and vary with its load. The bench stores only the
+vectors it writes (ngspice save), and a rerun at tt with that gave the same figures in 122 s.
 
 The bench used to fit two ripple cycles with an 8 ps step limit. Both settings were run at tt on the
 same header and netlist: 43.23 dB and 2.468 GHz for two cycles at 8 ps (plain ngspice, 265 s of

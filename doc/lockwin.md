@@ -68,7 +68,8 @@ and between edges nothing moves but the servo's charge. The earlier figures of t
 10 ps limit on the same schematics, had the same windows at all three corners and powers within
 0.001 mW, and the clean-clone CI run of the first loop spent 23 core-minutes on the bench over the
 three corners. CPU times (user plus system, one thread) were taken on a shared machine and vary
-with its load.
+with its load. The bench stores only the vectors it writes (ngspice save), and a rerun at tt with that
+gave the same figures in 69 s.
 
 At the crossings of the locked corners that the specification's ranges allow
 (`signoff sim benches/crossings.toml lockwin --corner ... -j 1`, schematic, 40 ps step limit,

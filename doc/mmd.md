@@ -182,6 +182,12 @@ See the failure notes on the small swing at fast and hot and on the time step at
 
 ## Simulation cost
 
+The bench stores only the vectors it writes (ngspice save) rather than every node of the divider,
+the pfd and the bias block at every time point. At tt it took 190 s of CPU before that and 136 s
+after (`signoff sim`, one thread, on a shared machine whose load varies), with the same figures.
+Run back to back on its small-swing deck, the change took the CPU time from 45.7 to 36.9 s, with a
+bit-identical waveform file.
+
 The divider went from 427 to 210 transistors. A scratch deck of the divider alone (20 uA current
 source, 2.5 GHz tank at 0.6 V, ratio 21, 21 ns, trapezoidal integration with an 8 ps step limit,
 one thread, tt) was run with both revisions one after the other:
