@@ -172,9 +172,8 @@ that the specification's ranges allow), schematic, 549 s of CPU for the four.
 | restart_cycles | 23.21 | 22.67 | no result | 22.44 |
 
 - At fast_hot_low the main run counted right, but in the small-swing probe (0.16 V a side at
-  3.0 GHz) out stayed below 10 mV over the 11.7 ns of the probe, so the bench stopped. Whether the
-  first cell fails to toggle there or only restarts later than the probe lasts has not been looked
-  into.
+  3.0 GHz) out stayed below 10 mV over the 11.7 ns of the probe, so the bench stopped. The same deck
+  run to 30 ns gave one out edge, 49 input periods after the release, and no second one.
 - At slow_passives_low ngspice stopped the main run with a time step too small at 239.5 ns (node
   bp3#branch, the behavioural source of modulus bit p3), near the end of the run.
 

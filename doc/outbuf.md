@@ -85,7 +85,8 @@ and the three swings. The crossings take the rows' temperatures, so each runs at
 The crossing slow_cold (ss, 1.71 V, resistors and capacitors high) is the slow corner at -40 C and
 gave the same figures. Every row holds at every corner, temperature and crossing. CPU time (user
 plus system, one thread) was 45 s at tt, 43 s at slow and 47 s at fast for both temperatures, and
-155 s for the eight crossing runs.
+155 s for the eight crossing runs. The bench stores only the vectors it writes (ngspice save), and a rerun at
+tt with that gave the same figures.
 
 Power is highest at 2.58 GHz and 0.3 V, where the pair is least switched. The first revision drew
 6.21 mW at ff, 1.89 V and 125 C (scratch run of its bench deck), which no row covered while the rows
