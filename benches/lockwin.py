@@ -14,7 +14,7 @@ EDGE = 80e-12
 SETTLE_CYCLES = 80  # servo convergence from its DC state, errors alternating in sign as the modulator makes them
 SETTLE_ERROR = 0.3e-9
 SWEEP = np.round(np.arange(0.98, 1.24001, 0.02), 3) * 1e-9
-TSTEP = 10e-12
+TSTEP = 40e-12  # step limit between edges; the sources' breakpoints set the steps at each edge
 LOAD_INWIN = "20f"  # logic input and its wire
 LOAD_PUMP = "20f"  # each of up, upb, dn, dnb into a pump switch gate
 BIAS_OUTPUTS = ("ib_cp", "ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo")
@@ -80,6 +80,7 @@ def deck(header, netlist, wavefile, sequence):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save inwin vlw_vdd#branch",
         f"tran {TSTEP} {stop:.6g} 0 {TSTEP}",
         "let ilw = i(vlw_vdd)",
         f"wrdata {wavefile} v(inwin) ilw",

@@ -57,11 +57,37 @@ let the servo settle from its DC state, then sweeps the error from 0.98 to 1.24 
 alternating in sign. Each threshold is the midpoint between the last error read inside and the first
 read outside. Power is the block's mean supply current after settling times VDD.
 
-| corner | divided edge early (ns) | divided edge late (ns) | power (mW) |
-|---|---|---|---|
-| tt | 1.13 | 1.13 | 0.168 |
-| slow | 1.11 | 1.13 | 0.184 |
-| fast | 1.15 | 1.13 | 0.170 |
+| corner | divided edge early (ns) | divided edge late (ns) | power (mW) | CPU (s) |
+|---|---|---|---|---|
+| tt | 1.13 | 1.13 | 0.168 | 100 |
+| slow | 1.11 | 1.13 | 0.183 | 65 |
+| fast | 1.15 | 1.13 | 0.169 | 88 |
+
+The step limit is 40 ps. The sources' breakpoints and the error control set the steps at each edge,
+and between edges nothing moves but the servo's charge. The earlier figures of this note, made with a
+10 ps limit on the same schematics, had the same windows at all three corners and powers within
+0.001 mW, and the clean-clone CI run of the first loop spent 23 core-minutes on the bench over the
+three corners. CPU times (user plus system, one thread) were taken on a shared machine and vary
+with its load. The bench stores only the vectors it writes (ngspice save), and a rerun at tt with that
+gave the same figures in 69 s.
+
+At the crossings of the locked corners that the specification's ranges allow
+(`signoff sim benches/crossings.toml lockwin --corner ... -j 1`, schematic, 40 ps step limit,
+373 s of CPU for the four):
+
+| crossing | process, VDD, temp, passives | divided edge early (ns) | divided edge late (ns) | power (mW) |
+|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | no result | no result | no result |
+| fast_hot_low | ff, 1.71 V, 125 C, low | 1.17 | 1.17 | 0.159 |
+| slow_passives_low | ss, 1.71 V, 125 C, low | no result | no result | no result |
+| fast_passives_high | ff, 1.89 V, -40 C, high | 1.19 | 1.17 | 0.195 |
+
+At both ss crossings inwin was undecided (between 30 and 70 % of the supply) when the logic samples
+it, in the cycle whose error lies at the threshold: +1.10 ns at slow_passives_low (0.94 us) and
+-1.18 ns at slow_cold (1.03 us). The bench fails such a run, so the window there is not measured.
+slow_passives_low failed the same way with a 10 ps step limit (scratch rerun of the bench on the
+crossing's header and netlist). At fast_passives_high the wider side is 10 ps and the power
+5 uW inside their limits. See the failure note on the undecided output.
 
 We propose the rows window_min_ns ≥ 1.0 and window_max_ns ≤ 1.2 on this bench, and keep
 lockwin_power_mw printed against the 0.2 mW budget.
