@@ -6,8 +6,9 @@
 * are rounded to integers where they are used, so the loading need not be exact and no count is
 * integrated: the edge comes when ph crosses the end mark. Ratio is 16 + p[3:0], or 8 + p[2:0]
 * with pext high. rstn low holds the output low, and the first edge comes one ratio after release.
+* The divider works on the phase less lag cycles, so every edge comes lag cycles late.
 
-.subckt mmd_beh VDD VSS ph p3 p2 p1 p0 pext rstn out rout=100 wedge=0.25
+.subckt mmd_beh VDD VSS ph p3 p2 p1 p0 pext rstn out rout=100 wedge=0.25 lag=0
 
 .func sstep(x) {min(max(x, 0), 1) * min(max(x, 0), 1) * (3 - 2 * min(max(x, 0), 1))}
 .func mark(x) {floor(x + 0.5)}
@@ -24,15 +25,16 @@ Bratio ratio VSS V = v(pext,VSS) > 0.5 * v(VDD,VSS)
 Brun run VSS V = sstep((v(rstn,VSS) / v(VDD,VSS) - 0.3) / 0.4)
 
 * COUNTS FROM EACH MARK
-Bcount0 count0 VSS V = v(ph,VSS) - mark(v(mark0,VSS))
-Bcount1 count1 VSS V = v(ph,VSS) - mark(v(mark1,VSS))
+Bdelayed phd VSS V = v(ph,VSS) - lag
+Bcount0 count0 VSS V = v(phd,VSS) - mark(v(mark0,VSS))
+Bcount1 count1 VSS V = v(phd,VSS) - mark(v(mark1,VSS))
 Bselect select VSS V = sstep((v(state,VSS) - 0.3) / 0.4)
 
 * MARK STORES
 * in reset store 0 follows the phase and store 1 waits far ahead of it
-Bload0 VSS mark0 I = 1e-5 * ((1 - v(run,VSS)) * (v(ph,VSS) - v(mark0,VSS))
+Bload0 VSS mark0 I = 1e-5 * ((1 - v(run,VSS)) * (v(phd,VSS) - v(mark0,VSS))
 + + v(run,VSS) * v(select,VSS) * window(v(count1,VSS)) * (mark(v(mark1,VSS)) + v(ratio,VSS) - v(mark0,VSS)))
-Bload1 VSS mark1 I = 1e-5 * ((1 - v(run,VSS)) * (v(ph,VSS) + 100 - v(mark1,VSS))
+Bload1 VSS mark1 I = 1e-5 * ((1 - v(run,VSS)) * (v(phd,VSS) + 100 - v(mark1,VSS))
 + + v(run,VSS) * (1 - v(select,VSS)) * window(v(count0,VSS)) * (mark(v(mark0,VSS)) + v(ratio,VSS) - v(mark1,VSS)))
 Cmark0 mark0 VSS 1f
 Cmark1 mark1 VSS 1f

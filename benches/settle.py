@@ -1,0 +1,383 @@
+import os
+import pathlib
+import re
+import resource
+import sys
+import time as clock
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+import loopdeck
+from beh_loop import vco_function
+from loopdeck import FREF, TREF
+from meas import behfit, edges, phase, spice, tuning, wave
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+N = 25.3
+START_ERROR = 2.5e-9  # divided edge lagging, outside the 1.2 ns window
+SETTLE = 0.4e-6
+HELD = 64  # reference cycles after the settling time
+WINDOW = 1.2e-9
+LAST = 32
+VREG = 1.3  # the oscillator's supply in its own decks
+CURVE_STEP = 5e-3  # V between the points of the oscillator's table
+LOAD_FREQUENCY = 1e6  # near the loop's bandwidth
+PROBE_RELEASE = loopdeck.REFERENCE_START + TREF  # the operating point starts bias and regulator settled
+# SOLVER SETTINGS
+# The phase-domain oscillator runs no 2.5 GHz waveform, so the step is set by the PFD edges. The
+# divider's output ramp is widened to half a cycle (200 ps), so a 100 ps step still crosses it
+# exactly. reltol 2e-3 and device bypass cut the Newton work by about half (150 ns scratch runs at tt).
+SOLVER = {"max_step": 100e-12, "options": "klu reltol=2e-3 bypass=1", "wedge": 0.5}
+WAVES = ["v(clk_ref)", "v(clk_div)", "v(vtune)", "v(lock)", "v(inwin)", "v(vreg)", "v(phase)"]
+
+
+class SettleError(RuntimeError):
+    pass
+
+
+# NETLIST PORTS
+def ports(netlist_text, cell):
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", netlist_text)
+    if not match:
+        raise SettleError(f"no subcircuit {cell} in the netlist")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def pump_line(netlist_text):
+    """The pump instance from its own .subckt line, so that a pump with or without trim ports fits."""
+    known = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ib_cp",
+             "preset": "preset", "trim1": "trim1", "trim0": "trim0", "vmid": "vmid", "out": "cpout"}
+    names = ports(netlist_text, "cp")
+    unknown = [name for name in names if name.lower() not in known]
+    if unknown:
+        raise SettleError(f"the pump has ports the bench does not know: {' '.join(unknown)}")
+    trimmed = "trim1" in [name.lower() for name in names]
+    return "xcp " + " ".join(known[name.lower()] for name in names) + " cp", trimmed
+
+
+def trim_code(band):
+    try:
+        from model import trim
+    except ImportError as error:
+        raise SettleError(f"the pump has trim ports but the trim table is missing ({error})") from None
+    return int(trim.code_for(band))
+
+
+# OSCILLATOR FIT
+def oscillator(header, netlist, folder, vdd, target):
+    """Band, tuning curve, supply current and tank amplitude at this corner from the vco bench's decks
+    (bias block, real mmd and outbuf load, tap start-up correction). Band is chosen as the search does."""
+    curves = loopdeck.Preset(header, netlist, folder, vdd)
+    band = curves.band_for(target)
+    bench = curves.bench
+    points = bench.run_band(header, netlist, vdd, curves.setting, band, curves.folder, f"curve{band:02d}",
+                            curves.level, curves.kick)
+    window = [(bench.START, bench.START + bench.HOLD)]
+    hertz = np.array([tuning.step_frequencies(point["time"], point["vdiff"], window)[0] for point in points])
+    volts = np.array(bench.VTUNE, dtype=float)
+    grid, table = behfit.smooth_curve(volts, hertz, CURVE_STEP)
+    vtune, gain = behfit.preset_point(grid, table, target)
+    nearest = int(np.argmin(np.abs(volts - vtune)))
+    lp = points[nearest]["lp"]
+    return {
+        "band": band, "volts": grid, "hertz": table, "vtune": vtune, "gain": gain, "vmid": curves.vmid,
+        "frequency": target, "ireg": float(np.interp(vtune, volts, [point["current"] for point in points])),
+        "amplitude": float((lp.max() - lp.min()) / 2), "ib": curves.setting[0]["vco"], "kpush": 0.0,
+    }
+
+
+def load_deck(header, netlist, vdd, band, ib, vtune):
+    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
+    lines = [
+        "* oscillator load on vtune",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vreg vreg 0 {VREG}",
+        f"Iib 0 ib {ib:.6g}",
+        f"Vtune vtune 0 dc {vtune:.6g} ac 1",
+    ]
+    for bit in range(4):
+        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit} 300"]
+    lines += [
+        "Xvco vreg 0 vtune b3 b2 b1 b0 lp ln outp outn ib vco",
+        "Xcoil lp ln vreg 0 coil",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "dc vtune 0.4 1.4 0.05",
+        "let iload = -i(vtune)",
+        "wrdata load_dc.txt iload",
+        f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+        f"let cload = imag(-i(vtune)) / (2 * pi * {LOAD_FREQUENCY:g})",
+        "print cload",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def vtune_load(header, netlist, folder, vdd, band, ib, vtune):
+    """The tap dividers' current as a line in vtune, and the input capacitance at the preset vtune
+    (small signal, oscillator at rest)."""
+    log = spice.run(load_deck(header, netlist, vdd, band, ib, vtune), folder, "load")
+    columns = wave.read(pathlib.Path(folder) / "load_dc.txt")
+    volts = wave.column(columns, "v-sweep")
+    amps = wave.column(columns, "iload")
+    gload, vload, residual = behfit.line_fit(volts, amps)
+    (cload,) = spice.require(spice.measures(log), "cload")
+    if not 0 < cload < 20e-12:
+        raise SettleError(f"the oscillator's vtune input reads {cload * 1e12:.3g} pF")
+    return {"gload": gload, "vload": vload, "load_residual": residual, "cload": cload,
+            "iload": float(np.interp(vtune, volts, amps))}
+
+
+# DIVIDER FIT
+def divider(header, netlist, folder, vdd, amplitude):
+    """The mmd's delay from its input edge to its divided edge, from the mmd bench's own deck: a tank
+    source through the tank's loss, kit buffers on the code and the PFD as its load."""
+    import mmd as mmdbench
+
+    tank = mmdbench.Tank()
+    stop = mmdbench.RELEASE + (mmdbench.INITIAL + 8) / mmdbench.LOW
+    _, _, _, divided = mmdbench.simulate("mmd_probe", header, netlist, mmdbench.stdcell_text(), tank, [], stop, vdd,
+                                         pathlib.Path(folder), amplitude)
+    return mmdbench.divider_delay(tank, divided[0])
+
+
+# SETTLING DECK
+def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, t_stop, waves):
+    n_int, n_frac = loopdeck.fraction(N)
+    band = fit["band"]
+    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
+    pump, trimmed = pump_line(netlist_text)
+    edge = 100e-12
+    vtune = fit["vtune"]
+    lines = [
+        "* sikspreadclock settling loop, phase-domain oscillator and divider",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {loopdeck.KIT_CELLS}",
+        f".include {ROOT / 'spice/modulus_drive.spice'}",
+        f".include {ROOT / 'beh/vco_beh.spice'}",
+        f".include {ROOT / 'beh/mmd_beh.spice'}",
+        vco_function({band: (fit["volts"], fit["hertz"])}).rstrip(),
+        "",
+        "* SUPPLIES",
+        "Vdd vdd 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "",
+        "* REFERENCE",
+        f"Vrefin refsrc 0 pulse(0 {{vdd}} {loopdeck.REFERENCE_START:.6g} 1n 1n 4n {TREF:.6g})",
+        "Rrefin refsrc refin 50",
+        "",
+        "* SEQUENCER STATE: enabled, bank preset, pump released at t_hold, divider at t_close",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en_l 100",
+        f"Vhold hold_src 0 pwl(0 {{vdd}} {t_hold:.12g} {{vdd}} {t_hold + edge:.12g} 0)",
+        "Rhold hold_src hold_l 100",
+        "Vpreset preset_src 0 0",
+        "Rpreset preset_src preset_l 100",
+        f"Vrstn rstn_src 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
+        "Rrstn rstn_src rstn_l 100",
+    ]
+    for bit in range(4):
+        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
+    controls = ["en", "hold", "preset", "rstn", "b3", "b2", "b1", "b0"]
+    if trimmed:
+        for bit, level in zip(("trim1", "trim0"), divmod(trim, 2)):
+            lines += [f"V{bit} {bit}_src 0 {vdd * level}", f"R{bit} {bit}_src {bit}_l 100"]
+        controls += ["trim1", "trim0"]
+    lines += ["", "* KIT BUFFERS FROM THE LOGIC"]
+    lines += [f"xbuf_{name} {name}_l 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in controls]
+    lines += [
+        "xmodulus vddd 0 p3_l p2_l p1_l p0_l pext_l p3 p2 p1 p0 pext modulus_drive",
+        "cw_modulus1 p3 0 15f",
+        "cw_modulus2 p2 0 15f",
+        "cw_modulus3 p1 0 15f",
+        "cw_modulus4 p0 0 15f",
+        "cw_modulus5 pext 0 15f",
+        "cw_control1 hold 0 20f",
+        "cw_control2 preset 0 20f",
+        "cw_control3 rstn 0 20f",
+        "cw_control4 en 0 20f",
+        "cw_logic1 clk_ref 0 10f",
+        "cw_logic2 clk_div 0 10f",
+        "cw_logic3 inwin 0 5f",
+        "",
+        "* BIAS AND REGULATOR",
+        "xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+        "cw_bias1 ib_cp 0 10f",
+        "cw_bias9 ib_pfd 0 10f",
+        "cw_bias2 ib_mmd 0 15f",
+        "cw_bias3 ib_outbuf 0 15f",
+        "cw_bias4 ib_vco 0 15f",
+        "cw_bias5 ib_ldo 0 10f",
+        "cw_bias6 ib_lockwin 0 10f",
+        "cw_bias7 vref 0 10f",
+        "cw_bias8 vmid 0 10f",
+        "xldo vdd 0 en vref ib_ldo vreg ldo",
+        "cw_ldo vreg 0 40f",
+        "* the oscillator's own bias diode, and diodes for the divider and output buffer inputs",
+        "xib_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2",
+        "xib_mmd ib_mmd ib_mmd 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1",
+        "xib_outbuf ib_outbuf ib_outbuf 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 nf=1",
+        "",
+        "* REFERENCE PATH",
+        "xrefbuf vdd 0 refin clk_ref refbuf",
+        "cw_refbuf clk_ref 0 25f",
+        "",
+        "* PHASE DETECTOR, PUMP, FILTER, LOCK WINDOW",
+        "xpfd vdd 0 clk_ref clk_div hold ib_pfd up upb dn dnb upc dnc pfd",
+        "cw_pfd1 up 0 4f",
+        "cw_pfd2 upb 0 4f",
+        "cw_pfd3 dn 0 4f",
+        "cw_pfd4 dnb 0 4f",
+        "cw_pfd5 upc 0 6f",
+        "cw_pfd6 dnc 0 6f",
+        pump,
+        "cw_cp cpout 0 20f",
+        "xlpf cpout vtune 0 lpf",
+        "cw_lpf vtune 0 30f",
+        "xlockwin vdd 0 upc dnc ib_lockwin inwin lockwin",
+        "cw_lockwin inwin 0 15f",
+        "",
+        "* OSCILLATOR AND DIVIDER, PHASE DOMAIN",
+        f"xvco vreg 0 vtune b3 b2 b1 b0 phase vco_beh kpush={fit['kpush']:.6g} vreg0={VREG} ireg={fit['ireg']:.6g}"
+        f" gload={fit['gload']:.6g} vload={fit['vload']:.6g} cload={fit['cload']:.6g}",
+        f"xmmd vdd 0 phase p3 p2 p1 p0 pext rstn clk_div mmd_beh lag={fit['lag']:.6g} wedge={SOLVER['wedge']}",
+        "cw_mmd clk_div 0 20f",
+        "",
+        "* LOGIC",
+        f"Vlogic_rst logic_rst 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
+        "Aadc [clk_ref clk_div logic_rst inwin] [d_clk_ref d_clk_div d_rst_n d_inwin] logic_in",
+        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "Alogic [d_clk_ref d_clk_div d_rst_n d_inwin] [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] logic",
+        f'.model logic d_cosim delay=0.3n simulation="ivlng" sim_args=["{loopdeck.LOGIC}" "+n_int={n_int}"'
+        f' "+n_frac={n_frac}"]',
+        "Adac [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] [p3_l p2_l p1_l p0_l pext_l lock] logic_out",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+        "",
+        "* PRESET STATE",
+        f".ic v(vtune)={vtune:.4f} v(cpout)={vtune:.4f} v(xlpf.nz)={vtune:.4f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"option {SOLVER['options']}",
+        f"tran 2p {t_stop:.12g} 0 {SOLVER['max_step']:.3g}",
+        f"wrdata settle.txt {' '.join(waves)}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, deck):
+    spice.run(deck, folder, name)
+    path = pathlib.Path(folder) / f"{name}.txt"
+    (pathlib.Path(folder) / "settle.txt").replace(path)
+    return wave.read(path)
+
+
+def probe(header, netlist, text, folder, vdd, fit, trim, release):
+    """Pump held, divider released at release: the first divided edge's delay from release, the
+    reference edge at the PFD that the settling run pairs it with, and the regulator's output."""
+    stop = release + 2.5 * TREF
+    deck = settle_deck(header, netlist, text, vdd, fit, trim, release, 1.0, stop,
+                       ["v(clk_ref)", "v(clk_div)", "v(vreg)"])
+    columns = run_deck(folder, "probe", deck)
+    divided = loopdeck.edges_of(columns, "v(clk_div)", vdd)
+    divided = divided[divided > release]
+    reference = loopdeck.edges_of(columns, "v(clk_ref)", vdd)
+    if divided.size == 0:
+        raise SettleError("the probe run gave no divided edge")
+    pair = reference[np.argmin(np.abs(reference - divided[0]))]
+    return float(divided[0] - release), float(pair), float(wave.column(columns, "v(vreg)")[-1])
+
+
+def main():
+    began = clock.time()
+    header, netlist, vdd = loopdeck.corner_inputs()
+    text = netlist.read_text()
+    folder = spice.workdir().resolve()
+    target = N * FREF
+
+    # FIT AT THIS CORNER
+    fit = oscillator(header, netlist, folder, vdd, target)
+    fit.update(vtune_load(header, netlist, folder, vdd, fit["band"], fit["ib"], fit["vtune"]))
+    delay = divider(header, netlist, folder, vdd, fit["amplitude"])
+    fit["lag"] = behfit.divider_lag(delay, target)
+    _, trimmed = pump_line(text)
+    trim = trim_code(fit["band"]) if trimmed else 0
+
+    # PLACE THE FIRST DIVIDED EDGE
+    # The curves were taken at VREG, so vtune moves by the pushing at the regulator's own output, and
+    # the first edge's delay with the frequency. The release then moves by whole oscillator cycles, so
+    # the divider restarts at the same phase as in the probe and the error comes within half a cycle
+    # of START_ERROR.
+    first, pair, vreg = probe(header, netlist, text, folder, vdd, fit, trim, PROBE_RELEASE)
+    probed = fit["frequency"] + fit["kpush"] * (vreg - VREG)
+    fit["vtune"] -= (probed - fit["frequency"]) / fit["gain"]
+    first *= probed / fit["frequency"]
+    period = 1 / fit["frequency"]
+    release = PROBE_RELEASE + period * np.round((pair + START_ERROR - first - PROBE_RELEASE) / period)
+    hold = pair - 2e-9
+    stop = pair + SETTLE + HELD * TREF + 2e-9
+
+    # SETTLING RUN
+    deck = settle_deck(header, netlist, text, vdd, fit, trim, release, hold, stop, WAVES)
+    columns = run_deck(folder, "settle", deck)
+    reference = loopdeck.edges_of(columns, "v(clk_ref)", vdd)
+    divided = loopdeck.edges_of(columns, "v(clk_div)", vdd)
+    divided = divided[divided > release]
+    pairs, errors = phase.phase_errors(reference[reference > hold], divided)
+    if pairs.size < LAST or pairs[-1] < stop - 2 * TREF:
+        raise SettleError(f"the divided edges stop before the end of the run ({pairs.size} pairs)")
+    settled = phase.settling_time(pairs, errors, WINDOW, start=pairs[0])
+    held, rise = behfit.lock_held(wave.column(columns, "time"), wave.column(columns, "v(lock)"), vdd)
+
+    wave.emit("residual_ns", phase.residual(errors, LAST) * 1e9)
+    wave.emit("lock_flag", 1 if held else 0)
+    wave.emit("initial_error_ns", errors[0] * 1e9)
+    wave.emit("settle_ns", settled * 1e9)
+    if np.isfinite(rise):
+        wave.emit("lock_rise_ns", (rise - pairs[0]) * 1e9)
+    wave.emit("vtune_final_v", wave.column(columns, "v(vtune)")[-1])
+    wave.emit("vreg_v", float(np.mean(wave.column(columns, "v(vreg)"))))
+    frequency = (np.interp(wave.column(columns, "v(vtune)"), fit["volts"], fit["hertz"])
+                 + fit["kpush"] * (wave.column(columns, "v(vreg)") - VREG))
+    drift = behfit.phase_drift(wave.column(columns, "time"), wave.column(columns, "v(phase)"), frequency)
+    wave.emit("vco_phase_drift_ps", drift / fit["frequency"] * 1e12)
+
+    # FITTED FIGURES
+    wave.emit("band", fit["band"])
+    wave.emit("trim_code", trim)
+    wave.emit("vtune_preset_v", fit["vtune"])
+    wave.emit("kvco_mhz_v", fit["gain"] / 1e6)
+    wave.emit("vmid_v", fit["vmid"])
+    wave.emit("ireg_ma", fit["ireg"] * 1e3)
+    wave.emit("kpush_mhz_v", fit["kpush"] / 1e6)
+    wave.emit("tap_load_ua", fit["iload"] * 1e6)
+    wave.emit("tap_load_fit_na", fit["load_residual"] * 1e9)
+    wave.emit("vtune_load_pf", fit["cload"] * 1e12)
+    wave.emit("divider_delay_ns", delay * 1e9)
+    wave.emit("divider_lag_cycles", fit["lag"])
+    wave.emit("wall_time_s", clock.time() - began)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wave.emit("cpu_time_s", used.ru_utime + used.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SettleError, loopdeck.LoopError, spice.SimError, wave.WaveError, OSError) as error:
+        print(f"settle bench: {error}", file=sys.stderr)
+        sys.exit(1)
