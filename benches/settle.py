@@ -11,26 +11,28 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np
 
 import loopdeck
+import oscchar
 from beh_loop import vco_function
 from loopdeck import FREF, TREF
-from meas import behfit, edges, phase, spice, tuning, wave
+from meas import behfit, phase, spice, wave
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 N = 25.3
 START_ERROR = 2.5e-9  # divided edge lagging, outside the 1.2 ns window
-SETTLE = 0.4e-6
-HELD = 64  # reference cycles after the settling time
+# Lock rises at the earliest 35 reference cycles after the loop enters the window, and the last 32
+# cycles should find it high, so the run gives the loop 0.45 us to settle and then 64 cycles.
+SETTLE = 0.45e-6
+HELD = 64
 WINDOW = 1.2e-9
 LAST = 32
-VREG = 1.3  # the oscillator's supply in its own decks
 CURVE_STEP = 5e-3  # V between the points of the oscillator's table
-LOAD_FREQUENCY = 1e6  # near the loop's bandwidth
+SEARCH_AIM = 0.9975  # the band search aims at the middle of the spread, spread or not
 PROBE_RELEASE = loopdeck.REFERENCE_START + TREF  # the operating point starts bias and regulator settled
 # SOLVER SETTINGS
 # The phase-domain oscillator runs no 2.5 GHz waveform, so the step is set by the PFD edges. The
 # divider's output ramp is widened to half a cycle (200 ps), so a 100 ps step still crosses it
-# exactly. reltol 2e-3 and device bypass cut the Newton work by about half (150 ns scratch runs at tt).
-SOLVER = {"max_step": 100e-12, "options": "klu reltol=2e-3 bypass=1", "wedge": 0.5}
+# exactly.
+SOLVER = {"max_step": 100e-12, "options": "klu reltol=2e-3", "wedge": 0.5}
 WAVES = ["v(clk_ref)", "v(clk_div)", "v(vtune)", "v(lock)", "v(inwin)", "v(vreg)", "v(phase)"]
 
 
@@ -68,72 +70,25 @@ def trim_code(band):
 
 # OSCILLATOR FIT
 def oscillator(header, netlist, folder, vdd, target):
-    """Band, tuning curve, supply current and tank amplitude at this corner from the vco bench's decks
-    (bias block, real mmd and outbuf load, tap start-up correction). Band is chosen as the search does."""
-    curves = loopdeck.Preset(header, netlist, folder, vdd)
-    band = curves.band_for(target)
-    bench = curves.bench
-    points = bench.run_band(header, netlist, vdd, curves.setting, band, curves.folder, f"curve{band:02d}",
-                            curves.level, curves.kick)
-    window = [(bench.START, bench.START + bench.HOLD)]
-    hertz = np.array([tuning.step_frequencies(point["time"], point["vdiff"], window)[0] for point in points])
-    volts = np.array(bench.VTUNE, dtype=float)
-    grid, table = behfit.smooth_curve(volts, hertz, CURVE_STEP)
-    vtune, gain = behfit.preset_point(grid, table, target)
-    nearest = int(np.argmin(np.abs(volts - vtune)))
-    lp = points[nearest]["lp"]
+    """Band, tuning table, vtune load, supply current, pushing and tank amplitude of the oscillator at
+    this corner, from its characterisation with the bias block and the real mmd and outbuf loads. The
+    band is the one whose vmid frequency lies nearest the search's aim, as the search chooses it."""
+    found = oscchar.characterise(header, netlist, pathlib.Path(folder) / "oscillator", vdd)
+    aim = target * SEARCH_AIM
+    band = min(found.freq, key=lambda code: abs(found.frequency(code, found.vmid) - aim))
+    volts, table = behfit.smooth_curve(found.vtune, found.freq[band], CURVE_STEP)
+    vtune, gain = behfit.preset_point(volts, table, target)
+    gload, vload, residual = behfit.line_fit(found.vtune, found.tap_current)
+    if found.pushing is None:
+        raise SettleError("the characterisation gave no pushing")
     return {
-        "band": band, "volts": grid, "hertz": table, "vtune": vtune, "gain": gain, "vmid": curves.vmid,
-        "frequency": target, "ireg": float(np.interp(vtune, volts, [point["current"] for point in points])),
-        "amplitude": float((lp.max() - lp.min()) / 2), "ib": curves.setting[0]["vco"], "kpush": 0.0,
+        "band": band, "volts": volts, "hertz": table, "vtune": vtune, "gain": gain, "vmid": found.vmid,
+        "frequency": target, "vreg": found.vreg, "ireg": found.ivreg[band], "kpush": found.pushing,
+        "amplitude": found.amplitude[band], "gload": gload, "vload": vload, "load_residual": residual,
+        "iload": float(np.interp(vtune, found.vtune, found.tap_current)),
+        "cload": float(np.interp(vtune, found.vtune, found.vtune_capacitance)),
+        "band_aim_offset": found.frequency(band, found.vmid) - aim, "cpu_s": found.cpu_s,
     }
-
-
-def load_deck(header, netlist, vdd, band, ib, vtune):
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
-    lines = [
-        "* oscillator load on vtune",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vreg vreg 0 {VREG}",
-        f"Iib 0 ib {ib:.6g}",
-        f"Vtune vtune 0 dc {vtune:.6g} ac 1",
-    ]
-    for bit in range(4):
-        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit} 300"]
-    lines += [
-        "Xvco vreg 0 vtune b3 b2 b1 b0 lp ln outp outn ib vco",
-        "Xcoil lp ln vreg 0 coil",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "dc vtune 0.4 1.4 0.05",
-        "let iload = -i(vtune)",
-        "wrdata load_dc.txt iload",
-        f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
-        f"let cload = imag(-i(vtune)) / (2 * pi * {LOAD_FREQUENCY:g})",
-        "print cload",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def vtune_load(header, netlist, folder, vdd, band, ib, vtune):
-    """The tap dividers' current as a line in vtune, and the input capacitance at the preset vtune
-    (small signal, oscillator at rest)."""
-    log = spice.run(load_deck(header, netlist, vdd, band, ib, vtune), folder, "load")
-    columns = wave.read(pathlib.Path(folder) / "load_dc.txt")
-    volts = wave.column(columns, "v-sweep")
-    amps = wave.column(columns, "iload")
-    gload, vload, residual = behfit.line_fit(volts, amps)
-    (cload,) = spice.require(spice.measures(log), "cload")
-    if not 0 < cload < 20e-12:
-        raise SettleError(f"the oscillator's vtune input reads {cload * 1e12:.3g} pF")
-    return {"gload": gload, "vload": vload, "load_residual": residual, "cload": cload,
-            "iload": float(np.interp(vtune, volts, amps))}
 
 
 # DIVIDER FIT
@@ -247,7 +202,7 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         "cw_lockwin inwin 0 15f",
         "",
         "* OSCILLATOR AND DIVIDER, PHASE DOMAIN",
-        f"xvco vreg 0 vtune b3 b2 b1 b0 phase vco_beh kpush={fit['kpush']:.6g} vreg0={VREG} ireg={fit['ireg']:.6g}"
+        f"xvco vreg 0 vtune b3 b2 b1 b0 phase vco_beh kpush={fit['kpush']:.6g} vreg0={fit['vreg']} ireg={fit['ireg']:.6g}"
         f" gload={fit['gload']:.6g} vload={fit['vload']:.6g} cload={fit['cload']:.6g}",
         f"xmmd vdd 0 phase p3 p2 p1 p0 pext rstn clk_div mmd_beh lag={fit['lag']:.6g} wedge={SOLVER['wedge']}",
         "cw_mmd clk_div 0 20f",
@@ -312,7 +267,6 @@ def main():
 
     # FIT AT THIS CORNER
     fit = oscillator(header, netlist, folder, vdd, target)
-    fit.update(vtune_load(header, netlist, folder, vdd, fit["band"], fit["ib"], fit["vtune"]))
     delay = divider(header, netlist, folder, vdd, fit["amplitude"])
     fit["lag"] = behfit.divider_lag(delay, target)
     _, trimmed = pump_line(text)
@@ -324,7 +278,7 @@ def main():
     # the divider restarts at the same phase as in the probe and the error comes within half a cycle
     # of START_ERROR.
     first, pair, vreg = probe(header, netlist, text, folder, vdd, fit, trim, PROBE_RELEASE)
-    probed = fit["frequency"] + fit["kpush"] * (vreg - VREG)
+    probed = fit["frequency"] + fit["kpush"] * (vreg - fit["vreg"])
     fit["vtune"] -= (probed - fit["frequency"]) / fit["gain"]
     first *= probed / fit["frequency"]
     period = 1 / fit["frequency"]
@@ -350,10 +304,11 @@ def main():
     wave.emit("settle_ns", settled * 1e9)
     if np.isfinite(rise):
         wave.emit("lock_rise_ns", (rise - pairs[0]) * 1e9)
+        wave.emit("lock_held_cycles", np.count_nonzero(pairs > rise))
     wave.emit("vtune_final_v", wave.column(columns, "v(vtune)")[-1])
     wave.emit("vreg_v", float(np.mean(wave.column(columns, "v(vreg)"))))
     frequency = (np.interp(wave.column(columns, "v(vtune)"), fit["volts"], fit["hertz"])
-                 + fit["kpush"] * (wave.column(columns, "v(vreg)") - VREG))
+                 + fit["kpush"] * (wave.column(columns, "v(vreg)") - fit["vreg"]))
     drift = behfit.phase_drift(wave.column(columns, "time"), wave.column(columns, "v(phase)"), frequency)
     wave.emit("vco_phase_drift_ps", drift / fit["frequency"] * 1e12)
 
@@ -362,6 +317,7 @@ def main():
     wave.emit("trim_code", trim)
     wave.emit("vtune_preset_v", fit["vtune"])
     wave.emit("kvco_mhz_v", fit["gain"] / 1e6)
+    wave.emit("band_aim_offset_mhz", fit["band_aim_offset"] / 1e6)
     wave.emit("vmid_v", fit["vmid"])
     wave.emit("ireg_ma", fit["ireg"] * 1e3)
     wave.emit("kpush_mhz_v", fit["kpush"] / 1e6)
@@ -370,6 +326,7 @@ def main():
     wave.emit("vtune_load_pf", fit["cload"] * 1e12)
     wave.emit("divider_delay_ns", delay * 1e9)
     wave.emit("divider_lag_cycles", fit["lag"])
+    wave.emit("oscillator_cpu_s", fit["cpu_s"])
     wave.emit("wall_time_s", clock.time() - began)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     wave.emit("cpu_time_s", used.ru_utime + used.ru_stime)
@@ -378,6 +335,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SettleError, loopdeck.LoopError, spice.SimError, wave.WaveError, OSError) as error:
+    except (SettleError, oscchar.CharError, loopdeck.LoopError, spice.SimError, wave.WaveError,
+            OSError) as error:
         print(f"settle bench: {error}", file=sys.stderr)
         sys.exit(1)
