@@ -222,6 +222,7 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         "",
         ".control",
         "set num_threads=1",
+        "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
@@ -275,14 +276,14 @@ def main():
     # PLACE THE FIRST DIVIDED EDGE
     # The curves were taken at VREG, so vtune moves by the pushing at the regulator's own output, and
     # the first edge's delay with the frequency. The release then moves by whole oscillator cycles, so
-    # the divider restarts at the same phase as in the probe and the error comes within half a cycle
-    # of START_ERROR.
+    # the divider restarts at the same phase as in the probe, and the error comes out at START_ERROR
+    # or up to one cycle more.
     first, pair, vreg = probe(header, netlist, text, folder, vdd, fit, trim, PROBE_RELEASE)
     probed = fit["frequency"] + fit["kpush"] * (vreg - fit["vreg"])
     fit["vtune"] -= (probed - fit["frequency"]) / fit["gain"]
     first *= probed / fit["frequency"]
     period = 1 / fit["frequency"]
-    release = PROBE_RELEASE + period * np.round((pair + START_ERROR - first - PROBE_RELEASE) / period)
+    release = PROBE_RELEASE + period * np.ceil((pair + START_ERROR - first - PROBE_RELEASE) / period)
     hold = pair - 2e-9
     stop = pair + SETTLE + HELD * TREF + 2e-9
 
