@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import resource
@@ -27,6 +26,7 @@ WINDOW = 1.2e-9
 LAST = 32
 CURVE_STEP = 5e-3  # V between the points of the oscillator's table
 SEARCH_AIM = 0.9975  # the band search aims at the middle of the spread, spread or not
+CHOICE_GRID = (0.8, 0.9, 1.0)  # vtune about vmid for the band choice
 PROBE_RELEASE = loopdeck.REFERENCE_START + TREF  # the operating point starts bias and regulator settled
 # SOLVER SETTINGS
 # The phase-domain oscillator runs no 2.5 GHz waveform, so the step is set by the PFD edges. The
@@ -72,10 +72,15 @@ def trim_code(band):
 def oscillator(header, netlist, folder, vdd, target):
     """Band, tuning table, vtune load, supply current, pushing and tank amplitude of the oscillator at
     this corner, from its characterisation with the bias block and the real mmd and outbuf loads. The
-    band is the one whose vmid frequency lies nearest the search's aim, as the search chooses it."""
-    found = oscchar.characterise(header, netlist, pathlib.Path(folder) / "oscillator", vdd)
+    band is the one whose vmid frequency lies nearest the search's aim, as the search chooses it.
+
+    Every band is first run near vmid only, then the chosen band over the whole grid with the
+    pushing, which halves the cost of one run of every band over the grid."""
+    folder = pathlib.Path(folder)
+    near = oscchar.characterise(header, netlist, folder / "bands", vdd, vtune=CHOICE_GRID, pushing=False)
     aim = target * SEARCH_AIM
-    band = min(found.freq, key=lambda code: abs(found.frequency(code, found.vmid) - aim))
+    band = min(near.freq, key=lambda code: abs(near.frequency(code, near.vmid) - aim))
+    found = oscchar.characterise(header, netlist, folder / "oscillator", vdd, bands=(band,))
     volts, table = behfit.smooth_curve(found.vtune, found.freq[band], CURVE_STEP)
     vtune, gain = behfit.preset_point(volts, table, target)
     gload, vload, residual = behfit.line_fit(found.vtune, found.tap_current)
@@ -87,7 +92,7 @@ def oscillator(header, netlist, folder, vdd, target):
         "amplitude": found.amplitude[band], "gload": gload, "vload": vload, "load_residual": residual,
         "iload": float(np.interp(vtune, found.vtune, found.tap_current)),
         "cload": float(np.interp(vtune, found.vtune, found.vtune_capacitance)),
-        "band_aim_offset": found.frequency(band, found.vmid) - aim, "cpu_s": found.cpu_s,
+        "band_aim_offset": found.frequency(band, found.vmid) - aim, "cpu_s": near.cpu_s + found.cpu_s,
     }
 
 

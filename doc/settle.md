@@ -26,7 +26,7 @@ every corner.
 - The pump instance is written from the cp .subckt line of the netlist. A pump with trim ports gets
   trim1 and trim0 through kit buffers, with the band's code from `model.trim.code_for()`.
 
-The phase-domain models took three parameters for this run. At their defaults the behavioural loop
+The phase-domain models took four new parameters for this run. At their defaults the behavioural loop
 of the loop note gives the same figures as before (`python3 benches/beh_loop.py` and `--divider`,
 tt, 0.618 ns and 0.31 ps).
 
@@ -43,9 +43,11 @@ Every fitted figure comes from simulations made by the same bench run, at the sa
 the loop starts.
 
 - **Oscillator.** `oscchar.characterise()` runs the vco with its coil, biased by the bias block and
-  loaded by the mmd and outbuf, over all 16 bands and vtune 0.4 to 1.4 V. It also gives the taps'
-  DC current from vtune, the small-signal capacitance at vtune (1 MHz, oscillator at rest), the VREG
-  current and the pushing df/dVREG.
+  loaded by the mmd and outbuf. A first call runs all 16 bands at vtune 0.8, 0.9 and 1.0 V for the
+  band choice, and a second the chosen band over 0.4 to 1.4 V in 0.1 V steps. The second also gives
+  the taps' DC current from vtune, the small-signal capacitance at vtune (1 MHz, oscillator at
+  rest), the VREG current and the pushing df/dVREG (mean of bands 0, 8 and 15). The two calls cost
+  about half of one call over every band and the whole grid.
 - **Band.** The run takes the band whose frequency at vmid lies nearest 0.9975 N fref, which is where
   the search aims, so it starts on the code that the search would leave.
 - **Tuning table.** The band's 11 points go through a not-a-knot cubic spline sampled every 5 mV,
@@ -95,32 +97,37 @@ time. CPU is user plus system time of `signoff sim` and its children (`/usr/bin/
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| residual_ns (row settle, at most 1.2) | 0.539 | 0.595 | 0.595 |
+| residual_ns (row settle, at most 1.2) | 0.533 | 0.595 | 0.596 |
 | lock_flag (row settle_flag, at least 1) | 1 | 1 | 1 |
-| initial_error_ns | 2.686 | 2.795 | 2.655 |
+| initial_error_ns | 2.686 | 2.796 | 2.655 |
 | settle_ns (phase error inside 1.2 ns from then on) | 240 | 280 | 230 |
 | lock_rise_ns (from the first pair) | 660 | 710 | 570 |
 | lock_held_cycles | 43 | 38 | 52 |
 | band, trim_code | 7, 0 | 1, 0 | 14, 0 |
-| band_aim_offset_mhz (vmid frequency less 0.9975 N fref) | -6.89 | 3.54 | -6.87 |
+| band_aim_offset_mhz (vmid frequency less 0.9975 N fref) | -6.84 | 3.57 | -6.82 |
 | vtune_preset_v, vtune_final_v | 1.013, 1.011 | 0.949, 0.942 | 1.000, 0.999 |
-| kvco_mhz_v at the preset | 171.9 | 163.4 | 169.7 |
-| kpush_mhz_v | -193.2 | -147.5 | -217.9 |
+| kvco_mhz_v at the preset | 171.2 | 162.8 | 169.0 |
+| kpush_mhz_v | -193.3 | -147.5 | -218.1 |
 | vreg_v (mean over the run) | 1.332 | 1.337 | 1.322 |
 | ireg_ma | 2.20 | 1.84 | 2.64 |
 | tap_load_ua at the preset | 0.328 | 0.231 | 0.377 |
 | vtune_load_pf | 1.56 | 1.79 | 1.39 |
 | divider_delay_ns, divider_lag_cycles | 0.704, 1.78 | 0.886, 2.24 | 0.560, 1.42 |
-| vco_phase_drift_ps | 0.007 | 0.002 | 0.005 |
-| CPU of the oscillator fit (s) | 65 | 60 | 57 |
-| CPU of the bench (s) | 325 | 282 | 270 |
-| wall_time_s | 321 | 279 | 267 |
+| vco_phase_drift_ps | 0.002 | 0.002 | 0.001 |
+| oscillator_cpu_s (both characterisations) | 33 | 39 | 43 |
+| CPU of the bench (s) | 226 | 235 | 318 |
+| wall_time_s | 223 | 231 | 318 |
 
-The three corners took 877 s of CPU together (14.6 core-minutes) with six or seven other
-simulations running on the machine's eight cores. Earlier runs, with five or six beside it, took 223 s at tt, 248 s at slow and 240 s at fast (11.9 core-minutes). Those runs placed
-the first divided edge at the nearest whole cycle rather than at least 2.5 ns late. They gave
-0.568 ns from a 2.29 ns start at tt, 0.551 ns from 2.40 ns at slow (lock at 570 ns) and the fast
-figures above.
+The three corners took 778 s of CPU together (13.0 core-minutes), against 12 allowed. The machine's
+other seven cores were busy with other simulations, and the CPU time of the same work moved by up to
+45 % with their number. The fast corner took 240 s and 270 s in the earlier runs below, with a
+fit that cost some 15 s more.
+
+Earlier runs fitted the oscillator with one characterisation of every band over the whole grid
+(47 to 65 s a corner). They took 223 s, 248 s and 240 s (11.9 core-minutes) and later 325 s, 282 s
+and 270 s, with the same figures to within 6 ps except at tt and slow in the first set, which placed
+the first divided edge at the nearest whole cycle: 0.568 ns from a 2.29 ns start at tt and 0.551 ns
+from 2.40 ns at slow (lock at 570 ns).
 
 With the trimmed pump (cp with trim1 and trim0, trim table 32'h55000000) the fast corner runs band 14
 at trim code 1. A scratch run of the bench there gave 0.569 ns and lock held, with a 2.65 ns start.
