@@ -11,23 +11,24 @@ import matplotlib.pyplot as plt
 from PIL import Image
 
 
-def load(path):
+def load(paths):
     curves = defaultdict(lambda: ([], []))
     corners = set()
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            key = (float(row["temp"]), int(row["band"]))
-            curves[key][0].append(float(row["vtune"]))
-            curves[key][1].append(float(row["freq_ghz"]))
-            corners.add(row["corner"])
+    for path in paths:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                key = (float(row["temp"]), int(row["band"]))
+                curves[key][0].append(float(row["vtune"]))
+                curves[key][1].append(float(row["freq_ghz"]))
+                corners.add(row["corner"].split("_temp")[0])
     if not curves:
-        sys.exit(f"{path}: no tuning points")
+        sys.exit(f"{', '.join(map(str, paths))}: no tuning points")
     return curves, ", ".join(sorted(corners)) or "unnamed corner"
 
 
 def main():
     parser = argparse.ArgumentParser(description="Tuning curves from the vco bench's CSV")
-    parser.add_argument("csv", type=pathlib.Path)
+    parser.add_argument("csv", type=pathlib.Path, nargs="+", help="vco_tuning.csv of one or more runs")
     parser.add_argument("--run", required=True, help="the command that made the CSV, for the title")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("plots/vco_tuning.png"))
     args = parser.parse_args()
