@@ -23,8 +23,9 @@ every corner.
   because the inputs that they feed are not in the run. The oscillator's diode has the size of its
   own input device.
 - The output buffer is left out. Its load on the tank is part of the fitted curves.
-- The pump instance is written from the cp .subckt line of the netlist. A pump with trim ports gets
-  trim1 and trim0 through kit buffers, with the band's code from `model.trim.code_for()`.
+- The pump instance is written from the cp .subckt line of the netlist, so the deck fits the pump
+  with or without trim ports. With them, trim1 and trim0 come through kit buffers, with the band's
+  code from `model.trim.code_for()`.
 
 The phase-domain models took four new parameters for this run. At their defaults the behavioural loop
 of the loop note gives the same figures as before (`python3 benches/beh_loop.py` and `--divider`,
@@ -93,19 +94,20 @@ machine shared).
 ## Results
 
 Schematic netlists, `signoff sim signoff/sikspreadclock.toml settle --corner C -j 1`, one run at a
-time. CPU is user plus system time of `signoff sim` and its children (`/usr/bin/time -v`).
+time, with the pump that has trim ports (trim table 32'h55000000) and the control logic's modules
+in the wrapper. CPU is user plus system time of `signoff sim` and its children (`/usr/bin/time -v`).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| residual_ns (row settle, at most 1.2) | 0.533 | 0.595 | 0.596 |
+| residual_ns (row settle, at most 1.2) | 0.537 | 0.588 | 0.572 |
 | lock_flag (row settle_flag, at least 1) | 1 | 1 | 1 |
-| initial_error_ns | 2.686 | 2.796 | 2.655 |
+| initial_error_ns | 2.686 | 2.795 | 2.655 |
 | settle_ns (phase error inside 1.2 ns from then on) | 240 | 280 | 230 |
 | lock_rise_ns (from the first pair) | 660 | 710 | 570 |
 | lock_held_cycles | 43 | 38 | 52 |
-| band, trim_code | 7, 0 | 1, 0 | 14, 0 |
+| band, trim_code | 7, 0 | 1, 0 | 14, 1 |
 | band_aim_offset_mhz (vmid frequency less 0.9975 N fref) | -6.84 | 3.57 | -6.82 |
-| vtune_preset_v, vtune_final_v | 1.013, 1.011 | 0.949, 0.942 | 1.000, 0.999 |
+| vtune_preset_v, vtune_final_v | 1.013, 1.011 | 0.949, 0.941 | 1.000, 0.999 |
 | kvco_mhz_v at the preset | 171.2 | 162.8 | 169.0 |
 | kpush_mhz_v | -193.3 | -147.5 | -218.1 |
 | vreg_v (mean over the run) | 1.332 | 1.337 | 1.322 |
@@ -114,25 +116,21 @@ time. CPU is user plus system time of `signoff sim` and its children (`/usr/bin/
 | vtune_load_pf | 1.56 | 1.79 | 1.39 |
 | divider_delay_ns, divider_lag_cycles | 0.704, 1.78 | 0.886, 2.24 | 0.560, 1.42 |
 | vco_phase_drift_ps | 0.002 | 0.002 | 0.001 |
-| oscillator_cpu_s (both characterisations) | 33 | 39 | 43 |
-| CPU of the bench (s) | 226 | 235 | 318 |
-| wall_time_s | 223 | 231 | 318 |
+| oscillator_cpu_s (both characterisations) | 37 | 29 | 35 |
+| CPU of the bench (s) | 230 | 176 | 248 |
+| wall_time_s | 227 | 173 | 244 |
 
-The three corners took 778 s of CPU together (13.0 core-minutes), against 12 allowed. The machine's
-other seven cores were busy with other simulations, and the CPU time of the same work moved by up to
-45 % with their number. The fast corner took 240 s and 270 s in the earlier runs below, with a
-fit that cost some 15 s more.
+The three corners took 653 s of CPU together (10.9 core-minutes). The machine's other cores were
+busy with other simulations, and the CPU time of the same work moved by up to 45 % with their
+number. With the pump before its trim ports the same bench took 226 s, 235 s and 318 s
+(13.0 core-minutes, a busier machine) and gave 0.533, 0.595 and 0.596 ns. Its other figures match
+the table, except that a pump without trim ports prints trim code 0 at fast.
 
 Earlier runs fitted the oscillator with one characterisation of every band over the whole grid
-(47 to 65 s a corner). They took 223 s, 248 s and 240 s (11.9 core-minutes) and later 325 s, 282 s
-and 270 s, with the same figures to within 6 ps except at tt and slow in the first set, which placed
-the first divided edge at the nearest whole cycle: 0.568 ns from a 2.29 ns start at tt and 0.551 ns
-from 2.40 ns at slow (lock at 570 ns).
-
-With the trimmed pump (cp with trim1 and trim0, trim table 32'h55000000) the fast corner runs band 14
-at trim code 1. A scratch run of the bench there gave 0.569 ns and lock held, with a 2.65 ns start.
-It ran outside signoff, in a folder whose ngspice start-up file lacked signoff's `numdgt=10`, and
-its oscillator fit read the band 3.8 MHz higher at vmid than the signoff run.
+(47 to 65 s a corner). They took 223 s, 248 s and 240 s (11.9 core-minutes), and later 325 s, 282 s
+and 270 s, with the residual within 6 ps of the untrimmed figures above, except at tt and slow in
+the first set, which placed the first divided edge at the nearest whole cycle: 0.568 ns from a
+2.29 ns start at tt and 0.551 ns from 2.40 ns at slow (lock at 570 ns).
 
 ## Limits of the models
 
