@@ -7,6 +7,7 @@ module sscg_ctrl #(
   parameter int SETTLE_CYCLES  = 24,    // wait after each bank change before a count
   parameter int COUNT_CYCLES   = 256,   // clk_ref cycles of one count
   parameter int REACH_COUNTS   = 4,     // largest count error that the varactor can pull in
+  parameter int OVERRIDE_WAIT  = 1400,  // preset held on an override, five search steps
   parameter int REALIGN_CYCLES = 2,     // length of the mmd_rst pulse
   parameter int LOCK_TIMEOUT   = 1000,  // clk_ref cycles from closure to fail without lock
   parameter int LOCK_CYCLES    = 32,
@@ -403,8 +404,10 @@ module sscg_ctrl #(
           if (lost_ref)
             state <= RECOVER;
           else if (override_en) begin
+            // The filter is still discharged after power-up, so preset is held as long as a
+            // search would hold it before the loop closes on the forced band.
             bank <= override_code;
-            if (timer == 16'(SETTLE_CYCLES - 1)) begin
+            if (timer == 16'(OVERRIDE_WAIT - 1)) begin
               band_done   <= 1'b1;
               want_search <= 1'b0;
               timer       <= '0;

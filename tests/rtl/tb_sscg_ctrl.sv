@@ -480,7 +480,7 @@ module tb_sscg_ctrl;
         repeat (100) @(posedge clk_ref);
         counts = 0;
         write(4'h0, {10'd0, 4'(best_band(25.3)), 2'b11});
-        wait_lock(10, lock_at);
+        wait_lock(25, lock_at);
         check(lock_at > 0.0 && counts == 0 && bank == best_band(25.3) && fail === 1'b0,
               "override written during a search");
       end

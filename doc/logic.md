@@ -63,7 +63,7 @@ ignored on write and read as 0.
 | 0 | OFF | all off, hold and preset high | on the first clk_ref edge after the reset release |
 | 1 | BIAS | en_bias | after BIAS_WAIT |
 | 2 | REGULATOR | en_bias, en_reg | after VREG_WAIT |
-| 3 | SEARCH | hold, preset, bank under search | after five counts, or SETTLE_CYCLES with the override |
+| 3 | SEARCH | hold, preset, bank under search | after five counts, or OVERRIDE_WAIT with the override |
 | 4 | CLOSE | hold, mmd_rst pulse | after the pulse, with hold and preset released |
 | 5 | ACQUIRE | loop closed, lock detector counting | when lock rises |
 | 6 | LOCKED | lock | to SPREAD when spread_en is set |
@@ -77,6 +77,7 @@ ignored on write and read as 0.
 | SETTLE_CYCLES | 24 (0.24 us) | wait after every bank change before a count |
 | COUNT_CYCLES | 256 | reference cycles of one count, also the target count |
 | REACH_COUNTS | 4 | largest error of the chosen band's count that still passes |
+| OVERRIDE_WAIT | 1400 (14 us) | preset held on the override before closure, as long as a search |
 | REALIGN_CYCLES | 2 | length of the mmd_rst pulse |
 | LOCK_TIMEOUT | 1000 (10 us) | closure to fail when lock has not risen |
 | LOCK_CYCLES, UNLOCK_CYCLES | 32, 4 | lock detector |
@@ -103,8 +104,11 @@ throughout the search.
 - The count is a 10-bit Gray counter of clk_div edges, synchronised into clk_ref, converted to
   binary in one more flop and read at both ends of the window. Each count is judged on the cycle
   after its window.
-- With override_en set, the search sets the bank to override_code, waits SETTLE_CYCLES and closes
-  with no count and no reach check.
+- With override_en set, the search sets the bank to override_code, holds preset for OVERRIDE_WAIT
+  and closes with no count and no reach check. The wait is as long as a search because the filter is
+  still discharged after power-up, and R1 C1 is about 2.8 us at tt and 3.5 us at slow. With only
+  SETTLE_CYCLES of preset, C1 stood at 0.38 V at closure in the model and lock came near the
+  timeout.
 
 One count is about 10 MHz at the VCO, so with bands 12 MHz apart the chosen band can be the
 neighbour of the nearest one when the two counts tie.

@@ -13,7 +13,7 @@ not been run on a characterisation at slow.
 After a full search C1 has had some 14 us of preset and sits at vmid. From there even a 30 MHz
 pull-in takes only 6.9 us (acquisition case, slow-like file) and 4.4 us (model_tt.params).
 
-Fix: not made yet. It belongs to the control logic, whose override path could hold preset until C1
+Fix: the override path of the control logic holds preset for OVERRIDE_WAIT (1400 reference cycles,
 has reached vmid (about as long as a search takes) before it closes the loop. The case stays in the
 logic bench and the model bench.
 
