@@ -60,9 +60,10 @@ signoff: all deps
 
 # one bench at the corner crossings, outside CI (make crossings BENCH=vco)
 CROSSINGS ?= slow_cold,fast_hot_low,slow_passives_low,fast_passives_high
+JOBS ?= 1
 crossings: all deps
 	@test -n "$(BENCH)" || { echo "give the bench: make crossings BENCH=name"; exit 1; }
-	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 -j $(JOBS)
 
 # every configuration whole, with the CPU time of each run (user and system time of signoff and
 # the simulators it waits for), then the open items
