@@ -13,9 +13,10 @@ not been run on a characterisation at slow.
 After a full search C1 has had some 14 us of preset and sits at vmid. From there even a 30 MHz
 pull-in takes only 6.9 us (acquisition case, slow-like file) and 4.4 us (model_tt.params).
 
-Fix: the override path of the control logic holds preset for OVERRIDE_WAIT (1400 reference cycles,
-has reached vmid (about as long as a search takes) before it closes the loop. The case stays in the
-logic bench and the model bench.
+Fix: the override path of the control logic holds preset for OVERRIDE_WAIT, 1400 reference cycles
+(as long as a search), before it closes the loop. On tests/cases/model_tt.params C1 then stands at
+0.897 V at closure and override_cold passes (logic bench at tt). The case stays in the logic bench
+and the model bench.
 
 Runs: `python3 benches/modelrun.py cases --case override_cold --case acquisition` on
 tests/cases/model_tt.params and on the slow-like hand-made file, model.
