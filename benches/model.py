@@ -376,7 +376,7 @@ def stepped_reference(deck, first, step_index, step, stop):
     return "\n".join(lines) + "\n"
 
 
-def transistor_step(header, netlist, folder, vdd):
+def transistor_step(header, netlist, folder, vdd, params):
     """Phase error of each reference cycle around a reference phase step on the whole transistor loop
     started locked, and the oscillator cycles that the divider counted in each divided period."""
     target = AGREE_N * FREF
@@ -401,20 +401,29 @@ def transistor_step(header, netlist, folder, vdd):
     divided = divided[divided > release]
     oscillator_edges = edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
                                        hysteresis=0.1)
-    return band, fits.split_step(reference, divided, oscillator_edges, STEP, BEFORE, AFTER, AGREE_N, FREF, LEVEL)
+    loop = fits.lock_loop(params, band, AGREE_N)
+    return band, fits.split_step(reference, divided, oscillator_edges, STEP, BEFORE, AFTER, AGREE_N, FREF, LEVEL, loop)
 
 
-def agreement(path, header, netlist, folder, vdd):
-    band, found = transistor_step(header, netlist, folder, vdd)
+def agreement(params, path, header, netlist, folder, vdd):
+    """step_error_pct is the largest difference, over the 60 reference cycles from the step, between
+    the transistor loop's and the model's phase error after a 1 ns reference phase step, in % of the
+    step. The transistor's error has the divider's walk and its own start from the preset taken out
+    (fits.split_step), and the model's is its run with the step less its run without, both with the
+    ratios that the transistor divider counted. step_error_plain_pct measures the transistor from its
+    mean level before the step instead, with its start left in."""
+    band, found = transistor_step(header, netlist, folder, vdd, params)
     times, model = model_response(path, folder / "agree_model", band, AGREE_N, AFTER, list(found["ratios"]))
     transistor = found["response"]
     error = fits.step_error_pct(transistor, model, STEP)
     with open(folder / "agree_response.csv", "w") as handle:
-        handle.write("time_ns,transistor_ns,model_ns,ratio\n")
-        for time, first, second, ratio in zip(times, transistor, model, found["ratios"]):
-            handle.write(f"{time * 1e9:.3f},{first * 1e9:.5f},{second * 1e9:.5f},{ratio}\n")
+        handle.write("time_ns,transistor_ns,transistor_plain_ns,model_ns,ratio\n")
+        for time, first, plain, second, ratio in zip(times, transistor, found["plain"], model, found["ratios"]):
+            handle.write(f"{time * 1e9:.3f},{first * 1e9:.5f},{plain * 1e9:.5f},{second * 1e9:.5f},{ratio}\n")
     wave.emit("step_error_pct", error)
+    wave.emit("step_error_plain_pct", fits.step_error_pct(found["plain"], model, STEP))
     wave.emit("step_rms_pct", 100 * float(np.sqrt(np.mean((transistor - model) ** 2))) / STEP)
+    wave.emit("preset_offset_mhz", found["offset_hz"] / 1e6)
     wave.emit("first_error_ns", transistor[0] * 1e9)
     wave.emit("transistor_overshoot_pct", 100 * max(0.0, float(np.max(transistor))) / STEP)
     wave.emit("model_overshoot_pct", 100 * max(0.0, float(np.max(model))) / STEP)
@@ -442,7 +451,7 @@ def main(argv=None):
         print(f"note: {name} characterisation {seconds:.1f} s", file=sys.stderr)
     wave.emit("characterisation_s", clock.time() - began)
     if args.agree:
-        agreement(path, header, netlist, folder, vdd)
+        agreement(params, path, header, netlist, folder, vdd)
         wave.emit("wall_time_s", clock.time() - began)
         wave.emit("cpu_s", children_cpu())
         return

@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy import signal
 
 from meas import counts, edges, phase, tuning
 from meas.wave import WaveError
@@ -255,6 +256,18 @@ def band_loops(params, band, points=5):
     return loops
 
 
+def lock_loop(params, band, n):
+    """loop_eq.Loop of a band locked at n reference periods, from the parameters."""
+    grid = np.asarray(params["vco_vtune_v"], dtype=float)
+    freq = np.asarray(params["vco_freq_hz"][band], dtype=float)
+    target = n * params["fref_hz"]
+    if np.any(np.diff(freq) <= 0) or not freq[0] <= target <= freq[-1]:
+        raise WaveError(f"band {band} does not reach {target / 1e9:.4f} GHz on a rising curve")
+    vtune = float(np.interp(target, freq, grid))
+    return loop_eq.Loop(icp_at(params, params["trim_table"][band], vtune), slope_at(grid, freq, vtune), n,
+                        lpf_of(params))
+
+
 def loop_figures(params, points=5):
     """Bandwidth and peaking at every band's lock points, and the band and point of each extreme."""
     rows = []
@@ -277,15 +290,34 @@ def baseline(errors, count):
     return float(np.mean(errors[:count]))
 
 
-def split_step(reference, divided, oscillator, step, before, after, n, fref, level=10):
+def frequency_transient(loop, times):
+    """Phase error (s) of the loop whose oscillator starts a relative frequency offset of -1 away at
+    time 0 (divided edges late): the ramp response of 1 / (1 + T)."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)) or times.min() < 0:
+        raise WaveError("transient times must be finite and not negative")
+    numerator, denominator = loop_eq.open_loop_polynomials(loop)
+    system = signal.lti(denominator, np.polymul(np.polyadd(denominator, numerator), [1.0, 0.0]))
+    # lsim wants an even grid
+    grid = np.linspace(0.0, max(float(times.max()), 1e-12), 20001)
+    _, response = signal.step(system, T=grid)
+    return np.interp(times, grid, response)
+
+
+def split_step(reference, divided, oscillator, step, before, after, n, fref, level=10, loop=None):
     """A transistor loop's response to a reference phase step, from its edges.
 
     The step is found as the one reference period that differs from the rest by more than half the
     step. The phase error of each reference cycle has the divider's walk taken out (the running sum of
-    the counted ratios less n), and what is left is measured from its mean over the level cycles just
-    before the step. Returns the after cycles from the step on, the ratio that the divider counted
-    in each divided cycle from the one paired with the step edge, the level and its drift per cycle
-    before the step (a loop not yet locked drifts)."""
+    the counted ratios less n). A loop started from a preset is not quite locked, and what it does
+    before the step is taken out of the cycles after it: with loop given, a constant and the loop's
+    own transient from a frequency offset at its first cycle (frequency_transient) are fitted to the
+    cycles before the step; without it, their mean over the level cycles before the step.
+
+    Returns the after cycles from the step on ("response"), the same measured from the mean level
+    alone ("plain"), the ratio that the divider counted in each divided cycle from the one paired
+    with the step edge, the level, its drift per cycle before the step and the fitted frequency
+    offset (Hz, 0 without loop)."""
     reference = np.asarray(reference, dtype=float)
     pairs, errors = phase.phase_errors(reference, divided)
     periods = np.diff(reference)
@@ -301,18 +333,25 @@ def split_step(reference, divided, oscillator, step, before, after, n, fref, lev
     if first < max(level, before - 1) or pairs.size < first + after + 1:
         raise WaveError(f"the record holds {first} cycles before the step and {pairs.size - first} from it, "
                         f"not {before} and {after + 1}")
-    window = slice(first - level, first + after)
-    gaps = np.diff(pairs[window])
+    gaps = np.diff(pairs[:first + after])
     if np.any(np.abs(gaps - period) > abs(step) + 0.02 * period):
         raise WaveError("a reference cycle has no divided edge or two in the compared window")
 
     ratios = counts.cycle_counts(oscillator, pairs + errors)
-    walk = phase.walk(ratios[first - level:first + after - 1], n, n * fref)
-    untilted = errors[window] - walk
-    offset = float(np.mean(untilted[:level]))
-    drift = float(np.polyfit(np.arange(level), untilted[:level], 1)[0])
-    return {"response": untilted[level:] - offset, "ratios": ratios[first:first + after].astype(int), "level": offset,
-            "drift": drift}
+    untilted = errors[:first + after] - phase.walk(ratios[:first + after - 1], n, n * fref)
+    offset = float(np.mean(untilted[first - level:first]))
+    drift = float(np.polyfit(np.arange(level), untilted[first - level:first], 1)[0])
+    plain = untilted[first:] - offset
+    response, shift = plain, 0.0
+    if loop is not None:
+        times = pairs[:first + after] - pairs[0]
+        transient = frequency_transient(loop, times)
+        basis = np.vstack([np.ones(first), transient[:first]]).T
+        (constant, amount), *_ = np.linalg.lstsq(basis, untilted[:first], rcond=None)
+        response = untilted[first:] - constant - amount * transient[first:]
+        shift = -amount * n * fref
+    return {"response": response, "plain": plain, "ratios": ratios[first:first + after].astype(int),
+            "level": offset, "drift": drift, "offset_hz": float(shift)}
 
 
 def step_error_pct(transistor, model, step):

@@ -269,3 +269,43 @@ def test_split_step_refuses_a_missing_edge_and_a_second_step():
         fits.split_step(reference, divided, oscillator, 2e-9, 16, 60, n, 100e6)
     with pytest.raises(WaveError):
         fits.split_step(reference, divided[:80], oscillator, 1e-9, 16, 60, n, 100e6)
+
+
+def test_split_step_takes_out_the_preset_transient():
+    reference, divided, oscillator, _, n = stepped_edges()
+    loop = loop_eq.Loop(70e-6, 170e6, n, loop_eq.Filter(9.2e3, 300e-12, 7.6e-12, 7.4e3, 3.1e-12))
+    amount = 2e-3  # the oscillator starts 0.2 % slow
+
+    def warp(times):
+        since = np.clip(times - divided[0], 0, None)
+        return times + 50e-12 + amount * fits.frequency_transient(loop, since)
+
+    late, oscillator = warp(divided), warp(oscillator)
+    found = fits.split_step(reference, late, oscillator, 1e-9, 16, 60, n, 100e6, loop=loop)
+    assert np.allclose(found["response"], -1e-9, atol=2e-12)
+    assert found["offset_hz"] == pytest.approx(-amount * n * 100e6, rel=1e-3)
+    assert np.max(np.abs(found["plain"] + 1e-9)) > 50e-12
+    plain = fits.split_step(reference, late, oscillator, 1e-9, 16, 60, n, 100e6)
+    assert plain["offset_hz"] == 0.0
+    assert np.allclose(plain["response"], found["plain"])
+
+
+def test_frequency_transient_ramps_then_returns():
+    loop = loop_eq.Loop(70e-6, 170e6, 25.3, loop_eq.Filter(9.2e3, 300e-12, 7.6e-12, 7.4e3, 3.1e-12))
+    times = np.linspace(0, 20e-6, 4001)
+    response = fits.frequency_transient(loop, times)
+    assert response[1] == pytest.approx(times[1], rel=0.01)  # open loop at first: one second a second
+    assert abs(response[-1]) < 0.01 * np.max(response)  # type II: no phase error left
+    with pytest.raises(WaveError):
+        fits.frequency_transient(loop, [-1e-9, 0.0])
+
+
+def test_lock_loop_at_a_known_point():
+    values = params()
+    values["trim_table"][3] = 2
+    loop = fits.lock_loop(values, 3, 26.22)  # band 3 sits at 2.652 GHz at 0.9 V
+    assert loop.kvco == pytest.approx(150e6)
+    assert loop.icp == pytest.approx(90e-6)
+    assert loop.lpf.c3 == pytest.approx(3.1e-12)
+    with pytest.raises(WaveError):
+        fits.lock_loop(values, 3, 24.0)
