@@ -1,0 +1,24 @@
+# Transistor loop not yet locked when the agree step comes
+
+The agree bench starts the whole transistor loop from the preset of the loop benches, runs 16
+reference cycles and then delays the reference by 1 ns. At tt (`signoff sim` of bench agree,
+schematic netlists) the transistor's phase error, measured from its mean over the 10 cycles before
+the step, differed from the model's by up to 22.3 % of the step, against the 20 % of the agreement
+row. Before the step the error was still moving by -19 ps a cycle. After the step the transistor
+response ran about 0.2 ns below the model's for most of the 0.6 us, with the same shape.
+
+The preset places vtune from the oscillator's curves and one probe run, and leaves the oscillator
+some MHz off the target. The loop pulls that error in over about a microsecond, so its pull-in runs
+on through the compared window and adds to the step response. Fitting the loop's own transient from
+a frequency offset at its first cycle to the 16 cycles before the step gave an offset of -5.5 MHz
+and explained the pre-step error. An earlier scratch run, on the preset that started the tank with
+a 0.1 V kick, drifted by +12 ps a cycle and its oscillator fell by 10 MHz over 0.4 us, because the
+start-up kick of the varactor taps relaxes with their megohm dividers.
+
+Fix: the bench fits a constant and that transient (the ramp response of 1 / (1 + T) at the band's
+fitted Kvco, Icp and filter) to the cycles before the step, and takes both out of the cycles after
+it. It prints the figure measured from the mean level as well (step_error_plain_pct), and the fitted
+offset (preset_offset_mhz). On the tt run's data the fit brought the largest difference from the
+loop equations' step response from 23.9 % to 13.0 % of the step (scratch analysis of the run
+folder, model parameters of the same run). A preset that starts the loop locked to well under a MHz
+would make the fit unnecessary.
