@@ -20,5 +20,11 @@ fitted Kvco, Icp and filter) to the cycles before the step, and takes both out o
 it. It prints the figure measured from the mean level as well (step_error_plain_pct), and the fitted
 offset (preset_offset_mhz). On the tt run's data the fit brought the largest difference from the
 loop equations' step response from 23.9 % to 13.0 % of the step (scratch analysis of the run
-folder, model parameters of the same run). A preset that starts the loop locked to well under a MHz
-would make the fit unnecessary.
+folder, model parameters of the same run).
+
+At slow (`signoff sim` of bench agree, schematic netlists, band 0) the preset started the
+oscillator 12.2 MHz off and the error moved by -46 ps a cycle before the step. Measured from the mean
+level the difference from the model was 92.8 % of the step, and with the fitted start taken out
+6.4 % (the bench's functions run again on that run folder's waveforms and parameters, with the model
+runs repeated). A preset that starts the loop locked to well under a MHz would make the fit
+unnecessary, and the fitted start is a correction of the same size as the step at slow.
