@@ -199,7 +199,7 @@ def pfd_timing(header, netlist, folder, vmid, vdd):
     reference = edges.crossings(time, wave.column(columns, "v(ref)"), vdd / 2, "rise")
     divided = edges.crossings(time, wave.column(columns, "v(div)"), vdd / 2, "rise")
     reference = reference[reference > released]
-    lead = fits.edge_delays(divided[divided > released - PERIOD / 2], reference, PERIOD / 2)
+    lead = fits.edge_delays(divided[divided > released], reference, PERIOD / 2)
     if np.min(lead) < PFD_LEAD_LEAST:
         raise wave.WaveError(f"the divided edge leads by only {np.min(lead) * 1e12:.0f} ps")
     vud = wave.column(columns, "vud")
