@@ -20,7 +20,8 @@ fitted Kvco, Icp and filter) to the cycles before the step, and takes both out o
 it. It prints the figure measured from the mean level as well (step_error_plain_pct), and the fitted
 offset (preset_offset_mhz). On the tt run's data the fit brought the largest difference from the
 loop equations' step response from 23.9 % to 13.0 % of the step (scratch analysis of the run
-folder, model parameters of the same run).
+folder, model parameters of the same run). The bench with the fit, run again at tt by `signoff
+sim`, gave step_error_pct 14.5 % and step_error_plain_pct 22.3 %, with a fitted offset of 5.5 MHz.
 
 At slow (`signoff sim` of bench agree, schematic netlists, band 0) the preset started the
 oscillator 12.2 MHz off and the error moved by -46 ps a cycle before the step. Measured from the mean
