@@ -4,8 +4,10 @@ Design review
 The findings R1 to R9 came from reading the requirements and the plan before design work, working
 concrete cases by arithmetic, with no circuit simulated. The table keeps each finding
 with its failing case, its severity, the fix carried into the plan and the test or run that covers
-it. A second reading of the plan added the cases Q1 to Q5 below. "Not run yet" means the covering
-test does not exist yet; such items are also on the pending list.
+it. A second reading of the plan added the cases Q1 to Q5, and a review of the first transistor loop
+added R10 to R17. "Not run yet" means the covering test does not exist yet; such items are also on
+the pending list. Model figures are from the model bench and the logic bench, schematic figures from
+the block benches, each in `signoff sim` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +26,10 @@ test does not exist yet; such items are also on the pending list.
      - Zero about ten times below crossover (R1 9.2 kOhm, C1 300 pF, C2 7.6 pF, R3 7.4 kOhm,
        C3 1.5 pF as a first cut), filter sized from the measured Kvco and Icp, peaking computed
        directly over the corner grid.
-     - Loop equations over the grid, and at the measured Icp (70.5 uA) and Kvco (107 to 218 MHz/V):
-       0.64 to 1.32 MHz, at most 0.96 dB (the loop note, Transistor loop). The model's rows bw_min,
-       bw_max and peaking: not run yet.
+     - Loop equations over the grid, and the model bench at every corner with the fitted parameters and
+       the pump trim table: bandwidth 0.80 to 1.31 MHz over the bands, peaking at most 0.92 dB, each
+       checked against the model's own step response within 2.8 % (rows bw_min, bw_max, peaking). The
+       planted fault lpf_c1_units (C1 drawn at a tenth) moves peaking to 7.35 dB.
    * - R2
      - A bit stays set when the count exceeds 256, so the chosen band is fast by up to a band step
        plus a count. With down-spread the loop must pull 50 MHz below vmid, beyond a 60 MHz band
@@ -36,35 +39,45 @@ test does not exist yet; such items are also on the pending list.
        of reach each side of vmid in every band over vtune 0.4-1.4 V, band step under 28 MHz, Kvco
        38-85 MHz/V at the lock points.
      - vco bench (reach_below_min_mhz, reach_above_min_mhz, band_step_max_mhz, Kvco figures) at every
-       corner and at -40 and 125 C. The model case at a band boundary: not run yet.
+       corner and at -40 and 125 C. Model case band_boundary (target at a band boundary with spread on,
+       vtune within 0.4-1.4 V, lock holds) in the logic bench and the model bench at every corner.
    * - R3
      - mmd_rst as a clk_div output holds the divider and stops the clock that would release it.
      - breaks cold start and relock
      - mmd_rst in the clk_ref domain, released on a clk_ref edge.
-     - Logic and model benches: not run yet (control logic not built).
+     - Logic and model benches: every case checks that clk_div stops only during the mmd_rst pulse,
+       resumes one ratio later and that lock follows; tests/rtl/tb_sscg_ctrl.sv checks one pulse of one
+       or two clk_ref cycles at closure and after a dropout.
    * - R4
      - hold and lock registered in clk_ref cannot change while the reference is missing, and the
        pump sinks current through the whole gap.
      - breaks the dropout mode
      - The reference-loss detector raises hold and clears lock asynchronously.
-     - RTL and model dropout cases: not run yet.
+     - Model case dropout_locked (eight 200 ns gaps): hold at most 44 ns after the last reference edge,
+       lock low in the gap, settled vtune moved at most 7.8 mV, relock at most 0.78 us at tt (logic
+       bench); the model bench runs it at every corner. tb_sscg_ctrl dropout: hold 40.6 ns after the
+       last edge.
    * - R5
      - A clk_ref toggle synchronised into clk_div is sampled inside its transition, so three missed
        edges in a row occur about 10^7 times a second in lock.
      - breaks locked operation
      - 3-bit Gray count of clk_ref edges, fire when it has not advanced over 3 clk_div cycles.
-     - Logic bench over 10^5 locked cycles: not run yet.
+     - Model case long_lock: no reference loss over 10^5 locked cycles with the modulator's time error
+       and the fitted divider delay (0.70 ns at tt); tb_sscg_ctrl noloss over 100 000 locked cycles with
+       spread.
    * - R6
      - With hold high every cycle reads in-window, so lock rises during the search.
      - false lock
      - The lock detector counts only after loop closure and is cleared while hold or preset is high.
-     - tests/test_rtl.py (lock detector held off until enabled, cleared by hold and preset). Model
-       assertions: not run yet.
+     - tests/test_rtl.py (lock detector held off until enabled, cleared by hold and preset) and the
+       check in every model case that lock is never high while hold is high and that spread follows a
+       lock after closure.
    * - R7
      - A write of N beyond the reach while running leaves the loop unlocked with no way back.
      - breaks register writes
      - A write to N or the bank override restarts the sequence at the search.
-     - Model case stepping N: not run yet.
+     - Model case n_steps (24.8 to 25.8 and back, lock within 25 us of each write, fail low) at every
+       corner; tb_sscg_ctrl band_ends and spread_restart.
    * - R8
      - The cells read p late in the cycle, and a slow modulator path may change p mid-read, which
        zero-delay logic in co-simulation hides.
@@ -72,14 +85,16 @@ test does not exist yet; such items are also on the pending list.
      - p and pext leave flops directly, settle within 2 ns of clk_div, and each cell latches its
        bit on its own modulus signal.
      - mmd bench at every corner (rows mmd_counts, mmd_counts_3ghz, mmd_small_swing and
-       mmd_safe_window, p changes safe up to 2.48 to 2.54 ns after the out edge), loop bench
-       count_errors at every corner. Flow report of the p paths: not run yet.
+       mmd_safe_window), loop bench count_errors at every corner. p and pext leave flops directly in
+       sscg_ctrl. Flow report of the p paths: not run yet (the flow is not built).
    * - R9
      - Whole transistor loop runs of 2.5-3 us can pass 30 minutes.
      - risk of time-out
      - Every whole-loop run covers 2 us or less, settle uses phase-domain oscillator and divider.
-     - lock bench: 1.1 us of whole loop, 1725 s of wall time at tt in the CI sign-off run (the
-       README), loop bench at every corner. Settle and agree benches: not run yet.
+     - lock bench 1.1 us of whole loop (0.25 us to settle, then 64 cycles), its wall and CPU time
+       printed with its figures; settle bench on phase-domain oscillator and divider at every corner;
+       agree bench 0.6 us after the step at every corner, timed with signoff sim (about 19 core-minutes
+       a corner).
    * - Q1
      - Locked at -40 C and warmed to 125 C without a new search, the band's reach is used up by the
        search error and spread, and the varactor's drift takes what is left.
@@ -93,23 +108,87 @@ test does not exist yet; such items are also on the pending list.
      - unreachable reference looks locked
      - fail rises whenever lock drops with neither a reference loss nor a register write. A model
        case puts the reference just out of reach.
-     - Control logic and model: not built yet (rule recorded in the pending list).
+     - fail rises when lock drops with neither a loss nor a write (sscg_ctrl). Model case out_of_reach
+       ends in fail at every corner; at tt the search's count check refuses that reference before any
+       slip, since band 0 reaches 87 MHz above its vmid frequency. tb_sscg_ctrl slip case.
    * - Q3
      - Range, reach and the model could count vtune values that the pump cannot drive.
      - range rows pass on unreachable tuning
      - Range, overlap and reach are measured over vtune 0.4-1.4 V only. The model's pump currents are
        to be tables against output voltage.
-     - vco bench (0.4-1.4 V only). Model tables: not built yet.
+     - vco bench (0.4-1.4 V only). The model's pump has Iup and Idn as tables against its output voltage
+       and trim code, measured by the model bench at the corner.
    * - Q4
      - Spread enabled by register after an unspread search needs 37 MHz below vmid, beyond the
        guaranteed 36 MHz.
      - lock lost when spread is enabled
      - The search always aims at N times 0.9975, spread or not.
-     - Control logic: not built yet (rule recorded in the pending list).
+     - sscg_ctrl runs the modulator at N minus half the spread depth in every count. Model case
+       spread_after (spread enabled after an unspread search) at every corner.
    * - Q5
      - A 200 ns reference dropout during a search count adds about 20 counts and picks a band 50 MHz
        from the target.
      - fail with a good reference
      - A reference loss before the search has finished restarts the search from its first bit and
        re-arms the timeout. The logic bench gets this case.
-     - Control logic: not built yet (rule recorded in the pending list).
+     - Model case dropout_search (restarts at code 1000 and locks) at every corner; tb_sscg_ctrl
+       search_dropout.
+   * - R10
+     - The full sequencer reaches closure only after about 16 us, far beyond a whole transistor loop
+       run, and realignment at closure would remove the preset phase error.
+     - breaks the transistor loop runs
+     - The lock, loop, agree and settle benches start closed and run the modulator, spread, lock
+       detector and reference-loss detector through a bench wrapper (benches/rtl/loop_logic.sv) built
+       from the rtl/ module files. No test port in the product.
+     - tests/test_rtl.py: the wrapper's build defines every product module from its own rtl/ file, and a
+       planted copy is caught. lock, loop and settle benches at their corners on that wrapper.
+   * - R11
+     - At Kvco 107 MHz/V and N = 25.8 the bandwidth is 0.627 MHz, and 0.573 MHz with Icp R1 8 % low.
+     - locked row unreachable
+     - trim[1:0] on the pump: two switched segments (10 and 20 uA) of its sources, pairs and dummies,
+       1/7 of Icp a step. The logic drives it from a table by band code, reset value 32'h55000000 (code
+       1 in bands 12 to 15), chosen with the loop equations at the vco bench's gains.
+     - model bench at every corner with the table in force: 0.80 to 1.31 MHz, at most 0.92 dB. cpmatch
+       prints the currents at every code (70.5, 80.6, 90.6 and 100.7 uA up at tt).
+   * - R12
+     - Spread written off at the bottom of the triangle steps N by 0.5 % and drops lock some 30 cycles
+       later.
+     - false fail
+     - Spread starts and stops only at the top of the triangle (spread_profile).
+     - Model case spread_off at every corner; tb_sscg_ctrl spread (offset steps at most one step).
+   * - R13
+     - Acquisition from 30 MHz off with R1 C1 near 2.8 us takes up to 7.3 us at slow, beyond a timeout
+       sized from 4 us.
+     - fail on a good reference
+     - Timeout of 1000 reference cycles (10 us) from closure.
+     - Model case acquisition (30 MHz from the band's vmid frequency) at every corner: lock 4.37 us
+       after closure at tt. tb_sscg_ctrl registers: fail 10 us after closure.
+   * - R14
+     - Holding the divider for as long as hold is high stops every search count.
+     - breaks cold start
+     - mmd_rst is a pulse of REALIGN_CYCLES (2) clk_ref cycles at closure and after a dropout; the
+       divider runs during the search.
+     - Model case check search_counts_in_reach in every case, cold_start at every corner (lock 16.5 to
+       18.6 us after reset release).
+   * - R15
+     - The first loop's CI cost about 430 core-minutes before the model, agree, settle, layout and flow
+       benches, over 3 hours on a 2-core machine.
+     - no landing on a 2-core machine
+     - Pump sweeps from one operating point of the bias block, one ngspice session per oscillator
+       characterisation, loop presets on it, shorter steps and saved vectors in the block benches, the
+       longest benches listed first.
+     - CPU time of each `signoff run` recorded by make ci and written beside the README's table.
+   * - R16
+     - The spur bench stood a capacitor in for the oscillator's vtune input and missed the taps'
+       current; its tone fit read carrier feed-through.
+     - spur figure misses a load
+     - pfdcp loads vtune with the oscillating vco cell in the band of the search, places the offset for
+       the taps' current and fits the tone on carrier-cycle means.
+     - tests/test_spur.py (a 2.5 GHz component added to a known tone is ignored); pfdcp at every corner
+       and 10 mismatch samples.
+   * - R17
+     - The output buffer stopped switching at ss and -40 C (0.05 to 1.24 V).
+     - clock lost in range
+     - CML tail 280 uA and a smaller inverter chain (outbuf note).
+     - outbuf rows at -40 and 125 C at every corner (worst 45.6 % and 54.0 % at slow, 5.30 mW at fast
+       and 125 C) and the four crossing runs.

@@ -100,7 +100,7 @@ beside it on the machine's eight cores.
 ## Getting started
 
 The project needs ngspice 45 (with XSPICE d_cosim and Icarus's libvvp), xschem, Icarus Verilog,
-Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
+Yosys (a synthesis check of the control logic), GNU time, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off tool of this workplace. `signoff run` judges every row of the specification over the
 corners. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands on the pending list, signoff/pending, which CI prints.
@@ -110,10 +110,13 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make lock` | installs the Python packages of requirements.txt with pip, builds the netlists and the logic, runs the whole transistor loop at the typical corner from a preset phase error to lock, and writes plots/lock_transient.png |
-| `make ci` | the test command: installs the Python packages, builds everything, runs the pytest cases, runs `signoff run` on each configuration in signoff/ and prints the pending list |
+| `make ci` | the test command: installs the Python packages, builds everything, runs the pytest cases, runs `signoff run` on each configuration in signoff/ with its CPU time and prints the pending list |
 
-Other targets: `make netlists`, `make rtl`, `make test` (pytest only), `make beh-loop` (the
-behavioural loop).
+Other targets: `make netlists`, `make rtl` (the loop benches' logic wrapper, benches/rtl/, compiled
+with rtl/), `make model` (the model testbench with the control logic, at the tt parameters), `make
+test` (pytest only), `make beh-loop` (the behavioural loop), `make crossings BENCH=name` (one bench
+at the corner crossings of benches/crossings.toml, outside CI). Every compile of rtl/ needs `-I rtl`
+for the pump trim table.
 
 ## Layout of the repository
 
@@ -121,11 +124,11 @@ behavioural loop).
 |---|---|
 | xschem/ | leaf blocks as xschem schematics |
 | spice/ | the coil model, the loop and top-level subcircuits, the kit buffers of the divider code |
-| rtl/ | SystemVerilog of the logic |
+| rtl/ | SystemVerilog of the control logic (sscg_ctrl and its modules) |
 | beh/ | behavioural oscillator, divider, PFD and pump (phase domain) |
-| benches/ | ngspice benches, each run by signoff as a command bench |
+| benches/ | benches, each run by signoff as a command bench; benches/rtl/ holds the logic wrapper and the reset testbench |
 | meas/ | measurement code used by the benches |
-| model/ | loop equations |
+| model/ | loop equations, pump trim table tools, real-number models of the analog blocks, the model testbench and the step bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block notes, loop note, design review, failure notes |
+| doc/ | block notes, logic, model, loop and settling notes, design review, failure notes |
 | tests/ | pytest cases, test inputs in tests/cases/ |

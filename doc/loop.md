@@ -219,6 +219,9 @@ over the first 15 cycles without the retune. The loop run took 235 s and 138 s o
 ## Not done
 
 - The grid above ("Bandwidth and peaking over the grid") and the behavioural bench still use the
-  placeholder Kvco of 60 MHz/V and Icp 200 uA. The transistor figures are in "Transistor loop".
-- The behavioural loop runs at tt only, with inwin held high, so the lock detector is not exercised.
-- The behavioural VCO and divider are not yet fitted to the transistor blocks.
+  placeholder Kvco of 60 MHz/V and Icp 200 uA. The transistor figures are in "Transistor loop", and
+  the model bench gives the bandwidth and peaking of every band at each corner from the fitted
+  parameters (model note).
+- The behavioural loop of benches/beh_loop.py runs at tt only, with inwin held high, so the lock
+  detector is not exercised there. The settling run of the settle bench fits the behavioural
+  oscillator and divider at each corner and runs the lock detector (settling note).

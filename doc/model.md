@@ -212,7 +212,7 @@ failed: failures = 0, cases = 16.
 | unreachable, out_of_reach | fail raised at the end of the search (14.1 and 14.6 us after reset release) and held |
 | band_boundary | band 6, vtune 0.805 to 0.900 V while locked with spread |
 | acquisition | 30 MHz from the band's vmid frequency, C1 at 0.902 V at closure, lock 4.37 us after closure |
-| override_cold | C1 at 0.38 V at closure, lock 9.4 us after reset release, fail low |
+| override_cold | C1 at 0.897 V at closure after OVERRIDE_WAIT (0.38 V and lock 9.4 us after reset release with the earlier 24-cycle wait), fail low |
 | long_lock | no reference loss over 10^5 locked cycles |
 
 At tt every reference that passes the search's count check lies within the model's reach (band 0
@@ -223,8 +223,9 @@ The step bench on the same parameters, band 7 at N = 25.0 (lock at 0.804 V, Kvco
 70.5 uA), with a 0.5 ns reference step and its run without the step subtracted, stayed within 3.9 ps
 of the loop equations (model/loop_eq.py, 1.05 MHz bandwidth) over 100 reference cycles. On a
 slow-like file made by hand (Icp 58 uA, Kvco 0.8 times, not a characterisation, under build/ only),
-override_cold raised fail, and lock came 12.96 us after reset release (see the failure note on the
-override from power-up).
+override_cold raised fail with the earlier 24-cycle override wait, and lock came 12.96 us after
+reset release (see the failure note on the override from power-up). With OVERRIDE_WAIT the case
+passes at every corner in the model bench.
 
 ## Limits of the model
 
