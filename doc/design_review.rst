@@ -93,8 +93,8 @@ the block benches, each in `signoff sim` at the corner named.
      - Every whole-loop run covers 2 us or less, settle uses phase-domain oscillator and divider.
      - lock bench 1.1 us of whole loop (0.25 us to settle, then 64 cycles), its wall and CPU time
        printed with its figures; settle bench on phase-domain oscillator and divider at every corner;
-       agree bench 0.6 us after the step at every corner, timed with signoff sim (about 19 core-minutes
-       a corner).
+       agree bench 0.6 us after the step at every corner (1225 to 1597 s of wall time a corner in make
+       ci).
    * - Q1
      - Locked at -40 C and warmed to 125 C without a new search, the band's reach is used up by the
        search error and spread, and the varactor's drift takes what is left.
@@ -177,7 +177,9 @@ the block benches, each in `signoff sim` at the corner named.
      - Pump sweeps from one operating point of the bias block, one ngspice session per oscillator
        characterisation, loop presets on it, shorter steps and saved vectors in the block benches, the
        longest benches listed first.
-     - CPU time of each `signoff run` recorded by make ci and written beside the README's table.
+     - CPU time of each `signoff run` recorded by make ci and written beside the README's table:
+       232 core-minutes on a clean clone of edf9155 (from about 430), over the 200 still (pending
+       list, agree 71 and lock 24 core-minutes the largest).
    * - R16
      - The spur bench stood a capacitor in for the oscillator's vtune input and missed the taps'
        current; its tone fit read carrier feed-through.

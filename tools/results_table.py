@@ -72,7 +72,7 @@ def row_sources(*configs):
 
 
 def table(verdict, found, run, sources, cpu=None):
-    intro = f"Verdict of {run}: **{verdict}**. Rows whose bench is not built yet stand on the pending list."
+    intro = f"Verdict of {run}: **{verdict}**. Every row that fails stands on the pending list, signoff/pending."
     if cpu:
         intro += f" {cpu}."
     lines = [BEGIN, "", intro, "", "| row | status | source | result |", "|---|---|---|---|"]

@@ -53,6 +53,8 @@ ignored on write and read as 0.
 - N resets to 25.3 (integer 25, fraction 314573). The accepted codes run from 24 + 838861/2^20 to
   25 + 838861/2^20, the nearest codes to 24.8 and 25.8. N_LO and N_HI read back the N in force.
 - A STATUS write with bit 10 set clears refused. Any other STATUS write is ignored.
+- The register block leaves reset with the clk_ref reset synchroniser, so a write in the first two
+  clk_ref cycles after rst_n rises is lost without a flag. The model testbench waits four cycles.
 - ref_lost reads the loss flag as the clk_ref side sees it, high from the loss until the recovery.
 - trim follows the band in force through the table one clk_ref cycle after a bank change.
 

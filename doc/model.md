@@ -227,8 +227,65 @@ override_cold raised fail with the earlier 24-cycle override wait, and lock came
 reset release (see the failure note on the override from power-up). With OVERRIDE_WAIT the case
 passes at every corner in the model bench.
 
+## Fitted values
+
+The model bench measures every block at its corner through the signoff header and netlist and fits
+these values before it runs the cases (`signoff run` in `make ci` on a clean clone of edf9155,
+schematic netlists). The filter's resistors and capacitors are each simulated at the corner. The
+oscillator table (16 bands over vtune 0.4 to 1.4 V) and the pump tables at every trim code are in
+the run's model.params, and tests/cases/model_tt.params holds the tt file that the logic bench reads.
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| R1 (kOhm) | 9.199 | 10.97 | 7.715 |
+| C1 (pF) | 300 | 336.6 | 265.3 |
+| C2 (pF) | 7.598 | 8.524 | 6.72 |
+| R3 (kOhm) | 7.396 | 8.816 | 6.206 |
+| C3 (pF) | 1.496 | 1.68 | 1.322 |
+| oscillator load on vtune (pF) | 1.592 | 1.793 | 1.418 |
+| vmid (V) | 0.9001 | 0.8994 | 0.8956 |
+| pushing (MHz/V) | -193.1 | -147.4 | -217.8 |
+| PFD pulse in lock (ps) | 561.3 | 629.3 | 489.3 |
+| PFD delay (ps) | 567.6 | 675.4 | 460.4 |
+| divider delay (ps) | 699 | 883.4 | 557.8 |
+| lock window (ns) | 1.14 | 1.06 | 1.14 |
+| window start-up (us) | 0.35 | 0.01 | 0.25 |
+| bias start-up (us) | 0.8237 | 1.081 | 0.7822 |
+| regulator start-up (us) | 0.1134 | 0.1479 | 0.09583 |
+| pump up / dn at vmid, code 0 (uA) | 70.5 / 70.5 | 58.3 / 58.3 | 84.7 / 84.8 |
+
+At slow the modulator's walk of 0.8 ns already reads inside the window from the first cycle, so the
+window start-up figure there only says that the window is never too short for it.
+
+The same run gave lock_time 16.48 to 18.61 us, relock 0.58 to 0.78 us, bandwidth 0.80 to 1.31 MHz
+over the bands, peaking at most 0.92 dB, no failed assertion over the 16 cases and fail_flag 1 at
+every corner. Each bandwidth check against the model's own step response agreed within 2.8 %.
+
+## Agreement with the transistor loop
+
+The agree bench presets the whole transistor loop locked at N = 25.3, runs 16 reference cycles,
+moves the reference 1 ns later and runs 60 more (0.6 us). The model runs the ratios that the
+transistor divider divided, counted from the oscillator's edges in each divided period, once with
+the step and once without, and its response is the difference. step_error_pct is the largest
+difference between the two responses over the 60 cycles, as a percentage of the step. The
+transistor loop's error has the modulator's walk removed, and also a constant and the loop's own
+frequency pull-in from its preset, both fitted to the 16 cycles before the step.
+step_error_plain_pct uses the mean level before the step instead.
+
+| corner | step_error_pct | plain | transistor overshoot | model overshoot | preset offset |
+|---|---|---|---|---|---|
+| tt | 13.9 % | 22.4 % | 22.7 % | 8.8 % | 5.5 MHz |
+| slow | 6.2 % | 92.6 % | 3.3 % | 6.6 % | 12.2 MHz |
+| fast | 22.2 % | 20.9 % | 34.1 % | 11.9 % | 0.6 MHz |
+
+The row (20 %) is missed at fast, where the preset started within 0.6 MHz, so the miss is not the
+pull-in. The transistor loop overshoots about three times as much as the model at tt and fast, and
+less at slow. The cause is not found yet (pending list).
+
 ## Limits of the model
 
+- The pump tables cover the output from 0.3 to 1.5 V (the characterisation's grid). Outside it each
+  current is faded to zero at its own rail, which is an assumption, not a measurement.
 - The oscillator is linearised about vtune at each update, at least every 10 ns, and the table is
   linear between its points, so a step that carries vtune across a table point follows the table's
   slope on each side.
