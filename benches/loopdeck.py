@@ -192,22 +192,12 @@ def preset(header, netlist, folder, vdd, n, target, solver):
 
 # WHOLE LOOP
 
-def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=SETTLING,
-              kick=0.025):
-    """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
-    the divider held until t_close and the pump held until t_hold, vtune preset."""
-    n_int, n_frac = fraction(n)
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
-    edge = 100e-12
+def stimulus(band, code, t_close, t_hold, t_ref0=REFERENCE_START, edge=100e-12):
+    """Supplies, the reference from a 50 ohm source with 1 ns edges, and the control lines in the
+    state the sequencer leaves them at closure: enabled, the band and its pump trim code, the pump
+    held until t_hold and the divider until t_close. Each line reaches its kit buffer through 100 ohm."""
+    trim1, trim0 = code >> 1 & 1, code & 1
     lines = [
-        "* sikspreadclock transistor loop",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {KIT_CELLS}",
-        f".include {ROOT / 'spice/modulus_drive.spice'}",
-        f".include {ROOT / 'spice/loop.spice'}",
-        f".include {ROOT / 'spice/top.spice'}",
-        "",
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
         "Vddd vddd 0 {vdd}",
@@ -227,17 +217,17 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
         "Rrstn rstn_src rstn_l 100",
     ]
     for bit in range(4):
-        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
-    from model import trim
-    for bit, level in zip((1, 0), trim.bits(trim.code_for(band))):
-        lines += [f"Vtrim{bit} trim{bit}_src 0 {vdd if level else 0}", f"Rtrim{bit} trim{bit}_src trim{bit}_l 100"]
-    lines += [
-        "",
-        "* DEVICE UNDER TEST",
-        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l p3_l p2_l p1_l p0_l pext_l",
-        "+ rstn_l clk_ref clk_div inwin vtune vreg sikspreadclock",
-        "Cclkout clkout 0 200f",
-        "",
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines += [f"Vb{bit} b{bit}_src 0 {level}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
+    for bit, level in ((1, trim1), (0, trim0)):
+        lines += [f"Vtrim{bit} trim{bit}_src 0 {'{vdd}' if level else '0'}", f"Rtrim{bit} trim{bit}_src trim{bit}_l 100"]
+    return lines
+
+
+def logic(n, t_close, edge=100e-12):
+    """The loop benches' logic wrapper in d_cosim, released with the divider at t_close."""
+    n_int, n_frac = fraction(n)
+    return [
         "* LOGIC",
         f"Vlogic_rst logic_rst 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
         "Aadc [clk_ref clk_div logic_rst inwin] [d_clk_ref d_clk_div d_rst_n d_inwin] logic_in",
@@ -246,6 +236,36 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
         f'.model logic d_cosim delay=0.3n simulation="ivlng" sim_args=["{LOGIC}" "+n_int={n_int}" "+n_frac={n_frac}"]',
         "Adac [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] [p3_l p2_l p1_l p0_l pext_l lock] logic_out",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+    ]
+
+
+def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=SETTLING,
+              kick=0.025):
+    """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
+    the divider held until t_close and the pump held until t_hold, vtune preset."""
+    from model import trim
+
+    lines = [
+        "* sikspreadclock transistor loop",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {KIT_CELLS}",
+        f".include {ROOT / 'spice/modulus_drive.spice'}",
+        f".include {ROOT / 'spice/loop.spice'}",
+        f".include {ROOT / 'spice/top.spice'}",
+        "",
+    ]
+    lines += stimulus(band, trim.code_for(band), t_close, t_hold, t_ref0)
+    lines += [
+        "",
+        "* DEVICE UNDER TEST",
+        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l p3_l p2_l p1_l p0_l pext_l",
+        "+ rstn_l clk_ref clk_div inwin vtune vreg sikspreadclock",
+        "Cclkout clkout 0 200f",
+        "",
+    ]
+    lines += logic(n, t_close)
+    lines += [
         "",
         "* PRESET STATE",
         f".ic v(vtune)={vtune:.4f} v(xtop.xloop.cpout)={vtune:.4f} v(xtop.xloop.xlpf.nz)={vtune:.4f}",

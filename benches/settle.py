@@ -111,11 +111,8 @@ def divider(header, netlist, folder, vdd, amplitude):
 
 # SETTLING DECK
 def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, t_stop, waves):
-    n_int, n_frac = loopdeck.fraction(N)
     band = fit["band"]
-    bits = [vdd if band >> bit & 1 else 0 for bit in range(4)]
     pump, trimmed = pump_line(netlist_text)
-    edge = 100e-12
     vtune = fit["vtune"]
     lines = [
         "* sikspreadclock settling loop, phase-domain oscillator and divider",
@@ -127,31 +124,9 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         f".include {ROOT / 'beh/mmd_beh.spice'}",
         vco_function({band: (fit["volts"], fit["hertz"])}).rstrip(),
         "",
-        "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "",
-        "* REFERENCE",
-        f"Vrefin refsrc 0 pulse(0 {{vdd}} {loopdeck.REFERENCE_START:.6g} 1n 1n 4n {TREF:.6g})",
-        "Rrefin refsrc refin 50",
-        "",
-        "* SEQUENCER STATE: enabled, bank preset, pump released at t_hold, divider at t_close",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en_l 100",
-        f"Vhold hold_src 0 pwl(0 {{vdd}} {t_hold:.12g} {{vdd}} {t_hold + edge:.12g} 0)",
-        "Rhold hold_src hold_l 100",
-        "Vpreset preset_src 0 0",
-        "Rpreset preset_src preset_l 100",
-        f"Vrstn rstn_src 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
-        "Rrstn rstn_src rstn_l 100",
     ]
-    for bit in range(4):
-        lines += [f"Vb{bit} b{bit}_src 0 {bits[bit]}", f"Rb{bit} b{bit}_src b{bit}_l 100"]
-    controls = ["en", "hold", "preset", "rstn", "b3", "b2", "b1", "b0"]
-    if trimmed:
-        for bit, level in zip(("trim1", "trim0"), divmod(trim, 2)):
-            lines += [f"V{bit} {bit}_src 0 {vdd * level}", f"R{bit} {bit}_src {bit}_l 100"]
-        controls += ["trim1", "trim0"]
+    lines += loopdeck.stimulus(band, trim if trimmed else 0, t_close, t_hold)
+    controls = ["en", "hold", "preset", "rstn", "b3", "b2", "b1", "b0"] + (["trim1", "trim0"] if trimmed else [])
     lines += ["", "* KIT BUFFERS FROM THE LOGIC"]
     lines += [f"xbuf_{name} {name}_l 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in controls]
     lines += [
@@ -212,15 +187,9 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         f"xmmd vdd 0 phase p3 p2 p1 p0 pext rstn clk_div mmd_beh lag={fit['lag']:.6g} wedge={SOLVER['wedge']}",
         "cw_mmd clk_div 0 20f",
         "",
-        "* LOGIC",
-        f"Vlogic_rst logic_rst 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
-        "Aadc [clk_ref clk_div logic_rst inwin] [d_clk_ref d_clk_div d_rst_n d_inwin] logic_in",
-        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "Alogic [d_clk_ref d_clk_div d_rst_n d_inwin] [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] logic",
-        f'.model logic d_cosim delay=0.3n simulation="ivlng" sim_args=["{loopdeck.LOGIC}" "+n_int={n_int}"'
-        f' "+n_frac={n_frac}"]',
-        "Adac [d_p3 d_p2 d_p1 d_p0 d_pext d_lock] [p3_l p2_l p1_l p0_l pext_l lock] logic_out",
-        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+    ]
+    lines += loopdeck.logic(N, t_close)
+    lines += [
         "",
         "* PRESET STATE",
         f".ic v(vtune)={vtune:.4f} v(cpout)={vtune:.4f} v(xlpf.nz)={vtune:.4f}",
