@@ -29,7 +29,8 @@ the block benches, each in `signoff sim` at the corner named.
      - Loop equations over the grid, and the model bench at every corner with the fitted parameters and
        the pump trim table: bandwidth 0.80 to 1.31 MHz over the bands, peaking at most 0.92 dB, each
        checked against the model's own step response within 2.8 % (rows bw_min, bw_max, peaking). The
-       planted fault lpf_c1_units (C1 drawn at a tenth) moves peaking to 7.35 dB.
+       planted fault lpf_c1_units (C1 drawn at a tenth) moves peaking to 7.35 dB (model bench at tt
+       on a patched copy).
    * - R2
      - A bit stays set when the count exceeds 256, so the chosen band is fast by up to a band step
        plus a count. With down-spread the loop must pull 50 MHz below vmid, beyond a 60 MHz band
@@ -161,7 +162,7 @@ the block benches, each in `signoff sim` at the corner named.
        sized from 4 us.
      - fail on a good reference
      - Timeout of 1000 reference cycles (10 us) from closure.
-     - Model case acquisition (30 MHz from the band's vmid frequency) at every corner: lock 4.37 us
+     - Model case acquisition (30 MHz from the band's vmid frequency) at every corner: lock 3.91 us
        after closure at tt. tb_sscg_ctrl registers: fail 10 us after closure.
    * - R14
      - Holding the divider for as long as hold is high stops every search count.

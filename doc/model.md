@@ -201,7 +201,7 @@ unexpected log line or missing end line raises.
 ## Results
 
 All 16 cases on tests/cases/model_tt.params (the characterisation at tt from the schematic
-netlists), model, with the control logic as merged on this branch, from `signoff sim
+netlists), model, with the control logic before the override wait (OVERRIDE_WAIT) was added, from `signoff sim
 signoff/sikspreadclock.toml logic --corner tt -j 1` (147 s of CPU, 2.5 minutes of wall time). No check
 failed: failures = 0, cases = 16.
 
@@ -211,7 +211,7 @@ failed: failures = 0, cases = 16.
 | dropout_locked | hold at most 44.0 ns after the last reference edge over eight gaps, settled vtune moved at most 7.8 mV (60 mV at the first edge back, 149 mV at most in the gap), relock at most 0.78 us after the first edge back |
 | unreachable, out_of_reach | fail raised at the end of the search (14.1 and 14.6 us after reset release) and held |
 | band_boundary | band 6, vtune 0.805 to 0.900 V while locked with spread |
-| acquisition | 30 MHz from the band's vmid frequency, C1 at 0.902 V at closure, lock 4.37 us after closure |
+| acquisition | 30 MHz from the band's vmid frequency, C1 at 0.902 V at closure, lock 4.37 us after closure (0.900 V and 3.91 us with OVERRIDE_WAIT, logic bench at tt after that change) |
 | override_cold | C1 at 0.897 V at closure after OVERRIDE_WAIT (0.38 V and lock 9.4 us after reset release with the earlier 24-cycle wait), fail low |
 | long_lock | no reference loss over 10^5 locked cycles |
 
