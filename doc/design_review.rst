@@ -179,8 +179,9 @@ the block benches, each in `signoff sim` at the corner named.
        characterisation, loop presets on it, shorter steps and saved vectors in the block benches, the
        longest benches listed first.
      - CPU time of each `signoff run` recorded by make ci and written beside the README's table:
-       232 core-minutes on a clean clone of edf9155 (from about 430), over the 200 still (pending
-       list, agree 71 and lock 24 core-minutes the largest).
+       177 core-minutes on a clean clone of 6ca0d92 and 232 on edf9155 with the same decks (from
+       about 430), so not reliably under the 200 (pending list; agree 54 to 71 core-minutes is the
+       largest).
    * - R16
      - The spur bench stood a capacitor in for the oscillator's vtune input and missed the taps'
        current; its tone fit read carrier feed-through.
