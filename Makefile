@@ -8,10 +8,12 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl deps test lock beh-loop model signoff crossings ci clean
+.PHONY: all netlists rtl layout deps test lock beh-loop model signoff crossings ci clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 	cd xschem && HOME=$(XSCHEM_HOME) xschem --rcfile xschemrc -n -s -q -x \
 	  --tcl 'set undo_type memory' -o ../build/xschem -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+# drawn blocks: each script places the kit's devices and writes build/layout/NAME.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up for the kit at $(MAGICRC) (is PDK_ROOT set?)"; exit 1; }
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 rtl: build/rtl/loop_logic.vvp
 
