@@ -78,3 +78,41 @@ def test_stretch_notes_become_rows():
     _, found = results_table.rows(data)
     assert found[-1] == ("cp_mismatch", "stretch", "met on the schematic: 1.7 % (at most 2)")
     assert len(found) == 3
+
+
+def test_sources_name_the_extracted_cells(tmp_path):
+    config = tmp_path / "models.toml"
+    config.write_text('[[cell]]\nname = "pfd"\nlayout = "build/layout/pfd.gds"\n'
+                      '[[cell]]\nname = "vco"\nschematic = "vco.spice"\n'
+                      '[[bench]]\nname = "pfdcp"\ncell = ["pfd", "vco"]\n'
+                      '[[bench]]\nname = "vco"\ncell = ["vco"]\n'
+                      '[[bench]]\nname = "model"\ncell = ["pfd", "vco"]\n'
+                      '[[spec]]\nname = "ref_spur"\nfigure = "pfdcp.ref_spur_dbc"\n'
+                      '[[spec]]\nname = "range_low"\nfigure = "vco.f_low_ghz"\n'
+                      '[[spec]]\nname = "bw_min"\nfigure = "model.bw_min_mhz"\n')
+    sources = results_table.row_sources(config)
+    assert sources == {"ref_spur": "schematic, pfd extracted", "range_low": "schematic",
+                       "bw_min": "model fitted at the corner, pfd extracted"}
+
+
+def test_library_layout_makes_every_held_cell_extracted(tmp_path):
+    config = tmp_path / "analog.toml"
+    config.write_text('[library]\ncells = ["pfd", "cp"]\nlayout = "build/layout/{cell}.gds"\n'
+                      '[[bench]]\nname = "cpmatch"\ncell = ["pfd", "cp"]\n'
+                      '[[spec]]\nname = "pump_match"\nfigure = "cpmatch.mismatch_pct"\n')
+    assert results_table.row_sources(config) == {"pump_match": "extracted layout"}
+
+
+def test_a_second_block_is_replaced_by_its_own_key(tmp_path):
+    readme = tmp_path / "README.md"
+    first, first_end = results_table.markers()
+    second, second_end = results_table.markers("pfdcp")
+    readme.write_text(f"{first}\nkeep\n{first_end}\n{second}\nstale\n{second_end}\n")
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report([{"name": "pump_match", "status": "pass", "text": "1.2 % (at most 2) at tt"}])))
+    config = tmp_path / "analog.toml"
+    config.write_text('[[spec]]\nname = "pump_match"\nfigure = "cpmatch.mismatch_pct"\n')
+    results_table.main([str(path), "--readme", str(readme), "--run", "x", "--config", str(config), "--key", "pfdcp"])
+    text = readme.read_text()
+    assert "keep" in text and "stale" not in text
+    assert "| pump_match | pass | schematic | 1.2 % (at most 2) at tt |" in text
