@@ -16,7 +16,7 @@ C {opin.sym} 40 -200 0 0 {name=p9 lab=dn}
 C {opin.sym} 40 -160 0 0 {name=p10 lab=dnb}
 C {opin.sym} 40 -120 0 0 {name=p11 lab=upc}
 C {opin.sym} 40 -80 0 0 {name=p12 lab=dnc}
-C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=RSh W=2 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 100 0 0 {name=RSh W=2.85 L=10.49 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 70 0 1 {name=l1 lab=vsh}
 C {lab_pin.sym} 200 130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l3 lab=VSS}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 220 2050 0 1 {name=l339 lab=dnb}
 C {lab_pin.sym} 180 2080 0 0 {name=l340 lab=dnc}
 C {lab_pin.sym} 220 2110 0 1 {name=l341 lab=VSS}
 C {lab_pin.sym} 220 2080 0 1 {name=l342 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 2080 0 0 {name=RRn1 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 2080 0 0 {name=RRn1 W=1.41 L=78.02 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 2050 0 1 {name=l343 lab=vhn}
 C {lab_pin.sym} 560 2110 0 1 {name=l344 lab=VDD}
 C {lab_pin.sym} 540 2080 0 0 {name=l345 lab=VSS}
@@ -495,7 +495,7 @@ C {lab_pin.sym} 900 2080 0 0 {name=l347 lab=vhn}
 C {lab_pin.sym} 940 2110 0 1 {name=l348 lab=vhn_s}
 C {lab_pin.sym} 940 2080 0 1 {name=l349 lab=VSS}
 T {half of the pump NMOS switch at half its current} 980 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=RRn2 W=1 L=27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=RRn2 W=1.41 L=38.53 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 2050 0 1 {name=l350 lab=vhn_s}
 C {lab_pin.sym} 1280 2110 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 1260 2080 0 0 {name=l352 lab=VSS}
@@ -504,7 +504,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 2080 0 0 {name=CRn model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1640 2050 0 1 {name=l353 lab=vhn}
 C {lab_pin.sym} 1640 2110 0 1 {name=l354 lab=VSS}
 T {3.6 pF on each rail through a driver edge} 1700 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2080 0 0 {name=RRp1 W=1 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 2080 0 0 {name=RRp1 W=1.41 L=27.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 2050 0 1 {name=l355 lab=VDD}
 C {lab_pin.sym} 2000 2110 0 1 {name=l356 lab=vlp_s}
 C {lab_pin.sym} 1980 2080 0 0 {name=l357 lab=VSS}
@@ -515,7 +515,7 @@ C {lab_pin.sym} 2340 2080 0 0 {name=l359 lab=vlp}
 C {lab_pin.sym} 2380 2110 0 1 {name=l360 lab=vlp}
 C {lab_pin.sym} 2380 2080 0 1 {name=l361 lab=VDD}
 T {half of the pump PMOS switch at half its current} 2420 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2720 2080 0 0 {name=RRp2 W=1 L=39 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2720 2080 0 0 {name=RRp2 W=1.41 L=55.46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 2050 0 1 {name=l362 lab=vlp}
 C {lab_pin.sym} 2720 2110 0 1 {name=l363 lab=VSS}
 C {lab_pin.sym} 2700 2080 0 0 {name=l364 lab=VSS}
