@@ -1,0 +1,541 @@
+# DEVICES (name type W L drain gate source body)
+set devices {
+    MB0     n  2 1 ib ib VSS VSS
+    MIrp    p  2 0.15 refb ref VDD VDD
+    MIrn    n  1 0.15 refb ref VSS VSS
+    MIdp    p  2 0.15 divb div VDD VDD
+    MIdn    n  1 0.15 divb div VSS VSS
+    Mumc    n  2 0.15 qumb refb um_t VSS
+    Mumk    n  2 0.15 um_h ref um_t VSS
+    Mumh1   n  2 0.15 qumb qum um_h VSS
+    Mumh2   n  2 0.15 qum qumb um_h VSS
+    Mumr    n  3 0.15 qum rst um_h VSS
+    Mumt    n  4 1 um_t ib VSS VSS
+    Musc    n  2 0.15 us_d ref us_t VSS
+    Musk    n  2 0.15 us_h refb us_t VSS
+    Musd1   n  2 0.15 qub qum us_d VSS
+    Musd2   n  2 0.15 qu qumb us_d VSS
+    Mush1   n  2 0.15 qub qu us_h VSS
+    Mush2   n  2 0.15 qu qub us_h VSS
+    Musr    n  3 0.15 qu rst us_h VSS
+    Musx    n  3 0.15 qu rst us_d VSS
+    Must    n  4 1 us_t ib VSS VSS
+    Mdmc    n  2 0.15 qdmb divb dm_t VSS
+    Mdmk    n  2 0.15 dm_h div dm_t VSS
+    Mdmh1   n  2 0.15 qdmb qdm dm_h VSS
+    Mdmh2   n  2 0.15 qdm qdmb dm_h VSS
+    Mdmr    n  3 0.15 qdm rst dm_h VSS
+    Mdmt    n  4 1 dm_t ib VSS VSS
+    Mdsc    n  2 0.15 ds_d div ds_t VSS
+    Mdsk    n  2 0.15 ds_h divb ds_t VSS
+    Mdsd1   n  2 0.15 qdb qdm ds_d VSS
+    Mdsd2   n  2 0.15 qd qdmb ds_d VSS
+    Mdsh1   n  2 0.15 qdb qd ds_h VSS
+    Mdsh2   n  2 0.15 qd qdb ds_h VSS
+    Mdsr    n  3 0.15 qd rst ds_h VSS
+    Mdsx    n  3 0.15 qd rst ds_d VSS
+    Mdst    n  4 1 ds_t ib VSS VSS
+    MA1     n  2 0.15 and_x qub and_t VSS
+    MA2     n  2 0.15 and_x qdb and_t VSS
+    MA3     n  2 0.15 and_y vcm and_t VSS
+    MAt     n  4 1 and_t ib VSS VSS
+    MAr     n  2 1 vcm ib VSS VSS
+    MCa1    pl 3 0.35 ca_n and_y VDD VDD
+    MCa2    pl 3 0.35 ca_o and_x VDD VDD
+    MCa3    n  1 0.15 ca_n ca_n VSS VSS
+    MCa4    n  3 0.15 ca_o ca_n VSS VSS
+    MCu1    pl 3 0.35 cu_n qub VDD VDD
+    MCu2    pl 3 0.35 cu_o qu VDD VDD
+    MCu3    n  1 0.15 cu_n cu_n VSS VSS
+    MCu4    n  2 0.15 cu_o cu_n VSS VSS
+    MCu5    n  1 0.15 cu_n rst VSS VSS
+    MCd1    pl 3 0.35 cd_n qdb VDD VDD
+    MCd2    pl 3 0.35 cd_o qd VDD VDD
+    MCd3    n  1 0.15 cd_n cd_n VSS VSS
+    MCd4    n  2 0.15 cd_o cd_n VSS VSS
+    MCd5    n  1 0.15 cd_n rst VSS VSS
+    MHp     p  1 0.15 holdb hold VDD VDD
+    MHn     n  0.5 0.15 holdb hold VSS VSS
+    MNa     p  3 0.15 rst ca_o VDD VDD
+    MNb     p  3 0.15 rst holdb VDD VDD
+    MNc     n  4 0.15 rst ca_o rst_m VSS
+    MNd     n  4 0.15 rst_m holdb VSS VSS
+    MIu1p   p  4 0.15 upc cu_o VDD VDD
+    MIu1n   n  2 0.15 upc cu_o VSS VSS
+    MIu2p   p  3 0.15 u_b upc VDD VDD
+    MIu2n   n  1.5 0.15 u_b upc VSS VSS
+    MOupp   p  3 0.15 up u_b VDD VDD
+    MOupn   n  2 0.15 up u_b vlp VSS
+    MOupbp  p  3 0.15 upb upc VDD VDD
+    MOupbn  n  2 0.15 upb upc vlp VSS
+    MId1p   p  4 0.15 dnc cd_o VDD VDD
+    MId1n   n  2 0.15 dnc cd_o VSS VSS
+    MId2p   p  3 0.15 d_b dnc VDD VDD
+    MId2n   n  1.5 0.15 d_b dnc VSS VSS
+    MOdnp   p  10 0.15 dn d_b vhn vhn
+    MOdnn   n  2 0.15 dn d_b VSS VSS
+    MOdnbp  p  10 0.15 dnb dnc vhn vhn
+    MOdnbn  n  2 0.15 dnb dnc VSS VSS
+    MRn     n  5.6 0.25 vhn vhn vhn_s VSS
+    MRp     p  7 0.2 vlp vlp vlp_s VDD
+}
+
+# CML loads (name, net at the top end, net at the bottom end), all W 0.35 L 14.5
+set loads {
+    Rump qum vsh   Rumn qumb vsh   Rusp qu vsh    Rusn qub vsh
+    Rdmp qdm vsh   Rdmn qdmb vsh   Rdsp qd vsh    Rdsn qdb vsh
+    RAx and_x vsh  RAr vcm vsh     RAy and_y vsh
+}
+
+# RSh (W 2), RRn1, RRn2, RRp1 and RRp2 (W 1) are not drawn. The kit's res_high_po exists only in
+# widths 0.35, 0.69, 1.41, 2.85 and 5.73, and its generators refuse any other.
+
+# rail capacitors (name, net of the top plate, size); the bottom plates are VSS
+set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
+
+# PLACEMENT (left half from the outside in, mirrored for the dn path; centre rows left to right)
+set prow_left   {MIrp gap MCu1 MCu2 MIu1p MIu2p gap MOupp MOupbp gap}
+set prow_centre {MRp MCa1 MHp MNa MNb MCa2}
+set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
+                 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
+set nrow_centre {MHn MA1 MNc MCa3 Mumt Must MAt MB0 MAr Mdst Mdmt MCa4 MNd MA3 MA2 MRn}
+set rrow_left   {Rump Rumn Rusp Rusn}
+set rrow_centre {RAx RAr RAy}
+
+set mirror {
+    MIrp MIdp MCu1 MCd1 MCu2 MCd2 MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
+    MIrn MIdn Mumk Mdmk Mumc Mdmc Mumh1 Mdmh1 Mumh2 Mdmh2 Mumr Mdmr Musc Mdsc Musk Mdsk
+    Musd1 Mdsd1 Musd2 Mdsd2 Musx Mdsx Mush1 Mdsh1 Mush2 Mdsh2 Musr Mdsr MCu3 MCd3 MCu5 MCd5
+    MCu4 MCd4 MIu1n MId1n MIu2n MId2n MOupn MOdnn MOupbn MOdnbn
+    Rump Rdmp Rumn Rdmn Rusp Rdsp Rusn Rdsn
+}
+
+# nets of the up and dn paths that share one track, each on its own side of the axis
+set pairs {
+    ref div refb divb qum qdm qumb qdmb um_t dm_t um_h dm_h us_d ds_d us_h ds_h us_t ds_t
+    qu qd qub qdb cu_n cd_n cu_o cd_o upc dnc u_b d_b up dn upb dnb vlp vhn
+}
+
+set ports {VDD VSS ref div hold ib up upb dn dnb upc dnc}
+
+# RULES OF THE WIRING (um)
+set pitch 0.6         ;# track pitch in a channel
+set trunk 0.3         ;# met2 track width, holds a via2 with its enclosure
+set drop 0.26         ;# met1 drop width, one via1
+set link 0.4          ;# met3 link width
+set slot 0.8          ;# least distance between met3 links
+
+proc on_grid {v} { expr {round($v / 0.005) * 0.005} }
+proc um {v} { format %.3fum [on_grid $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# generator footprints, measured on the kit's cells with guard 0 and the gate contact on top
+proc halfwidth {type l} {
+    if {$type eq "n"} { return [expr {$l / 2.0 + 0.415}] }
+    return [expr {$l / 2.0 + 0.47}]
+}
+
+proc spacing {type} { dict get {n 0.3 p 0.4 pl 0.5 r 0.95} $type }
+
+foreach {name type w l d g s b} $devices {
+    set dev($name) [list $type $w $l $d $g $s $b]
+}
+foreach {name top bottom} $loads {
+    set dev($name) [list r 0.35 14.5 $top $bottom]
+}
+set mirrored [dict create]
+foreach {a b} $mirror { dict set mirrored $a $b }
+set partner [dict create]
+foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
+
+proc width_of {name} {
+    global dev
+    lassign $dev($name) type w l
+    if {$type eq "r"} { return 1.27 }
+    return [expr {2 * [halfwidth $type $l]}]
+}
+
+# x of every device in a row: centre group about x = 0, left half outward from it, right half mirrored
+proc place_row {centre left} {
+    global dev xpos mirrored
+    set total 0.0
+    set previous ""
+    foreach name $centre {
+        if {$previous ne ""} {
+            set total [expr {$total + max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+        }
+        set total [expr {$total + [width_of $name]}]
+        set previous $name
+    }
+    set x [expr {-$total / 2.0}]
+    set previous ""
+    foreach name $centre {
+        if {$previous ne ""} {
+            set x [expr {$x + max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+        }
+        set xpos($name) [expr {$x + [width_of $name] / 2.0}]
+        set x [expr {$x + [width_of $name]}]
+        set previous $name
+    }
+    set edge [expr {-$total / 2.0}]
+    set previous [lindex $centre 0]
+    foreach name [lreverse $left] {
+        if {$name eq "gap"} {
+            set edge [expr {$edge - 1.6}]
+            set previous ""
+            continue
+        }
+        if {$previous ne ""} {
+            set edge [expr {$edge - max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+        }
+        set xpos($name) [expr {$edge - [width_of $name] / 2.0}]
+        set xpos([dict get $mirrored $name]) [expr {-$xpos($name)}]
+        set edge [expr {$edge - [width_of $name]}]
+        set previous $name
+    }
+}
+
+place_row $prow_centre $prow_left
+place_row $nrow_centre $nrow_left
+place_row $rrow_centre $rrow_left
+
+proc row_members {centre left} {
+    global mirrored
+    set members $centre
+    foreach name $left {
+        if {$name ne "gap"} { lappend members $name [dict get $mirrored $name] }
+    }
+    return $members
+}
+set prow [row_members $prow_centre $prow_left]
+set nrow [row_members $nrow_centre $nrow_left]
+set rrow [row_members $rrow_centre $rrow_left]
+
+# TERMINALS (net, x, channel); right-half devices have drain and source swapped to keep the mirror
+# channels: c0 P gates, c1 P drains and sources, c2 N gates, c3 N drains and sources,
+# c4 top ends of the loads, c5 bottom ends of the loads
+set terminals {}
+foreach name [concat $prow $nrow] {
+    lassign $dev($name) type w l d g s b
+    set x $xpos($name)
+    set sd [expr {$l / 2.0 + 0.145}]
+    if {$x > 0 && [lsearch [dict values $mirrored] $name] >= 0} { lassign [list $s $d] d s }
+    if {$type eq "n"} { set gate c2; set diff c3 } else { set gate c0; set diff c1 }
+    lappend terminals [list $name g $g $x $gate]
+    lappend terminals [list $name d $d [expr {$x - $sd}] $diff]
+    lappend terminals [list $name s $s [expr {$x + $sd}] $diff]
+}
+foreach name $rrow {
+    lassign $dev($name) type w l top bottom
+    lappend terminals [list $name t $top $xpos($name) c4]
+    lappend terminals [list $name b $bottom $xpos($name) c5]
+}
+
+# nets of each channel; a net with a single terminal that is no port is left on its device
+set netchannels [dict create]
+foreach term $terminals {
+    lassign $term name pin net x channel
+    lappend members($channel,$net) $x
+    dict lappend netchannels $net $channel
+}
+set lonely {}
+dict for {net chans} $netchannels {
+    if {[llength $chans] == 1 && $net ni $ports && $net ni {vlp vsh vhn VSS}} {
+        lappend lonely "[lindex $chans 0],$net"
+        unset members([lindex $chans 0],$net)
+        dict unset netchannels $net
+    }
+}
+
+# TRACKS: one a net in each channel, shared by the up and dn nets of a pair
+set channels {c0 c1 c2 c3 c4 c5}
+foreach channel $channels {
+    set groups {}
+    foreach key [array names members $channel,*] {
+        set net [lindex [split $key ,] 1]
+        set group $net
+        if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { set group [dict get $partner $net] }
+        if {$group ni $groups} { lappend groups $group }
+    }
+    set order {}
+    foreach power {VDD VSS vsh} { if {$power in $groups} { lappend order $power } }
+    foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
+    set tracks($channel) $order
+}
+proc track_index {channel net} {
+    global tracks partner pairs
+    set group $net
+    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { set group [dict get $partner $net] }
+    return [lsearch $tracks($channel) $group]
+}
+
+# FLOORPLAN (y, from the bottom edge up)
+proc channel_height {channel} {
+    global tracks pitch
+    expr {[llength $tracks($channel)] * $pitch + 0.6}
+}
+set height_n 0.0
+foreach name $nrow { set height_n [expr {max($height_n, [lindex $dev($name) 1] + 0.59)}] }
+set height_p 0.0
+foreach name $prow { set height_p [expr {max($height_p, [lindex $dev($name) 1] + 0.815)}] }
+set height_r [expr {14.5 + 4.56}]
+
+set y 1.0
+foreach {item size} [list c5 [channel_height c5] rrow $height_r gap 0.6 c4 [channel_height c4] \
+        c3 [channel_height c3] ptap 1.2 nrow $height_n gap 0.6 c2 [channel_height c2] \
+        c1 [channel_height c1] ntap 1.0 prow $height_p gap 0.6 c0 [channel_height c0] gap 1.2] {
+    set floor($item) $y
+    set y [expr {$y + $size}]
+    set ceiling($item) $y
+}
+set capbase $y
+
+proc track_y {channel net} {
+    global ceiling pitch
+    set k [track_index $channel $net]
+    if {$k < 0} { error "net $net has no track in $channel" }
+    expr {$ceiling($channel) - 0.6 - $k * $pitch}
+}
+
+# CELL
+load pfd
+box 0 0 0 0
+
+set generator {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
+
+# transistors: bounding boxes sit on the row's bottom edge
+foreach name [concat $prow $nrow] {
+    lassign $dev($name) type w l
+    set gen [dict get $generator $type]
+    set row [expr {$type eq "n" ? "nrow" : "prow"}]
+    # the generator puts the corner of the cell's drawn layers at the box; an nfet's implant is not one
+    set x [expr {$xpos($name) - ($type eq "n" ? $l / 2.0 + 0.29 : [halfwidth $type $l])}]
+    box [um $x] [um $floor($row)] [um $x] [um $floor($row)]
+    set params [dict merge [sky130::${gen}_defaults] [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]]
+    magic::gencell sky130::$gen $name {*}$params
+    if {$type eq "n"} {
+        set centre [expr {$floor($row) + $w / 2.0 + 0.285}]
+        set ydiff($name) [expr {$centre - 0.155}]
+        set ygate($name) [expr {$centre + $w / 2.0 + 0.12}]
+    } else {
+        set centre [expr {$floor($row) + $w / 2.0 + 0.49}]
+        set ydiff($name) [expr {$centre - 0.18}]
+        set ygate($name) [expr {$centre + $w / 2.0 + 0.14}]
+    }
+}
+
+# loads
+set rcentre [expr {$floor(rrow) + $height_r / 2.0}]
+foreach name $rrow {
+    # the generator puts the corner of the resistor's poly, not of its implants, at the box
+    set x [expr {$xpos($name) - 0.175}]
+    set y [expr {$rcentre - 7.25 - 2.08}]
+    box [um $x] [um $y] [um $x] [um $y]
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 14.5 m 1 nx 1 guard 0}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
+    set ygate($name) [expr {$rcentre + 7.25 + 0.9975}]
+    set ydiff($name) [expr {$rcentre - 7.25 - 0.9975}]
+}
+
+# SUBSTRATE AND WELL TAPS
+set nleft [expr {[tcl::mathfunc::min {*}[lmap name $nrow {expr {$xpos($name) - [width_of $name] / 2.0}}]]}]
+set nright [expr {[tcl::mathfunc::max {*}[lmap name $nrow {expr {$xpos($name) + [width_of $name] / 2.0}}]]}]
+set yptap [expr {$floor(nrow) - 0.45}]
+rect psd $nleft [expr {$yptap - 0.205}] $nright [expr {$yptap + 0.205}]
+rect psc [expr {$nleft + 0.1}] [expr {$yptap - 0.085}] [expr {$nright - 0.1}] [expr {$yptap + 0.085}]
+rect li [expr {$nleft + 0.02}] [expr {$yptap - 0.085}] [expr {$nright - 0.02}] [expr {$yptap + 0.085}]
+set taps [list [list VSS $nleft $nright $yptap c3]]
+
+# one n-well a group of the P row, split at the gaps; the dn drivers' well is their source, vhn
+set yntap [expr {$floor(prow) - 0.35}]
+set groups {}
+set group {}
+foreach name [concat $prow_left [list gap] $prow_centre [list gap] [lreverse [lmap n $prow_left {expr {$n eq "gap" ? "gap" : [dict get $mirrored $n]}}]]] {
+    if {$name eq "gap"} {
+        if {$group ne ""} { lappend groups $group }
+        set group {}
+    } else {
+        lappend group $name
+    }
+}
+if {$group ne ""} { lappend groups $group }
+foreach group $groups {
+    set well [lindex $dev([lindex $group 0]) 6]
+    foreach name $group {
+        if {[lindex $dev($name) 6] ne $well} { error "$name is not on the well $well of its group" }
+    }
+    set left [expr {[tcl::mathfunc::min {*}[lmap name $group {expr {$xpos($name) - [width_of $name] / 2.0}}]]}]
+    set right [expr {[tcl::mathfunc::max {*}[lmap name $group {expr {$xpos($name) + [width_of $name] / 2.0}}]]}]
+    rect nwell $left [expr {$yntap - 0.4}] $right [expr {$floor(prow) + $height_p}]
+    rect nsd [expr {$left + 0.2}] [expr {$yntap - 0.205}] [expr {$right - 0.2}] [expr {$yntap + 0.205}]
+    rect nsc [expr {$left + 0.3}] [expr {$yntap - 0.085}] [expr {$right - 0.3}] [expr {$yntap + 0.085}]
+    rect li [expr {$left + 0.22}] [expr {$yntap - 0.085}] [expr {$right - 0.22}] [expr {$yntap + 0.085}]
+    lappend taps [list $well [expr {$left + 0.3}] [expr {$right - 0.3}] $yntap c1]
+}
+
+# LINKS: a met3 riser for every net in more than one channel, every port and every capacitor net
+set capnets {vlp vsh vhn VSS}
+set cwide 30
+set cgap 1.2
+set xcap(vlp) [expr {-(10 / 2.0 + 0.93) - $cgap - ($cwide / 2.0 + 0.93)}]
+set xcap(vsh) 0.0
+set xcap(vhn) [expr {-$xcap(vlp)}]
+set ycapvia [expr {$capbase - 1.75}]
+set risers {}
+proc free {x low high} {
+    global risers slot
+    foreach riser $risers {
+        lassign $riser net other rlow rhigh
+        if {abs($x - $other) < $slot && $low < $rhigh + 0.6 && $high > $rlow - 0.6} { return 0 }
+    }
+    return 1
+}
+
+set linked {}
+dict for {net chans} $netchannels {
+    set chans [lsort -unique $chans]
+    set live $chans
+    if {[llength $live] > 1 || ($net in $ports && $net ni {VDD VSS}) || $net in $capnets} {
+        lappend linked $net
+        set span($net) $live
+    }
+}
+
+# the capacitor nets rise at their plates, the rest near their own terminals, dn after up
+set order {}
+foreach net $capnets { if {$net in $linked} { lappend order $net } }
+foreach net $linked {
+    if {$net in $order} { continue }
+    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { continue }
+    lappend order $net
+    if {[dict exists $partner $net] && [dict get $partner $net] in $linked} { lappend order [dict get $partner $net] }
+}
+foreach net $order {
+    set ys [lmap channel $span($net) {track_y $channel $net}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    if {$net in $ports} { set low 0.0 }
+    if {$net in $capnets} { set high [expr {$net eq "VSS" ? $capbase + 0.6 : $ycapvia + 0.2}] }
+    set xs {}
+    foreach term $terminals { if {[lindex $term 2] eq $net} { lappend xs [lindex $term 3] } }
+    if {$net eq "VSS"} {
+        set x [expr {$xcap(vlp) - 12.0}]
+    } elseif {$net in $capnets} {
+        set x [expr {$xcap($net) - 0.73}]
+    } else {
+        set want [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        if {[dict exists $partner $net] && [info exists riserx([dict get $partner $net])]} {
+            set want [expr {-$riserx([dict get $partner $net])}]
+        }
+        set x $want
+        for {set k 1} {![free $x $low $high]} {incr k} {
+            set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $slot}]
+            if {$k > 400} { error "no room for the riser of $net" }
+        }
+    }
+    if {![free $x $low $high]} { error "riser of $net at $x collides" }
+    set riserx($net) $x
+    lappend risers [list $net $x $low $high]
+}
+
+# TRUNKS AND DROPS
+foreach channel $channels {
+    foreach group $tracks($channel) {
+        foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
+            if {$net eq "" || ![info exists members($channel,$net)]} { continue }
+            set xs $members($channel,$net)
+            if {[info exists riserx($net)]} { lappend xs $riserx($net) }
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            set extent($channel,$net) [list $left $right]
+            set yt [track_y $channel $net]
+            rect m2 $left [expr {$yt - $trunk / 2.0}] $right [expr {$yt + $trunk / 2.0}]
+            if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
+        }
+        if {[dict exists $partner $group] && [info exists extent($channel,$group)] && \
+                [info exists extent($channel,[dict get $partner $group])]} {
+            lassign $extent($channel,$group) a1 a2
+            lassign $extent($channel,[dict get $partner $group]) b1 b2
+            if {$a2 + 0.3 > $b1 && $b2 + 0.3 > $a1} { error "$group and its partner overlap in $channel" }
+        }
+    }
+}
+
+foreach term $terminals {
+    lassign $term name pin net x channel
+    if {"$channel,$net" in $lonely} { continue }
+    set yt [track_y $channel $net]
+    set yterm [expr {$pin eq "g" || $pin eq "t" ? $ygate($name) : $ydiff($name)}]
+    if {$yt > $yterm} { set yend [expr {$yt + 0.16}] } else { set yend [expr {$yt - 0.16}] }
+    rect m1 [expr {$x - $drop / 2.0}] $yterm [expr {$x + $drop / 2.0}] $yend
+    square v1 $x $yt 0.26
+    foreach tap $taps {
+        lassign $tap tapnet left right ytap tapchannel
+        if {$tapnet eq $net && $tapchannel eq $channel && $x > $left && $x < $right} {
+            square mcon $x $ytap 0.17
+        }
+    }
+}
+
+foreach riser $risers {
+    lassign $riser net x low high
+    rect m3 [expr {$x - $link / 2.0}] $low [expr {$x + $link / 2.0}] $high
+}
+
+# CAPACITORS: vlp on the left, vsh on the axis, vhn on the right; bottom plates joined on met3
+foreach {name net size} $caps {
+    set column [expr {$net eq "vsh" ? 0 : ([string index $name end] - 1)}]
+    set ycentre [expr {$capbase + ($size / 2.0 + 0.2) + $column * ($cwide + 0.4 + $cgap)}]
+    set x0 [expr {$xcap($net) - ($size / 2.0 + 0.93)}]
+    box [um $x0] [um [expr {$ycentre - $size / 2.0 - 0.2}]] [um $x0] [um [expr {$ycentre - $size / 2.0 - 0.2}]]
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size nx 1 ny 1]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    set plate($name) [list [expr {$ycentre - $size / 2.0 + 0.195}] [expr {$ycentre + $size / 2.0 - 0.195}]]
+    set metal3($name) [list $x0 [expr {$ycentre - $size / 2.0 - 0.2}] [expr {$x0 + $size + 1.86}] [expr {$ycentre + $size / 2.0 + 0.2}]]
+}
+foreach net {vlp vsh vhn} {
+    set x [expr {$xcap($net) - 0.73}]
+    square v3 $x $ycapvia 0.32
+    set first [expr {$net eq "vlp" ? "CRp1" : ($net eq "vsh" ? "CSh" : "CRn1")}]
+    rect m4 [expr {$x - 0.3}] [expr {$ycapvia - 0.2}] [expr {$x + 0.3}] [expr {[lindex $plate($first) 0] + 0.5}]
+}
+foreach {lower upper} {CRp1 CRp2 CRn1 CRn2} {
+    set x [expr {[lindex $metal3($lower) 0] + $cwide / 2.0 + 0.2}]
+    rect m4 [expr {$x - 0.3}] [expr {[lindex $plate($lower) 1] - 0.5}] [expr {$x + 0.3}] [expr {[lindex $plate($upper) 0] + 0.5}]
+    lassign $metal3($lower) x1 y1 x2 y2
+    rect m3 $x1 $y2 $x2 [lindex $metal3($upper) 1]
+}
+lassign $metal3(CSh) x1 y1 x2 y2
+rect m3 [lindex $metal3(CRp1) 2] $y1 [lindex $metal3(CRn1) 0] [expr {$y1 + 2.0}]
+
+# PORTS, in the order of the schematic's subcircuit
+set index 1
+foreach net $ports {
+    if {$net eq "VDD" || $net eq "VSS"} {
+        set channel [expr {$net eq "VDD" ? "c1" : "c3"}]
+        set yt [track_y $channel $net]
+        lassign $extent($channel,$net) left right
+        box [um $left] [um [expr {$yt - 0.15}]] [um [expr {$left + 1.0}]] [um [expr {$yt + 0.15}]]
+        label $net c m2
+    } else {
+        set x $riserx($net)
+        box [um [expr {$x - 0.2}]] [um 0] [um [expr {$x + 0.2}]] [um 0.4]
+        label $net c m3
+    }
+    port make $index
+    incr index
+}
+
+select top cell
+gds write pfd.gds
+quit -noprompt
