@@ -4,8 +4,10 @@
 
 drc off
 snap internal
+
+# a new cell in memory, so that a cp.mag left in the folder is never read
+cellname create cp
 load cp -quiet
-cellname rename cp cp
 
 # PAINT
 
@@ -185,7 +187,7 @@ proc railtap {tap net x0 y0 x1 y1} {
 
 # COLUMNS
 
-set left {VSS VDD ib gn0 gn1 xn tn yn fn_s vb_e vb_f tn0 tn1 gp gp0 gp1 xp tp fp_s tp0 tp1
+set left {VSS VDD ib gn0 gn1 fn_s vb_e vb_f gp gp0 gp1 fp_s
     dn dnb up upb preset presetb trim0 trim1 trim0b trim1b fn_d fp_d}
 set x 0.5
 foreach net $left {
@@ -194,6 +196,11 @@ foreach net $left {
 }
 set core [expr {$x + 2.0}]
 set axis [expr {$core + 51.0}]
+
+# tails and mirror drains go straight up the axis from the arrays to the steering rows
+foreach {net offset} {tn 0 tn0 -0.9 tn1 0.9 xn -1.8 yn 1.8 tp 0 tp0 -0.9 tp1 0.9 xp -1.8} {
+    set column($net) [expr {$axis + $offset}]
+}
 
 # NMOS CURRENT SOURCES
 
@@ -465,6 +472,5 @@ foreach net {VDD VSS up upb dn dnb ib preset trim1 trim0 vmid out} {
 }
 
 select top cell
-save cp
 gds write cp.gds
 quit -noprompt
