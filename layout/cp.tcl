@@ -1,7 +1,3 @@
-# Charge pump layout: kit devices from the Magic generators, wired on straight tracks.
-# Device strips and gate bars are on metal1, row tracks on metal2, columns between rows on
-# metal3, the MIM plates on metal3 and metal4.
-
 drc off
 snap internal
 
@@ -71,12 +67,11 @@ proc devcell {type w l nf} {
 
 # pins(row,net,sd) holds {x y0 y1} of each source or drain strip, pins(row,net,g) of each gate bar
 array set pins {}
-set devices 0
 
 # x is the left edge of the diffusion, y its bottom edge; nets lists the strips left to right,
 # then the gate
 proc device {row type w l nf x y nets} {
-    global pins devices
+    global pins
     set pitch [expr {$l + 0.29}]
     set half [expr {($nf * $pitch + 0.29) / 2.0}]
     if {[string match pfet* $type]} { set shift 0.18; set bar 0.205 } else { set shift 0.155; set bar 0.16 }
@@ -86,7 +81,6 @@ proc device {row type w l nf x y nets} {
     box [um $ox] [um $oy] [um $ox] [um $oy]
     getcell $name child 0 0
     select clear
-    incr devices
 
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$ox + ($i - $nf / 2.0) * $pitch}]
@@ -107,6 +101,8 @@ proc device {row type w l nf x y nets} {
 
 # ROUTING
 
+# Device strips and gate bars are on metal1, the tracks of a row on metal2 and the columns that
+# join rows on metal3.
 # track(row,net,kind): y of the net's metal2 track in the row; column(net): x of its metal3 column
 array set track {}
 array set column {}
@@ -424,8 +420,10 @@ rect nwell -1.0 $pbottom [expr {max($pright, $mimx + 24.5) + 1.0}] [expr {$ptop 
 
 # MIM CAP
 
-# 40 x 40 um as four 20 x 20 units (the generator stops at 30 um). Top plates (vb_x) joined by
-# a metal4 bar above, bottom plates (vb_o) by a bar below and a riser on the right.
+# 40 x 40 um as four 20 x 20 units, because the generator stops at 30 um. The generator joins
+# each column of units on metal4 (top plate strips at x -12.52 and 10.54 um, bottom plate strips
+# at -1.12 and 21.94 um). The top plates (vb_x) are joined by a bar above, the bottom plates
+# (vb_o) by a bar below and a riser on the right.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 20
 dict set p l 20
