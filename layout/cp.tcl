@@ -107,6 +107,7 @@ proc device {row type w l nf x y nets} {
 array set track {}
 array set column {}
 array set reach {}
+array set used {}
 
 proc tracks {row kind y0 step nets} {
     global track
@@ -128,7 +129,7 @@ proc via2 {x y} { square via2 $x $y 0.32 }
 # rightmost pin or column. A net with both strips and gates in a row has two tracks there, joined
 # by its column.
 proc route {row} {
-    global pins track column reach
+    global pins track column reach used
     foreach key [array names pins $row,*] {
         lassign [split $key ,] - net kind
         if {![info exists track($row,$net,$kind)]} { error "net $net has no $kind track in row $row" }
@@ -153,8 +154,16 @@ proc route {row} {
             lappend reach($net) $yt
         }
         set xs [lsort -real $xs]
-        rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.16}] \
-            [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.16}]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        foreach segment [array names used $row,$yt,*] {
+            lassign $used($segment) u0 u1
+            if {$x0 < $u1 + 0.3 && $x1 > $u0 - 0.3} {
+                error "tracks of $net and [lindex [split $segment ,] 2] overlap in row $row"
+            }
+        }
+        set used($row,$yt,$net) [list $x0 $x1]
+        rect m2 $x0 [expr {$yt - 0.16}] $x1 [expr {$yt + 0.16}]
     }
 }
 
