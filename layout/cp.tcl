@@ -317,7 +317,7 @@ set n2 [concat [seq [expr {$core + 22.0}] 1.6 {
     {tap}
 }]]
 set y [smallrow n2 [expr {$ntop + 1.2}] \
-    {VSS ib gp fn_d fn_s fp_d dum presetb trim0b trim1b gn0 gn1 gp0 gp1 vb_d vb_s vb_x vb_e vb_o vb_f out} \
+    {VSS ib gp fn_d fn_s fp_d dum out presetb trim0b trim1b gn0 gn1 gp0 gp1 vb_d vb_s vb_x vb_e vb_o vb_f} \
     {out dum fp_d preset presetb trim0 trim1 trim0b trim1b vmid} $n2 psc VSS [expr {$column(VSS) - 0.5}]]
 
 # STEERING
@@ -395,7 +395,7 @@ set p2 [concat [seq [expr {$core + 22.0}] 1.6 {
     {pfet_01v8 8 0.15 out presetb vb_o}
     {tap}
 }]]
-set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum presetb trim0b trim1b gp0 gp1 vb_d vb_x vb_o out} \
+set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum out presetb trim0b trim1b gp0 gp1 vb_d vb_x vb_o} \
     {out dum fn_d preset presetb trim0 trim1 vb_d vb_x VDD} $p2 nsc VDD [expr {$column(VDD) - 0.5}]]
 
 # PMOS CURRENT SOURCES
@@ -463,6 +463,10 @@ foreach {net y} [list vb_x [expr {$mimy + 23.25}] vb_o [expr {$mimy + 24.25}]] {
     square m3 $column($net) $y 0.5
     lappend reach($net) $y
 }
+
+# out and dum columns drawn to the same length
+set ends [lsort -real [concat $reach(out) $reach(dum)]]
+foreach net {out dum} { lappend reach($net) [lindex $ends 0] [lindex $ends end] }
 
 columns
 
