@@ -186,3 +186,106 @@ after 0.5 us at tt, 3.6 mV at slow and 2.5 mV at fast, and within 1 mV after 3 u
 Supply power in lock, from `benches/pfdcp.py` (the runs of the pfd note's spur section): 0.24 mW at
 tt, 0.18 mW slow and 0.32 mW fast (code 1 in band 12). The pump draws one Icp from VDD, because Iup
 reaches VSS through MNs in every state, plus its dummy follower.
+
+## Layout
+
+The pump is drawn by layout/cp.tcl (`make layout`). It places the kit's devices through Magic's
+SKY130 generators and wires them with straight metal on fixed tracks: source, drain and gate
+stubs on met1, one met2 track a net in each row, and met3 columns that join the rows. The plot is
+plots/layout_cp.png.
+
+### Floorplan
+
+The cell is 176.83 um wide and 195.03 um tall. From the bottom edge up it holds:
+
+- the NMOS source array in its ptap ring, with the 40 x 40 um MIM cap of the vmid buffer in the
+  bottom right corner beside it;
+- an NMOS row with the dummy-node follower, the preset inverter and the trim switches on the left
+  and the vmid buffer's NMOS above the MIM cap;
+- the NMOS steering row;
+- the PMOS steering row, where the n-well starts;
+- a PMOS row with the follower's PMOS, the trim switches and the vmid buffer's PMOS;
+- the PMOS source array in its ntap ring.
+
+A channel of met3 columns on the left carries the bias, control and trim nets and the rails. The
+tails (tn, tn0, tn1, tp, tp0, tp1) and the mirror drains (xn, yn, xp) rise on the steering axis
+from the arrays to the steering rows. The columns of out and dum stand at equal distances left and
+right of the axis, beside the follower. Every port is labelled on its met3 column.
+
+### Matching
+
+- Every current source is a unit of one size: W 20 um (two fingers of 10) at L 4 for NMOS and
+  W 70 um (four fingers of 17.5) at L 2 for PMOS, so the ratios come from unit counts alone.
+- The NMOS array has three rows of eight units (MNb 2, MNs 7, MNm 4, MV11 4, MV6 2, MNs1 2, MNs0 1,
+  MFn5 1 and one dummy), the PMOS array two rows of eight (MPs 7, MPb 4, MPs1 2, MPs0 1, MFp5 1 and
+  one dummy). Each map is symmetric under a half turn about the array centre, so every device
+  with an even count has its centroid there. The odd devices pair with one another (MNs with MFn5,
+  MNs0 with the dummy, and the same in PMOS), so their centroids sit within one unit pitch of it.
+- Every array row ends in a dummy unit at both sides, with gate, source and drain on the rail.
+  A tap bar runs between the array rows because the latch-up rule asks for a tap within 15 um of
+  every diffusion.
+
+| row | NMOS map, left to right |
+|---|---|
+| top | d n1 s e s b v s m d |
+| middle | d v m s n0 d f m v d |
+| bottom | d m s v b s e s n1 d |
+
+| row | PMOS map, left to right |
+|---|---|
+| top | d p1 s b s p0 b s f d |
+| bottom | d s s b d s b s p1 d |
+
+Codes: b MNb or MPb, s MNs or MPs, m MNm, v MV11, e MV6, f MFn5 or MFp5, n0 and n1 MNs0 and MNs1,
+p0 and p1 MPs0 and MPs1, d dummy.
+
+- The steering rows are mirrored about one vertical axis. The out-side devices (MNo, MNo0, MNo1 and
+  their PMOS twins) lie left of it and the dum-side devices (MNd, MNd0, MNd1) at the mirrored
+  places right of it, with source and drain strips swapped so that the mirror is exact. The
+  replica switches pair the same way (MNb1 with MNb2, MNm1 with MNm2, MPb1 with MPb2).
+- The preset devices (MNx, MPx and the segments') continue the dum side outwards. Shorted dummies
+  of the same widths fill the mirrored places on the out side, so both pairs see the same
+  neighbours.
+- out and dum share one met2 track in each steering row, split at the axis, so their wires there are
+  mirror images on the same layer, with the same length and the same tracks beside them. They
+  reach the follower and the vmid buffer on columns of equal length.
+- The MIM cap sits in the corner farthest from the steering rows, under no other wiring.
+
+Wiring capacitance of the main nodes, summed from the extracted layout of commit 26238dc
+(capacitance only, `signoff extract signoff/pfdcp.toml cp`, build/extracted/cp.spice):
+
+| net | fF | net | fF |
+|---|---|---|---|
+| out | 75.1 | dum | 83.8 |
+| tn | 62.8 | tp | 116.4 |
+| tn0 | 23.2 | tp0 | 33.5 |
+| tn1 | 38.4 | tp1 | 50.1 |
+| gp | 255.0 | ib | 214.2 |
+
+dum carries the drains of the preset devices and the follower output as well, which out does not.
+
+### Drawn against the schematic
+
+The drawn sizes equal the schematic's after parallel devices are merged. Three devices are drawn
+as parallel parts. The MIM cap is four 20 x 20 um units, because the kit's generator stops at
+30 um. MV9 (W 20) is two devices of W 10 and MV8 (W 16) two of W 8, to keep the buffer row low. The
+source units are simulated finger by finger in the extracted netlist.
+
+### Checks
+
+`signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` on commit 26238dc gave for cp:
+
+| check | result |
+|---|---|
+| drc | no violation (kit deck and Magic's full rules) |
+| lvs | 71 devices and 12 ports match |
+| pex | 3566.5 fF of wiring, capacitance only |
+| area | 34486 um2 |
+
+The pump currents and their mismatch on the extracted pump and pfd are measured by the extracted
+benches of signoff/pfdcp.toml.
+
+The planted layout slip tests/faults/cp_layout_centroid_map.patch codes one MNs unit of the NMOS
+map as a dummy. On a scratch copy, `make layout` and `signoff run signoff/pfdcp.toml --only lvs`
+then fail for cp (XMNs is W 140 in the schematic and W 120 in the layout), while the clean tree
+matches.
