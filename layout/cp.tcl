@@ -216,7 +216,7 @@ array set nunit {
     b {xn ib} s {tn ib} m {yn ib} f {fn_s ib} e {vb_e ib} v {vb_f ib}
     0 {tn0 gn0} 1 {tn1 gn1} d {VSS VSS}
 }
-set nrows {{d m s v b s e s 1 d} {d v m s 0 d f m v d} {d 1 s e s b v s m d}}
+set nrows {{d m s v b s e s 1 d} {d v m 0 s f d m v d} {d 1 s e s b v s m d}}
 set ybase 1.6
 set nleft [expr {$core - 0.2}]
 set nright [expr {$core + 1.4 + 9 * 10.0 + 8.87 + 1.0}]
@@ -403,7 +403,7 @@ set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum out presetb trim0b 
 # Two rows of eight units of W 70 (four fingers of 17.5) and L 2 in common centroid, closed by
 # dummies. Codes: s MPs, b MPb, f MFp5, 0 MPs0, 1 MPs1, d dummy.
 array set punit {s {tp gp} b {xp gp} f {fp_s gp} 0 {tp0 gp0} 1 {tp1 gp1} d {VDD VDD}}
-set prows {{d s s b d s b s 1 d} {d 1 s b s 0 b s f d}}
+set prows {{d d s b s s b s 1 d} {d 1 s b s f b s 0 d}}
 set pleft $nleft
 set pright [expr {$core + 1.4 + 9 * 10.5 + 9.45 + 1.0}]
 set pa0 [expr {$y + 2.0}]
