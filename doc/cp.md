@@ -219,8 +219,11 @@ right of the axis, beside the follower. Every port is labelled on its met3 colum
 - The NMOS array has three rows of eight units (MNb 2, MNs 7, MNm 4, MV11 4, MV6 2, MNs1 2, MNs0 1,
   MFn5 1 and one dummy), the PMOS array two rows of eight (MPs 7, MPb 4, MPs1 2, MPs0 1, MFp5 1 and
   one dummy). Each map is symmetric under a half turn about the array centre, so every device
-  with an even count has its centroid there. The odd devices pair with one another (MNs with MFn5,
-  MNs0 with the dummy, and the same in PMOS), so their centroids sit within one unit pitch of it.
+  with an even count has its centroid there. The seventh unit of MNs and of MPs takes a place next
+  to the centre, across from the follower tail (MFn5, MFp5), which puts the centroid of MNs 0.71 um
+  and that of MPs 1.76 um from the centre. The single trim units (MNs0, MPs0) take the places
+  across from the inner dummy, 15.0 um and 38.4 um from the centre, because their match sets only
+  the size of a trim step.
 - Every array row ends in a dummy unit at both sides, with gate, source and drain on the rail.
   A tap bar runs between the array rows because the latch-up rule asks for a tap within 15 um of
   every diffusion.
@@ -228,13 +231,13 @@ right of the axis, beside the follower. Every port is labelled on its met3 colum
 | row | NMOS map, left to right |
 |---|---|
 | top | d n1 s e s b v s m d |
-| middle | d v m s n0 d f m v d |
+| middle | d v m n0 s f d m v d |
 | bottom | d m s v b s e s n1 d |
 
 | row | PMOS map, left to right |
 |---|---|
-| top | d p1 s b s p0 b s f d |
-| bottom | d s s b d s b s p1 d |
+| top | d p1 s b s f b s p0 d |
+| bottom | d d s b s s b s p1 d |
 
 Codes: b MNb or MPb, s MNs or MPs, m MNm, v MV11, e MV6, f MFn5 or MFp5, n0 and n1 MNs0 and MNs1,
 p0 and p1 MPs0 and MPs1, d dummy.
@@ -249,18 +252,19 @@ p0 and p1 MPs0 and MPs1, d dummy.
 - out and dum share one met2 track in each steering row, split at the axis, so their wires there are
   mirror images on the same layer, with the same length and the same tracks beside them. They
   reach the follower and the vmid buffer on columns of equal length.
-- The MIM cap sits in the corner farthest from the steering rows, under no other wiring.
+- The MIM cap sits in the bottom right corner, away from the steering rows and under no other
+  wiring.
 
-Wiring capacitance of the main nodes, summed from the extracted layout of commit 26238dc
+Wiring capacitance of the main nodes, summed from the extracted layout of commit a29f956
 (capacitance only, `signoff extract signoff/pfdcp.toml cp`, build/extracted/cp.spice):
 
 | net | fF | net | fF |
 |---|---|---|---|
 | out | 75.1 | dum | 83.8 |
-| tn | 62.8 | tp | 116.4 |
-| tn0 | 23.2 | tp0 | 33.5 |
+| tn | 61.3 | tp | 114.8 |
+| tn0 | 24.5 | tp0 | 36.9 |
 | tn1 | 38.4 | tp1 | 50.1 |
-| gp | 255.0 | ib | 214.2 |
+| gp | 257.3 | ib | 215.5 |
 
 dum carries the drains of the preset devices and the follower output as well, which out does not.
 
@@ -273,13 +277,13 @@ source units are simulated finger by finger in the extracted netlist.
 
 ### Checks
 
-`signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` on commit 26238dc gave for cp:
+`signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` on commit a29f956 gave for cp:
 
 | check | result |
 |---|---|
 | drc | no violation (kit deck and Magic's full rules) |
 | lvs | 71 devices and 12 ports match |
-| pex | 3566.5 fF of wiring, capacitance only |
+| pex | 3563.8 fF of wiring, capacitance only |
 | area | 34486 um2 |
 
 The pump currents and their mismatch on the extracted pump and pfd are measured by the extracted
