@@ -286,6 +286,10 @@ source units are simulated finger by finger in the extracted netlist.
 | pex | 3563.8 fF of wiring, capacitance only |
 | area | 34486 um2 |
 
+The checks on cp alone, each run once with `--only` on a scratch copy whose configuration lists
+only cp, took 24.0 s of CPU for drc, 7.2 s for lvs and 7.0 s for pex, and `make layout` takes 1.6 s
+for cp (user and system time, commit a29f956).
+
 The pump currents and their mismatch on the extracted pump and pfd are measured by the extracted
 benches of signoff/pfdcp.toml.
 
