@@ -68,8 +68,8 @@ proc devcell {type w l nf} {
 # pins(row,net,sd) holds {x y0 y1} of each source or drain strip, pins(row,net,g) of each gate bar
 array set pins {}
 
-# x is the left edge of the diffusion, y its bottom edge; nets lists the strips left to right,
-# then the gate
+# A device is placed by the lower left corner of its diffusion. nets lists the strips from left
+# to right and then the gate.
 proc device {row type w l nf x y nets} {
     global pins
     set pitch [expr {$l + 0.29}]
@@ -103,7 +103,8 @@ proc device {row type w l nf x y nets} {
 
 # Device strips and gate bars are on metal1, the tracks of a row on metal2 and the columns that
 # join rows on metal3.
-# track(row,net,kind): y of the net's metal2 track in the row; column(net): x of its metal3 column
+# track(row,net,kind) is the y of a net's metal2 track in a row, column(net) the x of its metal3
+# column
 array set track {}
 array set column {}
 array set reach {}
