@@ -273,8 +273,8 @@ dum carries the drains of the preset devices and the follower output as well, wh
 The drawn sizes equal the schematic's after parallel devices are merged. Three devices are drawn
 as parallel parts. The MIM cap is four 20 x 20 um units, because the kit's generator stops at
 30 um. MV9 (W 20) is two devices of W 10 and MV8 (W 16) two of W 8, to keep the buffer row low.
-The halves fall in other bins of the kit's models and conduct 0.6 % (MV9) and 1.5 % (MV8) more than
-the single devices at 1 V of gate and drain voltage (scratch operating point at tt, kit models
+In the kit's models the halves conduct 0.6 % (MV9) and 1.5 % (MV8) more than the single devices at
+1 V of gate and drain voltage (scratch operating point at tt, kit models
 alone). Both serve only during preset. The source units are simulated finger by finger in the
 extracted netlist.
 
