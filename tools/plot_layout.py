@@ -63,9 +63,9 @@ def annotate(layout, top, title):
     frame = db.Region(box.enlarged(margin)) - db.Region(box)
     top.shapes(layout.layer(*FRAME_LAYER)).insert(frame)
 
-    height_um = max(box.height(), box.width()) * layout.dbu / 25
     generator = db.TextGenerator.default_generator()
-    text = generator.text(title, layout.dbu, height_um / (generator.height() * generator.dbu()))
+    plain = generator.text(title, layout.dbu, 1.0)
+    text = generator.text(title, layout.dbu, 0.95 * box.width() / max(plain.bbox().width(), 1))
     text.move(box.left, box.top + 3 * margin)
     top.shapes(layout.layer(*TITLE_LAYER)).insert(text)
 
@@ -89,10 +89,12 @@ def render(layout, top, out, width):
         node.width = 1
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
     box = top.dbbox()
-    height = max(200, int(width * (box.height() * 1.25) / max(box.width(), 1e-3)))
-    view.save_image(str(out), width, min(height, 2 * width))
+    for layer in (FRAME_LAYER, TITLE_LAYER):
+        box += top.dbbox_per_layer(layout.layer(*layer))
+    box = box.enlarged(box.width() / 50, box.height() / 50)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(str(out), width, height, 0, 0, 0, box, False)
 
 
 def main(argv=None):
