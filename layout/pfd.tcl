@@ -209,6 +209,21 @@ place_row $prow_centre $prow_left
 place_row $nrow_centre $nrow_left
 place_row $rrow_centre $rrow_left
 
+# each pair of loads sits under the devices of its own gate, the AND's loads on the axis
+foreach {first second} {Rump Rumn Rusp Rusn} {
+    set nets [list [lindex $dev($first) 3] [lindex $dev($second) 3]]
+    set xs {}
+    foreach name $nrow_left {
+        lassign $dev($name) type w l d g s
+        if {$d in $nets || $g in $nets || $s in $nets} { lappend xs $xpos($name) }
+    }
+    set centre [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set xpos($first) [expr {$centre - 1.1}]
+    set xpos($second) [expr {$centre + 1.1}]
+    set xpos([dict get $mirrored $first]) [expr {-$xpos($first)}]
+    set xpos([dict get $mirrored $second]) [expr {-$xpos($second)}]
+}
+
 proc row_members {centre left} {
     global mirrored
     set members $centre
