@@ -94,16 +94,18 @@ set loads {
 set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
 
 # PLACEMENT (left half from the outside in, mirrored for the dn path; centre rows left to right)
-set prow_left   {MIrp gap MCu1 MCu2 MIu1p MIu2p gap MOupp MOupbp gap}
-set prow_centre {MRp MCa1 MHp MNa MNb MCa2}
+# the converters' PMOS sit in an n-well of their own in the N row, so the CML nets stay below the P row
+set prow_left   {MIrp gap MIu1p MIu2p gap MOupp MOupbp gap}
+set prow_centre {MRp MHp MNa MNb}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
-                 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
-set nrow_centre {MHn MA1 MNc MCa3 Mumt Must MAt MB0 MAr Mdst Mdmt MCa4 MNd MA3 MA2 MRn}
+                 MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
+set nrow_centre {MHn MCa3 MCa1 MCa2 MCa4 MNc Mumt Must MAt MA1 MA3 MA2 MB0 MAr Mdst Mdmt MNd MRn}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 
 set mirror {
-    MIrp MIdp MCu1 MCd1 MCu2 MCd2 MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
+    MIrp MIdp MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
+    MCu1 MCd1 MCu2 MCd2
     MIrn MIdn Mumk Mdmk Mumc Mdmc Mumh1 Mdmh1 Mumh2 Mdmh2 Mumr Mdmr Musc Mdsc Musk Mdsk
     Musd1 Mdsd1 Musd2 Mdsd2 Musx Mdsx Mush1 Mdsh1 Mush2 Mdsh2 Musr Mdsr MCu3 MCd3 MCu5 MCd5
     MCu4 MCd4 MIu1n MId1n MIu2n MId2n MOupn MOdnn MOupbn MOdnbn
@@ -145,7 +147,15 @@ proc halfwidth {type l} {
     return [expr {$l / 2.0 + 0.47}]
 }
 
-proc spacing {type} { dict get {n 0.3 p 0.4 pl 0.5 r 0.95} $type }
+# an nfet beside a pfet in one row leaves room for the n-well edge and the taps
+proc separation {first second} {
+    global dev
+    set a [lindex $dev($first) 0]
+    set b [lindex $dev($second) 0]
+    if {$a eq "r"} { return 0.95 }
+    if {($a eq "n") != ($b eq "n")} { return 1.0 }
+    return [tcl::mathfunc::max [dict get {n 0.3 p 0.4 pl 0.5} $a] [dict get {n 0.3 p 0.4 pl 0.5} $b]]
+}
 
 foreach {name type w l d g s b} $devices {
     set dev($name) [list $type $w $l $d $g $s $b]
@@ -172,7 +182,7 @@ proc place_row {centre left} {
     set previous ""
     foreach name $centre {
         if {$previous ne ""} {
-            set total [expr {$total + max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+            set total [expr {$total + [separation $previous $name]}]
         }
         set total [expr {$total + [width_of $name]}]
         set previous $name
@@ -181,7 +191,7 @@ proc place_row {centre left} {
     set previous ""
     foreach name $centre {
         if {$previous ne ""} {
-            set x [expr {$x + max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+            set x [expr {$x + [separation $previous $name]}]
         }
         set xpos($name) [expr {$x + [width_of $name] / 2.0}]
         set x [expr {$x + [width_of $name]}]
@@ -196,7 +206,7 @@ proc place_row {centre left} {
             continue
         }
         if {$previous ne ""} {
-            set edge [expr {$edge - max([spacing [lindex $dev($previous) 0]], [spacing [lindex $dev($name) 0]])}]
+            set edge [expr {$edge - [separation $previous $name]}]
         }
         set xpos($name) [expr {$edge - [width_of $name] / 2.0}]
         set xpos([dict get $mirrored $name]) [expr {-$xpos($name)}]
@@ -245,7 +255,7 @@ foreach name [concat $prow $nrow] {
     set x $xpos($name)
     set sd [expr {$l / 2.0 + 0.145}]
     if {$x > 0 && [lsearch [dict values $mirrored] $name] >= 0} { lassign [list $s $d] d s }
-    if {$type eq "n"} { set gate c2; set diff c3 } else { set gate c0; set diff c1 }
+    if {$name in $nrow} { set gate c2; set diff c3 } else { set gate c0; set diff c1 }
     lappend terminals [list $name g $g $x $gate]
     lappend terminals [list $name d $d [expr {$x - $sd}] $diff]
     lappend terminals [list $name s $s [expr {$x + $sd}] $diff]
@@ -300,7 +310,9 @@ proc channel_height {channel} {
     expr {[llength $tracks($channel)] * $pitch + 0.6}
 }
 set height_n 0.0
-foreach name $nrow { set height_n [expr {max($height_n, [lindex $dev($name) 1] + 0.59)}] }
+foreach name $nrow {
+    set height_n [expr {max($height_n, [lindex $dev($name) 1] + ([lindex $dev($name) 0] eq "n" ? 0.59 : 0.815))}]
+}
 set height_p 0.0
 foreach name $prow { set height_p [expr {max($height_p, [lindex $dev($name) 1] + 0.815)}] }
 set height_r [expr {14.5 + 4.56}]
@@ -332,7 +344,7 @@ set generator {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 pl sky130_fd_
 foreach name [concat $prow $nrow] {
     lassign $dev($name) type w l
     set gen [dict get $generator $type]
-    set row [expr {$type eq "n" ? "nrow" : "prow"}]
+    set row [expr {$name in $nrow ? "nrow" : "prow"}]
     # the generator puts the corner of the cell's drawn layers at the box; an nfet's implant is not one
     set x [expr {$xpos($name) - ($type eq "n" ? $l / 2.0 + 0.29 : [halfwidth $type $l])}]
     box [um $x] [um $floor($row)] [um $x] [um $floor($row)]
@@ -363,13 +375,51 @@ foreach name $rrow {
 }
 
 # SUBSTRATE AND WELL TAPS
-set nleft [expr {[tcl::mathfunc::min {*}[lmap name $nrow {expr {$xpos($name) - [width_of $name] / 2.0}}]]}]
-set nright [expr {[tcl::mathfunc::max {*}[lmap name $nrow {expr {$xpos($name) + [width_of $name] / 2.0}}]]}]
+proc extent {names} {
+    global xpos
+    set left [tcl::mathfunc::min {*}[lmap name $names {expr {$xpos($name) - [width_of $name] / 2.0}}]]
+    set right [tcl::mathfunc::max {*}[lmap name $names {expr {$xpos($name) + [width_of $name] / 2.0}}]]
+    list $left $right
+}
+
+proc ntap {group ybottom ytop ytap channel} {
+    global dev taps
+    set well [lindex $dev([lindex $group 0]) 6]
+    foreach name $group {
+        if {[lindex $dev($name) 6] ne $well} { error "$name is not on the well $well of its group" }
+    }
+    lassign [extent $group] left right
+    rect nwell $left $ybottom $right $ytop
+    rect nsd [expr {$left + 0.2}] [expr {$ytap - 0.205}] [expr {$right - 0.2}] [expr {$ytap + 0.205}]
+    rect nsc [expr {$left + 0.3}] [expr {$ytap - 0.085}] [expr {$right - 0.3}] [expr {$ytap + 0.085}]
+    rect li [expr {$left + 0.22}] [expr {$ytap - 0.085}] [expr {$right - 0.22}] [expr {$ytap + 0.085}]
+    lappend taps [list $well [expr {$left + 0.3}] [expr {$right - 0.3}] $ytap $channel]
+}
+
+# the N row's substrate strip, broken where the converters' n-wells sit
+set taps {}
 set yptap [expr {$floor(nrow) - 0.45}]
-rect psd $nleft [expr {$yptap - 0.205}] $nright [expr {$yptap + 0.205}]
-rect psc [expr {$nleft + 0.1}] [expr {$yptap - 0.085}] [expr {$nright - 0.1}] [expr {$yptap + 0.085}]
-rect li [expr {$nleft + 0.02}] [expr {$yptap - 0.085}] [expr {$nright - 0.02}] [expr {$yptap + 0.085}]
-set taps [list [list VSS $nleft $nright $yptap c3]]
+set runs {}
+set run {}
+set kind ""
+foreach name [lsort -command {apply {{a b} {global xpos; expr {$xpos($a) < $xpos($b) ? -1 : 1}}}} $nrow] {
+    set this [expr {[lindex $dev($name) 0] eq "n" ? "n" : "p"}]
+    if {$this ne $kind && $run ne ""} { lappend runs $kind $run; set run {} }
+    set kind $this
+    lappend run $name
+}
+lappend runs $kind $run
+foreach {kind run} $runs {
+    if {$kind eq "p"} {
+        ntap $run [expr {$yptap - 0.4}] [expr {$floor(nrow) + $height_n}] $yptap c3
+        continue
+    }
+    lassign [extent $run] left right
+    rect psd $left [expr {$yptap - 0.205}] $right [expr {$yptap + 0.205}]
+    rect psc [expr {$left + 0.1}] [expr {$yptap - 0.085}] [expr {$right - 0.1}] [expr {$yptap + 0.085}]
+    rect li [expr {$left + 0.02}] [expr {$yptap - 0.085}] [expr {$right - 0.02}] [expr {$yptap + 0.085}]
+    lappend taps [list VSS $left $right $yptap c3]
+}
 
 # one n-well a group of the P row, split at the gaps; the dn drivers' well is their source, vhn
 set yntap [expr {$floor(prow) - 0.35}]
@@ -385,17 +435,7 @@ foreach name [concat $prow_left [list gap] $prow_centre [list gap] [lreverse [lm
 }
 if {$group ne ""} { lappend groups $group }
 foreach group $groups {
-    set well [lindex $dev([lindex $group 0]) 6]
-    foreach name $group {
-        if {[lindex $dev($name) 6] ne $well} { error "$name is not on the well $well of its group" }
-    }
-    set left [expr {[tcl::mathfunc::min {*}[lmap name $group {expr {$xpos($name) - [width_of $name] / 2.0}}]]}]
-    set right [expr {[tcl::mathfunc::max {*}[lmap name $group {expr {$xpos($name) + [width_of $name] / 2.0}}]]}]
-    rect nwell $left [expr {$yntap - 0.4}] $right [expr {$floor(prow) + $height_p}]
-    rect nsd [expr {$left + 0.2}] [expr {$yntap - 0.205}] [expr {$right - 0.2}] [expr {$yntap + 0.205}]
-    rect nsc [expr {$left + 0.3}] [expr {$yntap - 0.085}] [expr {$right - 0.3}] [expr {$yntap + 0.085}]
-    rect li [expr {$left + 0.22}] [expr {$yntap - 0.085}] [expr {$right - 0.22}] [expr {$yntap + 0.085}]
-    lappend taps [list $well [expr {$left + 0.3}] [expr {$right - 0.3}] $yntap c1]
+    ntap $group [expr {$yntap - 0.4}] [expr {$floor(prow) + $height_p}] $yntap c1
 }
 
 # LINKS: a met3 riser for every net in more than one channel, every port and every capacitor net
