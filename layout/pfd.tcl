@@ -118,6 +118,9 @@ set pairs {
     qu qd qub qdb cu_n cd_n cu_o cd_o upc dnc u_b d_b up dn upb dnb vlp vhn
 }
 
+# complementary nets of the differential gates (up side names)
+set complements {refb qumb qub and_y}
+
 set ports {VDD VSS ref div hold ib up upb dn dnb upc dnc}
 
 # RULES OF THE WIRING (um)
@@ -292,8 +295,10 @@ foreach channel $channels {
         if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { set group [dict get $partner $net] }
         if {$group ni $groups} { lappend groups $group }
     }
+    # complements go to the far half of the channel, away from their true nets
     set order {}
     foreach power {VDD VSS vsh} { if {$power in $groups} { lappend order $power } }
+    foreach group [lsort $groups] { if {$group ni $order && $group ni $complements} { lappend order $group } }
     foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
     set tracks($channel) $order
 }
