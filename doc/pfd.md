@@ -198,3 +198,78 @@ in lock (results table of the first loop), with the nominal offset inside them. 
 above nominal puts the fast corner near 0.89 ns, against a window of 1.11 to 1.15 ns (lock window
 note), about 0.2 ns to spare. At ss and -40 C the offset moves by 0.36 ns from its tt value, to the
 other side, where no loop run has been made yet.
+
+## Layout
+
+The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
+SKY130 generators and wires them with straight metal. The figures below are from the extracted
+layout (capacitance only) of layout/pfd.tcl at commit 3abb828, run with `signoff run
+signoff/pfdcp.toml --only drc,lvs,pex -v`. The plot is plots/layout_pfd.png.
+
+### Floorplan
+
+The cell is 94.58 um wide and 152.27 um tall (14401 um2). From the bottom edge up it holds:
+
+- the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, which end on met3 at the
+  bottom edge;
+- the `vsh` rail, which joins the lower ends of the eleven CML loads;
+- the load row (res_high_po, W 0.35, L 14.5);
+- the N row with its substrate strip, and the three converters' PMOS in n-wells of their own beside
+  their NMOS mirrors;
+- the P row, in four n-wells on VDD and one on `vhn` for the dn drivers, whose body is that rail;
+- the capacitor field: `vlp` (two 30 x 30 um MIM) on the left, `vsh` (10 x 10 um) on the axis and
+  `vhn` (two 30 x 30 um) on the right.
+
+Each row has a wiring channel on either side. Gates run on met1 to the channel above their row,
+drains and sources to the channel below. The channels carry one met2 track a net. A met3 riser joins
+the tracks of a net that reaches more than one channel, carries every input and output to the bottom
+edge and takes the rail nets up to the capacitors, whose top plates are reached on met4. The bottom
+plates are joined on met3 and meet VSS there. VSS taps the substrate along the N row only, and the
+n-well taps meet VDD or `vhn` where the well's own source drops cross them.
+
+### Symmetry and matching
+
+- The dn path (dm, ds, cd and the dn drivers) is the mirror image of the up path (um, us, cu and the
+  up drivers) about the cell's vertical axis. A mirrored device has its drain and source swapped, so
+  its wiring is the mirror image too.
+- Each up net shares its track with its dn net, on its own side of the axis. up and dn leave at
+  x = -11.155 and +11.155 um, upb and dnb at -9.77 and +9.77 um, all on met3 from the same track
+  height, so each pair has the same length.
+- The AND gate, its reference branch, the ca converter, the reset driver and the hold inverter sit
+  in the centre group of the N and P rows. The five CML tails and the `vcm` mirror sit there in one
+  row with the ib diode MB0.
+- The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
+  on the axis.
+- Within a channel the complementary nets (refb, qumb, qub, and_y and their dn copies) take the far
+  half of the tracks, away from their true nets.
+
+The up and dn outputs are not loaded exactly alike. The extracted wiring is 16.6 fF on up, 17.9 fF
+on dn, 15.3 fF on upb and 16.0 fF on dnb, because the dn drivers' PMOS are W 10 against W 3 on the
+up side.
+
+### Not drawn
+
+RSh (W 2, L 7), RRn1 (W 1, L 55), RRn2 (W 1, L 27), RRp1 (W 1, L 19) and RRp2 (W 1, L 39) are not in
+the layout. The kit's res_high_po exists only in the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, and
+its generators refuse any other (see the failure notes). The schematic is left as it is, so the
+layout misses these five resistors and the nets `vsh`, `vhn`, `vlp`, `vhn_s` and `vlp_s` are
+incomplete. They can join the load row once the schematic gives them sizes that the kit has.
+
+### Checks
+
+| check | result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | no violation |
+| LVS | fails: 11 res_high_po in the layout against 16, and the five nets of the resistors above unmatched |
+| wiring capacitance | 918.5 fF in all, 10.8 to 21.1 fF on each CML output node |
+
+In a scratch check outside the project, netgen matched the extracted layout uniquely against a copy
+of the schematic without those five resistors (92 devices, 52 nets). That is the only evidence that
+the rest of the layout is complete. The schematic's CML nodes carry no wire load, so the extracted
+gates will be slower than the schematic's.
+
+CPU time: `make layout` takes 2.7 s (user and system time of Magic), and the drc, lvs and pex checks
+on both drawn cells take 11.4 s, of which nearly all is pfd (cp had no layout in that run).
+
+The pump currents and their mismatch, the pulse width and the static offset of the PFD with the
+extracted netlist are measured by the extracted benches of the drawn blocks.
