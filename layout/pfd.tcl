@@ -99,7 +99,7 @@ set prow_left   {MIrp gap MIu1p MIu2p gap MOupp MOupbp gap}
 set prow_centre {MRp MHp MNa MNb}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
-set nrow_centre {MHn MCa3 MCa1 MCa2 MCa4 MNc Mumt Must MAt MA1 MA3 MA2 MB0 MAr Mdst Mdmt MNd MRn}
+set nrow_centre {MHn MCa3 MCa1 MCa2 MCa4 MNc MA3 MA1 Mumt Must MAt MB0 MAr Mdst Mdmt MA2 MNd MRn}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 
