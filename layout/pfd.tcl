@@ -93,15 +93,19 @@ set loads {
 # rail capacitors (name, net of the top plate, size); the bottom plates are VSS
 set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
 
-# PLACEMENT (left half from the outside in, mirrored for the dn path; centre rows left to right)
+# PLACEMENT (centre groups left to right about x = 0, then devices off the mirror beside them,
+# then the left half from the outside in, mirrored for the dn path)
 # the converters' PMOS sit in an n-well of their own in the N row, so the CML nets stay below the P row
 set prow_left   {MIrp gap MIu1p MIu2p gap MOupp MOupbp gap}
 set prow_centre {MRp MHp MNa MNb}
+set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
-set nrow_centre {MHn MCa3 MCa1 MCa2 MCa4 MNc MA3 MA1 Mumt Must MAt MB0 MAr Mdst Mdmt MA2 MNd MRn}
+set nrow_centre {MA1 Mumt Must MAt MB0 MAr Mdst Mdmt MA2}
+set nrow_inner  {{MHn MCa3 MCa1 MCa2 MCa4 MNc} {MA3 MNd MRn}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
+set rrow_inner  {{} {}}
 
 set mirror {
     MIrp MIdp MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
@@ -178,30 +182,33 @@ proc width_of {name} {
     return [expr {2 * [halfwidth $type $l]}]
 }
 
-# x of every device in a row: centre group about x = 0, left half outward from it, right half mirrored
-proc place_row {centre left} {
+proc pack {names x direction} {
+    global dev xpos
+    set previous ""
+    foreach name $names {
+        if {$previous ne ""} { set x [expr {$x + $direction * [separation $previous $name]}] }
+        set xpos($name) [expr {$x + $direction * [width_of $name] / 2.0}]
+        set x [expr {$x + $direction * [width_of $name]}]
+        set previous $name
+    }
+    return $x
+}
+
+# x of every device in a row; the halves start past the wider of the two inner groups
+proc place_row {centre inner left} {
     global dev xpos mirrored
-    set total 0.0
-    set previous ""
-    foreach name $centre {
-        if {$previous ne ""} {
-            set total [expr {$total + [separation $previous $name]}]
-        }
-        set total [expr {$total + [width_of $name]}]
-        set previous $name
-    }
-    set x [expr {-$total / 2.0}]
-    set previous ""
-    foreach name $centre {
-        if {$previous ne ""} {
-            set x [expr {$x + [separation $previous $name]}]
-        }
-        set xpos($name) [expr {$x + [width_of $name] / 2.0}]
-        set x [expr {$x + [width_of $name]}]
-        set previous $name
-    }
+    set total [expr {[pack $centre 0.0 1] - 0.0}]
+    pack $centre [expr {-$total / 2.0}] 1
     set edge [expr {-$total / 2.0}]
-    set previous [lindex $centre 0]
+    lassign $inner before after
+    if {$before ne ""} {
+        set edge [expr {min($edge, [pack [lreverse $before] [expr {-$total / 2.0 - 1.0}] -1])}]
+    }
+    if {$after ne ""} {
+        set edge [expr {min($edge, -[pack $after [expr {$total / 2.0 + 1.0}] 1])}]
+    }
+    set previous [expr {$before ne "" || $after ne "" ? "" : [lindex $centre 0]}]
+    if {$previous eq ""} { set edge [expr {$edge - 1.0}] }
     foreach name [lreverse $left] {
         if {$name eq "gap"} {
             set edge [expr {$edge - 1.6}]
@@ -218,9 +225,9 @@ proc place_row {centre left} {
     }
 }
 
-place_row $prow_centre $prow_left
-place_row $nrow_centre $nrow_left
-place_row $rrow_centre $rrow_left
+place_row $prow_centre $prow_inner $prow_left
+place_row $nrow_centre $nrow_inner $nrow_left
+place_row $rrow_centre $rrow_inner $rrow_left
 
 # each pair of loads sits under the devices of its own gate, the AND's loads on the axis
 foreach {first second} {Rump Rumn Rusp Rusn} {
@@ -237,17 +244,17 @@ foreach {first second} {Rump Rumn Rusp Rusn} {
     set xpos([dict get $mirrored $second]) [expr {-$xpos($second)}]
 }
 
-proc row_members {centre left} {
+proc row_members {centre inner left} {
     global mirrored
-    set members $centre
+    set members [concat $centre {*}$inner]
     foreach name $left {
         if {$name ne "gap"} { lappend members $name [dict get $mirrored $name] }
     }
     return $members
 }
-set prow [row_members $prow_centre $prow_left]
-set nrow [row_members $nrow_centre $nrow_left]
-set rrow [row_members $rrow_centre $rrow_left]
+set prow [row_members $prow_centre $prow_inner $prow_left]
+set nrow [row_members $nrow_centre $nrow_inner $nrow_left]
+set rrow [row_members $rrow_centre $rrow_inner $rrow_left]
 
 # TERMINALS (net, x, channel); right-half devices have drain and source swapped to keep the mirror
 # channels: c0 P gates, c1 P drains and sources, c2 N gates, c3 N drains and sources,
