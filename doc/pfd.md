@@ -203,12 +203,12 @@ other side, where no loop run has been made yet.
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
 SKY130 generators and wires them with straight metal. The figures below are from the extracted
-layout (capacitance only) of layout/pfd.tcl at commit 8dea65e, run with `signoff run
+layout (capacitance only) of layout/pfd.tcl at commit 7600890, run with `signoff run
 signoff/pfdcp.toml --only drc,lvs,pex -v`. The plot is plots/layout_pfd.png.
 
 ### Floorplan
 
-The cell is 94.58 um wide and 152.27 um tall (14401 um2). From the bottom edge up it holds:
+The cell is 103.34 um wide and 152.27 um tall (15735 um2). From the bottom edge up it holds:
 
 - the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, which end on met3 at the
   bottom edge;
@@ -233,18 +233,21 @@ n-well taps meet VDD or `vhn` where the well's own source drops cross them.
   up drivers) about the cell's vertical axis. A mirrored device has its drain and source swapped, so
   its wiring is the mirror image too.
 - Each up net shares its track with its dn net, on its own side of the axis. up and dn leave at
-  x = -11.43 and +11.43 um, upb and dnb at -10.045 and +10.045 um, all on met3 from the same track
+  x = -13.617 and +13.617 um, upb and dnb at -12.23 and +12.23 um, all on met3 from the same track
   height, so each pair has the same length.
-- The AND gate, its reference branch, the ca converter, the reset driver and the hold inverter sit
-  in the centre group of the N and P rows. The five CML tails and the `vcm` mirror sit side by side
-  about the ib diode MB0 in the middle of that group.
+- The AND's input devices MA1 and MA2, the five CML tails and the `vcm` mirror MAr sit in the
+  middle of the N row, symmetric about the ib diode MB0 on the axis, so qub and qdb reach the AND
+  over equal wires. The ca converter, the reset gate's NMOS and the hold inverter sit beside them
+  on the left, MA3, MNd and the `vhn` replica MRn on the right, and the reset gate's PMOS in the
+  middle of the P row.
 - The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
   on the axis.
-- Within a channel the complementary nets (refb, qumb, qub, and_y and their dn copies) take the far
-  half of the tracks, away from their true nets.
+- Within a channel the complementary nets (refb, qumb, qub, and_y and their dn copies) get their
+  tracks after all the others, away from their true nets. This cut the coupling between qum and
+  qumb from 5.0 to 3.7 fF.
 
-The up and dn outputs are not loaded exactly alike. The extracted wiring is 16.6 fF on up, 17.9 fF
-on dn, 15.3 fF on upb and 16.1 fF on dnb, because the dn drivers' PMOS are W 10 against W 3 on the
+The up and dn outputs are not loaded exactly alike. The extracted wiring is 17.7 fF on up, 18.8 fF
+on dn, 16.0 fF on upb and 17.1 fF on dnb, because the dn drivers' PMOS are W 10 against W 3 on the
 up side.
 
 ### Not drawn
@@ -261,15 +264,15 @@ incomplete. They can join the load row once the schematic gives them sizes that 
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS | fails: 11 res_high_po in the layout against 16, and the five nets of the resistors above unmatched |
-| wiring capacitance | 919.0 fF in all, 10.9 to 19.8 fF on each CML output node |
+| wiring capacitance | 933.5 fF in all, 11.0 to 20.0 fF on each CML output node |
 
 In a scratch check outside the project, netgen matched the extracted layout uniquely against a copy
 of the schematic without those five resistors (92 devices, 52 nets). That is the only evidence that
 the rest of the layout is complete. The schematic's CML nodes carry no wire load, so the extracted
 gates will be slower than the schematic's.
 
-CPU time: `make layout` takes 2.9 s (user and system time of Magic), and the drc, lvs and pex checks
-on both drawn cells take 11.8 s, of which nearly all is pfd (cp had no layout in that run).
+CPU time: `make layout` takes 4.4 s (user and system time of Magic), and the drc, lvs and pex checks
+on both drawn cells take 17.6 s, of which nearly all is pfd (cp had no layout in that run).
 
 The pump currents and their mismatch, the pulse width and the static offset of the PFD with the
 extracted netlist are measured by the extracted benches of the drawn blocks.
