@@ -1,6 +1,7 @@
-# DEVICES (name type W L drain gate source body)
+# DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the axis
 set devices {
-    MB0     n  2 1 ib ib VSS VSS
+    MB0a    n  1 1 ib ib VSS VSS
+    MB0b    n  1 1 ib ib VSS VSS
     MIrp    p  2 0.15 refb ref VDD VDD
     MIrn    n  1 0.15 refb ref VSS VSS
     MIdp    p  2 0.15 divb div VDD VDD
@@ -101,8 +102,8 @@ set prow_centre {MRp MHp MNa MNb}
 set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
-set nrow_centre {MA1 Mumt Must MAt MB0 MAr Mdst Mdmt MA2}
-set nrow_inner  {{MHn MCa3 MCa1 MCa2 MCa4 MNc} {MA3 MNd MRn}}
+set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
+set nrow_inner  {{MRn MHn MNd MNc} {MCa3 MCa4 MCa2 MCa1 MA3}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 set rrow_inner  {{} {}}
@@ -121,9 +122,6 @@ set pairs {
     ref div refb divb qum qdm qumb qdmb um_t dm_t um_h dm_h us_d ds_d us_h ds_h us_t ds_t
     qu qd qub qdb cu_n cd_n cu_o cd_o upc dnc u_b d_b up dn upb dnb vlp vhn
 }
-
-# complementary nets of the differential gates (up side names)
-set complements {refb qumb qub and_y}
 
 set ports {VDD VSS ref div hold ib up upb dn dnb upc dnc}
 
@@ -292,28 +290,128 @@ dict for {net chans} $netchannels {
     }
 }
 
-# TRACKS: one a net in each channel, shared by the up and dn nets of a pair
+# LINKS: a met3 riser for every net in more than one channel, every port and every capacitor net.
+# Risers are kept apart by the bands they cross (bottom edge 0 to the capacitors 10).
+set capnets {vlp vsh vhn VSS}
+set cwide 30
+set cgap 1.2
+set xcap(vlp) [expr {-(10 / 2.0 + 0.93) - $cgap - ($cwide / 2.0 + 0.93)}]
+set xcap(vsh) 0.0
+set xcap(vhn) [expr {-$xcap(vlp)}]
+set band {c5 1 c4 3 c3 4 c2 6 c1 7 c0 9}
+set risers {}
+proc free {x low high} {
+    global risers slot
+    foreach riser $risers {
+        lassign $riser net other rlow rhigh
+        if {abs($x - $other) < $slot && $low <= $rhigh && $high >= $rlow} { return 0 }
+    }
+    return 1
+}
+
+set linked {}
+dict for {net chans} $netchannels {
+    set chans [lsort -unique $chans]
+    if {[llength $chans] > 1 || ($net in $ports && $net ni {VDD VSS}) || $net in $capnets} {
+        lappend linked $net
+        set span($net) $chans
+    }
+}
+
+# the capacitor nets rise at their plates, the rest near their own terminals, dn after up
+set rising {}
+foreach net $capnets { if {$net in $linked} { lappend rising $net } }
+foreach net $linked {
+    if {$net in $rising} { continue }
+    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { continue }
+    lappend rising $net
+    if {[dict exists $partner $net] && [dict get $partner $net] in $linked} { lappend rising [dict get $partner $net] }
+}
+foreach net $rising {
+    set bands [lmap channel $span($net) {dict get $band $channel}]
+    set low [expr {$net in $ports ? 0 : [tcl::mathfunc::min {*}$bands]}]
+    set high [expr {$net in $capnets ? 10 : [tcl::mathfunc::max {*}$bands]}]
+    set xs {}
+    foreach term $terminals { if {[lindex $term 2] eq $net} { lappend xs [lindex $term 3] } }
+    if {$net eq "VSS"} {
+        set x [expr {$xcap(vlp) - 12.0}]
+    } elseif {$net in $capnets} {
+        set x [expr {$xcap($net) - 0.73}]
+    } else {
+        set want [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        if {[dict exists $partner $net] && [info exists riserx([dict get $partner $net])]} {
+            set want [expr {-$riserx([dict get $partner $net])}]
+        }
+        set x $want
+        for {set k 1} {![free $x $low $high]} {incr k} {
+            set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $slot}]
+            if {$k > 400} { error "no room for the riser of $net" }
+        }
+    }
+    if {![free $x $low $high]} { error "riser of $net at $x collides" }
+    set riserx($net) $x
+    lappend risers [list $net $x $low $high]
+}
+
+# TRACKS: nets whose spans are apart share a track; the up and dn nets of a pair always do.
+# Supplies and CML nets are packed first and sit nearest the row, so their drops are short.
 set channels {c0 c1 c2 c3 c4 c5}
+set first {VDD VSS vsh qum qumb qu qub and_x and_y vcm um_t um_h us_d us_h us_t and_t}
+set fed_from_below {c0 c2 c4}
+proc group_of {net} {
+    global partner pairs
+    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { return [dict get $partner $net] }
+    return $net
+}
 foreach channel $channels {
     set groups {}
     foreach key [array names members $channel,*] {
-        set net [lindex [split $key ,] 1]
-        set group $net
-        if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { set group [dict get $partner $net] }
+        set group [group_of [lindex [split $key ,] 1]]
         if {$group ni $groups} { lappend groups $group }
     }
-    # complements go to the far half of the channel, away from their true nets
     set order {}
-    foreach power {VDD VSS vsh} { if {$power in $groups} { lappend order $power } }
-    foreach group [lsort $groups] { if {$group ni $order && $group ni $complements} { lappend order $group } }
+    foreach group $first { if {$group in $groups} { lappend order $group } }
     foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
-    set tracks($channel) $order
+    set packed {}
+    foreach group $order {
+        set spans {}
+        foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
+            if {$net ne "" && [info exists members($channel,$net)]} {
+                set xs $members($channel,$net)
+                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
+                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+        }
+        set placed 0
+        for {set k 0} {$k < [llength $packed]} {incr k} {
+            set clear 1
+            foreach {other} [lindex $packed $k 1] {
+                foreach a $spans {
+                    lassign $a a1 a2
+                    lassign $other b1 b2
+                    if {$a1 < $b2 + 3.0 && $b1 < $a2 + 3.0} { set clear 0 }
+                }
+            }
+            if {$clear} {
+                lset packed $k [list [concat [lindex $packed $k 0] [list $group]] [concat [lindex $packed $k 1] $spans]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend packed [list [list $group] $spans] }
+    }
+    set tracks($channel) [lmap track $packed {lindex $track 0}]
+    if {$channel in $fed_from_below} { set tracks($channel) [lreverse $tracks($channel)] }
 }
 proc track_index {channel net} {
-    global tracks partner pairs
-    set group $net
-    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { set group [dict get $partner $net] }
-    return [lsearch $tracks($channel) $group]
+    global tracks
+    set group [group_of $net]
+    set k 0
+    foreach track $tracks($channel) {
+        if {$group in $track} { return $k }
+        incr k
+    }
+    return -1
 }
 
 # FLOORPLAN (y, from the bottom edge up)
@@ -450,90 +548,27 @@ foreach group $groups {
     ntap $group [expr {$yntap - 0.4}] [expr {$floor(prow) + $height_p}] $yntap c1
 }
 
-# LINKS: a met3 riser for every net in more than one channel, every port and every capacitor net
-set capnets {vlp vsh vhn VSS}
-set cwide 30
-set cgap 1.2
-set xcap(vlp) [expr {-(10 / 2.0 + 0.93) - $cgap - ($cwide / 2.0 + 0.93)}]
-set xcap(vsh) 0.0
-set xcap(vhn) [expr {-$xcap(vlp)}]
-set ycapvia [expr {$capbase - 1.75}]
-set risers {}
-proc free {x low high} {
-    global risers slot
-    foreach riser $risers {
-        lassign $riser net other rlow rhigh
-        if {abs($x - $other) < $slot && $low < $rhigh + 0.6 && $high > $rlow - 0.6} { return 0 }
-    }
-    return 1
-}
-
-set linked {}
-dict for {net chans} $netchannels {
-    set chans [lsort -unique $chans]
-    set live $chans
-    if {[llength $live] > 1 || ($net in $ports && $net ni {VDD VSS}) || $net in $capnets} {
-        lappend linked $net
-        set span($net) $live
-    }
-}
-
-# the capacitor nets rise at their plates, the rest near their own terminals, dn after up
-set order {}
-foreach net $capnets { if {$net in $linked} { lappend order $net } }
-foreach net $linked {
-    if {$net in $order} { continue }
-    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { continue }
-    lappend order $net
-    if {[dict exists $partner $net] && [dict get $partner $net] in $linked} { lappend order [dict get $partner $net] }
-}
-foreach net $order {
-    set ys [lmap channel $span($net) {track_y $channel $net}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-    if {$net in $ports} { set low 0.0 }
-    if {$net in $capnets} { set high [expr {$net eq "VSS" ? $capbase + 0.6 : $ycapvia + 0.2}] }
-    set xs {}
-    foreach term $terminals { if {[lindex $term 2] eq $net} { lappend xs [lindex $term 3] } }
-    if {$net eq "VSS"} {
-        set x [expr {$xcap(vlp) - 12.0}]
-    } elseif {$net in $capnets} {
-        set x [expr {$xcap($net) - 0.73}]
-    } else {
-        set want [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-        if {[dict exists $partner $net] && [info exists riserx([dict get $partner $net])]} {
-            set want [expr {-$riserx([dict get $partner $net])}]
-        }
-        set x $want
-        for {set k 1} {![free $x $low $high]} {incr k} {
-            set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $slot}]
-            if {$k > 400} { error "no room for the riser of $net" }
-        }
-    }
-    if {![free $x $low $high]} { error "riser of $net at $x collides" }
-    set riserx($net) $x
-    lappend risers [list $net $x $low $high]
-}
-
 # TRUNKS AND DROPS
 foreach channel $channels {
-    foreach group $tracks($channel) {
-        foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
-            if {$net eq "" || ![info exists members($channel,$net)]} { continue }
-            set xs $members($channel,$net)
-            if {[info exists riserx($net)]} { lappend xs $riserx($net) }
-            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-            set extent($channel,$net) [list $left $right]
-            set yt [track_y $channel $net]
-            rect m2 $left [expr {$yt - $trunk / 2.0}] $right [expr {$yt + $trunk / 2.0}]
-            if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
-        }
-        if {[dict exists $partner $group] && [info exists extent($channel,$group)] && \
-                [info exists extent($channel,[dict get $partner $group])]} {
-            lassign $extent($channel,$group) a1 a2
-            lassign $extent($channel,[dict get $partner $group]) b1 b2
-            if {$a2 + 0.3 > $b1 && $b2 + 0.3 > $a1} { error "$group and its partner overlap in $channel" }
+    foreach track $tracks($channel) {
+        set spans {}
+        foreach group $track {
+            foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
+                if {$net eq "" || ![info exists members($channel,$net)]} { continue }
+                set xs $members($channel,$net)
+                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
+                set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+                set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+                foreach piece $spans {
+                    lassign $piece other a1 a2
+                    if {$left < $a2 + 0.3 && $a1 < $right + 0.3} { error "$net and $other overlap on a track of $channel" }
+                }
+                lappend spans [list $net $left $right]
+                set extent($channel,$net) [list $left $right]
+                set yt [track_y $channel $net]
+                rect m2 $left [expr {$yt - $trunk / 2.0}] $right [expr {$yt + $trunk / 2.0}]
+                if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
+            }
         }
     }
 }
@@ -554,8 +589,14 @@ foreach term $terminals {
     }
 }
 
-foreach riser $risers {
-    lassign $riser net x low high
+set ycapvia [expr {$capbase - 1.75}]
+foreach net $rising {
+    set ys [lmap channel $span($net) {track_y $channel $net}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    if {$net in $ports} { set low 0.0 }
+    if {$net in $capnets} { set high [expr {$net eq "VSS" ? $capbase + 0.6 : $ycapvia + 0.2}] }
+    set x $riserx($net)
     rect m3 [expr {$x - $link / 2.0}] $low [expr {$x + $link / 2.0}] $high
 }
 
