@@ -96,14 +96,15 @@ set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
 
 # PLACEMENT (centre groups left to right about x = 0, then devices off the mirror beside them,
 # then the left half from the outside in, mirrored for the dn path)
-# the converters' PMOS sit in an n-well of their own in the N row, so the CML nets stay below the P row
-set prow_left   {MIrp gap MIu1p MIu2p gap MOupp MOupbp gap}
-set prow_centre {MRp MHp MNa MNb}
+# The PMOS of the converters, of the first inverter after each and of the reset gate sit in n-wells
+# of their own in the N row, so the slow current-mode nodes never climb to the P row.
+set prow_left   {MIrp gap MIu2p gap MOupp MOupbp gap}
+set prow_centre {MRp MHp}
 set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
-                 MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
+                 MCu1 MCu2 MCu3 MCu5 MCu4 MIu1p MIu1n MIu2n MOupn MOupbn}
 set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
-set nrow_inner  {{MRn MHn MNd MNc} {MCa3 MCa4 MCa2 MCa1 MA3}}
+set nrow_inner  {{MRn MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 set rrow_inner  {{} {}}
