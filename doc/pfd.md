@@ -202,30 +202,37 @@ other side, where no loop run has been made yet.
 ## Layout
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
-SKY130 generators and wires them with straight metal. The figures below are from the extracted
-layout (capacitance only) of layout/pfd.tcl at commit 7600890, run with `signoff run
-signoff/pfdcp.toml --only drc,lvs,pex -v`. The plot is plots/layout_pfd.png.
+SKY130 generators and wires them with straight metal. The figures below are from the layout of
+commit 5884570, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
+with capacitance only. The plot is plots/layout_pfd.png.
 
 ### Floorplan
 
-The cell is 103.34 um wide and 152.27 um tall (15735 um2). From the bottom edge up it holds:
+The cell is 115.23 um wide and 128.87 um tall (14849 um2). From the bottom edge up it holds:
 
-- the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, which end on met3 at the
-  bottom edge;
+- the ends of the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, on met3;
 - the `vsh` rail, which joins the lower ends of the eleven CML loads;
 - the load row (res_high_po, W 0.35, L 14.5);
-- the N row with its substrate strip, and the three converters' PMOS in n-wells of their own beside
-  their NMOS mirrors;
-- the P row, in four n-wells on VDD and one on `vhn` for the dn drivers, whose body is that rail;
+- the N row with its substrate strip. The PMOS of the three converters, of the first inverter after
+  the cu and cd converters and of the reset gate sit in it, in n-wells of their own beside their
+  NMOS;
+- the P row: the input inverters, the second inverters, the output drivers, the hold inverter and
+  the `vlp` replica, in n-wells on VDD except the dn drivers', which sits on `vhn`, their body;
 - the capacitor field: `vlp` (two 30 x 30 um MIM) on the left, `vsh` (10 x 10 um) on the axis and
   `vhn` (two 30 x 30 um) on the right.
 
 Each row has a wiring channel on either side. Gates run on met1 to the channel above their row,
-drains and sources to the channel below. The channels carry one met2 track a net. A met3 riser joins
-the tracks of a net that reaches more than one channel, carries every input and output to the bottom
-edge and takes the rail nets up to the capacitors, whose top plates are reached on met4. The bottom
-plates are joined on met3 and meet VSS there. VSS taps the substrate along the N row only, and the
-n-well taps meet VDD or `vhn` where the well's own source drops cross them.
+drains and sources to the channel below, and the loads' ends to a channel each. A channel holds
+met2 tracks, and nets whose spans are apart share a track. The CML outputs and the supplies get
+the tracks nearest the rows. A met3 riser joins the tracks of a net that reaches more than one
+channel, carries every input and output to the bottom edge and takes the rail nets up to the
+capacitors, whose top plates are reached on met4. The bottom plates are joined on met3 and meet VSS
+there. VSS taps the substrate along the N row only, and each n-well tap meets VDD or `vhn` where the
+well's own source drops cross it.
+
+We moved the PMOS of the converters, the first inverters and the reset gate into the N row because
+the current-mode nodes between them and their NMOS are slow, and any riser to the P row adds to
+them (see the failure notes).
 
 ### Symmetry and matching
 
@@ -233,22 +240,18 @@ n-well taps meet VDD or `vhn` where the well's own source drops cross them.
   up drivers) about the cell's vertical axis. A mirrored device has its drain and source swapped, so
   its wiring is the mirror image too.
 - Each up net shares its track with its dn net, on its own side of the axis. up and dn leave at
-  x = -13.617 and +13.617 um, upb and dnb at -12.23 and +12.23 um, all on met3 from the same track
+  x = -15.25 and +15.25 um, upb and dnb at -13.865 and +13.865 um, all on met3 from the same track
   height, so each pair has the same length.
-- The AND's input devices MA1 and MA2, the five CML tails and the `vcm` mirror MAr sit in the
-  middle of the N row, symmetric about the ib diode MB0 on the axis, so qub and qdb reach the AND
-  over equal wires. The ca converter, the reset gate's NMOS and the hold inverter sit beside them
-  on the left, MA3, MNd and the `vhn` replica MRn on the right, and the reset gate's PMOS in the
-  middle of the P row.
+- The AND's input devices MA1 and MA2 sit on either side of the axis, so qub and qdb reach the AND
+  over equal wires. The five CML tails, the `vcm` mirror MAr and the ib diode MB0, drawn as two
+  halves of W 1, sit symmetric about them. The rest of the AND and the ca converter are to the right,
+  the reset gate's two halves and the hold inverter's NMOS either side.
 - The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
   on the axis.
-- Within a channel the complementary nets (refb, qumb, qub, and_y and their dn copies) get their
-  tracks after all the others, away from their true nets. This cut the coupling between qum and
-  qumb from 5.0 to 3.7 fF.
 
-The up and dn outputs are not loaded exactly alike. The extracted wiring is 17.7 fF on up, 18.8 fF
-on dn, 16.0 fF on upb and 17.1 fF on dnb, because the dn drivers' PMOS are W 10 against W 3 on the
-up side.
+The up and dn outputs are not loaded exactly alike. The extracted wiring is 13.9 fF on up, 15.7 fF
+on dn, 13.1 fF on upb and 15.2 fF on dnb, mainly because the dn drivers' PMOS are W 10 against W 3
+on the up side.
 
 ### Not drawn
 
@@ -264,15 +267,31 @@ incomplete. They can join the load row once the schematic gives them sizes that 
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS | fails: 11 res_high_po in the layout against 16, and the five nets of the resistors above unmatched |
-| wiring capacitance | 933.5 fF in all, 11.0 to 20.0 fF on each CML output node |
+| wiring capacitance | 819.6 fF in all, 7.2 to 17.4 fF on each CML output node |
 
 In a scratch check outside the project, netgen matched the extracted layout uniquely against a copy
 of the schematic without those five resistors (92 devices, 52 nets). That is the only evidence that
-the rest of the layout is complete. The schematic's CML nodes carry no wire load, so the extracted
-gates will be slower than the schematic's.
+the rest of the layout is complete.
 
-CPU time: `make layout` takes 4.4 s (user and system time of Magic), and the drc, lvs and pex checks
+CPU time: `make layout` takes 4.1 s (user and system time of Magic), and the drc, lvs and pex checks
 on both drawn cells take 17.6 s, of which nearly all is pfd (cp had no layout in that run).
 
+### Extracted against schematic
+
 The pump currents and their mismatch, the pulse width and the static offset of the PFD with the
-extracted netlist are measured by the extracted benches of the drawn blocks.
+extracted netlist are measured by the extracted benches of the drawn blocks. Until LVS passes,
+they have only the scratch figures below.
+
+These come from benches/pfdcp.py run outside signoff at tt, with signoff's header and netlists for
+that corner, and the pfd replaced by its extracted netlist with the five undrawn resistors added at
+their schematic sizes. Every other block is its schematic.
+
+| pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
+|---|---|---|---|---|
+| schematic (`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1`) | +86 | 677 | -97.5 | 0.68 |
+| extracted, commit 7600890 | +235 | 1421 | -89.3 | 0.78 |
+| extracted, commit 70e2d33 | +197 | 1253 | -91.7 | 0.83 |
+| extracted, commit 5884570 | +241 | 1162 | -90.9 | 0.82 |
+
+The wiring lengthens the pulse by about 0.5 ns and moves the lock offset by about 0.15 ns. The
+failure note on the CML wiring gives the nodes that cost most.

@@ -1,0 +1,36 @@
+# Wiring on the current-mode nodes slows the reset path
+
+The first complete layout (commit 7600890) put 12 to 21 fF of wiring on each CML output. With its
+extracted netlist in place of the pfd schematic, and the five undrawn resistors added at their
+schematic sizes, benches/pfdcp.py at tt (run outside signoff with signoff's header and netlists)
+gave a minimum pulse of 1421 ps and a lock offset of +235 ps, against 677 ps and +86 ps for the
+schematic in `signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1`.
+
+The CML loads are 15 kOhm and the converters' mirror nodes carry a few tens of uA, so every fF on
+them costs tens of ps. In this layout each such net has a track in two or three channels and a riser
+across the N row. To find which nodes mattered we reran the bench's first-pass deck (pump output
+held at vmid, divided edge 200 ps late) with the wiring capacitance of groups of nets taken out of
+the extracted netlist of commit 323a3e2 (scratch runs at tt). The up pulse was 1216 ps with all of
+it, 926 ps without that of the eleven CML outputs, 741 ps without any, and 801 ps for the
+schematic. At commit 5884570 taking out single groups gave:
+
+| wiring taken out | up pulse (ps) |
+|---|---|
+| none | 1115 |
+| AND outputs and_x, and_y, vcm, and_t (29.7 fF) | 946 |
+| reset rst, rst_m (44.2 fF) | 956 |
+| converter nodes ca, cu, cd (40.3 fF) | 984 |
+| slave outputs qu, qub, qd, qdb (53.9 fF) | 986 |
+| driver nets (108.8 fF) | 1050 |
+
+Fix, as far as the layout goes: nets whose spans are apart share a track, which roughly halved the
+channels; the CML outputs take the tracks nearest their rows; the AND's inputs sit on the axis;
+and the PMOS of the converters, of the first inverters and of the reset gate stand in the N row
+beside their NMOS, so those nodes no longer climb to the P row. The CML outputs now carry 7.2 to
+17.4 fF, and the full bench gives a minimum pulse of 1162 ps, an offset of +241 ps and a spur of
+-90.9 dBc at tt (commit 5884570, scratch run as above). The pulse is still 0.49 ns longer and the
+offset 0.15 ns larger than the schematic's. The pfd draws 0.82 mW against 0.68 mW in that run.
+
+What is left is in the circuit: the gates were sized with no wire load on these nodes. Either the
+CML gates are sized for the extracted loads (lower load resistance with more tail current), or the
+channel layout gives way to one where each gate's devices and loads are wired locally.
