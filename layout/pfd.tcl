@@ -355,7 +355,7 @@ foreach net $rising {
 }
 
 # TRACKS: nets whose spans are apart share a track; the up and dn nets of a pair always do.
-# Supplies and CML nets are packed first and sit nearest the row, so their drops are short.
+# The CML nets, then the supplies, are packed first and sit nearest the row, so their drops are short.
 set channels {c0 c1 c2 c3 c4 c5}
 set first {qu qub and_x and_y qum qumb vcm VDD VSS vsh um_t um_h us_d us_h us_t and_t}
 set fed_from_below {c0 c2 c4}
