@@ -31,6 +31,12 @@ beside their NMOS, so those nodes no longer climb to the P row. The CML outputs 
 -90.9 dBc at tt (commit 5884570, scratch run as above). The pulse is still 0.49 ns longer and the
 offset 0.15 ns larger than the schematic's. The pfd draws 0.82 mW against 0.68 mW in that run.
 
+In the first-pass deck at +200 ps (scratch runs at tt, commit 5884570), up rose 984 ps after the
+reference edge against 554 ps in the schematic, and dn 1197 ps against 785 ps. up lasted 1115 ps
+against 801 ps and dn 905 ps against 578 ps, so the two pulses grew alike and their difference
+changed by 13 ps. The layout adds no asymmetry between up and dn there. The net charge a cycle fell
+from +13.1 to -0.6 fC, so the offset moves with the longer overlap of the two pulses at the pump.
+
 What is left is in the circuit: the gates were sized with no wire load on these nodes. Either the
 CML gates are sized for the extracted loads (lower load resistance with more tail current), or the
 channel layout gives way to one where each gate's devices and loads are wired locally.
