@@ -486,7 +486,7 @@ foreach name $rrow {
 }
 
 # SUBSTRATE AND WELL TAPS
-proc extent {names} {
+proc row_extent {names} {
     global xpos
     set left [tcl::mathfunc::min {*}[lmap name $names {expr {$xpos($name) - [width_of $name] / 2.0}}]]
     set right [tcl::mathfunc::max {*}[lmap name $names {expr {$xpos($name) + [width_of $name] / 2.0}}]]
@@ -499,7 +499,7 @@ proc ntap {group ybottom ytop ytap channel} {
     foreach name $group {
         if {[lindex $dev($name) 6] ne $well} { error "$name is not on the well $well of its group" }
     }
-    lassign [extent $group] left right
+    lassign [row_extent $group] left right
     rect nwell $left $ybottom $right $ytop
     rect nsd [expr {$left + 0.2}] [expr {$ytap - 0.205}] [expr {$right - 0.2}] [expr {$ytap + 0.205}]
     rect nsc [expr {$left + 0.3}] [expr {$ytap - 0.085}] [expr {$right - 0.3}] [expr {$ytap + 0.085}]
@@ -525,7 +525,7 @@ foreach {kind run} $runs {
         ntap $run [expr {$yptap - 0.4}] [expr {$floor(nrow) + $height_n}] $yptap c3
         continue
     }
-    lassign [extent $run] left right
+    lassign [row_extent $run] left right
     rect psd $left [expr {$yptap - 0.205}] $right [expr {$yptap + 0.205}]
     rect psc [expr {$left + 0.1}] [expr {$yptap - 0.085}] [expr {$right - 0.1}] [expr {$yptap + 0.085}]
     rect li [expr {$left + 0.02}] [expr {$yptap - 0.085}] [expr {$right - 0.02}] [expr {$yptap + 0.085}]
