@@ -279,19 +279,6 @@ on both drawn cells take 17.6 s, of which nearly all is pfd (cp had no layout in
 ### Extracted against schematic
 
 The pump currents and their mismatch, the pulse width and the static offset of the PFD with the
-extracted netlist are measured by the extracted benches of the drawn blocks. Until LVS passes,
-they have only the scratch figures below.
-
-These come from benches/pfdcp.py run outside signoff at tt, with signoff's header and netlists for
-that corner, and the pfd replaced by its extracted netlist with the five undrawn resistors added at
-their schematic sizes. Every other block is its schematic.
-
-| pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
-|---|---|---|---|---|
-| schematic (`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1`) | +86 | 677 | -97.5 | 0.68 |
-| extracted, commit 7600890 | +235 | 1421 | -89.3 | 0.78 |
-| extracted, commit 70e2d33 | +197 | 1253 | -91.7 | 0.83 |
-| extracted, commit 5884570 | +241 | 1162 | -90.9 | 0.82 |
-
-The wiring lengthens the pulse by about 0.5 ns and moves the lock offset by about 0.15 ns. The
-failure note on the CML wiring gives the nodes that cost most.
+extracted netlist are measured by the extracted benches of the drawn blocks. Until LVS passes there
+are only scratch runs of the spur bench with the extracted pfd, which the failure note on the CML
+wiring gives.

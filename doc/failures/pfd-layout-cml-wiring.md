@@ -6,8 +6,8 @@ schematic sizes, benches/pfdcp.py at tt (run outside signoff with signoff's head
 gave a minimum pulse of 1421 ps and a lock offset of +235 ps, against 677 ps and +86 ps for the
 schematic in `signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1`.
 
-The CML loads are 15 kOhm and the converters' mirror nodes carry a few tens of uA, so every fF on
-them costs tens of ps. In this layout each such net has a track in two or three channels and a riser
+The CML loads are 15 kOhm, so every fF on a CML output adds 15 ps to its time constant, and the
+converters' mirror nodes carry at most a few tens of uA. In this layout each such net has a track in two or three channels and a riser
 across the N row. To find which nodes mattered we reran the bench's first-pass deck (pump output
 held at vmid, divided edge 200 ps late) with the wiring capacitance of groups of nets taken out of
 the extracted netlist of commit 323a3e2 (scratch runs at tt). The up pulse was 1216 ps with all of
@@ -27,9 +27,17 @@ Fix, as far as the layout goes: nets whose spans are apart share a track, which 
 channels; the CML outputs take the tracks nearest their rows; the AND's inputs sit on the axis;
 and the PMOS of the converters, of the first inverters and of the reset gate stand in the N row
 beside their NMOS, so those nodes no longer climb to the P row. The CML outputs now carry 7.2 to
-17.4 fF, and the full bench gives a minimum pulse of 1162 ps, an offset of +241 ps and a spur of
--90.9 dBc at tt (commit 5884570, scratch run as above). The pulse is still 0.49 ns longer and the
-offset 0.15 ns larger than the schematic's. The pfd draws 0.82 mW against 0.68 mW in that run.
+17.4 fF. The full bench at tt, run as above on the layouts along the way:
+
+| pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
+|---|---|---|---|---|
+| schematic (`signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1`) | +86 | 677 | -97.5 | 0.68 |
+| extracted, commit 7600890 | +235 | 1421 | -89.3 | 0.78 |
+| extracted, commit 70e2d33 | +197 | 1253 | -91.7 | 0.83 |
+| extracted, commit 5884570 | +241 | 1162 | -90.9 | 0.82 |
+
+The pulse is still 0.49 ns longer and the offset 0.15 ns larger than the schematic's, and the pfd
+draws 0.14 mW more.
 
 In the first-pass deck at +200 ps (scratch runs at tt, commit 5884570), up rose 984 ps after the
 reference edge against 554 ps in the schematic, and dn 1197 ps against 785 ps. up lasted 1115 ps
