@@ -244,8 +244,9 @@ them (see the failure notes).
   height, so each pair has the same length.
 - The AND's input devices MA1 and MA2 sit on either side of the axis, so qub and qdb reach the AND
   over equal wires. The five CML tails, the `vcm` mirror MAr and the ib diode MB0, drawn as two
-  halves of W 1, sit symmetric about them. The rest of the AND and the ca converter are to the right,
-  the reset gate's two halves and the hold inverter's NMOS either side.
+  halves of W 1, sit symmetric about them. To the right are MA3, the ca converter and the half of the
+  reset gate driven by ca_o (MNa, MNc), to the left the half driven by holdb (MNb, MNd), the hold
+  inverter's NMOS and the `vhn` replica MRn.
 - The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
   on the axis.
 
