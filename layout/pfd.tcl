@@ -1,4 +1,5 @@
-# DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the axis
+# DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the
+# axis, and MRn as two halves to keep the N row low
 set devices {
     MB0a    n  1 1 ib ib VSS VSS
     MB0b    n  1 1 ib ib VSS VSS
@@ -77,7 +78,8 @@ set devices {
     MOdnn   n  2 0.15 dn d_b VSS VSS
     MOdnbp  p  10 0.15 dnb dnc vhn vhn
     MOdnbn  n  2 0.15 dnb dnc VSS VSS
-    MRn     n  5.6 0.25 vhn vhn vhn_s VSS
+    MRna    n  2.8 0.25 vhn vhn vhn_s VSS
+    MRnb    n  2.8 0.25 vhn vhn vhn_s VSS
     MRp     p  7 0.2 vlp vlp vlp_s VDD
 }
 
@@ -104,7 +106,7 @@ set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1p MIu1n MIu2n MOupn MOupbn}
 set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
-set nrow_inner  {{MRn MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
+set nrow_inner  {{MRna MRnb MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 set rrow_inner  {{} {}}
