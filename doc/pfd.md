@@ -203,12 +203,12 @@ other side, where no loop run has been made yet.
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
 SKY130 generators and wires them with straight metal. The figures below are from the layout of
-commit 5884570, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
+commit 6071d99, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
 with capacitance only. The plot is plots/layout_pfd.png.
 
 ### Floorplan
 
-The cell is 115.23 um wide and 128.87 um tall (14849 um2). From the bottom edge up it holds:
+The cell is 115.23 um wide and 127.49 um tall (14691 um2). From the bottom edge up it holds:
 
 - the ends of the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, on met3;
 - the `vsh` rail, which joins the lower ends of the eleven CML loads;
@@ -246,12 +246,13 @@ them (see the failure notes).
   over equal wires. The five CML tails, the `vcm` mirror MAr and the ib diode MB0, drawn as two
   halves of W 1, sit symmetric about them. To the right are MA3, the ca converter and the half of the
   reset gate driven by ca_o (MNa, MNc), to the left the half driven by holdb (MNb, MNd), the hold
-  inverter's NMOS and the `vhn` replica MRn.
+  inverter's NMOS and the `vhn` replica MRn, drawn as two halves of W 2.8 so that it is no taller
+  than the rest of the row.
 - The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
   on the axis.
 
-The up and dn outputs are not loaded exactly alike. The extracted wiring is 13.9 fF on up, 15.7 fF
-on dn, 13.1 fF on upb and 15.2 fF on dnb, mainly because the dn drivers' PMOS are W 10 against W 3
+The up and dn outputs are not loaded exactly alike. The extracted wiring is 13.7 fF on up, 15.4 fF
+on dn, 13.0 fF on upb and 15.0 fF on dnb, mainly because the dn drivers' PMOS are W 10 against W 3
 on the up side.
 
 ### Not drawn
@@ -268,14 +269,14 @@ incomplete. They can join the load row once the schematic gives them sizes that 
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
 | LVS | fails: 11 res_high_po in the layout against 16, and the five nets of the resistors above unmatched |
-| wiring capacitance | 819.6 fF in all, 7.2 to 17.4 fF on each CML output node |
+| wiring capacitance | 809.5 fF in all, 7.0 to 16.9 fF on each CML output node |
 
 In a scratch check outside the project, netgen matched the extracted layout uniquely against a copy
 of the schematic without those five resistors (92 devices, 52 nets). That is the only evidence that
 the rest of the layout is complete.
 
-CPU time: `make layout` takes 4.1 s (user and system time of Magic), and the drc, lvs and pex checks
-on both drawn cells take 17.6 s, of which nearly all is pfd (cp had no layout in that run).
+CPU time: `make layout` takes 3.4 s (user and system time of Magic), and the drc, lvs and pex checks
+on both drawn cells take 17.0 s, of which nearly all is pfd (cp had no layout in that run).
 
 ### Extracted against schematic
 

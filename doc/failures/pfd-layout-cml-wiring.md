@@ -26,8 +26,8 @@ schematic. At commit 5884570 taking out single groups gave:
 Fix, as far as the layout goes: nets whose spans are apart share a track, which roughly halved the
 channels; the CML outputs take the tracks nearest their rows; the AND's inputs sit on the axis;
 and the PMOS of the converters, of the first inverters and of the reset gate stand in the N row
-beside their NMOS, so those nodes no longer climb to the P row. The CML outputs now carry 7.2 to
-17.4 fF. The full bench at tt, run as above on the layouts along the way:
+beside their NMOS, so those nodes no longer climb to the P row; and the `vhn` replica is drawn in
+two halves, which lowers the N row by 1.4 um. The CML outputs now carry 7.0 to 16.9 fF. The full bench at tt, run as above on the layouts along the way:
 
 | pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
 |---|---|---|---|---|
@@ -35,8 +35,9 @@ beside their NMOS, so those nodes no longer climb to the P row. The CML outputs 
 | extracted, commit 7600890 | +235 | 1421 | -89.3 | 0.78 |
 | extracted, commit 70e2d33 | +197 | 1253 | -91.7 | 0.83 |
 | extracted, commit 5884570 | +241 | 1162 | -90.9 | 0.82 |
+| extracted, commit 6071d99 | +239 | 1138 | -91.4 | 0.82 |
 
-The pulse is still 0.49 ns longer and the offset 0.15 ns larger than the schematic's, and the pfd
+The pulse is still 0.46 ns longer and the offset 0.15 ns larger than the schematic's, and the pfd
 draws 0.14 mW more.
 
 In the first-pass deck at +200 ps (scratch runs at tt, commit 5884570), up rose 984 ps after the
