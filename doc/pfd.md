@@ -252,8 +252,8 @@ them (see the failure notes).
   on the axis.
 
 The up and dn outputs are not loaded exactly alike. The extracted wiring is 13.7 fF on up, 15.4 fF
-on dn, 13.0 fF on upb and 15.0 fF on dnb, mainly because the dn drivers' PMOS are W 10 against W 3
-on the up side.
+on dn, 13.0 fF on upb and 15.0 fF on dnb. The dn drivers' PMOS, W 10 against W 3 on the up side and
+in a well of their own, are where the two sides' drawings differ.
 
 ### Not drawn
 
