@@ -38,7 +38,20 @@ two halves, which lowers the N row by 1.4 um. The CML outputs now carry 7.0 to 1
 | extracted, commit 6071d99 | +239 | 1138 | -91.4 | 0.82 |
 
 The pulse is still 0.46 ns longer and the offset 0.15 ns larger than the schematic's, and the pfd
-draws 0.14 mW more.
+draws 0.14 mW more. At slow and fast the same comparison (commit 6071d99, scratch runs with
+signoff's headers for those corners, schematic figures from `signoff sim
+signoff/sikspreadclock.toml pfdcp --corner slow,fast --samples 0 -j 1`) gave:
+
+| corner | pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
+|---|---|---|---|---|---|
+| slow | schematic | +115 | 780 | -102.4 | 0.60 |
+| slow | extracted | +303 | 1362 | -95.9 | 0.70 |
+| fast | schematic | +78 | 587 | -92.2 | 0.81 |
+| fast | extracted | +202 | 973 | -87.0 | 0.97 |
+
+The spur and power rows still hold there, but the lock offset takes 0.12 to 0.19 ns more of the
+lock window's margin, and the crossing at ff, 125 C and 1.71 V, where the schematic drew 1.03 mW,
+has not been run with the extracted pfd.
 
 In the first-pass deck at +200 ps (scratch runs at tt, commit 5884570), up rose 984 ps after the
 reference edge against 554 ps in the schematic, and dn 1197 ps against 785 ps. up lasted 1115 ps
