@@ -90,8 +90,15 @@ set loads {
     RAx and_x vsh  RAr vcm vsh     RAy and_y vsh
 }
 
-# RSh (W 2), RRn1, RRn2, RRp1 and RRp2 (W 1) are not drawn. The kit's res_high_po exists only in
-# widths 0.35, 0.69, 1.41, 2.85 and 5.73, and its generators refuse any other.
+# rail resistors (name, W, L, net at the top end, net at the bottom end); RSh feeds vsh from the
+# load row, the others stand in columns beside their capacitors
+set rails {RSh 2.85 10.49 VDD vsh}
+set columns {
+    RRp1 1.41 27.25 vlp_s VDD -42.0
+    RRp2 1.41 55.46 VSS vlp -45.4
+    RRn1 1.41 78.02 vhn VDD 42.0
+    RRn2 1.41 38.53 VSS vhn_s 45.4
+}
 
 # rail capacitors (name, net of the top plate, size); the bottom plates are VSS
 set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
@@ -109,7 +116,7 @@ set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
 set nrow_inner  {{MRna MRnb MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
-set rrow_inner  {{} {}}
+set rrow_inner  {{} {RSh}}
 
 set mirror {
     MIrp MIdp MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
@@ -171,6 +178,13 @@ foreach {name type w l d g s b} $devices {
 foreach {name top bottom} $loads {
     set dev($name) [list r 0.35 14.5 $top $bottom]
 }
+foreach {name w l top bottom} $rails {
+    set dev($name) [list r $w $l $top $bottom]
+}
+foreach {name w l top bottom x} $columns {
+    set dev($name) [list r $w $l $top $bottom]
+    set xpos($name) $x
+}
 set mirrored [dict create]
 foreach {a b} $mirror { dict set mirrored $a $b }
 set partner [dict create]
@@ -179,7 +193,7 @@ foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
 proc width_of {name} {
     global dev
     lassign $dev($name) type w l
-    if {$type eq "r"} { return 1.27 }
+    if {$type eq "r"} { return [expr {max($w + 0.4, 1.27)}] }
     return [expr {2 * [halfwidth $type $l]}]
 }
 
@@ -275,6 +289,13 @@ foreach name $rrow {
     lassign $dev($name) type w l top bottom
     lappend terminals [list $name t $top $xpos($name) c4]
     lappend terminals [list $name b $bottom $xpos($name) c5]
+}
+
+# both ends of a column resistor drop to c1, the top end beside the body on the outer side
+foreach {name w l top bottom x} $columns {
+    set side [expr {$x < 0 ? -1 : 1}]
+    lappend terminals [list $name t $top [expr {$x + $side * 1.2}] c1]
+    lappend terminals [list $name b $bottom $x c1]
 }
 
 # nets of each channel; a net with a single terminal that is no port is left on its device
@@ -474,17 +495,29 @@ foreach name [concat $prow $nrow] {
     }
 }
 
-# loads
-set rcentre [expr {$floor(rrow) + $height_r / 2.0}]
-foreach name $rrow {
+# resistors: one generator a kit width, the contact pads' centres 0.9975 past the body
+proc resistor {name ycentre} {
+    global dev xpos ygate ydiff
+    lassign $dev($name) type w l
+    set gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     # the generator puts the corner of the resistor's poly, not of its implants, at the box
-    set x [expr {$xpos($name) - 0.175}]
-    set y [expr {$rcentre - 7.25 - 2.08}]
+    set x [expr {$xpos($name) - $w / 2.0}]
+    set y [expr {$ycentre - $l / 2.0 - 2.08}]
     box [um $x] [um $y] [um $x] [um $y]
-    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 14.5 m 1 nx 1 guard 0}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
-    set ygate($name) [expr {$rcentre + 7.25 + 0.9975}]
-    set ydiff($name) [expr {$rcentre - 7.25 - 0.9975}]
+    set params [dict merge [sky130::${gen}_defaults] [list w $w l $l m 1 nx 1 guard 0]]
+    magic::gencell sky130::$gen $name {*}$params
+    set ygate($name) [expr {$ycentre + $l / 2.0 + 0.9975}]
+    set ydiff($name) [expr {$ycentre - $l / 2.0 - 0.9975}]
+}
+
+set rcentre [expr {$floor(rrow) + $height_r / 2.0}]
+foreach name $rrow { resistor $name $rcentre }
+
+# the columns start just above the N row's gate channel
+foreach {name w l top bottom x} $columns {
+    resistor $name [expr {$ceiling(c2) + 0.5 + $l / 2.0 + 2.08}]
+    set side [expr {$x < 0 ? -1 : 1}]
+    rect m1 $x [expr {$ygate($name) - 0.13}] [expr {$x + $side * 1.2}] [expr {$ygate($name) + 0.13}]
 }
 
 # SUBSTRATE AND WELL TAPS
