@@ -387,6 +387,20 @@ proc group_of {net} {
     if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { return [dict get $partner $net] }
     return $net
 }
+proc group_partner {group} {
+    global partner
+    if {[dict exists $partner $group]} { return [dict get $partner $group] }
+    return ""
+}
+# reach of each net on its track, from its terminals and its riser
+foreach key [array names members] {
+    set xs $members($key)
+    set net [lindex [split $key ,] 1]
+    if {[info exists riserx($net)]} { lappend xs $riserx($net) }
+    set reach($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# first fit: a group takes the first track whose spans stay 3 um clear of its own
 foreach channel $channels {
     set groups {}
     foreach key [array names members $channel,*] {
@@ -396,35 +410,32 @@ foreach channel $channels {
     set order {}
     foreach group $first { if {$group in $groups} { lappend order $group } }
     foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
-    set packed {}
+    set tracks($channel) {}
+    set taken {}
     foreach group $order {
         set spans {}
-        foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
-            if {$net ne "" && [info exists members($channel,$net)]} {
-                set xs $members($channel,$net)
-                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
-                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-            }
+        foreach net [list $group [group_partner $group]] {
+            if {[info exists reach($channel,$net)]} { lappend spans $reach($channel,$net) }
         }
-        set placed 0
-        for {set k 0} {$k < [llength $packed]} {incr k} {
+        set k 0
+        foreach used $taken {
             set clear 1
-            foreach {other} [lindex $packed $k 1] {
-                foreach a $spans {
-                    lassign $a a1 a2
-                    lassign $other b1 b2
-                    if {$a1 < $b2 + 3.0 && $b1 < $a2 + 3.0} { set clear 0 }
+            foreach a $spans {
+                foreach b $used {
+                    if {[lindex $a 0] < [lindex $b 1] + 3.0 && [lindex $b 0] < [lindex $a 1] + 3.0} { set clear 0 }
                 }
             }
-            if {$clear} {
-                lset packed $k [list [concat [lindex $packed $k 0] [list $group]] [concat [lindex $packed $k 1] $spans]]
-                set placed 1
-                break
-            }
+            if {$clear} { break }
+            incr k
         }
-        if {!$placed} { lappend packed [list [list $group] $spans] }
+        if {$k == [llength $taken]} {
+            lappend tracks($channel) [list $group]
+            lappend taken $spans
+        } else {
+            lset tracks($channel) $k [concat [lindex $tracks($channel) $k] [list $group]]
+            lset taken $k [concat [lindex $taken $k] $spans]
+        }
     }
-    set tracks($channel) [lmap track $packed {lindex $track 0}]
     if {$channel in $fed_from_below} { set tracks($channel) [lreverse $tracks($channel)] }
 }
 proc track_index {channel net} {
@@ -585,28 +596,12 @@ foreach group $groups {
 }
 
 # TRUNKS AND DROPS
-foreach channel $channels {
-    foreach track $tracks($channel) {
-        set spans {}
-        foreach group $track {
-            foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
-                if {$net eq "" || ![info exists members($channel,$net)]} { continue }
-                set xs $members($channel,$net)
-                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
-                set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-                set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-                foreach piece $spans {
-                    lassign $piece other a1 a2
-                    if {$left < $a2 + 0.3 && $a1 < $right + 0.3} { error "$net and $other overlap on a track of $channel" }
-                }
-                lappend spans [list $net $left $right]
-                set extent($channel,$net) [list $left $right]
-                set yt [track_y $channel $net]
-                rect m2 $left [expr {$yt - $trunk / 2.0}] $right [expr {$yt + $trunk / 2.0}]
-                if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
-            }
-        }
-    }
+foreach key [array names reach] {
+    lassign [split $key ,] channel net
+    lassign $reach($key) left right
+    set yt [track_y $channel $net]
+    rect m2 [expr {$left - 0.2}] [expr {$yt - $trunk / 2.0}] [expr {$right + 0.2}] [expr {$yt + $trunk / 2.0}]
+    if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
 }
 
 foreach term $terminals {
@@ -668,7 +663,7 @@ foreach net $ports {
     if {$net eq "VDD" || $net eq "VSS"} {
         set channel [expr {$net eq "VDD" ? "c1" : "c3"}]
         set yt [track_y $channel $net]
-        lassign $extent($channel,$net) left right
+        set left [expr {[lindex $reach($channel,$net) 0] - 0.2}]
         box [um $left] [um [expr {$yt - 0.15}]] [um [expr {$left + 1.0}]] [um [expr {$yt + 0.15}]]
         label $net c m2
     } else {
