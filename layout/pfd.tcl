@@ -410,7 +410,6 @@ foreach channel $channels {
     set order {}
     foreach group $first { if {$group in $groups} { lappend order $group } }
     foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
-    set tracks($channel) {}
     set taken {}
     foreach group $order {
         set spans {}
@@ -428,31 +427,20 @@ foreach channel $channels {
             if {$clear} { break }
             incr k
         }
-        if {$k == [llength $taken]} {
-            lappend tracks($channel) [list $group]
-            lappend taken $spans
-        } else {
-            lset tracks($channel) $k [concat [lindex $tracks($channel) $k] [list $group]]
-            lset taken $k [concat [lindex $taken $k] $spans]
-        }
+        if {$k == [llength $taken]} { lappend taken {} }
+        lset taken $k [concat [lindex $taken $k] $spans]
+        set track($channel,$group) $k
     }
-    if {$channel in $fed_from_below} { set tracks($channel) [lreverse $tracks($channel)] }
-}
-proc track_index {channel net} {
-    global tracks
-    set group [group_of $net]
-    set k 0
-    foreach track $tracks($channel) {
-        if {$group in $track} { return $k }
-        incr k
+    set count($channel) [llength $taken]
+    if {$channel in $fed_from_below} {
+        foreach key [array names track $channel,*] { set track($key) [expr {$count($channel) - 1 - $track($key)}] }
     }
-    return -1
 }
 
 # FLOORPLAN (y, from the bottom edge up)
 proc channel_height {channel} {
-    global tracks pitch
-    expr {[llength $tracks($channel)] * $pitch + 0.6}
+    global count pitch
+    expr {$count($channel) * $pitch + 0.6}
 }
 set height_n 0.0
 foreach name $nrow {
@@ -473,9 +461,9 @@ foreach {item size} [list c5 [channel_height c5] rrow $height_r gap 0.6 c4 [chan
 set capbase $y
 
 proc track_y {channel net} {
-    global ceiling pitch
-    set k [track_index $channel $net]
-    if {$k < 0} { error "net $net has no track in $channel" }
+    global ceiling pitch track
+    if {![info exists track($channel,[group_of $net])]} { error "net $net has no track in $channel" }
+    set k $track($channel,[group_of $net])
     expr {$ceiling($channel) - 0.6 - $k * $pitch}
 }
 
