@@ -203,32 +203,36 @@ other side, where no loop run has been made yet.
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
 SKY130 generators and wires them with straight metal. The figures below are from the layout of
-commit 6071d99, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
+commit 22e0a7e, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
 with capacitance only. The plot is plots/layout_pfd.png.
 
 ### Floorplan
 
-The cell is 115.23 um wide and 127.49 um tall (14691 um2). From the bottom edge up it holds:
+The cell is 115.23 um wide and 129.89 um tall (14967 um2). From the bottom edge up it holds:
 
 - the ends of the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, on met3;
-- the `vsh` rail, which joins the lower ends of the eleven CML loads;
-- the load row (res_high_po, W 0.35, L 14.5);
+- the `vsh` rail, which joins the lower ends of the eleven CML loads and of RSh;
+- the load row (res_high_po, W 0.35, L 14.5), with RSh (W 2.85, L 10.49) right of the AND's loads;
 - the N row with its substrate strip. The PMOS of the three converters, of the first inverter after
   the cu and cd converters and of the reset gate sit in it, in n-wells of their own beside their
   NMOS;
 - the P row: the input inverters, the second inverters, the output drivers, the hold inverter and
   the `vlp` replica, in n-wells on VDD except the dn drivers', which sits on `vhn`, their body;
 - the capacitor field: `vlp` (two 30 x 30 um MIM) on the left, `vsh` (10 x 10 um) on the axis and
-  `vhn` (two 30 x 30 um) on the right.
+  `vhn` (two 30 x 30 um) on the right;
+- beside the field, the rail resistors (W 1.41) in two columns that start just above the N row's
+  gate channel: RRp1 (L 27.25) and RRp2 (L 55.46) left of the `vlp` capacitors, RRn1 (L 78.02) and
+  RRn2 (L 38.53) right of the `vhn` capacitors.
 
 Each row has a wiring channel on either side. Gates run on met1 to the channel above their row,
-drains and sources to the channel below, and the loads' ends to a channel each. A channel holds
-met2 tracks, and nets whose spans are apart share a track. The CML outputs and the supplies get
-the tracks nearest the rows. A met3 riser joins the tracks of a net that reaches more than one
-channel, carries every input and output to the bottom edge and takes the rail nets up to the
-capacitors, whose top plates are reached on met4. The bottom plates are joined on met3 and meet VSS
-there. VSS taps the substrate along the N row only, and each n-well tap meets VDD or `vhn` where the
-well's own source drops cross it.
+drains and sources to the channel below, and the loads' ends to a channel each. Both ends of each
+column resistor drop to the channel under the P row, the upper end on a met1 strap beside the body.
+A channel holds met2 tracks, and nets whose spans are apart share a track. The CML outputs and the
+supplies get the tracks nearest the rows. A met3 riser joins the tracks of a net that reaches more
+than one channel, carries every input and output to the bottom edge and takes the rail nets up to
+the capacitors, whose top plates are reached on met4. The bottom plates are joined on met3 and meet
+VSS there. VSS taps the substrate along the N row only, and each n-well tap meets VDD or `vhn` where
+the well's own source drops cross it.
 
 We moved the PMOS of the converters, the first inverters and the reset gate into the N row because
 the current-mode nodes between them and their NMOS are slow, and any riser to the P row adds to
@@ -250,37 +254,49 @@ them (see the failure notes).
   than the rest of the row.
 - The two loads of each gate are side by side, under that gate's devices. The AND's three loads sit
   on the axis.
+- The rails are common to up and dn and are not mirrored. The two resistor columns stand at the
+  same distance from the axis (x = -42 and -45.4 um, +42 and +45.4 um), but their lengths differ.
+  `vhn_s` runs from MRn, left of the axis, to RRn2 in the right column.
 
-The up and dn outputs are not loaded exactly alike. The extracted wiring is 13.7 fF on up, 15.4 fF
-on dn, 13.0 fF on upb and 15.0 fF on dnb. The dn drivers' PMOS, W 10 against W 3 on the up side and
+The up and dn outputs are not loaded exactly alike. The extracted wiring is 14.2 fF on up, 15.9 fF
+on dn, 13.5 fF on upb and 15.4 fF on dnb. The dn drivers' PMOS, W 10 against W 3 on the up side and
 in a well of their own, are where the two sides' drawings differ.
-
-### Not drawn
-
-RSh (W 2, L 7), RRn1 (W 1, L 55), RRn2 (W 1, L 27), RRp1 (W 1, L 19) and RRp2 (W 1, L 39) are not in
-the layout. The kit's res_high_po exists only in the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, and
-its generators refuse any other (see the failure notes). The schematic is left as it is, so the
-layout misses these five resistors and the nets `vsh`, `vhn`, `vlp`, `vhn_s` and `vlp_s` are
-incomplete. They can join the load row once the schematic gives them sizes that the kit has.
 
 ### Checks
 
 | check | result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS | fails: 11 res_high_po in the layout against 16, and the five nets of the resistors above unmatched |
-| wiring capacitance | 809.5 fF in all, 7.0 to 16.9 fF on each CML output node |
+| LVS | match, 97 devices and 12 ports |
+| wiring capacitance | 866.3 fF in all, 7.2 to 17.0 fF on each CML output node |
 
-In a scratch check outside the project, netgen matched the extracted layout uniquely against a copy
-of the schematic without those five resistors (92 devices, 52 nets). That is the only evidence that
-the rest of the layout is complete.
-
-CPU time: `make layout` takes 3.4 s (user and system time of Magic), and the drc, lvs and pex checks
-on both drawn cells take 17.0 s, of which nearly all is pfd (cp had no layout in that run).
+CPU time: `make layout` takes 4.6 s (user and system time of Magic), `signoff extract
+signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks 20.0 s. cp has no layout in this
+worktree, so its three items stop with an error and take no time.
 
 ### Extracted against schematic
 
-The pump currents and their mismatch, the pulse width and the static offset of the PFD with the
-extracted netlist are measured by the extracted benches of the drawn blocks. Until LVS passes there
-are only scratch runs of the spur bench with the extracted pfd, which the failure note on the CML
-wiring gives.
+The spur bench with the extracted pfd in place of its schematic, against the schematic in the same
+bench (refbuf, bias, pump, filter and oscillator from their schematics in both). The schematic
+rows are `signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1` and the same
+for slow and fast, at commit 22e0a7e. The extracted rows are the same command on a scratch copy of
+signoff/sikspreadclock.toml that adds `layout = "build/layout/pfd.gds"` to the pfd cell, so signoff
+extracts the layout of commit aa8e0a7 (capacitance only) and simulates that netlist. Commits 6233428
+and 22e0a7e write the same GDS as aa8e0a7 (an XOR of every layer is empty).
+
+| corner | pfd | offset (ps) | min pulse (ps) | spur (dBc) | tone (uV) | pfd power (mW) | pump power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | +85 | 677 | -97.6 | 16.7 | 0.68 | 0.24 | 2.0 |
+| tt | extracted | +246 | 1149 | -91.2 | 34.9 | 0.82 | 0.24 | 3.9 |
+| slow | schematic | +114 | 777 | -102.4 | 10.3 | 0.60 | 0.18 | 1.8 |
+| slow | extracted | +308 | 1372 | -95.8 | 22.1 | 0.70 | 0.18 | 3.8 |
+| fast | schematic | +77 | 587 | -92.2 | 30.6 | 0.81 | 0.32 | 1.9 |
+| fast | extracted | +210 | 987 | -86.6 | 58.3 | 0.97 | 0.32 | 3.4 |
+
+The CPU time of a run is its share of the measured user and system time of the whole command (one
+ngspice thread a run), split by the run folders' wall times.
+
+The spur and power rows still hold with the layout, but the pulse is 0.40 to 0.60 ns longer, the
+lock offset 0.13 to 0.19 ns larger and the pfd draws 0.10 to 0.16 mW more. The cause is the wiring
+on the CML outputs and the converters' mirror nodes, and the failure note on the CML wiring gives
+the runs that found it. The extracted pfd also doubles the bench's CPU time.

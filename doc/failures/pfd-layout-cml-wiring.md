@@ -36,18 +36,24 @@ two halves, which lowers the N row by 1.4 um. The CML outputs now carry 7.0 to 1
 | extracted, commit 70e2d33 | +197 | 1253 | -91.7 | 0.83 |
 | extracted, commit 5884570 | +241 | 1162 | -90.9 | 0.82 |
 | extracted, commit 6071d99 | +239 | 1138 | -91.4 | 0.82 |
+| extracted, commit aa8e0a7, all resistors drawn | +246 | 1149 | -91.2 | 0.82 |
 
-The pulse is still 0.46 ns longer and the offset 0.15 ns larger than the schematic's, and the pfd
-draws 0.14 mW more. At slow and fast the same comparison (commit 6071d99, scratch runs with
-signoff's headers for those corners, schematic figures from `signoff sim
-signoff/sikspreadclock.toml pfdcp --corner slow,fast --samples 0 -j 1`) gave:
+The last row is `signoff sim` on a scratch copy of signoff/sikspreadclock.toml that gives the pfd
+cell its layout key, so signoff extracted the layout itself and no resistor was added. The pulse is
+still 0.47 ns longer and the offset 0.16 ns larger than the schematic's, and the pfd draws 0.14 mW
+more. Against commit 6071d99 the offset moved by 7 ps and the pulse by 11 ps. At slow and
+fast the same comparison (commit 6071d99, scratch runs with signoff's headers for those corners,
+schematic figures from `signoff sim signoff/sikspreadclock.toml pfdcp --corner slow,fast --samples
+0 -j 1`, and commit aa8e0a7 run as the last row above) gave:
 
 | corner | pfd | offset (ps) | min pulse (ps) | spur (dBc) | pfd power (mW) |
 |---|---|---|---|---|---|
 | slow | schematic | +115 | 780 | -102.4 | 0.60 |
-| slow | extracted | +303 | 1362 | -95.9 | 0.70 |
+| slow | extracted, commit 6071d99 | +303 | 1362 | -95.9 | 0.70 |
+| slow | extracted, commit aa8e0a7 | +308 | 1372 | -95.8 | 0.70 |
 | fast | schematic | +78 | 587 | -92.2 | 0.81 |
-| fast | extracted | +202 | 973 | -87.0 | 0.97 |
+| fast | extracted, commit 6071d99 | +202 | 973 | -87.0 | 0.97 |
+| fast | extracted, commit aa8e0a7 | +210 | 987 | -86.6 | 0.97 |
 
 The spur and power rows still hold there, but the lock offset takes 0.12 to 0.19 ns more of the
 lock window's margin, and the crossing at ff, 125 C and 1.71 V, where the schematic drew 1.03 mW,
