@@ -300,3 +300,10 @@ The spur and power rows still hold with the layout, but the pulse is 0.40 to 0.6
 lock offset 0.13 to 0.19 ns larger and the pfd draws 0.10 to 0.16 mW more. The cause is the wiring
 on the CML outputs and the converters' mirror nodes, and the failure note on the CML wiring gives
 the runs that found it. The extracted pfd also doubles the bench's CPU time.
+
+At the crossings the same bench on a scratch copy of benches/crossings.toml that includes the
+scratch configuration gives, at fast_hot_low, a spur of -91.9 dBc, an offset of +247 ps, a minimum
+pulse of 1025 ps and 1.09 mW in the pfd against the 1.1 mW budget (3.1 minutes of CPU). At
+slow_cold the bench stops because the net charge does not change sign between the offsets it tries
+(-600 to +500 ps). Scratch trials put the lock offset there near -660 ps, against -273 ps for
+the schematic (see the failure notes).

@@ -56,8 +56,12 @@ schematic figures from `signoff sim signoff/sikspreadclock.toml pfdcp --corner s
 | fast | extracted, commit aa8e0a7 | +210 | 987 | -86.6 | 0.97 |
 
 The spur and power rows still hold there, but the lock offset takes 0.12 to 0.19 ns more of the
-lock window's margin, and the crossing at ff, 125 C and 1.71 V, where the schematic drew 1.03 mW,
-has not been run with the extracted pfd.
+lock window's margin. At the fast_hot_low crossing (ff, 1.71 V, 125 C, resistors and capacitors
+low), where the schematic drew 1.03 mW, the extracted pfd of commit aa8e0a7 draws 1.09 mW against
+the 1.1 mW budget, with an offset of +247 ps, a minimum pulse of 1025 ps and a spur of -91.9 dBc
+(`signoff sim` on scratch copies of benches/crossings.toml and signoff/sikspreadclock.toml with the
+pfd's layout key). At slow_cold it finds no lock offset (see the note on the extracted pfd at ss
+and -40 C).
 
 In the first-pass deck at +200 ps (scratch runs at tt, commit 5884570), up rose 984 ps after the
 reference edge against 554 ps in the schematic, and dn 1197 ps against 785 ps. up lasted 1115 ps
