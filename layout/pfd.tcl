@@ -190,6 +190,18 @@ foreach {a b} $mirror { dict set mirrored $a $b }
 set partner [dict create]
 foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
 
+# an up net and its dn net form one group, named by the up net
+proc group_of {net} {
+    global partner pairs
+    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { return [dict get $partner $net] }
+    return $net
+}
+proc partner_of {net} {
+    global partner
+    if {[dict exists $partner $net]} { return [dict get $partner $net] }
+    return ""
+}
+
 proc width_of {name} {
     global dev
     lassign $dev($name) type w l
@@ -212,7 +224,7 @@ proc pack {names x direction} {
 # x of every device in a row; the halves start past the wider of the two inner groups
 proc place_row {centre inner left} {
     global dev xpos mirrored
-    set total [expr {[pack $centre 0.0 1] - 0.0}]
+    set total [pack $centre 0.0 1]
     pack $centre [expr {-$total / 2.0}] 1
     set edge [expr {-$total / 2.0}]
     lassign $inner before after
@@ -346,10 +358,9 @@ dict for {net chans} $netchannels {
 set rising {}
 foreach net $capnets { if {$net in $linked} { lappend rising $net } }
 foreach net $linked {
-    if {$net in $rising} { continue }
-    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { continue }
+    if {$net in $rising || [group_of $net] ne $net} { continue }
     lappend rising $net
-    if {[dict exists $partner $net] && [dict get $partner $net] in $linked} { lappend rising [dict get $partner $net] }
+    if {[partner_of $net] in $linked} { lappend rising [partner_of $net] }
 }
 foreach net $rising {
     set bands [lmap channel $span($net) {dict get $band $channel}]
@@ -363,9 +374,7 @@ foreach net $rising {
         set x [expr {$xcap($net) - 0.73}]
     } else {
         set want [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-        if {[dict exists $partner $net] && [info exists riserx([dict get $partner $net])]} {
-            set want [expr {-$riserx([dict get $partner $net])}]
-        }
+        if {[info exists riserx([partner_of $net])]} { set want [expr {-$riserx([partner_of $net])}] }
         set x $want
         for {set k 1} {![free $x $low $high]} {incr k} {
             set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $slot}]
@@ -382,16 +391,6 @@ foreach net $rising {
 set channels {c0 c1 c2 c3 c4 c5}
 set first {qu qub and_x and_y qum qumb vcm VDD VSS vsh um_t um_h us_d us_h us_t and_t}
 set fed_from_below {c0 c2 c4}
-proc group_of {net} {
-    global partner pairs
-    if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { return [dict get $partner $net] }
-    return $net
-}
-proc group_partner {group} {
-    global partner
-    if {[dict exists $partner $group]} { return [dict get $partner $group] }
-    return ""
-}
 # reach of each net on its track, from its terminals and its riser
 foreach key [array names members] {
     set xs $members($key)
@@ -413,7 +412,7 @@ foreach channel $channels {
     set taken {}
     foreach group $order {
         set spans {}
-        foreach net [list $group [group_partner $group]] {
+        foreach net [list $group [partner_of $group]] {
             if {[info exists reach($channel,$net)]} { lappend spans $reach($channel,$net) }
         }
         set k 0
