@@ -203,7 +203,7 @@ other side, where no loop run has been made yet.
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
 SKY130 generators and wires them with straight metal. The figures below are from the layout of
-commit 22e0a7e, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
+commit f818400, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
 with capacitance only. The plot is plots/layout_pfd.png.
 
 ### Floorplan
@@ -281,8 +281,8 @@ bench (refbuf, bias, pump, filter and oscillator from their schematics in both).
 rows are `signoff sim signoff/sikspreadclock.toml pfdcp --corner tt --samples 0 -j 1` and the same
 for slow and fast, at commit 22e0a7e. The extracted rows are the same command on a scratch copy of
 signoff/sikspreadclock.toml that adds `layout = "build/layout/pfd.gds"` to the pfd cell, so signoff
-extracts the layout of commit aa8e0a7 (capacitance only) and simulates that netlist. Commits 6233428
-and 22e0a7e write the same GDS as aa8e0a7 (an XOR of every layer is empty).
+extracts the layout of commit aa8e0a7 (capacitance only) and simulates that netlist. Commits 6233428,
+22e0a7e and f818400 write the same GDS as aa8e0a7 (an XOR of every layer is empty).
 
 | corner | pfd | offset (ps) | min pulse (ps) | spur (dBc) | tone (uV) | pfd power (mW) | pump power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
