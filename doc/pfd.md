@@ -271,7 +271,7 @@ in a well of their own, are where the two sides' drawings differ.
 | wiring capacitance | 866.3 fF in all, 7.2 to 17.0 fF on each CML output node |
 
 CPU time: `make layout` takes 4.6 s (user and system time of Magic), `signoff extract
-signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks 20.0 s. cp has no layout in this
+signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks 18.7 s. cp has no layout in this
 worktree, so its three items stop with an error and take no time.
 
 ### Extracted against schematic
