@@ -21,14 +21,31 @@ The schematic's points are the bench's own trials in the crossing run above, at 
 -800 ps), against -273 ps for the schematic. The bench's widest trials are -600 and +500 ps,
 so it finds no crossing. Between -300 and +200 ps the extracted curve is flat, at about 37 fC/ns.
 
-The cause is not found yet. At the other corners the layout moved the lock offset by +0.13 to
-+0.19 ns, with pulses 0.4 to 0.6 ns longer (see the note on the CML wiring). Here it moves the
-offset by about -0.39 ns, so the longer pulses appear to meet an imbalance between the pump's up
-and dn charge at this crossing, which the schematic's shorter pulses show as its -273 ps. That has
-not been checked with the pulses and currents written out.
+To find the cause we ran the same deck at -273 ps with both netlists and wrote the drivers' nodes
+out (scratch runs, slow_cold header of the runs above):
+
+| | extracted | schematic |
+|---|---|---|
+| up pulse, up - upb through zero (ps) | 919 | 643 |
+| dn pulse, dn - dnb through zero (ps) | 1196 | 999 |
+| highest dn during the pulse (V) | 0.89 | 1.09 |
+| `vhn` (V) | 1.06 to 1.07 | 1.07 to 1.09 |
+| charge while both are on (fC) | +38.0 over 920 ps | +3.9 over 630 ps |
+| charge while dn alone is on (fC) | -0.2 over 270 ps | -4.6 over 370 ps |
+| net charge a cycle (fC) | +36.8 | -1.7 |
+
+d_b falls within 0.1 ns in both, but dn then climbs through the W 10 PMOS from `vhn` at about
+0.86 V/ns in the extracted cell against 1.1 V/ns in the schematic, and it is still at 0.89 V when
+the reset ends it. The pump's dn pair sits on a tail near 0.28 V (at tt), so with an NMOS
+threshold that we estimate at about 0.6 V at ss and -40 C it conducts only in the last part of the
+pulse, and the pump sinks little
+while up, whose driver pulls to VDD, sources its full current. The schematic's dn reaches 1.0 V
+after about 0.7 ns and sinks for the rest of its pulse. The 15.9 fF of wiring on dn is the likely
+reason for the slower climb. The pump's dn pair has not been probed directly and the dn wiring has
+not been taken out in a run, so this cause is inferred from the waveforms above.
 
 An offset near -0.66 ns takes most of the lock window, which is 1.11 to 1.15 ns at the corners and
 is not measured at this crossing (see the lock window notes), while the loop bench read 0.56 to
-0.81 ns as the largest phase error in lock at the corners. The fix has to shorten the reset pulse on
-the extracted loads (the CML gates sized for them), or balance the pump at this crossing. The
-bench's trial range was left as it is.
+0.81 ns as the largest phase error in lock at the corners. It is not fixed. The fix is in the circuit: a dn
+edge that reaches the pump's on-level early in the pulse at ss and -40 C (a stronger dn driver or
+less load on dn), or a pump dn pair that turns on lower. The bench's trial range was left as it is.
