@@ -40,9 +40,12 @@ the reset ends it. The pump's dn pair sits on a tail near 0.28 V (at tt), so wit
 threshold that we estimate at about 0.6 V at ss and -40 C it conducts only in the last part of the
 pulse, and the pump sinks little
 while up, whose driver pulls to VDD, sources its full current. The schematic's dn reaches 1.0 V
-after about 0.7 ns and sinks for the rest of its pulse. The 15.9 fF of wiring on dn is the likely
-reason for the slower climb. The pump's dn pair has not been probed directly and the dn wiring has
-not been taken out in a run, so this cause is inferred from the waveforms above.
+after about 0.7 ns and sinks for the rest of its pulse. 
+With the 21 wiring capacitors on dn (15.9 fF) taken out of the extracted netlist and the rest kept,
+the same deck gives a dn that climbs at about 1.2 V/ns and reaches 1.06 V before the reset, and a
+net charge of -27.4 fC a cycle. The wiring on dn alone thus moves the charge by 64 fC a cycle at
+this crossing, which shows how little margin the dn drive has at ss and -40 C. The pump's dn pair
+has not been probed directly, so the threshold argument above is inferred from the waveforms.
 
 An offset near -0.66 ns takes most of the lock window, which is 1.11 to 1.15 ns at the corners and
 is not measured at this crossing (see the lock window notes), while the loop bench read 0.56 to
