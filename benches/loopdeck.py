@@ -17,7 +17,6 @@ LOGIC = ROOT / "build/rtl/loop_logic.vvp"
 FREF = 100e6
 TREF = 1 / FREF
 FRACTION_BITS = 20
-VREG = 1.3
 VTUNE_LOW, VTUNE_HIGH = 0.4, 1.4
 # SOLVER SETTINGS
 # A 16 ps step limit (25 steps a VCO cycle) and reltol 5e-3 read the loop's oscillator about 0.5 %
@@ -28,6 +27,10 @@ SETTLING = {"max_step": 16e-12, "options": "klu reltol=5e-3"}
 REFERENCE_START = 2e-9
 PROBE_RELEASE = 15e-9  # oscillator start-up before the divider is released
 PAIR_AFTER = 15e-9  # the first divided edge meets the first reference edge this long after the probe release
+# The oscillator still moves by up to 2 MHz over the first 50 ns (amplitude and VREG settling), so the
+# probe reads its frequency from 60 ns on.
+PROBE_SETTLED = 60e-9
+PROBE_STOP = 90e-9
 
 
 class LoopError(RuntimeError):
@@ -121,9 +124,9 @@ class Preset:
     (wire loads, VREG from the regulator, the solver's step), so the probe run measures that offset
     and the band is chosen again with it."""
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, found=None):
         found = oscchar.characterise(header, netlist, pathlib.Path(folder).resolve() / "preset", vdd,
-                                     pushing=False)
+                                     pushing=False) if found is None else found
         self.vmid = found.vmid
         self.volts = found.vtune
         self.curves = {}
@@ -132,6 +135,7 @@ class Preset:
                 raise LoopError(f"band {band}: frequency does not rise with vtune")
             self.curves[band] = curve
         self.at_vmid = {band: float(np.interp(self.vmid, self.volts, curve)) for band, curve in self.curves.items()}
+        self.start = found.start
         self.cpu_s = found.cpu_s
 
     def vmid_frequency(self, band):
@@ -160,22 +164,29 @@ class Preset:
     def frequency(self, band, vtune):
         return float(np.interp(vtune, self.volts, self.curve(band)))
 
+    def start_for(self, band, vtune):
+        """Tank kick and tap currents of the characterisation, linear in vtune between its points."""
+        points = self.start[band]
+        return {name: float(np.interp(vtune, self.volts, [point[name] for point in points]))
+                for name in ("kick",) + oscchar.TAPS}
 
-def preset(header, netlist, folder, vdd, n, target, solver):
+
+def preset(header, netlist, folder, vdd, n, target, solver, found=None):
     """Band, vtune, first-edge delay and pairing reference edge for the loop at the target. The probe
     run gives the loop's own frequency, starting from the band that the expected offset points to. When
     it sits off the curves by more than half a band step the band is chosen again against the shifted
     curves and probed once more, because the first-edge delay depends on the oscillator's start-up in
     that band."""
-    curves = Preset(header, netlist, folder, vdd)
+    curves = Preset(header, netlist, folder, vdd, found)
     guess = expected_offset(target, solver, tank_wire_load((ROOT / "spice/loop.spice").read_text()),
                             coil_inductance((ROOT / "spice/coil.spice").read_text()))
     band = curves.band_for(target - guess)
     vtune, slope = curves.vtune_for(band, target - guess)
     first = band
     for attempt in range(3):
-        delay, pair, measured = probe(header, netlist, pathlib.Path(folder) / f"probe{attempt}", vdd, n, band, vtune,
-                                      solver)
+        record_start(band, vtune, curves.start_for(band, vtune))
+        delay, pair, measured, timing = probe(header, netlist, pathlib.Path(folder) / f"probe{attempt}", vdd, n,
+                                              band, vtune, solver)
         offset = measured - curves.frequency(band, vtune)
         better = curves.band_for(target - offset)
         if better == band:
@@ -185,9 +196,38 @@ def preset(header, netlist, folder, vdd, n, target, solver):
     else:
         raise LoopError("the band did not settle in three probe runs")
     vtune, delay = retune(vtune, delay, measured, target, slope)
+    record_start(band, vtune, curves.start_for(band, vtune))
     return {"band": band, "vtune": vtune, "slope": slope, "vmid": curves.vmid, "delay": delay, "pair": pair,
             "probe_frequency": measured, "offset": offset, "expected_offset": guess, "probe_band": first,
-            "probes": attempt + 1}
+            "probes": attempt + 1, "probe_timing": timing}
+
+
+# OSCILLATOR START
+# The loop benches build their decks from preset()'s band and vtune alone, so preset() keeps the start
+# currents of each point it hands out here and loop_deck() takes them from here.
+STARTS = {}
+
+
+def start_key(band, vtune):
+    return int(band), round(float(vtune), 4)
+
+
+def record_start(band, vtune, start):
+    STARTS[start_key(band, vtune)] = dict(start)
+
+
+def start_lines(band, vtune):
+    """A kick across the tank and a current into each varactor tap that flow in the operating point
+    alone. The tank starts near its swing, and the start-up's push on the taps lands them on their DC
+    level, which their megohm dividers would otherwise take microseconds to reach. An initial condition
+    on the tank nodes instead drives the coil's DC path and throws VREG up by 0.2 V for 50 ns."""
+    start = STARTS.get(start_key(band, vtune))
+    if start is None:
+        raise LoopError(f"no oscillator start for band {band} at {vtune:.4f} V: the preset gives it")
+    return [
+        "Vstart vco_start 0 pwl(0 1 10p 0)",
+        f"Gkick xtop.xloop.lp xtop.xloop.ln vco_start 0 {start['kick']:.6g}",
+    ] + [f"G{tap} 0 xtop.xloop.xvco.{tap} vco_start 0 {start[tap]:.6g}" for tap in oscchar.TAPS]
 
 
 # WHOLE LOOP
@@ -239,8 +279,7 @@ def logic(n, t_close, edge=100e-12):
     ]
 
 
-def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=SETTLING,
-              kick=0.025):
+def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_stop, waves, solver=SETTLING):
     """The top level with the logic in d_cosim, the reference from a 50 ohm source with 1 ns edges,
     the divider held until t_close and the pump held until t_hold, vtune preset."""
     from model import trim
@@ -269,7 +308,7 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
         "",
         "* PRESET STATE",
         f".ic v(vtune)={vtune:.4f} v(xtop.xloop.cpout)={vtune:.4f} v(xtop.xloop.xlpf.nz)={vtune:.4f}",
-        f".ic v(xtop.xloop.lp)={VREG + kick:.3f} v(xtop.xloop.ln)={VREG - kick:.3f}",
+    ] + start_lines(band, vtune) + [
         "",
         ".control",
         "set num_threads=1",
@@ -314,7 +353,7 @@ def probe(header, netlist, folder, vdd, n, band, vtune, solver=SETTLING):
     """Divider release to first divided edge, the oscillator's frequency in the loop (pump held,
     divider at its reset ratio) and the reference edge that the first divided edge of the real run is
     to meet."""
-    stop = PROBE_RELEASE + PAIR_AFTER + 2 * TREF
+    stop = max(PROBE_STOP, PROBE_RELEASE + PAIR_AFTER + 2 * TREF)
     deck = loop_deck(header, netlist, vdd, n, band, vtune, PROBE_RELEASE, 1.0, REFERENCE_START, stop,
                      ["v(clk_div)", "v(clk_ref)", "vcodiff"], solver)
     spice.run(deck, folder, "probe")
@@ -325,14 +364,17 @@ def probe(header, netlist, folder, vdd, n, band, vtune, solver=SETTLING):
     reference = reference[reference > PROBE_RELEASE + PAIR_AFTER]
     if divided.size < 3 or reference.size == 0:
         raise LoopError("the probe run gave fewer than three divided edges or no reference edge")
-    # the oscillator's own edges over the divided cycles, so a miscounting divider cannot bias it
+    # the oscillator's own edges once it has settled, so a miscounting divider cannot bias it
     oscillator = edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
                                  hysteresis=0.05)
-    oscillator = oscillator[(oscillator >= divided[0]) & (oscillator <= divided[-1])]
+    oscillator = oscillator[oscillator >= PROBE_SETTLED]
     if oscillator.size < 2 * mash.RESET_RATIO:
         raise LoopError("the probe run gave too few oscillator edges")
     frequency = (oscillator.size - 1) / float(oscillator[-1] - oscillator[0])
-    return float(divided[0] - PROBE_RELEASE), float(reference[0]), frequency
+    timing = {"release": PROBE_RELEASE, "first": float(divided[0]),
+              "edges": edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
+                                       hysteresis=0.05)}
+    return float(divided[0] - PROBE_RELEASE), float(reference[0]), frequency, timing
 
 
 def retune(vtune, delay, measured, target, slope):
@@ -341,6 +383,29 @@ def retune(vtune, delay, measured, target, slope):
     if not VTUNE_LOW <= corrected <= VTUNE_HIGH:
         raise LoopError(f"the target needs vtune {corrected:.3f} V in the loop")
     return corrected, delay - mash.RESET_RATIO / measured + mash.RESET_RATIO / target
+
+
+def aligned_release(timing, probed, target, wanted, earliest=5e-9):
+    """Divider release and first divided edge of a run at the target frequency whose first divided edge
+    is to come as near wanted as one oscillator cycle allows. The run starts as the probe did, so its
+    oscillator edges are the probe's scaled by probed / target. The release keeps the probe's margin
+    before the oscillator edge that the divider starts on, because a release close to an edge could
+    start it one cycle later."""
+    scale = probed / target
+    oscillator = np.asarray(timing["edges"], dtype=float)
+    start = int(np.searchsorted(oscillator, timing["release"], side="right"))
+    if start >= oscillator.size or timing["first"] <= oscillator[start]:
+        raise LoopError("the probe's divider started on no oscillator edge")
+    margin = oscillator[start] - timing["release"]
+    count = (timing["first"] - oscillator[start]) * scale
+    run = oscillator * scale
+    usable = np.flatnonzero(run - margin >= earliest)
+    if usable.size == 0:
+        raise LoopError("the probe record holds no oscillator edge late enough for the release")
+    best = usable[int(np.argmin(np.abs(run[usable] + count - wanted)))]
+    if abs(run[best] + count - wanted) > 1 / target:
+        raise LoopError(f"no oscillator edge of the probe record puts the first divided edge at {wanted * 1e9:.2f} ns")
+    return float(run[best] - margin), float(run[best] + count)
 
 
 def release_time(first_edge_delay, reference_edge, error):

@@ -56,6 +56,8 @@ class Oscillator:
     ivreg            {band: current from VREG at that point}
     peak             largest tank node voltage over the second half of any measured window
     cpu_s            CPU time of the ngspice runs
+    start            {band: one {"kick", "vlo", "vhi"} a grid point}, the operating-point currents across the
+                     tank and into each tap (A) that start that point on its swing with its taps on their DC level
     """
 
     vtune: np.ndarray
@@ -74,6 +76,7 @@ class Oscillator:
     ivreg: dict
     peak: float
     cpu_s: float
+    start: dict = dataclasses.field(default_factory=dict)
 
     def frequency(self, band, vtune):
         """Frequency of a band at vtune, linear between grid points."""
@@ -152,9 +155,10 @@ def characterise(header, netlist, folder, vdd, temp=None, vtune=VTUNE, bands=BAN
     everywhere = range(grid.size)
     runs = [(bands[0], vreg)] + [(band, vreg) for band in bands]
     found = setting.settled("bands", runs, everywhere, {0: {index: quiet for index in everywhere}})[1:]
-    freq, amplitude, ivreg, peak, results = {}, {}, {}, 0.0, {}
+    freq, amplitude, ivreg, peak, results, start = {}, {}, {}, 0.0, {}, {}
     for band, points in zip(bands, found):
         freq[band] = np.array([points[index]["freq"] for index in everywhere])
+        start[band] = [dict(points[index]["next"]) for index in everywhere]
         amplitude[band] = points[middle]["amplitude"]
         ivreg[band] = points[middle]["ivreg"]
         peak = max(peak, max(point["peak"] for point in points.values()))
@@ -181,7 +185,7 @@ def characterise(header, netlist, folder, vdd, temp=None, vtune=VTUNE, bands=BAN
         tap_current=current, vtune_capacitance=capacitance,
         pushing=float(np.mean(list(by_band.values()))) if by_band else None, pushing_by_band=by_band,
         amplitude=amplitude, ivreg=ivreg, peak=peak,
-        cpu_s=(spent.ru_utime + spent.ru_stime) - (began.ru_utime + began.ru_stime))
+        cpu_s=(spent.ru_utime + spent.ru_stime) - (began.ru_utime + began.ru_stime), start=start)
 
 
 # HEADER

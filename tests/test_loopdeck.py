@@ -58,6 +58,28 @@ def test_release_time_puts_the_divided_edge_late_by_the_error():
     assert loopdeck.release_time(10e-9, 100e-9, -0.3e-9) == pytest.approx(89.7e-9)
 
 
+def test_aligned_release_keeps_the_margin_and_scales_the_edges():
+    # probe edges every 0.4 ns from 0.1 ns, divider released 0.15 ns before the edge at 15.3 ns,
+    # first divided edge 10 cycles and 0.7 ns after that edge
+    timing = {"release": 15.15e-9, "first": 15.3e-9 + 10 * 0.4e-9 + 0.7e-9,
+              "edges": 0.1e-9 + 0.4e-9 * np.arange(250)}
+    release, first = loopdeck.aligned_release(timing, 2.5e9, 2.5e9, 40.15e-9)
+    assert first == pytest.approx(40.0e-9)
+    assert release == pytest.approx(35.15e-9)
+    # a run 1 % faster has its edges 1 % earlier
+    release, first = loopdeck.aligned_release(timing, 2.5e9, 2.5e9 * 1.01, 40.0e-9)
+    assert first - release == pytest.approx((4.7e-9 / 1.01) + 0.15e-9)
+    assert abs(first - 40.0e-9) <= 0.2e-9
+
+
+def test_aligned_release_refuses_a_time_outside_the_probe():
+    timing = {"release": 15.15e-9, "first": 20.0e-9, "edges": 0.1e-9 + 0.4e-9 * np.arange(250)}
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.aligned_release(timing, 2.5e9, 2.5e9, 200e-9)
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.aligned_release(dict(timing, first=15.2e-9), 2.5e9, 2.5e9, 40e-9)
+
+
 def test_expected_walk_of_the_reset_cycles():
     walk = loopdeck.expected_walk(25.5, 4, 2.55e9)
     # three cycles at 25 against 25.5: each divided edge comes half a VCO cycle earlier
@@ -101,12 +123,16 @@ class FakeCurves:
         self.volts = np.round(np.arange(0.4, 1.41, 0.1), 2)
         self.curves = {band: 2.70e9 - band * 25e6 + 170e6 * (self.volts - 0.9) for band in range(16)}
         self.at_vmid = {band: float(np.interp(0.9, self.volts, curve)) for band, curve in self.curves.items()}
+        # the kick grows with the band code, the vlo current with vtune
+        self.start = {band: [{"kick": 0.01 + 1e-4 * band, "vlo": -1e-8 * volts, "vhi": 2e-9} for volts in self.volts]
+                      for band in range(16)}
 
     vmid_frequency = loopdeck.Preset.vmid_frequency
     curve = loopdeck.Preset.curve
     band_for = loopdeck.Preset.band_for
     vtune_for = loopdeck.Preset.vtune_for
     frequency = loopdeck.Preset.frequency
+    start_for = loopdeck.Preset.start_for
 
 
 def probed(monkeypatch, offset, guess=0.0):
@@ -115,7 +141,7 @@ def probed(monkeypatch, offset, guess=0.0):
     def probe(header, netlist, folder, vdd, n, band, vtune, solver):
         calls.append(band)
         measured = FakeCurves().frequency(band, vtune) + offset
-        return 1e-9 + 25 / measured, 100e-9, measured
+        return 1e-9 + 25 / measured, 100e-9, measured, {}
 
     monkeypatch.setattr(loopdeck, "Preset", FakeCurves)
     monkeypatch.setattr(loopdeck, "probe", probe)
@@ -141,6 +167,35 @@ def test_a_large_offset_moves_the_band_and_probes_it(monkeypatch):
     assert found["band"] == 5 and found["probe_band"] == 6 and found["probes"] == 2
     assert found["vtune"] == pytest.approx(0.9 + (20e6 - 25e6) / 170e6)
     assert found["offset"] == pytest.approx(-20e6)
+
+
+# OSCILLATOR START
+def test_start_currents_between_the_grid_points():
+    start = FakeCurves().start_for(3, 0.95)
+    assert start["kick"] == pytest.approx(0.0103)
+    assert start["vlo"] == pytest.approx(-0.95e-8)
+    assert start["vhi"] == pytest.approx(2e-9)
+
+
+def test_the_preset_records_the_start_of_its_own_point(monkeypatch):
+    monkeypatch.setattr(loopdeck, "STARTS", {})
+    probed(monkeypatch, -5e6)
+    found = loopdeck.preset("h", "n", "f", 1.8, 25.3, 2.70e9 - 6 * 25e6, loopdeck.SETTLING)
+    lines = loopdeck.start_lines(found["band"], found["vtune"])
+    assert "Vstart vco_start 0 pwl(0 1 10p 0)" in lines
+    assert "Gkick xtop.xloop.lp xtop.xloop.ln vco_start 0 0.0106" in lines
+    assert f"Gvlo 0 xtop.xloop.xvco.vlo vco_start 0 {-1e-8 * found['vtune']:.6g}" in lines
+    assert "Gvhi 0 xtop.xloop.xvco.vhi vco_start 0 2e-09" in lines
+
+
+def test_a_deck_without_a_preset_start_fails(monkeypatch):
+    monkeypatch.setattr(loopdeck, "STARTS", {})
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.start_lines(6, 0.93)
+    loopdeck.record_start(6, 0.93, {"kick": 0.01, "vlo": 0.0, "vhi": 0.0})
+    with pytest.raises(loopdeck.LoopError):
+        loopdeck.start_lines(6, 0.931)
+    assert len(loopdeck.start_lines(6, 0.93)) == 4
 
 
 # EXPECTED OFFSET

@@ -174,11 +174,21 @@ own edges, and the band is chosen again against the curves shifted by the measur
 second probe when the band changes. The lock bench starts 2.5 ns out of phase, gives the loop
 0.25 us to settle and then runs 64 reference cycles, and judges the last 32.
 
+Every deck starts the oscillator as its characterisation does. A current across the tank and a
+current into each varactor tap flow in the operating point alone, at the values that the
+characterisation found for that band and vtune (linear between its grid points). The tank then
+starts near its swing, and the taps land on their DC level. An initial condition on the tank nodes
+drove the coil's DC path instead, threw VREG up by 0.2 V for 50 to 80 ns and left the taps 10 to
+20 mV off their DC level for microseconds (failure note agree-preset-tank-start.md). The probe
+reads the frequency from 60 to 90 ns, after the start has settled, so its reading holds the
+regulator's own level and pushing, and the retune to the target needs no separate VREG correction.
+The retune uses the curve's slope at DC, which is what the taps see once they have settled.
+
 ### Simulation settings and cost
 
 Both loop benches and their probes run with a 16 ps step limit, reltol 5e-3 and KLU. The probe
 releases the divider 15 ns after the start, and the first divided edge meets the reference edge
-that follows 15 ns later (40 and 20 ns before).
+that follows 15 ns later (40 and 20 ns before). The probe runs for 90 ns.
 
 | run (tt, `signoff sim`, schematic) | 8 ps, default reltol | 16 ps, reltol 5e-3 |
 |---|---|---|
@@ -201,6 +211,16 @@ core-minutes in all under `/usr/bin/time -v`):
 | fast | 12 | 1 | -25.6 | 0.804 | 0.338 | 0.241 | 0 | 1 | 12.98 | 332 |
 
 The net charge at slow is small (0.021 pC), so its sign rests on a thin margin there.
+
+The table above predates the oscillator start from operating-point currents and the 90 ns probe.
+With them the loop bench was run again at tt only (`signoff sim signoff/sikspreadclock.toml loop
+--corner tt -j 1`, schematic, five other simulations on the machine). It probed 2.5204 GHz at
+0.8425 V in band 5 (curve offset -30.6 MHz) and retuned to 0.8971 V. The oscillator then ran at
+2.5303 GHz over the 10 ns before the pump was released, 0.3 MHz above the target. Its rows held: residual_ns 0.984, count_errors 0, correction_sign 1
+(charge_pc 0.336) and power_mw 10.42, with mean_error_ns 0.513 and 400 s of CPU. The mean error
+over the ten cycles moved from 0.374 to 0.513 ns, because the divider starts on the first
+oscillator edge after its release, so the first divided edge falls to the nearest oscillator cycle
+(0.4 ns) and the bench does not align it. The agree bench aligns it (model note).
 
 The lock bench at tt with the same trim ports and wrapper (`signoff sim signoff/sikspreadclock.toml
 lock --corner tt -j 1`, schematic) started 2.50 ns out of phase in band 5 after one probe. The phase
