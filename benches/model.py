@@ -17,7 +17,7 @@ import loopdeck
 import mmd
 import pfdcp
 import oscchar
-from meas import counts, edges, fits, phase, spice, wave
+from meas import counts, edges, fits, mash, phase, spice, wave
 from meas.window import levels
 from model import loop_eq, trim
 
@@ -45,8 +45,10 @@ BIAS_OUTPUTS = ("ib_cp", "ib_pfd", "ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo", "i
 # agreement: a locked transistor loop and the model, the same reference phase step
 AGREE_N = 25.3
 STEP = 1e-9  # later reference edges
-BEFORE = 16  # reference cycles before the step
-LEVEL = 10  # of which the last ones set each loop's level
+# The divider's first cycles run at the reset code and walk the divided edge 0.12 ns a cycle, so the
+# pump waits OPEN reference cycles and closes the loop onto the modulated sequence.
+OPEN = 4
+BEFORE = 8  # reference cycles from closure to the step, which set the level
 AFTER = 60  # 0.6 us
 AGREE_WAVES = ["v(clk_ref)", "v(clk_div)", "vcodiff", "v(vtune)"]
 
@@ -78,7 +80,7 @@ def oscillator(header, netlist, folder, vdd):
         raise wave.WaveError(f"the oscillator characterisation gave bands {sorted(found.freq)}")
     if found.pushing is None:
         raise wave.WaveError("the oscillator characterisation gave no pushing")
-    return {
+    return found, {
         "vco_vtune_v": np.asarray(found.vtune, dtype=float),
         "vco_freq_hz": {band: np.asarray(found.freq[band], dtype=float) for band in range(fits.BANDS)},
         "vco_vreg_v": found.vreg,
@@ -312,7 +314,7 @@ def characterise(header, netlist, folder, vdd, corner, costs):
 
     params.update(timed("pump", pump, header, netlist, folder))
     vmid = params["vmid_v"]
-    oscillator_params, load = timed("oscillator", oscillator, header, netlist, folder, vdd)
+    found, oscillator_params, load = timed("oscillator", oscillator, header, netlist, folder, vdd)
     params.update(oscillator_params)
     params.update(timed("filter", loop_filter, header, text, folder))
     params["pfd_pulse_s"], params["pfd_delay_s"] = timed("pfd", pfd_timing, header, netlist, folder, vmid, vdd)
@@ -321,7 +323,7 @@ def characterise(header, netlist, folder, vdd, corner, costs):
     params["bias_startup_s"] = timed("bias", bias_startup, header, netlist, folder)
     params["ldo_startup_s"] = timed("ldo", ldo_startup, header, netlist, folder, load)
     params["trim_table"] = trim.table()
-    return fits.check_params(params)
+    return fits.check_params(params), found
 
 
 def write_params(params, folder):
@@ -356,6 +358,14 @@ def loop_rows(params, path, folder):
 
 
 # AGREEMENT
+def lock_offset(params, band, vtune):
+    """Phase error (s) at which the pump's charge in a reference cycle carries the oscillator's tap
+    current at vtune, the loop's static error apart from the PFD's and pump's own mismatch."""
+    code = params["trim_table"][band]
+    current = float(np.interp(vtune, params["vco_vtune_v"], params["vco_tap_current_a"]))
+    return current / params["fref_hz"] / fits.icp_at(params, code, vtune)
+
+
 def stepped_reference(deck, first, step_index, step, stop):
     """The loop deck with its reference source redrawn as the same pulses, those from step_index on
     step later."""
@@ -376,22 +386,28 @@ def stepped_reference(deck, first, step_index, step, stop):
     return "\n".join(lines) + "\n"
 
 
-def transistor_step(header, netlist, folder, vdd, params):
+def transistor_step(header, netlist, folder, vdd, params, found, solver):
     """Phase error of each reference cycle around a reference phase step on the whole transistor loop
-    started locked, and the oscillator cycles that the divider counted in each divided period."""
+    started locked, the oscillator cycles that the divider counted in each divided period, and the
+    oscillator's frequency against the target while the pump waits."""
     target = AGREE_N * FREF
-    setup = loopdeck.preset(header, netlist, folder, vdd, AGREE_N, target, loopdeck.SETTLING)
-    band, vtune, delay, pair = setup["band"], setup["vtune"], setup["delay"], setup["pair"]
+    setup = loopdeck.preset(header, netlist, folder, vdd, AGREE_N, target, solver, found)
+    band, vtune, pair = setup["band"], setup["vtune"], setup["pair"]
 
-    # the mean error over the cycles before the step starts at zero
-    walk = loopdeck.expected_walk(AGREE_N, BEFORE, target)
-    release = loopdeck.release_time(delay, pair, -float(np.mean(walk)))
-    hold = pair - 2e-9
+    # The mean error from closure to the step starts at zero. A divided edge can only be placed to the
+    # nearest oscillator cycle, so the reference takes up the rest.
+    walk = loopdeck.expected_walk(AGREE_N, OPEN + BEFORE, target)
+    wanted = pair - float(np.mean(walk[OPEN:])) + lock_offset(params, band, vtune)
+    release, first = loopdeck.aligned_release(setup["probe_timing"], setup["probe_frequency"], target, wanted)
+    shift = first - wanted
+    reference_start = loopdeck.REFERENCE_START + shift
     pair_index = int(round((pair - loopdeck.REFERENCE_START) / loopdeck.TREF))
-    stop = pair + (BEFORE + AFTER + 1) * loopdeck.TREF + STEP + 3e-9
-    deck = loopdeck.loop_deck(header, netlist, vdd, AGREE_N, band, vtune, release, hold, loopdeck.REFERENCE_START,
-                              stop, AGREE_WAVES, loopdeck.SETTLING)
-    deck = stepped_reference(deck, loopdeck.REFERENCE_START, pair_index + BEFORE, STEP, stop)
+    close = pair + shift + OPEN * loopdeck.TREF
+    hold = close - 2e-9
+    stop = close + (BEFORE + AFTER + 1) * loopdeck.TREF + STEP + 3e-9
+    deck = loopdeck.loop_deck(header, netlist, vdd, AGREE_N, band, vtune, release, hold, reference_start, stop,
+                              AGREE_WAVES, solver)
+    deck = stepped_reference(deck, reference_start, pair_index + OPEN + BEFORE, STEP, stop)
     spice.run(deck, folder, "agree_loop")
     columns = wave.read(folder / "loop.txt")
 
@@ -401,28 +417,55 @@ def transistor_step(header, netlist, folder, vdd, params):
     divided = divided[divided > release]
     oscillator_edges = edges.crossings(wave.column(columns, "time"), wave.column(columns, "vcodiff"), 0.0, "rise",
                                        hysteresis=0.1)
+    waiting = oscillator_edges[(oscillator_edges >= divided[0]) & (oscillator_edges <= hold)]
+    if waiting.size < (OPEN - 1) * AGREE_N:
+        raise wave.WaveError(f"{waiting.size} oscillator edges while the pump waits")
     loop = fits.lock_loop(params, band, AGREE_N)
-    return band, fits.split_step(reference, divided, oscillator_edges, STEP, BEFORE, AFTER, AGREE_N, FREF, LEVEL, loop)
+    step = fits.split_step(reference, divided, oscillator_edges, STEP, BEFORE, AFTER, AGREE_N, FREF, BEFORE, loop)
+
+    # the start as the model is to repeat it: the first divided edge's error, the oscillator while the
+    # pump waits, and every ratio from the release (the first one the reset code)
+    every = loopdeck.edges_of(columns, "v(clk_ref)", vdd)
+    paired, errors = phase.phase_errors(every, divided[:1])
+    if abs(paired[0] - (pair + shift)) > loopdeck.TREF / 2:
+        raise wave.WaveError("the first divided edge is not paired with the reference edge it was placed on")
+    start = {"first_error": float(errors[0]), "offset": lock_offset(params, band, vtune),
+             "frequency": (waiting.size - 1) / float(waiting[-1] - waiting[0]),
+             "ratios": [mash.RESET_RATIO] + [int(ratio) for ratio in counts.cycle_counts(oscillator_edges, divided)]}
+    # the bench reads a few codes past its last edge, which no compared edge depends on
+    start["ratios"] += [mash.RESET_RATIO] * 4
+    return band, step, start
 
 
-def agreement(params, path, header, netlist, folder, vdd):
+def agreement(params, path, header, netlist, folder, vdd, oscillator_found, solver):
     """step_error_pct is the largest difference, over the 60 reference cycles from the step, between
     the transistor loop's and the model's phase error after a 1 ns reference phase step, in % of the
-    step. The transistor's error has the divider's walk and its own start from the preset taken out
-    (fits.split_step), and the model's is its run with the step less its run without, both with the
-    ratios that the transistor divider counted. step_error_plain_pct measures the transistor from its
-    mean level before the step instead, with its start left in."""
-    band, found = transistor_step(header, netlist, folder, vdd, params)
-    times, model = model_response(path, folder / "agree_model", band, AGREE_N, AFTER, list(found["ratios"]))
-    transistor = found["response"]
+    step. The transistor's error has the divider's walk taken out and is measured from its mean level
+    over the cycles from closure to the step (fits.split_step), and the model's is its run with the
+    step less its run without, both with the ratios that the transistor divider counted.
+    step_error_fitted_pct takes out a constant and a pull-in from a frequency offset fitted to the
+    cycles before the step instead, which preset_offset_mhz gives."""
+    import modelrun
+
+    band, found, start = transistor_step(header, netlist, folder, vdd, params, oscillator_found, solver)
+    # the model starts as far from its own lock point as the transistor loop from its own
+    model_offset = lock_offset(params, band, modelrun.lock_voltage(params, band, start["frequency"]))
+    times, model = modelrun.replay_response(path, folder / "agree_model", band, AGREE_N, STEP, start["ratios"], OPEN,
+                                            BEFORE, AFTER, start["first_error"] - start["offset"] + model_offset,
+                                            start["frequency"])
+    _, settled = model_response(path, folder / "agree_settled", band, AGREE_N, AFTER, list(found["ratios"]))
+    transistor = found["plain"]
     error = fits.step_error_pct(transistor, model, STEP)
     with open(folder / "agree_response.csv", "w") as handle:
-        handle.write("time_ns,transistor_ns,transistor_plain_ns,model_ns,ratio\n")
-        for time, first, plain, second, ratio in zip(times, transistor, found["plain"], model, found["ratios"]):
-            handle.write(f"{time * 1e9:.3f},{first * 1e9:.5f},{plain * 1e9:.5f},{second * 1e9:.5f},{ratio}\n")
+        handle.write("time_ns,transistor_ns,transistor_fitted_ns,model_ns,ratio\n")
+        for time, plain, fitted, second, ratio in zip(times, transistor, found["response"], model, found["ratios"]):
+            handle.write(f"{time * 1e9:.3f},{plain * 1e9:.5f},{fitted * 1e9:.5f},{second * 1e9:.5f},{ratio}\n")
     wave.emit("step_error_pct", error)
-    wave.emit("step_error_plain_pct", fits.step_error_pct(found["plain"], model, STEP))
+    wave.emit("step_error_settled_pct", fits.step_error_pct(transistor, settled, STEP))
+    wave.emit("step_error_fitted_pct", fits.step_error_pct(found["response"], settled, STEP))
     wave.emit("step_rms_pct", 100 * float(np.sqrt(np.mean((transistor - model) ** 2))) / STEP)
+    wave.emit("start_error_mhz", (start["frequency"] - AGREE_N * FREF) / 1e6)
+    wave.emit("start_phase_ns", start["first_error"] * 1e9)
     wave.emit("preset_offset_mhz", found["offset_hz"] / 1e6)
     wave.emit("first_error_ns", transistor[0] * 1e9)
     wave.emit("transistor_overshoot_pct", 100 * max(0.0, float(np.max(transistor))) / STEP)
@@ -445,13 +488,13 @@ def main(argv=None):
     header, netlist, vdd, corner = corner_inputs()
     folder = spice.workdir().resolve()
     costs = {}
-    params = characterise(header, netlist, folder, vdd, corner, costs)
+    params, found = characterise(header, netlist, folder, vdd, corner, costs)
     path = write_params(params, folder)
     for name, seconds in costs.items():
         print(f"note: {name} characterisation {seconds:.1f} s", file=sys.stderr)
     wave.emit("characterisation_s", clock.time() - began)
     if args.agree:
-        agreement(params, path, header, netlist, folder, vdd)
+        agreement(params, path, header, netlist, folder, vdd, found, loopdeck.SETTLING)
         wave.emit("wall_time_s", clock.time() - began)
         wave.emit("cpu_s", children_cpu())
         return

@@ -269,6 +269,56 @@ def step_response(params, folder, band, n, step_s, ratios=None, cycles=60, settl
     return step_errors(reference, divided, settle, cycles)
 
 
+def replay_response(params, folder, band, n, step_s, ratios, open_cycles, before, cycles, first_error, frequency):
+    """The step bench started as a transistor loop run is: the oscillator at frequency with the filter
+    at rest, the divider released on reference edge 0 and running ratios (one a divided cycle from
+    the release), the PFD held until half a period after edge open_cycles, the first divided edge
+    first_error (s) after reference edge 1, and the step before cycles after the closing edge.
+
+    Returns the time from the step of each of the next cycles, and the phase error there with the
+    divider's walk taken out and measured from its mean over the before cycles, as
+    meas.fits.split_step measures the transistor loop."""
+    if isinstance(params, (str, os.PathLike)):
+        params = read_params(params)
+    folder = pathlib.Path(folder)
+    if not 0 <= band < BANDS:
+        raise ModelError(f"band {band} is outside 0 to 15")
+    ratios = [int(ratio) for ratio in ratios]
+    period = 1 / params["fref_hz"]
+    settle = 1 + open_cycles + before
+    if open_cycles < 0 or before < 1 or len(ratios) < settle + cycles + 4:
+        raise ModelError(f"{len(ratios)} ratios do not cover {open_cycles} open, {before} and {cycles} cycles")
+    vstart = lock_voltage(params, band, frequency)
+    vvp = compile_model(params, folder, "step_tb", [ROOT / "model" / "step_tb.sv"])
+    (folder / "ratios.txt").write_text("\n".join(str(ratio) for ratio in ratios) + "\n")
+
+    # a first run finds where the divider's first edge falls, a second moves the reference to it
+    shift = 0.0
+    for attempt in range(2):
+        text = run_vvp(vvp, folder, [f"+band={band}", f"+vstart={vstart:.9f}", f"+step_s={step_s:.6e}",
+                                     f"+settle={settle}", f"+cycles={cycles}", "+ratios=ratios.txt",
+                                     f"+open={open_cycles}", f"+shift_s={shift:.6e}"], f"replay{attempt}.log")
+        reference, divided = parse_edges(text)
+        divided = divided[divided > reference[0]]
+        if divided.size == 0 or abs(divided[0] - reference[1]) > period / 2:
+            raise ModelError("the step bench's first divided edge is not paired with reference edge 1")
+        shift += divided[0] - reference[1] - first_error
+        if abs(shift) > 0.4 * period:
+            raise ModelError(f"the first divided edge needs the reference moved by {shift * 1e9:.2f} ns")
+    if abs(divided[0] - reference[1] - first_error) > 1e-12:
+        raise ModelError("the step bench's first divided edge did not move with the reference")
+
+    # pair k is divided edge k + 1, and the cycle after it ran ratios[k + 1]
+    pairs, errors = phase.phase_errors(reference[1:], divided)
+    closing, step = open_cycles, open_cycles + before
+    if errors.size < step + cycles or abs(pairs[step] - reference[settle]) > 1e-15:
+        raise ModelError(f"the step bench gave {errors.size} paired cycles, not {step + cycles}")
+    errors = errors[closing:step + cycles]
+    untilted = errors - phase.walk(ratios[closing + 1:step + cycles], n, n * params["fref_hz"])
+    level = float(np.mean(untilted[:before]))
+    return pairs[step:step + cycles] - pairs[step], untilted[before:] - level
+
+
 # CASES OF THE MODEL TESTBENCH
 CASES = ["cold_start", "near_band", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
          "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",

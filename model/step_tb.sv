@@ -7,8 +7,8 @@ module step_tb;
   localparam real PERIOD_PS = 1e12 / FREF_HZ;
 
   // SETTINGS
-  int    band, trim_code, settle, cycles, count;
-  real   vstart, step_s, first;
+  int    band, trim_code, settle, cycles, count, open_cycles;
+  real   vstart, step_s, first, shift_s;
   string ratio_file;
   int    ratios [$];
   bit    configured;
@@ -22,6 +22,10 @@ module step_tb;
       $fatal(1, "step_tb: +band, +vstart, +step_s, +settle, +cycles and +ratios are all needed");
     if (!$value$plusargs("trim=%d", trim_code))
       trim_code = trim_table(band);
+    if (!$value$plusargs("open=%d", open_cycles))
+      open_cycles = 0;
+    if (!$value$plusargs("shift_s=%f", shift_s))
+      shift_s = 0.0;
     file = $fopen(ratio_file, "r");
     if (file == 0)
       $fatal(1, "step_tb: cannot open %s", ratio_file);
@@ -70,7 +74,8 @@ module step_tb;
   end
 
   // REFERENCE
-  // Edge 0 releases the divider; edge settle and every later one come step_s late.
+  // Edge 0 releases the divider, every later edge comes shift_s late, and edge settle and every later
+  // one step_s later still. The PFD is released half a period after edge open.
   initial begin
     clk_ref = 1'b0;
     hold = 1'b1;
@@ -83,7 +88,8 @@ module step_tb;
     first = PERIOD_PS * ($ceil($realtime / PERIOD_PS) + 10);
 
     for (count = 0; count <= settle + cycles; count++) begin
-      #(first + count * PERIOD_PS + (count >= settle ? step_s * PS_PER_S : 0.0) - $realtime);
+      #(first + count * PERIOD_PS + (count >= 1 ? shift_s * PS_PER_S : 0.0)
+        + (count >= settle ? step_s * PS_PER_S : 0.0) - $realtime);
       clk_ref = 1'b1;
       $display("ref %.3f", $realtime);
       if (count == 0) begin
@@ -92,7 +98,7 @@ module step_tb;
       end
       #(PERIOD_PS / 2);
       clk_ref = 1'b0;
-      if (count == 0)
+      if (count == open_cycles)
         hold = 1'b0;
     end
     $display("step_tb: done, vtune %.6f V, frequency %.6f MHz", vtune, freq / 1e6);

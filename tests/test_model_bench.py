@@ -89,3 +89,28 @@ def test_window_sequence_alternates_then_sweeps_both_sides():
     swept = np.array(sequence[bench.STARTUP_CYCLES:-1])
     assert np.allclose(np.sort(np.abs(swept[swept > 0])), bench.WINDOW_SWEEP)
     assert np.allclose(np.sort(np.abs(swept[swept < 0])), bench.WINDOW_SWEEP)
+
+
+# LOCK OFFSET
+def offset_params():
+    grid = [0.4, 0.9, 1.4]
+    return {"fref_hz": 100e6, "vco_vtune_v": grid, "vco_tap_current_a": [-0.25e-6, 0.25e-6, 0.75e-6],
+            "cp_vout_v": [0.3, 1.5], "cp_up_a": {0: [70e-6, 70e-6], 1: [80e-6, 80e-6]},
+            "cp_dn_a": {0: [70e-6, 70e-6], 1: [80e-6, 80e-6]}, "trim_table": [0] * 12 + [1] * 4}
+
+
+def test_lock_offset_carries_the_tap_current():
+    params = offset_params()
+    # 0.5 uA drawn for 10 ns from a 70 uA pump: the divided edge lags 71.4 ps
+    assert bench.lock_offset(params, 3, 1.15) == pytest.approx(0.5e-6 * 10e-9 / 70e-6)
+    # the taps give current below 0.65 V, so the divided edge leads
+    assert bench.lock_offset(params, 3, 0.4) == pytest.approx(-0.25e-6 * 10e-9 / 70e-6)
+    # band 13 pumps at trim code 1
+    assert bench.lock_offset(params, 13, 1.15) == pytest.approx(0.5e-6 * 10e-9 / 80e-6)
+
+
+def test_lock_offset_refuses_a_missing_table():
+    params = offset_params()
+    del params["vco_tap_current_a"]
+    with pytest.raises(KeyError):
+        bench.lock_offset(params, 3, 0.9)

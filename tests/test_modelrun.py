@@ -176,6 +176,30 @@ def test_step_response_follows_the_loop_equations(tmp_path):
     assert np.max(np.abs(errors - expected)) < 0.03 * 0.5e-9
 
 
+def test_replay_from_a_locked_start_follows_the_loop_equations(tmp_path):
+    # the oscillator on the target, whole ratios and the divided edge on its reference edge: at rest
+    params = modelrun.parse_params(params_text())
+    ratios = [25] * 90
+    times, errors = modelrun.replay_response(params, tmp_path, 7, 25.0, 0.5e-9, ratios, 4, 8, 60, 0.0, 25 * 100e6)
+    lpf = loop_eq.Filter(9.2e3, 300e-12, 7.6e-12, 7.4e3, 1.5e-12 + 1.6e-12)
+    expected = -0.5e-9 * loop_eq.error_step(loop_eq.Loop(84e-6, KVCO, 25.0, lpf), times)
+    assert times.size == 60 and times[0] == 0.0
+    assert errors[0] == pytest.approx(-0.5e-9, abs=5e-12)
+    assert np.max(np.abs(errors - expected)) < 0.03 * 0.5e-9
+
+
+def test_replay_keeps_the_start_and_refuses_too_few_ratios(tmp_path):
+    params = modelrun.parse_params(params_text())
+    # a divided edge 0.3 ns late and an oscillator 1 MHz slow, with the pump held: the level takes the start
+    _, late = modelrun.replay_response(params, tmp_path / "late", 7, 25.0, 0.5e-9, [25] * 90, 4, 8, 60, 0.3e-9,
+                                       25 * 100e6 - 1e6)
+    _, rest = modelrun.replay_response(params, tmp_path / "rest", 7, 25.0, 0.5e-9, [25] * 90, 4, 8, 60, 0.0,
+                                       25 * 100e6)
+    assert np.max(np.abs(late - rest)) > 0.02e-9
+    with pytest.raises(modelrun.ModelError):
+        modelrun.replay_response(params, tmp_path / "short", 7, 25.0, 0.5e-9, [25] * 70, 4, 8, 60, 0.0, 25 * 100e6)
+
+
 # SIMULATOR MESSAGES
 @pytest.mark.parametrize("message", [
     "ERROR: model/vco.sv:180: vco_model: phase 12.5 passed the target 11.0 unseen",

@@ -124,6 +124,17 @@ cycles=60)` writes the MASH 1-1-1 sequence at n (meas/mash.py) for the settling 
 given ratios or the same sequence, and returns the time of each reference edge from the step and
 the phase error there (divided edge minus the nearest reference edge, meas/phase.py).
 
+`modelrun.replay_response(params, folder, band, n, step_s, ratios, open_cycles, before, cycles,
+first_error, frequency)` starts the same bench as a transistor loop run starts instead. The filter
+sits at the voltage at which the table gives the frequency, the divider runs the given ratios from
+its release (one a divided cycle), and the PFD stays held until half a period after reference edge
+open_cycles. A first run finds where the first divided edge falls, and a second moves every
+reference edge after the first by the difference, so that the first divided edge lands
+first_error after its reference edge, to 1 ps. The step comes before cycles after the closing
+edge. The phase errors from the closing edge on have the divider's walk taken out, and are
+returned from the step on, measured from their mean over the before cycles, as meas/fits.py's
+split_step measures the transistor loop.
+
 ## Testbench
 
 model/model_tb.sv instantiates sscg_ctrl and loop_model. The reference is a clock on a fixed grid
@@ -263,24 +274,41 @@ every corner. Each bandwidth check against the model's own step response agreed 
 
 ## Agreement with the transistor loop
 
-The agree bench presets the whole transistor loop locked at N = 25.3, runs 16 reference cycles,
-moves the reference 1 ns later and runs 60 more (0.6 us). The model runs the ratios that the
-transistor divider divided, counted from the oscillator's edges in each divided period, once with
-the step and once without, and its response is the difference. step_error_pct is the largest
-difference between the two responses over the 60 cycles, as a percentage of the step. The
-transistor loop's error has the modulator's walk removed, and also a constant and the loop's own
-frequency pull-in from its preset, both fitted to the 16 cycles before the step.
-step_error_plain_pct uses the mean level before the step instead.
+The agree bench presets the whole transistor loop at N = 25.3 (loop note), releases the divider so
+that its first edge falls at the mean of the modulator's walk plus the static error that carries
+the oscillator taps' current, and holds the pump for 4 reference cycles while the divider's reset
+cycles pass. It then closes the loop, runs 8 reference cycles, moves the reference 1 ns later and
+runs 60 more (0.6 us). The model repeats that start (`modelrun.replay_response`): the ratios that
+the transistor divider counted from its release, the pump held as long, the oscillator at the
+frequency that the transistor loop ran at while the pump waited, and its first divided edge as far
+from the model's own lock point as the transistor loop's was from its own. Each loop's error has
+the walk taken out and is measured from its mean over the 8 cycles before the step.
+step_error_pct is the largest difference between the two over the 60 cycles after the step, as a
+percentage of the step.
 
-| corner | step_error_pct | plain | transistor overshoot | model overshoot | preset offset |
+`signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 3`, model against the
+schematic loop:
+
+| corner | step_error_pct | settled model | start error (MHz) | first divided edge (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 13.9 % | 22.4 % | 22.7 % | 8.8 % | 5.5 MHz |
-| slow | 6.2 % | 92.6 % | 3.3 % | 6.6 % | 12.2 MHz |
-| fast | 22.2 % | 20.9 % | 34.1 % | 11.9 % | 0.6 MHz |
+| tt | 8.21 % | 31.2 % | -0.39 | 1.133 | 1298 |
+| slow | 12.21 % | 25.4 % | -0.58 | 1.143 | 1135 |
+| fast | 8.11 % | 9.48 % | +0.27 | 0.732 | 1516 |
 
-The row (20 %) is missed at fast, where the preset started within 0.6 MHz, so the miss is not the
-pull-in. The transistor loop overshoots about three times as much as the model at tt and fast, and
-less at slow. The cause is not found yet (pending list).
+The settled column compares the same transistor response with the model run settled for 600
+cycles, its run without the step subtracted (step_error_settled_pct). It is large at tt and slow
+because there the first divided edge came one oscillator cycle later than aimed, so the transistor
+loop started 0.4 ns from its lock point. The model is the slower of the two after the step at tt and
+slow, which fits the lock offset of the PFD and pump that it lacks.
+
+Three attempts are recorded. The first fitted the transistor loop's pull-in from its preset and
+took it out (agree-preset-start.md: 13.9 %, 6.2 % and 22.2 % at tt, slow and fast). The second took
+the loop apart from its own waveforms (agree-loop-pieces.md). The oscillator's gain in the loop,
+the pump's charge per ns of phase error and the filter were within a few % of the model, and the
+difference came from the bench's start: a VREG jump and tap offsets from the tank's initial
+condition, a preset 5 to 12 MHz off and the reset cycles' walk inside the closed loop. The third
+started the loop locked and let the model repeat its start (agree-closed-start.md, the figures
+above).
 
 ## Limits of the model
 
@@ -293,6 +321,18 @@ less at slow. The cause is not found yet (pending list).
   is passed on in steps of 2 nA.
 - The tap current table was taken at the regulator's level and is used whether or not VREG is up.
 - The regulator and bias are ready or not; their output during start-up is not modelled.
+- VREG in the model is `vco_vreg_v` (1.3 V), the level of the tuning table. The regulator in the
+  transistor loop sits at 1.32 to 1.34 V, so the loop's oscillator runs 5 to 7 MHz below the table
+  at the same vtune. With the tank's wire load and the transistor runs' 16 ps step, the loop locks
+  some 30 MHz lower on the table, and so at a vtune 0.15 to 0.2 V higher than the model's, where
+  the taps draw about 0.2 uA more.
+- The varactor taps follow vtune through megohm dividers with a capacitive path beside them. In a
+  block run at tt (band 5, vtune 0.9 V) the oscillator's gain to a fast vtune step was 159 MHz/V
+  against 172 MHz/V at DC, and the taps relax to their DC share with 1.2 to 1.8 us. The model uses
+  the DC table alone. On the loop equations this changes the step response by about 4 % of the
+  step, to the slow side (failure note agree-loop-pieces.md).
+- The PFD and pump have no static offset of their own in the model. The transistor loop locks 65 ps
+  (tt) to 141 ps (slow) late, of which the taps' current explains about 40 ps at tt.
 - The lock window reads outside during its servo's start-up, which is the pessimistic side.
 - Icarus runs about 1 us of real-number statements a second, so a locked microsecond costs about
   0.12 s of CPU and the 16 cases about 3 minutes, most of it in long_lock.
