@@ -302,7 +302,7 @@ def ldo_startup(header, netlist, folder, load):
 
 
 # CHARACTERISATION
-def characterise(header, netlist, folder, vdd, corner, costs):
+def characterise(header, netlist, folder, vdd, corner, costs, step=False):
     text = pathlib.Path(netlist).read_text()
     params = {"corner": corner, "vdd_v": vdd, "fref_hz": FREF}
 
@@ -319,16 +319,19 @@ def characterise(header, netlist, folder, vdd, corner, costs):
     params.update(timed("filter", loop_filter, header, text, folder))
     params["pfd_pulse_s"], params["pfd_delay_s"] = timed("pfd", pfd_timing, header, netlist, folder, vmid, vdd)
     params["mmd_delay_s"] = timed("mmd", divider_delay, header, netlist, folder, vdd)
-    params["lockwin_window_s"], params["lockwin_startup_s"] = timed("lockwin", lock_window, header, netlist, folder, vdd)
-    params["bias_startup_s"] = timed("bias", bias_startup, header, netlist, folder)
-    params["ldo_startup_s"] = timed("ldo", ldo_startup, header, netlist, folder, load)
+    # the step bench uses neither the lock window nor the start-up times
+    if not step:
+        params["lockwin_window_s"], params["lockwin_startup_s"] = timed("lockwin", lock_window, header, netlist, folder,
+                                                                        vdd)
+        params["bias_startup_s"] = timed("bias", bias_startup, header, netlist, folder)
+        params["ldo_startup_s"] = timed("ldo", ldo_startup, header, netlist, folder, load)
     params["trim_table"] = trim.table()
-    return fits.check_params(params), found
+    return fits.check_params(params, step), found
 
 
-def write_params(params, folder):
+def write_params(params, folder, step=False):
     path = pathlib.Path(folder) / "model.params"
-    path.write_text(fits.format_params(params, GENERATOR))
+    path.write_text(fits.format_params(params, GENERATOR, step))
     return path
 
 
@@ -488,8 +491,8 @@ def main(argv=None):
     header, netlist, vdd, corner = corner_inputs()
     folder = spice.workdir().resolve()
     costs = {}
-    params, found = characterise(header, netlist, folder, vdd, corner, costs)
-    path = write_params(params, folder)
+    params, found = characterise(header, netlist, folder, vdd, corner, costs, args.agree)
+    path = write_params(params, folder, args.agree)
     for name, seconds in costs.items():
         print(f"note: {name} characterisation {seconds:.1f} s", file=sys.stderr)
     wave.emit("characterisation_s", clock.time() - began)

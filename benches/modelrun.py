@@ -26,6 +26,8 @@ SCALARS = {
     "mmd_delay_s": False, "lockwin_window_s": True, "lockwin_startup_s": False, "bias_startup_s": False,
     "ldo_startup_s": False,
 }
+# a file for the step bench alone leaves out every one of these, and the cases refuse it
+STEP_UNUSED = ("lockwin_window_s", "lockwin_startup_s", "bias_startup_s", "ldo_startup_s")
 GRIDS = ("vco_vtune_v", "cp_vout_v")
 INDEXED = {"vco_freq_hz": BANDS, "cp_up_a": TRIMS, "cp_dn_a": TRIMS}
 
@@ -89,8 +91,9 @@ def parse_params(text, name="parameters"):
         else:
             raise ModelError(f"{where}: unknown key {key}")
 
+    step_only = not any(key in found for key in STEP_UNUSED)
     needed = ["corner", "trim_table", "vco_tap_current_a", *SCALARS, *GRIDS]
-    missing = [key for key in needed if key not in found]
+    missing = [key for key in needed if key not in found and not (step_only and key in STEP_UNUSED)]
     missing += [f"{key} {index}" for key, count in INDEXED.items() for index in range(count)
                 if index not in indexed[key]]
     if missing:
@@ -108,6 +111,7 @@ def parse_params(text, name="parameters"):
         found[key] = [indexed[key][index] for index in range(INDEXED[key])]
     if any(value <= 0 for row in found["vco_freq_hz"] for value in row):
         raise ModelError(f"{name}: vco_freq_hz must be positive")
+    found["step_only"] = step_only
     return found
 
 
@@ -124,7 +128,12 @@ def package_text(params):
              "  localparam real PS_PER_S = 1e12;",
              f'  localparam string CORNER = "{params["corner"]}";']
     for key in SCALARS:
-        lines.append(f"  localparam real {key.upper()} = {params[key]!r};")
+        if key in params:
+            lines.append(f"  localparam real {key.upper()} = {params[key]!r};")
+        elif params.get("step_only") and key in STEP_UNUSED:
+            lines.append(f"  localparam real {key.upper()} = 0.0;  // not characterised, the step bench does not use it")
+        else:
+            raise ModelError(f"no {key} for the model package")
     lines.append(f"  localparam int VCO_POINTS = {len(params['vco_vtune_v'])};")
     lines.append(f"  localparam int CP_POINTS = {len(params['cp_vout_v'])};")
 
@@ -437,6 +446,8 @@ def run_cases(params, folder, cases=None):
     figures: failures, cases, lock_time_us, relock_us, fail_flag and the results of each case."""
     if isinstance(params, (str, os.PathLike)):
         params = read_params(params)
+    if params.get("step_only"):
+        raise ModelError("the parameter file leaves out the lock window and start-up, which the cases need")
     cases = list(CASES if cases is None else cases)
     for name in cases:
         if name not in CASES:

@@ -50,6 +50,20 @@ def test_params_missing_key_fails(drop):
         modelrun.parse_params(params_text(drop=drop))
 
 
+def test_a_step_only_file_compiles_but_runs_no_case(tmp_path):
+    text = params_text()
+    for key in modelrun.STEP_UNUSED:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(key)) + "\n"
+    params = modelrun.parse_params(text)
+    assert params["step_only"] and not modelrun.parse_params(params_text())["step_only"]
+    assert "localparam real LOCKWIN_WINDOW_S = 0.0;" in modelrun.package_text(params)
+    with pytest.raises(modelrun.ModelError, match="cases need"):
+        modelrun.run_cases(params, tmp_path)
+    # leaving out only some of them is a missing key
+    with pytest.raises(modelrun.ModelError, match="missing"):
+        modelrun.parse_params(params_text(drop="lockwin_startup_s"))
+
+
 @pytest.mark.parametrize("extra, message", [
     ("lpf_r2_ohm 1e3", "unknown key"),
     ("lpf_r1_ohm 1e3", "twice"),

@@ -222,6 +222,12 @@ over the ten cycles moved from 0.374 to 0.513 ns, because the divider starts on 
 oscillator edge after its release, so the first divided edge falls to the nearest oscillator cycle
 (0.4 ns) and the bench does not align it. The agree bench aligns it (model note).
 
+The lock bench with the same preset (`signoff sim signoff/sikspreadclock.toml lock --corner tt
+-j 1`, schematic, the machine loaded with five to six other simulations) started 2.57 ns out of
+phase in band 5 after one probe. The phase error stayed within 1.2 ns from 240 ns on, lock rose at
+670 ns and held, and the largest phase error over the last 32 cycles was 0.616 ns. The run took
+1693 s of CPU.
+
 The lock bench at tt with the same trim ports and wrapper (`signoff sim signoff/sikspreadclock.toml
 lock --corner tt -j 1`, schematic) started 2.50 ns out of phase in band 5 after one probe. The phase
 error stayed within 1.2 ns from 190 ns on, lock rose at 580 ns and held, and the largest phase error

@@ -11,6 +11,12 @@ All values come from the model parameter file that the characterisation writes a
 and writes it into the run folder as the package model_params, which every block imports. Icarus
 has no array parameters, so the tables become functions of their index.
 
+The agree bench writes a file for the step bench alone. It leaves out every one of the lock window's
+and the start-up's keys (lockwin_window_s, lockwin_startup_s, bias_startup_s, ldo_startup_s),
+because the step bench reads neither inwin nor the start-up times, and its first line says so. The
+package then holds 0 for those four, and the cases refuse such a file. A file that leaves out only
+some of them is refused as before.
+
 ## Blocks
 
 | module | file | inputs | outputs |
@@ -286,14 +292,18 @@ the walk taken out and is measured from its mean over the 8 cycles before the st
 step_error_pct is the largest difference between the two over the 60 cycles after the step, as a
 percentage of the step.
 
-`signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 3`, model against the
+`signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 2`, model against the
 schematic loop:
 
 | corner | step_error_pct | settled model | start error (MHz) | first divided edge (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 8.21 % | 31.2 % | -0.39 | 1.133 | 1298 |
-| slow | 12.21 % | 25.4 % | -0.58 | 1.143 | 1135 |
-| fast | 8.11 % | 9.48 % | +0.27 | 0.732 | 1516 |
+| tt | 8.21 % | 31.2 % | -0.39 | 1.133 | 1469 |
+| slow | 12.21 % | 25.4 % | -0.58 | 1.143 | 1257 |
+| fast | 8.11 % | 9.48 % | +0.27 | 0.732 | 1467 |
+
+The CPU is that of a run with `-j 2` on a machine carrying five to six other simulations (69.9
+core-minutes for the three corners). Most of it is the 0.76 us of whole transistor loop, and the
+characterisation takes 130 to 143 s of it (failure note agree-closed-start.md).
 
 The settled column compares the same transistor response with the model run settled for 600
 cycles, its run without the step subtracted (step_error_settled_pct). It is large at tt and slow

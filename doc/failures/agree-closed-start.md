@@ -35,7 +35,9 @@ the fitted pull-in (step_error_fitted_pct).
 
 ## Figures
 
-`signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 3`, schematic netlists:
+`signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 3`, schematic netlists. A
+second run with `-j 2`, after the bench stopped characterising the lock window and the start-up,
+gave the same step figures to 0.005 % of the step. Its CPU is in the last row.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -48,6 +50,7 @@ the fitted pull-in (step_error_fitted_pct).
 | drift_before_ps (per cycle, before the step) | -1.6 | +0.7 | +0.04 |
 | band | 5 | 0 | 12 |
 | cpu_s | 1298 | 1135 | 1516 |
+| cpu_s, second run | 1469 | 1257 | 1467 |
 
 The row is met at every corner. The oscillator ran within 0.6 MHz of the target while the pump
 waited, and the error drifted by under 2 ps a cycle before the step.
@@ -66,3 +69,25 @@ limit, release not yet aligned), placing the model's first divided edge 65 ps be
 loop's (the loop's lock offset from its pump charge against phase error, agree-loop-pieces.md)
 instead of 30 ps (the taps' share at the two loops' vtune) took the figure from 6.9 % to 3.1 %
 (scratch replays).
+
+## CPU
+
+The bench's cost is the transistor loop run: 0.76 us of whole loop (33 ns of oscillator start, 4
+open cycles, 8 before the step and 61 after), where 0.80 us ran before. The second run's parts, from
+the run folders' file times (wall time, within 4 % of the CPU):
+
+| part (s) | tt | slow | fast |
+|---|---|---|---|
+| characterisation | 130 | 133 | 143 |
+| preset probe (90 ns) | 185 | 159 | 205 |
+| loop run | 1208 | 1001 | 1144 |
+| model runs | 3 | 3 | 2 |
+
+The preset reuses the model's oscillator characterisation instead of running its own, and the
+bench no longer runs the lock window (59 to 67 s in the first run) or the start-up decks, so the
+characterisation fell from 175 to 203 s to 130 to 143 s. The probe runs 90 ns instead of 50 ns. The
+machine carried five to six other simulations through both runs, and the same tt loop deck took
+840 s of CPU for 0.80 us earlier in the day with fewer, against 1208 s for 0.76 us here. The three
+corners took 65.8 and 69.9 core-minutes, so the bench is still well above the 40 that it was to
+come down to. At 1.1 to 1.6 s of CPU per ns of whole loop, the 0.6 us after the step alone costs
+11 to 16 minutes a corner.
