@@ -313,9 +313,10 @@ slow, which fits the lock offset of the PFD and pump that it lacks.
 
 Three attempts are recorded. The first fitted the transistor loop's pull-in from its preset and
 took it out (agree-preset-start.md: 13.9 %, 6.2 % and 22.2 % at tt, slow and fast). The second took
-the loop apart from its own waveforms (agree-loop-pieces.md). The oscillator's gain in the loop,
-the pump's charge per ns of phase error and the filter were within a few % of the model, and the
-difference came from the bench's start: a VREG jump and tap offsets from the tank's initial
+the loop apart from its own waveforms (agree-loop-pieces.md). The oscillator's gain in the loop
+was 6 to 8 % below the table's slope, mostly the taps' lag, and the pump's charge per ns of phase
+error 1 to 5 % above its table. Together they move the step response by a few % of the step, and
+the difference came from the bench's start: a VREG jump and tap offsets from the tank's initial
 condition, a preset 5 to 12 MHz off and the reset cycles' walk inside the closed loop. The third
 started the loop locked and let the model repeat its start (agree-closed-start.md, the figures
 above).

@@ -37,7 +37,7 @@ the fitted pull-in (step_error_fitted_pct).
 
 `signoff sim signoff/sikspreadclock.toml agree --corner tt,slow,fast -j 3`, schematic netlists. A
 second run with `-j 2`, after the bench stopped characterising the lock window and the start-up,
-gave the same step figures to 0.005 % of the step. Its CPU is in the last row.
+gave the same step figures to within 0.003 % of the step. Its CPU is in the last row.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
