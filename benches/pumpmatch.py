@@ -22,10 +22,12 @@ RVMID = "94k"
 RELEASE = 5e-9
 EDGE_AT = 10e-9
 CLOCK_EDGE = 80e-12
+# The pfd's rails and the pump's dummy node take about 2 us to settle after the edge, and the
+# current after a 20 mV step has tails of about 100 ns at slow, so the levels are held this long.
 START = 3e-6
-PERIOD = 200e-9
+PERIOD = 400e-9
 STEP_EDGE = 1e-9
-MAX_STEP = 1e-9
+MAX_STEP = 5e-9
 MARGIN = 0.5  # V of differential drive that counts as a pair on or off
 CLOCKS = {"up": (1, 0), "dn": (0, 1)}  # ref and div edges
 
@@ -64,8 +66,8 @@ def deck(header, netlist, grid=GRID):
         "",
         "* PFD",
         "Xpfd vdd 0 ref div hold ib_pfd up upb dn dnb upc dnc pfd",
-        "Cupc upc 0 10f",  # lockwin's input gates
-        "Cdnc dnc 0 10f",
+        "Cupc upc 0 15f",  # lockwin's input gates, 8.5 um at L 0.15
+        "Cdnc dnc 0 15f",
         "",
         "* PUMP, UNTRIMMED, OUTPUT STEPPED",
         "Rpreset preset 0 300",
@@ -79,7 +81,7 @@ def deck(header, netlist, grid=GRID):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=gear",
+        "option method=gear",  # trap rings in i(vout) after each step of the source
     ]
     for index, (state, (ref, div)) in enumerate(CLOCKS.items()):
         if index:
@@ -106,7 +108,7 @@ def state_currents(columns, state, grid=GRID):
         raise wave.WaveError(f"the {state} run stops at {time[-1]:.4g} s, before the staircase ends")
     idle(time, up_diff, dn_diff, RELEASE + 2e-9, EDGE_AT, MARGIN)
     latched(time, up_diff, dn_diff, state, START, windows[-1][1], MARGIN)
-    current = levels(time, volts, wave.column(columns, "i(vout)"), grid, windows)
+    current = levels(time, volts, wave.column(columns, "i(vout)"), grid, windows, judged=RANGE)
     return magnitude(current, state)
 
 

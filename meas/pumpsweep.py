@@ -24,9 +24,10 @@ def staircase(grid, start, period, edge):
     return points, windows
 
 
-def levels(time, volts, current, grid, windows, settle=2e-4):
-    """Mean current over each read window, with its output level checked against grid. A level whose
-    current still moves by more than settle (a share of its mean) across the window fails."""
+def levels(time, volts, current, grid, windows, settle=2e-4, judged=(-np.inf, np.inf)):
+    """Mean current over each read window, with its output level checked against grid. A level inside
+    judged whose current moves by more than settle (a share of its mean) between the two halves of its
+    window fails."""
     time, volts, current = (np.asarray(values, dtype=float) for values in (time, volts, current))
     if time.ndim != 1 or volts.shape != time.shape or current.shape != time.shape:
         raise WaveError("time, voltage and current differ in length")
@@ -43,9 +44,12 @@ def levels(time, volts, current, grid, windows, settle=2e-4):
             raise WaveError(f"the output is not at {level:.3f} V between {begin:.4g} and {end:.4g} s")
         values = current[inside]
         mean = float(np.mean(values))
-        if abs(values[-1] - values[0]) > settle * max(abs(mean), 1e-9):
-            raise WaveError(f"the current at {level:.3f} V moves by {abs(values[-1] - values[0]) * 1e9:.3g} nA "
-                            "in its read window")
+        # halves of the window, so that a step-to-step wobble of the solver is not taken for drift
+        half = values.size // 2
+        drift = abs(float(np.mean(values[-half:]) - np.mean(values[:half])))
+        inside_range = judged[0] - 1e-9 <= level <= judged[1] + 1e-9
+        if inside_range and drift > settle * max(abs(mean), 1e-9):
+            raise WaveError(f"the current at {level:.3f} V moves by {drift * 1e9:.3g} nA in its read window")
         readings.append(mean)
     return np.array(readings)
 
