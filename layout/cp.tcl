@@ -1,11 +1,9 @@
-# Charge pump layout: kit devices from the Magic generators, wired on straight tracks.
-# Device strips and gate bars are on metal1, row tracks on metal2, columns between rows on
-# metal3, the MIM plates on metal3 and metal4.
-
 drc off
 snap internal
+
+# a new cell in memory, so that a cp.mag left in the folder is never read
+cellname create cp
 load cp -quiet
-cellname rename cp cp
 
 # PAINT
 
@@ -69,12 +67,11 @@ proc devcell {type w l nf} {
 
 # pins(row,net,sd) holds {x y0 y1} of each source or drain strip, pins(row,net,g) of each gate bar
 array set pins {}
-set devices 0
 
 # x is the left edge of the diffusion, y its bottom edge; nets lists the strips left to right,
 # then the gate
 proc device {row type w l nf x y nets} {
-    global pins devices
+    global pins
     set pitch [expr {$l + 0.29}]
     set half [expr {($nf * $pitch + 0.29) / 2.0}]
     if {[string match pfet* $type]} { set shift 0.18; set bar 0.205 } else { set shift 0.155; set bar 0.16 }
@@ -84,7 +81,6 @@ proc device {row type w l nf x y nets} {
     box [um $ox] [um $oy] [um $ox] [um $oy]
     getcell $name child 0 0
     select clear
-    incr devices
 
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$ox + ($i - $nf / 2.0) * $pitch}]
@@ -105,10 +101,13 @@ proc device {row type w l nf x y nets} {
 
 # ROUTING
 
+# Device strips and gate bars are on metal1, the tracks of a row on metal2 and the columns that
+# join rows on metal3.
 # track(row,net,kind): y of the net's metal2 track in the row; column(net): x of its metal3 column
 array set track {}
 array set column {}
 array set reach {}
+array set used {}
 
 proc tracks {row kind y0 step nets} {
     global track
@@ -130,7 +129,7 @@ proc via2 {x y} { square via2 $x $y 0.32 }
 # rightmost pin or column. A net with both strips and gates in a row has two tracks there, joined
 # by its column.
 proc route {row} {
-    global pins track column reach
+    global pins track column reach used
     foreach key [array names pins $row,*] {
         lassign [split $key ,] - net kind
         if {![info exists track($row,$net,$kind)]} { error "net $net has no $kind track in row $row" }
@@ -155,8 +154,16 @@ proc route {row} {
             lappend reach($net) $yt
         }
         set xs [lsort -real $xs]
-        rect m2 [expr {[lindex $xs 0] - 0.3}] [expr {$yt - 0.16}] \
-            [expr {[lindex $xs end] + 0.3}] [expr {$yt + 0.16}]
+        set x0 [expr {[lindex $xs 0] - 0.3}]
+        set x1 [expr {[lindex $xs end] + 0.3}]
+        foreach segment [array names used $row,$yt,*] {
+            lassign $used($segment) u0 u1
+            if {$x0 < $u1 + 0.3 && $x1 > $u0 - 0.3} {
+                error "tracks of $net and [lindex [split $segment ,] 2] overlap in row $row"
+            }
+        }
+        set used($row,$yt,$net) [list $x0 $x1]
+        rect m2 $x0 [expr {$yt - 0.16}] $x1 [expr {$yt + 0.16}]
     }
 }
 
@@ -185,7 +192,7 @@ proc railtap {tap net x0 y0 x1 y1} {
 
 # COLUMNS
 
-set left {VSS VDD ib gn0 gn1 xn tn yn fn_s vb_e vb_f tn0 tn1 gp gp0 gp1 xp tp fp_s tp0 tp1
+set left {VSS VDD ib gn0 gn1 fn_s vb_e vb_f gp gp0 gp1 fp_s
     dn dnb up upb preset presetb trim0 trim1 trim0b trim1b fn_d fp_d}
 set x 0.5
 foreach net $left {
@@ -194,6 +201,11 @@ foreach net $left {
 }
 set core [expr {$x + 2.0}]
 set axis [expr {$core + 51.0}]
+
+# tails and mirror drains go straight up the axis from the arrays to the steering rows
+foreach {net offset} {tn 0 tn0 -0.9 tn1 0.9 xn -1.8 yn 1.8 tp 0 tp0 -0.9 tp1 0.9 xp -1.8} {
+    set column($net) [expr {$axis + $offset}]
+}
 
 # NMOS CURRENT SOURCES
 
@@ -417,8 +429,10 @@ rect nwell -1.0 $pbottom [expr {max($pright, $mimx + 24.5) + 1.0}] [expr {$ptop 
 
 # MIM CAP
 
-# 40 x 40 um as four 20 x 20 units (the generator stops at 30 um). Top plates (vb_x) joined by
-# a metal4 bar above, bottom plates (vb_o) by a bar below and a riser on the right.
+# 40 x 40 um as four 20 x 20 units, because the generator stops at 30 um. The generator joins
+# each column of units on metal4 (top plate strips at x -12.52 and 10.54 um, bottom plate strips
+# at -1.12 and 21.94 um). The top plates (vb_x) are joined by a bar above, the bottom plates
+# (vb_o) by a bar below and a riser on the right.
 set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set p w 20
 dict set p l 20
@@ -465,6 +479,5 @@ foreach net {VDD VSS up upb dn dnb ib preset trim1 trim0 vmid out} {
 }
 
 select top cell
-save cp
 gds write cp.gds
 quit -noprompt
