@@ -68,8 +68,8 @@ proc devcell {type w l nf} {
 # pins(row,net,sd) holds {x y0 y1} of each source or drain strip, pins(row,net,g) of each gate bar
 array set pins {}
 
-# x is the left edge of the diffusion, y its bottom edge; nets lists the strips left to right,
-# then the gate
+# A device is placed by the lower left corner of its diffusion. nets lists the strips from left
+# to right and then the gate.
 proc device {row type w l nf x y nets} {
     global pins
     set pitch [expr {$l + 0.29}]
@@ -103,7 +103,8 @@ proc device {row type w l nf x y nets} {
 
 # Device strips and gate bars are on metal1, the tracks of a row on metal2 and the columns that
 # join rows on metal3.
-# track(row,net,kind): y of the net's metal2 track in the row; column(net): x of its metal3 column
+# track(row,net,kind) is the y of a net's metal2 track in a row, column(net) the x of its metal3
+# column
 array set track {}
 array set column {}
 array set reach {}
@@ -216,7 +217,7 @@ array set nunit {
     b {xn ib} s {tn ib} m {yn ib} f {fn_s ib} e {vb_e ib} v {vb_f ib}
     0 {tn0 gn0} 1 {tn1 gn1} d {VSS VSS}
 }
-set nrows {{d m s v b s e s 1 d} {d v m s 0 d f m v d} {d 1 s e s b v s m d}}
+set nrows {{d m s v b s e s 1 d} {d v m 0 s f d m v d} {d 1 s e s b v s m d}}
 set ybase 1.6
 set nleft [expr {$core - 0.2}]
 set nright [expr {$core + 1.4 + 9 * 10.0 + 8.87 + 1.0}]
@@ -317,7 +318,7 @@ set n2 [concat [seq [expr {$core + 22.0}] 1.6 {
     {tap}
 }]]
 set y [smallrow n2 [expr {$ntop + 1.2}] \
-    {VSS ib gp fn_d fn_s fp_d dum presetb trim0b trim1b gn0 gn1 gp0 gp1 vb_d vb_s vb_x vb_e vb_o vb_f out} \
+    {VSS ib gp fn_d fn_s fp_d dum out presetb trim0b trim1b gn0 gn1 gp0 gp1 vb_d vb_s vb_x vb_e vb_o vb_f} \
     {out dum fp_d preset presetb trim0 trim1 trim0b trim1b vmid} $n2 psc VSS [expr {$column(VSS) - 0.5}]]
 
 # STEERING
@@ -395,7 +396,7 @@ set p2 [concat [seq [expr {$core + 22.0}] 1.6 {
     {pfet_01v8 8 0.15 out presetb vb_o}
     {tap}
 }]]
-set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum presetb trim0b trim1b gp0 gp1 vb_d vb_x vb_o out} \
+set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum out presetb trim0b trim1b gp0 gp1 vb_d vb_x vb_o} \
     {out dum fn_d preset presetb trim0 trim1 vb_d vb_x VDD} $p2 nsc VDD [expr {$column(VDD) - 0.5}]]
 
 # PMOS CURRENT SOURCES
@@ -403,7 +404,7 @@ set y [smallrow p2 [expr {$y + 1.2}] {VDD fn_d fp_d fp_s dum presetb trim0b trim
 # Two rows of eight units of W 70 (four fingers of 17.5) and L 2 in common centroid, closed by
 # dummies. Codes: s MPs, b MPb, f MFp5, 0 MPs0, 1 MPs1, d dummy.
 array set punit {s {tp gp} b {xp gp} f {fp_s gp} 0 {tp0 gp0} 1 {tp1 gp1} d {VDD VDD}}
-set prows {{d s s b d s b s 1 d} {d 1 s b s 0 b s f d}}
+set prows {{d d s b s s b s 1 d} {d 1 s b s f b s 0 d}}
 set pleft $nleft
 set pright [expr {$core + 1.4 + 9 * 10.5 + 9.45 + 1.0}]
 set pa0 [expr {$y + 2.0}]
@@ -463,6 +464,10 @@ foreach {net y} [list vb_x [expr {$mimy + 23.25}] vb_o [expr {$mimy + 24.25}]] {
     square m3 $column($net) $y 0.5
     lappend reach($net) $y
 }
+
+# out and dum columns drawn to the same length
+set ends [lsort -real [concat $reach(out) $reach(dum)]]
+foreach net {out dum} { lappend reach($net) [lindex $ends 0] [lindex $ends end] }
 
 columns
 
