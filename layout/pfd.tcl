@@ -96,14 +96,15 @@ set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
 
 # PLACEMENT (centre groups left to right about x = 0, then devices off the mirror beside them,
 # then the left half from the outside in, mirrored for the dn path)
-# the converters' PMOS sit in an n-well of their own in the N row, so the CML nets stay below the P row
-set prow_left   {MIrp gap MIu1p MIu2p gap MOupp MOupbp gap}
-set prow_centre {MRp MHp MNa MNb}
+# The PMOS of the converters, of the first inverter after each and of the reset gate sit in n-wells
+# of their own in the N row, so the slow current-mode nodes never climb to the P row.
+set prow_left   {MIrp gap MIu2p gap MOupp MOupbp gap}
+set prow_centre {MRp MHp}
 set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
-                 MCu1 MCu2 MCu3 MCu5 MCu4 MIu1n MIu2n MOupn MOupbn}
+                 MCu1 MCu2 MCu3 MCu5 MCu4 MIu1p MIu1n MIu2n MOupn MOupbn}
 set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
-set nrow_inner  {{MRn MHn MNd MNc} {MCa3 MCa4 MCa2 MCa1 MA3}}
+set nrow_inner  {{MRn MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
 set rrow_inner  {{} {}}
@@ -354,7 +355,7 @@ foreach net $rising {
 }
 
 # TRACKS: nets whose spans are apart share a track; the up and dn nets of a pair always do.
-# Supplies and CML nets are packed first and sit nearest the row, so their drops are short.
+# The CML nets, then the supplies, are packed first and sit nearest the row, so their drops are short.
 set channels {c0 c1 c2 c3 c4 c5}
 set first {qu qub and_x and_y qum qumb vcm VDD VSS vsh um_t um_h us_d us_h us_t and_t}
 set fed_from_below {c0 c2 c4}
@@ -485,7 +486,7 @@ foreach name $rrow {
 }
 
 # SUBSTRATE AND WELL TAPS
-proc extent {names} {
+proc row_extent {names} {
     global xpos
     set left [tcl::mathfunc::min {*}[lmap name $names {expr {$xpos($name) - [width_of $name] / 2.0}}]]
     set right [tcl::mathfunc::max {*}[lmap name $names {expr {$xpos($name) + [width_of $name] / 2.0}}]]
@@ -498,7 +499,7 @@ proc ntap {group ybottom ytop ytap channel} {
     foreach name $group {
         if {[lindex $dev($name) 6] ne $well} { error "$name is not on the well $well of its group" }
     }
-    lassign [extent $group] left right
+    lassign [row_extent $group] left right
     rect nwell $left $ybottom $right $ytop
     rect nsd [expr {$left + 0.2}] [expr {$ytap - 0.205}] [expr {$right - 0.2}] [expr {$ytap + 0.205}]
     rect nsc [expr {$left + 0.3}] [expr {$ytap - 0.085}] [expr {$right - 0.3}] [expr {$ytap + 0.085}]
@@ -524,7 +525,7 @@ foreach {kind run} $runs {
         ntap $run [expr {$yptap - 0.4}] [expr {$floor(nrow) + $height_n}] $yptap c3
         continue
     }
-    lassign [extent $run] left right
+    lassign [row_extent $run] left right
     rect psd $left [expr {$yptap - 0.205}] $right [expr {$yptap + 0.205}]
     rect psc [expr {$left + 0.1}] [expr {$yptap - 0.085}] [expr {$right - 0.1}] [expr {$yptap + 0.085}]
     rect li [expr {$left + 0.02}] [expr {$yptap - 0.085}] [expr {$right - 0.02}] [expr {$yptap + 0.085}]
