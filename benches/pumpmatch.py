@@ -27,7 +27,7 @@ CLOCK_EDGE = 80e-12
 START = 3e-6
 PERIOD = 400e-9
 STEP_EDGE = 1e-9
-MAX_STEP = 5e-9
+MAX_STEP = 10e-9
 MARGIN = 0.5  # V of differential drive that counts as a pair on or off
 CLOCKS = {"up": (1, 0), "dn": (0, 1)}  # ref and div edges
 
