@@ -1,4 +1,5 @@
-# DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the axis
+# DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the
+# axis, and MRn as two halves to keep the N row low
 set devices {
     MB0a    n  1 1 ib ib VSS VSS
     MB0b    n  1 1 ib ib VSS VSS
@@ -77,7 +78,8 @@ set devices {
     MOdnn   n  2 0.15 dn d_b VSS VSS
     MOdnbp  p  10 0.15 dnb dnc vhn vhn
     MOdnbn  n  2 0.15 dnb dnc VSS VSS
-    MRn     n  5.6 0.25 vhn vhn vhn_s VSS
+    MRna    n  2.8 0.25 vhn vhn vhn_s VSS
+    MRnb    n  2.8 0.25 vhn vhn vhn_s VSS
     MRp     p  7 0.2 vlp vlp vlp_s VDD
 }
 
@@ -88,8 +90,15 @@ set loads {
     RAx and_x vsh  RAr vcm vsh     RAy and_y vsh
 }
 
-# RSh (W 2), RRn1, RRn2, RRp1 and RRp2 (W 1) are not drawn. The kit's res_high_po exists only in
-# widths 0.35, 0.69, 1.41, 2.85 and 5.73, and its generators refuse any other.
+# rail resistors (name, W, L, net at the top end, net at the bottom end); RSh feeds vsh from the
+# load row, the others stand in columns beside their capacitors
+set rails {RSh 2.85 10.49 VDD vsh}
+set columns {
+    RRp1 1.41 27.25 vlp_s VDD -42.0
+    RRp2 1.41 55.46 VSS vlp -45.4
+    RRn1 1.41 78.02 vhn VDD 42.0
+    RRn2 1.41 38.53 VSS vhn_s 45.4
+}
 
 # rail capacitors (name, net of the top plate, size); the bottom plates are VSS
 set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
@@ -104,10 +113,10 @@ set prow_inner  {{} {}}
 set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1p MIu1n MIu2n MOupn MOupbn}
 set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
-set nrow_inner  {{MRn MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
+set nrow_inner  {{MRna MRnb MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
 set rrow_left   {Rump Rumn Rusp Rusn}
 set rrow_centre {RAx RAr RAy}
-set rrow_inner  {{} {}}
+set rrow_inner  {{} {RSh}}
 
 set mirror {
     MIrp MIdp MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
@@ -169,6 +178,13 @@ foreach {name type w l d g s b} $devices {
 foreach {name top bottom} $loads {
     set dev($name) [list r 0.35 14.5 $top $bottom]
 }
+foreach {name w l top bottom} $rails {
+    set dev($name) [list r $w $l $top $bottom]
+}
+foreach {name w l top bottom x} $columns {
+    set dev($name) [list r $w $l $top $bottom]
+    set xpos($name) $x
+}
 set mirrored [dict create]
 foreach {a b} $mirror { dict set mirrored $a $b }
 set partner [dict create]
@@ -177,7 +193,7 @@ foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
 proc width_of {name} {
     global dev
     lassign $dev($name) type w l
-    if {$type eq "r"} { return 1.27 }
+    if {$type eq "r"} { return [expr {max($w + 0.4, 1.27)}] }
     return [expr {2 * [halfwidth $type $l]}]
 }
 
@@ -275,6 +291,13 @@ foreach name $rrow {
     lappend terminals [list $name b $bottom $xpos($name) c5]
 }
 
+# both ends of a column resistor drop to c1, the top end beside the body on the outer side
+foreach {name w l top bottom x} $columns {
+    set side [expr {$x < 0 ? -1 : 1}]
+    lappend terminals [list $name t $top [expr {$x + $side * 1.2}] c1]
+    lappend terminals [list $name b $bottom $x c1]
+}
+
 # nets of each channel; a net with a single terminal that is no port is left on its device
 set netchannels [dict create]
 foreach term $terminals {
@@ -364,6 +387,20 @@ proc group_of {net} {
     if {[dict exists $partner $net] && [lsearch $pairs $net] % 2 == 1} { return [dict get $partner $net] }
     return $net
 }
+proc group_partner {group} {
+    global partner
+    if {[dict exists $partner $group]} { return [dict get $partner $group] }
+    return ""
+}
+# reach of each net on its track, from its terminals and its riser
+foreach key [array names members] {
+    set xs $members($key)
+    set net [lindex [split $key ,] 1]
+    if {[info exists riserx($net)]} { lappend xs $riserx($net) }
+    set reach($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# first fit: a group takes the first track whose spans stay 3 um clear of its own
 foreach channel $channels {
     set groups {}
     foreach key [array names members $channel,*] {
@@ -373,52 +410,37 @@ foreach channel $channels {
     set order {}
     foreach group $first { if {$group in $groups} { lappend order $group } }
     foreach group [lsort $groups] { if {$group ni $order} { lappend order $group } }
-    set packed {}
+    set taken {}
     foreach group $order {
         set spans {}
-        foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
-            if {$net ne "" && [info exists members($channel,$net)]} {
-                set xs $members($channel,$net)
-                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
-                lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-            }
+        foreach net [list $group [group_partner $group]] {
+            if {[info exists reach($channel,$net)]} { lappend spans $reach($channel,$net) }
         }
-        set placed 0
-        for {set k 0} {$k < [llength $packed]} {incr k} {
+        set k 0
+        foreach used $taken {
             set clear 1
-            foreach {other} [lindex $packed $k 1] {
-                foreach a $spans {
-                    lassign $a a1 a2
-                    lassign $other b1 b2
-                    if {$a1 < $b2 + 3.0 && $b1 < $a2 + 3.0} { set clear 0 }
+            foreach a $spans {
+                foreach b $used {
+                    if {[lindex $a 0] < [lindex $b 1] + 3.0 && [lindex $b 0] < [lindex $a 1] + 3.0} { set clear 0 }
                 }
             }
-            if {$clear} {
-                lset packed $k [list [concat [lindex $packed $k 0] [list $group]] [concat [lindex $packed $k 1] $spans]]
-                set placed 1
-                break
-            }
+            if {$clear} { break }
+            incr k
         }
-        if {!$placed} { lappend packed [list [list $group] $spans] }
+        if {$k == [llength $taken]} { lappend taken {} }
+        lset taken $k [concat [lindex $taken $k] $spans]
+        set track($channel,$group) $k
     }
-    set tracks($channel) [lmap track $packed {lindex $track 0}]
-    if {$channel in $fed_from_below} { set tracks($channel) [lreverse $tracks($channel)] }
-}
-proc track_index {channel net} {
-    global tracks
-    set group [group_of $net]
-    set k 0
-    foreach track $tracks($channel) {
-        if {$group in $track} { return $k }
-        incr k
+    set count($channel) [llength $taken]
+    if {$channel in $fed_from_below} {
+        foreach key [array names track $channel,*] { set track($key) [expr {$count($channel) - 1 - $track($key)}] }
     }
-    return -1
 }
 
 # FLOORPLAN (y, from the bottom edge up)
 proc channel_height {channel} {
-    global tracks pitch
-    expr {[llength $tracks($channel)] * $pitch + 0.6}
+    global count pitch
+    expr {$count($channel) * $pitch + 0.6}
 }
 set height_n 0.0
 foreach name $nrow {
@@ -439,9 +461,9 @@ foreach {item size} [list c5 [channel_height c5] rrow $height_r gap 0.6 c4 [chan
 set capbase $y
 
 proc track_y {channel net} {
-    global ceiling pitch
-    set k [track_index $channel $net]
-    if {$k < 0} { error "net $net has no track in $channel" }
+    global ceiling pitch track
+    if {![info exists track($channel,[group_of $net])]} { error "net $net has no track in $channel" }
+    set k $track($channel,[group_of $net])
     expr {$ceiling($channel) - 0.6 - $k * $pitch}
 }
 
@@ -472,17 +494,29 @@ foreach name [concat $prow $nrow] {
     }
 }
 
-# loads
-set rcentre [expr {$floor(rrow) + $height_r / 2.0}]
-foreach name $rrow {
+# resistors: one generator a kit width, the contact pads' centres 0.9975 past the body
+proc resistor {name ycentre} {
+    global dev xpos ygate ydiff
+    lassign $dev($name) type w l
+    set gen sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     # the generator puts the corner of the resistor's poly, not of its implants, at the box
-    set x [expr {$xpos($name) - 0.175}]
-    set y [expr {$rcentre - 7.25 - 2.08}]
+    set x [expr {$xpos($name) - $w / 2.0}]
+    set y [expr {$ycentre - $l / 2.0 - 2.08}]
     box [um $x] [um $y] [um $x] [um $y]
-    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 14.5 m 1 nx 1 guard 0}]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
-    set ygate($name) [expr {$rcentre + 7.25 + 0.9975}]
-    set ydiff($name) [expr {$rcentre - 7.25 - 0.9975}]
+    set params [dict merge [sky130::${gen}_defaults] [list w $w l $l m 1 nx 1 guard 0]]
+    magic::gencell sky130::$gen $name {*}$params
+    set ygate($name) [expr {$ycentre + $l / 2.0 + 0.9975}]
+    set ydiff($name) [expr {$ycentre - $l / 2.0 - 0.9975}]
+}
+
+set rcentre [expr {$floor(rrow) + $height_r / 2.0}]
+foreach name $rrow { resistor $name $rcentre }
+
+# the columns start just above the N row's gate channel
+foreach {name w l top bottom x} $columns {
+    resistor $name [expr {$ceiling(c2) + 0.5 + $l / 2.0 + 2.08}]
+    set side [expr {$x < 0 ? -1 : 1}]
+    rect m1 $x [expr {$ygate($name) - 0.13}] [expr {$x + $side * 1.2}] [expr {$ygate($name) + 0.13}]
 }
 
 # SUBSTRATE AND WELL TAPS
@@ -550,28 +584,12 @@ foreach group $groups {
 }
 
 # TRUNKS AND DROPS
-foreach channel $channels {
-    foreach track $tracks($channel) {
-        set spans {}
-        foreach group $track {
-            foreach net [list $group [expr {[dict exists $partner $group] ? [dict get $partner $group] : ""}]] {
-                if {$net eq "" || ![info exists members($channel,$net)]} { continue }
-                set xs $members($channel,$net)
-                if {[info exists riserx($net)]} { lappend xs $riserx($net) }
-                set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-                set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-                foreach piece $spans {
-                    lassign $piece other a1 a2
-                    if {$left < $a2 + 0.3 && $a1 < $right + 0.3} { error "$net and $other overlap on a track of $channel" }
-                }
-                lappend spans [list $net $left $right]
-                set extent($channel,$net) [list $left $right]
-                set yt [track_y $channel $net]
-                rect m2 $left [expr {$yt - $trunk / 2.0}] $right [expr {$yt + $trunk / 2.0}]
-                if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
-            }
-        }
-    }
+foreach key [array names reach] {
+    lassign [split $key ,] channel net
+    lassign $reach($key) left right
+    set yt [track_y $channel $net]
+    rect m2 [expr {$left - 0.2}] [expr {$yt - $trunk / 2.0}] [expr {$right + 0.2}] [expr {$yt + $trunk / 2.0}]
+    if {[info exists riserx($net)]} { square v2 $riserx($net) $yt 0.28 }
 }
 
 foreach term $terminals {
@@ -633,7 +651,7 @@ foreach net $ports {
     if {$net eq "VDD" || $net eq "VSS"} {
         set channel [expr {$net eq "VDD" ? "c1" : "c3"}]
         set yt [track_y $channel $net]
-        lassign $extent($channel,$net) left right
+        set left [expr {[lindex $reach($channel,$net) 0] - 0.2}]
         box [um $left] [um [expr {$yt - 0.15}]] [um [expr {$left + 1.0}]] [um [expr {$yt + 0.15}]]
         label $net c m2
     } else {
