@@ -23,12 +23,6 @@ cw_refbuf clk_ref VSS 25f
 
 * PHASE DETECTOR, PUMP, FILTER
 xpfd VDD VSS clk_ref clk_div hold ib_pfd up upb dn dnb upc dnc pfd
-cw_pfd1 up VSS 4f
-cw_pfd2 upb VSS 4f
-cw_pfd3 dn VSS 4f
-cw_pfd4 dnb VSS 4f
-cw_pfd5 upc VSS 6f
-cw_pfd6 dnc VSS 6f
 xcp VDD VSS up upb dn dnb ib_cp preset trim1 trim0 vmid cpout cp
 xlpf cpout vtune VSS lpf
 cw_lpf vtune VSS 30f
