@@ -1,4 +1,4 @@
-* sikspreadclock loop: every analog block, with estimated wire loads beside each instance
+* sikspreadclock loop: every analog block, with estimated wire loads beside each instance drawn only as a schematic (pfd and cp carry their extracted wiring)
 
 .subckt loop VDD VSS refin clkout en hold preset b3 b2 b1 b0 trim1 trim0 p3 p2 p1 p0 pext rstn
 + clk_ref clk_div inwin vtune vreg
