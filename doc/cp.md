@@ -293,8 +293,33 @@ The checks on cp alone, each run once with `--only` on a scratch copy whose conf
 only cp, took 24.0 s of CPU for drc, 7.2 s for lvs and 7.0 s for pex, and `make layout` takes 1.6 s
 for cp (user and system time, commit a29f956).
 
-The pump currents and their mismatch on the extracted pump and pfd are measured by the extracted
-benches of signoff/pfdcp.toml.
+### Extracted against schematic
+
+The pump bench of the drawn blocks (benches/pumpmatch.py, bench cpmatch of signoff/pfdcp.toml)
+latches the PFD in its up or its dn state with one clock edge, so that the PFD's own outputs hold
+the pump's switches, and steps the output from 0.3 to 1.5 V in 0.02 V levels of 400 ns each at trim
+code 0. The figures below come from `signoff run signoff/pfdcp.toml -j 2` at commit 6737e1d (PFD and
+pump extracted) and from the same bench on the schematics (`signoff sim --schematic`), and the
+cpmatch figures of the models configuration from `signoff sim signoff/sikspreadclock.toml cpmatch
+--corner tt --samples 0` with and without the layout keys.
+
+| figure | schematic | extracted |
+|---|---|---|
+| pump_match at tt, slow, fast (%) | 0.339, 1.096, 0.271 | 0.333, 1.059, 0.277 |
+| Iup, Idn at vmid through the PFD, tt (uA) | 70.034, 70.072 | 70.033, 70.070 |
+| cpmatch mismatch at codes 0, 1, 2, 3, tt (%) | 0.342, 0.307, 0.311, 0.332 | 0.335, 0.300, 0.316, 0.337 |
+| cpmatch Iup, Idn at code 0, tt (uA) | 70.473, 70.512 | 70.472, 70.510 |
+| cp_leak, tt (nA) | -0.000004 | 0.0009 |
+| cp power in lock, tt (mW, pfdcp bench) | 0.2365 | 0.2337 |
+
+The drawn pump moves its currents and their match by less than 0.04 points. Its wiring on out and
+dum (75 and 84 fF) doubles the 100 MHz ripple on vtune in the spur bench with only the pump
+extracted. The extracted netlist holds 227 devices, one for each finger, against 71 schematic
+instances, so every bench that holds the pump runs longer (cpmatch 26 s against 75 s of CPU at tt).
+
+The bench's bias currents are bench sources of 20 uA into each ib, and vmid is 0.900 V through
+94 kOhm, the bias block's tt values from its note, at every corner. The pump therefore runs at
+about 70 uA at slow and fast too, where the bias block itself would move it.
 
 The planted layout slip tests/faults/cp_layout_centroid_map.patch codes one MNs unit of the NMOS
 map as a dummy. On a scratch copy, `make layout` and `signoff run signoff/pfdcp.toml --only lvs`
