@@ -271,8 +271,7 @@ in a well of their own, are where the two sides' drawings differ.
 | wiring capacitance | 866.3 fF in all, 7.2 to 17.0 fF on each CML output node |
 
 CPU time: `make layout` takes 4.6 s (user and system time of Magic), `signoff extract
-signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks 18.7 s. cp has no layout in this
-worktree, so its three items stop with an error and take no time.
+signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks on pfd 18.7 s.
 
 ### Extracted against schematic
 
@@ -295,6 +294,11 @@ extracts the layout of commit aa8e0a7 (capacitance only) and simulates that netl
 
 The CPU time of a run is its share of the measured user and system time of the whole command (one
 ngspice thread a run), split by the run folders' wall times.
+
+With the pump extracted as well (both layout keys in signoff/sikspreadclock.toml, commit 6737e1d,
+`signoff sim ... pfdcp --corner tt`), the tt run gives an offset of +201.6 ps, a minimum pulse of
+1110 ps, -91.9 dBc and 0.82 mW in the pfd. With only the pump extracted the pulse is 664 ps and the
+offset +70 ps, so the longer pulse is the PFD's own wiring.
 
 The spur and power rows still hold with the layout, but the pulse is 0.40 to 0.60 ns longer, the
 lock offset 0.13 to 0.19 ns larger and the pfd draws 0.10 to 0.16 mW more. The cause is the wiring
