@@ -4,9 +4,9 @@ Design review
 The findings R1 to R9 came from reading the requirements and the plan before design work, working
 concrete cases by arithmetic, with no circuit simulated. The table keeps each finding
 with its failing case, its severity, the fix carried into the plan and the test or run that covers
-it. A second reading of the plan added the cases Q1 to Q5, and a review of the first transistor loop
-added R10 to R17. "Not run yet" means the covering test does not exist yet; such items are also on
-the pending list. Model figures are from the model bench and the logic bench, schematic figures from
+it. A second reading of the plan added the cases Q1 to Q5, a review of the first transistor loop
+added R10 to R17, and the drawn PFD and pump and the model's agreement added R18 to R21. "Not run
+yet" means the covering test does not exist yet; such items are also on the pending list. Model figures are from the model bench and the logic bench, schematic figures from
 the block benches, each in `signoff sim` at the corner named.
 
 .. list-table::
@@ -196,3 +196,39 @@ the block benches, each in `signoff sim` at the corner named.
      - CML tail 280 uA and a smaller inverter chain (outbuf note).
      - outbuf rows at -40 and 125 C at every corner (worst 45.6 % and 54.0 % at slow, 5.30 mW at fast
        and 125 C) and the four crossing runs.
+   * - R18
+     - Five PFD rail resistors (W 1 and W 2) had widths that the kit's res_high_po is not made in, so
+       they could not be drawn and LVS failed.
+     - block cannot be built
+     - The five take kit widths (1.41 and 2.85 um) at the lengths that give the same resistance at tt.
+       The other blocks still hold W 1 resistors (pending list).
+     - lvs of pfd in `signoff run signoff/pfdcp.toml`.
+   * - R19
+     - The drawn PFD's wiring on its CML outputs and converter nodes lengthens the up and dn pulses by
+       0.40 to 0.60 ns and the lock offset by 0.13 to 0.19 ns, and raises the 100 MHz tone by about
+       6 dB. At ss, 1.71 V and -40 C the dn driver no longer turns the pump's dn pair fully on and the
+       lock offset moves to about -0.66 ns.
+     - lock window margin, crossing lost
+     - Not fixed yet: the PFD's gates and dn driver are to be sized for the drawn wiring (pending
+       list). Every row that holds the PFD is now judged on its extracted netlist.
+     - pfdcp, lockwin, loop, lock, settle, model and agree benches in the models configuration with
+       the extracted pfd and cp; the slow_cold crossing of the pfdcp bench (scratch configuration,
+       PFD note).
+   * - R20
+     - The drawn pump could lose the match of its sources and steering pairs to gradients and
+       unequal wiring on out and dum.
+     - mismatch and spur
+     - Common-centroid source arrays with end dummies in guard rings, steering pairs and their twins
+       mirrored about one axis, out and dum on mirrored tracks (pump note).
+     - pump_match of `signoff run signoff/pfdcp.toml` at every corner (PFD and pump extracted:
+       0.333, 1.059 and 0.277 % against 0.339, 1.096 and 0.271 % on the schematics) and the planted
+       centroid-map slip, caught by lvs.
+   * - R21
+     - The model seemed to miss the transistor loop's overshoot after the phase step by 22 % of the
+       step at fast.
+     - model cannot stand in for the loop
+     - The difference was the bench's start: a VREG jump from the tank's initial condition, a preset 5
+       to 12 MHz off and the divider's reset cycles inside the closed loop. Loop decks now start the
+       tank from operating-point currents, the preset reads the oscillator settled, and the agree
+       bench starts locked with the model repeating its start (model note).
+     - agree bench at every corner (row model_agreement).

@@ -116,3 +116,11 @@ def test_a_second_block_is_replaced_by_its_own_key(tmp_path):
     text = readme.read_text()
     assert "keep" in text and "stale" not in text
     assert "| pump_match | pass | schematic | 1.2 % (at most 2) at tt |" in text
+
+
+def test_the_corners_item_is_not_taken_for_a_row():
+    block = results_table.table("PASS", [("pump_match", "pass", "1.06 % (at most 2) at slow"),
+                                         ("corners", "pass", "tt, slow, fast")], "x", {"pump_match": "extracted layout"})
+    assert "| corners | pass | configuration | tt, slow, fast |" in block
+    with pytest.raises(results_table.ReportError):
+        results_table.table("PASS", [("corner", "pass", "tt")], "x", {})

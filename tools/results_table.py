@@ -61,6 +61,10 @@ SOURCES = {
 }
 
 
+# items of signoff's spec check that are not rows of the specification
+CHECK_ITEMS = {"corners": "configuration"}
+
+
 def drawn_cells(data):
     """Cells of one configuration that carry a layout, from [[cell]] entries and [library]."""
     drawn = {entry["name"] for entry in data.get("cell", []) if entry.get("layout") and "name" in entry}
@@ -112,6 +116,9 @@ def table(verdict, found, run, sources, cpu=None, key="results"):
         intro += f" {cpu}."
     lines = [begin, "", intro, "", "| row | status | source | result |", "|---|---|---|---|"]
     for name, status, text in found:
+        if name in CHECK_ITEMS:
+            lines.append(f"| {name} | {status} | {CHECK_ITEMS[name]} | {text.replace('|', '/')} |")
+            continue
         if name not in sources:
             raise ReportError(f"row {name} is in the report but in no configuration")
         lines.append(f"| {name} | {status} | {sources[name]} | {text.replace('|', '/')} |")
