@@ -207,7 +207,9 @@ def pfd_timing(header, netlist, folder, vmid, vdd):
     vud = wave.column(columns, "vud")
     widths = fits.pulse_widths(time[time > released], vud[time > released])
     rises = edges.crossings(time, vud, 0.0, "rise")
-    delays = fits.edge_delays(reference, rises[rises > released], 1e-9)
+    # the drawn pfd takes 1.0 to 1.3 ns from its ref edge to the up switch, so the pairing bound is a
+    # quarter period, well clear of the next reference edge
+    delays = fits.edge_delays(reference, rises[rises > released], PERIOD / 4)
     if widths.size < PFD_CYCLES - 1:
         raise wave.WaveError(f"{widths.size} up pulses after the hold")
     return float(np.median(widths)), float(np.median(delays))
