@@ -231,4 +231,6 @@ the block benches, each in `signoff sim` at the corner named.
        to 12 MHz off and the divider's reset cycles inside the closed loop. Loop decks now start the
        tank from operating-point currents, the preset reads the oscillator settled, and the agree
        bench starts locked with the model repeating its start (model note).
-     - agree bench at every corner (row model_agreement).
+     - agree bench at every corner (row model_agreement): 8.2, 12.2 and 8.1 % at tt, slow and fast
+       with the schematic PFD, 20.3, 38.7 and 17.6 % with the drawn PFD and pump extracted, whose lock
+       offset the model does not carry yet (pending list).

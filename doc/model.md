@@ -311,6 +311,15 @@ because there the first divided edge came one oscillator cycle later than aimed,
 loop started 0.4 ns from its lock point. The model is the slower of the two after the step at tt and
 slow, which fits the lock offset of the PFD and pump that it lacks.
 
+With the drawn PFD and pump extracted (`make ci` on a clean clone of commit c77d7c7) the same
+bench gives 20.3 % at tt, 38.7 % at slow and 17.6 % at fast, so the row is missed again at tt and
+slow. The drawn PFD moved the loop's lock offset from +85 to +202 ps at tt and from +114 to +357 ps at
+slow (pfdcp bench), and the model has no lock offset of its own, so its start, placed as far from
+its lock point as the transistor loop's first divided edge was from the loop's, is off by about that
+offset. Against the model run settled for 600 cycles the same responses differ by 21.5 % at tt and
+6.2 % at slow. The model needs the PFD and pump's static offset, measured at the corner, before the
+start can be repeated.
+
 Three attempts are recorded. The first fitted the transistor loop's pull-in from its preset and
 took it out (agree-preset-start.md: 13.9 %, 6.2 % and 22.2 % at tt, slow and fast). The second took
 the loop apart from its own waveforms (agree-loop-pieces.md). The oscillator's gain in the loop
