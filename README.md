@@ -96,7 +96,7 @@ wall time, faults included (about 401 in the benches' run folders), over the 200
 2-core machine allows inside CI's 120 minutes, and the overrun stands on the pending list. The run
 of commit 6ca0d92, before the PFD and pump were drawn, took 177. The drawn blocks are simulated from
 their extracted netlists, in which the pump has one device for each finger (227 against 71
-instances) and the two blocks carry about 1400 wiring capacitors, so every bench that holds them
+instances) and the two blocks carry about 1000 wiring capacitors (474 in the pump, 538 in the PFD, counted in build/extracted/), so every bench that holds them
 runs longer, the pfd and pump bench most. The benches of that run, longest first, with each
 run's time taken from its run folder (one ngspice thread a run, eight runs at a time on eight cores,
 so wall time is close to CPU time):
