@@ -8,7 +8,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM_HOME := $(abspath build/xschem_home)
 RTL := $(wildcard rtl/*.sv)
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out extract,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/layout/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists rtl layout deps test lock beh-loop model signoff crossings ci clean
@@ -25,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*/*.sch) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
 # drawn blocks: each script places the kit's devices and writes build/layout/NAME.gds
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 build/layout/%.gds: layout/%.tcl
 	@test -f "$(MAGICRC)" || { echo "no Magic set-up for the kit at $(MAGICRC) (is PDK_ROOT set?)"; exit 1; }
@@ -33,6 +35,13 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# the simulated netlist: Magic's flat extraction with the parallel fingers merged
+build/layout/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl tools/merge_extracted.py
+	rm -f $@ build/layout/$*.magic.spice
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > $*.extract.log 2>&1
+	@test -s build/layout/$*.magic.spice || { echo "no extraction of $* (see build/layout/$*.extract.log)"; exit 1; }
+	$(PYTHON) tools/merge_extracted.py build/layout/$*.magic.spice build/xschem/$*.spice $@
 
 rtl: build/rtl/loop_logic.vvp
 
