@@ -189,6 +189,19 @@ def operating_point(folder, header, netlist, extra):
     return bias, leak
 
 
+def mismatch_sample(header):
+    """True in a run with device mismatch on. Every sweep point steps gmin under the kit's ngspice
+    settings, so the trimmed codes, which no row judges, are swept at the corners only."""
+    switch = None
+    for line in pathlib.Path(header).read_text().splitlines():
+        words = line.lower().replace("=", " ").split()
+        if len(words) == 3 and words[:2] == [".param", "mc_mm_switch"]:
+            switch = float(words[2])
+    if switch is None:
+        raise spice.SimError(f"{header} sets no MC_MM_SWITCH")
+    return switch != 0
+
+
 def pump_tables(header, netlist, folder, codes=CODES, grid=GRID):
     """Leakage at vmid (positive when the idle pump sources), vmid, and for each code the up current
     sourced and the dn current sunk on the grid: table[code]["up" or "dn"]."""
@@ -207,11 +220,12 @@ def main():
     folder = spice.workdir()
     bias, leak = operating_point(folder, header, netlist, pfd_netlist(netlist))
     vmid = bias["vmid"]
-    grids = {code: GRID if code == 0 else TRIMMED_GRID for code in CODES}
-    spice.run(deck(header, netlist, bias, CODES, grids), folder, "cpmatch")
+    codes = (0,) if mismatch_sample(header) else CODES
+    grids = {code: GRID if code == 0 else TRIMMED_GRID for code in codes}
+    spice.run(deck(header, netlist, bias, codes, grids), folder, "cpmatch")
 
-    # untrimmed pump judged; the other codes are printed
-    for code in CODES:
+    # untrimmed pump judged; the other codes are printed at the corners
+    for code in codes:
         volts, up = sweep(folder, code, "up", grids[code])
         _, down = sweep(folder, code, "dn", grids[code])
         suffix = "" if code == 0 else f"_trim{code}"

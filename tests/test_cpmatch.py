@@ -70,3 +70,14 @@ def test_grids_cover_the_judged_range():
     assert cpmatch.GRID[0] <= cpmatch.RANGE[0] and cpmatch.GRID[-1] >= cpmatch.RANGE[1]
     assert np.allclose(np.diff(cpmatch.GRID), 0.02)
     assert 0.9 in [round(volts, 4) for volts in cpmatch.TRIMMED_GRID]
+
+
+def test_mismatch_sample_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert cpmatch.mismatch_sample(header)
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert not cpmatch.mismatch_sample(header)
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(cpmatch.spice.SimError):
+        cpmatch.mismatch_sample(header)
