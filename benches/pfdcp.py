@@ -15,7 +15,7 @@ from model import trim
 FREF = 100e6
 PERIOD = 1 / FREF
 REF_DELAY = 2e-9
-TRIALS = (0.05e-9, 0.45e-9)  # div edge against the ref edge for the first pass, about the drawn blocks' lock offsets
+TRIALS = (-0.05e-9, 0.4e-9)  # div edge against the ref edge for the first pass, about the drawn blocks' lock offsets
 WIDER = (-0.6e-9, 0.5e-9)
 TSTEP = 30e-12  # the pump charge a cycle moves by 0.01 fC against 10 ps steps
 SETTLE = 5  # cycles after hold is released before the charge is counted
