@@ -10,9 +10,9 @@ from meas import spice, wave
 from meas.mismatch import mismatch_pct, value_at
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-GRID = tuple(float(volts) for volts in np.round(np.arange(0.3, 1.5001, 0.02), 4))
-TRIMMED_GRID = tuple(float(volts) for volts in np.round(np.arange(0.3, 1.5001, 0.05), 4))  # codes 1-3, printed only
 RANGE = (0.4, 1.4)
+GRID = tuple(float(volts) for volts in np.round(np.arange(RANGE[0], RANGE[1] + 1e-4, 0.02), 4))  # the judged range
+TRIMMED_GRID = tuple(float(volts) for volts in np.round(np.arange(0.3, 1.5001, 0.05), 4))  # codes 1-3, printed only
 CODES = (0, 1, 2, 3)
 STATES = {"up": (1, 0), "dn": (0, 1)}  # sup, sdn
 LEVELS = ("pup", "pupb", "pdn", "pdnb")

@@ -124,8 +124,9 @@ with it.
 
 ## Results
 
-Schematic. `benches/cpmatch.py` sweeps `out` from 0.3 to 1.5 V with the pump held up-on and then
-down-on, at the static levels of a pfd held in reset, at every trim code. A first run takes the
+Schematic. `benches/cpmatch.py` sweeps `out` over 0.4 to 1.4 V (codes 1 to 3 over 0.3 to 1.5 V)
+with the pump held up-on and then down-on, at the static levels of a pfd held in reset, at every
+trim code. A first run takes the
 operating point of the bias block, the held pfd and the idle pump (its output at vmid), which gives
 the leakage, the pump's bias current and the pfd's levels. The sweeps then feed the pump that
 current and those levels. Under signoff's ngspice settings every point of a sweep falls back to
@@ -136,7 +137,9 @@ with the pfd in the sweeps too, at code 0 (70.47 and 70.51 uA).
 The pump comes first in both decks, so a mismatch sample draws the same values for it in both (on
 sample 11 the up current at 0.9 V from the first deck, put in the up state, agrees with the sweep to
 nine digits).
-Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed. Icp is at vmid
+Code 0 is swept by 0.02 V and judged; codes 1 to 3 are swept by 0.05 V and printed at the
+corners. The mismatch samples sweep code 0 alone, because with the pump extracted a sample took
+about a minute of CPU and no row judges the other codes. Icp is at vmid
 and mismatch is the worst of |Iup - Idn| / mean over 0.4 to 1.4 V. Leakage is the current into the
 filter with both pairs off at vmid, positive when sourced.
 
