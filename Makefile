@@ -89,5 +89,12 @@ ci: all deps
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# the datasheet's tables from the reports of the last make ci (make datasheet DATASHEET_RUN="...")
+.PHONY: datasheet
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo 'name the run that made the reports: make datasheet DATASHEET_RUN="..."'; exit 1; }
+	$(PYTHON) tools/datasheet.py build/signoff/sikspreadclock/report.json build/signoff/pfdcp/report.json \
+	  --run "$(DATASHEET_RUN)"
+
 clean:
 	rm -rf build
