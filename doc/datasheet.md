@@ -28,9 +28,9 @@ The IP is delivered in two parts:
 
  refin ─► refbuf ─┬────────────────────────────────────── clk_ref ─────► clk_ref
                   ▼
-                 pfd ══ up, dn ══► cp ─► lpf ── vtune ──► vco ◄═ coil
+        hold ──► pfd ══ up, dn ══► cp ─► lpf ── vtune ──► vco ◄═ coil
                   ▲  │ upc, dnc    ▲                      │  ▲ vreg
-                  │  ▼             │ hold, preset, trim   │  └── ldo ◄── bias ◄── en
+                  │  ▼             │ preset, trim         │  └── ldo ◄── bias ◄── en
                   │ lockwin ───────┼──────────────────────┼──── inwin ─────► inwin
                   │                │                      ├─► outbuf ─► clkout
                   └─ clk_div ◄─────┼────── mmd ◄──────────┘
@@ -270,8 +270,8 @@ Figures of the `signoff run` of each configuration in `make ci` (.ci/run on a cl
 <!-- end of characteristics -->
 
 The jitter row is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the jitter is built from .noise runs of the pump and the oscillator's impulse
-sensitivity function, never from a transient.
+transient, so the jitter comes from a budget built on .noise runs of the pump and the oscillator's
+impulse sensitivity function, never from a transient. That budget was not part of the run above.
 
 ## Power-up and calibration
 
@@ -366,7 +366,8 @@ yet, and the run that makes it is named here when it lands.
   the model follows the loop on a phase step.
 - The corners combine slow process with hot and fast process with cold. The shortest bench of each
   block was also run at the other combinations (slow and cold, fast and hot at low supply, passives
-  against transistors), outside the sign-off run, and these cases are still open there:
+  against transistors), outside the sign-off run. These cases are still open on the project's
+  pending list:
   - the lock window gave no decided window at ss, 1.71 V, -40 C and at ss with resistors and
     capacitors low (lockwin bench, crossing runs, schematic);
   - the divider gave one output edge and then none at ff, 1.71 V, 125 C with a 0.16 V swing a side
@@ -374,5 +375,5 @@ yet, and the run that makes it is named here when it lands.
     with resistors and capacitors low (slow_passives_low crossing run);
   - with the PFD extracted, the pfd and pump bench found no lock offset within its trials at ss,
     1.71 V, -40 C with resistors and capacitors high (slow_cold crossing run).
-- The control logic has not yet been through the place-and-route flow, so its timing and power rows
-  read "not in this run" until it has.
+- The control logic's timing and power come from its place-and-route flow. A run without the flow
+  gives them as "not in this run", and the total power then too.
