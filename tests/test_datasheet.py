@@ -159,6 +159,35 @@ def test_logic_power_adds_to_the_loop_power(tmp_path):
     assert "not in this run" not in total
 
 
+@pytest.mark.parametrize("log", ["setup_slack_slow_ns = 1.5\npower_mw = 0.75\n", "power_mw=2\npower_mw = 0.75\n"])
+def test_logic_power_printed_by_the_flow_bench_is_read_from_its_run(tmp_path, log):
+    run = small_run(tmp_path, [("power", "tt", 10.5)])
+    folder = run.folder / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+    logic, total = datasheet.power_lines(run)
+    assert "| 0.75 |" in logic and "| 11.25 |" in total
+
+
+@pytest.mark.parametrize("log", ["power_mw = lots\n", "power_mw = inf\n"])
+def test_garbled_logic_power_fails(tmp_path, log):
+    run = small_run(tmp_path, [("power", "tt", 10.5)])
+    folder = run.folder / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(log)
+    with pytest.raises(ReportError):
+        datasheet.power_lines(run)
+
+
+def test_flow_log_without_power_leaves_it_out_of_the_run(tmp_path):
+    run = small_run(tmp_path, [("power", "tt", 10.5)])
+    folder = run.folder / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("setup_slack_slow_ns = 1.5\nlogic_power_mw = 3\n")
+    logic, total = datasheet.power_lines(run)
+    assert "not in this run" in logic and "not in this run" in total
+
+
 def test_total_power_without_the_flow_is_not_in_the_run(tmp_path):
     run = small_run(tmp_path, [("power", "tt", 10.5)])
     logic, total = datasheet.power_lines(run)

@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -136,6 +137,26 @@ def load_rows(config_dir, name):
     return rows, results_table.row_sources(locked, own), sorted(drawn)
 
 
+def printed_figure(folder, name):
+    """A figure that a command bench printed but no row judges, from its run folder. signoff keeps
+    only the figures of rows and goals in report.json, and a goal on a missing figure fails the run."""
+    bench, figure = name.split(".", 1)
+    path = pathlib.Path(folder) / "spec" / bench / "tt" / "command.log"
+    if not path.is_file():
+        return None
+    value = None
+    for text in path.read_text(errors="replace").splitlines():
+        match = re.match(rf"\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", text)
+        if match:
+            try:
+                value = float(match.group(1))
+            except ValueError:
+                raise ReportError(f"{path}: {figure} is not a number: {match.group(1)!r}") from None
+            if not math.isfinite(value):
+                raise ReportError(f"{path}: {figure} is not finite")
+    return value
+
+
 def find_figure(report, name):
     """A figure of the run outside the rows (a goal's, or a check's), or None when no check gave it."""
     tables = [report.get("figures", {})]
@@ -158,6 +179,7 @@ class Run:
 
     def __init__(self, report_path, config_dir):
         self.report = load_report(report_path)
+        self.folder = pathlib.Path(report_path).parent
         self.name = self.report["name"]
         self.verdict, found = results_table.rows(self.report)
         self.status = {row: status for row, status, _ in found}
@@ -253,10 +275,12 @@ def row_line(run, row, parameter, conditions):
 def power_lines(run):
     """The logic's power from the flow, when the run has it, and the total with the loop's analog power."""
     logic = find_figure(run.report, LOGIC_POWER)
+    if logic is None:
+        logic = printed_figure(run.folder, LOGIC_POWER)
     analog = [value for where, value in run.values.get("power", []) if where == "tt"]
     total = NOT_RUN if logic is None or len(analog) != 1 else number(analog[0] + logic)
     entry = run.rows["power"]
-    lines = [line(["logic power", "routed logic, the flow's power report", "",
+    lines = [line(["logic power", "the flow's power report", "",
                    NOT_RUN if logic is None else number(logic), "", "mW", "", "", "routed logic"])]
     lines.append(line(["total power, analog and logic", "fractional N, in lock", "", total, "", "mW",
                        limit(entry), "", f"{run.sources['power']}, and routed logic"]))

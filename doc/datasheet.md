@@ -241,7 +241,7 @@ Figures of the `signoff run` of each configuration in `make ci` (.ci/run on a cl
 |---|---|---|---|---|---|---|---|---|
 | regulator rejection | 1 MHz ripple on VDD, oscillator as load | 40.75 (slow) | 43.3 | 45.11 (fast) | dB | at least 30 | pass | schematic |
 | analog power, whole loop | fractional N, in lock |  | 10.58 |  | mW | at most 30 | pass | schematic, cp and pfd extracted |
-| logic power | routed logic, the flow's power report |  | not in this run |  | mW |  |  | routed logic |
+| logic power | the flow's power report |  | not in this run |  | mW |  |  | routed logic |
 | total power, analog and logic | fractional N, in lock |  | not in this run |  | mW | at most 30 |  | schematic, cp and pfd extracted, and routed logic |
 | output buffer power | -40 and 125 C | 3.394 (slow, -40 C) | 4.136 (tt, -40 C), 4.36 (tt, 125 C) | 5.296 (fast, 125 C) | mW | at most 5.4 (budget) | pass | schematic |
 | divider power |  | 1.354 (slow) | 1.675 | 2.039 (fast) | mW | at most 3.7 (budget) | pass | schematic, pfd extracted |
