@@ -158,7 +158,7 @@ def printed_figure(folder, name):
 
 
 def find_figure(report, name):
-    """A figure of the run outside the rows (a goal's, or a check's), or None when no check gave it."""
+    """A figure that report.json holds outside the rows, or None when it holds none of that name."""
     tables = [report.get("figures", {})]
     tables += [check.get("figures", {}) for check in report.get("checks", {}).values() if isinstance(check, dict)]
     for table in tables:
