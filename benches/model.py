@@ -521,6 +521,9 @@ def main(argv=None):
     wave.emit("failures", results["failures"])
     wave.emit("cases", results["cases"])
     wave.emit("fail_flag", results["fail_flag"])
+    import jitter
+    for name, value in jitter.model_figures(params, path, header, netlist, folder, vdd, found, corner).items():
+        wave.emit(name, value)
     wave.emit("wall_time_s", clock.time() - began)
     wave.emit("cpu_s", children_cpu())
 
