@@ -229,10 +229,28 @@ def copy_device(words, name, nodes):
     return " ".join([name] + nodes + words[model:])
 
 
+BIAS_PORTS = ("ib_cp", "ib_pfd", "ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo", "ib_lockwin", "vref", "vmid")
+
+
+def bias_block(prefix, vdd, used):
+    """A bias block of its own, the outputs in used wired to the given nodes and every other current
+    output into a diode that stands for its consumer. Its supply is the .noise input."""
+    nodes = [used.get(port, f"{prefix}_{port}") for port in BIAS_PORTS]
+    lines = [f"V{prefix}dd {prefix}vdd 0 dc {vdd} ac 1", f"R{prefix}en {prefix}vdd {prefix}en 300",
+             f"X{prefix}bias {prefix}vdd 0 {prefix}en " + " ".join(nodes) + " bias"]
+    for port, node in zip(BIAS_PORTS, nodes):
+        if port in ("vref", "vmid"):
+            lines.append(f"C{prefix}{port} {node} 0 1p")
+        elif port not in used:
+            lines.append(f"X{prefix}{port} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
+    return lines
+
+
 def noise_deck(header, netlist, text, found, band, vtune, vdd, bias, pump_bias, pump_code):
-    """Device noise currents of the pair and the tail at the cycle's bias points, the varactor taps'
-    noise at the lock point, the regulator's output noise with the oscillator's current as load, and
-    the pump's output noise with both switches on and both off at the lock voltage."""
+    """Device noise currents of the pair and the tail at the cycle's bias points, the tail current's
+    noise from its mirror and the bias block, the varactor taps' noise at the lock point, the
+    regulator's output noise with the oscillator's current as load, and the pump's output noise with
+    both switches on and both off at the lock voltage."""
     pair = device_line(text, "vco", "XM1")
     tail = device_line(text, "vco", "XM4")
     lines = ["* oscillator, regulator and pump noise", f".include {header}", f".include {netlist}", ""]
@@ -252,19 +270,21 @@ def noise_deck(header, netlist, text, found, band, vtune, vdd, bias, pump_bias, 
     oscillator = [f"{line} ac 1" if line.startswith("Vtune ") else line for line in oscillator
                   if not line.startswith(("Vgate", "G"))]
     lines += ["", "* OSCILLATOR AT ITS LOCK POINT"] + oscillator
-    lines += ["", "* REGULATOR WITH THE OSCILLATOR'S CURRENT",
-              f"Vddl vddl 0 dc {vdd} ac 1", "Renl vddl enl 300",
-              "Xbiasl vddl 0 enl lcp lpfd lmmd lout lvco lldo llw lvref lvmid bias", "Clvmid lvmid 0 1p", "Clvref lvref 0 1p"]
-    for output in ("lcp", "lpfd", "lmmd", "lout", "lvco", "llw"):
-        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")  # the consumer's diode
-    lines += ["Xldol vddl 0 enl lvref lldo lvreg ldo",
+    lines += ["", "* TAIL MIRROR FED BY THE BIAS BLOCK, THE TAIL AT ITS MEAN LEVEL"]
+    lines += bias_block("m", vdd, {"ib_vco": "mib"})
+    for name, nodes in (("XM3", ["mib", "mib", "0", "0"]), ("XR1", ["mgt", "mib", "0"]), ("XC1", ["mgt", "0"]),
+                        ("XM4", ["mtail", "mgt", "0", "0"])):
+        lines.append(copy_device(device_line(text, "vco", name), f"Xm{name[1:]}", nodes))
+    lines += [f"Vmtail mtail 0 {float(np.mean(bias['xvco.tail'])):.6f}", "Hmirror nmirror 0 Vmtail 1"]
+    lines += ["", "* REGULATOR WITH THE OSCILLATOR'S CURRENT"] + bias_block("l", vdd, {"ib_ldo": "lldo", "vref": "lvref"})
+    lines += ["Xldol lvdd 0 len lvref lldo lvreg ldo",
               f"Iloadl lvreg 0 {found.ivreg[band]:.6g}"]  # noiseless, unlike a resistor
-    lines += ["", "* PUMP AT THE LOCK VOLTAGE", f"Vddp vddp 0 {vdd}", f"Iibp vddp pib {pump_bias['ib']:.9g}",
-              f"Vpvmid pvmid 0 {pump_bias['vmid']:.9g}"]
+    lines += ["", "* PUMP AT THE LOCK VOLTAGE, FED BY THE BIAS BLOCK"] + bias_block("p", vdd, {"ib_cp": "pib"})
+    lines += [f"Vpvmid pvmid 0 {pump_bias['vmid']:.9g}"]
     lines += [f"Vc{name[1:]} c{name[1:]} 0 {pump_bias[name]:.9g}" for name in cpmatch.LEVELS]
     lines += [f"Vpt1 pt1s 0 {vdd * (pump_code >> 1 & 1)}", f"Vpt0 pt0s 0 {vdd * (pump_code & 1)}",
               "Rpt1 pt1s pt1 300", "Rpt0 pt0s pt0 300", "Rppreset ppreset 0 300",
-              "Xcpn vddp 0 cup cupb cdn cdnb pib ppreset pt1 pt0 pvmid pout cp",
+              "Xcpn pvdd 0 cup cupb cdn cdnb pib ppreset pt1 pt0 pvmid pout cp",
               f"Vpout pout 0 dc {vtune:.6f} ac 1", "Hpump npump 0 Vpout 1"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
@@ -278,7 +298,8 @@ def noise_deck(header, netlist, text, found, band, vtune, vdd, bias, pump_bias, 
         lines += analysis(f"ntail{point}", f"vtg{point}", f"tail{point}")
     for tap in oscchar.TAPS:
         lines += analysis(f"xvco.{tap}", "vtune", tap)
-    lines += analysis("lvreg", "vddl", "ldo")
+    lines += analysis("nmirror", "vmdd", "mirror")
+    lines += analysis("lvreg", "vldd", "ldo")
     # both switches on swaps each pair of levels; alter keeps the circuit loaded, where reset reloads it
     swapped = {"pup": "pupb", "pupb": "pup", "pdn": "pdnb", "pdnb": "pdn"}
     for state in ("on", "off"):
@@ -364,15 +385,24 @@ def budget(params, header, netlist, folder, vdd, found):
     lp = noise.isf_at(isf["lp"], cycle)
     tail_isf = noise.isf_at(isf["tail"], cycle)
     rate = np.zeros(freq.size)
+    own = {}
     for device, sensitivity in (("pair", tail_isf - lp), ("tail", -tail_isf)):
-        white, excess = [], []
+        white, excess, whole = [], [], []
         for point in range(CYCLE_POINTS):
             source_freq, density = read_noise(folder, f"{device}{point}")
             white.append(density[-1])
-            excess.append(np.maximum(noise.interpolate_density(freq, source_freq, density) - density[-1], 0.0))
+            whole.append(noise.interpolate_density(freq, source_freq, density))
+            excess.append(np.maximum(whole[-1] - density[-1], 0.0))
+        own[device] = np.mean(whole, axis=0)
         part = noise.cyclostationary_density(freq, sensitivity, np.array(white), np.array(excess))
         # the second device of the pair is the first half a cycle on, with the tail's own symmetry
         rate += 2 * part if device == "pair" else part
+
+    # The mirror's and the bias block's noise reach the tail through R1 C1, so only its low-frequency
+    # part matters, and it is carried by the tail's mean sensitivity.
+    mirror_freq, mirror = read_noise(folder, "mirror")
+    mirrored = np.maximum(noise.interpolate_density(freq, mirror_freq, mirror) - own["tail"], 0.0)
+    rate += float(np.mean(tail_isf)) ** 2 * mirrored / (2 * math.pi * freq) ** 2
     inductance, resistance, substrate_c, substrate_r = coil_values(text)
     omega = 2 * math.pi * oscillation
     coil = 4 * noise.BOLTZMANN * (celsius + noise.KELVIN) * (

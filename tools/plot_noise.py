@@ -45,7 +45,8 @@ def main():
 
     figure, axes = plt.subplots(figsize=(7, 4.6), dpi=90)
     for name, series in levels.items():
-        style = {"color": "black", "linewidth": 1.2, "linestyle": "--"} if name == "total" else {"linewidth": 1}
+        # the total goes wide and underneath, so a source that makes all of it stays visible
+        style = {"color": "0.7", "linewidth": 4, "zorder": 1} if name == "total" else {"linewidth": 1, "zorder": 2}
         axes.semilogx(freq, series, label=LABELS.get(name, name), **style)
     axes.set_ylim(max(min(levels["total"]) - 60, -200), max(levels["total"]) + 10)
     axes.set_xlabel("offset (Hz)")

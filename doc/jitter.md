@@ -37,6 +37,13 @@ a cycle later and adds the same again. M4 sees h_tail. The coil's series resista
 substrate resistors enter as their parallel noise current at the carrier, 4kT R_s / |R_s + jωL|^2
 and 4kT ω²C²R / (1 + ω²C²R²), at lp and at ln.
 
+The tail current also carries the noise of its mirror (M3, R1, C1) and of the bias block's 50 uA,
+multiplied by 36. A copy of M3, R1, C1 and M4 fed by a bias block of its own, with the tail held at
+its mean level, gives the tail's whole noise current, and what exceeds M4's own noise is added as
+<h_tail>² S_mirror(f) / (2π f)². R1 and C1 filter it above about 10 MHz, so only its low-frequency
+part counts, and that part reaches the phase through the mean of the tail's sensitivity (the tail
+current moves the swing, and the swing moves the varactors).
+
 The varactor taps' dividers are a voltage noise on vlo and vhi. Their densities come from .noise of
 the cell at its DC operating point at the lock voltage, and their frequency gains from three short
 transients that move each tap by 50 mV with a current into it (207 MHz/V on vlo and 26 MHz/V on vhi
@@ -46,7 +53,7 @@ at tt).
 
 | source | how | transfer to the output phase |
 |---|---|---|
-| pump | .noise of the pump's output current at the lock voltage with both switches on and with both off, weighted by the on-time fraction (the PFD pulse times fref, 0.085 at tt) | (2π/Icp)² \|CL\|² |
+| pump | .noise of the pump's output current at the lock voltage with both switches on and with both off, its bias current from a bias block of its own, weighted by the on-time fraction (the PFD pulse times fref, 0.085 at tt) | (2π/Icp)² \|CL\|² |
 | filter | 4kT R1 and 4kT R3 at the corner's values, each to vtune through the filter with the pump open | (Kvco/f)² \|1/(1+T)\|² |
 | taps | as above | (K_tap/f)² \|1/(1+T)\|² |
 | regulator | .noise of VREG with the bias block, and the oscillator's VREG current as a noiseless load | (K_push/f)² \|1/(1+T)\|² |
@@ -62,11 +69,12 @@ squares.
 The following are left out of the estimate:
 
 - the PFD's own delay noise (the pump's output current noise is in);
-- the bias currents of the pump and the oscillator, which are ideal sources in the noise decks;
 - the channel noise of the varactors and bank switches, the output buffer, and the load of the
   divider and buffer on the tank;
 - the three inverters after the reference buffer's trigger;
-- the divider, at its allocation only.
+- the divider, at its allocation only;
+- the correlation between sources that share the bias block's noise (the pump, the tail and the
+  regulator each take it from a bias block of their own, and their shares add as independent).
 
 ## Results
 
@@ -76,8 +84,8 @@ kicked run.
 
 | source | jitter (ps rms) | L at 100 kHz (dBc/Hz) | L at 1 MHz (dBc/Hz) | plan (ps) |
 |---|---|---|---|---|
-| oscillator | 0.277 | -109.8 | -114.1 | 0.8 |
-| pump | 0.616 | -102.6 | -107.3 | 1.2 with the PFD |
+| oscillator | 1.718 | -94.4 | -97.6 | 0.8 |
+| pump | 0.660 | -102.6 | -106.2 | 1.2 with the PFD |
 | filter resistors | 0.294 | -111.4 | -112.7 | |
 | varactor taps | 0.530 | -98.3 | -115.7 | |
 | regulator | 20.268 | -70.0 | -78.4 | 0.6 |
@@ -85,13 +93,21 @@ kicked run.
 | reference (assumed) | 0.081 | -121.4 | -124.3 | 0.5 with the buffer |
 | reference buffer | 0.049 | -125.6 | -128.5 | |
 | divider (allocation) | 0.3 | | | 0.3 |
-| total | 20.29 | -70.0 | -78.4 | 2.0 |
+| total | 20.36 | -69.9 | -78.3 | 2.0 |
 
-The free-running oscillator reads -116.6 dBc/Hz at 1 MHz. Without the regulator the sources add
-to 0.99 ps. The regulator's noise through the oscillator's pushing (-193 MHz/V at vmid) misses the
-specification's 2.5 ps by a factor of eight, and the failure note on regulator noise gives the
-numbers and the candidates for a fix. plots/phase_noise.png (tools/plot_noise.py on the run's
-jitter/phase_noise.csv) shows each source at the output, and the regulator lies under the total.
+Without the regulator the sources add to 1.98 ps. The regulator's noise through the oscillator's
+pushing (-193 MHz/V at vmid) misses the specification's 2.5 ps by a factor of eight, and the failure
+note on regulator noise gives the numbers and the candidates for a fix. The other sources leave the
+regulator 1.5 ps.
+
+The oscillator takes twice its allocation. The free-running oscillator reads -100.1 dBc/Hz at
+1 MHz, and most of it is the tail mirror's noise (1.9 nA/rtHz at 1 MHz in the 1.8 mA tail, against
+84 pA/rtHz from M4 alone). Without that term the same kicks and devices gave 0.28 ps and
+-116.6 dBc/Hz (the run before the mirror was added, same command). A larger C1 on the mirror's gate
+would lower it between the loop bandwidth and 10 MHz.
+
+plots/phase_noise.png (tools/plot_noise.py on the run's jitter/phase_noise.csv) shows each source at
+the output, and the regulator's line runs along the total.
 
 ![phase noise by source](../plots/phase_noise.png)
 
@@ -115,16 +131,22 @@ left out. The modulator's shaped noise near 2 MHz read up to -76 dBc in a five-b
 tone in it (scratch analysis of a 2^14 record at tt), so the largest sum alone would report noise. When nothing stands out, the bench
 says so and prints the highest level found as a bound.
 
-At tt the largest spur is -84.0 dBc at 97.66 kHz (band 8), against the stretch row's -45 dBc. A
-record of 2^14 edges gave -86.8 dBc at the same frequency (scratch run of the same testbench on the
-tt parameters), so the level moves by a few dB with the record. The spur run costs about 30 s of
-one core at each corner.
+| corner | band | largest spur | at | stands over the noise |
+|---|---|---|---|---|
+| tt | 8 | -84.0 dBc | 97.66 kHz | yes |
+| slow | 2 | -79.2 dBc (a bound) | 1367 kHz | no |
+| fast | 15 | -68.1 dBc | 97.66 kHz | yes |
+
+The stretch row's limit is -45 dBc. The tt figure is from the run of the results above, and slow
+and fast from `signoff sim signoff/sikspreadclock.toml model --corner slow,fast -j 2` with the same
+spur code. A record of 2^14 edges gave -86.8 dBc at tt at the same frequency (scratch run of the
+same testbench on the tt parameters), so the level moves by a few dB with the record.
 
 ## CPU time
 
-At tt the model bench took 659 s of CPU with the budget and the spur (user and system of
+At tt the model bench took 673 s of CPU with the budget and the spur (user and system of
 `signoff sim` under GNU time) against 345 s without them. The bench's own count of what the two
-parts ran (noise_cpu_s) was 235 s. The spur run alone took about 30 s (a scratch run of the same
-testbench on the tt parameters), so the budget's ngspice runs took about 200 s: the kicked and
-reference transients, the tap transients, the pump's and the buffer's operating points and one
-deck of 37 .noise analyses.
+parts ran (noise_cpu_s) was 239 s. The spur alone took 31 s at slow and 32 s at fast, so the
+budget took about 205 s: the kicked and reference transients, the tap transients, the pump's and
+the buffer's operating points and one deck of 38 .noise analyses. At slow and fast the bench runs
+the spur alone.

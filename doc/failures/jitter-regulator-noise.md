@@ -1,8 +1,8 @@
 # Regulator noise through pushing misses the jitter row
 
-The first complete jitter budget gave 20.3 ps rms from 10 kHz to 50 MHz at tt against the
+The first complete jitter budget gave 20.4 ps rms from 10 kHz to 50 MHz at tt against the
 specification's 2.5 ps. The regulator alone gave 20.27 ps, and every other source together gave
-0.99 ps.
+1.98 ps.
 
 ## What was seen
 
@@ -17,7 +17,8 @@ specification's 2.5 ps. The regulator alone gave 20.27 ps, and every other sourc
 
 ## Cause
 
-With vref replaced by an ideal source and the regulator's bias by an ideal 20 uA, the output noise
+With vref replaced by an ideal source and the regulator's bias by an ideal 20 uA (a round value, not
+the bias block's own), the output noise
 at 1 MHz is still 0.59 uV/rtHz (scratch .noise deck, tt, the regulator from the model bench's noise
 deck). The regulator's own error amplifier sets the level, doubled by its divider, and the
 reference filter (R1, C1) cannot help above 33 kHz. The budget's allocation for the regulator was
@@ -26,7 +27,7 @@ reference filter (R1, C1) cannot help above 33 kHz. The budget's allocation for 
 ## Fix
 
 Not made here, because it changes the regulator or the oscillator. The remaining sources allow the
-regulator about 2.3 ps, so its noise must fall by about 19 dB across 100 kHz to 10 MHz, or the
+regulator about 1.5 ps, so its noise must fall by about 22 dB across 100 kHz to 10 MHz, or the
 pushing by as much. The candidates are:
 
 - a lower-noise error amplifier (a wider input pair at more current, and no gain of two from the
@@ -37,5 +38,5 @@ pushing by as much. The candidates are:
 ## Run
 
 `signoff sim signoff/sikspreadclock.toml model --corner tt -j 1`, model bench with the jitter
-budget (benches/jitter.py), schematic netlists with the PFD and pump extracted. jitter_ps = 20.29,
+budget (benches/jitter.py), schematic netlists with the PFD and pump extracted. jitter_ps = 20.36,
 jitter_ldo_ps = 20.27, jitter_ldo_nv_1mhz = 663, jitter_pushing_mhz_per_v = -193.1.
