@@ -128,8 +128,9 @@ main lobe, so a tone between bins reads within 0.5 dB. A phase tone of peak A gi
 20 log10(A/2) dBc. The multiples of 97.66 kHz up to 50 MHz are searched, and a tone counts only
 when its bin stands 15 dB over the median of the bins within 24 of it, the tones' own main lobes
 left out. The modulator's shaped noise near 2 MHz read up to -76 dBc in a five-bin sum with no
-tone in it (scratch analysis of a 2^14 record at tt), so the largest sum alone would report noise. When nothing stands out, the bench
-says so and prints the highest level found as a bound.
+tone in it (scratch analysis of a 2^14 record at tt), so the largest sum alone would report noise.
+When nothing stands out, the bench says so and prints the highest level found as a bound
+(frac_spur_standing = 0).
 
 | corner | band | largest spur | at | stands over the noise |
 |---|---|---|---|---|
