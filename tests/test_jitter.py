@@ -88,3 +88,20 @@ def test_plot_tool_draws_a_table_and_refuses_a_garbled_one(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_noise.py"), str(table), "--run", "pytest",
                            "--out", str(out)], capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
+
+
+def test_read_noise_squares_the_density_and_refuses_a_short_sweep(tmp_path):
+    freq = np.geomspace(1e4, 1e9, 21)
+    lines = [" frequency       onoise_spectrum"] + [f" {value:.8e}  {2e-9:.8e}" for value in freq]
+    (tmp_path / "noise_good.txt").write_text("\n".join(lines) + "\n")
+    found, density = jitter.read_noise(tmp_path, "good")
+    assert found == pytest.approx(freq)
+    assert density == pytest.approx(np.full(21, 4e-18))
+    (tmp_path / "noise_short.txt").write_text("\n".join(lines[:12]) + "\n")
+    with pytest.raises(WaveError):
+        jitter.read_noise(tmp_path, "short")
+    (tmp_path / "noise_garbled.txt").write_text("\n".join(lines[:5] + [" 1e5 x"] + lines[5:]) + "\n")
+    with pytest.raises(WaveError):
+        jitter.read_noise(tmp_path, "garbled")
+    with pytest.raises(WaveError):
+        jitter.read_noise(tmp_path, "missing")
