@@ -248,13 +248,14 @@ def stimulus(band, code, t_close, t_hold, t_ref0=REFERENCE_START, edge=100e-12):
         "",
         "* SEQUENCER STATE: enabled, bank preset, pump released at t_hold, divider at t_close",
         "Ven en_src 0 {vdd}",
-        "Ren en_src en_l 100",
+        "Ren_bias en_src en_bias_l 100",
+        "Ren_reg en_src en_reg_l 100",
         f"Vhold hold_src 0 pwl(0 {{vdd}} {t_hold:.12g} {{vdd}} {t_hold + edge:.12g} 0)",
         "Rhold hold_src hold_l 100",
         "Vpreset preset_src 0 0",
         "Rpreset preset_src preset_l 100",
-        f"Vrstn rstn_src 0 pwl(0 0 {t_close:.12g} 0 {t_close + edge:.12g} {{vdd}})",
-        "Rrstn rstn_src rstn_l 100",
+        f"Vmmd_rst mmd_rst_src 0 pwl(0 {{vdd}} {t_close:.12g} {{vdd}} {t_close + edge:.12g} 0)",
+        "Rmmd_rst mmd_rst_src mmd_rst_l 100",
     ]
     for bit in range(4):
         level = "{vdd}" if band >> bit & 1 else "0"
@@ -298,8 +299,8 @@ def loop_deck(header, netlist, vdd, n, band, vtune, t_close, t_hold, t_ref0, t_s
     lines += [
         "",
         "* DEVICE UNDER TEST",
-        "Xtop vdd 0 vddd refin clkout en_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l p3_l p2_l p1_l p0_l pext_l",
-        "+ rstn_l clk_ref clk_div inwin vtune vreg sikspreadclock",
+        "Xtop vdd 0 vddd refin clkout en_bias_l en_reg_l hold_l preset_l b3_l b2_l b1_l b0_l trim1_l trim0_l",
+        "+ p3_l p2_l p1_l p0_l pext_l mmd_rst_l clk_ref clk_div inwin vtune vreg sikspreadclock",
         "Cclkout clkout 0 200f",
         "",
     ]

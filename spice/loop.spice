@@ -1,10 +1,10 @@
 * sikspreadclock loop: every analog block, with estimated wire loads beside each instance drawn only as a schematic (pfd and cp carry their extracted wiring)
 
-.subckt loop VDD VSS refin clkout en hold preset b3 b2 b1 b0 trim1 trim0 p3 p2 p1 p0 pext rstn
+.subckt loop VDD VSS refin clkout en_bias en_reg hold preset b3 b2 b1 b0 trim1 trim0 p3 p2 p1 p0 pext rstn
 + clk_ref clk_div inwin vtune vreg
 
 * BIAS AND REGULATOR
-xbias VDD VSS en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias
+xbias VDD VSS en_bias ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias
 cw_bias1 ib_cp VSS 10f
 cw_bias9 ib_pfd VSS 10f
 cw_bias2 ib_mmd VSS 15f
@@ -14,7 +14,7 @@ cw_bias5 ib_ldo VSS 10f
 cw_bias6 ib_lockwin VSS 10f
 cw_bias7 vref VSS 10f
 cw_bias8 vmid VSS 10f
-xldo VDD VSS en vref ib_ldo vreg ldo
+xldo VDD VSS en_reg vref ib_ldo vreg ldo
 cw_ldo vreg VSS 40f
 
 * REFERENCE PATH

@@ -37,8 +37,8 @@ The IP is delivered in two parts:
                        │           │        ▲ p, pext, rstn
                        └───────────┼────────┼──────────── clk_div ─────► clk_div
                                    │        │
-   kit buffers on VDDD:  hold_l, preset_l, trim_l, b_l, p_l, pext_l, rstn_l, en_l ◄── hold, preset,
-                                                                  trim, bank, p, pext, mmd_rst, en_bias
+   kit cells on VDDD:  hold_l, preset_l, trim_l, b_l, p_l, pext_l, mmd_rst_l, en_bias_l, en_reg_l
+                       ◄── hold, preset, trim, bank, p, pext, mmd_rst, en_bias, en_reg
 ```
 
 ## Pins
@@ -46,7 +46,8 @@ The IP is delivered in two parts:
 ### Analog macro
 
 Every port of the subcircuit `sikspreadclock`. The control inputs (suffix `_l`) enter through
-sky130_fd_sc_hd__buf_2 cells supplied from VDDD, so they take logic levels from the control logic.
+sky130_fd_sc_hd__buf_2 cells (mmd_rst_l through an sky130_fd_sc_hd__inv_2) supplied from VDDD, so
+they take logic levels from the control logic.
 
 | pin | direction | supply | description |
 |---|---|---|---|
@@ -58,23 +59,21 @@ sky130_fd_sc_hd__buf_2 cells supplied from VDDD, so they take logic levels from 
 | clk_ref | out | VDD | buffered reference, to the logic's clk_ref |
 | clk_div | out | VDD | divided clock, to the logic's clk_div |
 | inwin | out | VDD | high when the last cycle's phase error was inside the lock window, to the logic's inwin |
-| en_l | in | VDDD | high enables the bias block and the regulator together |
+| en_bias_l | in | VDDD | high enables the bias block |
+| en_reg_l | in | VDDD | high enables the regulator |
 | hold_l | in | VDDD | high holds the PFD in reset, so the pump is off |
 | preset_l | in | VDDD | high ties the pump output, and so vtune, to vmid |
 | b3_l, b2_l, b1_l, b0_l | in | VDDD | capacitor bank code, b3_l the most significant bit, from bank[3:0] |
 | trim1_l, trim0_l | in | VDDD | pump current trim, from trim[1:0] |
 | p3_l, p2_l, p1_l, p0_l, pext_l | in | VDDD | divider modulus, from p[3:0] and pext |
-| rstn_l | in | VDDD | low holds the divider, so it is driven with the complement of mmd_rst |
+| mmd_rst_l | in | VDDD | high holds the divider (the macro inverts it into the divider's rstn) |
 | vtune | analog | | loop filter output at the oscillator, for observation only |
 | vreg | analog | | regulator output at the oscillator's centre tap, for observation only |
 
 - vtune and vreg are left unconnected in the product. Any load on vtune adds to the filter's last
   capacitor and moves the loop, and any load on vreg adds to the regulator's.
-- The macro has one enable. The logic's en_bias drives en_l, and en_reg has no pin on this revision,
-  so the regulator starts together with the bias, 1 us earlier than the sequence allows. This
-  connection has not been simulated, because the transistor benches hold en_l high and the model
-  keeps the two enables apart.
-- The inverter between mmd_rst and rstn_l is not part of the macro.
+- The transistor benches hold en_bias_l and en_reg_l high from the start, so the sequence of the
+  two enables is simulated only in the model, where the logic drives them apart.
 
 ### Control logic
 
@@ -89,12 +88,12 @@ sky130_fd_sc_hd__buf_2 cells supplied from VDDD, so they take logic levels from 
 | reg_rdata[15:0] | out | none | read data, combinational from reg_addr |
 | lock | out | clk_ref | loop in lock, cleared at once on a reference loss |
 | fail | out | clk_ref | calibration or lock failed, sticky |
-| en_bias | out | clk_ref | to en_l |
-| en_reg | out | clk_ref | no pin on this revision of the macro |
+| en_bias | out | clk_ref | to en_bias_l |
+| en_reg | out | clk_ref | to en_reg_l |
 | bank[3:0] | out | clk_ref | to b3_l to b0_l |
 | hold | out | clk_ref, and at once from the loss detector | to hold_l |
 | preset | out | clk_ref | to preset_l |
-| mmd_rst | out | clk_ref | divider realignment pulse of two clk_ref cycles, through an inverter to rstn_l |
+| mmd_rst | out | clk_ref | divider realignment pulse of two clk_ref cycles, to mmd_rst_l |
 | trim[1:0] | out | clk_ref | to trim1_l and trim0_l |
 | p[3:0], pext | out | clk_div | to p3_l to p0_l and pext_l, straight from flops |
 | inwin | in | clk_ref | from the macro's inwin |
