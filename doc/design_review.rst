@@ -234,3 +234,21 @@ the block benches, each in `signoff sim` at the corner named.
      - agree bench at every corner (row model_agreement): 8.2, 12.2 and 8.1 % at tt, slow and fast
        with the schematic PFD, 20.3, 38.7 and 17.6 % with the drawn PFD and pump extracted, whose lock
        offset the model does not carry yet (pending list).
+   * - R22
+     - The top level had one enable for the bias block and the regulator, and a divider reset of the
+       opposite sense to the logic's mmd_rst, so connected to the logic the regulator would start
+       with the bias and the divider would run only while held.
+     - start-up sequence and divider lost at integration
+     - en_bias_l and en_reg_l through their own kit buffers, and mmd_rst_l through a kit inverter into
+       the divider's rstn (failure note top-enable-reset-pins).
+     - loop bench at tt before and after (hold10 1.00153 and 1.00158 ns); every loop deck drives the
+       new pins. The two enables in sequence are run in the model only.
+   * - R23
+     - The regulator's output noise (0.66 uV/rtHz at 1 MHz) reaches the oscillator through its
+       pushing (-193 MHz/V, as large as Kvco, because the varactors' gates sit on the tank's DC level,
+       which is VREG), and the loop does not remove it above its bandwidth.
+     - jitter 20.4 ps rms against 2.5
+     - Not fixed yet: the regulator's noise or the pushing must fall by about 22 dB (jitter note and
+       failure note jitter-regulator-noise).
+     - jitter budget of the model bench at tt (row jitter, an estimate from .noise and the
+       oscillator's impulse sensitivity).
