@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl layout deps test lock beh-loop model signoff crossings ci clean
+.PHONY: all netlists rtl layout deps test lock beh-loop model flow signoff crossings ci clean
 
 all: netlists rtl layout
 
@@ -66,6 +66,10 @@ beh-loop: all deps
 MODEL_PARAMS ?= tests/cases/model_tt.params
 model: deps
 	$(PYTHON) benches/modelrun.py compile --params $(MODEL_PARAMS) --folder build/model
+
+# the control logic through the stock OpenROAD flow, with its routed timing reports in build/flow
+flow:
+	flow/run.sh build/flow
 
 signoff: all deps
 	$(SIGNOFF) run $(CONFIG)
