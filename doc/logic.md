@@ -335,3 +335,96 @@ assertions of the logic bench are the model's own and are not listed here.
 
 The tests are run by `python3 -m pytest -q tests/test_rtl.py tests/test_mash.py` (about 90 s, most
 of it the ngspice deck and the noloss case).
+
+## Flow
+
+The logic goes through the stock OpenROAD flow scripts (ORFS in $FLOW_HOME) on the sky130hd
+platform by one script, `flow/run.sh [WORK]` (`make flow` writes build/flow/). The script runs the
+flow from the RTL to the filled, routed and extracted design with flow/config.mk and
+flow/constraint.sdc, then times the routed design in one OpenROAD session for each library corner
+with flow/report.tcl. Every folder of the flow lies under the work folder, so $FLOW_HOME is only
+read. The flow bench (benches/flow.py) runs the script in its own run folder and reads its reports.
+
+### Constraints
+
+| item | setting |
+|---|---|
+| clk_ref | 10 ns |
+| clk_div | 7.0 ns, high for 2.8 ns (8 oscillator cycles at 2.8 GHz) |
+| clock groups | asynchronous, every crossing goes through synchronisers or the handshake |
+| derate | 0.95 early, 1.05 late, on cell and net delays |
+| slow corner | sky130_fd_sc_hd__ss_100C_1v60 (CORNERS = slow fast, SLOW_LIB_FILES) |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (FAST_LIB_FILES) |
+| repair margins | 0.1 ns for setup and hold |
+| utilisation | 40 % at the floorplan, place density 0.60 |
+
+Both library corners lie outside the product's range (1.71 V at 125 C, 1.89 V at -40 C) on the safe
+side of supply. The kit has no Liberty at 125 C.
+
+| port | budget | against |
+|---|---|---|
+| reg_we, reg_addr, reg_wdata in, reg_rdata, lock, fail out | 3 ns of the cycle outside, min 0 | mean clk_ref arrival at our registers |
+| inwin | arrives up to 4 ns after clk_ref, min 0 | clk_ref at the port |
+| en_bias, en_reg, bank, trim, hold, preset | settled 5 ns after clk_ref | clk_ref at the port |
+| mmd_rst | settled 3 ns after clk_ref | clk_ref at the port |
+| p, pext | settled 2 ns after clk_div | clk_div at the port |
+| rst_n | false path (synchronised in each domain) | |
+
+The register bus master sits on the same clk_ref tree, so its budgets count from the mean clock
+arrival once the tree is built (the SDC sources signoff's sdc.tcl and is read again after the tree).
+The analog blocks see the clock at the port, so their budgets count from there.
+
+### Flow settings that the design needs
+
+- The adders stay operators through synthesis (SWAP_ARITH_OPERATORS, a hierarchical netlist, no
+  full-adder map). Mapped as ripple chains, the 20-bit modulator sums took 8 to 13 ns at the slow
+  corner against the 7 ns clk_div.
+- After the clock tree, flow/post_cts.tcl moves the clock pins of the five divider code flops onto
+  the clk_div port net, reads the SDC again and repairs timing (SKIP_CTS_REPAIR_TIMING with
+  POST_CTS_TCL). On the leaves of the balanced tree p arrived 3.0 ns after clk_div.
+
+### Results
+
+From `signoff sim signoff/sikspreadclock.toml flow -j 1` (flow bench, routed layout with extracted
+parasitics, STA one library corner a session with the derate applied).
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.188 ns (p[3]) | 1.397 ns (p[2]) |
+| worst hold slack | 0.318 ns (step_high) | 0.144 ns (step_high) |
+| latest p or pext arrival after clk_div | 1.812 ns (p[3]) | 0.603 ns (p[2]) |
+| mmd_rst arrival after clk_ref | 2.649 ns | 0.959 ns |
+
+| figure | value |
+|---|---|
+| detailed-route violations | 0 (antenna check 0 after one diode) |
+| derate read back from the flow's written SDC | 5 % |
+| standard cells | 6663 (686 flops, 5242 gates, 149 inverters, 491 repair buffers, 94 clock buffers, one diode) |
+| cell area | 61002 um2, 48 % of a 127356 um2 core |
+| power, typical library, the flow's default activity | 34.5 mW |
+| run time | 33.0 minutes of wall time, 57.9 CPU minutes at 2 threads |
+
+The power figure uses OpenSTA's default activity with no simulation behind it, so every input and
+register is taken to toggle on one clock edge in ten. It is an estimate of the order of the logic's
+power, not a measured figure.
+
+Routing takes most of the run. Global routing with its pin access and repair took 9.4 CPU
+minutes, and detailed routing took 41.7, most of it in the router's pin access and its first four
+optimisation passes.
+
+### Half-cycle paths of the reference-loss detector
+
+The first synchroniser flop (gray_meta) and the loss flag (lost_div) take the falling edge of
+clk_div, so their paths on clk_div get the high time (2.8 ns) or the low time (4.2 ns). The routed
+timing of the same run:
+
+| path | check | slow | fast |
+|---|---|---|---|
+| history compare into lost_div (rise to fall) | setup | 0.745 ns | 2.177 ns |
+| same | hold | 2.515 ns | 0.786 ns |
+| lost_div through the freeze into the spread profile (fall to rise) | setup | 0.549 ns | 2.952 ns |
+| gray_meta into gray_sync (fall to rise) | hold | 3.431 ns | 2.986 ns |
+| reset release into gray_meta and lost_div (rise to fall) | recovery | 1.518 ns | 2.309 ns |
+
+So clk_div must stay high at least 2.8 - 0.745 = 2.06 ns and low at least 4.2 - 0.549 = 3.65 ns at
+the slow library corner. The mmd's high time itself is not measured by any bench.
