@@ -17,7 +17,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # TIMING CORNERS
-# Both libraries lie outside the product's range (1.71 V at 125 C, 1.89 V at -40 C), on the safe side.
+# Both libraries lie outside the product's supply range (1.71 V to 1.89 V), on the safe side.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -29,7 +29,7 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 # SYNTHESIS
-# A 20-bit modulator sum mapped as a ripple of fa or maj3 cells takes 8 to 12 ns at the slow
+# A 20-bit modulator sum mapped as a ripple of fa or maj3 cells takes 9 to 14 ns at the slow
 # corner. The adders are kept as operators, so that the flow can swap in a faster architecture
 # where a path fails, which needs a hierarchical netlist.
 export ADDER_MAP_FILE :=

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD flow on sscg_ctrl and writes the routed timing reports.
 # Usage: flow/run.sh [WORK_FOLDER]   (default build/flow)
 set -euo pipefail
 
@@ -27,7 +26,6 @@ platform=sky130hd
 design=sscg_ctrl
 results=$work/results/$platform/$design/base
 logs=$work/logs/$platform/$design/base
-reports=$work/reports/$platform/$design/base
 flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads")
 
 if ! "${flow[@]}" "$logs/6_report.log" "$results/6_final.sdc" > "$work/flow.log" 2>&1; then
