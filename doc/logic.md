@@ -377,7 +377,7 @@ The analog blocks see the clock at the port, so their budgets count from there.
 ### Flow settings that the design needs
 
 - The adders stay operators through synthesis (SWAP_ARITH_OPERATORS, a hierarchical netlist, no
-  full-adder map). Mapped as ripple chains, the 20-bit modulator sums took 8 to 13 ns at the slow
+  full-adder map). Mapped as ripple chains, the 20-bit modulator sums took 9 to 14 ns at the slow
   corner against the 7 ns clk_div.
 - After the clock tree, flow/post_cts.tcl moves the clock pins of the five divider code flops onto
   the clk_div port net, reads the SDC again and repairs timing (SKIP_CTS_REPAIR_TIMING with
