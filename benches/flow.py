@@ -28,9 +28,15 @@ def figures(work):
     typical_corner, typical = sta.sections(read(work / "sta_typical.rpt"))
     if typical_corner != "typical":
         raise BenchError(f"sta_typical.rpt is of corner {typical_corner}")
-    for name in ("divider_code", "half_cycle_setup", "half_cycle_hold"):
+    for name in ("divider_code", "half_cycle_setup", "half_cycle_hold", "checks"):
         if name not in slow["sections"] or name not in fast["sections"]:
             raise BenchError(f"a corner report has no {name} section")
+
+    # An unconstrained endpoint or a port without a budget would drop paths from the slacks.
+    for corner, report in (("slow", slow), ("fast", fast)):
+        if report["sections"]["checks"].strip():
+            raise BenchError(f"check_setup at {corner} reports "
+                             f"{report['sections']['checks'].strip().splitlines()[0]}")
     for name in ("power", "area"):
         if name not in typical:
             raise BenchError(f"sta_typical.rpt has no {name} section")

@@ -58,3 +58,12 @@ def test_half_cycle_section_missing_fails(tmp_path):
     (folder / "sta_fast.rpt").write_text(text)
     with pytest.raises((flow.BenchError, sta.ReportError)):
         flow.figures(folder)
+
+
+def test_check_setup_warning_fails(tmp_path):
+    folder = work_folder(tmp_path)
+    text = (folder / "sta_fast.rpt").read_text().replace(
+        "== checks\n", "== checks\nWarning: There is 1 input port missing set_input_delay.\n  rst_n\n")
+    (folder / "sta_fast.rpt").write_text(text)
+    with pytest.raises(flow.BenchError, match="check_setup at fast"):
+        flow.figures(folder)
