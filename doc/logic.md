@@ -404,6 +404,9 @@ parasitics, STA one library corner a session with the derate applied).
 | power, typical library, the flow's default activity | 34.5 mW |
 | run time | 33.0 minutes of wall time, 57.9 CPU minutes at 2 threads |
 
+A second run of the same script by `make flow` gave every figure above to the last printed digit in
+30.8 minutes of wall time and 53.9 CPU minutes, with the flow bench's reading of its reports.
+
 The power figure uses OpenSTA's default activity with no simulation behind it, so every input and
 register is taken to toggle on one clock edge in ten. It is an estimate of the order of the logic's
 power, not a measured figure.
