@@ -87,7 +87,8 @@ the block benches, each in `signoff sim` at the corner named.
        bit on its own modulus signal.
      - mmd bench at every corner (rows mmd_counts, mmd_counts_3ghz, mmd_small_swing and
        mmd_safe_window), loop bench count_errors at every corner. p and pext leave flops directly in
-       sscg_ctrl. Flow report of the p paths: not run yet (the flow is not built).
+       sscg_ctrl. Routed logic (flow bench, own row p_settle): the latest p and pext arrival after
+       clk_div is 1.812 ns at the slow library corner and 0.603 ns at the fast one.
    * - R9
      - Whole transistor loop runs of 2.5-3 us can pass 30 minutes.
      - risk of time-out
@@ -181,7 +182,11 @@ the block benches, each in `signoff sim` at the corner named.
      - CPU time of each `signoff run` recorded by make ci and written beside the README's table:
        177 core-minutes on a clean clone of 6ca0d92 and 232 on edf9155 with the same decks (from
        about 430), so not reliably under the 200 (pending list; agree 54 to 71 core-minutes is the
-       largest).
+       largest). With the drawn PFD and pump extracted the run of c77d7c7 took 421. The extraction is
+       now simulated with its parallel fingers merged (the same waveforms in about two thirds of the
+       CPU), the pump's trimmed codes are swept at the corners only and the spur bench's first trials
+       span the drawn blocks' offsets; the logic's flow adds about 58 (pending list, with the figure
+       of the latest clean-clone run).
    * - R16
      - The spur bench stood a capacitor in for the oscillator's vtune input and missed the taps'
        current; its tone fit read carrier feed-through.
@@ -233,7 +238,9 @@ the block benches, each in `signoff sim` at the corner named.
        bench starts locked with the model repeating its start (model note).
      - agree bench at every corner (row model_agreement): 8.2, 12.2 and 8.1 % at tt, slow and fast
        with the schematic PFD, 20.3, 38.7 and 17.6 % with the drawn PFD and pump extracted, whose lock
-       offset the model does not carry yet (pending list).
+       offset the model does not carry yet (pending list). A model with the PFD's own delays and the
+       pump's switching charge gave 9.23, 9.44 and 5.44 % (signoff sim, one corner each) but misses
+       model_cases at slow, so it is kept off the main line (model note).
    * - R22
      - The top level had one enable for the bias block and the regulator, and a divider reset of the
        opposite sense to the logic's mmd_rst, so connected to the logic the regulator would start

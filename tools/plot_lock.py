@@ -16,6 +16,8 @@ def main():
     parser = argparse.ArgumentParser(description="Lock transient from the lock bench's waveform")
     parser.add_argument("waves", type=pathlib.Path, help="loop.txt written by the lock bench")
     parser.add_argument("--run", required=True, help="the command that made the waveform, for the title")
+    parser.add_argument("--source", default="schematic, PFD and pump extracted",
+                        help="which netlists the run simulated, for the title")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("plots/lock_transient.png"))
     args = parser.parse_args()
@@ -40,7 +42,7 @@ def main():
     lower.set_ylabel("vtune (V)")
     lower.grid(alpha=0.3)
     lower.legend(loc="lower right", fontsize=8)
-    figure.suptitle(f"Lock transient, transistor loop (schematic)\n{args.run}", fontsize=9)
+    figure.suptitle(f"Lock transient, transistor loop ({args.source})\n{args.run}", fontsize=9)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)

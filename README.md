@@ -128,9 +128,14 @@ place the kit's devices through Magic's SKY130 generators and wire them with str
 pump's NMOS and PMOS sources are common-centroid arrays with end dummies inside guard rings, its
 steering pairs and their dummy-branch twins are mirrored about one axis, and out and dum run on
 mirrored tracks. The PFD's up and dn paths are mirrored about the axis that holds the AND gate and
-the reset driver. Both are extracted with capacitance only, and every bench of the models
-configuration that holds pfd or cp simulates the extracted netlists. The pump and PFD notes
-(doc/cp.md, doc/pfd.md) give the floorplans and the extracted figures against the schematic.
+the reset driver. Both are extracted with capacitance only, and every bench of both
+configurations that holds pfd or cp simulates the extracted netlists. `make layout` extracts each
+block flat (layout/extract.tcl) and tools/merge_extracted.py writes build/layout/NAME.spice, Magic's
+netlist with the fingers that share their nets, W and L written as one device with m and the
+shorted end dummies dropped, every wiring capacitor kept (the pump from 223 transistors to 70, the
+PFD from 80 to 78). On the spur bench's lock deck it gives the same waveforms as Magic's own netlist
+in about two thirds of the CPU time (pump note). The pump and PFD notes (doc/cp.md, doc/pfd.md) give
+the floorplans and the extracted figures against the schematic.
 
 `signoff run signoff/pfdcp.toml` in `make ci` on a clean clone of commit e454ddc, the run of the
 table below, found no DRC violation in either block (the kit's KLayout deck and Magic's full rules),
@@ -169,8 +174,8 @@ benches running beside it on the machine's eight cores (1465 s and 1454 s in the
 ## Getting started
 
 The project needs ngspice 45 (with XSPICE d_cosim and Icarus's libvvp), xschem, Icarus Verilog,
-Yosys (a synthesis check of the control logic), Magic, netgen and KLayout (the drawn blocks), GNU
-time, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
+Yosys and OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (the control logic's flow), Magic,
+netgen and KLayout (the drawn blocks), GNU time, Python 3 with the packages in requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off tool of this workplace. `signoff run` judges every row of the specification over the
 corners. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands on the pending list, signoff/pending, which CI prints.
@@ -185,15 +190,19 @@ On a fresh machine two commands do all the set-up:
 Other targets: `make netlists`, `make layout` (the drawn PFD and pump, build/layout/NAME.gds from
 layout/NAME.tcl), `make rtl` (the loop benches' logic wrapper, benches/rtl/, compiled with rtl/), `make model` (the model testbench with the control logic, at the tt parameters), `make
 test` (pytest only), `make beh-loop` (the behavioural loop), `make crossings BENCH=name` (one bench
-at the corner crossings of benches/crossings.toml, outside CI). Every compile of rtl/ needs `-I rtl`
-for the pump trim table.
+at the corner crossings of benches/crossings.toml, outside CI), `make flow` (the control logic
+through the stock OpenROAD flow, reports in build/flow, about 31 minutes of wall time and 54 of
+CPU), `make datasheet DATASHEET_RUN="..."` (after `make ci`: rewrites the tables of
+doc/datasheet.md from the reports of `signoff run`). Every compile of rtl/ needs `-I rtl` for the
+pump trim table.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf blocks as xschem schematics |
-| layout/ | Magic scripts that draw the PFD and the pump from the kit's device generators |
+| layout/ | Magic scripts that draw the PFD and the pump from the kit's device generators, and their extraction |
+| flow/ | the control logic's OpenROAD flow: script, settings, constraints and timing reports |
 | spice/ | the coil model, the loop and top-level subcircuits, the kit buffers of the divider code |
 | rtl/ | SystemVerilog of the control logic (sscg_ctrl and its modules) |
 | beh/ | behavioural oscillator, divider, PFD and pump (phase domain) |
@@ -201,5 +210,5 @@ for the pump trim table.
 | meas/ | measurement code used by the benches |
 | model/ | loop equations, pump trim table tools, real-number models of the analog blocks, the model testbench and the step bench |
 | signoff/ | the sign-off configurations (the whole design, of kind models, and the drawn PFD and pump, of kind analog), the locked limits and the pending list |
-| doc/ | block notes, logic, model, loop and settling notes, design review, failure notes |
+| doc/ | the datasheet, block notes, logic, model, jitter, loop and settling notes, design review, failure notes |
 | tests/ | pytest cases, test inputs in tests/cases/ |

@@ -330,6 +330,16 @@ condition, a preset 5 to 12 MHz off and the reset cycles' walk inside the closed
 started the loop locked and let the model repeat its start (agree-closed-start.md, the figures
 above).
 
+The fifth attempt gave the PFD a delay and a release of its own for each output and the pump its
+net switching charge a cycle, both measured at the lock point in PFD and pump runs at the corner
+(agree-pfd-pump-offset.md). The pump sinks 10 to 19 fC a cycle beyond its tables, which sets most
+of the offset, and the model then locks at +170, +339 and +163 ps at tt, slow and fast. The agree
+bench gave 9.23, 9.44 and 5.44 % (`signoff sim` at each corner, merged extraction). With that
+offset the model's acquisition at slow locks after the logic's time-out, so model_cases misses 4
+assertions there (model-slow-lock-offset-window.md). These model changes are kept off the main line
+at commit 30d9e9a until the offset leaves more of the lock window at slow, and the model described
+above is still the one without the switching charge.
+
 ## Limits of the model
 
 - The pump tables cover the output from 0.3 to 1.5 V (the characterisation's grid). Outside it each
