@@ -126,9 +126,10 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         "",
     ]
     lines += loopdeck.stimulus(band, trim if trimmed else 0, t_close, t_hold)
-    controls = ["en", "hold", "preset", "rstn", "b3", "b2", "b1", "b0"] + (["trim1", "trim0"] if trimmed else [])
-    lines += ["", "* KIT BUFFERS FROM THE LOGIC"]
+    controls = ["en_bias", "en_reg", "hold", "preset", "b3", "b2", "b1", "b0"] + (["trim1", "trim0"] if trimmed else [])
+    lines += ["", "* KIT CELLS FROM THE LOGIC"]
     lines += [f"xbuf_{name} {name}_l 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2" for name in controls]
+    lines += ["xinv_rstn mmd_rst_l 0 0 vddd vddd rstn sky130_fd_sc_hd__inv_2"]
     lines += [
         "xmodulus vddd 0 p3_l p2_l p1_l p0_l pext_l p3 p2 p1 p0 pext modulus_drive",
         "cw_modulus1 p3 0 15f",
@@ -139,13 +140,14 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         "cw_control1 hold 0 20f",
         "cw_control2 preset 0 20f",
         "cw_control3 rstn 0 20f",
-        "cw_control4 en 0 20f",
+        "cw_control4 en_bias 0 20f",
+        "cw_control5 en_reg 0 20f",
         "cw_logic1 clk_ref 0 10f",
         "cw_logic2 clk_div 0 10f",
         "cw_logic3 inwin 0 5f",
         "",
         "* BIAS AND REGULATOR",
-        "xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+        "xbias vdd 0 en_bias ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
         "cw_bias1 ib_cp 0 10f",
         "cw_bias9 ib_pfd 0 10f",
         "cw_bias2 ib_mmd 0 15f",
@@ -155,7 +157,7 @@ def settle_deck(header, netlist, netlist_text, vdd, fit, trim, t_close, t_hold, 
         "cw_bias6 ib_lockwin 0 10f",
         "cw_bias7 vref 0 10f",
         "cw_bias8 vmid 0 10f",
-        "xldo vdd 0 en vref ib_ldo vreg ldo",
+        "xldo vdd 0 en_reg vref ib_ldo vreg ldo",
         "cw_ldo vreg 0 40f",
         "* the oscillator's own bias diode, and diodes for the divider and output buffer inputs",
         "xib_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=2",

@@ -34,7 +34,8 @@ def test_fingers_merge_with_m_and_mean_junctions(merged):
     nmos = [w for w in lines_of(text, "XM") if w[5] == "sky130_fd_pr__nfet_01v8" and params(w)["l"] == "0.15"]
     assert len(nmos) == 1
     p = params(nmos[0])
-    assert p["m"] == "2" and p["w"] == "2"
+    # the kit's mismatch falls with the square root of mult, so both carry the finger count
+    assert p["m"] == "2" and p["mult"] == "2" and p["w"] == "2"
     # the second finger is drawn with drain and source swapped: its areas follow its own terminals
     drain, source = nmos[0][1], nmos[0][3]
     assert drain == "out" and source == "a_10_20_"
@@ -46,7 +47,7 @@ def test_fingers_merge_with_m_and_mean_junctions(merged):
 def test_unequal_widths_stay_apart(merged):
     text, _ = merged
     pmos = [params(w) for w in lines_of(text, "XM") if w[5] == "sky130_fd_pr__pfet_01v8"]
-    assert sorted((p["w"], p["m"]) for p in pmos) == [("3", "1"), ("4", "1")]
+    assert sorted((p["w"], p["m"], p["mult"]) for p in pmos) == [("3", "1", "1"), ("4", "1", "1")]
 
 
 def test_shorted_dummy_dropped_and_tied_device_kept(merged):

@@ -2,8 +2,9 @@
 
 Magic writes one transistor for each finger and keeps the shorted end dummies. The simulated netlist
 writes the fingers that share every terminal, the model, the width and the length as one transistor
-with m (so each finger stays in the kit's bin for its own width, and junction areas and perimeters are
-the fingers' mean), drops transistors whose four terminals are one net, sums coupling capacitors
+with m, and with the kit's mult, which scales its mismatch as for that many fingers (each finger
+stays in the kit's bin for its own width, and junction areas and perimeters are the fingers' mean),
+drops transistors whose four terminals are one net, sums coupling capacitors
 between the same two nets and takes the schematic's port order. Every wire capacitance stays.
 """
 
@@ -150,7 +151,7 @@ def write(cell, ports, transistors, capacitors, others, source):
         terminals = " ".join(names[item[k]] for k in ("drain", "gate", "source", "bulk"))
         sizes = " ".join(f"{k}={number(item[k] / item['m'])}" for k in ("ad", "pd", "as", "ps"))
         out.append(f"XM{index} {terminals} {item['model']} {sizes} w={item['w']} l={item['l']} "
-                   f"m={item['m']}")
+                   f"mult={item['m']} m={item['m']}")
     for index, words in enumerate(others):
         nodes = [w for w in words[1:] if "=" not in w]
         params = [w for w in words[1:] if "=" in w]
