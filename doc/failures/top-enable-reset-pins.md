@@ -13,3 +13,8 @@ loop decks drive the new pins.
 
 Run: `signoff sim signoff/sikspreadclock.toml loop --corner tt -j 1` before and after gave hold10
 1.00153 and 1.00158 ns, count10 0 and sign10 1 both times.
+
+The settle bench builds its own copy of the top level around the phase-domain oscillator and
+divider, and its divider never left reset after the loop decks' stimulus changed (no clk_div edge at
+any corner, `make ci` on a clean clone of commit 52a79cf). Its deck now takes the same two enables
+and the same inverter.
