@@ -301,11 +301,11 @@ With the pump extracted as well (both layout keys in signoff/sikspreadclock.toml
 offset +70 ps, so the longer pulse is the PFD's own wiring.
 
 Since commit ebc364f the benches simulate build/layout/pfd.spice, Magic's flat extraction with
-parallel fingers written as one device with m (80 transistors to 78, the 866.3 fF of wiring kept,
-pump note, "Simulated netlist"). Over the 10 mismatch samples at tt the spur bench on it gives lock
-offsets of -5 to +321 ps, minimum pulses of 861 to 1301 ps and spurs of -95.7 to -80.8 dBc (`signoff
-sim signoff/sikspreadclock.toml pfdcp --corner tt -j 1`, commit ebc364f with the first trials at
--0.05 and +0.2 ns, later samples at -0.05 and +0.4 ns), against -9 to +163 ps on the schematic.
+parallel fingers written as one device with m and mult (80 transistors to 78, the 866.3 fF of
+wiring kept, pump note, "Simulated netlist"). Over the 10 mismatch samples at tt the spur bench on
+it gives lock offsets of -9 to +306 ps, minimum pulses of 873 to 1320 ps and spurs of -95.0 to
+-80.6 dBc (`make ci` on a clean clone of commit ec55493), against -9 to +163 ps of offset on the
+schematic.
 
 The spur and power rows still hold with the layout, but the pulse is 0.40 to 0.60 ns longer, the
 lock offset 0.13 to 0.19 ns larger and the pfd draws 0.10 to 0.16 mW more. The cause is the wiring
