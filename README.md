@@ -133,7 +133,7 @@ mirrored tracks. The PFD's up and dn paths are mirrored about the axis that hold
 the reset driver. Both are extracted with capacitance only, and every bench of both
 configurations that holds pfd or cp simulates the extracted netlists. `make layout` extracts each
 block flat (layout/extract.tcl) and tools/merge_extracted.py writes build/layout/NAME.spice, Magic's
-netlist with the fingers that share their nets, W and L written as one device with m and the
+netlist with the fingers that share their nets, W and L written as one device with m and the kit's mult and the
 shorted end dummies dropped, every wiring capacitor kept (the pump from 223 transistors to 70, the
 PFD from 80 to 78). On the spur bench's lock deck it gives the same waveforms as Magic's own netlist
 in about two thirds of the CPU time (pump note). The pump and PFD notes (doc/cp.md, doc/pfd.md) give

@@ -325,7 +325,8 @@ instances, so every bench that holds the pump ran longer (cpmatch 26 s against 7
 `make layout` extracts the layout itself (layout/extract.tcl: the flattened cell, capacitance only,
 Magic's settings for LVS) and tools/merge_extracted.py writes build/layout/cp.spice, which both
 configurations name as the extracted netlist. Fingers that share all four nets, the model, W and L
-become one transistor with m, so each finger stays in the kit's bin for its own width, and the 45
+become one transistor with m and the kit's mult (mult scales the mismatch as for that many fingers),
+so each finger stays in the kit's bin for its own width, and the 45
 dummies whose four terminals sit on one rail are dropped. Every wiring capacitor stays (3563.8 fF,
 the same total as Magic's netlist). The pump goes from 223 transistors to 70, and the PFD from 80
 to 78.
@@ -334,8 +335,10 @@ The pfd and pump lock deck of the spur bench at tt, run once with Magic's netlis
 and once with the merged ones (scratch copies of the deck of the CI run of commit c77d7c7), gave the
 same waveforms to within 1e-9 V on vtune and 1e-11 A in the pump, with the same 12088 time points,
 in 48 s against 75 s of CPU. `signoff run signoff/pfdcp.toml -j 2` on the merged netlists (commit
-ebc364f) gave pump_match 0.333, 1.059 and 0.277 % at tt, slow and fast, as before, with LVS matched
-and the full wiring capacitance held.
+ebc364f, before mult was written, which no nominal run reads) gave pump_match 0.333, 1.059 and
+0.277 % at tt, slow and fast, as before, with LVS matched and the full wiring capacitance held. Over
+the 30 mismatch samples at tt the cpmatch bench on the merged netlist with mult gives 0.33 to 1.74 %
+(make ci on a clean clone of ec55493; failure note cp-merged-mismatch-mult for the run without it).
 
 The bench's bias currents are bench sources of 20 uA into each ib, and vmid is 0.900 V through
 94 kOhm, the bias block's tt values from its note, at every corner. The pump therefore runs at
