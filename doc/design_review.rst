@@ -10,7 +10,7 @@ the logic, model, layout and flow added R24 to R34, and a review of the changed 
 The table holds R28 to R31, R33 and R37, which concern the control logic, its flow and the CI
 time; R24 to R27, R32, R34, R35, R36, R38 and R39 (oscillator supply, regulator, PFD drive and
 layout, the model's offset, the crossings, the tap current, the preset sink) are not built yet and
-are not in the table. "Not run
+are not in the table. Findings of the project's own runs carry the letter D. "Not run
 yet" means the covering test does not exist yet; such items are also on the pending list. Model figures are from the model bench and the logic bench, schematic figures from
 the block benches, each in `signoff sim` at the corner named.
 
@@ -324,3 +324,9 @@ the block benches, each in `signoff sim` at the corner named.
        decks that hold the drawn PFD and pump. The benches are listed longest first.
      - The recorded CPU time of the CI run (README); what stays over 200 core-minutes is on the
        pending list with its figures.
+   * - D1
+     - The datasheet gave the lock time at slow as met, from a model without the PFD and pump's
+       lock offset.
+     - misleading sheet
+     - The row's conditions say so, and Limitations gives 25.39 us with the offset.
+     - Datasheet, Loop dynamics.

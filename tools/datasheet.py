@@ -34,7 +34,7 @@ GROUPS = [
         ("sikspreadclock", "vco_drift", "margin of a band chosen at the other temperature end", "+-30 MHz about vmid"),
     ]),
     ("Loop dynamics", [
-        ("sikspreadclock", "lock_time", "lock time from reset release", "band search included"),
+        ("sikspreadclock", "lock_time", "lock time from reset release", "band search included, model without the PFD and pump's lock offset"),
         ("sikspreadclock", "relock", "relock after a 200 ns reference dropout", "from the first edge back"),
         ("sikspreadclock", "bw_min", "closed-loop bandwidth, lowest band value", "every band"),
         ("sikspreadclock", "bw_max", "closed-loop bandwidth, highest band value", "every band"),

@@ -203,7 +203,7 @@ Figures of make ci (.ci/run with an empty HOME) on a clean clone of commit 021bf
 
 | parameter | conditions | min | typ | max | unit | limit | status | source |
 |---|---|---|---|---|---|---|---|---|
-| lock time from reset release | band search included | 16.88 (slow) | 18.64 | 18.64 (tt) | us | at most 25 | pass | model fitted at the corner, cp and pfd extracted |
+| lock time from reset release | band search included, model without the PFD and pump's lock offset | 16.88 (slow) | 18.64 | 18.64 (tt) | us | at most 25 | pass | model fitted at the corner, cp and pfd extracted |
 | relock after a 200 ns reference dropout | from the first edge back | 0.64 (fast) | 0.69 | 0.76 (slow) | us | at most 3 | pass | model fitted at the corner, cp and pfd extracted |
 | closed-loop bandwidth, lowest band value | every band | 0.8034 (slow) | 1.008 | 1.008 (tt) | MHz | at least 0.6 | pass | model fitted at the corner, cp and pfd extracted |
 | closed-loop bandwidth, highest band value | every band | 0.9939 (slow) | 1.17 | 1.31 (fast) | MHz | at most 1.6 | pass | model fitted at the corner, cp and pfd extracted |
@@ -376,5 +376,7 @@ run named in the plot's title, model, schematic with the PFD and pump extracted)
     with resistors and capacitors low (slow_passives_low crossing run);
   - with the PFD extracted, the pfd and pump bench found no lock offset within its trials at ss,
     1.71 V, -40 C with resistors and capacitors high (slow_cold crossing run).
+- With the drawn PFD and pump's lock offset in the model, lock at slow comes after the 10 us
+  time-out (25.39 us in the acquisition case) and fail rises. This is an open item.
 - The control logic's timing and power come from its place-and-route flow. A run without the flow
   gives them as "not in this run", and the total power then too.

@@ -137,8 +137,10 @@ fail is sticky. It rises when:
 
 - the chosen band's count differs from the search target (255.36) by more than REACH_COUNTS, that is
   the count is 251 or less, or 260 or more;
-- lock has not risen LOCK_TIMEOUT cycles after closure (the model's slowest acquisition is about
-  7.3 us at slow, so the timeout is 10 us);
+- lock has not risen LOCK_TIMEOUT cycles after closure (10 us). The model without the PFD and
+  pump's lock offset acquires in about 7.3 us at slow, its slowest case. With the drawn PFD and
+  pump's offset in the model the acquisition at slow runs past the time-out, and this is an open
+  item;
 - lock drops in LOCKED or SPREAD with neither a reference loss nor a register write, so a reference
   just out of reach (one that locks, slips and relocks) ends in fail.
 
