@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module sscg_ctrl #(
-  parameter int BIAS_WAIT      = 100,   // clk_ref cycles from en_bias to en_reg
+  parameter int BIAS_WAIT      = 150,   // clk_ref cycles from en_bias to en_reg
   parameter int VREG_WAIT      = 100,   // clk_ref cycles from en_reg to the search
   parameter int SETTLE_CYCLES  = 24,    // wait after each bank change before a count
   parameter int COUNT_CYCLES   = 256,   // clk_ref cycles of one count

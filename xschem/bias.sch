@@ -191,22 +191,22 @@ C {lab_pin.sym} 1440 800 0 0 {name=l117 lab=xb}
 C {lab_pin.sym} 1480 770 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 1480 800 0 1 {name=l119 lab=VDD}
 T {charges g2 until the core runs} 1520 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -600 0 0 {name=M25 L=1 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -600 0 0 {name=M25 L=1 W=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 -570 0 1 {name=l120 lab=rc}
 C {lab_pin.sym} 1860 -600 0 0 {name=l121 lab=pg}
 C {lab_pin.sym} 1900 -630 0 1 {name=l122 lab=VDD}
 C {lab_pin.sym} 1900 -600 0 1 {name=l123 lab=VDD}
-T {5 uA into R6 gives vref 0.655 V} 1940 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 -400 0 0 {name=M26 L=1 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 I0 (38 uA) into R6 gives vref 0.655 V} 1940 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -400 0 0 {name=M26 L=1 W=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 -370 0 1 {name=l124 lab=vref}
 C {lab_pin.sym} 1860 -400 0 0 {name=l125 lab=pc}
 C {lab_pin.sym} 1900 -430 0 1 {name=l126 lab=rc}
 C {lab_pin.sym} 1900 -400 0 1 {name=l127 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1880 -200 0 0 {name=R6 W=1 L=420 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1880 -200 0 0 {name=R6 W=1 L=51.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1880 -230 0 1 {name=l128 lab=vref}
 C {lab_pin.sym} 1880 -170 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 1860 -200 0 0 {name=l130 lab=VSS}
-T {R6 137 kOhm} 1940 -260 0 0 0.2 0.2 {}
+T {R6 17 kOhm: with the regulator's C1 on vref while it is disabled, 0.17 us, so C1 is charged before en_reg} 1940 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M27 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 1 {name=l131 lab=mc}
 C {lab_pin.sym} 1860 0 0 0 {name=l132 lab=pg}

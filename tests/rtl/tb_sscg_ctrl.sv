@@ -278,7 +278,7 @@ module tb_sscg_ctrl;
     start(n);
     released = $realtime;
     wait (en_reg === 1'b1);
-    check($rtoi((reg_rise - bias_rise) / REF_PERIOD + 0.5) == 100,
+    check($rtoi((reg_rise - bias_rise) / REF_PERIOD + 0.5) == 150,
           $sformatf("en_reg %.1f cycles after en_bias", (reg_rise - bias_rise) / REF_PERIOD));
     wait_lock(30, lock_at);
     check(lock_at > 0.0, "no lock within 30 us of the release");

@@ -23,8 +23,11 @@ resistor corner and its temperature coefficient.
   2.5 uA by M17, puts pc 0.26 to 0.48 V below pg. The ib outputs are plain W 2 L 1 units.
 - C1 (2.6 pF on g2) is the dominant pole. The second poles are at nodes a and b (about 250 kOhm with
   the PNP capacitance) and on pg.
-- vref is 4.8 uA into 137 kOhm and vmid is 9.6 uA into 94 kOhm. Both are I0 times a res_high_po,
-  so they carry the bandgap's stability and not the resistor's spread.
+- vref is 8 I0 (38 uA at tt) into 17 kOhm and vmid is 9.6 uA into 94 kOhm. Both are I0 times a
+  res_high_po, so they carry the bandgap's stability and not the resistor's spread.
+- The regulator's 10 pF reference filter hangs on vref while the regulator is disabled. The low
+  source resistance charges it with a time constant of 0.17 us, so the filter follows vref as the
+  block settles and is charged when the logic enables the regulator 1.5 us after the bias.
 
 ## Ports
 
@@ -35,7 +38,7 @@ resistor corner and its temperature coefficient.
 | ib_cp, ib_pfd, ib_mmd, ib_outbuf | out | 20 uA each, sourced into the consumer's diode NMOS |
 | ib_vco | out | 50 uA |
 | ib_ldo, ib_lockwin | out | 10 uA each |
-| vref | out | 0.655 V, 137 kOhm source |
+| vref | out | 0.655 V, 17 kOhm source |
 | vmid | out | 0.900 V, 94 kOhm source |
 
 ## Enable and start-up
@@ -56,13 +59,13 @@ signoff corner headers and the xschem netlist.
 
 | corner | temp (C) | ib_cp (uA) | ib_vco (uA) | vref (V) | vmid (V) | supply (uA) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 20.02 | 50.04 | 0.6556 | 0.9001 | 192.8 |
-| tt | -40 | 20.79 | 51.97 | 0.6530 | 0.8964 | 199.8 |
-| tt | 125 | 18.68 | 46.70 | 0.6546 | 0.8988 | 180.2 |
-| slow | 125 | 16.51 | 41.28 | 0.6551 | 0.8994 | 159.1 |
-| slow | -40 | 18.45 | 46.14 | 0.6537 | 0.8973 | 177.0 |
-| fast | -40 | 24.10 | 60.25 | 0.6523 | 0.8956 | 232.0 |
-| fast | 125 | 21.75 | 54.38 | 0.6546 | 0.8987 | 210.2 |
+| tt | 27 | 20.02 | 50.04 | 0.6559 | 0.9001 | 226.1 |
+| tt | -40 | 20.79 | 51.97 | 0.6536 | 0.8964 | 234.0 |
+| tt | 125 | 18.68 | 46.70 | 0.6543 | 0.8988 | 211.5 |
+| slow | 125 | 16.51 | 41.28 | 0.6547 | 0.8994 | 186.9 |
+| slow | -40 | 18.45 | 46.14 | 0.6541 | 0.8973 | 207.4 |
+| fast | -40 | 24.10 | 60.25 | 0.6532 | 0.8956 | 271.6 |
+| fast | 125 | 21.75 | 54.38 | 0.6545 | 0.8987 | 246.5 |
 
 | corner | temp (C) | loop gain (dB) | unity gain (MHz) | phase margin (deg) | vref/VDD at 1 kHz (dB) | vref/VDD at 1 MHz (dB) | 1 % settling after en (ns) |
 |---|---|---|---|---|---|---|---|
@@ -72,10 +75,15 @@ signoff corner headers and the xschem netlist.
 | fast | -40 | 42.7 | 2.82 | 55 | -71.1 | -35.0 | 587 |
 | fast | 125 | 29.7 | 1.41 | 68 | -53.4 | -31.3 | 554 |
 
-- Power at tt is 0.35 mW, of which 0.27 mW is the 150 uA delivered to the other blocks.
+- Power at tt is 0.41 mW, of which 0.27 mW is the 150 uA delivered to the other blocks and 0.07 mW
+  the vref branch.
 - The currents move by -18 % and +20 % between slow and fast, which is the resistor corner
   (+14 %, -15 %) plus its temperature coefficient. vref and vmid stay within 0.5 % over every corner
   and temperature.
+- The vref and supply columns are from operating points with the vref branch at 8 I0; the other
+  columns and the second table were taken with it at I0 into 137 kOhm. The same loop-gain deck run
+  again with 8 I0 moved the unity gain by at most 0.12 MHz and the phase margin by at most 1 degree
+  at the five corners. The settling column has not been run again.
 - The settling column is the latest of ib_cp, vref and vmid to stay within 1 % of its final value.
   The peak current during start-up is 4.7 times the final value at fast and -40 C.
 - The disabled supply current is 0.14 nA at tt and 2.4 nA at 125 C.

@@ -74,7 +74,7 @@ ignored on write and read as 0.
 
 | parameter | default | use |
 |---|---|---|
-| BIAS_WAIT | 100 (1 us) | en_bias to en_reg |
+| BIAS_WAIT | 150 (1.5 us) | en_bias to en_reg, so the regulator's reference filter is charged to a settled vref |
 | VREG_WAIT | 100 (1 us) | en_reg to the search |
 | SETTLE_CYCLES | 24 (0.24 us) | wait after every bank change before a count |
 | COUNT_CYCLES | 256 | reference cycles of one count, also the target count |
