@@ -22,7 +22,10 @@ makes 36 dB at 1 MHz reachable with on-chip capacitance.
   the conductance of M18 over C3, then falls below 1 MHz.
 - R1 (490 kOhm) and C1 (10 pF) filter vref at 33 kHz. The bias block's vref carries -31 to -35 dB
   of the supply ripple at 1 MHz, which the divider would double at the output. M3 shorts R1 while
-  en is low, so vf has settled before the regulator starts.
+  en is low, and the bias block's 17 kOhm vref charges C1 through it in a time constant of 0.17 us.
+  The logic enables the regulator 1.5 us after the bias, so vf has settled before the regulator
+  starts. Once en is high, R1 C1 (4.9 us) would take tens of microseconds to correct any error left
+  on C1.
 
 ## Ports
 
@@ -91,4 +94,23 @@ regulator and the bias block.
 A 0.5 mA load step (4.5 to 4.0 mA in 1 ns) overshoots by 21 mV at tt, 25 mV at slow and 125 C and
 18 mV at fast and -40 C, and settles within 80 ns with a single overshoot.
 
-Not run yet: start-up from en with the oscillator, light load, and mismatch.
+## Start-up
+
+Bench startup (schematic, `signoff sim signoff/sikspreadclock.toml startup --corner CORNER`). The
+bias block and the regulator start from their enables, driven through the top level's kit buffers
+with en_reg 150 clk_ref cycles after en_bias, as the logic drives them. A resistor stands for the
+oscillator's DC draw, taken from an operating point of the oscillator cell (within 2 % of the
+oscillating draw of the ldo bench). The figure is VREG's largest departure from its settled level
+over the band search's counts, from the first count 1.24 us after en_reg to closure at 15.14 us.
+
+| corner | VREG error over the counts (mV) | settled VREG (V) | load (mA) | CPU (s) |
+|---|---|---|---|---|
+| tt | 0.81 | 1.3367 | 1.746 | 7.8 |
+| slow | 0.61 | 1.3413 | 1.453 | 8.5 |
+| fast | 0.17 | 1.3267 | 2.084 | 8.8 |
+
+The same bench at the crossings (`signoff sim benches/crossings.toml startup`) gave 3.48 mV at
+slow_cold, 0.66 at fast_hot_low, 0.61 at slow_passives_low and 1.78 at fast_passives_high. The row
+startup_vreg_settled allows 5 mV, about 1 MHz of pushing or a tenth of a search count.
+
+Not run yet: start-up with the oscillating cell as the load, light load, and mismatch.
