@@ -61,6 +61,7 @@ GROUPS = [
     ]),
     ("Supply", [
         ("sikspreadclock", "ldo_psrr", "regulator rejection", "1 MHz ripple on VDD, oscillator as load"),
+        ("sikspreadclock", "startup_vreg_settled", "regulator error over the band search", "start-up with the logic's waits, first count to closure"),
         ("sikspreadclock", "power", "analog power, whole loop", "fractional N, in lock"),
         ("sikspreadclock", "outbuf_power", "output buffer power", "-40 and 125 C"),
         ("sikspreadclock", "mmd_power", "divider power", ""),

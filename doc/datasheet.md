@@ -281,7 +281,7 @@ wait is counted in its cycles. The times below follow from the logic's default p
 | step | state | outputs | time |
 |---|---|---|---|
 | 1 | OFF | hold and preset high, everything off | first clk_ref edge after the reset synchronisers |
-| 2 | BIAS | en_bias | 1 us |
+| 2 | BIAS | en_bias | 1.5 us |
 | 3 | REGULATOR | en_bias, en_reg | 1 us |
 | 4 | SEARCH | hold, preset, bank under search | five counts of 0.24 us settling and 2.56 us counting, 14 us |
 | 5 | CLOSE | hold, then a mmd_rst pulse | a few clk_ref cycles |
@@ -289,6 +289,9 @@ wait is counted in its cycles. The times below follow from the logic's default p
 | 7 | LOCKED | lock | until spread_en is set |
 | 8 | SPREAD | lock, spread running | until spread_en is cleared |
 
+- The bias block charges the regulator's reference filter before en_reg, so VREG is within 0.81 mV
+  of its settled level from the first count on (0.61 and 0.17 mV at slow and fast; startup bench,
+  schematic, row startup_vreg_settled).
 - The search holds the pump off with vtune at vmid and decides one bank bit per step, most
   significant first. Each step counts clk_div over 256 reference cycles with the divider at N, and
   a count of 256 or more (above the target of 255.36) means the oscillator is fast, so the bit stays
@@ -303,7 +306,7 @@ wait is counted in its cycles. The times below follow from the logic's default p
   falls after 4 consecutive cycles outside.
 - The spread starts and stops only at the top of its triangle, where its offset is zero, so turning
   it on or off never steps the frequency.
-- Closure comes about 16 us after the reset release, and the lock time row gives the whole
+- Closure comes about 16.7 us after the reset release, and the lock time row gives the whole
   acquisition.
 
 fail is sticky and rises when:

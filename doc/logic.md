@@ -87,7 +87,7 @@ ignored on write and read as 0.
 | SPREAD_DEPTH | 5243 | triangle depth as a fraction of N, in units of 2^-20 (0.005), also sets the search target |
 | SPREAD_HALF | 1587 | divided cycles from the top of the triangle to the bottom, half its period |
 
-With the defaults a cold start reaches closure 2 us + 5 x (0.24 + 2.56) us = 16 us after the
+With the defaults a cold start reaches closure 2.5 us + 5 x (0.24 + 2.56) us = 16.5 us after the
 reset release, plus a few cycles for the handshake and the pulse.
 
 ### Band search
