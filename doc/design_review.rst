@@ -330,3 +330,9 @@ the block benches, each in `signoff sim` at the corner named.
      - misleading sheet
      - The row's conditions say so, and Limitations gives 25.39 us with the offset.
      - Datasheet, Loop dynamics.
+   * - D2
+     - VREG was 67 to 234 mV low at the first search count, because the reference filter charged from
+       a 137 kOhm vref.
+     - search counts pushed oscillator
+     - vref 17 kOhm, BIAS_WAIT 150.
+     - Row startup_vreg_settled; model row startup_band.
