@@ -17,6 +17,7 @@ import loopdeck
 import mmd
 import pfdcp
 import oscchar
+import startup
 from meas import counts, edges, fits, mash, phase, spice, wave
 from meas.window import levels
 from model import loop_eq, trim
@@ -38,8 +39,11 @@ WINDOW_SWEEP = np.round(np.arange(1.00, 1.24001, 0.04), 3) * 1e-9  # 20 ps eithe
 # start-up of bias and regulator
 ENABLE_AT = 10e-9
 BIAS_RUN = 2e-6
-LDO_RUN = 3e-6
 SETTLED = 0.01  # within 1 % of the final value
+READY_FRACTION = 0.25  # VREG past its fast rise, before the first count at every corner
+SETTLED_SPAN = 1e-6  # the end of the start-up run that gives VREG's settled level
+DRIFT_LIMIT = 0.5e-3  # largest move of VREG over that span
+TABLE_ERROR = 0.25e-3  # largest error of the thinned table against the run
 BIAS_OUTPUTS = ("ib_cp", "ib_pfd", "ib_mmd", "ib_outbuf", "ib_vco", "ib_ldo", "ib_lockwin")
 
 # agreement: a locked transistor loop and the model, the same reference phase step
@@ -279,28 +283,84 @@ def bias_startup(header, netlist, folder):
     return max(fits.settle_time(time, wave.column(columns, name), ENABLE_AT, SETTLED) for name in waves)
 
 
+def thinned(time, values, tolerance):
+    """Indices of the fewest points found greedily whose linear interpolation stays within tolerance
+    of every sample."""
+    def holds(first, last):
+        chord = np.interp(time[first:last + 1], time[[first, last]], values[[first, last]])
+        return np.max(np.abs(chord - values[first:last + 1])) <= tolerance
+
+    kept = [0]
+    while kept[-1] < time.size - 1:
+        first = kept[-1]
+        good, span = first + 1, 1
+        while good + span < time.size and holds(first, good + span):
+            good += span
+            span *= 2
+        bad = min(good + span, time.size)
+        while bad - good > 1:
+            middle = (good + bad) // 2
+            if holds(first, middle):
+                good = middle
+            else:
+                bad = middle
+        kept.append(good)
+    return np.array(kept)
+
+
+def vreg_table(time, vreg, ready_fraction=READY_FRACTION, tolerance=TABLE_ERROR):
+    """From a start-up run with time from en_reg (s) and VREG (V): the settled level (the mean of the
+    last SETTLED_SPAN), the time from which VREG stays within ready_fraction of it, and VREG's
+    departure from it from then on, thinned to a table that interpolates the run within tolerance."""
+    time = np.asarray(time, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if time.ndim != 1 or time.shape != vreg.shape or time.size < 3:
+        raise wave.WaveError("the start-up run gave no VREG waveform")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vreg))) or np.any(np.diff(time) <= 0):
+        raise wave.WaveError("the start-up waveform is not finite or its time does not ascend")
+    if time[0] > 0 or time[-1] < 2 * SETTLED_SPAN:
+        raise wave.WaveError(f"the start-up run covers {time[0]:.3g} to {time[-1]:.3g} s from en_reg")
+
+    end = time >= time[-1] - SETTLED_SPAN
+    settled = float(np.mean(vreg[end]))
+    drift = np.polyfit(time[end] - time[-1], vreg[end], 1)[0] * SETTLED_SPAN
+    if not settled > 0:
+        raise wave.WaveError(f"VREG settles at {settled:.3f} V")
+    if abs(drift) > DRIFT_LIMIT:
+        raise wave.WaveError(f"VREG still moves {drift * 1e3:.2f} mV over the last {SETTLED_SPAN * 1e6:g} us")
+
+    after = time >= 0
+    time, departure = time[after], vreg[after] - settled
+    outside = np.flatnonzero(np.abs(departure) > ready_fraction * settled)
+    if outside.size == 0:
+        raise wave.WaveError("VREG is already within its ready band at en_reg")
+    last = outside[-1]
+    if last >= time.size - 1 or time[last] >= time[-1] - SETTLED_SPAN:
+        raise wave.WaveError("VREG does not stay within its ready band before the end of the run")
+    # the crossing into the band, between the last sample outside and the next
+    gap = np.abs(departure[last:last + 2]) - ready_fraction * settled
+    ready = float(time[last] + (time[last + 1] - time[last]) * gap[0] / (gap[0] - gap[1]))
+    level = float(np.interp(ready, time[last:last + 2], departure[last:last + 2]))
+    time = np.concatenate([[ready], time[last + 1:]])
+    departure = np.concatenate([[level], departure[last + 1:]])
+
+    kept = thinned(time, departure, tolerance)
+    if kept.size > fits.STARTUP_POINTS:
+        raise wave.WaveError(f"VREG's start-up needs {kept.size} points to stay within {tolerance * 1e3:g} mV, "
+                             f"more than {fits.STARTUP_POINTS}")
+    return settled, ready, time[kept], departure[kept]
+
+
 def ldo_startup(header, netlist, folder, load):
-    """en_reg to VREG within 1 % of its final value, the bias already running and the oscillator's
-    supply current drawn by a resistor. The oscillating cell itself would cost a 2.5 GHz time step
-    over the whole start-up for a load whose DC current is what matters."""
-    ohms = oscchar.VREG / load
-    lines = supplies(header, netlist) + bias_lines("{vdd}") + [
-        "",
-        "* REGULATOR",
-        f"Venreg enreg_src 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 1e-10:.6g} {{vdd}})",
-        "Renreg enreg_src en_reg 300",
-        "Xldo vdd 0 en_reg vref ib_ldo vreg ldo",
-        f"Rload vreg 0 {ohms:.6g}",
-    ]
-    # the regulator takes its own bias current: drop the diode that stood for it
-    lines = [line for line in lines if not line.startswith("Xib_ldo ")]
-    deck = ["* regulator start-up"] + lines + transient(LDO_RUN, 2e-9, ["v(vreg)"], "ldo.txt")
-    spice.run("\n".join(deck), folder, "ldo_startup")
-    columns = wave.read(folder / "ldo.txt")
-    vreg = wave.column(columns, "v(vreg)")
-    if abs(vreg[-1] - oscchar.VREG) > 0.1:
-        raise wave.WaveError(f"VREG ends at {vreg[-1]:.3f} V")
-    return fits.settle_time(wave.column(columns, "time"), vreg, ENABLE_AT, SETTLED)
+    """The regulator's ready time and VREG's departure table from a start-up of bias and regulator
+    with the logic's own waits, the oscillator's supply current drawn by a resistor. The oscillating
+    cell itself would cost a 2.5 GHz time step over the whole start-up for a load whose DC current is
+    what matters."""
+    time, vreg, _ = startup.run(header, netlist, folder, oscchar.VREG / load)
+    settled, ready, times, departures = vreg_table(time, vreg)
+    if abs(settled - oscchar.VREG) > 0.1:
+        raise wave.WaveError(f"VREG settles at {settled:.3f} V")
+    return {"ldo_ready_s": ready, "ldo_time_s": times, "ldo_departure_v": departures}
 
 
 # CHARACTERISATION
@@ -326,7 +386,7 @@ def characterise(header, netlist, folder, vdd, corner, costs, step=False):
         params["lockwin_window_s"], params["lockwin_startup_s"] = timed("lockwin", lock_window, header, netlist, folder,
                                                                         vdd)
         params["bias_startup_s"] = timed("bias", bias_startup, header, netlist, folder)
-        params["ldo_startup_s"] = timed("ldo", ldo_startup, header, netlist, folder, load)
+        params.update(timed("ldo", ldo_startup, header, netlist, folder, load))
     params["trim_table"] = trim.table()
     return fits.check_params(params, step), found
 
@@ -510,7 +570,15 @@ def main(argv=None):
     if check > CHECK_LIMIT:
         raise wave.WaveError(f"the model's step response is {check:.1f} % of the step from the loop equations'")
     results = modelrun.run_cases(path, folder / "cases")
+    if "lock_time_us" not in results:
+        unlocked = [key for key, value in results.items() if key.startswith("lock_time_") and value < 0]
+        raise wave.WaveError(f"no lock time: {', '.join(unlocked) or 'a cold start did not run'}")
     wave.emit("lock_time_us", results["lock_time_us"])
+    wave.emit("startup_band_moves", results["startup_band_moves"])
+    for label in modelrun.COLD_STARTS:
+        for suffix in ("", "_settled"):
+            wave.emit(f"band_{label}{suffix}", results[f"band_{label}{suffix}"])
+            wave.emit(f"lock_time_{label}{suffix}_us", results[f"lock_time_{label}{suffix}_us"])
     wave.emit("relock_us", results["relock_us"])
     wave.emit("bw_min_mhz", figures["bw_min"] / 1e6)
     wave.emit("bw_max_mhz", figures["bw_max"] / 1e6)

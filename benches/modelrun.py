@@ -24,10 +24,12 @@ SCALARS = {
     "cp_leak_a": False, "lpf_r1_ohm": True, "lpf_c1_f": True, "lpf_c2_f": True, "lpf_r3_ohm": True,
     "lpf_c3_f": True, "vtune_load_f": False, "pfd_pulse_s": True, "pfd_delay_s": False,
     "mmd_delay_s": False, "lockwin_window_s": True, "lockwin_startup_s": False, "bias_startup_s": False,
-    "ldo_startup_s": False,
+    "ldo_ready_s": False,
 }
+STARTUP = ("ldo_time_s", "ldo_departure_v")
+STARTUP_POINTS = 64
 # a file for the step bench alone leaves out every one of these, and the cases refuse it
-STEP_UNUSED = ("lockwin_window_s", "lockwin_startup_s", "bias_startup_s", "ldo_startup_s")
+STEP_UNUSED = ("lockwin_window_s", "lockwin_startup_s", "bias_startup_s", "ldo_ready_s", *STARTUP)
 GRIDS = ("vco_vtune_v", "cp_vout_v")
 INDEXED = {"vco_freq_hz": BANDS, "cp_up_a": TRIMS, "cp_dn_a": TRIMS}
 
@@ -79,7 +81,7 @@ def parse_params(text, name="parameters"):
             if SCALARS[key] and value <= 0 or value < 0 and key.endswith(("_s", "_f")):
                 raise ModelError(f"{where}: {key} {value} is out of range")
             found[key] = value
-        elif key in GRIDS or key == "vco_tap_current_a":
+        elif key in GRIDS or key in STARTUP or key == "vco_tap_current_a":
             if len(values) < 2:
                 raise ModelError(f"{where}: {key} needs at least two values")
             found[key] = [_number(value, where) for value in values]
@@ -92,15 +94,22 @@ def parse_params(text, name="parameters"):
             raise ModelError(f"{where}: unknown key {key}")
 
     step_only = not any(key in found for key in STEP_UNUSED)
-    needed = ["corner", "trim_table", "vco_tap_current_a", *SCALARS, *GRIDS]
+    needed = ["corner", "trim_table", "vco_tap_current_a", *SCALARS, *GRIDS, *STARTUP]
     missing = [key for key in needed if key not in found and not (step_only and key in STEP_UNUSED)]
     missing += [f"{key} {index}" for key, count in INDEXED.items() for index in range(count)
                 if index not in indexed[key]]
     if missing:
         raise ModelError(f"{name}: missing {', '.join(missing)}")
-    for key in GRIDS:
-        if np.any(np.diff(found[key]) <= 0):
+    for key in GRIDS + STARTUP[:1]:
+        if key in found and np.any(np.diff(found[key]) <= 0):
             raise ModelError(f"{name}: {key} is not ascending")
+    if not step_only:
+        times, departures = (found[key] for key in STARTUP)
+        if len(times) != len(departures) or len(times) > STARTUP_POINTS:
+            raise ModelError(f"{name}: ldo_time_s and ldo_departure_v need the same count of points, "
+                             f"{STARTUP_POINTS} at most")
+        if times[0] != found["ldo_ready_s"]:
+            raise ModelError(f"{name}: ldo_time_s starts at {times[0]!r} s, not at ldo_ready_s")
     sizes = {"vco_tap_current_a": len(found["vco_vtune_v"]), "vco_freq_hz": len(found["vco_vtune_v"]),
              "cp_up_a": len(found["cp_vout_v"]), "cp_dn_a": len(found["cp_vout_v"])}
     for key, size in sizes.items():
@@ -136,6 +145,12 @@ def package_text(params):
             raise ModelError(f"no {key} for the model package")
     lines.append(f"  localparam int VCO_POINTS = {len(params['vco_vtune_v'])};")
     lines.append(f"  localparam int CP_POINTS = {len(params['cp_vout_v'])};")
+    if params.get("step_only"):
+        startup = {key: [0.0] for key in STARTUP}
+        lines.append("  localparam int LDO_POINTS = 1;  // VREG settled at once, the step bench has no start-up")
+    else:
+        startup = {key: params[key] for key in STARTUP}
+        lines.append(f"  localparam int LDO_POINTS = {len(startup['ldo_time_s'])};")
 
     def table(name, rows, index):
         body = [f"  function automatic {'int' if name == 'trim_table' else 'real'} {name}({index});",
@@ -164,6 +179,8 @@ def package_text(params):
     lines += nested("cp_up_a", params["cp_up_a"])
     lines += nested("cp_dn_a", params["cp_dn_a"])
     lines += flat("trim_table", params["trim_table"])
+    lines += flat("ldo_time_s", startup["ldo_time_s"])
+    lines += flat("ldo_departure_v", startup["ldo_departure_v"])
     lines += ["", "endpackage", ""]
     return "\n".join(lines)
 
@@ -330,12 +347,16 @@ def replay_response(params, folder, band, n, step_s, ratios, open_cycles, before
 
 
 # CASES OF THE MODEL TESTBENCH
-CASES = ["cold_start", "near_band", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
+CASES = ["cold_start", "cold_start_low", "cold_start_high", "cold_start_settled", "cold_start_low_settled",
+         "cold_start_high_settled", "near_band", "spread_on", "spread_off", "dropout_locked", "dropout_search", "unreachable",
          "out_of_reach", "spread_after", "n_steps", "band_boundary", "acquisition", "refused_write",
          "override", "override_cold", "long_lock"]
 SEARCH_CENTRE = 0.9975   # the search aims at the middle of the down-spread
 N_DEFAULT = 25 + 314573 / mash.MODULUS
 ACQUISITION_OFFSET = 30e6   # half a band step, a count and the spread's centre
+# cold starts over the range of N, each also run with VREG settled from the regulator's ready time
+COLD_STARTS = {"n248": ("cold_start_low", 24.8), "n253": ("cold_start", N_DEFAULT),
+               "n258": ("cold_start_high", 25.8)}
 
 
 def vmid_frequency(params, band):
@@ -400,7 +421,40 @@ def case_arguments(params, name):
                 f"+n0_frac={first_frac}"]
     if name not in CASES:
         raise ModelError(f"no case {name}")
+    for case, n in COLD_STARTS.values():
+        if name in (case, f"{case}_settled"):
+            arguments = ["+vreg_settled"] if name.endswith("_settled") else []
+            # N_DEFAULT is the logic's own reset value, so that cold start writes no N
+            if n != N_DEFAULT:
+                n_int, n_frac = mash.fraction_code(n)
+                arguments += [f"+n_int={n_int}", f"+n_frac={n_frac}"]
+            return arguments
     return []
+
+
+def cold_start_figures(results):
+    """Band and lock time of each cold start and its settled twin, the largest lock time with the
+    regulator's start-up over the range of N, and the number of N whose band the start-up moves.
+    The last two need all six runs, and a run that never locked leaves lock_time_us out."""
+    figures, complete, locked = {}, True, True
+    for label, (case, _) in COLD_STARTS.items():
+        for name, suffix in ((case, ""), (f"{case}_settled", "_settled")):
+            if name not in results:
+                complete = False
+                continue
+            printed = results[name]["figures"]
+            missing = [figure for figure in ("band", "lock_time_us") if figure not in printed]
+            if missing:
+                raise ModelError(f"case {name} printed no {', '.join(missing)}")
+            figures[f"band_{label}{suffix}"] = printed["band"]
+            figures[f"lock_time_{label}{suffix}_us"] = printed["lock_time_us"]
+            locked = locked and printed["lock_time_us"] >= 0
+    if complete:
+        figures["startup_band_moves"] = sum(figures[f"band_{label}"] != figures[f"band_{label}_settled"]
+                                            for label in COLD_STARTS)
+        if locked:
+            figures["lock_time_us"] = max(figures[f"lock_time_{label}_us"] for label in COLD_STARTS)
+    return figures
 
 
 def parse_case(text, name):
@@ -489,8 +543,9 @@ def compile_testbench(params, folder, netlist=None):
 
 def run_cases(params, folder, cases=None, netlist=None):
     """Compiles the testbench with the control logic (or its gate netlist) into folder, runs the
-    cases and returns the figures: failures, cases, lock_time_us, relock_us, fail_flag and the
-    results of each case. With a netlist, each case dumps the logic's nets to NAME.vcd."""
+    cases and returns the figures: failures, cases, relock_us, fail_flag, those of the cold starts
+    (cold_start_figures) and the results of each case. With a netlist, each case dumps the logic's
+    nets to NAME.vcd."""
     if isinstance(params, (str, os.PathLike)):
         params = read_params(params)
     if params.get("step_only"):
@@ -507,8 +562,8 @@ def run_cases(params, folder, cases=None, netlist=None):
         text = run_vvp(vvp, folder, [f"+case={name}", *case_arguments(params, name), *dump], f"{name}.log")
         results[name] = parse_case(text, name)
     figures = {"failures": sum(result["failures"] for result in results.values()), "cases": len(results)}
-    sources = {"lock_time_us": ("cold_start", "lock_time_us"), "relock_us": ("dropout_locked", "relock_us"),
-               "fail_flag": ("unreachable", "fail_flag")}
+    figures.update(cold_start_figures(results))
+    sources = {"relock_us": ("dropout_locked", "relock_us"), "fail_flag": ("unreachable", "fail_flag")}
     for key, (name, figure) in sources.items():
         if name in results:
             if figure not in results[name]["figures"]:

@@ -11,8 +11,8 @@ BANDS = 16
 CODES = 4
 
 # MODEL PARAMETER FILE
-# key, then how many numbers: an int, "grid" (one a grid point), "band" or "trim" (a leading index
-# and one a grid point, one line an index) or "bands" (one a band)
+# key, then how many numbers: an int, a grid's name (one a point of that grid), "band" or "trim" (a
+# leading index and one a grid point, one line an index) or "bands" (one a band)
 KEYS = [
     ("corner", "word"),
     ("vdd_v", 1),
@@ -39,11 +39,15 @@ KEYS = [
     ("lockwin_window_s", 1),
     ("lockwin_startup_s", 1),
     ("bias_startup_s", 1),
-    ("ldo_startup_s", 1),
+    ("ldo_ready_s", 1),
+    ("ldo_time_s", "startup"),
+    ("ldo_departure_v", "startup"),
     ("trim_table", "bands"),
 ]
 # the step bench runs neither the lock window nor the start-up, so its files may leave these out
-STEP_UNUSED = ("lockwin_window_s", "lockwin_startup_s", "bias_startup_s", "ldo_startup_s")
+STEP_UNUSED = ("lockwin_window_s", "lockwin_startup_s", "bias_startup_s", "ldo_ready_s", "ldo_time_s",
+               "ldo_departure_v")
+STARTUP_POINTS = 64  # longest table of VREG's start-up
 POSITIVE = {"vdd_v", "fref_hz", "vco_vreg_v", "vmid_v", "lpf_r1_ohm", "lpf_c1_f", "lpf_c2_f", "lpf_r3_ohm",
             "lpf_c3_f", "vtune_load_f", "pfd_pulse_s", "pfd_delay_s", "mmd_delay_s", "lockwin_window_s"}
 
@@ -69,9 +73,17 @@ def check_params(params, step=False):
     if not isinstance(params["corner"], str) or not params["corner"].strip() or " " in params["corner"]:
         raise WaveError("corner must be one word")
     grids = {"vtune": _numbers("vco_vtune_v", params["vco_vtune_v"]), "vout": _numbers("cp_vout_v", params["cp_vout_v"])}
+    if "ldo_time_s" in params:
+        grids["startup"] = _numbers("ldo_time_s", params["ldo_time_s"])
     for name, grid in grids.items():
         if grid.size < 2 or np.any(np.diff(grid) <= 0):
             raise WaveError(f"the {name} grid must ascend, two points or more")
+    if "startup" in grids:
+        times = grids["startup"]
+        ready = _numbers("ldo_ready_s", params["ldo_ready_s"], 1)[0]
+        if times.size > STARTUP_POINTS or times[0] != ready or times[0] < 0:
+            raise WaveError(f"ldo_time_s must start at ldo_ready_s ({ready:.6g} s) and hold at most "
+                            f"{STARTUP_POINTS} points")
     for key, kind in KEYS[1:]:
         if key not in params:
             continue

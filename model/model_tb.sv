@@ -10,7 +10,7 @@ module model_tb;
   string case_name;
   real   fref_hz, period_ps;
   int    n_int, n_frac;
-  bit    reachable;
+  bit    reachable, n_given;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name))
@@ -21,6 +21,7 @@ module model_tb;
       n_int = 25;
       n_frac = 314573;
     end
+    n_given = $test$plusargs("n_int=");
     period_ps = 1e12 / fref_hz;
     reachable = !(case_name == "unreachable" || case_name == "out_of_reach");
   end
@@ -514,10 +515,17 @@ module model_tb;
   endtask
 
   // CASES
+  // A late lock is still timed, up to 60 us, so that the figure shows how late it came.
   task automatic cold_start();
     real taken;
     logic [15:0] status;
-    start_locked("lock_within_25us", taken);
+    power_up();
+    if (n_given)
+      write_n(n_int, n_frac);
+    wait_lock(60.0, taken);
+    taken = lock === 1'b1 ? ($realtime - release_time) / US : -1.0;
+    check("lock_within_25us", taken >= 0.0 && taken <= 25.0 && fail === 1'b0,
+          $sformatf("lock %.3f us after reset release at N %.4f, fail %b", taken, n_value(), fail));
     figure("lock_time_us", taken);
     figure("band", bank);
     stay_locked("lock_holds", 5.0);
@@ -915,7 +923,10 @@ module model_tb;
     first_after_gap = 0.0;
     #2;
     $display("case %s", case_name);
-    if (case_name == "cold_start") cold_start();
+    if (case_name == "cold_start" || case_name == "cold_start_low" || case_name == "cold_start_high"
+        || case_name == "cold_start_settled" || case_name == "cold_start_low_settled"
+        || case_name == "cold_start_high_settled")
+      cold_start();
     else if (case_name == "near_band") near_band();
     else if (case_name == "spread_on") spread_on();
     else if (case_name == "spread_off") spread_off_at_bottom();

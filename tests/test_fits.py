@@ -38,7 +38,9 @@ def params():
         "lockwin_window_s": 1.13e-9,
         "lockwin_startup_s": 0.36e-6,
         "bias_startup_s": 0.9e-6,
-        "ldo_startup_s": 0.12e-6,
+        "ldo_ready_s": 0.09e-6,
+        "ldo_time_s": [0.09e-6, 1e-6, 10e-6, 38e-6],
+        "ldo_departure_v": [-0.3, -0.15, -0.04, 0.0],
         "trim_table": [0] * 16,
     }
 
@@ -73,6 +75,31 @@ def test_parameter_file_refuses_missing_unknown_and_garbled():
     broken["vco_vtune_v"] = broken["vco_vtune_v"][::-1]
     with pytest.raises(WaveError):
         fits.format_params(broken, "x")
+
+
+LONG = list(np.linspace(0.09e-6, 38e-6, fits.STARTUP_POINTS + 1))
+
+
+@pytest.mark.parametrize("change", [
+    {"ldo_time_s": [0.09e-6, 10e-6, 1e-6, 38e-6]},
+    {"ldo_time_s": [0.1e-6, 1e-6, 10e-6, 38e-6]},
+    {"ldo_departure_v": [-0.3, -0.15, 0.0]},
+    {"ldo_time_s": LONG, "ldo_departure_v": [0.0] * len(LONG)},
+    {"ldo_departure_v": [-0.3, float("nan"), -0.04, 0.0]},
+])
+def test_parameter_file_refuses_a_bad_start_up_table(change):
+    with pytest.raises(WaveError):
+        fits.format_params(dict(params(), **change), "x")
+    text = fits.format_params(params(), "x")
+    with pytest.raises(WaveError):
+        fits.parse_params("\n".join(line for line in text.splitlines() if not line.startswith("ldo_time_s")))
+
+
+def test_start_up_table_round_trip():
+    back = fits.parse_params(fits.format_params(params(), "benches/model.py"))
+    assert back["ldo_ready_s"] == pytest.approx(0.09e-6)
+    assert back["ldo_time_s"] == pytest.approx([0.09e-6, 1e-6, 10e-6, 38e-6])
+    assert back["ldo_departure_v"] == pytest.approx([-0.3, -0.15, -0.04, 0.0])
 
 
 def test_a_step_bench_file_leaves_out_the_lock_window_and_start_up():

@@ -114,3 +114,68 @@ def test_lock_offset_refuses_a_missing_table():
     del params["vco_tap_current_a"]
     with pytest.raises(KeyError):
         bench.lock_offset(params, 3, 0.9)
+
+
+# REGULATOR START-UP
+def creeping_vreg(creep_s=5e-6, stop=38.9e-6):
+    """VREG from en_reg: a ramp over 100 ns onto 1.33 V less 0.2 V that decays with creep_s."""
+    time = np.arange(-1.1e-6, stop + 1e-12, 5e-9)
+    level = 1.33 - 0.2 * np.exp(-np.maximum(time, 0.1e-6) / creep_s)
+    vreg = np.where(time < 0.1e-6, level * np.clip(time / 0.1e-6, 0, 1), level)
+    return time, vreg
+
+
+def test_vreg_table_known_answer():
+    time, vreg = creeping_vreg()
+    settled, ready, times, departures = bench.vreg_table(time, vreg)
+    assert settled == pytest.approx(1.33 - 0.2 * np.exp(-38.4e-6 / 5e-6), abs=20e-6)
+    # within 25 % of 1.33 V on the ramp
+    assert ready == pytest.approx(0.1e-6 * 0.75 * settled / (1.33 - 0.2 * np.exp(-0.02)), abs=0.5e-9)
+    assert times[0] == ready and 10 <= times.size <= 64
+    assert np.interp(10e-6, times, departures) == pytest.approx(1.33 - 0.2 * np.exp(-2) - settled, abs=0.3e-3)
+    after = time >= ready
+    error = np.interp(time[after], times, departures) - (vreg[after] - settled)
+    assert np.max(np.abs(error)) <= bench.TABLE_ERROR + 1e-9
+
+
+def test_vreg_table_ready_at_another_fraction():
+    time, vreg = creeping_vreg()
+    _, ready, _, _ = bench.vreg_table(time, vreg, ready_fraction=0.1)
+    # 0.2 exp(-t / 5 us) = 0.133 V
+    assert ready == pytest.approx(5e-6 * np.log(0.2 / (0.1 * 1.33)), rel=2e-3)
+
+
+def test_vreg_table_refuses_a_drifting_run():
+    time, vreg = creeping_vreg(creep_s=30e-6)
+    with pytest.raises(bench.wave.WaveError, match="still moves"):
+        bench.vreg_table(time, vreg)
+
+
+def garbled(time, vreg):
+    vreg = vreg.copy()
+    vreg[4000] = np.nan
+    return time, vreg
+
+
+@pytest.mark.parametrize("change", [
+    garbled,
+    lambda time, vreg: (time[::-1], vreg[::-1]),
+    lambda time, vreg: (time[:0], vreg[:0]),
+    lambda time, vreg: (time, vreg[:-1]),
+    lambda time, vreg: (time[time < 1.5e-6], vreg[time < 1.5e-6]),
+    lambda time, vreg: (time, np.full_like(vreg, 1.33)),
+    lambda time, vreg: (time[time > 0.5e-6], vreg[time > 0.5e-6]),
+])
+def test_vreg_table_refuses_a_garbled_or_missing_run(change):
+    with pytest.raises(bench.wave.WaveError):
+        bench.vreg_table(*change(*creeping_vreg()))
+
+
+def test_thinned_keeps_the_ends_and_the_tolerance():
+    time = np.linspace(0, 1, 1001)
+    values = time ** 2
+    kept = bench.thinned(time, values, 1e-3)
+    assert kept[0] == 0 and kept[-1] == 1000
+    assert np.max(np.abs(np.interp(time, time[kept], values[kept]) - values)) <= 1e-3
+    # a parabola needs segments of about sqrt(8 tolerance / 2) = 0.063
+    assert 14 <= kept.size <= 20

@@ -24,7 +24,8 @@ def params_text(drop=None, extra=None, replace=None):
     lines += ["cp_leak_a 0", "lpf_r1_ohm 9.2e3", "lpf_c1_f 300e-12", "lpf_c2_f 7.6e-12", "lpf_r3_ohm 7.4e3",
               "lpf_c3_f 1.5e-12", "vtune_load_f 1.6e-12", "pfd_pulse_s 0.6e-9", "pfd_delay_s 0.2e-9",
               "mmd_delay_s 0.7e-9", "lockwin_window_s 1.13e-9", "lockwin_startup_s 0.6e-6",
-              "bias_startup_s 0.7e-6", "ldo_startup_s 0.3e-6", "trim_table " + " ".join(["1"] * 16)]
+              "bias_startup_s 0.7e-6", "ldo_ready_s 0.1e-6", "ldo_time_s 0.1e-6 2e-6 20e-6",
+              "ldo_departure_v -0.2 -0.1 0", "trim_table " + " ".join(["1"] * 16)]
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     if replace:
@@ -44,7 +45,8 @@ def test_params_known_answer():
     assert params["trim_table"] == [1] * 16
 
 
-@pytest.mark.parametrize("drop", ["lpf_r3_ohm", "vco_freq_hz 7 ", "cp_up_a 3", "trim_table", "corner"])
+@pytest.mark.parametrize("drop", ["lpf_r3_ohm", "vco_freq_hz 7 ", "cp_up_a 3", "trim_table", "corner",
+                                  "ldo_departure_v"])
 def test_params_missing_key_fails(drop):
     with pytest.raises(modelrun.ModelError, match="missing"):
         modelrun.parse_params(params_text(drop=drop))
@@ -57,6 +59,7 @@ def test_a_step_only_file_compiles_but_runs_no_case(tmp_path):
     params = modelrun.parse_params(text)
     assert params["step_only"] and not modelrun.parse_params(params_text())["step_only"]
     assert "localparam real LOCKWIN_WINDOW_S = 0.0;" in modelrun.package_text(params)
+    assert "localparam int LDO_POINTS = 1;" in modelrun.package_text(params)
     with pytest.raises(modelrun.ModelError, match="cases need"):
         modelrun.run_cases(params, tmp_path)
     # leaving out only some of them is a missing key
@@ -82,6 +85,10 @@ def test_params_extra_line_fails(extra, message):
     (("vco_tap_current_a", "vco_tap_current_a 0 0"), "grid"),
     (("trim_table", "trim_table " + " ".join(["4"] * 16)), "16 codes"),
     (("lpf_r1_ohm", "lpf_r1_ohm nan"), "not finite"),
+    (("ldo_time_s", "ldo_time_s 0.1e-6 20e-6 2e-6"), "ascending"),
+    (("ldo_time_s", "ldo_time_s 0.1e-6 20e-6"), "same count"),
+    (("ldo_time_s", "ldo_time_s 0.2e-6 2e-6 20e-6"), "not at ldo_ready_s"),
+    (("ldo_departure_v", "ldo_departure_v " + " ".join(["0"] * 65)), "same count"),
 ])
 def test_params_garbled_fails(replace, message):
     with pytest.raises(modelrun.ModelError, match=message):
@@ -99,6 +106,8 @@ def test_package_holds_the_tables():
     assert "localparam int VCO_POINTS = 3;" in text
     # band 1, point 2 is entry 1 * 3 + 2
     assert f"      5: return {2.72e9 - 26e6 + KVCO * 0.5!r};" in text
+    assert "localparam int LDO_POINTS = 3;" in text
+    assert "  function automatic real ldo_departure_v(input int key);\n    case (key)\n      0: return -0.2;" in text
 
 
 # CASE LOGS
@@ -280,3 +289,56 @@ def test_vcd_line_of_a_netlist_run_is_read():
     assert modelrun.parse_case(log, "spread_on")["failures"] == 0
     with pytest.raises(modelrun.ModelError):
         modelrun.parse_case(log.replace("VCD info: dumpfile", "VCD info: dump"), "spread_on")
+
+
+# COLD STARTS OVER N
+def cold_results(bands, times):
+    """Results of the six cold starts, each name with its band and lock time."""
+    names = ["cold_start_low", "cold_start_low_settled", "cold_start", "cold_start_settled", "cold_start_high",
+             "cold_start_high_settled"]
+    return {name: {"failures": 0, "checks": [], "figures": {"band": float(band), "lock_time_us": time}}
+            for name, band, time in zip(names, bands, times)}
+
+
+def test_cold_start_figures_known_answer():
+    figures = modelrun.cold_start_figures(cold_results([3, 2, 7, 7, 13, 12], [21.9, 16.5, 17.7, 18.6, 19.5, 16.5]))
+    assert figures["lock_time_us"] == pytest.approx(21.9)
+    assert figures["startup_band_moves"] == 2
+    assert figures["band_n248"] == 3 and figures["band_n248_settled"] == 2
+    assert figures["lock_time_n258_settled_us"] == pytest.approx(16.5)
+    assert figures["lock_time_n253_us"] == pytest.approx(17.7)
+    assert len(figures) == 14
+
+
+def test_cold_start_figures_need_every_run_and_a_lock():
+    results = cold_results([3, 2, 7, 7, 13, 12], [21.9, 16.5, 17.7, 18.6, 19.5, 16.5])
+    del results["cold_start_high_settled"]
+    figures = modelrun.cold_start_figures(results)
+    assert "lock_time_us" not in figures and "startup_band_moves" not in figures
+    # a run that never locked prints -1, which must not pass as the largest lock time
+    figures = modelrun.cold_start_figures(cold_results([3, 2, 7, 7, 13, 12], [21.9, 16.5, -1.0, 18.6, 19.5, 16.5]))
+    assert "lock_time_us" not in figures and figures["lock_time_n253_us"] == -1.0
+    results = cold_results([3, 2, 7, 7, 13, 12], [21.9, 16.5, 17.7, 18.6, 19.5, 16.5])
+    del results["cold_start"]["figures"]["band"]
+    with pytest.raises(modelrun.ModelError, match="printed no band"):
+        modelrun.cold_start_figures(results)
+
+
+def test_cold_start_arguments():
+    params = modelrun.parse_params(params_text())
+    assert modelrun.case_arguments(params, "cold_start") == []
+    assert modelrun.case_arguments(params, "cold_start_settled") == ["+vreg_settled"]
+    assert modelrun.case_arguments(params, "cold_start_low") == ["+n_int=24", "+n_frac=838861"]
+    assert modelrun.case_arguments(params, "cold_start_high_settled") == ["+vreg_settled", "+n_int=25",
+                                                                          "+n_frac=838861"]
+
+
+def test_cold_start_log_figures():
+    log = ("case cold_start_low_settled\ncheck lock_within_25us PASS lock 16.525 us after reset release\n"
+           "figure lock_time_us = 16.525\nfigure band = 2\nend cold_start_low_settled failures=0 checks=1\n")
+    result = modelrun.parse_case(log, "cold_start_low_settled")
+    assert result["figures"] == {"lock_time_us": pytest.approx(16.525), "band": 2.0}
+    with pytest.raises(modelrun.ModelError, match="not a number"):
+        modelrun.parse_case(log.replace("band = 2", "band = 2x"), "cold_start_low_settled")
+    with pytest.raises(modelrun.ModelError):
+        modelrun.parse_case(log, "cold_start_low")
