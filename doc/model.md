@@ -12,10 +12,11 @@ and writes it into the run folder as the package model_params, which every block
 has no array parameters, so the tables become functions of their index.
 
 The agree bench writes a file for the step bench alone. It leaves out every one of the lock window's
-and the start-up's keys (lockwin_window_s, lockwin_startup_s, bias_startup_s, ldo_startup_s),
-because the step bench reads neither inwin nor the start-up times, and its first line says so. The
-package then holds 0 for those four, and the cases refuse such a file. A file that leaves out only
-some of them is refused as before.
+and the start-up's keys (lockwin_window_s, lockwin_startup_s, bias_startup_s, ldo_ready_s,
+ldo_time_s, ldo_departure_v), because the step bench reads neither inwin nor the start-up, and its
+first line says so. The package then holds 0 for the times and a one-point table that puts VREG at
+its level at once, and the cases refuse such a file. A file that leaves out only some of them is
+refused as before.
 
 ## Blocks
 
@@ -32,11 +33,21 @@ some of them is refused as before.
 
 ### Bias and regulator
 
-The bias block is ready `bias_startup_s` after en rises, and vmid is `vmid_v` from then on. The
-regulator is ready `ldo_startup_s` after both its en and the bias are up, and VREG is then
-`vco_vreg_v`, the level at which the oscillator's table was taken. Both delays are inertial, so an
-enable shorter than the start-up never reads as ready, and both drop at once with en. The
-oscillator runs only while VREG is ready.
+The bias block is ready `bias_startup_s` after en rises, and vmid is `vmid_v` from then on. VREG
+follows a schematic start-up run of the bias and regulator over 40 us, with en_reg BIAS_WAIT
+reference cycles after en_bias through the top level's kit buffers and a resistor for the
+oscillator's DC current. The settled level is VREG's mean over the last microsecond, and a run that
+still moves by more than 0.5 mV there is refused. The regulator is ready `ldo_ready_s` after en and
+the bias are up, once VREG stays within 25 % of its settled level, which is the end of its fast rise
+and comes before the first search count at every corner (10 % would fall inside the counts at tt
+and slow). From then on VREG is `vco_vreg_v` plus its departure from the settled level
+(`ldo_time_s`, `ldo_departure_v`, time from en_reg, at most 64 points within 0.25 mV of the run),
+linear between points, held after the last one and updated every 20 ns. With `+vreg_settled` VREG
+is `vco_vreg_v` from the ready time on. An enable shorter than the ready time never reads as ready,
+both drop at once with en, and the oscillator runs only while the regulator is ready. In the model
+bench on commit e835fd2 (`signoff sim signoff/sikspreadclock.toml model --corner C -j 1`), the
+regulator was ready 0.091, 0.121 and 0.072 us after en_reg at tt, slow and fast, and VREG was
+147, 234 and 67 mV below its settled level at the first count, 1.24 us after en_reg.
 
 ### PFD
 
@@ -151,7 +162,8 @@ later, after the logic's own reset synchroniser has let go.
 
 | case | what it does | what it asserts |
 |---|---|---|
-| cold_start | reset release at N = 25.3 | lock within 25 us, lock holds 5 us with fail low, STATUS reads lock and the band |
+| cold_start, cold_start_low, cold_start_high | reset release at N = 25.3 (the logic's reset value), 24.8 and 25.8 (written after the release, before the search) | lock within 25 us of reset release, lock holds 5 us with fail low, STATUS reads lock and the band; prints the band and the lock time, waited for up to 60 us |
+| cold_start_settled, cold_start_low_settled, cold_start_high_settled | the same with VREG at its level from the regulator's ready time (`+vreg_settled`) | the same |
 | near_band | search target 2 MHz above one band's vmid frequency, which only the fifth count finds | lock within 25 us, lock holds 3 us |
 | spread_on | spread written on before the search | lock within 25 us, lock holds 40 us, the mean ratio goes 0.4 % below N |
 | spread_off | spread on after lock, written off on the way down 0.45 % below N, next to the bottom of the triangle (design review R12) | lock holds 40 us after the write with fail low, the spread has stopped |
@@ -199,7 +211,10 @@ prints the swing in the gap and the step at the first edge back.
 |---|---|
 | failures | failed checks over all cases |
 | cases | cases run |
-| lock_time_us | cold_start, reset release to lock, search included |
+| lock_time_us | the longest of cold_start_low, cold_start and cold_start_high, reset release to lock, search included; left out when one of them never locks, so the model bench fails |
+| startup_band_moves | how many of the three N end in another band than their settled twin |
+| band_n248, lock_time_n248_us | cold_start_low's band and lock time (n253 for cold_start, n258 for cold_start_high) |
+| band_n248_settled, lock_time_n248_settled_us | the same for the settled twin |
 | relock_us | dropout_locked, first reference edge after the gap to lock, the longest of the eight |
 | fail_flag | unreachable, 1 when the run ends with fail high |
 
@@ -426,7 +441,10 @@ model_agreement is still missed at tt and slow.
 - The pump current is taken at the output voltage of the moment a switch changes and the tap current
   is passed on in steps of 2 nA.
 - The tap current table was taken at the regulator's level and is used whether or not VREG is up.
-- The regulator and bias are ready or not; their output during start-up is not modelled.
+- The bias is ready or not. VREG's start-up is taken from the transistor run with a resistor for
+  the oscillator, and the pushing, measured 50 mV either side of `vco_vreg_v`, is applied linearly
+  to departures of up to 330 mV. The oscillator is taken to start at the ready time, a chosen level
+  and not a measured start of oscillation.
 - VREG in the model is `vco_vreg_v` (1.3 V), the level of the tuning table. The regulator in the
   transistor loop sits at 1.32 to 1.34 V, so the loop's oscillator runs 5 to 7 MHz below the table
   at the same vtune. With the tank's wire load and the transistor runs' 16 ps step, the loop locks
@@ -441,4 +459,4 @@ model_agreement is still missed at tt and slow.
   (tt) to 141 ps (slow) late, of which the taps' current explains about 40 ps at tt.
 - The lock window reads outside during its servo's start-up, which is the pessimistic side.
 - Icarus runs about 1 us of real-number statements a second, so a locked microsecond costs about
-  0.12 s of CPU and the 16 cases about 3 minutes, most of it in long_lock.
+  0.12 s of CPU and the 21 cases about 2 to 2.5 minutes, most of it in long_lock.
