@@ -38,16 +38,24 @@ follows a schematic start-up run of the bias and regulator over 40 us, with en_r
 reference cycles after en_bias through the top level's kit buffers and a resistor for the
 oscillator's DC current. The settled level is VREG's mean over the last microsecond, and a run that
 still moves by more than 0.5 mV there is refused. The regulator is ready `ldo_ready_s` after en and
-the bias are up, once VREG stays within 25 % of its settled level, which is the end of its fast rise
-and comes before the first search count at every corner (10 % would fall inside the counts at tt
-and slow). From then on VREG is `vco_vreg_v` plus its departure from the settled level
+the bias are up, once VREG stays within 25 % of its settled level, which is the end of its fast
+rise. From then on VREG is `vco_vreg_v` plus its departure from the settled level
 (`ldo_time_s`, `ldo_departure_v`, time from en_reg, at most 64 points within 0.25 mV of the run),
 linear between points, held after the last one and updated every 20 ns. With `+vreg_settled` VREG
 is `vco_vreg_v` from the ready time on. An enable shorter than the ready time never reads as ready,
 both drop at once with en, and the oscillator runs only while the regulator is ready. In the model
-bench on commit e835fd2 (`signoff sim signoff/sikspreadclock.toml model --corner C -j 1`), the
-regulator was ready 0.091, 0.121 and 0.072 us after en_reg at tt, slow and fast, and VREG was
-147, 234 and 67 mV below its settled level at the first count, 1.24 us after en_reg.
+bench on commit ea5412a (`signoff sim signoff/sikspreadclock.toml model --corner tt,slow,fast -j 3`),
+the regulator was ready 0.089, 0.112 and 0.071 us after en_reg at tt, slow and fast, and VREG's
+table departed from its settled level by 0.82, 0.67 and 0.15 mV at most from the first count on,
+1.24 us after en_reg.
+
+| corner | band at N 24.8, 25.3, 25.8 | same, VREG settled | lock time at N 24.8, 25.3, 25.8 (us) | same, VREG settled (us) |
+|---|---|---|---|---|
+| tt | 9, 7, 4 | 9, 7, 4 | 17.48, 19.16, 17.08 | 17.43, 19.16, 17.13 |
+| slow | 3, 1, 0 | 3, 1, 0 | 17.10, 17.41, 22.50 | 17.10, 17.41, 22.50 |
+| fast | 15, 14, 11 | 15, 14, 11 | 18.65, 18.13, 17.26 | 18.65, 18.13, 17.27 |
+
+These lock times come from the model without the PFD and pump's lock offset.
 
 ### PFD
 
@@ -284,8 +292,8 @@ the run's model.params, and tests/cases/model_tt.params holds the tt file that t
 | divider delay (ps) | 699 | 883.4 | 557.8 |
 | lock window (ns) | 1.14 | 1.06 | 1.14 |
 | window start-up (us) | 0.35 | 0.01 | 0.25 |
-| bias start-up (us) | 0.8237 | 1.081 | 0.7822 |
-| regulator start-up (us) | 0.1134 | 0.1479 | 0.09583 |
+| bias start-up (us), run of ea5412a | 0.839 | 0.932 | 0.537 |
+| regulator ready after en_reg (us), run of ea5412a | 0.0891 | 0.112 | 0.0715 |
 | pump up / dn at vmid, code 0 (uA) | 70.5 / 70.5 | 58.3 / 58.3 | 84.7 / 84.8 |
 
 At slow the modulator's walk of 0.8 ns already reads inside the window from the first cycle, so the
