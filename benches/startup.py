@@ -4,9 +4,12 @@ import re
 import resource
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
+
+import ldo
 
 from meas import spice, startup as levels, wave
 
@@ -26,7 +29,6 @@ CLOSE_CYCLES = 10
 VTUNE = 0.9
 BAND = 8
 AGREEMENT = 10e-3  # settled VREG against the operating point's
-CELLS = ("bias", "ldo", "vco", "coil")
 
 
 # SEQUENCE OF THE LOGIC
@@ -179,18 +181,6 @@ def oscillator_load(header, netlist, folder):
 
 
 # COMMAND BENCH
-def cells_in(netlist):
-    text = netlist.read_text()
-    for name in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)\"?", text):
-        included = netlist.parent / name
-        if not included.is_file():
-            raise spice.SimError(f"{netlist} includes {name}, which is missing")
-        text += "\n" + included.read_text()
-    for cell in CELLS:
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
-            raise spice.SimError(f"{netlist} has no subcircuit {cell}")
-
-
 def children_cpu():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -202,7 +192,7 @@ def main():
     if not os.environ.get("SIGNOFF_CORNER", "").strip():
         raise spice.SimError("SIGNOFF_CORNER is not set: run the bench through signoff")
     folder = spice.workdir().resolve()
-    cells_in(netlist)
+    ldo.cells_in(netlist)
 
     # The resistor stands for the oscillator's DC draw, which is its tail current. The balanced
     # operating point draws within 2 % of the oscillating draw of the regulator's rejection bench
