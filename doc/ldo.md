@@ -96,7 +96,8 @@ A 0.5 mA load step (4.5 to 4.0 mA in 1 ns) overshoots by 21 mV at tt, 25 mV at s
 
 ## Start-up
 
-Bench startup (schematic, `signoff sim signoff/sikspreadclock.toml startup --corner CORNER`). The
+Bench startup (schematic, `signoff sim signoff/sikspreadclock.toml startup --corner CORNER` on
+commit 6ad3b07, with the same figures at tt and fast in the clean-clone CI run of 207a7f0). The
 bias block and the regulator start from their enables, driven through the top level's kit buffers
 with en_reg 150 clk_ref cycles after en_bias, as the logic drives them. A resistor stands for the
 oscillator's DC draw, taken from an operating point of the oscillator cell (within 2 % of the
