@@ -182,7 +182,7 @@ The whole transistor loop with its logic in co-simulation, at N = 25.3 and tt, s
 of phase from a preset band and vtune (lock bench, schematic with the PFD and pump extracted, in the
 `signoff run` of `make ci` that made the table above; `make lock` runs the same bench alone). The
 phase error settles inside 1.2 ns after 250 ns, lock rises at 720 ns and holds, and the largest
-phase error over the last 32 of 64 reference cycles is 0.580 ns. The bench took 1439 s of CPU, with
+phase error over the last 32 of 64 reference cycles is 0.580 ns. The bench took 1308 s of CPU, with
 other benches running beside it on the machine's eight cores.
 
 ## Getting started
