@@ -1,9 +1,13 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
 from benches import modelrun
 from model import loop_eq
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 GRID = [0.4, 0.9, 1.4]
 KVCO = 150e6
 
@@ -342,3 +346,28 @@ def test_cold_start_log_figures():
         modelrun.parse_case(log.replace("band = 2", "band = 2x"), "cold_start_low_settled")
     with pytest.raises(modelrun.ModelError):
         modelrun.parse_case(log, "cold_start_low")
+
+
+# REGULATOR MODEL
+def ldo_readings(tmp_path, arguments):
+    params = modelrun.parse_params(params_text())
+    vvp = modelrun.compile_model(params, tmp_path, "ldo_model_tb", [CASES / "ldo_model_tb.sv"])
+    text = modelrun.run_vvp(vvp, tmp_path, arguments, "ldo.log")
+    found = re.findall(r"at (\S+) us: ready (\S) vreg (\S+)", text)
+    assert len(found) == 4, text
+    return [(float(at), ready, float(vreg)) for at, ready, vreg in found]
+
+
+def test_regulator_model_follows_its_start_up_table(tmp_path):
+    # table: ready 0.1 us, departure -0.2 V there, -0.1 V at 2 us, 0 at 20 us, settled level 1.3 V
+    before, early, late, dropped = ldo_readings(tmp_path, [])
+    assert before[1] == "0" and before[2] == 0.0
+    assert early[1] == "1" and early[2] == pytest.approx(1.3 - 0.2 + 0.1 * (1.05 - 0.1) / 1.9, abs=2e-3)
+    assert late[2] == pytest.approx(1.3, abs=1e-6)
+    assert dropped[1] == "0" and dropped[2] == 0.0
+
+
+def test_regulator_model_settled_twin(tmp_path):
+    _, early, late, _ = ldo_readings(tmp_path, ["+vreg_settled"])
+    assert early[1] == "1" and early[2] == pytest.approx(1.3, abs=1e-6)
+    assert late[2] == pytest.approx(1.3, abs=1e-6)
