@@ -81,9 +81,10 @@ signoff corner headers and the xschem netlist.
   (+14 %, -15 %) plus its temperature coefficient. vref and vmid stay within 0.5 % over every corner
   and temperature.
 - The vref and supply columns are from operating points with the vref branch at 8 I0; the other
-  columns and the second table were taken with it at I0 into 137 kOhm. The same loop-gain deck run
-  again with 8 I0 moved the unity gain by at most 0.12 MHz and the phase margin by at most 1 degree
-  at the five corners. The settling column has not been run again.
+  columns and the second table were taken with it at I0 into 137 kOhm. A scratch AC deck that
+  breaks the loop at g2, run with I0 and with 8 I0 at the five corners, moved the unity gain by at
+  most 0.12 MHz and the phase margin by at most 1 degree (its margins read up to 6 degrees above the
+  table's, which came from an earlier deck). The settling column has not been run again.
 - The settling column is the latest of ib_cp, vref and vmid to stay within 1 % of its final value.
   The peak current during start-up is 4.7 times the final value at fast and -40 C.
 - The disabled supply current is 0.14 nA at tt and 2.4 nA at 125 C.
