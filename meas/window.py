@@ -53,3 +53,57 @@ def window(errors, inside):
     if not lead.any() or not lag.any():
         raise WaveError("errors of both signs are needed")
     return threshold(-errors[lead], inside[lead]), threshold(errors[lag], inside[lag])
+
+
+def longest_run(flags):
+    """Length of the longest stretch of True in flags."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or flags.size == 0:
+        raise WaveError("results must be a one-dimensional array of one result or more")
+    if flags.dtype != bool:
+        raise WaveError(f"results must be booleans, not {flags.dtype}")
+    longest = current = 0
+    for flag in flags:
+        current = current + 1 if flag else 0
+        longest = max(longest, current)
+    return longest
+
+
+def edge_errors(reference, divided, tolerance):
+    """Each divided edge minus its reference edge, paired in order: positive when the divided edge lags.
+
+    Every reference edge must have its divided edge within tolerance, and no edge may be left over."""
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.ndim != 1 or divided.ndim != 1 or reference.size == 0:
+        raise WaveError("edges must be one-dimensional arrays of one edge or more")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(divided))):
+        raise WaveError("an edge time is not finite")
+    if reference.size != divided.size:
+        raise WaveError(f"{reference.size} reference edges but {divided.size} divided edges")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(divided) <= 0):
+        raise WaveError("edge times must increase")
+    errors = divided - reference
+    far = np.abs(errors) > tolerance
+    if np.any(far):
+        first = np.argmax(far)
+        raise WaveError(f"the divided edge at {divided[first]:.4g} s is {errors[first]:.4g} s from its reference edge")
+    return errors
+
+
+def held_inside(errors, runs, cycles):
+    """Largest magnitude among held errors whose reads stay inside for at least cycles in a row."""
+    errors = np.asarray(errors, dtype=float)
+    runs = np.asarray(runs)
+    if errors.ndim != 1 or errors.shape != runs.shape or errors.size == 0:
+        raise WaveError("held errors and their runs must be equal arrays of one block or more")
+    if not np.all(np.isfinite(errors)):
+        raise WaveError("a held error is not finite")
+    if runs.dtype.kind not in "iu" or np.any(runs < 0):
+        raise WaveError("runs must be counts of cycles")
+    if cycles < 1:
+        raise WaveError(f"a run of {cycles} cycles means nothing")
+    kept = np.abs(errors[runs >= cycles])
+    if kept.size == 0:
+        raise WaveError(f"no held error reads inside for {cycles} cycles in a row")
+    return float(kept.max())
