@@ -260,22 +260,26 @@ def held(header, netlist, folder, vdd):
     return offset, results
 
 
-def cells_in(netlist):
+def cells_in(netlist, cells):
     text = netlist.read_text()
-    for cell in ("lockwin", "pfd", "bias", "refbuf"):
+    for cell in cells:
         if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
             raise spice.SimError(f"{netlist} has no subcircuit {cell}")
 
 
-def main():
+def setup():
     header = spice.environment_file("SIGNOFF_HEADER")
     netlist = spice.environment_file("SIGNOFF_NETLIST")
     folder = spice.workdir().resolve()
-    cells_in(netlist)
     match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text())
     if not match:
         raise spice.SimError(f"{header} lacks .param vdd")
-    vdd = float(match.group(1))
+    return header, netlist, folder, float(match.group(1))
+
+
+def sweep_main():
+    header, netlist, folder, vdd = setup()
+    cells_in(netlist, ("lockwin", "pfd", "bias"))
 
     sequence = errors()
     wavefile = folder / "lockwin.txt"
@@ -303,8 +307,13 @@ def main():
     wave.emit("window_max_ns", max(lead, lag) * 1e9)
     wave.emit("lockwin_power_mw", power * 1e3)
 
+
+def held_main():
+    header, netlist, folder, vdd = setup()
+    cells_in(netlist, ("lockwin", "pfd", "bias", "refbuf"))
     if not KIT_CELLS.is_file():
         raise spice.SimError(f"{KIT_CELLS} is missing")
+
     offset, results = held(header, netlist, folder, vdd)
     table = ["nominal_ns mean_ns inside longest_run"]
     table += [f"{nominal * 1e9:.2f} {mean * 1e9:.4f} {count} {run}" for nominal, mean, count, run in results]
@@ -325,7 +334,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--held"]):
+            raise spice.SimError(f"unknown arguments {sys.argv[1:]}; the only option is --held")
+        held_main() if sys.argv[1:] == ["--held"] else sweep_main()
     except (spice.SimError, wave.WaveError, OSError) as error:
         print(f"lockwin bench: {error}", file=sys.stderr)
         sys.exit(1)
