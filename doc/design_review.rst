@@ -336,3 +336,9 @@ the block benches, each in `signoff sim` at the corner named.
      - search counts pushed oscillator
      - vref 17 kOhm, BIAS_WAIT 150.
      - Row startup_vreg_settled; model row startup_band.
+   * - D3
+     - Phase errors held for 40 cycles read inside up to 1.25 ns at tt and fast. The window bench
+       only alternated errors.
+     - lock above 1.2 ns
+     - Open: PFD input edge rate, replica timing.
+     - Row lockwin_held_inside.

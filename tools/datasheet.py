@@ -42,8 +42,9 @@ GROUPS = [
         ("sikspreadclock", "lock_tt", "phase error in lock, whole transistor loop", "last 32 of 64 cycles after a 2.5 ns start"),
         ("sikspreadclock", "settle", "phase error in lock, settling run", "last 32 cycles"),
         ("sikspreadclock", "hold10", "phase error over ten cycles started in lock", "fractional N"),
-        ("sikspreadclock", "lockwin_window_low", "lock window, narrow side", ""),
-        ("sikspreadclock", "lockwin_window_high", "lock window, wide side", ""),
+        ("sikspreadclock", "lockwin_window_low", "lock window, narrow side", "errors alternating in sign"),
+        ("sikspreadclock", "lockwin_window_high", "lock window, wide side", "errors alternating in sign"),
+        ("sikspreadclock", "lockwin_held_inside", "lock window, largest held error read inside", "40 cycles each, PFD driven through refbuf and kit inverters"),
         ("sikspreadclock", "model_agreement", "model against the transistor loop", "phase step, 0.6 us"),
     ]),
     ("Spectral purity", [

@@ -50,47 +50,66 @@ cycle. The lock detector samples it on the next clk_ref edge through one flop.
 
 ## Results
 
-Schematic. `signoff sim signoff/sikspreadclock.toml lockwin --corner C` with lockwin, pfd and bias.
-The bench drives ref and div into the pfd through 50 ohm with 80 ps edges, loads each pump output
-with 20 fF and inwin with 20 fF, and feeds ib from the bias block. It runs 80 cycles of ±0.3 ns to
-let the servo settle from its DC state, then sweeps the error from 0.98 to 1.24 ns in 20 ps steps,
-alternating in sign. Each threshold is the midpoint between the last error read inside and the first
-read outside. Power is the block's mean supply current after settling times VDD.
+Schematic window, extracted PFD. Two benches measure the window.
 
-| corner | divided edge early (ns) | divided edge late (ns) | power (mW) | CPU (s) |
-|---|---|---|---|---|
-| tt | 1.13 | 1.13 | 0.168 | 100 |
-| slow | 1.11 | 1.13 | 0.183 | 65 |
-| fast | 1.15 | 1.13 | 0.169 | 88 |
+- `lockwin` drives ref and div into the pfd through 50 ohm with 80 ps edges, loads each pump output
+  with 20 fF and inwin with 20 fF, and feeds ib from the bias block. It runs 80 cycles of ±0.3 ns to
+  let the servo settle from its DC state, then sweeps the error from 0.98 to 1.24 ns in 20 ps steps,
+  alternating in sign. Each threshold is the midpoint between the last error read inside and the
+  first read outside. Power is the block's mean supply current after settling times VDD.
+- `lockwin_held` drives the pfd as the top level does: ref through 50 ohm and refbuf from a source
+  with 1 ns edges, div through two sky130_fd_sc_hd__inv_2 from a source with 60 ps edges, the top
+  level's wire and pin loads, and hold through a kit buf_2, released at 60 ns. The pump is 20 fF on
+  each output. A short run first measures the refbuf path's delay over the inverter path, and the
+  divided source is offset by it. After 100 cycles of ±0.3 ns, each of 0.80, 1.15, 1.21, 1.25 and
+  1.30 ns is held for 40 cycles with the divided edge early, then late, with 6 alternating cycles
+  between. The errors are measured at the pfd inputs at VDD/2, inwin is read 0.2 ns before the next
+  clk_ref edge, and the figure is the largest held error read inside 32 cycles in a row.
 
-The step limit is 40 ps. The sources' breakpoints and the error control set the steps at each edge,
-and between edges nothing moves but the servo's charge. The earlier figures of this note, made with a
-10 ps limit on the same schematics, had the same windows at all three corners and powers within
-0.001 mW, and the clean-clone CI run of the first loop spent 23 core-minutes on the bench over the
-three corners. CPU times (user plus system, one thread) were taken on a shared machine and vary
-with its load. The bench stores only the vectors it writes (ngspice save), and a rerun at tt with that
-gave the same figures in 69 s.
+Both use a 40 ps step limit. CPU times (user plus system, one thread) were taken on a shared machine
+and vary with its load.
+
+| corner | alternating, divided edge early (ns) | alternating, divided edge late (ns) | held, early (ns) | held, late (ns) | power (mW) | held bench CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.11 | 1.09 | 1.25 | 0.80 | 0.171 | 598 |
+| slow | 1.05 | 1.07 | no value | no value | 0.186 | 607 |
+| fast | 1.13 | 1.09 | 1.25 | 1.15 | 0.174 | 672 |
+
+The alternating figures are from the clean-clone CI run of f654776, and the held ones from
+`signoff sim signoff/sikspreadclock.toml lockwin_held --corner C` on 1b61b51 with the same window,
+PFD and bias. Held with the divided edge early, 1.21 ns read inside 40 of 40 cycles at all three
+corners. At slow inwin sat between 30 and 70 % of the supply at one read of the -1.25 ns block, so
+the held bench has no value there. At tt 1.15 ns held with the divided edge late read outside from
+the first cycle.
+
+The held windows are wider than the alternating ones and lean to the early side, for two reasons:
+
+- The replica's charge time runs from one fall of upc and dnc to the next, so it follows every
+  change of the error, and the servo carries each change into the next windows. Alternating errors
+  read a window about 0.1 ns narrower than held ones.
+- The pfd's delay from div to dnc grows with the div edge's transition time. With the inverters'
+  424 to 554 ps rises on clk_div against refbuf's 52 to 82 ps on clk_ref, dnc comes 59, 92 and 125 ps
+  later than upc at fast, tt and slow, which widens the early side and narrows the late one.
 
 At the crossings of the locked corners that the specification's ranges allow
-(`signoff sim benches/crossings.toml lockwin --corner ... -j 1`, schematic, 40 ps step limit,
-373 s of CPU for the four):
+(`signoff sim benches/crossings.toml lockwin ... --samples 0 -j 1` on 1b61b51, both decks run as
+one bench, 2104 s of CPU for the four):
 
-| crossing | process, VDD, temp, passives | divided edge early (ns) | divided edge late (ns) | power (mW) |
-|---|---|---|---|---|
-| slow_cold | ss, 1.71 V, -40 C, high | no result | no result | no result |
-| fast_hot_low | ff, 1.71 V, 125 C, low | 1.17 | 1.17 | 0.159 |
-| slow_passives_low | ss, 1.71 V, 125 C, low | no result | no result | no result |
-| fast_passives_high | ff, 1.89 V, -40 C, high | 1.19 | 1.17 | 0.195 |
+| crossing | process, VDD, temp, passives | alternating, early (ns) | alternating, late (ns) | held, early (ns) | held, late (ns) | power (mW) |
+|---|---|---|---|---|---|---|
+| slow_cold | ss, 1.71 V, -40 C, high | no result | no result | not run | not run | no result |
+| fast_hot_low | ff, 1.71 V, 125 C, low | 1.13 | 1.13 | no result | no result | 0.161 |
+| slow_passives_low | ss, 1.71 V, 125 C, low | 1.05 | 1.05 | no result | no result | 0.154 |
+| fast_passives_high | ff, 1.89 V, -40 C, high | 1.17 | 1.13 | 1.30 | 1.21 | 0.198 |
 
-At both ss crossings inwin was undecided (between 30 and 70 % of the supply) when the logic samples
-it, in the cycle whose error lies at the threshold: +1.10 ns at slow_passives_low (0.94 us) and
--1.18 ns at slow_cold (1.03 us). The bench fails such a run, so the window there is not measured.
-slow_passives_low failed the same way with a 10 ps step limit (scratch rerun of the bench on the
-crossing's header and netlist). At fast_passives_high the wider side is 10 ps and the power
-5 uW inside their limits. See the failure note on the undecided output.
+At slow_cold inwin was undecided when the logic samples it in the alternating sweep's +1.10 ns cycle
+(0.94 us), so that run stopped before its held deck. The held deck stopped on an undecided read in
+the +1.15 ns block at fast_hot_low (after 6 cycles inside) and at the first cycle of the -1.21 ns
+block at slow_passives_low, which then read inside 32 cycles in a row. At fast_passives_high every
+held block up to -1.30 ns read inside, so 1.30 ns is the largest the bench tries, not the window.
 
-We propose the rows window_min_ns ≥ 1.0 and window_max_ns ≤ 1.2 on this bench, and keep
-lockwin_power_mw printed against the 0.2 mW budget.
+The rows are window_min_ns ≥ 1.0, window_max_ns ≤ 1.2 and held_inside_max_ns ≤ 1.2, with
+lockwin_power_mw against the 0.2 mW budget.
 
 ## Sensitivities
 
@@ -101,9 +120,8 @@ lockwin_power_mw printed against the 0.2 mW budget.
   moves its reset time moves the window, so this bench must be rerun after one.
 - The servo settles within about 60 cycles from its DC state (scratch decks, tt, ideal inputs), so
   the window is short for the first few hundred nanoseconds after power-up.
-- While the error alternates in sign, vc steps by about 1 mV between cycles at tt, because the
-  replica's charge time follows the falls of upc and dnc. The 2 um share switches keep the gain per
-  cycle well below one, so the windows for an early and a late divided edge stay close at fast, where the gain is highest.
+- While the error alternates in sign, vc steps by about 1 mV between cycles at tt and 3 mV at fast
+  with ±1.09 ns, because the replica's charge time follows the falls of upc and dnc, and the ramp's
+  slope moves about 2.5 % per mV of vc (scratch decks at fast).
 - Mismatch has not been run. The window rests on the matching of MW3 to MR3, CW to CR, and the
   comparator to the servo inverter.
-- The crossings of the corners (slow and cold, fast and hot at low supply) have not been run.

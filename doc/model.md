@@ -135,7 +135,10 @@ modulator's whole time error and the divider's delay, to within 1 fs.
 The window integrates the time for which up and dn differ and judges each reference cycle half a
 period after its reference edge. inwin is high when that time was no longer than
 `lockwin_window_s`. A cycle without pulses, as with the PFD held, reads inside, as in the circuit.
-The window's servo needs `lockwin_startup_s` after the bias comes up, and again after the reference
+`lockwin_window_s` is the narrower side of the circuit's window under errors alternating in sign.
+The circuit reads a held error with the divided edge early as inside up to about 1.25 ns at tt and
+fast (lock window note), so the model's window is the same on both sides and narrower than the
+circuit's there. The window's servo needs `lockwin_startup_s` after the bias comes up, and again after the reference
 returns from a gap of more than 1.5 periods. Until then inwin is low.
 
 ## Step bench
