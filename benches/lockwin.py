@@ -58,6 +58,21 @@ def clocks(sequence):
     return reference, divided
 
 
+def supply_and_bias():
+    lines = [
+        "",
+        "* SUPPLY AND BIAS",
+        "Vsupply vdd 0 {vdd}",
+        "Vlw_vdd vdd vdd_lw 0",
+        "Ren vdd en 300",
+        "Xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+    ]
+    for output in BIAS_OUTPUTS:
+        # each stands for the consumer's own diode
+        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
+    return lines
+
+
 def deck(header, netlist, wavefile, sequence):
     reference, divided = clocks(sequence)
     stop = (len(sequence) + 1.5) * PERIOD
@@ -69,16 +84,8 @@ def deck(header, netlist, wavefile, sequence):
         "* lock window threshold sweep",
         f".include {header}",
         f".include {netlist}",
-        "",
-        "* SUPPLY AND BIAS",
-        "Vsupply vdd 0 {vdd}",
-        "Vlw_vdd vdd vdd_lw 0",
-        "Ren vdd en 300",
-        "Xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+        *supply_and_bias(),
     ]
-    for output in BIAS_OUTPUTS:
-        # each stands for the consumer's own diode
-        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
     lines += [
         "",
         "* CLOCKS INTO THE PFD",
@@ -159,16 +166,8 @@ def held_deck(header, netlist, wavefile, sequence, offset):
         f".include {header}",
         f".include {netlist}",
         f".include {KIT_CELLS}",
-        "",
-        "* SUPPLY AND BIAS",
-        "Vsupply vdd 0 {vdd}",
-        "Vlw_vdd vdd vdd_lw 0",
-        "Ren vdd en 300",
-        "Xbias vdd 0 en ib_cp ib_pfd ib_mmd ib_outbuf ib_vco ib_ldo ib_lockwin vref vmid bias",
+        *supply_and_bias(),
     ]
-    for output in BIAS_OUTPUTS:
-        # each stands for the consumer's own diode
-        lines.append(f"X{output} {output} {output} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1")
     lines += [f"Cw_{output} {output} 0 {load}" for output, load in WIRES.items()]
     lines += [
         "",
