@@ -230,7 +230,7 @@ The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devi
 SKY130 generators and wires them with straight metal. The figures below are from the layout of
 commit d2a3566, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
 with capacitance only. The plot, plots/layout_pfd.png, is made from the GDS by
-`python3 tools/plot_layout.py build/layout/pfd.gds --out plots/layout_pfd.png --run ... --width 700`.
+`python3 tools/plot_layout.py build/layout/pfd.gds plots/layout_pfd.png`.
 
 ### Floorplan
 
