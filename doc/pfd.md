@@ -7,7 +7,7 @@ are converted to CMOS and drive the pump's pairs through inverters whose supplie
 pump's on-levels. The design follows the differential PFD of the thesis "A Frequency Synthesizer
 with Frequency Divider and Frequency Multiplier for Spur Reduction" (sections 4.2 and 5.1).
 
-The cell has 82 transistors, 16 res_high_po and 3 MIM capacitors (the first cut had 135 transistors,
+The cell has 78 transistors, 16 res_high_po and 3 MIM capacitors (the first cut had 135 transistors,
 32 resistors and 2 capacitors).
 
 ## Gates
@@ -18,12 +18,8 @@ VDD. It carries the sum of all CML currents (220 uA), which does not change as t
 `vsh` moves by about 20 mV. The shift leaves every pair the same headroom and lets the converters idle
 with a little current (see the failure notes).
 
-- Each input passes through two inverters, and the clock pairs take the two inverter outputs
-  (refb and refi, divb and divi) at full swing. They work as switches under the upper pairs and take
-  no headroom from them. The first inverter's NMOS is W 6 against a W 2 PMOS, so on a rising input it
-  trips early and its output falls fast. The delay from the input's mid-supply crossing to upc or dnc
-  then moves by -2, +13 and -17 ps at tt, slow and fast between 80 and 500 ps input edges (extracted,
-  scratch decks), so the divider's slower edge on div does not shift dn against up.
+- The clock pairs are driven at full swing by ref and div and by one inverter each. They work as
+  switches under the upper pairs and take no headroom from them.
 - The master has no data pair. While its clock is low the clock device pulls the complement output
   down, so the master sets, and while the clock is high its cross-coupled pair holds.
 - The slave has a track pair on the master's outputs and a hold pair.
@@ -228,22 +224,20 @@ other side, where no loop run has been made yet.
 
 The cell is drawn by layout/pfd.tcl (`make layout`), which places the kit's devices through Magic's
 SKY130 generators and wires them with straight metal. The figures below are from the layout of
-commit d2a3566, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
-with capacitance only. The plot, plots/layout_pfd.png, is made from the GDS by
-`python3 tools/plot_layout.py build/layout/pfd.gds plots/layout_pfd.png`.
+commit f818400, checked with `signoff run signoff/pfdcp.toml --only drc,lvs,pex -v` and extracted
+with capacitance only. The plot is plots/layout_pfd.png.
 
 ### Floorplan
 
-The cell is 127.26 um wide and 129.29 um tall (16453 um2). From the bottom edge up it holds:
+The cell is 115.23 um wide and 129.89 um tall (14967 um2). From the bottom edge up it holds:
 
 - the ends of the port risers of ref, div, hold, ib, up, upb, dn, dnb, upc and dnc, on met3;
 - the `vsh` rail, which joins the lower ends of the eleven CML loads and of RSh;
 - the load row (res_high_po, W 0.35, L 14.5), with RSh (W 2.85, L 10.49) right of the AND's loads;
-- the N row with its substrate strip. The input inverters sit in it beside the clock pairs, their
-  PMOS in n-wells of their own and the W 6 NMOS drawn as two halves of W 3. The PMOS of the three converters, of the first inverter after
+- the N row with its substrate strip. The PMOS of the three converters, of the first inverter after
   the cu and cd converters and of the reset gate sit in it, in n-wells of their own beside their
   NMOS;
-- the P row: the second inverters after the converters, the output drivers, the hold inverter and
+- the P row: the input inverters, the second inverters, the output drivers, the hold inverter and
   the `vlp` replica, in n-wells on VDD except the dn drivers', which sits on `vhn`, their body;
 - the capacitor field: `vlp` (two 30 x 30 um MIM) on the left, `vsh` (10 x 10 um) on the axis and
   `vhn` (two 30 x 30 um) on the right;
@@ -294,10 +288,10 @@ in a well of their own, are where the two sides' drawings differ.
 | check | result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS | match, 101 devices and 12 ports |
-| wiring capacitance | 866.7 fF in all; 6 fF on ref and on div, 10.5 fF on refb, 8.9 fF on refi |
+| LVS | match, 97 devices and 12 ports |
+| wiring capacitance | 866.3 fF in all, 7.2 to 17.0 fF on each CML output node |
 
-CPU time, on the layout of f818400: `make layout` takes 4.6 s (user and system time of Magic), `signoff extract
+CPU time: `make layout` takes 4.6 s (user and system time of Magic), `signoff extract
 signoff/pfdcp.toml pfd` 3.7 s, and the drc, lvs and pex checks on pfd 18.7 s.
 
 ### Extracted against schematic

@@ -52,18 +52,10 @@ None of these is in the design. All ran in scratch decks with 50 ohm sources int
    widest (about 1.13 ns) and fast below 1.05 ns, so slow's early side would pass 1.2 ns with the
    PFD's 125 ps.
 
-3. In scratch, a 1 MOhm leak to vc from a long-gate copy of the servo inverter, to start vc near its
-   level, sat at 0.68 V against about 0.87 V, and vc then crept about 1 mV a cycle.
-
-## PFD part, repaired
-
-The PFD's input stage now takes each input through two inverters (failure note
-pfd-input-edge-rate). With it `signoff sim ... lockwin_held` gave 1.15 ns at tt (met) and 1.21 ns at
-fast, now on the late side, where the replica's dependence on earlier errors remains.
-
 ## What is left
 
-A replica whose charge time does not follow the error, with a start from DC within about 60 cycles.
+The repair needs both parts: a PFD whose div and ref paths do not depend on the input edge, and a
+replica whose charge time does not follow the error, with a start from DC within about 60 cycles.
 The row lockwin_held_inside stays on the pending list until then.
 
 ## Run
