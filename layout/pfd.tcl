@@ -1,25 +1,19 @@
 # DEVICES (name type W L drain gate source body); MB0 is drawn as two halves, one each side of the
-# axis, and MRn and the input inverters' NMOS as two halves to keep the N row low
+# axis, and MRn as two halves to keep the N row low
 set devices {
     MB0a    n  1 1 ib ib VSS VSS
     MB0b    n  1 1 ib ib VSS VSS
     MIrp    p  2 0.15 refb ref VDD VDD
-    MIrna   n  3 0.15 refb ref VSS VSS
-    MIrnb   n  3 0.15 refb ref VSS VSS
-    MIrip   p  4 0.15 refi refb VDD VDD
-    MIrin   n  2 0.15 refi refb VSS VSS
+    MIrn    n  1 0.15 refb ref VSS VSS
     MIdp    p  2 0.15 divb div VDD VDD
-    MIdna   n  3 0.15 divb div VSS VSS
-    MIdnb   n  3 0.15 divb div VSS VSS
-    MIdip   p  4 0.15 divi divb VDD VDD
-    MIdin   n  2 0.15 divi divb VSS VSS
+    MIdn    n  1 0.15 divb div VSS VSS
     Mumc    n  2 0.15 qumb refb um_t VSS
-    Mumk    n  2 0.15 um_h refi um_t VSS
+    Mumk    n  2 0.15 um_h ref um_t VSS
     Mumh1   n  2 0.15 qumb qum um_h VSS
     Mumh2   n  2 0.15 qum qumb um_h VSS
     Mumr    n  3 0.15 qum rst um_h VSS
     Mumt    n  4 1 um_t ib VSS VSS
-    Musc    n  2 0.15 us_d refi us_t VSS
+    Musc    n  2 0.15 us_d ref us_t VSS
     Musk    n  2 0.15 us_h refb us_t VSS
     Musd1   n  2 0.15 qub qum us_d VSS
     Musd2   n  2 0.15 qu qumb us_d VSS
@@ -29,12 +23,12 @@ set devices {
     Musx    n  3 0.15 qu rst us_d VSS
     Must    n  4 1 us_t ib VSS VSS
     Mdmc    n  2 0.15 qdmb divb dm_t VSS
-    Mdmk    n  2 0.15 dm_h divi dm_t VSS
+    Mdmk    n  2 0.15 dm_h div dm_t VSS
     Mdmh1   n  2 0.15 qdmb qdm dm_h VSS
     Mdmh2   n  2 0.15 qdm qdmb dm_h VSS
     Mdmr    n  3 0.15 qdm rst dm_h VSS
     Mdmt    n  4 1 dm_t ib VSS VSS
-    Mdsc    n  2 0.15 ds_d divi ds_t VSS
+    Mdsc    n  2 0.15 ds_d div ds_t VSS
     Mdsk    n  2 0.15 ds_h divb ds_t VSS
     Mdsd1   n  2 0.15 qdb qdm ds_d VSS
     Mdsd2   n  2 0.15 qd qdmb ds_d VSS
@@ -112,12 +106,11 @@ set caps {CRp1 vlp 30 CRp2 vlp 30 CSh vsh 10 CRn1 vhn 30 CRn2 vhn 30}
 # PLACEMENT (centre groups left to right about x = 0, then devices off the mirror beside them,
 # then the left half from the outside in, mirrored for the dn path)
 # The PMOS of the converters, of the first inverter after each and of the reset gate sit in n-wells
-# of their own in the N row, so the slow current-mode nodes never climb to the P row. The input
-# inverters sit there too, beside the clock pairs, to keep refb and refi short.
-set prow_left   {MIu2p gap MOupp MOupbp gap}
+# of their own in the N row, so the slow current-mode nodes never climb to the P row.
+set prow_left   {MIrp gap MIu2p gap MOupp MOupbp gap}
 set prow_centre {MRp MHp}
 set prow_inner  {{} {}}
-set nrow_left   {MIrp MIrip MIrna MIrnb MIrin Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
+set nrow_left   {MIrn Mumk Mumc Mumh1 Mumh2 Mumr Musc Musk Musd1 Musd2 Musx Mush1 Mush2 Musr
                  MCu1 MCu2 MCu3 MCu5 MCu4 MIu1p MIu1n MIu2n MOupn MOupbn}
 set nrow_centre {MB0a Mumt Must MAt MA1 MA2 MAr Mdst Mdmt MB0b}
 set nrow_inner  {{MRna MRnb MHn MNb MNd} {MA3 MCa1 MCa2 MCa3 MCa4 MNc MNa}}
@@ -126,9 +119,9 @@ set rrow_centre {RAx RAr RAy}
 set rrow_inner  {{} {RSh}}
 
 set mirror {
-    MIrp MIdp MIrip MIdip MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
+    MIrp MIdp MIu1p MId1p MIu2p MId2p MOupp MOdnp MOupbp MOdnbp
     MCu1 MCd1 MCu2 MCd2
-    MIrna MIdna MIrnb MIdnb MIrin MIdin Mumk Mdmk Mumc Mdmc Mumh1 Mdmh1 Mumh2 Mdmh2 Mumr Mdmr Musc Mdsc Musk Mdsk
+    MIrn MIdn Mumk Mdmk Mumc Mdmc Mumh1 Mdmh1 Mumh2 Mdmh2 Mumr Mdmr Musc Mdsc Musk Mdsk
     Musd1 Mdsd1 Musd2 Mdsd2 Musx Mdsx Mush1 Mdsh1 Mush2 Mdsh2 Musr Mdsr MCu3 MCd3 MCu5 MCd5
     MCu4 MCd4 MIu1n MId1n MIu2n MId2n MOupn MOdnn MOupbn MOdnbn
     Rump Rdmp Rumn Rdmn Rusp Rdsp Rusn Rdsn
@@ -136,7 +129,7 @@ set mirror {
 
 # nets of the up and dn paths that share one track, each on its own side of the axis
 set pairs {
-    ref div refb divb refi divi qum qdm qumb qdmb um_t dm_t um_h dm_h us_d ds_d us_h ds_h us_t ds_t
+    ref div refb divb qum qdm qumb qdmb um_t dm_t um_h dm_h us_d ds_d us_h ds_h us_t ds_t
     qu qd qub qdb cu_n cd_n cu_o cd_o upc dnc u_b d_b up dn upb dnb vlp vhn
 }
 

@@ -36,20 +36,19 @@ C {lab_pin.sym} 1300 70 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 1260 100 0 0 {name=l11 lab=ref}
 C {lab_pin.sym} 1300 130 0 1 {name=l12 lab=refb}
 C {lab_pin.sym} 1300 100 0 1 {name=l13 lab=VDD}
-T {refb and refi drive the clock pairs at full swing as switches} 1340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 100 0 0 {name=MIrn L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ref and refb drive the clock pairs at full swing as switches} 1340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 100 0 0 {name=MIrn L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 70 0 1 {name=l14 lab=refb}
 C {lab_pin.sym} 1620 100 0 0 {name=l15 lab=ref}
 C {lab_pin.sym} 1660 130 0 1 {name=l16 lab=VSS}
-T {W 6 against the PMOS's 2: refb falls early and fast on a rising input, so its edge rate barely moves refb} 1700 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1660 100 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=MIdp L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 1980 100 0 0 {name=l19 lab=div}
 C {lab_pin.sym} 2020 130 0 1 {name=l20 lab=divb}
 C {lab_pin.sym} 2020 100 0 1 {name=l21 lab=VDD}
-T {div inverters, sized as for ref} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 100 0 0 {name=MIdn L=0.15 W=6 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {div inverter} 2060 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 100 0 0 {name=MIdn L=0.15 W=1 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 70 0 1 {name=l22 lab=divb}
 C {lab_pin.sym} 2340 100 0 0 {name=l23 lab=div}
 C {lab_pin.sym} 2380 130 0 1 {name=l24 lab=VSS}
@@ -62,7 +61,7 @@ C {lab_pin.sym} 2740 100 0 1 {name=l29 lab=VSS}
 T {master sets while its clock is low (data tied high)} 2780 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 280 0 0 {name=Mumk L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=l30 lab=um_h}
-C {lab_pin.sym} 180 280 0 0 {name=l31 lab=refi}
+C {lab_pin.sym} 180 280 0 0 {name=l31 lab=ref}
 C {lab_pin.sym} 220 310 0 1 {name=l32 lab=um_t}
 C {lab_pin.sym} 220 280 0 1 {name=l33 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 280 0 0 {name=Mumh1 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -99,7 +98,7 @@ C {lab_pin.sym} 2360 310 0 1 {name=l54 lab=vsh}
 C {lab_pin.sym} 2340 280 0 0 {name=l55 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 280 0 0 {name=Musc L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2740 250 0 1 {name=l56 lab=us_d}
-C {lab_pin.sym} 2700 280 0 0 {name=l57 lab=refi}
+C {lab_pin.sym} 2700 280 0 0 {name=l57 lab=ref}
 C {lab_pin.sym} 2740 310 0 1 {name=l58 lab=us_t}
 C {lab_pin.sym} 2740 280 0 1 {name=l59 lab=VSS}
 T {slave tracks while its clock is high} 2780 320 0 0 0.2 0.2 {}
@@ -162,7 +161,7 @@ C {lab_pin.sym} 940 640 0 1 {name=l101 lab=VSS}
 T {master sets while its clock is low (data tied high)} 980 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=Mdmk L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 610 0 1 {name=l102 lab=dm_h}
-C {lab_pin.sym} 1260 640 0 0 {name=l103 lab=divi}
+C {lab_pin.sym} 1260 640 0 0 {name=l103 lab=div}
 C {lab_pin.sym} 1300 670 0 1 {name=l104 lab=dm_t}
 C {lab_pin.sym} 1300 640 0 1 {name=l105 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 640 0 0 {name=Mdmh1 L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -199,7 +198,7 @@ C {lab_pin.sym} 560 850 0 1 {name=l126 lab=vsh}
 C {lab_pin.sym} 540 820 0 0 {name=l127 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 920 820 0 0 {name=Mdsc L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 790 0 1 {name=l128 lab=ds_d}
-C {lab_pin.sym} 900 820 0 0 {name=l129 lab=divi}
+C {lab_pin.sym} 900 820 0 0 {name=l129 lab=div}
 C {lab_pin.sym} 940 850 0 1 {name=l130 lab=ds_t}
 C {lab_pin.sym} 940 820 0 1 {name=l131 lab=VSS}
 T {slave tracks while its clock is high} 980 860 0 0 0.2 0.2 {}
@@ -524,25 +523,3 @@ T {PMOS rail load, about 35 uA} 2780 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2260 0 0 {name=CRp model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 200 2230 0 1 {name=l365 lab=vlp}
 C {lab_pin.sym} 200 2290 0 1 {name=l366 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 2260 0 0 {name=MIrip L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 2230 0 1 {name=l367 lab=VDD}
-C {lab_pin.sym} 540 2260 0 0 {name=l368 lab=refb}
-C {lab_pin.sym} 580 2290 0 1 {name=l369 lab=refi}
-C {lab_pin.sym} 580 2260 0 1 {name=l370 lab=VDD}
-T {second ref inverter: refi is the clock pairs' true side, W 4 and 2 for an edge like refb's} 620 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 2260 0 0 {name=MIrin L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 2230 0 1 {name=l371 lab=refi}
-C {lab_pin.sym} 900 2260 0 0 {name=l372 lab=refb}
-C {lab_pin.sym} 940 2290 0 1 {name=l373 lab=VSS}
-C {lab_pin.sym} 940 2260 0 1 {name=l374 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2260 0 0 {name=MIdip L=0.15 W=4 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 2230 0 1 {name=l375 lab=VDD}
-C {lab_pin.sym} 1260 2260 0 0 {name=l376 lab=divb}
-C {lab_pin.sym} 1300 2290 0 1 {name=l377 lab=divi}
-C {lab_pin.sym} 1300 2260 0 1 {name=l378 lab=VDD}
-T {second div inverter, sized as for ref} 1340 2300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 2260 0 0 {name=MIdin L=0.15 W=2 mult=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 2230 0 1 {name=l379 lab=divi}
-C {lab_pin.sym} 1620 2260 0 0 {name=l380 lab=divb}
-C {lab_pin.sym} 1660 2290 0 1 {name=l381 lab=VSS}
-C {lab_pin.sym} 1660 2260 0 1 {name=l382 lab=VSS}
