@@ -340,5 +340,5 @@ the block benches, each in `signoff sim` at the corner named.
      - Phase errors held for 40 cycles read inside up to 1.25 ns at tt and fast. The window bench
        only alternated errors.
      - lock above 1.2 ns
-     - Open: PFD input edge rate, replica timing.
+     - Open: PFD input edge rate, replica timing. Three attempts.
      - Row lockwin_held_inside.

@@ -52,10 +52,20 @@ None of these is in the design. All ran in scratch decks with 50 ohm sources int
    widest (about 1.13 ns) and fast below 1.05 ns, so slow's early side would pass 1.2 ns with the
    PFD's 125 ps.
 
+3. The PFD's inputs each through two inverters, the clock pairs on the two inverter outputs and the
+   first inverter's NMOS at W 6 against W 2 (schematic, layout and extraction; DRC and LVS passed).
+   The div-to-dnc growth between 80 and 500 ps edges fell to -2, +13 and -17 ps at tt, slow and fast,
+   and lockwin_held gave 1.15 ns at tt (met) and 1.21 ns at fast (late side), with no value at slow
+   (inwin between the rails in the -1.15 ns block). But the model's agreement with the loop, a listed
+   miss, went from 20.0, 38.2 and 16.0 % to 23.7, 43.1 and 18.6 % at tt, slow and fast (clean-clone
+   CI run of d140e2f, stopped after the rows), more than a tenth worse, so the change was taken out.
+
 ## What is left
 
 The repair needs both parts: a PFD whose div and ref paths do not depend on the input edge, and a
 replica whose charge time does not follow the error, with a start from DC within about 60 cycles.
+The PFD part must come with a model whose agreement does not get worse, since the model carries no
+lock offset of the PFD and pump.
 The row lockwin_held_inside stays on the pending list until then.
 
 ## Run
