@@ -238,15 +238,14 @@ def calibrate(header, netlist, folder, vdd):
     return -float(np.median(middle))
 
 
-def held(header, netlist, folder, vdd):
-    """Mean error at the PFD inputs and the longest inside run of each held block, and the path offset."""
-    offset = calibrate(header, netlist, folder, vdd)
-    sequence, blocks = held_sequence()
-    reference, errors, time, inwin = run_held(header, netlist, folder, "held", sequence, offset, vdd)
-
+def judge_blocks(time, inwin, reference, errors, blocks, before, vdd):
+    """(nominal, mean error, cycles inside, longest inside run) of each held block. blocks hold
+    (first cycle, nominal error) counted from the hold release, which comes before cycles before."""
     results = []
     for first, nominal in blocks:
-        cycles = released_cycles() + first + np.arange(HELD_CYCLES)
+        cycles = before + first + np.arange(HELD_CYCLES)
+        if cycles[-1] + 1 >= len(reference) or cycles[-1] >= len(errors):
+            raise wave.WaveError(f"the block held at {nominal * 1e9:.2f} ns runs past the last clock edge")
         mean = float(np.mean(errors[cycles]))
         if abs(mean - nominal) > MEAN_TOLERANCE:
             raise wave.WaveError(f"the block held at {nominal * 1e9:.2f} ns reads {mean * 1e9:.4f} ns at the PFD")
@@ -256,6 +255,24 @@ def held(header, netlist, folder, vdd):
         except wave.WaveError as error:
             raise wave.WaveError(f"the block held at {nominal * 1e9:.2f} ns: {error}") from None
         results.append((nominal, mean, int(np.count_nonzero(inside)), longest_run(inside)))
+    return results
+
+
+def anchor_holds(results):
+    """Fail when a block at the smallest held error does not read inside for the logic's count."""
+    for nominal, _, _, run in results:
+        if np.isclose(abs(nominal), min(HELD), rtol=1e-6, atol=0) and run < LOCK_CYCLES:
+            raise wave.WaveError(f"a block held at {min(HELD) * 1e9:.2f} ns reads inside only {run} "
+                                 f"cycles in a row, so lock could never rise")
+
+
+def held(header, netlist, folder, vdd):
+    """Mean error at the PFD inputs and the longest inside run of each held block, and the path offset."""
+    offset = calibrate(header, netlist, folder, vdd)
+    sequence, blocks = held_sequence()
+    reference, errors, time, inwin = run_held(header, netlist, folder, "held", sequence, offset, vdd)
+
+    results = judge_blocks(time, inwin, reference, errors, blocks, released_cycles(), vdd)
     return offset, results
 
 
@@ -320,11 +337,8 @@ def held_main():
     print(f"note: reference path {offset * 1e12:.1f} ps slower than the divided path; "
           f"held blocks in {folder / 'held_blocks.txt'}", file=sys.stderr)
 
+    anchor_holds(results)
     nominal, mean, _, runs = (np.array(values) for values in zip(*results))
-    short = np.isclose(np.abs(nominal), min(HELD), rtol=1e-6, atol=0) & (runs < LOCK_CYCLES)
-    if np.any(short):
-        raise wave.WaveError(f"a block held at {min(HELD) * 1e9:.2f} ns reads inside only {runs[short].min()} "
-                             f"cycles in a row, so lock could never rise")
     lead = nominal < 0
     wave.emit("held_inside_max_ns", held_inside(mean, runs, LOCK_CYCLES) * 1e9)
     wave.emit("held_lead_inside_max_ns", held_inside(mean[lead], runs[lead], LOCK_CYCLES) * 1e9)
