@@ -66,18 +66,17 @@ Schematic window, extracted PFD. Two benches measure the window.
   between. The errors are measured at the pfd inputs at VDD/2, inwin is read 0.2 ns before the next
   clk_ref edge, and the figure is the largest held error read inside 32 cycles in a row.
 
-Both use a 40 ps step limit. CPU times (user plus system, one thread) were taken on a shared machine
-and vary with its load.
+Both use a 40 ps step limit.
 
-| corner | alternating, divided edge early (ns) | alternating, divided edge late (ns) | held, early (ns) | held, late (ns) | power (mW) | held bench CPU (s) |
+| corner | alternating, divided edge early (ns) | alternating, divided edge late (ns) | held, early (ns) | held, late (ns) | power (mW) | held bench (min) |
 |---|---|---|---|---|---|---|
-| tt | 1.11 | 1.09 | 1.25 | 0.80 | 0.171 | 598 |
-| slow | 1.05 | 1.07 | no value | no value | 0.186 | 607 |
-| fast | 1.13 | 1.09 | 1.25 | 1.15 | 0.174 | 672 |
+| tt | 1.11 | 1.09 | 1.25 | 0.80 | 0.171 | 11.1 |
+| slow | 1.05 | 1.07 | no value | no value | 0.186 | 10.7 |
+| fast | 1.13 | 1.09 | 1.25 | 1.15 | 0.174 | 12.0 |
 
-The alternating figures are from the clean-clone CI run of f654776, and the held ones from
-`signoff sim signoff/sikspreadclock.toml lockwin_held --corner C` on 1b61b51 with the same window,
-PFD and bias. Held with the divided edge early, 1.21 ns read inside 40 of 40 cycles at all three
+Every figure of the table is from the clean-clone CI run of 502fdb4 (the alternating ones are the
+same as in the run of f654776, and the held ones as in `signoff sim ... lockwin_held --corner C` on
+1b61b51). The held bench's time is its run folder's wall time in that run, one thread a run. Held with the divided edge early, 1.21 ns read inside 40 of 40 cycles at all three
 corners. At slow inwin sat between 30 and 70 % of the supply at one read of the -1.25 ns block, so
 the held bench has no value there. At tt 1.15 ns held with the divided edge late read outside from
 the first cycle.
