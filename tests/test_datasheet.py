@@ -151,6 +151,85 @@ def test_a_corner_without_a_value_is_named(tmp_path):
     assert "| pass, no value at slow |" in datasheet.row_line(run, "spur", "s", "")
 
 
+# A ROW WHOSE RUN FAILED AT ONE CORNER
+def error_run(tmp_path, logs, name="spur"):
+    """A run in which signoff gives the row as error and keeps no value of it; logs maps each corner
+    to what its command bench printed."""
+    items = [dict(item, status="error") if item["name"] == name else item for item in ITEMS]
+    report, configs = write_run(tmp_path, "small", items, [], LIMITS, OWN)
+    run = datasheet.Run(report, configs)
+    bench = {"spur": "pfdcp", "bw": "model", "range": "vco"}[name]
+    for corner, log in logs.items():
+        folder = run.folder / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(log)
+    return run
+
+
+def cells_of(text):
+    return [cell.strip() for cell in text.strip().strip("|").split("|")]
+
+
+@pytest.mark.parametrize("tt, fast, low, high", [
+    (-40.0, -50.0, "-50 (fast)", "-40 (tt)"),
+    (-50.0, -40.0, "-50 (tt)", "-40 (fast)"),
+])
+def test_an_error_row_gives_what_the_other_corners_printed_and_fails(tmp_path, tt, fast, low, high):
+    run = error_run(tmp_path, {"tt": f"note: x\nref_spur_dbc = {tt}\n", "fast": f"ref_spur_dbc = {fast}\n",
+                               "slow": "pfdcp bench: the run stopped\n"})
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == [low, f"{tt:g}", high]
+    assert cells[7] == "fail, no value at slow"
+
+
+def test_an_error_row_keeps_the_values_signoff_kept(tmp_path):
+    items = [dict(item, status="error") if item["name"] == "spur" else item for item in ITEMS]
+    report, configs = write_run(tmp_path, "small", items, [("spur", "tt", -50)], LIMITS, OWN)
+    run = datasheet.Run(report, configs)
+    for corner, value in (("tt", -40), ("fast", -60)):
+        folder = run.folder / "spec" / "pfdcp" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"ref_spur_dbc = {value}\n")
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == ["-60 (fast)", "-50", "-50 (tt)"]
+    assert cells[7] == "error, no value at slow"
+
+
+def test_an_error_row_within_its_limit_stays_an_error(tmp_path):
+    run = error_run(tmp_path, {"tt": "ref_spur_dbc = -50\n", "fast": "ref_spur_dbc = -60\n"})
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == ["-60 (fast)", "-50", "-50 (tt)"]
+    assert cells[7] == "error, no value at slow"
+
+
+@pytest.mark.parametrize("value, status", [(0.5, "fail, no value at fast"), (0.7, "error, no value at fast")])
+def test_an_error_row_with_a_lower_limit(tmp_path, value, status):
+    run = error_run(tmp_path, {"tt": "bw_min_mhz = 0.9\n", "slow": f"bw_min_mhz = {value}\n"}, name="bw")
+    assert cells_of(datasheet.row_line(run, "bw", "b", ""))[7] == status
+
+
+def test_an_error_row_that_printed_nothing_stays_an_error(tmp_path):
+    run = error_run(tmp_path, {"tt": "ref_spur_dbc_other = -80\n", "slow": "pfdcp bench: stopped\n"})
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == ["not in this run"] * 3
+    assert cells[7] == "error"
+
+
+def test_logs_of_a_row_signoff_judged_are_not_read(tmp_path):
+    run = small_run(tmp_path, [("spur", "tt", -60), ("spur", "fast", -55)])
+    folder = run.folder / "spec" / "pfdcp" / "slow"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("ref_spur_dbc = -10\n")
+    assert "| pass, no value at slow |" in datasheet.row_line(run, "spur", "s", "")
+
+
+@pytest.mark.parametrize("log", ["ref_spur_dbc = loud\n", "ref_spur_dbc = nan\n"])
+def test_a_garbled_printed_figure_of_an_error_row_fails(tmp_path, log):
+    run = error_run(tmp_path, {"tt": log})
+    with pytest.raises(ReportError):
+        datasheet.row_line(run, "spur", "s", "")
+
+
 def test_logic_power_adds_to_the_loop_power(tmp_path):
     run = small_run(tmp_path, [("power", "tt", 10.5)], figures={"flow.logic_power_mw": 0.75})
     logic, total = datasheet.power_lines(run)

@@ -140,11 +140,13 @@ def load_rows(config_dir, name):
     return rows, results_table.row_sources(locked, own), sorted(drawn)
 
 
-def printed_figure(folder, name):
-    """A figure that a command bench printed but no row judges, from its run folder. signoff keeps
-    only the figures of rows and goals in report.json, and a goal on a missing figure fails the run."""
+def printed_figure(folder, name, corner="tt"):
+    """A figure that a command bench printed at one corner, from its run folder, or None when that
+    corner's log holds none. signoff keeps only the figures of rows and goals in report.json, and a
+    goal on a missing figure fails the run; a row whose run failed at one corner has no value in
+    values.csv at any corner."""
     bench, figure = name.split(".", 1)
-    path = pathlib.Path(folder) / "spec" / bench / "tt" / "command.log"
+    path = pathlib.Path(folder) / "spec" / bench / corner / "command.log"
     if not path.is_file():
         return None
     value = None
@@ -257,14 +259,42 @@ def line(cells):
     return "| " + " | ".join(str(cell).replace("|", "/") for cell in cells) + " |"
 
 
+def misses(entry, value):
+    """Whether one figure lies outside the row's limit."""
+    low, high = entry.get("min"), entry.get("max")
+    return (high is not None and value > high) or (low is not None and value < low)
+
+
+def printed_points(run, entry, corners, points):
+    """The figures that a row's command bench printed at the corners that values.csv leaves out.
+    signoff gives a row whose run failed at one corner as error and keeps none of its values, though
+    the other corners' runs printed theirs. A figure missed by one of these still fails the row,
+    whatever the corner without a value would give. Rows over temperatures, supplies or samples run
+    in folders of other names and are left as values.csv gives them."""
+    if "samples" in entry or "at" in entry or "." not in entry.get("figure", ""):
+        return []
+    seen = {where.split()[0] for where, _ in points}
+    found = []
+    for corner in corners:
+        if corner not in seen:
+            value = printed_figure(run.folder, entry["figure"], corner)
+            if value is not None:
+                found.append((corner, value))
+    return found
+
+
 def row_line(run, row, parameter, conditions):
     if row not in run.rows:
         raise ReportError(f"row {row} is in no [[spec]] of {run.name}")
     entry = run.rows[row]
     corners = entry.get("corners", CORNERS)
     points = run.values.get(row, [])
-    low, typ, high = summary(points, corners)
     status = run.status.get(row, NOT_RUN)
+    if status == "error":
+        points = points + printed_points(run, entry, corners, points)
+        if any(misses(entry, value) for _, value in points):
+            status = "fail"
+    low, typ, high = summary(points, corners)
     if "samples" in entry:
         corners = entry.get("corners", ["tt"])
     seen = {where.split()[0] for where, _ in points}

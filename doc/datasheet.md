@@ -178,7 +178,10 @@ The tables are written by `python3 tools/datasheet.py` (`make datasheet`) from t
   gave no value.
 - The limit is the specification's. Limits marked "(budget)" are the block budgets of the design,
   held as rows of the project's own configuration.
-- The status is signoff's verdict on the row in that run. A stretch row gates nothing.
+- The status is signoff's verdict on the row in that run. A stretch row gates nothing. Where a
+  corner's bench stopped without a value, signoff gives the row as error and keeps none of its
+  figures; the table then gives the figures that the other corners' benches printed, and the status
+  fail when one of them is outside the limit, with the corner that gave no value.
 - The source says where the figure comes from: the schematic, the extracted layout of the drawn PFD
   and pump (every bench that holds them simulates their extracted netlists), or the model fitted to
   the block benches at that corner.
@@ -381,6 +384,10 @@ run named in the plot's title, model, schematic with the PFD and pump extracted)
     with resistors and capacitors low (slow_passives_low crossing run);
   - with the PFD extracted, the pfd and pump bench found no lock offset within its trials at ss,
     1.71 V, -40 C with resistors and capacitors high (slow_cold crossing run).
+- Lock can rise while a phase error of up to 1.25 ns is held, with the divided edge early, at tt and
+  at fast, and of at least 1.21 ns at slow, against the 1.2 ns of the lock criterion (lock window,
+  largest held error read inside; the slow figure is from `signoff sim` of the held-error bench on
+  1b61b51, which has the same circuits). This is an open item.
 - With the drawn PFD and pump's lock offset in the model, lock at slow comes after the 10 us
   time-out (25.39 us in the acquisition case, run before the search start moved 0.5 us later) and
   fail rises. This is an open item.
