@@ -60,11 +60,39 @@ C {lab_pin.sym} 220 770 0 1 {name=l29 lab=a}
 C {lab_pin.sym} 180 800 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 220 830 0 1 {name=l31 lab=VSS}
 T {unit PNP} 260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 620 -600 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-C {lab_pin.sym} 640 -630 0 1 {name=l32 lab=c}
-C {lab_pin.sym} 600 -600 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 640 -570 0 1 {name=l34 lab=VSS}
-T {area 8, VT ln 8 = 54 mV at 27 C} 680 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 200 1000 0 0 {name=Q2a model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l301 lab=c}
+C {lab_pin.sym} 180 1000 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 220 1030 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 620 1000 0 0 {name=Q2b model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 970 0 1 {name=l304 lab=c}
+C {lab_pin.sym} 600 1000 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 640 1030 0 1 {name=l306 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1040 1000 0 0 {name=Q2c model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 970 0 1 {name=l307 lab=c}
+C {lab_pin.sym} 1020 1000 0 0 {name=l308 lab=VSS}
+C {lab_pin.sym} 1060 1030 0 1 {name=l309 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1460 1000 0 0 {name=Q2d model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 970 0 1 {name=l310 lab=c}
+C {lab_pin.sym} 1440 1000 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 1480 1030 0 1 {name=l312 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 200 1200 0 0 {name=Q2e model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l313 lab=c}
+C {lab_pin.sym} 180 1200 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 220 1230 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 620 1200 0 0 {name=Q2f model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l316 lab=c}
+C {lab_pin.sym} 600 1200 0 0 {name=l317 lab=VSS}
+C {lab_pin.sym} 640 1230 0 1 {name=l318 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1040 1200 0 0 {name=Q2g model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=l319 lab=c}
+C {lab_pin.sym} 1020 1200 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 1060 1230 0 1 {name=l321 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1460 1200 0 0 {name=Q2h model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1480 1170 0 1 {name=l322 lab=c}
+C {lab_pin.sym} 1440 1200 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 1480 1230 0 1 {name=l324 lab=VSS}
+T {Q2a to Q2h: area 8 as eight unit PNPs, each its own instance, VT ln 8 = 54 mV at 27 C} 180 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -400 0 0 {name=R1 W=1 L=79.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 620 -430 0 1 {name=l35 lab=b}
 C {lab_pin.sym} 620 -370 0 1 {name=l36 lab=c}
