@@ -152,10 +152,15 @@ def test_a_corner_without_a_value_is_named(tmp_path):
 
 
 # A ROW WHOSE RUN FAILED AT ONE CORNER
-def error_run(tmp_path, logs, name="spur"):
+# signoff's text of such a row; the bench's own message may name another corner in other words
+SILENT_SLOW = ("1 of 3 runs gave no value: at slow, the command of bench b exited with 1: b bench: the fast "
+               "and tt references never came; see build/signoff/small/spec/b/slow/command.log")
+
+
+def error_run(tmp_path, logs, name="spur", text=SILENT_SLOW):
     """A run in which signoff gives the row as error and keeps no value of it; logs maps each corner
     to what its command bench printed."""
-    items = [dict(item, status="error") if item["name"] == name else item for item in ITEMS]
+    items = [dict(item, status="error", text=text) if item["name"] == name else item for item in ITEMS]
     report, configs = write_run(tmp_path, "small", items, [], LIMITS, OWN)
     run = datasheet.Run(report, configs)
     bench = {"spur": "pfdcp", "bw": "model", "range": "vco"}[name]
@@ -183,7 +188,7 @@ def test_an_error_row_gives_what_the_other_corners_printed_and_fails(tmp_path, t
 
 
 def test_an_error_row_keeps_the_values_signoff_kept(tmp_path):
-    items = [dict(item, status="error") if item["name"] == "spur" else item for item in ITEMS]
+    items = [dict(item, status="error", text=SILENT_SLOW) if item["name"] == "spur" else item for item in ITEMS]
     report, configs = write_run(tmp_path, "small", items, [("spur", "tt", -50)], LIMITS, OWN)
     run = datasheet.Run(report, configs)
     for corner, value in (("tt", -40), ("fast", -60)):
@@ -204,7 +209,8 @@ def test_an_error_row_within_its_limit_stays_an_error(tmp_path):
 
 @pytest.mark.parametrize("value, status", [(0.5, "fail, no value at fast"), (0.7, "error, no value at fast")])
 def test_an_error_row_with_a_lower_limit(tmp_path, value, status):
-    run = error_run(tmp_path, {"tt": "bw_min_mhz = 0.9\n", "slow": f"bw_min_mhz = {value}\n"}, name="bw")
+    run = error_run(tmp_path, {"tt": "bw_min_mhz = 0.9\n", "slow": f"bw_min_mhz = {value}\n"}, name="bw",
+                    text="1 of 3 runs gave no value: at fast, the command of bench model exited with 1")
     assert cells_of(datasheet.row_line(run, "bw", "b", ""))[7] == status
 
 
@@ -213,6 +219,31 @@ def test_an_error_row_that_printed_nothing_stays_an_error(tmp_path):
     cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
     assert cells[2:5] == ["not in this run"] * 3
     assert cells[7] == "error"
+
+
+def test_a_corner_signoff_names_without_a_value_is_never_read(tmp_path):
+    # the slow run printed a figure inside the limit and then failed; signoff names it as giving none
+    run = error_run(tmp_path, {"tt": "ref_spur_dbc = -50\n", "fast": "ref_spur_dbc = -60\n",
+                               "slow": "ref_spur_dbc = -70\nb bench: stopped\n"})
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == ["-60 (fast)", "-50", "-50 (tt)"]
+    assert cells[7] == "error, no value at slow"
+
+
+def test_an_error_of_another_kind_reads_no_log(tmp_path):
+    run = error_run(tmp_path, {"tt": "ref_spur_dbc = -40\n", "fast": "ref_spur_dbc = -50\n"},
+                    text="figure ref_spur_dbc seems to lack its unit's prefix")
+    cells = cells_of(datasheet.row_line(run, "spur", "s", ""))
+    assert cells[2:5] == ["not in this run"] * 3
+    assert cells[7] == "error"
+
+
+@pytest.mark.parametrize("text", ["2 of 3 runs gave no value: at slow, stopped",
+                                  "1 of 3 runs gave no value: the command exited with 1"])
+def test_a_count_that_disagrees_with_the_corners_named_fails(tmp_path, text):
+    run = error_run(tmp_path, {"tt": "ref_spur_dbc = -40\n"}, text=text)
+    with pytest.raises(ReportError):
+        datasheet.row_line(run, "spur", "s", "")
 
 
 def test_logs_of_a_row_signoff_judged_are_not_read(tmp_path):

@@ -188,6 +188,7 @@ class Run:
         self.name = self.report["name"]
         self.verdict, found = results_table.rows(self.report)
         self.status = {row: status for row, status, _ in found}
+        self.text = {row: text for row, _, text in found}
         self.values = load_values(pathlib.Path(report_path).parent / "spec" / "values.csv")
         self.rows, self.sources, self.drawn = load_rows(config_dir, self.name)
 
@@ -265,18 +266,36 @@ def misses(entry, value):
     return (high is not None and value > high) or (low is not None and value < low)
 
 
-def printed_points(run, entry, corners, points):
+def silent_corners(text, corners):
+    """The corners that signoff's text of an error row names as giving no value, as in '1 of 3 runs
+    gave no value: at slow, ...', or None when the text is of another error. A text whose count
+    disagrees with the corners it names is garbled."""
+    match = re.search(r"\b(\d+) of (\d+) runs gave no value\b", text)
+    if not match:
+        return None
+    named = [corner for corner in corners if re.search(rf"\bat {re.escape(corner)}\b", text)]
+    if len(named) != int(match.group(1)):
+        raise ReportError(f"the text {text!r} counts {match.group(1)} runs without a value but names {named}")
+    return named
+
+
+def printed_points(run, row, entry, corners, points):
     """The figures that a row's command bench printed at the corners that values.csv leaves out.
     signoff gives a row whose run failed at one corner as error and keeps none of its values, though
-    the other corners' runs printed theirs. A figure missed by one of these still fails the row,
-    whatever the corner without a value would give. Rows over temperatures, supplies or samples run
-    in folders of other names and are left as values.csv gives them."""
+    the other corners' runs printed theirs. A figure outside the limit at one of these still fails the
+    row, whatever the corner without a value would give. A corner that signoff names as giving no
+    value is never read, even where its log printed the figure before the run failed. Rows over
+    temperatures, supplies or samples run in folders of other names and are left as values.csv
+    gives them, as is an error of another kind."""
     if "samples" in entry or "at" in entry or "." not in entry.get("figure", ""):
+        return []
+    silent = silent_corners(run.text.get(row, ""), corners)
+    if silent is None:
         return []
     seen = {where.split()[0] for where, _ in points}
     found = []
     for corner in corners:
-        if corner not in seen:
+        if corner not in seen and corner not in silent:
             value = printed_figure(run.folder, entry["figure"], corner)
             if value is not None:
                 found.append((corner, value))
@@ -291,7 +310,7 @@ def row_line(run, row, parameter, conditions):
     points = run.values.get(row, [])
     status = run.status.get(row, NOT_RUN)
     if status == "error":
-        points = points + printed_points(run, entry, corners, points)
+        points = points + printed_points(run, row, entry, corners, points)
         if any(misses(entry, value) for _, value in points):
             status = "fail"
     low, typ, high = summary(points, corners)
