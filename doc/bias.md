@@ -2,8 +2,9 @@
 
 The bias block is a current-mode bandgap (Banba type) built from two vertical PNPs and res_high_po.
 Two equal cascoded PMOS currents feed node a (Q1, area 1, with R2 + R3 to ground) and node b (R1 in
-series with Q2, area 8 as eight unit PNPs Q2a to Q2h, each its own instance, with R4 + R5 to ground). An amplifier holds a and b equal, so each branch
-carries
+series with Q2, area 8 as eight unit PNPs Q2a to Q2h, each its own instance, with R4 + R5 to
+ground). The kit's PNP subcircuit draws its bf and is mismatch per instance (scaled by 1/sqrt of
+its mult), so in the mismatch samples each of the eight has its own draw. An amplifier holds a and b equal, so each branch carries
 
     I0 = Vbe / (R2 + R3) + VT ln 8 / R1
 

@@ -155,8 +155,9 @@ at 2.00 GHz, 8 cores, with other work on it), `signoff sim signoff/sikspreadcloc
 | fast | 167 | 126 |
 
 The ten mismatch samples at tt with tt itself (`--corner tt --samples 10 -j 2`, commit 8d0cc2d) took
-1202 s of CPU for the eleven runs and gave -94.97 to -80.62 dBc (sample 5), the figures of the
-clean-clone run in the results table. Of a run, the lock deck takes about 60 % and the two trials
+1202 s of CPU for the eleven runs and gave -94.97 to -80.62 dBc (sample 5). With the bandgap's
+area-8 PNP drawn as eight instances, each with its own mismatch, the samples of the clean-clone run
+of edc36bb in the results table give -94.21 to -81.66 dBc (sample 1). Of a run, the lock deck takes about 60 % and the two trials
 about 25 %. The lock deck's step limit comes from the oscillator (40 steps a carrier cycle) and the
 trials' from the pump charge, and a scratch trial with a 100 ps limit read 15.1 fC a cycle against
 18.9 fC with 30 ps, so neither can take longer steps. Current sources in place of the bias block
